@@ -1,0 +1,1 @@
+"""KETZO benches, measurements and loop model."""

@@ -1,0 +1,203 @@
+"""Closed-loop lock at 800 MHz"""
+
+import argparse
+import math
+import os
+import string
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import measure, spice
+
+ROOT = spice.ROOT
+TARGET_HZ = 800e6
+REFERENCE_HZ = 50e6
+BAND_STEP = 1.10
+WINDOW = (0.8, 1.2)
+FIT_POINTS = (0.9, 1.1)
+HELD_CYCLES = 50
+
+# time step: 50 a cycle at 800 MHz
+STEP = 25e-12
+FIT_STOP = 45e-9
+FIT_SETTLE = 15e-9
+PRE_STOP = 60e-9
+
+
+def deck(settings):
+    template = string.Template((ROOT / "benches" / "loop.sp").read_text())
+    return template.substitute(settings)
+
+
+class Bench:
+    def __init__(self, folder, header, netlist, vdd, kick):
+        self.folder, self.header, self.netlist, self.vdd, self.kick = Path(folder), header, netlist, vdd, kick
+        self.runs = 0
+
+    def simulate(self, name, band, ref, stop, vstart, forced=None):
+        settings = {
+            "header": self.header, "netlist": self.netlist, "root": ROOT, "vdd": f"{self.vdd:g}",
+            "ref": ref, "stop": f"{stop:.6g}", "step": f"{STEP:.6g}", "vstart": f"{vstart:.6g}",
+            "wave": f"{name}.data",
+            "control_voltage": f"vforce vctrl 0 {forced:.6g}" if forced is not None else "",
+            "preset": f".ic v(vctrl)={vstart:.6g} v(xpll.xlf.vc1)={vstart:.6g}" if forced is None else "",
+            "kick": self.kick,
+        }
+        for bit in range(3):
+            settings[f"band{bit}"] = f"{self.vdd:g}" if band >> bit & 1 else "0"
+        text = deck(settings)
+        self.runs += 1
+        spice.run(text, self.folder, name, minutes=90)
+        return measure.read_wrdata(self.folder / f"{name}.data")
+
+    def frequency(self, band, vctrl):
+        wave = self.simulate(f"fit_b{band}_{vctrl:.3f}".replace(".", "p"), band, "0", FIT_STOP, vctrl, forced=vctrl)
+        hertz = measure.frequency(wave["time"], wave["v(ph0)"], self.vdd / 2, settle=FIT_SETTLE)
+        print(f"fit: band {band} vctrl {vctrl:.3f} V -> {hertz / 1e6:.2f} MHz", flush=True)
+        return hertz
+
+
+def fit(bench, first_band=4, attempts=4):
+    """Band and vctrl for 800 MHz from the oscillator at this corner."""
+    band = first_band
+    centre = bench.frequency(band, sum(WINDOW) / 2)
+    band = min(7, max(0, band + round(math.log(TARGET_HZ / centre) / math.log(BAND_STEP))))
+    tried = []
+    for _ in range(attempts):
+        low, high = (bench.frequency(band, volts) for volts in FIT_POINTS)
+        if high <= low:
+            raise measure.MeasureError(f"band {band}: frequency does not rise with vctrl ({low:.4g} to {high:.4g} Hz)")
+        gain = (high - low) / (FIT_POINTS[1] - FIT_POINTS[0])
+        volts = FIT_POINTS[0] + (TARGET_HZ - low) / gain
+        tried.append((band, volts))
+        step = -1 if volts > 1.15 else 1 if volts < 0.85 else 0
+        if step == 0 or not 0 <= band - step <= 7 or (band - step, None) in [(b, None) for b, _ in tried]:
+            break
+        band -= step
+    band, volts = min(tried, key=lambda pair: abs(pair[1] - 1.0))
+    if not WINDOW[0] <= volts <= WINDOW[1]:
+        raise measure.MeasureError(f"no band reaches 800 MHz inside the control window (best band {band} at {volts:.3f} V)")
+
+    # refine once at the estimate
+    hertz = bench.frequency(band, volts)
+    volts += (TARGET_HZ - hertz) / gain
+    return band, volts, gain
+
+
+def mixed_netlist(real):
+    """Stand-ins from circuits/behavioural, with the named blocks as transistors."""
+    files = []
+    for path in sorted((ROOT / "circuits" / "behavioural").glob("*.sp")):
+        if path.stem in real:
+            files.append(ROOT / "circuits" / path.name)
+            if path.stem == "ring_core":
+                files.append(ROOT / "circuits" / "ring_cell.sp")
+        else:
+            files.append(path)
+    unknown = set(real) - {path.stem for path in files}
+    if unknown:
+        raise spice.SimulationError(f"no block named {', '.join(sorted(unknown))}")
+    print("netlist: " + ", ".join(f"{path.stem} ({'transistors' if path.parent.name == 'circuits' else 'behavioural'})" for path in files), flush=True)
+    return "".join(path.read_text() + "\n" for path in files)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", action="store_true", help="run on the stand-ins in circuits/behavioural")
+    parser.add_argument("--real", default="", help="with --behavioural: blocks, separated by commas, taken from circuits/ instead")
+    parser.add_argument("--cycles", type=int, default=110, help="reference cycles after the first reference edge")
+    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+
+    if args.behavioural:
+        real = [name for name in args.real.split(",") if name]
+        folder = ROOT / "build" / "behavioural" / ("_".join(real) or "stand-ins")
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n")
+        netlist = folder / "cells.spice"
+        netlist.write_text(mixed_netlist(real))
+        vdd = 1.8
+        kick = ".ic v(xpll.xring.x0.state)=0.5"
+    else:
+        folder, header, netlist, vdd = spice.run_folder("loop"), spice.header(), spice.netlist(), spice.vdd()
+        kick = f".ic v(xpll.o0p)={vdd:g} v(xpll.o0n)={vdd - 0.45:.4g}"
+    bench = Bench(folder, header, netlist, vdd, kick)
+
+    # fit band and vctrl
+    band, vlock, gain = fit(bench)
+    print(f"fit: band {band}, vctrl {vlock:.4f} V for 800 MHz, {gain / 1e6:.1f} MHz/V", flush=True)
+
+    # find the first fb edge with the reference held low
+    wave = bench.simulate("first_edge", band, "0", PRE_STOP, vlock)
+    fb_edges = measure.edges(wave["time"], wave["v(fb)"], vdd / 2)
+    if fb_edges.size == 0:
+        raise measure.MeasureError("fb never rose before the reference was started")
+    delay = fb_edges[0] + 1e-9
+    print(f"first fb edge at {fb_edges[0] * 1e9:.3f} ns; reference starts at {delay * 1e9:.3f} ns", flush=True)
+
+    # close the loop with the reference 1 ns late
+    period = 1 / REFERENCE_HZ
+    ref = f"pulse(0 {vdd:g} {delay:.6g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})"
+    stop = delay + args.cycles * period
+    wave = bench.simulate("closed", band, ref, stop, vlock)
+
+    # judge the last reference cycles
+    t = wave["time"]
+    ref_edges = measure.edges(t, wave["v(ref)"], vdd / 2)
+    fb_edges = measure.edges(t, wave["v(fb)"], vdd / 2)
+    errors, counts = measure.phase_errors(ref_edges, fb_edges)
+    held = measure.lock_held(ref_edges, fb_edges, cycles=HELD_CYCLES)
+    last = errors[-HELD_CYCLES:]
+
+    # power over the held cycles
+    start = ref_edges[-HELD_CYCLES - 1]
+    inside = t >= start
+    current = -np.trapezoid(wave["i(vsupply)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    power = current * vdd
+
+    if args.plot:
+        plot(Path(args.plot), ref_edges, errors, t, wave["v(vctrl)"], bench)
+    print(f"initial_phase_err_ps = {errors[0] * 1e12:.1f}")
+    print(f"final_phase_err_ps = {np.nanmean(last) * 1e12:.2f}")
+    print(f"phase_wander_ps = {np.nanmax(np.abs(last - np.nanmean(last))) * 1e12:.2f}")
+    print(f"band = {band}")
+    print(f"vctrl_fit_v = {vlock:.4f}")
+    print(f"vctrl_final_v = {np.mean(wave['v(vctrl)'][inside]):.4f}")
+    print(f"simulations = {bench.runs}")
+    print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"lock_held = {int(held)}")
+    return 0
+
+
+def plot(path, ref_edges, errors, t, vctrl, bench):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    centres = ref_edges[1:1 + errors.size] * 1e6
+    upper.plot(centres, errors * 1e12, ".-", markersize=3)
+    upper.set_ylabel("phase error (ps)")
+    upper.grid(True, alpha=0.3)
+    lower.plot(t * 1e6, vctrl)
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time (us)")
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+    print(f"wrote {path}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, spice.SimulationError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

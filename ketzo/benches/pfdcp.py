@@ -1,0 +1,146 @@
+"""Static phase error of the detector and pump"""
+
+import re
+import string
+import sys
+
+import numpy as np
+
+from .. import measure, spice
+
+ROOT = spice.ROOT
+LEVELS = (0.8, 1.0, 1.2)
+PERIOD = 20e-9
+FIRST_EDGE = 2e-9
+EDGE = 80e-12
+
+# Step far finer than 50 a cycle, because the figure rests on charges under 1 fC.
+# A 20 ps step moved it by up to 7 ps at ff.
+STEP = 10e-12
+VMID = 1.0
+
+# Settle for three cycles at zero offset, then measure at zero, early and late fb
+STEP_OFFSET = 300e-12
+OFFSETS = (0.0, 0.0, 0.0, -STEP_OFFSET, STEP_OFFSET)
+MEASURED = (2, 3, 4)
+
+
+def filter_capacitors():
+    """Current vectors of every capacitor in the loopfilter cell, as ngspice names them inside xlf."""
+    text = spice.netlist().read_text()
+    match = re.search(r"^\s*\.subckt\s+loopfilter\b.*?^\s*\.ends\b", text, re.I | re.M | re.S)
+    if not match:
+        raise spice.SimulationError("the cell netlist holds no loopfilter subcircuit")
+    names = []
+    for line in match[0].splitlines()[1:-1]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        name = fields[0].lower()
+        if name.startswith("x") and "sky130_fd_pr__cap_mim_m3_1" in (field.lower() for field in fields):
+            names.append(f"@c.xlf.{name}.c1[i]")
+        elif name.startswith("c"):
+            names.append(f"@c.xlf.{name}[i]")
+    if not names:
+        raise spice.SimulationError("the loopfilter subcircuit holds no capacitor")
+    return names
+
+
+def fb_points(vdd):
+    """PWL corners of the fb source, each rising edge moved by its cycle's offset."""
+    points = [(0.0, 0.0)]
+    for cycle, offset in enumerate(OFFSETS):
+        rise = FIRST_EDGE + cycle * PERIOD + offset
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return " ".join(f"{time:.6g} {value:g}" for time, value in points)
+
+
+def simulate(folder, vdd):
+    capacitors = filter_capacitors()
+    stop = FIRST_EDGE + (len(OFFSETS) - 0.5) * PERIOD
+    settings = {
+        "header": spice.header(), "netlist": spice.netlist(), "vmid": f"{VMID:g}",
+        "first": f"{FIRST_EDGE:.6g}", "edge": f"{EDGE:.6g}", "high": f"{PERIOD / 2 - EDGE:.6g}",
+        "period": f"{PERIOD:.6g}", "fb_points": fb_points(vdd), "step": f"{STEP:.6g}", "stop": f"{stop:.6g}",
+        "levels": " ".join(f"{level:g}" for level in LEVELS), "saved": " ".join(capacitors),
+        "filter_current": " + ".join(capacitors), "wave": "pfdcp",
+    }
+    deck = string.Template((ROOT / "benches" / "pfdcp.sp").read_text()).substitute(settings)
+    spice.run(deck, folder, "pfdcp", minutes=10)
+    return {level: measure.read_wrdata(folder / f"pfdcp_{level:g}") for level in LEVELS}
+
+
+def pulse_near(time, wave, name, level, centre):
+    """Rising and falling crossing of the pulse that starts nearest centre."""
+    rises = measure.edges(time, wave[name], level, rising=True)
+    falls = measure.edges(time, wave[name], level, rising=False)
+    if rises.size == 0:
+        raise measure.MeasureError(f"{name} never rises")
+    rise = rises[np.argmin(np.abs(rises - centre))]
+    later = falls[falls > rise]
+    if later.size == 0:
+        raise measure.MeasureError(f"{name} does not fall after {rise:g} s")
+    return rise, later[0]
+
+
+def cycle_figures(wave, vdd):
+    """Offset at the pins, net filter charge and reset overlap of each measured cycle."""
+    time = wave["time"]
+    ref_edges = measure.edges(time, wave["v(ref)"], vdd / 2)
+    fb_edges = measure.edges(time, wave["v(fb)"], vdd / 2)
+    if ref_edges.size != len(OFFSETS) or fb_edges.size != len(OFFSETS):
+        raise measure.MeasureError(f"{ref_edges.size} ref and {fb_edges.size} fb edges, {len(OFFSETS)} expected")
+
+    offsets, charges, overlaps = [], [], []
+    for cycle in MEASURED:
+        start, stop = ref_edges[cycle] - PERIOD / 2, ref_edges[cycle] + PERIOD / 2
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 50:
+            raise measure.MeasureError(f"too few samples in cycle {cycle}")
+        offsets.append(fb_edges[cycle] - ref_edges[cycle])
+        charges.append(np.trapezoid(wave["ifilter"][inside], time[inside]))
+
+        # Overlap of up and dn is the reset pulse
+        centre = max(ref_edges[cycle], fb_edges[cycle])
+        up_rise, up_fall = pulse_near(time, wave, "v(up)", vdd / 2, centre)
+        dn_rise, dn_fall = pulse_near(time, wave, "v(dn)", vdd / 2, centre)
+        overlaps.append(min(up_fall, dn_fall) - max(up_rise, dn_rise))
+    return np.array(offsets), np.array(charges), np.array(overlaps)
+
+
+def main():
+    folder, vdd = spice.run_folder("pfdcp"), spice.vdd()
+    print(f"pfdcp at corner {spice.corner() or 'unnamed'}, vdd {vdd:g} V", flush=True)
+    waves = simulate(folder, vdd)
+
+    figures, errors = {}, []
+    for level in LEVELS:
+        offsets, charges, overlaps = cycle_figures(waves[level], vdd)
+        tag = f"{level:.1f}".replace(".", "p")
+        order = np.argsort(offsets)
+        early, zero, late = order
+        print(f"vctrl {level:g} V: offsets {' '.join(f'{o * 1e12:.1f}' for o in offsets)} ps, "
+              f"charges {' '.join(f'{q * 1e15:.3f}' for q in charges)} fC", flush=True)
+
+        # Read the pump currents from the charge slope on each side of zero
+        figures[f"icp_up_ua_{tag}"] = (charges[late] - charges[zero]) / (offsets[late] - offsets[zero]) * 1e6
+        figures[f"icp_dn_ua_{tag}"] = (charges[zero] - charges[early]) / (offsets[zero] - offsets[early]) * 1e6
+        error = measure.zero_charge_offset(offsets, charges)
+        figures[f"static_err_{tag}_ps"] = error * 1e12
+        errors.append(error * 1e12)
+        if level == 1.0:
+            figures["reset_pulse_ps"] = overlaps[zero] * 1e12
+
+    figures["static_phase_err_ps"] = measure.worst_magnitude(errors)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"pfdcp: {error}", file=sys.stderr)
+        sys.exit(1)

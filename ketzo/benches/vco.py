@@ -1,0 +1,107 @@
+"""Oscillator coverage, supply gain and drift"""
+
+import os
+import string
+import sys
+
+from .. import measure, spice
+
+ROOT = spice.ROOT
+BANDS = range(8)
+WINDOW = (0.8, 1.2)
+SWING = 0.45
+SETTLE = 3e-9
+CYCLES = 21
+SUPPLY_STEP = 0.05
+TEMPERATURE_STEP = 30
+
+
+def expected(band, vctrl):
+    """A low guess of the frequency, from the typical corner, to size the first run."""
+    return 0.85 * 500e6 * 1.13 ** band * (1 + vctrl - WINDOW[0])
+
+
+def deck(settings):
+    template = string.Template((ROOT / "benches" / "vco.sp").read_text())
+    return template.substitute(settings)
+
+
+def simulate(folder, name, band, vctrl, vdd, temp):
+    guess = expected(band, vctrl)
+
+    # A run that was too short for the frequency is repeated once, sized from what it saw.
+    for attempt in range(2):
+        stop = SETTLE + CYCLES / guess
+        wave = folder / f"{name}.txt"
+        settings = {
+            "header": spice.header(), "netlist": spice.netlist(), "vdd": vdd, "low": round(vdd - SWING, 4),
+            "vctrl": vctrl, "temp": temp, "wave": wave, "stop": f"{stop:.4g}", "step": f"{1 / (50 * 1.3 * guess):.4g}",
+        }
+        for bit in range(3):
+            settings[f"band{bit}"] = vdd if band >> bit & 1 else 0
+        if wave.exists():
+            wave.unlink()
+        spice.run(deck(settings), folder, name, minutes=5)
+
+        # count edges on phase 0 after start-up
+        data = measure.read_wrdata(wave)
+        rises = measure.edges(data["time"], data["v(ph0)"], vdd / 2)
+        measured = rises[rises > SETTLE]
+        if measured.size >= CYCLES - 2:
+            return measure.frequency(data["time"], data["v(ph0)"], vdd / 2, settle=SETTLE)
+        if measured.size < 3:
+            break
+        guess = 0.9 * measure.frequency(data["time"], data["v(ph0)"], vdd / 2, settle=SETTLE)
+        print(f"{name}: {measured.size} cycles measured, running again for {CYCLES}", flush=True)
+    raise spice.SimulationError(f"{name}: {measured.size} rising edges on ph0 after start-up, {CYCLES - 2} needed")
+
+
+def main():
+    folder = spice.run_folder("vco")
+    vdd = spice.vdd()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    print(f"vco bench at corner {spice.corner() or '?'}, vdd {vdd} V, {temp} C", flush=True)
+
+    # sweep every band at both window ends
+    table = {}
+    for band in BANDS:
+        for vctrl in WINDOW:
+            name = f"band{band}_{int(vctrl * 1000)}mv"
+            table[band, vctrl] = simulate(folder, name, band, vctrl, vdd, temp)
+            print(f"band {band} at {vctrl} V: {table[band, vctrl] / 1e6:.1f} MHz", flush=True)
+
+    low = [table[band, WINDOW[0]] for band in BANDS]
+    high = [table[band, WINDOW[1]] for band in BANDS]
+    figures = measure.band_figures(low, high)
+
+    # supply gain near 800 MHz
+    band, vctrl = min(table, key=lambda point: abs(table[point] - 800e6))
+    print(f"supply and temperature points at band {band}, {vctrl} V", flush=True)
+    raised = simulate(folder, "supply_high", band, vctrl, round(vdd + SUPPLY_STEP, 4), temp)
+    lowered = simulate(folder, "supply_low", band, vctrl, round(vdd - SUPPLY_STEP, 4), temp)
+    kvdd = (raised - lowered) / (2 * SUPPLY_STEP) / 1e6
+
+    # drift toward the middle of the temperature range
+    other = temp + TEMPERATURE_STEP if temp < 60 else temp - TEMPERATURE_STEP
+    moved = simulate(folder, "temperature", band, vctrl, vdd, other)
+    drift = (moved - table[band, vctrl]) / table[band, vctrl] / (other - temp) * 1e6
+
+    # report figures
+    print(f"fmin_mhz = {figures['fmin_mhz']:.2f}")
+    print(f"fmax_mhz = {figures['fmax_mhz']:.2f}")
+    print(f"overlap_min_pct = {figures['overlap_min_pct']:.2f}")
+    print(f"kvdd_mhz_per_v = {kvdd:.2f}")
+    print(f"drift_ppm_per_k = {drift:.1f}")
+    print(f"fine_ratio_min = {figures['fine_ratio_min']:.4f}")
+    for band in BANDS:
+        print(f"band{band}_low_mhz = {low[band] / 1e6:.2f}")
+        print(f"band{band}_high_mhz = {high[band] / 1e6:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
