@@ -20,12 +20,10 @@ vt3 dtrim3 0 ${bit3}
 
 xdut inp inn dtrim0 dtrim1 dtrim2 dtrim3 out tap vdd 0 cml2cmos
 
-* phase load and the tap's own loads
-* The sign-off netlist keeps only subcircuits that its cells use, so the
-* dummies are built here from the same input stages that they hold.
+* phase load and the same tap loads as in the PLL
 cload out 0 30f
-xdivider tap divider_clock vdd_load 0 divider_clkin
-xdetector tap detector_true detector_inverse vdd_load 0 duty_det_input
+xdivider tap vdd_load 0 divider_load
+xdetector tap vdd_load 0 duty_det_load
 
 .option method=trap
 .control

@@ -45,15 +45,13 @@ cload9 ph9 0 30f
 
 ${control_voltage}
 ${preset}
-${kick}
 .option method=trap
-.save v(ref) v(fb) v(vctrl) v(ph0) i(vsupply)
-.tran ${step} ${stop} 0 ${step}
+${analysis}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ${wave} v(ref) v(fb) v(vctrl) v(ph0) i(vsupply)
+${output}
 .endc
 .end

@@ -48,28 +48,26 @@ cload8 ph8 0 30f
 cload9 ph9 0 30f
 
 * tap loads, the same on every tap
-* The sign-off netlist drops divider_load and duty_det_load, which no cell uses, so each tap
-* gets their contents here: the divider's clock input and the detector's input stage.
-xdivload0 tap0 divclock0 vdd 0 divider_clkin
-xdivload1 tap1 divclock1 vdd 0 divider_clkin
-xdivload2 tap2 divclock2 vdd 0 divider_clkin
-xdivload3 tap3 divclock3 vdd 0 divider_clkin
-xdivload4 tap4 divclock4 vdd 0 divider_clkin
-xdivload5 tap5 divclock5 vdd 0 divider_clkin
-xdivload6 tap6 divclock6 vdd 0 divider_clkin
-xdivload7 tap7 divclock7 vdd 0 divider_clkin
-xdivload8 tap8 divclock8 vdd 0 divider_clkin
-xdivload9 tap9 divclock9 vdd 0 divider_clkin
-xdutyload0 tap0 dutytrue0 dutyinverse0 vdd 0 duty_det_input
-xdutyload1 tap1 dutytrue1 dutyinverse1 vdd 0 duty_det_input
-xdutyload2 tap2 dutytrue2 dutyinverse2 vdd 0 duty_det_input
-xdutyload3 tap3 dutytrue3 dutyinverse3 vdd 0 duty_det_input
-xdutyload4 tap4 dutytrue4 dutyinverse4 vdd 0 duty_det_input
-xdutyload5 tap5 dutytrue5 dutyinverse5 vdd 0 duty_det_input
-xdutyload6 tap6 dutytrue6 dutyinverse6 vdd 0 duty_det_input
-xdutyload7 tap7 dutytrue7 dutyinverse7 vdd 0 duty_det_input
-xdutyload8 tap8 dutytrue8 dutyinverse8 vdd 0 duty_det_input
-xdutyload9 tap9 dutytrue9 dutyinverse9 vdd 0 duty_det_input
+xdivload0 tap0 vdd 0 divider_load
+xdivload1 tap1 vdd 0 divider_load
+xdivload2 tap2 vdd 0 divider_load
+xdivload3 tap3 vdd 0 divider_load
+xdivload4 tap4 vdd 0 divider_load
+xdivload5 tap5 vdd 0 divider_load
+xdivload6 tap6 vdd 0 divider_load
+xdivload7 tap7 vdd 0 divider_load
+xdivload8 tap8 vdd 0 divider_load
+xdivload9 tap9 vdd 0 divider_load
+xdutyload0 tap0 vdd 0 duty_det_load
+xdutyload1 tap1 vdd 0 duty_det_load
+xdutyload2 tap2 vdd 0 duty_det_load
+xdutyload3 tap3 vdd 0 duty_det_load
+xdutyload4 tap4 vdd 0 duty_det_load
+xdutyload5 tap5 vdd 0 duty_det_load
+xdutyload6 tap6 vdd 0 duty_det_load
+xdutyload7 tap7 vdd 0 duty_det_load
+xdutyload8 tap8 vdd 0 duty_det_load
+xdutyload9 tap9 vdd 0 duty_det_load
 
 * kick one stage so the ring never sits at its balanced point
 .ic v(o0p)=${vdd} v(o0n)=${low}

@@ -17,6 +17,17 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends cml2cmos_inv
 
+* NMOS pair on a PMOS mirror, y falls when ip rises
+.subckt cml2cmos_d2s ip in y nb vdd vss
+* small pair to keep the first-stage nodes light
+xm1 y ip t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2 d in t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3 d d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 y d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.5 bias units, about 16 uA
+xt t nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+.ends cml2cmos_d2s
+
 .subckt cml2cmos inp inn dtrim0 dtrim1 dtrim2 dtrim3 out tap vdd vss
 
 * local bias, about 11 uA
@@ -29,7 +40,7 @@ xm2 xp inn t1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=
 * 12 k each for a 0.36 V swing
 xrl1 top xn vss sky130_fd_pr__res_high_po w=0.35 l=11.7
 xrl2 top xp vss sky130_fd_pr__res_high_po w=0.35 l=11.7
-* The shared 5 k drops the output common mode to about 1.4 V, so the second pair keeps its drains low enough to pull y near ground.
+* The shared 5 k drops the output common mode to about 1.3 V, so the second pairs keep their drains low enough to pull y near ground.
 xrc vdd top vss sky130_fd_pr__res_high_po w=0.35 l=4.9
 * three bias units, about 33 uA
 xt1 t1 nb vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -45,30 +56,50 @@ xu0 dtrim0 db0 xn xp nb vss cml2cmos_trimcell w=0.42
 xu1 dtrim1 db1 xn xp nb vss cml2cmos_trimcell w=0.84
 xu2 dtrim2 db2 xn xp nb vss cml2cmos_trimcell w=1.68
 xu3 dtrim3 db3 xn xp nb vss cml2cmos_trimcell w=3.36
+* Three units are always steered to xn. They centre the middle codes, which
+* otherwise sit about 1 % low at tt and ff because the restoring pairs do not
+* quite average the two chains.
+xuc vdd vss xn xp nb vss cml2cmos_trimcell w=1.26
 
-* differential to single-ended, y is the inverse of inp
-xm3 y xp t2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm4 d4 xn t2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm5 d4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The mirror output is cut to 0.45 of the diode, so that the slow pull-down of y through
-* the tail and the mirror pull-up cross the first inverter at equal delays.
-xm6 y d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xt2 t2 nb vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* two mirror-image converters, y is the inverse of inp and yb follows it
+* Each y rises through its mirror and falls directly, so each chain alone
+* has the same skew in opposite phase and the cross-coupled pairs below
+* cancel it at every corner.
+xda xp xn y nb vdd vss cml2cmos_d2s
+xdb xn xp yb nb vdd vss cml2cmos_d2s
 
-* restore full swing
-* The first inverter is skewed up, because y swings from about 0.3 V to vdd.
-xp7 z1 y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn7 z1 y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp8 z2 z1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn8 z2 z1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* restore full swing in both chains
+* The first inverters are skewed up, because y swings from about 0.35 V to vdd.
+xp7 z1 y vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn7 z1 y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp7b z1b yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn7b z1b yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp8 z2 z1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn8 z2 z1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xp8b z2b z1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn8b z2b z1b vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+
+* cross-coupled pairs, minimum size to limit the fight current
+xc1p z1b z1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc1n z1b z1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p z1 z1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc2n z1 z1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3p z2b z2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc3n z2b z2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4p z2 z2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc4n z2 z2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phase output into 35 fF
-xp9 out z2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn9 out z2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp9 out z2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xn9 out z2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
-* tap beside it, into about 15 fF
-xp10 tap z2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn10 tap z2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tap beside it, into about 10 fF
+xp10 tap z2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn10 tap z2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* dummy gates on z2b, equal to the out and tap drivers
+xp11 dum z2b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xn11 dum z2b vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 
 * estimated wire loads
 cwout out vss 5f

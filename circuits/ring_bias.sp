@@ -26,7 +26,7 @@ xvtoimid vdd vmid srcmid vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29.0 as=29.0
 * I0 is iref, one to one
 xsinkctrl srcctrl iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsinkmid srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 62 kOhm, so I0 x Rdeg is about 1.3 V, and the same width as the loop filter's R1
+* 62 kOhm, so I0 x Rdeg is about 1.24 V, and the same width as the loop filter's R1
 xrdeg srcctrl srcmid vss sky130_fd_pr__res_high_po w=0.69 l=130
 
 * band mirror

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import string
 import sys
 import time
@@ -37,24 +38,48 @@ class Bench:
         self.folder, self.header, self.netlist, self.vdd, self.kick = Path(folder), header, netlist, vdd, kick
         self.runs = 0
 
-    def simulate(self, name, band, ref, stop, vstart, forced=None):
+    def settings(self, band, ref, forced):
         settings = {
-            "header": self.header, "netlist": self.netlist, "root": ROOT, "vdd": f"{self.vdd:g}",
-            "ref": ref, "stop": f"{stop:.6g}", "step": f"{STEP:.6g}", "vstart": f"{vstart:.6g}",
-            "wave": f"{name}.data",
+            "header": self.header, "netlist": self.netlist, "root": ROOT, "vdd": f"{self.vdd:g}", "ref": ref,
             "control_voltage": f"vforce vctrl 0 {forced:.6g}" if forced is not None else "",
-            "preset": f".ic v(vctrl)={vstart:.6g} v(xpll.xlf.vc1)={vstart:.6g}" if forced is None else "",
-            "kick": self.kick,
         }
         for bit in range(3):
             settings[f"band{bit}"] = f"{self.vdd:g}" if band >> bit & 1 else "0"
-        text = deck(settings)
+        return settings
+
+    def operating_point(self, band, vctrl):
+        """Every node voltage of the loop deck with vctrl held."""
+        name = f"op_b{band}_{vctrl:.3f}".replace(".", "p")
+        text = deck(self.settings(band, "0", vctrl) | {"preset": "", "analysis": ".op", "output": "print all"})
         self.runs += 1
-        spice.run(text, self.folder, name, minutes=90)
+        log = spice.run(text, self.folder, name, minutes=30)
+        nodes = {}
+        for line in log.splitlines():
+            match = re.fullmatch(r"\s*([a-z_][\w.]*)\s*=\s*(\S+)\s*", line, re.I)
+            if match and "#" not in match[1] and match[1].lower() not in ("vctrl", "xpll.xlf.vc1"):
+                nodes[match[1].lower()] = float(match[2])
+        if not {"xpll.vbn", "ref", "vdd"} <= set(nodes):
+            raise spice.SimulationError(f"{name}: the operating point lacks the bias nodes")
+        return nodes
+
+    def simulate(self, name, band, ref, stop, vstart, start, forced=None):
+        """A transient from the state start, with vctrl and C1 at vstart and the ring kicked."""
+        state = dict(start) | {"vctrl": vstart, "xpll.xlf.vc1": vstart} | self.kick
+        if forced is not None:
+            state.pop("vctrl")
+        cards = [f"v({node})={volts:.6g}" for node, volts in sorted(state.items())]
+        preset = "\n".join(".ic " + " ".join(cards[index:index + 8]) for index in range(0, len(cards), 8))
+        settings = self.settings(band, ref, forced) | {
+            "preset": preset,
+            "analysis": f".save v(ref) v(fb) v(vctrl) v(ph0) i(vsupply)\n.tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g} uic",
+            "output": f"wrdata {name}.data v(ref) v(fb) v(vctrl) v(ph0) i(vsupply)",
+        }
+        self.runs += 1
+        spice.run(deck(settings), self.folder, name, minutes=90)
         return measure.read_wrdata(self.folder / f"{name}.data")
 
-    def frequency(self, band, vctrl):
-        wave = self.simulate(f"fit_b{band}_{vctrl:.3f}".replace(".", "p"), band, "0", FIT_STOP, vctrl, forced=vctrl)
+    def frequency(self, band, vctrl, start):
+        wave = self.simulate(f"fit_b{band}_{vctrl:.3f}".replace(".", "p"), band, "0", FIT_STOP, vctrl, start, forced=vctrl)
         hertz = measure.frequency(wave["time"], wave["v(ph0)"], self.vdd / 2, settle=FIT_SETTLE)
         print(f"fit: band {band} vctrl {vctrl:.3f} V -> {hertz / 1e6:.2f} MHz", flush=True)
         return hertz
@@ -63,26 +88,30 @@ class Bench:
 def fit(bench, first_band=4, attempts=4):
     """Band and vctrl for 800 MHz from the oscillator at this corner."""
     band = first_band
-    centre = bench.frequency(band, sum(WINDOW) / 2)
+    start = bench.operating_point(band, sum(WINDOW) / 2)
+    centre = bench.frequency(band, sum(WINDOW) / 2, start)
     band = min(7, max(0, band + round(math.log(TARGET_HZ / centre) / math.log(BAND_STEP))))
-    tried = []
+    tried = {}
     for _ in range(attempts):
-        low, high = (bench.frequency(band, volts) for volts in FIT_POINTS)
+        low, high = (bench.frequency(band, volts, start) for volts in FIT_POINTS)
         if high <= low:
             raise measure.MeasureError(f"band {band}: frequency does not rise with vctrl ({low:.4g} to {high:.4g} Hz)")
         gain = (high - low) / (FIT_POINTS[1] - FIT_POINTS[0])
-        volts = FIT_POINTS[0] + (TARGET_HZ - low) / gain
-        tried.append((band, volts))
-        step = -1 if volts > 1.15 else 1 if volts < 0.85 else 0
-        if step == 0 or not 0 <= band - step <= 7 or (band - step, None) in [(b, None) for b, _ in tried]:
+        tried[band] = (FIT_POINTS[0] + (TARGET_HZ - low) / gain, gain)
+
+        # move one band when the lock point sits far from vmid
+        volts = tried[band][0]
+        step = 1 if volts > 1.1 else -1 if volts < 0.9 else 0
+        if step == 0 or not 0 <= band + step <= 7 or band + step in tried:
             break
-        band -= step
-    band, volts = min(tried, key=lambda pair: abs(pair[1] - 1.0))
+        band += step
+    band = min(tried, key=lambda key: abs(tried[key][0] - 1.0))
+    volts, gain = tried[band]
     if not WINDOW[0] <= volts <= WINDOW[1]:
         raise measure.MeasureError(f"no band reaches 800 MHz inside the control window (best band {band} at {volts:.3f} V)")
 
     # refine once at the estimate
-    hertz = bench.frequency(band, volts)
+    hertz = bench.frequency(band, volts, start)
     volts += (TARGET_HZ - hertz) / gain
     return band, volts, gain
 
@@ -122,10 +151,10 @@ def main(argv=None):
         netlist = folder / "cells.spice"
         netlist.write_text(mixed_netlist(real))
         vdd = 1.8
-        kick = ".ic v(xpll.xring.x0.state)=0.5"
+        kick = {"xpll.xring.x0.state": 0.5}
     else:
         folder, header, netlist, vdd = spice.run_folder("loop"), spice.header(), spice.netlist(), spice.vdd()
-        kick = f".ic v(xpll.o0p)={vdd:g} v(xpll.o0n)={vdd - 0.45:.4g}"
+        kick = {"xpll.o0p": vdd, "xpll.o0n": vdd - 0.45}
     bench = Bench(folder, header, netlist, vdd, kick)
 
     # fit band and vctrl
@@ -133,7 +162,8 @@ def main(argv=None):
     print(f"fit: band {band}, vctrl {vlock:.4f} V for 800 MHz, {gain / 1e6:.1f} MHz/V", flush=True)
 
     # find the first fb edge with the reference held low
-    wave = bench.simulate("first_edge", band, "0", PRE_STOP, vlock)
+    start = bench.operating_point(band, vlock)
+    wave = bench.simulate("first_edge", band, "0", PRE_STOP, vlock, start)
     fb_edges = measure.edges(wave["time"], wave["v(fb)"], vdd / 2)
     if fb_edges.size == 0:
         raise measure.MeasureError("fb never rose before the reference was started")
@@ -144,7 +174,7 @@ def main(argv=None):
     period = 1 / REFERENCE_HZ
     ref = f"pulse(0 {vdd:g} {delay:.6g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})"
     stop = delay + args.cycles * period
-    wave = bench.simulate("closed", band, ref, stop, vlock)
+    wave = bench.simulate("closed", band, ref, stop, vlock, start)
 
     # judge the last reference cycles
     t = wave["time"]

@@ -43,17 +43,26 @@ def simulate(folder, name, band, vctrl, vdd, temp):
             wave.unlink()
         spice.run(deck(settings), folder, name, minutes=5)
 
-        # count edges on phase 0 after start-up
+        # count edges on phase 0 and on the ring after start-up
         data = measure.read_wrdata(wave)
-        rises = measure.edges(data["time"], data["v(ph0)"], vdd / 2)
-        measured = rises[rises > SETTLE]
+        time = data["time"]
+        ring = data["v(o0p)"] - data["v(o0n)"]
+        measured = measure.edges(time, ring, 0.0)
+        measured = measured[measured > SETTLE]
+        phase = measure.edges(time, data["v(ph0)"], vdd / 2)
+        phase = phase[phase > SETTLE]
         if measured.size >= CYCLES - 2:
-            return measure.frequency(data["time"], data["v(ph0)"], vdd / 2, settle=SETTLE)
+            if phase.size >= measured.size - 1:
+                return measure.frequency(time, data["v(ph0)"], vdd / 2, settle=SETTLE), True
+            # The converter can fall behind a ring that runs far above 800 MHz, so the ring itself is timed.
+            print(f"{name}: ph0 made {phase.size} edges against {measured.size} on the ring, "
+                  "timed on the ring nodes", flush=True)
+            return measure.frequency(time, ring, 0.0, settle=SETTLE), False
         if measured.size < 3:
             break
-        guess = 0.9 * measure.frequency(data["time"], data["v(ph0)"], vdd / 2, settle=SETTLE)
+        guess = 0.9 * measure.frequency(time, ring, 0.0, settle=SETTLE)
         print(f"{name}: {measured.size} cycles measured, running again for {CYCLES}", flush=True)
-    raise spice.SimulationError(f"{name}: {measured.size} rising edges on ph0 after start-up, {CYCLES - 2} needed")
+    raise spice.SimulationError(f"{name}: {measured.size} ring cycles after start-up, {CYCLES - 2} needed")
 
 
 def main():
@@ -64,10 +73,12 @@ def main():
 
     # sweep every band at both window ends
     table = {}
+    missed = 0
     for band in BANDS:
         for vctrl in WINDOW:
             name = f"band{band}_{int(vctrl * 1000)}mv"
-            table[band, vctrl] = simulate(folder, name, band, vctrl, vdd, temp)
+            table[band, vctrl], followed = simulate(folder, name, band, vctrl, vdd, temp)
+            missed += not followed
             print(f"band {band} at {vctrl} V: {table[band, vctrl] / 1e6:.1f} MHz", flush=True)
 
     low = [table[band, WINDOW[0]] for band in BANDS]
@@ -77,13 +88,13 @@ def main():
     # supply gain near 800 MHz
     band, vctrl = min(table, key=lambda point: abs(table[point] - 800e6))
     print(f"supply and temperature points at band {band}, {vctrl} V", flush=True)
-    raised = simulate(folder, "supply_high", band, vctrl, round(vdd + SUPPLY_STEP, 4), temp)
-    lowered = simulate(folder, "supply_low", band, vctrl, round(vdd - SUPPLY_STEP, 4), temp)
+    raised = simulate(folder, "supply_high", band, vctrl, round(vdd + SUPPLY_STEP, 4), temp)[0]
+    lowered = simulate(folder, "supply_low", band, vctrl, round(vdd - SUPPLY_STEP, 4), temp)[0]
     kvdd = (raised - lowered) / (2 * SUPPLY_STEP) / 1e6
 
     # drift toward the middle of the temperature range
     other = temp + TEMPERATURE_STEP if temp < 60 else temp - TEMPERATURE_STEP
-    moved = simulate(folder, "temperature", band, vctrl, vdd, other)
+    moved = simulate(folder, "temperature", band, vctrl, vdd, other)[0]
     drift = (moved - table[band, vctrl]) / table[band, vctrl] / (other - temp) * 1e6
 
     # report figures
@@ -93,6 +104,7 @@ def main():
     print(f"kvdd_mhz_per_v = {kvdd:.2f}")
     print(f"drift_ppm_per_k = {drift:.1f}")
     print(f"fine_ratio_min = {figures['fine_ratio_min']:.4f}")
+    print(f"converter_missed_points = {missed}")
     for band in BANDS:
         print(f"band{band}_low_mhz = {low[band] / 1e6:.2f}")
         print(f"band{band}_high_mhz = {high[band] / 1e6:.2f}")

@@ -1,0 +1,53 @@
+KETZO detector error flag check
+.include "${header}"
+.include "${netlist}"
+
+* two-inverter clock driver
+.subckt pfdflag_driver in out vdd vss
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends pfdflag_driver
+
+* supplies and controls
+.param shift_ps=0
+vsupply vdd 0 {vdd}
+venable en 0 {vdd}
+vpreset lf_preset 0 0
+vmid vmid 0 ${vmid}
+
+* reference and feedback clocks
+vref ref_source 0 pulse(0 {vdd} ${first} ${edge} ${edge} ${high} ${period})
+vfb fb_source 0 pulse(0 {vdd} {${first} + shift_ps * 1e-12} ${edge} ${edge} ${high} ${period})
+xdriveref ref_source ref vdd 0 pfdflag_driver
+xdrivefb fb_source fb vdd 0 pfdflag_driver
+
+* detector, pump and filter
+xbias en iref_ring iref_cp vdd 0 bias_ref
+xpfd ref fb up upb dn dnb phase_err vdd 0 pfd
+xcp up upb dn dnb vctrl lf_preset vmid en iref_cp vdd 0 chargepump
+xlf vctrl 0 loopfilter
+.ic v(vctrl)=${vstart} v(xlf.vc1)=${vstart}
+
+* ring bias input on iref_ring
+xringload iref_ring iref_ring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* logic input on phase_err
+xflagp flag_load phase_err vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xflagn flag_load phase_err 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.option method=trap
+.save v(ref) v(fb) v(up) v(dn) v(phase_err)
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach shift ${shifts}
+  alterparam shift_ps=$$shift
+  reset
+  tran ${step} ${stop} 0 ${step}
+  wrdata ${wave}_$$shift v(ref) v(fb) v(up) v(dn) v(phase_err)
+end
+.endc
+.end

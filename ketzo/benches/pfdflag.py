@@ -1,0 +1,119 @@
+"""Detector error flag check"""
+
+import string
+import sys
+import time as clock
+
+import numpy as np
+
+from .. import measure, spice
+
+ROOT = spice.ROOT
+PERIOD = 20e-9
+FIRST_EDGE = 5e-9
+EDGE = 80e-12
+STEP = 50e-12
+VSTART = 1.0
+VMID = 1.0
+
+# Two settling cycles, then eight held, of which the last six are sampled
+CYCLES = 10
+SAMPLED = 6
+
+# fb shift in ps and whether phase_err must read high
+CASES = ((-2000, True), (-100, False), (0, False), (100, False), (2000, True))
+
+
+def flag_samples(time, ref, flag, level, cycles=SAMPLED):
+    """Flag level at the middle of each of the last whole reference cycles, True where high."""
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise measure.MeasureError(f"cycles must be a positive whole number, not {cycles!r}")
+    cycles = int(cycles)
+    rises = measure.edges(time, ref, level)
+
+    # Check the flag against the time axis
+    try:
+        flag = np.asarray(flag, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasureError("the flag is not a list of numbers") from None
+    time = np.asarray(time, dtype=float)
+    if flag.shape != time.shape:
+        raise measure.MeasureError(f"time has {time.size} samples and the flag {flag.size}")
+    if not np.all(np.isfinite(flag)):
+        raise measure.MeasureError("the flag holds a value that is not finite")
+    if rises.size < cycles + 1:
+        raise measure.MeasureError(f"{max(rises.size - 1, 0)} whole reference cycles, {cycles} needed")
+
+    # Sample halfway between successive ref edges
+    middles = (rises[-cycles - 1:-1] + rises[-cycles:]) / 2
+    return np.interp(middles, time, flag) > level
+
+
+def simulate(folder):
+    stop = FIRST_EDGE + CYCLES * PERIOD + 4e-9
+    settings = {
+        "header": spice.header(), "netlist": spice.netlist(), "vmid": f"{VMID:g}", "vstart": f"{VSTART:g}",
+        "first": f"{FIRST_EDGE:.6g}", "edge": f"{EDGE:.6g}", "high": f"{PERIOD / 2 - EDGE:.6g}",
+        "period": f"{PERIOD:.6g}", "step": f"{STEP:.6g}", "stop": f"{stop:.6g}",
+        "shifts": " ".join(str(shift) for shift, _ in CASES), "wave": "pfdflag",
+    }
+    deck = string.Template((ROOT / "benches" / "pfdflag.sp").read_text()).substitute(settings)
+    spice.run(deck, folder, "pfdflag", minutes=5)
+    return {shift: measure.read_wrdata(folder / f"pfdflag_{shift}") for shift, _ in CASES}
+
+
+def case_figures(wave, vdd):
+    """Offset of fb at the pins and the flag samples of one case."""
+    for name in ("time", "v(ref)", "v(fb)", "v(phase_err)"):
+        if name not in wave:
+            raise measure.MeasureError(f"the waveform has no {name}")
+    time = wave["time"]
+
+    # Check that every cycle ran
+    ref_edges = measure.edges(time, wave["v(ref)"], vdd / 2)
+    fb_edges = measure.edges(time, wave["v(fb)"], vdd / 2)
+    if ref_edges.size != CYCLES + 1 or fb_edges.size != CYCLES + 1:
+        raise measure.MeasureError(f"{ref_edges.size} ref and {fb_edges.size} fb edges, {CYCLES + 1} expected")
+    errors, counts = measure.phase_errors(ref_edges, fb_edges)
+    if np.any(counts[-SAMPLED:] != 1):
+        raise measure.MeasureError("a sampled cycle does not hold exactly one fb edge")
+
+    samples = flag_samples(time, wave["v(ref)"], wave["v(phase_err)"], vdd / 2)
+    return float(np.mean(errors[-SAMPLED:])), samples
+
+
+def main():
+    started = clock.monotonic()
+    folder, vdd = spice.run_folder("pfdflag"), spice.vdd()
+    print(f"pfdflag at corner {spice.corner() or 'unnamed'}, vdd {vdd:g} V", flush=True)
+    waves = simulate(folder)
+
+    # Compare every case with its expected level
+    wrong, high = 0, {}
+    for shift, expected in CASES:
+        offset, samples = case_figures(waves[shift], vdd)
+        high[shift] = float(np.mean(samples))
+        if np.any(samples != expected):
+            wrong += 1
+        pattern = "".join("1" if sample else "0" for sample in samples)
+        print(f"fb shift {shift:+d} ps: {offset * 1e12:+.1f} ps at the pins, phase_err {pattern}, "
+              f"expected {'high' if expected else 'low'}", flush=True)
+
+    figures = {
+        "flag_errors": wrong,
+        "flag_late_high": high[2000],
+        "flag_early_high": high[-2000],
+        "flag_zero_high": high[0],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"pfdflag took {clock.monotonic() - started:.1f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"pfdflag: {error}", file=sys.stderr)
+        sys.exit(1)
