@@ -33,7 +33,7 @@ lock:
 
 # tuning curves at the typical corner
 tuning:
-	$(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/tuning
+	KETZO_TUNING_POINTS=5 $(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/tuning
 	@mkdir -p doc/plots
 	cp "$$(find build/tuning -name tuning.png | head -n 1)" doc/plots/tuning_tt.png
 

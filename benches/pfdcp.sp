@@ -15,7 +15,6 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
 vpreset lf_preset 0 0
-vmid vmid 0 ${vmid}
 
 * reference and feedback clocks
 vref ref_source 0 pulse(0 {vdd} ${first} ${edge} ${edge} ${high} ${period})
@@ -30,8 +29,8 @@ xcp up upb dn dnb vctrl lf_preset vmid en iref_cp vdd 0 chargepump
 xlf vctrl 0 loopfilter
 .ic v(vctrl)={vstart} v(xlf.vc1)={vstart}
 
-* ring bias input on iref_ring
-xringload iref_ring iref_ring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ring bias, the source of vmid and the load of iref_ring and vctrl
+xrb vctrl 0 0 0 en iref_ring vbn vlow vmid vdd 0 ring_bias
 
 * logic input on phase_err
 xflagp flag_load phase_err vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

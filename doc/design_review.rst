@@ -94,7 +94,8 @@ and the open part is on the pending list (signoff/pending).
      - high
      - The PFD also samples dn 1 ns after each fb edge, retimes that flag to ref and ORs
        it into phase_err.
-     - See the pfd notes below.
+     - The project row phase_err_both_signs (pfdflag bench) at tt, ss and ff: fb 2 ns
+       early and 2 ns late must raise the flag, 0 and 100 ps either way must not.
    * - S2
      - The jitter figure left out the bias, reference and replica noise, which can add
        about 12 ps through the gain from bias current to frequency.
@@ -107,11 +108,15 @@ and the open part is on the pending list (signoff/pending).
        margin figure. An 8 MHz servo costs 14 degrees at 2 MHz.
      - high
      - The servo must reach at least 60 MHz at every corner, and the model must carry
-       the fitted lag.
-     - See the ring notes below.
+       the fitted lag. A 100 fF capacitor on vpl makes it the dominant pole.
+     - An AC analysis of the closed servo in a scratch deck gave 209 to 364 MHz over
+       tt, ss, ff and bands 0 and 7 (doc/ring_oscillator.md). No bench row holds it yet,
+       and the model's lag is not built.
    * - S4
      - A loop calibrated at -40 C and heated to 125 C without a restart drifts 9.9% at
        0.06% per K, beyond the 9% fine range.
      - medium
      - Size the fine range for the search error plus 165 K of drift, or cut the drift.
-     - See the ring notes below.
+     - Still open. The vco bench measures a least fine ratio of 1.24 at ss (about 11%
+       each way) and a drift of 911 ppm/K at tt and 4374 ppm/K at ff, so the case holds
+       against the schematic. It is on the pending list.

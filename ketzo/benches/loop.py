@@ -138,7 +138,7 @@ def main(argv=None):
     parser.add_argument("--behavioural", action="store_true", help="run on the stand-ins in circuits/behavioural")
     parser.add_argument("--real", default="", help="with --behavioural: blocks, separated by commas, taken from circuits/ instead")
     parser.add_argument("--cycles", type=int, default=110, help="reference cycles after the first reference edge")
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--plot", help="write the lock transient to this PNG instead of the run folder")
     args = parser.parse_args(argv)
     started = time.monotonic()
 
@@ -190,8 +190,7 @@ def main(argv=None):
     current = -np.trapezoid(wave["i(vsupply)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
     power = current * vdd
 
-    if args.plot:
-        plot(Path(args.plot), ref_edges, errors, t, wave["v(vctrl)"], bench)
+    plot(Path(args.plot) if args.plot else bench.folder / "lock.png", ref_edges, errors, t, wave["v(vctrl)"], spice.corner() or "stand-ins")
     print(f"initial_phase_err_ps = {errors[0] * 1e12:.1f}")
     print(f"final_phase_err_ps = {np.nanmean(last) * 1e12:.2f}")
     print(f"phase_wander_ps = {np.nanmax(np.abs(last - np.nanmean(last))) * 1e12:.2f}")
@@ -205,7 +204,7 @@ def main(argv=None):
     return 0
 
 
-def plot(path, ref_edges, errors, t, vctrl, bench):
+def plot(path, ref_edges, errors, t, vctrl, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -214,6 +213,7 @@ def plot(path, ref_edges, errors, t, vctrl, bench):
     centres = ref_edges[1:1 + errors.size] * 1e6
     upper.plot(centres, errors * 1e12, ".-", markersize=3)
     upper.set_ylabel("phase error (ps)")
+    upper.set_title(f"Lock at 800 MHz, {corner}")
     upper.grid(True, alpha=0.3)
     lower.plot(t * 1e6, vctrl)
     lower.set_ylabel("vctrl (V)")

@@ -17,7 +17,7 @@ EDGE = 80e-12
 # Step far finer than 50 a cycle, because the figure rests on charges under 1 fC.
 # A 20 ps step moved it by up to 7 ps at ff.
 STEP = 10e-12
-VMID = 1.0
+
 
 # Settle for three cycles at zero offset, then measure at zero, early and late fb
 STEP_OFFSET = 300e-12
@@ -60,7 +60,7 @@ def simulate(folder, vdd):
     capacitors = filter_capacitors()
     stop = FIRST_EDGE + (len(OFFSETS) - 0.5) * PERIOD
     settings = {
-        "header": spice.header(), "netlist": spice.netlist(), "vmid": f"{VMID:g}",
+        "header": spice.header(), "netlist": spice.netlist(),
         "first": f"{FIRST_EDGE:.6g}", "edge": f"{EDGE:.6g}", "high": f"{PERIOD / 2 - EDGE:.6g}",
         "period": f"{PERIOD:.6g}", "fb_points": fb_points(vdd), "step": f"{STEP:.6g}", "stop": f"{stop:.6g}",
         "levels": " ".join(f"{level:g}" for level in LEVELS), "saved": " ".join(capacitors),

@@ -2,7 +2,7 @@
 
 import string
 import sys
-import time as clock
+from time import monotonic
 
 import numpy as np
 
@@ -12,9 +12,10 @@ ROOT = spice.ROOT
 PERIOD = 20e-9
 FIRST_EDGE = 5e-9
 EDGE = 80e-12
+# A 50 ps ceiling resolves the 100 ps offsets. 20 ps gave the same flags at tt in twice the time.
 STEP = 50e-12
 VSTART = 1.0
-VMID = 1.0
+
 
 # Two settling cycles, then eight held, of which the last six are sampled
 CYCLES = 10
@@ -52,7 +53,7 @@ def flag_samples(time, ref, flag, level, cycles=SAMPLED):
 def simulate(folder):
     stop = FIRST_EDGE + CYCLES * PERIOD + 4e-9
     settings = {
-        "header": spice.header(), "netlist": spice.netlist(), "vmid": f"{VMID:g}", "vstart": f"{VSTART:g}",
+        "header": spice.header(), "netlist": spice.netlist(), "vstart": f"{VSTART:g}",
         "first": f"{FIRST_EDGE:.6g}", "edge": f"{EDGE:.6g}", "high": f"{PERIOD / 2 - EDGE:.6g}",
         "period": f"{PERIOD:.6g}", "step": f"{STEP:.6g}", "stop": f"{stop:.6g}",
         "shifts": " ".join(str(shift) for shift, _ in CASES), "wave": "pfdflag",
@@ -83,31 +84,31 @@ def case_figures(wave, vdd):
 
 
 def main():
-    started = clock.monotonic()
+    started = monotonic()
     folder, vdd = spice.run_folder("pfdflag"), spice.vdd()
     print(f"pfdflag at corner {spice.corner() or 'unnamed'}, vdd {vdd:g} V", flush=True)
     waves = simulate(folder)
 
     # Compare every case with its expected level
-    wrong, high = 0, {}
+    failing, high = 0, {}
     for shift, expected in CASES:
         offset, samples = case_figures(waves[shift], vdd)
         high[shift] = float(np.mean(samples))
         if np.any(samples != expected):
-            wrong += 1
+            failing += 1
         pattern = "".join("1" if sample else "0" for sample in samples)
         print(f"fb shift {shift:+d} ps: {offset * 1e12:+.1f} ps at the pins, phase_err {pattern}, "
               f"expected {'high' if expected else 'low'}", flush=True)
 
     figures = {
-        "flag_errors": wrong,
+        "flag_errors": failing,
         "flag_late_high": high[2000],
         "flag_early_high": high[-2000],
         "flag_zero_high": high[0],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"pfdflag took {clock.monotonic() - started:.1f} s", flush=True)
+    print(f"pfdflag took {monotonic() - started:.1f} s", flush=True)
     return 0
 
 

@@ -71,11 +71,15 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     print(f"vco bench at corner {spice.corner() or '?'}, vdd {vdd} V, {temp} C", flush=True)
 
-    # sweep every band at both window ends
+    # sweep every band at both window ends, and inside it for a tuning plot
+    points = int(os.environ.get("KETZO_TUNING_POINTS", "2"))
+    if points < 2:
+        raise spice.SimulationError("KETZO_TUNING_POINTS must be 2 or more")
+    sweep = [round(WINDOW[0] + (WINDOW[1] - WINDOW[0]) * index / (points - 1), 4) for index in range(points)]
     table = {}
     missed = 0
     for band in BANDS:
-        for vctrl in WINDOW:
+        for vctrl in sweep:
             name = f"band{band}_{int(vctrl * 1000)}mv"
             table[band, vctrl], followed = simulate(folder, name, band, vctrl, vdd, temp)
             missed += not followed
@@ -97,6 +101,8 @@ def main():
     moved = simulate(folder, "temperature", band, vctrl, vdd, other)[0]
     drift = (moved - table[band, vctrl]) / table[band, vctrl] / (other - temp) * 1e6
 
+    plot(folder / "tuning.png", table, sweep, spice.corner())
+
     # report figures
     print(f"fmin_mhz = {figures['fmin_mhz']:.2f}")
     print(f"fmax_mhz = {figures['fmax_mhz']:.2f}")
@@ -109,6 +115,25 @@ def main():
         print(f"band{band}_low_mhz = {low[band] / 1e6:.2f}")
         print(f"band{band}_high_mhz = {high[band] / 1e6:.2f}")
     return 0
+
+
+def plot(path, table, sweep, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for band in BANDS:
+        axes.plot(sweep, [table[band, vctrl] / 1e6 for vctrl in sweep], "o-", markersize=3, label=f"band {band}")
+    axes.axhspan(600, 800, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(f"Tuning curves, {corner or 'corner'} (schematic)")
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    print(f"wrote {path}", flush=True)
 
 
 if __name__ == "__main__":
