@@ -2,8 +2,8 @@
 
 .subckt loopfilter vctrl vss
 
-* R1 17 kOhm, 52 squares and two heads
-xr1 vctrl vc1 vss sky130_fd_pr__res_high_po w=1.41 l=72.5
+* R1 17 kOhm at the width of Rdeg in ring_bias, so their ratio holds over process
+xr1 vctrl vc1 vss sky130_fd_pr__res_high_po w=0.69 l=34.9
 
 * C1 30 pF, four 7.5 pF plates
 xc1a vc1 vss sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1

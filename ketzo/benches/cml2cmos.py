@@ -1,8 +1,8 @@
 """cml2cmos duty trim, delay and power at 800 MHz"""
 
 import string
-import sys
 
+from . import command
 from .. import measure, spice
 
 ROOT = spice.ROOT
@@ -66,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"cml2cmos bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("cml2cmos bench", main)

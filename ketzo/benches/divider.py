@@ -1,10 +1,10 @@
 """Divider count, delay, power and clock load"""
 
 import string
-import sys
 
 import numpy as np
 
+from . import command, print_figures
 from .. import measure, spice
 
 ROOT = spice.ROOT
@@ -125,14 +125,9 @@ def main():
                     figures[figure] = (charge(time, wave[source], start, stop) - bare) / (cycles * vdd) * 1e15
 
     print(f"count_errors = {count_errors}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"divider: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("divider bench", main)

@@ -1,8 +1,8 @@
 """duty_det decision after 32 reference cycles, and its offset"""
 
 import string
-import sys
 
+from . import command
 from .. import measure, spice
 
 ROOT = spice.ROOT
@@ -82,8 +82,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"duty_det bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("duty_det bench", main)

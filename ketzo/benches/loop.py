@@ -5,12 +5,12 @@ import math
 import os
 import re
 import string
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
+from . import command
 from .. import measure, spice
 
 ROOT = spice.ROOT
@@ -226,8 +226,4 @@ def plot(path, ref_edges, errors, t, vctrl, corner):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasureError, spice.SimulationError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("loop bench", main)

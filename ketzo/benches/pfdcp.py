@@ -2,10 +2,10 @@
 
 import re
 import string
-import sys
 
 import numpy as np
 
+from . import command, print_figures
 from .. import measure, spice
 
 ROOT = spice.ROOT
@@ -133,14 +133,9 @@ def main():
             figures["reset_pulse_ps"] = overlaps[zero] * 1e12
 
     figures["static_phase_err_ps"] = measure.worst_magnitude(errors)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"pfdcp: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("pfdcp bench", main)

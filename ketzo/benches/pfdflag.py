@@ -1,11 +1,11 @@
 """Detector error flag check"""
 
 import string
-import sys
 from time import monotonic
 
 import numpy as np
 
+from . import command, print_figures
 from .. import measure, spice
 
 ROOT = spice.ROOT
@@ -106,15 +106,10 @@ def main():
         "flag_early_high": high[-2000],
         "flag_zero_high": high[0],
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    print_figures(figures)
     print(f"pfdflag took {monotonic() - started:.1f} s", flush=True)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"pfdflag: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("pfdflag bench", main)

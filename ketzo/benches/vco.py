@@ -2,8 +2,8 @@
 
 import os
 import string
-import sys
 
+from . import command
 from .. import measure, spice
 
 ROOT = spice.ROOT
@@ -137,8 +137,4 @@ def plot(path, table, sweep, corner):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("vco bench", main)

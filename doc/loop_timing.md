@@ -1,0 +1,9 @@
+# Closed-loop run time
+
+The loop bench runs the whole transistor deck (756 MOSFETs after flattening) at 800 MHz with N = 16. It first measures the oscillator at the run's corner, then finds the first fb edge with the reference held low, and then closes the loop with the reference 1 ns late for 110 reference cycles (2.2 us of simulated time) with a 25 ps ceiling on the time step.
+
+| Corner | Oscillator fit | Operating points and first edge | Closed loop | Whole bench | Run |
+|---|---|---|---|---|---|
+| tt | 5 min (4 runs of 45 ns) | 2 min | 48 min | 54.5 min | `signoff sim signoff/ketzo.toml loop --corner tt`, schematic |
+
+The whole bench at tt takes 54.5 minutes, which is over the 20 minutes that the plan allows before the two-run form (a settling run on a behavioural oscillator and divider fitted at the corner, and ten reference cycles on transistors alone) replaces it, and over the 30 minutes a corner that the specification names. The closed run costs about 1.2 s of CPU time for each nanosecond simulated, on one core. The three corners run side by side in CI, so the bench adds about one hour to a CI run on a machine with three or more free cores.
