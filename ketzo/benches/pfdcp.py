@@ -67,7 +67,7 @@ def simulate(folder, vdd):
         "filter_current": " + ".join(capacitors), "wave": "pfdcp",
     }
     deck = string.Template((ROOT / "benches" / "pfdcp.sp").read_text()).substitute(settings)
-    spice.run(deck, folder, "pfdcp", minutes=10)
+    spice.run(deck, folder, "pfdcp", minutes=20)
     return {level: measure.read_wrdata(folder / f"pfdcp_{level:g}") for level in LEVELS}
 
 

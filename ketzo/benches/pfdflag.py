@@ -59,7 +59,7 @@ def simulate(folder):
         "shifts": " ".join(str(shift) for shift, _ in CASES), "wave": "pfdflag",
     }
     deck = string.Template((ROOT / "benches" / "pfdflag.sp").read_text()).substitute(settings)
-    spice.run(deck, folder, "pfdflag", minutes=5)
+    spice.run(deck, folder, "pfdflag", minutes=20)
     return {shift: measure.read_wrdata(folder / f"pfdflag_{shift}") for shift, _ in CASES}
 
 

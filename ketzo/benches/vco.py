@@ -41,7 +41,7 @@ def simulate(folder, name, band, vctrl, vdd, temp):
             settings[f"band{bit}"] = vdd if band >> bit & 1 else 0
         if wave.exists():
             wave.unlink()
-        spice.run(deck(settings), folder, name, minutes=5)
+        spice.run(deck(settings), folder, name, minutes=30)
 
         # count edges on phase 0 and on the ring after start-up
         data = measure.read_wrdata(wave)
