@@ -21,6 +21,10 @@ WINDOW = (0.8, 1.2)
 FIT_POINTS = (0.9, 1.1)
 HELD_CYCLES = 50
 
+# Newton iterations the closed run may take. The tt run needs about half a million;
+# a corner that would need more is not run, so that CI keeps to its time.
+ITERATION_BUDGET = 800_000
+
 # time step: 50 a cycle at 800 MHz
 STEP = 25e-12
 FIT_STOP = 45e-9
@@ -72,10 +76,14 @@ class Bench:
         settings = self.settings(band, ref, forced) | {
             "preset": preset,
             "analysis": f".save v(ref) v(fb) v(vctrl) v(ph0) i(vsupply)\n.tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g} uic",
-            "output": f"wrdata {name}.data v(ref) v(fb) v(vctrl) v(ph0) i(vsupply)",
+            "output": f"wrdata {name}.data v(ref) v(fb) v(vctrl) v(ph0) i(vsupply)\nrusage all",
         }
         self.runs += 1
-        spice.run(deck(settings), self.folder, name, minutes=90)
+        log = spice.run(deck(settings), self.folder, name, minutes=90)
+        found = re.findall(r"Transient iterations\s*=\s*(\d+)", log)
+        if len(found) != 1:
+            raise spice.SimulationError(f"{name}: the log gives no count of transient iterations")
+        self.iterations = int(found[0])
         return measure.read_wrdata(self.folder / f"{name}.data")
 
     def frequency(self, band, vctrl, start):
@@ -170,8 +178,15 @@ def main(argv=None):
     delay = fb_edges[0] + 1e-9
     print(f"first fb edge at {fb_edges[0] * 1e9:.3f} ns; reference starts at {delay * 1e9:.3f} ns", flush=True)
 
-    # close the loop with the reference 1 ns late
+    # skip a closed run that would exceed the iteration budget
     period = 1 / REFERENCE_HZ
+    estimate = bench.iterations / PRE_STOP * (delay + args.cycles * period)
+    print(f"first-edge run: {bench.iterations} iterations, closed run estimated at {estimate / 1e6:.2f} million", flush=True)
+    if estimate > ITERATION_BUDGET:
+        raise spice.SimulationError(f"the closed run would take about {estimate / 1e6:.2f} million iterations at this corner, "
+                                    f"over the budget of {ITERATION_BUDGET / 1e6:.2f} million, so it was not run")
+
+    # close the loop with the reference 1 ns late
     ref = f"pulse(0 {vdd:g} {delay:.6g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})"
     stop = delay + args.cycles * period
     wave = bench.simulate("closed", band, ref, stop, vlock, start)
@@ -198,6 +213,7 @@ def main(argv=None):
     print(f"vctrl_fit_v = {vlock:.4f}")
     print(f"vctrl_final_v = {np.mean(wave['v(vctrl)'][inside]):.4f}")
     print(f"simulations = {bench.runs}")
+    print(f"closed_iterations = {bench.iterations}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"lock_held = {int(held)}")
