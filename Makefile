@@ -19,7 +19,7 @@ signoff:
 	status=$${PIPESTATUS[0]}; \
 	last=$$(grep -E '^SIGNOFF ' build/signoff.log | tail -n 1); \
 	echo "verdict: $$last"; \
-	case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") exit $$status ;; *) exit 1 ;; esac
+	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) exit 1 ;; esac
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -118,5 +118,5 @@ and the open part is on the pending list (signoff/pending).
      - medium
      - Size the fine range for the search error plus 165 K of drift, or cut the drift.
      - Still open. The vco bench measures a least fine ratio of 1.24 at ss (about 11%
-       each way) and a drift of 911 ppm/K at tt and 4374 ppm/K at ff, so the case holds
+       each way) and a drift of 914 ppm/K at tt and 4456 ppm/K at ff, so the case holds
        against the schematic. It is on the pending list.

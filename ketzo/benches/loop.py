@@ -21,7 +21,7 @@ WINDOW = (0.8, 1.2)
 FIT_POINTS = (0.9, 1.1)
 HELD_CYCLES = 50
 
-# Newton iterations the closed run may take. The tt run needs about half a million;
+# Newton iterations the closed run may take. The tt and ss runs took about half a million;
 # a corner that would need more is not run, so that CI keeps to its time.
 ITERATION_BUDGET = 800_000
 

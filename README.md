@@ -18,7 +18,30 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with the plan's estimated wire loads (nothing is extracted yet), measured by `signoff run signoff/ketzo.toml` in the CI run of the commit that added this table (`.ci/run` on a clean clone, 2026-12-21). The pump figure is the worst of 8 mismatch samples at each corner.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 at 0.8 V | at most 600 MHz | 491.1 | 508.5 | 506.8 | vco |
+| Highest frequency, band 7 at 1.2 V | at least 800 MHz | 1601.7 | 1345.2 | 1998.2 | vco |
+| Least band overlap | at least 10% | 68.1 | 58.8 | 75.4 | vco |
+| Least fine ratio, f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.352 | 1.236 | 1.498 | vco |
+| Supply gain near 800 MHz (MHz/V) | no limit of its own | -144.6 | -44.1 | -406.1 | vco |
+| Drift at fixed codes (ppm/K) | plan: 600 | 914 | 60 | 4456 | vco |
+| Static phase error, worst of 8 samples | at most 100 ps | 20.4 | -23.2 | 24.2 | pfdcp |
+| phase_err wrong for fb 2 ns early, 100 ps early, aligned, 100 ps late, 2 ns late | 0 cases | 0 | 0 | 0 | pfdflag |
+| Lock held at 800 MHz (N = 16), whole transistor loop | 1 | 1 | 1 | not run | loop |
+| Phase error over the last 50 cycles, mean | within 250 ps | 14.1 ps | -1.1 ps | not run | loop |
+| Phase error wander about its mean | under 20 ps | 10.9 ps | 14.4 ps | not run | loop |
+| Power at 800 MHz with 30 fF on every phase | at most 16 mW at tt | 7.05 mW | not set | not set | loop |
+
+The closed loop at ff is not run: its deck runs about five times slower a simulated nanosecond than at tt, so the bench stops before the closed run (doc/loop_timing.md) and the row stays on the pending list. The rows of the model, the logic, the flow and the duty and phases benches are not built yet. `signoff/pending` lists every open row and part with its reason.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+The lock transient above comes from the loop bench at tt (`signoff sim signoff/ketzo.toml loop --corner tt`, schematic, before R1 moved to the width of Rdeg), with the reference started 1 ns late. The tuning curves below come from the vco bench at tt, at the two ends of the control window (`make tuning` adds three points inside it).
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 ## Getting started
 
