@@ -23,8 +23,9 @@ and the open part is on the pending list (signoff/pending).
      - The pump current and I0 are mirrored from one reference (bias_ref), and R1 and
        Rdeg are res_high_po of one width, so the loop gain is a ratio of currents and
        of resistors. C1/C2 = 40.
-     - The loop bench locks with the real blocks at tt, ss and ff. The phase margin
-       row needs the model, which is not built yet.
+     - The loop bench locks with the real blocks at tt and ss in CI (schematic). At ff
+       the closed run is over the bench's iteration budget and is not run. The phase
+       margin row needs the model, which is not built yet.
    * - R2
      - Linear band steps gave a first step of 1.186 and only 5.5% overlap when
        Kvco/f was 20% low.
@@ -82,7 +83,10 @@ and the open part is on the pending list (signoff/pending).
      - The closed-loop transistor run was estimated at 28 minutes a corner.
      - medium
      - The tt run is timed and recorded. Over 20 minutes, the two-run form is used.
-     - The loop bench prints run_minutes at every corner (doc/loop_timing.md).
+     - The loop bench prints run_minutes and its iteration count. The tt run took 54.5
+       minutes, over the 20 minute mark, and ff would take about four hours, so the bench
+       refuses a closed run over 0.8 million iterations (doc/loop_timing.md). The two-run
+       form is not built yet.
    * - R11
      - Presetting only vctrl leaves a frequency step that C1 pulls back within 15 ns.
      - medium

@@ -54,10 +54,6 @@ def vdd():
         raise SimulationError("SIGNOFF_VDD is not set to a number") from None
 
 
-def include_line(path):
-    return f'.include "{Path(path).resolve()}"'
-
-
 def run(deck, folder, name, minutes=30):
     """Write deck (a whole ngspice deck, title first) to folder/name.sp, run it, and return the log text."""
     folder = Path(folder)
