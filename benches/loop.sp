@@ -14,6 +14,7 @@ xdriver ref_source ref vdd_driver 0 loop_driver
 
 * codes: N = 16, trim at mid code
 ven en 0 ${vdd}
+vfast fast 0 0
 vpreset lf_preset 0 0
 vn0 n0 0 0
 vn1 n1 0 0
@@ -28,7 +29,7 @@ vtrim1 dtrim1 0 0
 vtrim2 dtrim2 0 0
 vtrim3 dtrim3 0 ${vdd}
 
-xpll ref en lf_preset n0 n1 n2 n3 n4 band0 band1 band2 dtrim0 dtrim1 dtrim2 dtrim3
+xpll ref en fast lf_preset n0 n1 n2 n3 n4 band0 band1 band2 dtrim0 dtrim1 dtrim2 dtrim3
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 fb phase_err duty_hi vctrl vdd 0 ketzo_pll
 
 * 30 fF on every phase

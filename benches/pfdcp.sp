@@ -14,6 +14,7 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 .param vstart=1.0
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
+vfast fast 0 0
 vpreset lf_preset 0 0
 
 * reference and feedback clocks
@@ -23,7 +24,7 @@ xdriveref ref_source ref vdd 0 pfdcp_driver
 xdrivefb fb_source fb vdd 0 pfdcp_driver
 
 * detector, pump and filter
-xbias en iref_ring iref_cp vdd 0 bias_ref
+xbias en fast iref_ring iref_cp vdd 0 bias_ref
 xpfd ref fb up upb dn dnb phase_err vdd 0 pfd
 xcp up upb dn dnb vctrl lf_preset vmid en iref_cp vdd 0 chargepump
 xlf vctrl 0 loopfilter

@@ -6,6 +6,7 @@ KETZO oscillator at one band and control voltage
 * supply and codes
 vsupply vdd 0 ${vdd}
 ven en 0 ${vdd}
+vfast fast 0 0
 vband0 band0 0 ${band0}
 vband1 band1 0 ${band1}
 vband2 band2 0 ${band2}
@@ -16,7 +17,7 @@ vtrim3 dtrim3 0 ${vdd}
 vcontrol vctrl 0 ${vctrl}
 
 * reference, with the pump's share sunk in a diode like the pump's own
-xbias en iref_ring iref_cp vdd 0 bias_ref
+xbias en fast iref_ring iref_cp vdd 0 bias_ref
 xcpdiode iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * oscillator

@@ -1,6 +1,6 @@
 * KETZO constant-gm bias reference
 
-.subckt bias_ref en iref_ring iref_cp vdd vss
+.subckt bias_ref en fast iref_ring iref_cp vdd vss
 
 * enable inverter
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

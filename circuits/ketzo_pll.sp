@@ -1,10 +1,10 @@
 * KETZO top level
 
-.subckt ketzo_pll ref en lf_preset n0 n1 n2 n3 n4 band0 band1 band2 dtrim0 dtrim1 dtrim2 dtrim3
+.subckt ketzo_pll ref en fast lf_preset n0 n1 n2 n3 n4 band0 band1 band2 dtrim0 dtrim1 dtrim2 dtrim3
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 fb phase_err duty_hi vctrl vdd vss
 
 * reference currents and ring bias
-xbias en iref_ring iref_cp vdd vss bias_ref
+xbias en fast iref_ring iref_cp vdd vss bias_ref
 xrb vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd vss ring_bias
 
 * ring, placed 0 4 1 3 2
