@@ -4,22 +4,28 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ketzo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending lock tuning behavioural clean
+.PHONY: test unit signoff pending lock tuning behavioural crossings clean
 
 test: unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# run every bench at every corner and judge it
+# run every bench of every configuration at every corner and judge it
 signoff:
 	@mkdir -p build
-	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; \
-	status=$${PIPESTATUS[0]}; \
-	last=$$(grep -E '^SIGNOFF ' build/signoff.log | tail -n 1); \
-	echo "verdict: $$last"; \
-	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) exit 1 ;; esac
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  code=$${PIPESTATUS[0]}; \
+	  last=$$(grep -E '^SIGNOFF ' build/signoff-$$name.log | tail -n 1); \
+	  echo "verdict of $$name: $$last"; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$code -eq 0 ] || status=1 ;; *) status=1 ;; esac; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -36,6 +42,19 @@ tuning:
 	KETZO_TUNING_POINTS=5 $(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/tuning
 	@mkdir -p doc/plots
 	cp "$$(find build/tuning -name tuning.png | head -n 1)" doc/plots/tuning_tt.png
+
+# each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
+CROSSINGS_BENCHES ?= divider cml2cmos duty_det pfdflag pfdcp vco
+CROSSINGS_CORNERS ?= ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
+JOBS ?= $(shell nproc)
+crossings:
+	@mkdir -p build
+	-$(SIGNOFF) sim sweeps/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 1 -j $(JOBS) \
+	  --out build/crossings 2>&1 | tee build/crossings.log
+	$(PYTHON) -m ketzo.crossings --log build/crossings.log --table build/crossings/spec/table.md \
+	  --benches "$(CROSSINGS_BENCHES)" --corners "$(CROSSINGS_CORNERS)" \
+	  --command "signoff sim sweeps/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 1" \
+	  --out doc/crossings.md
 
 # the same loop on the behavioural stand-ins
 behavioural:
