@@ -1,0 +1,94 @@
+# Loop model
+
+The loop model (ketzo/model.py) describes the KETZO loop once a reference cycle. The PFD and pump deliver one current pulse a cycle, as wide as the phase error, so the loop is a sampled system and its margin and transfers are taken in the z-domain. The model is pure Python with NumPy. Every parameter comes from block benches at the run's corner through five dataclasses, and the model holds no figure of its own.
+
+Phase error is t_fb - t_ref in seconds, positive when fb is late, as `ketzo.measure.phase_errors` gives it. Frequencies are in Hz, currents in A and voltages in V.
+
+## Parameters
+
+| Class | Field | Unit | Meaning |
+|---|---|---|---|
+| Oscillator | vctrl | V | the three control voltages of the table (0.8, 1.0 and 1.2 V) |
+| | hertz | Hz | for each band, the measured frequencies at those three points |
+| | servo_hz | Hz | pole of the frequency response to a small vctrl step, the smallest over the bands |
+| | kvdd | Hz/V | supply gain near 800 MHz |
+| | drift | relative | change of frequency at fixed codes from the corner's temperature to -40 C and to 125 C |
+| Pump | up, down | A | UP and DN currents |
+| | reset | s | time for which UP and DN are both on after the later edge of a cycle (0 unless given) |
+| Filter | r1, c1, c2 | Ohm, F | R1 in series with C1, C2 across, at the run's corner |
+| Loop | band, n, fref | | band in use, divide ratio (need not be whole) and reference frequency |
+| State | error, vctrl, vc1, offset | s, V, V | a run's own state at the first compared cycle (see Step response) |
+
+The model bench (ketzo/benches/model.py) fills these at the run's corner. It runs the oscillator deck at each band and table point, fits the servo pole from a vctrl step, reads the pump currents at 1.0 V, fits R1, C1 and C2 to the admittance of the loopfilter cell, and takes kvdd and the drift at the lock point. Each class checks its input and raises `ModelError` on a value that is missing, not a number, out of range, a band without a table, or a curve that does not rise over the table.
+
+## Loop gain
+
+Each band's frequency is the quadratic through its three points, so the tuning gain Kvco(vctrl) follows the measured curve. The filter impedance from the pump to vctrl is
+
+    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 Cs)),   Cs = C1 C2 / (C1 + C2)
+
+and the servo pole is P(s) = 1 / (1 + s / (2 pi servo_hz)). The continuous loop gain is Lc(s) = Icp Kvco Z(s) P(s) / (s N), with Icp the mean of UP and DN.
+
+The pump is taken as one charge Icp e at each reference edge. The kernel Icp Kvco Z(s) P(s) / (s N fref) maps that charge to the fb time error, and its samples at n T (n = 1, 2, ...) give the sampled loop gain L(z) by impulse invariance. The kernel is zero at t = 0, so a charge first shows at the next edge. The model sums the samples in closed form from the partial fractions (the double pole at zero, the filter pole and the servo pole). `open_loop` returns L at z = exp(j 2 pi f / fref), and it equals the alias sum of Lc over every multiple of fref.
+
+`phase_margin` finds every crossing of |L| = 1 below fref / 2 and returns the least margin with its crossover. A loop whose sampled closed loop has a pole outside the unit circle, or whose gain does not fall below 1 before fref / 2, gets 0 degrees. `margin_sweep` runs every band at 0.8, 1.0 and 1.2 V with n equal to that frequency over fref and returns the least margin, its band and its control voltage. This is the phase margin row.
+
+## Transfers
+
+The loop corrects the oscillator only at reference edges, so the output phase between edges is the free phase less the continuous response to the sampled corrections. The transfers give the term at the signal frequency.
+
+| Function | Transfer | Low-frequency limit |
+|---|---|---|
+| error_transfer | \|1 - Lc / (1 + L)\|, output phase over free-running oscillator phase | 0 |
+| reference_transfer | N \|Lc / (1 + L)\|, output phase over reference phase | N |
+| pump_transfer | 2 pi Kvco \|Z P / s\| times the error transfer, output phase in rad over pump noise current in A | about 2 pi N / Icp |
+
+Well below fref these tend to the familiar 1 / (1 + L) and N L / (1 + L). The pump term falls a few percent below 2 pi N / Icp at low frequency, because the ripple between edges moves the continuous output. `integrate` sums a noise density over frequency piece by piece as a power law, for the jitter estimate.
+
+`supply_jitter` takes a supply sine of amplitude A at f_m. It moves the free frequency by kvdd A, so the free phase swings by kvdd A / f_m cycles. The error transfer at f_m shapes that swing, and the peak-to-peak time jitter is twice the shaped amplitude over the output frequency. This is the supply jitter row with A = 20 mV and f_m = 1 MHz.
+
+## Step response
+
+`step_response` follows the loop edge by edge for a given number of reference cycles. The PFD is tri-state. UP runs from a ref edge to a late fb edge, and DN from an early fb edge to the ref edge, each with its own current, and both stay on for `Pump.reset` after the later edge. Between edges the filter follows its exact response to the constant pump current. The oscillator frequency follows the band's quadratic through the servo pole, and an fb edge falls where its phase has gathered n cycles. The frequency and phase are integrated by RK4 with at least 64 steps a cycle, finer where the servo pole or the third pole needs it, and each fb edge is placed by Newton steps. Every loop has a fixed count.
+
+The run starts from a State, which the bench measures in its own transient:
+
+| Field | Meaning |
+|---|---|
+| error | t_fb - t_ref of the first compared cycle, before the step |
+| vctrl, vc1 | vctrl and the C1 voltage at the earlier of that cycle's ref and fb edges |
+| offset | (f_fb - fref) / fref, positive when fb runs fast |
+
+The band's curve is scaled so that it passes through n fref (1 + offset) at the measured vctrl. A fit error of a few millivolts is a frequency step of its own, so the measured frequency is used in place of the fitted one. ref_step delays every ref edge from cycle 0 on, so the first returned error is error - ref_step.
+
+For small steps the edge-by-edge run agrees with the sampled linear loop to better than 0.01 ps in 10 ps (`test_step_matches_linear_loop`). For large steps it carries what the linear model leaves out: the curvature of the tuning curve, unequal UP and DN currents, and a frequency that moves while a pulse is still on.
+
+## Temperature ramp
+
+`temperature_ramp` calibrates the loop at -40 C and at 125 C in turn, then moves the die to the other end and back. Calibration picks the band whose frequency at vctrl = 1.0 V is nearest n fref, as the logic's band search does. Die temperature moves over milliseconds and the loop settles in about half a microsecond, so the loop is taken as quasi-static. At each temperature vctrl sits where the band runs at n fref. Lock is held when that voltage stays inside 0.8 to 1.2 V over the whole ramp.
+
+You give it a table of oscillators by temperature. `over_temperature(oscillator, celsius)` makes one from the corner's oscillator and its drift table, scaling every band by the drift at each end. Between entries each table point follows a straight line in temperature, so a corner at 27 C with both ends slow still sees its fastest point in the middle of the ramp. At ss and ff the corner itself sits at one end of the range, and the table holds the corner and the far end.
+
+| Key | Meaning |
+|---|---|
+| held | true when vctrl stays inside the window in both cases |
+| vctrl_min, vctrl_max | extremes of vctrl over both cases |
+| margin_v | least distance from vctrl to a window edge, negative when outside |
+| worst_case | the case nearest a window edge, with its band and the voltage reached |
+| cases | each calibration with its band, vctrl extremes and least phase margin at them |
+
+## Figures with the first-cut values
+
+The figures below come from the model with the plan's first-cut values (Icp 20 uA, R1 17 kOhm, C1 30 pF, C2 0.75 pF, Kvco / f 0.75 per V at 800 MHz, N = 16). They are not measured figures. You print them with `python3 -m pytest -q -s tests/test_model.py -k first_cut`.
+
+| Case | Phase margin | Crossover |
+|---|---|---|
+| continuous loop, by hand | 72.25 degrees | 2.0 MHz |
+| sampled loop, no servo pole | 70.48 degrees | 1.999 MHz |
+| sampled loop, servo pole at 60 MHz | 69.50 degrees | 1.991 MHz |
+
+Sampling costs about 1.8 degrees here, not the 7 degrees of a half-cycle delay. The third pole at 12.8 MHz spreads each pump charge over most of a cycle, so much of the delay of the sample is already in the continuous loop's phase. For a ref step of 1 ns, the error first crosses zero at cycle 8 and overshoots to 109.6 ps.
+
+## Limits of the model
+
+The model leaves out the PFD's dead zone, charge sharing and injection in the pump, leakage, and the pump's change of current with vctrl. Only the term of each transfer at the signal frequency is given, and noise folded from the images of fref is not. The temperature ramp holds the pump and the filter constant over temperature.
