@@ -1,0 +1,39 @@
+KETZO control and bias path noise referred to vctrl
+.include "${header}"
+.include "${netlist}"
+.temp ${temp}
+
+* supply and codes
+vsupply vdd 0 ${vdd}
+ven en 0 ${vdd}
+vfast fast 0 0
+vband0 band0 0 ${band0}
+vband1 band1 0 ${band1}
+vband2 band2 0 ${band2}
+vcontrol vctrl 0 dc ${vctrl} ac 1
+
+* reference, with the pump's share sunk in a diode like the pump's own
+xbias en fast iref_ring iref_cp vdd 0 bias_ref
+xcpdiode iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias and ring
+* The ring sits at its balanced operating point and only loads vbn and vpl here.
+xringbias vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
+xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vlow vdd 0 ring_core
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* list every device's share of the noise at vpl at 1 MHz
+noise v(xring.vpl) vcontrol dec 1 1meg 1meg 1
+print all
+
+noise v(xring.vpl) vcontrol dec 10 1k 1g
+setplot noise2
+wrdata ${vpl_wave} inoise_spectrum onoise_spectrum
+noise v(vbn) vcontrol dec 10 1k 1g
+setplot noise4
+wrdata ${vbn_wave} inoise_spectrum onoise_spectrum
+.endc
+.end

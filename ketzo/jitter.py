@@ -1,0 +1,639 @@
+"""Random jitter estimate from the ISF and .noise"""
+
+import math
+import os
+import re
+import string
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+ROOT = spice.ROOT
+
+# integration band of the specification's jitter row
+BAND = (10e3, 25e6)
+
+# assumed reference floor, not simulated
+REFERENCE_FLOOR_DBC = -140.0
+
+# charge kicks
+KICKS = 30
+KICK_CYCLES = 3
+SETTLE_CYCLES = 1.5
+DRIFT_ORDER = 7
+START_CYCLES = 10
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 10e-12
+STEPS_PER_CYCLE = 200
+
+# cyclostationary noise
+BIAS_POINTS = 12
+HARMONICS = 8
+RING_NODES = 10
+SPECTRUM = (1e3, 1e10)
+
+# divider and PFD transient, at N = 16
+EDGE_STEP = 5e-12
+
+SOURCES = ("ring", "control", "pump", "filter", "reference", "divider")
+
+
+class JitterError(measure.MeasureError):
+    """An input of the estimate is missing, garbled or out of range."""
+
+
+def _deck(name, settings):
+    template = string.Template((ROOT / "benches" / name).read_text())
+    return template.substitute(settings)
+
+
+def _base(vdd, temp, band):
+    settings = {"header": spice.header(), "netlist": spice.netlist(), "vdd": f"{vdd:g}", "temp": f"{temp:g}"}
+    for bit in range(3):
+        settings[f"band{bit}"] = f"{vdd:g}" if band >> bit & 1 else "0"
+    return settings
+
+
+# Spectra and sensitivities
+
+def read_spectrum(path, column="inoise_spectrum"):
+    """Frequency and noise density (per rtHz) of one column of an ngspice noise wrdata file."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise JitterError(f"can't read {path}: {error}") from None
+    if len(lines) < 3:
+        raise JitterError(f"{path} holds {max(len(lines) - 1, 0)} rows, 2 needed")
+    names = lines[0]
+    if names[0].lower() != "frequency" or column not in names:
+        raise JitterError(f"{path}: header {' '.join(names)!r} lacks frequency or {column}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise JitterError(f"{path}: line {number} has {len(fields)} fields, {len(names)} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise JitterError(f"{path}: line {number} holds a field that is not a number") from None
+    table = np.array(rows)
+    frequency, density = table[:, 0], table[:, names.index(column)]
+    if not np.all(np.isfinite(table)) or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise JitterError(f"{path}: frequencies are not positive and increasing, or a value is not finite")
+    if np.any(density < 0) or not np.any(density > 0):
+        raise JitterError(f"{path}: {column} is negative or all zero")
+    return frequency, density
+
+
+def interpolate(frequency, values, hertz):
+    """Log-log interpolation of a positive spectrum, refusing to extrapolate."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    hertz = np.atleast_1d(np.asarray(hertz, dtype=float))
+    if np.any(hertz < frequency[0] * 0.999) or np.any(hertz > frequency[-1] * 1.001):
+        raise JitterError(f"{hertz.min():.3g} to {hertz.max():.3g} Hz lies outside the spectrum's "
+                          f"{frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    floor = np.maximum(values, 1e-300)
+    return np.exp(np.interp(np.log(hertz), np.log(frequency), np.log(floor)))
+
+
+def kick_shifts(edges, kicks, period, settle, drift=DRIFT_ORDER):
+    """Shift of the ring's edges after each kick, from one least-squares fit of every edge class.
+
+    edges is a list of edge-time arrays, one a class (for example rising and falling crossings of
+    each stage); kicks are the kick times. Each class runs at a common period with its own offset,
+    a slow drift (Legendre polynomials in time up to the order drift) is allowed, and every kick
+    adds a step to all later edges. Edges from a twentieth of a period before a kick to settle
+    after it are left out. A positive shift makes the later edges late.
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or kicks.size < 1 or np.any(np.diff(kicks) <= 0):
+        raise JitterError("kick times must be a non-empty increasing list")
+    if not period > 0 or not settle >= 0:
+        raise JitterError("period must be positive and settle not negative")
+    if len(edges) < 1:
+        raise JitterError("no edge classes")
+
+    rows, times = [], []
+    classes = len(edges)
+    drift = max(int(drift) - 1, 0)
+    first = min(np.min(series) for series in edges)
+    last = max(np.max(series) for series in edges)
+    for index, series in enumerate(edges):
+        series = np.asarray(series, dtype=float)
+        if series.ndim != 1 or series.size < 3 or not np.all(np.isfinite(series)):
+            raise JitterError(f"edge class {index} has fewer than 3 finite edges")
+        if np.any(np.diff(series) <= 0):
+            raise JitterError(f"edge class {index} is not increasing")
+
+        # Number the cycles from the spacing, so a missing edge would show as a gap
+        cycles = np.rint((series - series[0]) / period)
+        if np.any(np.diff(cycles) != 1):
+            raise JitterError(f"edge class {index} skips or repeats a cycle")
+        for time, cycle in zip(series, cycles):
+            # Leave out edges just before a kick too, which a late kick pulse can still reach
+            since = time - kicks
+            if np.any((since > -0.05 * period) & (since < settle)):
+                continue
+            row = np.zeros(classes + 1 + drift + kicks.size)
+            row[index] = 1.0
+            row[classes] = cycle
+            scaled = (2 * time - first - last) / max(last - first, period)
+            for order in range(drift):
+                row[classes + 1 + order] = np.polynomial.legendre.legval(scaled, [0] * (order + 2) + [1])
+            row[classes + 1 + drift:] = since >= settle
+            rows.append(row)
+            times.append(time)
+
+    matrix = np.array(rows)
+    if matrix.shape[0] < matrix.shape[1] + 2:
+        raise JitterError(f"{matrix.shape[0]} usable edges for {matrix.shape[1]} unknowns")
+
+    # Each kick needs edges on both sides of it
+    steps = matrix[:, classes + 1 + drift:]
+    covered = (steps.min(axis=0) == 0) & (steps.max(axis=0) == 1)
+    if not np.all(covered):
+        raise JitterError("a kick has no settled edge before or after it")
+    for column in range(kicks.size - 1):
+        between = (steps[:, column] == 1) & (steps[:, column + 1] == 0)
+        if not np.any(between):
+            raise JitterError(f"no settled edge between kicks {column} and {column + 1}")
+
+    solution, *_ = np.linalg.lstsq(matrix, np.array(times), rcond=None)
+    return solution[classes + 1 + drift:]
+
+
+def kick_phases(rising, kicks, period):
+    """Phase (0 to 1) of each kick after the last rising reference edge before it."""
+    rising = np.asarray(rising, dtype=float)
+    phases = []
+    for kick in np.asarray(kicks, dtype=float):
+        before = rising[rising <= kick]
+        if before.size == 0:
+            raise JitterError(f"no reference edge before the kick at {kick:.4g} s")
+        phases.append(((kick - before[-1]) / period) % 1.0)
+    return np.array(phases)
+
+
+def fourier_fit(phases, values, harmonics, extra=None):
+    """Least-squares Fourier series through values at phases (0 to 1); returns a function of phase.
+
+    extra is an optional column fitted alongside the series and left out of the function.
+    """
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.size < 2 * harmonics + 3 + (extra is not None):
+        raise JitterError(f"{phases.size} points for {harmonics} harmonics")
+
+    def basis(phase):
+        phase = np.atleast_1d(phase)
+        columns = [np.ones_like(phase)]
+        for k in range(1, harmonics + 1):
+            columns += [np.cos(2 * np.pi * k * phase), np.sin(2 * np.pi * k * phase)]
+        return np.stack(columns, axis=1)
+
+    matrix = basis(phases)
+    if extra is not None:
+        matrix = np.column_stack([matrix, extra])
+    weights, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    series = weights[:2 * harmonics + 1]
+    curve = lambda phase: basis(phase) @ series  # noqa: E731
+    curve.extra = float(weights[-1]) if extra is not None else 0.0
+    return curve
+
+
+def isf_from_kicks(edges, rising, kicks, charges, period, settle, harmonics=6, drift=DRIFT_ORDER):
+    """Γ per unit charge (rad/C, positive where a positive charge advances the phase) on a fine phase grid.
+
+    charges holds the signed charge of each kick, or one charge for all. When both signs occur, a
+    shift that does not follow the sign of the charge (the even part of the response, or a numerical
+    phase error at each kick) is fitted apart and returned as even_shift in seconds.
+    """
+    charges = np.broadcast_to(np.asarray(charges, dtype=float), np.shape(kicks))
+    if np.any(charges == 0) or not np.all(np.isfinite(charges)):
+        raise JitterError("every kick needs a finite charge that is not zero")
+    shifts = kick_shifts(edges, kicks, period, settle, drift)
+    phases = kick_phases(rising, kicks, period)
+    gamma = -2 * np.pi / period * shifts / charges
+    both = np.any(charges > 0) and np.any(charges < 0)
+    scale = np.max(np.abs(charges))
+    extra = scale / charges if both else None
+    harmonics = min(harmonics, (len(kicks) - 4) // 2)
+    curve = fourier_fit(phases, gamma, harmonics, extra)
+    grid = np.arange(360) / 360
+    values = curve(grid)
+    rms = float(np.sqrt(np.mean(values ** 2)))
+    fitted = curve(phases) + (extra * curve.extra if both else 0)
+    residual = float(np.sqrt(np.mean((fitted - gamma) ** 2)))
+    return {"phases": phases, "gamma": gamma, "grid": grid, "curve": values,
+            "even_shift": -curve.extra * scale * period / (2 * np.pi),
+            "rms": rms, "dc": float(np.mean(values)), "residual": residual}
+
+
+def cyclostationary(grid, gamma, points, spectra, offsets, f0, harmonics=HARMONICS):
+    """Free-running phase noise S_phi (rad^2/Hz, one-sided) of one node from Γ and noise at bias points.
+
+    points are the bias phases (0 to 1) and spectra a function (point index, hertz) -> current
+    density in A/rtHz. The dc term of Γ times the noise modulation carries the noise at the offset
+    itself (flicker included); harmonic k carries the noise near k f0.
+    """
+    points = np.asarray(points, dtype=float)
+    order = np.argsort(points)
+    points = points[order]
+    offsets = np.asarray(offsets, dtype=float)
+
+    def modulated(hertz):
+        # periodic interpolation of the density across the bias points
+        densities = np.array([spectra(index, hertz) for index in order])
+        wrapped = np.concatenate([points - 1, points, points + 1])
+        stacked = np.concatenate([densities, densities, densities])
+        return np.array([np.interp(grid, wrapped, stacked[:, column]) for column in range(stacked.shape[1])])
+
+    # Sum the dc term at every offset
+    modulation = modulated(offsets)
+    dc = np.mean(gamma[None, :] * modulation, axis=1)
+    total = dc ** 2
+
+    # Add the harmonics near k f0
+    for k in range(1, harmonics + 1):
+        weight = gamma * modulated(np.array([k * f0]))[0]
+        coefficient = np.mean(weight * np.exp(-2j * np.pi * k * grid))
+        total = total + 2 * abs(coefficient) ** 2
+    return total / (2 * np.pi * offsets) ** 2
+
+
+# Integration and sum
+
+def integrate_jitter(offsets, s_phi, f0, band=BAND):
+    """RMS time jitter (s) of a one-sided phase spectrum (rad^2/Hz) over band, log-trapezoid."""
+    offsets = np.asarray(offsets, dtype=float)
+    s_phi = np.asarray(s_phi, dtype=float)
+    if offsets.shape != s_phi.shape or offsets.size < 2:
+        raise JitterError("offsets and spectrum differ in length or hold under 2 points")
+    if np.any(np.diff(offsets) <= 0) or np.any(s_phi < 0) or not np.all(np.isfinite(s_phi)):
+        raise JitterError("offsets must increase and the spectrum be finite and not negative")
+    if offsets[0] > band[0] * 1.0001 or offsets[-1] < band[1] * 0.9999:
+        raise JitterError(f"the spectrum covers {offsets[0]:.3g} to {offsets[-1]:.3g} Hz, not the band")
+    grid = np.geomspace(band[0], band[1], 2000)
+    values = interpolate(offsets, s_phi, grid)
+    variance = np.trapezoid(values, grid)
+    return math.sqrt(variance) / (2 * math.pi * f0)
+
+
+def total_jitter(by_source):
+    """Root-sum-square of independent sources (s); each must be a finite number."""
+    if not by_source:
+        raise JitterError("no sources")
+    total = 0.0
+    for name, value in by_source.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise JitterError(f"source {name} has no valid jitter: {value!r}")
+        total += value ** 2
+    return math.sqrt(total)
+
+
+def dbc(s_phi):
+    return 10 * np.log10(np.asarray(s_phi) / 2)
+
+
+# Simulations
+
+def lock_vctrl(loop):
+    """Control voltage at which the loop's band runs at n fref; it must lie inside the window."""
+    from . import model
+    vctrl = loop.oscillator.solve(loop.band, loop.n * loop.fref)
+    low, high = model.WINDOW
+    if not low <= vctrl <= high:
+        raise JitterError(f"band {loop.band} reaches {loop.n * loop.fref / 1e6:.1f} MHz at {vctrl:.3f} V, "
+                          f"outside {low} to {high} V")
+    return vctrl
+
+
+def ring_kicks(folder, settings, f0):
+    """Run the kicked ring and return its edges, kick times and one unkicked cycle of bias voltages."""
+    period = 1 / f0
+    start = START_CYCLES * period
+    kicks = start + period * (KICK_CYCLES * np.arange(KICKS) + np.arange(KICKS) / KICKS)
+    stop = kicks[-1] + KICK_CYCLES * period
+
+    # Alternate the sign of the kicks so that their shifts do not add up to a ramp, which the fit
+    # could not tell from a small error in the period
+    charges = KICK_CHARGE * (-1.0) ** np.arange(KICKS)
+    points = ["0 0"]
+    for time, charge in zip(kicks, charges):
+        peak = 2 * charge / KICK_WIDTH
+        points.append(f"{time - KICK_WIDTH / 2:.6e} 0 {time:.6e} {peak:.6e} {time + KICK_WIDTH / 2:.6e} 0")
+    wave = folder / "isf.txt"
+    if wave.exists():
+        wave.unlink()
+    step = period / STEPS_PER_CYCLE
+    deck = _deck("isf.sp", settings | {
+        "kicks": " ".join(points), "wave": wave, "step": f"{step:.4g}", "stop": f"{stop:.6g}",
+        "low": f"{float(settings['vdd']) - 0.45:.4g}"})
+    print(f"isf: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC, alternating in sign, over {stop * 1e9:.0f} ns",
+          flush=True)
+    spice.run(deck, folder, "isf", minutes=30)
+    data = measure.read_wrdata(wave)
+    time = data["time"]
+
+    # Time every stage both ways after start-up
+    edges = []
+    for stage in range(5):
+        difference = data[f"v(o{stage}p)"] - data[f"v(o{stage}n)"]
+        for rising in (True, False):
+            found = measure.edges(time, difference, 0.0, rising=rising)
+            edges.append(found[found > start / 2])
+    rising = edges[0]
+    expected = (stop - start / 2) * f0
+    if rising.size < 0.8 * expected:
+        raise JitterError(f"the ring made {rising.size} cycles in the kicked run, about {expected:.0f} expected")
+    measured = float(np.median(np.diff(rising)))
+
+    # A ring far from the lock point would give Γ at the wrong frequency and bunch the kicks in phase
+    if abs(measured * f0 - 1) > 0.1:
+        raise JitterError(f"the ring runs at {1e-6 / measured:.1f} MHz, not near the lock point's {f0 / 1e6:.1f} MHz")
+    print(f"isf: the ring runs at {1e-6 / measured:.1f} MHz", flush=True)
+
+    # Take the bias points from the last whole cycle before the first kick
+    before = rising[rising < kicks[0] - 0.1 * measured]
+    if before.size < 2:
+        raise JitterError("no whole ring cycle before the first kick")
+    origin = before[-2]
+    cycle = {}
+    names = ["v(o4p)", "v(o4n)", "v(o1p)", "v(o1n)", "v(vbn)", "v(xring.vpl)"]
+    phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    for name in names:
+        cycle[name] = np.interp(origin + phases * measured, time, data[name])
+    return edges, rising, kicks, charges, measured, phases, cycle
+
+
+def ring_noise(folder, base, phases, cycle):
+    """Current noise into o0p at each bias point, as a function (index, hertz) -> A/rtHz."""
+    lines, waves = [], []
+    for index in range(len(phases)):
+        wave = folder / f"noise_ring_{index}.txt"
+        if wave.exists():
+            wave.unlink()
+        waves.append(wave)
+        for source, name in (("vinp", "v(o4n)"), ("vinn", "v(o4p)"), ("vnextp", "v(o1p)"), ("vnextn", "v(o1n)"),
+                             ("vbias", "v(vbn)"), ("vload", "v(xring.vpl)")):
+            lines.append(f"alter {source} dc = {cycle[name][index]:.6f}")
+        lines.append(f"noise v(o0p) iprobe dec 10 {SPECTRUM[0]:g} {SPECTRUM[1]:g}")
+        lines.append(f"setplot noise{2 * index + 1}")
+        lines.append(f"wrdata {wave} inoise_spectrum onoise_spectrum")
+    first = {"o4n": "v(o4n)", "o4p": "v(o4p)", "o1p": "v(o1p)", "o1n": "v(o1n)", "vbn": "v(vbn)", "vpl": "v(xring.vpl)"}
+    deck = _deck("noise_ring.sp", base | {key: f"{cycle[name][0]:.6f}" for key, name in first.items()}
+                 | {"analyses": "\n".join(lines)})
+    print(f"ring noise at {len(phases)} points of the cycle", flush=True)
+    spice.run(deck, folder, "noise_ring", minutes=20)
+    spectra = [read_spectrum(wave) for wave in waves]
+    return lambda index, hertz: interpolate(*spectra[index], hertz)
+
+
+def control_noise(folder, base, vctrl):
+    """Control-path noise at vpl and at vbn, referred to vctrl by the path's low-frequency gain (V/rtHz).
+
+    The gain from vctrl to vpl falls above a few MHz, but the ring follows vpl itself at once, so the
+    noise at vpl is divided by the gain at low frequency rather than by the gain at each frequency.
+    """
+    waves = {"vpl": folder / "noise_vpl.txt", "vbn": folder / "noise_vbn.txt"}
+    for wave in waves.values():
+        if wave.exists():
+            wave.unlink()
+    deck = _deck("noise_bias.sp", base | {"vctrl": f"{vctrl:.6f}", "vpl_wave": waves["vpl"], "vbn_wave": waves["vbn"]})
+    print("control path noise", flush=True)
+    log = spice.run(deck, folder, "noise_bias", minutes=10)
+    for name, share in largest_devices(log):
+        print(f"control path at 1 MHz: {name} carries {share * 100:.0f}% of the noise power at vpl", flush=True)
+    referred = {}
+    for name, wave in waves.items():
+        frequency, inputs = read_spectrum(wave)
+        _, outputs = read_spectrum(wave, "onoise_spectrum")
+        referred[name] = (frequency, outputs / low_frequency_gain(frequency, outputs / inputs))
+    return referred
+
+
+def low_frequency_gain(frequency, gain, below=10e3):
+    """Gain of a path at low frequency, which must be flat within 5% below the given frequency."""
+    low = gain[frequency <= below]
+    if low.size < 2 or not np.all(low > 0):
+        raise JitterError(f"fewer than two points of the path's gain below {below:g} Hz")
+    if low.max() > 1.05 * low.min():
+        raise JitterError(f"the path's gain is not flat below {below:g} Hz: {low.min():.4g} to {low.max():.4g}")
+    return float(np.median(low))
+
+
+def largest_devices(log, count=4):
+    """The devices with the largest share of the output noise power, from an ngspice noise summary."""
+    values = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*onoise[._](\S+)\s*=\s*(\S+)\s*", line)
+        if match and match[1] not in ("spectrum", "total"):
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise JitterError(f"a noise summary line is garbled: {line.strip()}") from None
+    total = re.search(r"^\s*onoise_spectrum\s*=\s*(\S+)", log, re.M)
+    if not values or not total:
+        raise JitterError("the noise summary lists no device or no total")
+
+    # Keep whole devices, not their parts (.id, _thermal, .1overf and the like)
+    devices = {name: value for name, value in values.items()
+               if not any(name.startswith(other) and name[len(other)] in "._" for other in values if other != name)}
+    ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)[:count]
+    whole = float(total[1]) ** 2
+    return [(re.sub(r"^[a-z]\.|\.m?sky130_fd_pr__\w+$", "", name), value ** 2 / whole) for name, value in ranked]
+
+
+def pump_noise(folder, base, vctrl):
+    """Pump current noise with UP and DN on, and the filter's Norton noise at vctrl (A/rtHz)."""
+    waves = {"pump": folder / "noise_pump.txt", "filter": folder / "noise_filter.txt"}
+    for wave in waves.values():
+        if wave.exists():
+            wave.unlink()
+    deck = _deck("noise_pump.sp", base | {"vctrl": f"{vctrl:.6f}", "pump_wave": waves["pump"],
+                                          "filter_wave": waves["filter"]})
+    print("pump and filter noise", flush=True)
+    spice.run(deck, folder, "noise_pump", minutes=10)
+    return {name: read_spectrum(wave) for name, wave in waves.items()}
+
+
+def edge_figures(folder, base, vctrl, f0, fref):
+    """PFD overlap of UP and DN (s) and the divider's fb rising slope (V/s) from one transient."""
+    vdd = float(base["vdd"])
+    clock_period = 1 / f0
+    ref_period = 1 / fref
+    wave = folder / "edges.txt"
+    if wave.exists():
+        wave.unlink()
+    stop = 2e-9 + 3.2 * ref_period
+    deck = _deck("edges.sp", base | {
+        "vctrl": f"{vctrl:.6f}", "clock_edge": f"{clock_period / 10:.4g}", "clock_high": f"{clock_period * 0.4:.4g}",
+        "clock_period": f"{clock_period:.6g}", "ref_delay": f"{2e-9 + ref_period / 2:.6g}",
+        "ref_high": f"{ref_period / 2 - 100e-12:.6g}", "ref_period": f"{ref_period:.6g}",
+        "step": f"{EDGE_STEP:.4g}", "stop": f"{stop:.6g}", "wave": wave})
+    print("divider edge and PFD overlap", flush=True)
+    spice.run(deck, folder, "edges", minutes=10)
+    data = measure.read_wrdata(wave)
+    time = data["time"]
+    settle = 2e-9 + ref_period
+
+    # Measure the fb slope at half supply
+    rises = measure.edges(time, data["v(fb)"], vdd / 2)
+    rises = rises[rises > settle]
+    if rises.size < 2:
+        raise JitterError(f"fb made {rises.size} rising edges after {settle * 1e9:.0f} ns, 2 needed")
+    slopes = []
+    for edge in rises:
+        window = (time > edge - 30e-12) & (time < edge + 30e-12)
+        if np.count_nonzero(window) < 3:
+            raise JitterError("too few samples around an fb edge")
+        slopes.append(np.polyfit(time[window], data["v(fb)"][window], 1)[0])
+
+    # Time the overlap of UP and DN, both above half supply
+    both = np.minimum(data["v(up)"], data["v(dn)"])
+    starts = measure.edges(time, both, vdd / 2, rising=True)
+    starts = starts[starts > settle]
+    ends = measure.edges(time, both, vdd / 2, rising=False)
+    overlaps = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            overlaps.append(later[0] - start)
+    if len(overlaps) < 2:
+        raise JitterError(f"UP and DN overlapped {len(overlaps)} times, 2 needed")
+    overlap = float(np.median(overlaps))
+    if not 20e-12 < overlap < 0.2 * ref_period:
+        raise JitterError(f"UP and DN overlap for {overlap * 1e12:.0f} ps, outside 20 ps to a fifth of the period")
+    return overlap, float(np.median(slopes))
+
+
+def divider_noise(folder, base, slope):
+    """RMS time noise (s) of the divider's output edge, from its output stage at the switching point."""
+    # Find the switching point with the stage tied from output to input
+    analysis = "op\nlet threshold = v(fb)\nprint threshold"
+    tie = _deck("noise_divider.sp", base | {"drive": "rtie stagein fb 1", "analysis": analysis})
+    log = spice.run(tie, folder, "divider_threshold", minutes=5)
+    threshold = spice.measures(log).get("threshold")
+    if threshold is None:
+        raise JitterError("the divider stage's switching point was not printed")
+    vdd = float(base["vdd"])
+    if not 0.2 * vdd < threshold < 0.8 * vdd:
+        raise JitterError(f"the divider stage switches at {threshold:.3f} V, far from half of {vdd:g} V")
+    wave = folder / "noise_divider.txt"
+    if wave.exists():
+        wave.unlink()
+    analysis = (f"noise v(fb) vin dec 10 {SPECTRUM[0]:g} 1e11\nsetplot noise1\n"
+                f"wrdata {wave} inoise_spectrum onoise_spectrum")
+    deck = _deck("noise_divider.sp", base | {"drive": f"vin stagein 0 dc {threshold:.6f} ac 1",
+                                             "analysis": analysis})
+    spice.run(deck, folder, "noise_divider", minutes=5)
+    frequency, density = read_spectrum(wave, "onoise_spectrum")
+    variance = float(np.trapezoid(density ** 2, frequency))
+    return math.sqrt(variance) / abs(slope)
+
+
+# Estimate
+
+def estimate(folder, loop, corner, vctrl=None):
+    """Random jitter estimate of the locked loop at its lock point (vctrl solved from the loop when not given)."""
+    from . import model
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = spice.vdd()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    if vctrl is None:
+        vctrl = lock_vctrl(loop)
+    f0 = loop.n * loop.fref
+    kvco = loop.oscillator.gain(loop.band, vctrl)
+    print(f"jitter at {corner}: band {loop.band}, vctrl {vctrl:.4f} V, {f0 / 1e6:.1f} MHz, "
+          f"Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
+    base = _base(vdd, temp, loop.band)
+
+    # Find Γ from the kicked ring
+    edges, rising, kicks, charges, period, phases, cycle = ring_kicks(folder, base | {"vctrl": f"{vctrl:.6f}"}, f0)
+    isf = isf_from_kicks(edges, rising, kicks, charges, period, SETTLE_CYCLES * period)
+    f_ring = 1 / period
+    print(f"isf: rms {isf['rms']:.4g} rad/C, dc {isf['dc']:.4g} rad/C, "
+          f"fit residual {isf['residual'] / isf['rms'] * 100:.1f}% of rms, "
+          f"shift of either sign {isf['even_shift'] * 1e12:+.3f} ps a kick", flush=True)
+
+    # Refit with a longer settling time to show how far the kicks had settled
+    longer = KICK_CYCLES - 0.5
+    check = isf_from_kicks(edges, rising, kicks, charges, period, longer * period)
+    print(f"isf: with {longer:g} cycles of settling the rms moves {(check['rms'] / isf['rms'] - 1) * 100:+.1f}% "
+          f"and the dc {(check['dc'] - isf['dc']) / isf['rms'] * 100:+.1f}% of rms", flush=True)
+
+    # Read every block's noise
+    spectra = ring_noise(folder, base, phases, cycle)
+    control = control_noise(folder, base, vctrl)
+    pump = pump_noise(folder, base, vctrl)
+    overlap, slope = edge_figures(folder, base, vctrl, f0, loop.fref)
+    divider_rms = divider_noise(folder, base, slope)
+    print(f"PFD overlap {overlap * 1e12:.0f} ps, fb slope {slope * 1e-9:.2f} V/ns, "
+          f"divider edge noise {divider_rms * 1e15:.1f} fs", flush=True)
+
+    # Build the free-running and input phase spectra
+    offsets = np.geomspace(1e3, 1e8, 301)
+    ring_free = RING_NODES * cyclostationary(isf["grid"], isf["curve"], phases, spectra, offsets, f_ring)
+    control_free = (kvco * interpolate(*control["vpl"], offsets)) ** 2 / offsets ** 2
+    pump_current = overlap * loop.fref * interpolate(*pump["pump"], offsets) ** 2
+    filter_current = interpolate(*pump["filter"], offsets) ** 2
+    reference_phi = np.full_like(offsets, 2 * 10 ** (REFERENCE_FLOOR_DBC / 10))
+    divider_phi = np.full_like(offsets, (2 * np.pi * loop.fref) ** 2 * 2 * divider_rms ** 2 / loop.fref)
+
+    # Shape by the loop
+    error = np.abs(model.error_transfer(loop, vctrl, offsets)) ** 2
+    pump_gain = np.abs(model.pump_transfer(loop, vctrl, offsets)) ** 2
+    reference_gain = np.abs(model.reference_transfer(loop, vctrl, offsets)) ** 2
+    shaped = {
+        "ring": ring_free * error,
+        "control": control_free * error,
+        "pump": pump_current * pump_gain,
+        "filter": filter_current * pump_gain,
+        "reference": reference_phi * reference_gain,
+        "divider": divider_phi * reference_gain,
+    }
+
+    by_source = {name: integrate_jitter(offsets, spectrum, f0) * 1e12 for name, spectrum in shaped.items()}
+    total = total_jitter(by_source)
+    ring_1mhz = float(dbc(interpolate(offsets, ring_free, 1e6))[0])
+    plot(folder / "phase_noise.png", offsets, shaped, ring_free, corner, total)
+    return {
+        "total_ps": total,
+        "by_source": by_source,
+        "ring_dbc_1mhz": ring_1mhz,
+        "control_dbc_1mhz": float(dbc(interpolate(offsets, control_free, 1e6))[0]),
+        "control_vbn_dbc_1mhz": float(dbc((kvco * interpolate(*control["vbn"], 1e6)) ** 2 / 1e12)[0]),
+        "isf_rms": isf["rms"],
+        "isf_dc": isf["dc"],
+        "vctrl": vctrl,
+        "ring_hz": f_ring,
+        "pfd_overlap_ps": overlap * 1e12,
+        "divider_edge_fs": divider_rms * 1e15,
+    }
+
+
+def plot(path, offsets, shaped, ring_free, corner, total):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    for name in SOURCES:
+        axes.semilogx(offsets, dbc(shaped[name]), label=name)
+    axes.semilogx(offsets, dbc(sum(shaped.values())), "k", linewidth=2, label=f"total, {total:.2f} ps rms")
+    axes.semilogx(offsets, dbc(ring_free), "k:", label="ring, free-running")
+    axes.axvspan(*BAND, color="0.93", zorder=0)
+    axes.set_ylim(-170, -60)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Phase noise by source at {corner}, estimate from .noise and the ISF (schematic)", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    print(f"wrote {path}", flush=True)

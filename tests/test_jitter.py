@@ -1,0 +1,293 @@
+"""Jitter estimate tests."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ketzo import jitter, model
+from ketzo.jitter import JitterError
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1.25e-9
+CHARGE = 1e-15
+CLASSES = 10
+
+
+def edge_train(kicks, gamma, cycles=120, settle_error=2e-12, charges=CHARGE, drift=None):
+    """Ten edge classes of a ring at PERIOD, shifted after each kick by -gamma(phase) q T / 2 pi.
+
+    The phase is taken from the last class-0 edge before the kick. The first edge after each kick
+    carries an extra error that settles, which the fit must leave out. drift(t) moves every edge.
+    """
+    edges = [index * PERIOD / CLASSES + PERIOD * np.arange(cycles) for index in range(CLASSES)]
+    if drift is not None:
+        edges = [times + drift(times) for times in edges]
+    charges = np.broadcast_to(charges, np.shape(kicks))
+    shifts = []
+    for kick, charge in zip(kicks, charges):
+        last = edges[0][edges[0] <= kick][-1]
+        shift = -gamma((kick - last) / PERIOD) * charge * PERIOD / (2 * np.pi)
+        shifts.append(shift)
+        for moved in edges:
+            after = np.flatnonzero(moved > kick)
+            moved[after] += shift
+            if after.size:
+                moved[after[0]] += settle_error
+    return edges, np.array(shifts)
+
+
+def kick_times(count, spacing=3):
+    return PERIOD * (5 + spacing * np.arange(count) + np.arange(count) / count)
+
+
+def sine_isf(phase):
+    return 3e13 * np.sin(2 * np.pi * phase) + 4e12
+
+
+# Kick fit
+
+def test_kick_shifts_recover_known_steps():
+    kicks = kick_times(30)
+    edges, shifts = edge_train(kicks, sine_isf)
+    found = jitter.kick_shifts(edges, kicks, PERIOD, 1.5 * PERIOD)
+    assert found == pytest.approx(shifts, abs=1e-15)
+
+
+def test_isf_from_kicks_gives_known_sensitivity():
+    kicks = kick_times(30)
+    edges, _ = edge_train(kicks, sine_isf)
+    isf = jitter.isf_from_kicks(edges, edges[0], kicks, CHARGE, PERIOD, 1.5 * PERIOD)
+    rms = math.sqrt(3e13 ** 2 / 2 + 4e12 ** 2)
+    assert isf["rms"] == pytest.approx(rms, rel=0.01)
+    assert isf["dc"] == pytest.approx(4e12, rel=0.02)
+    assert isf["curve"][90] == pytest.approx(3.4e13, rel=0.01)
+    assert isf["curve"][270] == pytest.approx(-2.6e13, rel=0.01)
+
+
+def test_isf_with_alternating_kicks_and_drift():
+    kicks = kick_times(30)
+    charges = CHARGE * (-1.0) ** np.arange(30)
+    span = kicks[-1]
+
+    # A slow bend and wobble of a few ps over the run, as from bias lines that still settle
+    def drift(times):
+        return 3e-12 * (times / span) ** 2 - 2e-12 * (times / span) ** 3 + 0.5e-12 * np.sin(2 * np.pi * times / span)
+
+    edges, shifts = edge_train(kicks, sine_isf, charges=charges, drift=drift)
+    assert jitter.kick_shifts(edges, kicks, PERIOD, 1.5 * PERIOD) == pytest.approx(shifts, abs=20e-15)
+    isf = jitter.isf_from_kicks(edges, edges[0], kicks, charges, PERIOD, 1.5 * PERIOD)
+    assert isf["dc"] == pytest.approx(4e12, rel=0.02)
+    assert isf["curve"][90] == pytest.approx(3.4e13, rel=0.01)
+
+    # The wrong sign on every other kick must not pass for the same Γ
+    wrong = jitter.isf_from_kicks(edges, edges[0], kicks, CHARGE, PERIOD, 1.5 * PERIOD)
+    assert abs(wrong["dc"] - 4e12) > 2e12
+
+
+def test_isf_charge_sets_the_scale():
+    kicks = kick_times(30)
+    edges, _ = edge_train(kicks, sine_isf)
+    doubled = jitter.isf_from_kicks(edges, edges[0], kicks, 2 * CHARGE, PERIOD, 1.5 * PERIOD)
+    assert doubled["rms"] == pytest.approx(math.sqrt(3e13 ** 2 / 2 + 4e12 ** 2) / 2, rel=0.01)
+
+
+def test_kick_shifts_refuse_a_missing_edge():
+    kicks = kick_times(10)
+    edges, _ = edge_train(kicks, sine_isf, cycles=40)
+    edges[3] = np.delete(edges[3], 20)
+    with pytest.raises(JitterError):
+        jitter.kick_shifts(edges, kicks, PERIOD, 1.5 * PERIOD)
+
+
+def test_isf_refuses_a_zero_charge():
+    kicks = kick_times(30)
+    edges, _ = edge_train(kicks, sine_isf)
+    with pytest.raises(JitterError):
+        jitter.isf_from_kicks(edges, edges[0], kicks, np.zeros(30), PERIOD, 1.5 * PERIOD)
+
+
+def test_kick_shifts_refuse_kicks_with_no_edge_between():
+    kicks = np.array([5.1, 5.2, 8.3]) * PERIOD
+    edges, _ = edge_train(kicks, sine_isf, cycles=20)
+    with pytest.raises(JitterError):
+        jitter.kick_shifts(edges, kicks, PERIOD, 1.5 * PERIOD)
+
+
+def test_kick_phases_follow_the_last_rising_edge():
+    rising = np.arange(5) * PERIOD
+    phases = jitter.kick_phases(rising, [0.25 * PERIOD, 2.75 * PERIOD], PERIOD)
+    assert phases == pytest.approx([0.25, 0.75])
+    with pytest.raises(JitterError):
+        jitter.kick_phases(rising + PERIOD, [0.5 * PERIOD], PERIOD)
+
+
+# Cyclostationary sum
+
+def test_cyclostationary_constant_isf_and_noise():
+    grid = np.arange(360) / 360
+    offsets = np.array([1e5, 1e6])
+    density = 2e-12
+    result = jitter.cyclostationary(grid, np.full(360, 3e13), np.arange(4) / 4,
+                                    lambda index, hertz: np.full(np.size(hertz), density), offsets, 800e6)
+    assert result == pytest.approx((3e13 * density) ** 2 / (2 * np.pi * offsets) ** 2, rel=1e-6)
+
+
+def test_cyclostationary_white_noise_takes_the_rms():
+    grid = np.arange(360) / 360
+    offsets = np.array([1e6])
+    density = 2e-12
+    gamma = 3e13 * np.cos(2 * np.pi * grid)
+    result = jitter.cyclostationary(grid, gamma, np.arange(4) / 4,
+                                    lambda index, hertz: np.full(np.size(hertz), density), offsets, 800e6)
+    assert result == pytest.approx((3e13 ** 2 / 2) * density ** 2 / (2 * np.pi * 1e6) ** 2, rel=1e-3)
+
+
+def test_cyclostationary_noise_only_where_gamma_is_zero():
+    grid = np.arange(360) / 360
+    gamma = np.where(grid < 0.5, 3e13, 0.0)
+    points = np.arange(8) / 8
+
+    # Noise on only in the half where Γ is zero adds nothing
+    def late(index, hertz):
+        return np.full(np.size(hertz), 2e-12 if points[index] >= 0.5 + 1 / 16 else 0.0)
+
+    def early(index, hertz):
+        return np.full(np.size(hertz), 2e-12 if 1 / 16 <= points[index] < 0.5 - 1 / 16 else 0.0)
+
+    quiet = jitter.cyclostationary(grid, gamma, points, late, np.array([1e6]), 800e6)
+    loud = jitter.cyclostationary(grid, gamma, points, early, np.array([1e6]), 800e6)
+    assert quiet[0] < 0.05 * loud[0]
+
+
+# Integration and sum
+
+def test_integrate_one_over_f_squared():
+    offsets = np.geomspace(1e3, 1e8, 101)
+    level = 1e-9
+    s_phi = level * (1e6 / offsets) ** 2
+    f0 = 800e6
+    exact = math.sqrt(level * 1e12 * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * f0)
+    assert jitter.integrate_jitter(offsets, s_phi, f0) == pytest.approx(exact, rel=1e-3)
+
+
+def test_integrate_flat_spectrum_scales_with_frequency():
+    offsets = np.geomspace(1e3, 1e8, 51)
+    flat = np.full(51, 1e-12)
+    exact = math.sqrt(1e-12 * (25e6 - 10e3)) / (2 * math.pi * 800e6)
+    assert jitter.integrate_jitter(offsets, flat, 800e6) == pytest.approx(exact, rel=1e-3)
+    assert jitter.integrate_jitter(offsets, flat, 400e6) == pytest.approx(2 * exact, rel=1e-3)
+
+
+def test_integrate_refuses_a_short_spectrum():
+    offsets = np.geomspace(1e5, 1e8, 31)
+    with pytest.raises(JitterError):
+        jitter.integrate_jitter(offsets, np.full(31, 1e-12), 800e6)
+    with pytest.raises(JitterError):
+        jitter.integrate_jitter(offsets[::-1], np.full(31, 1e-12), 800e6)
+
+
+def test_dbc_is_half_the_phase_spectrum():
+    assert jitter.dbc(2e-10) == pytest.approx(-100.0)
+
+
+def test_total_adds_each_source_in_power():
+    assert jitter.total_jitter({"ring": 3.0, "control": 4.0}) == pytest.approx(5.0)
+    assert jitter.total_jitter({"control": 4.0, "ring": 3.0}) == pytest.approx(5.0)
+    sources = {name: 1.0 for name in jitter.SOURCES}
+    base = jitter.total_jitter(sources)
+    for name in jitter.SOURCES:
+        raised = dict(sources, **{name: 2.0})
+        assert jitter.total_jitter(raised) == pytest.approx(math.sqrt(base ** 2 + 3))
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), -1.0, "3"])
+def test_total_refuses_a_source_without_a_figure(value):
+    with pytest.raises(JitterError):
+        jitter.total_jitter({"ring": 3.0, "divider": value})
+    with pytest.raises(JitterError):
+        jitter.total_jitter({})
+
+
+# Noise output
+
+def test_read_spectrum_of_a_resistor():
+    frequency, density = jitter.read_spectrum(CASES / "noise_resistor.txt")
+    assert frequency[0] == pytest.approx(1e3)
+    assert density == pytest.approx(math.sqrt(4 * 1.380649e-23 * 300.15 / 10e3), rel=1e-3)
+    _, output = jitter.read_spectrum(CASES / "noise_resistor.txt", "onoise_spectrum")
+    assert output == pytest.approx(density * 10e3, rel=1e-6)
+
+
+def test_read_spectrum_refuses_garbled_and_missing_output(tmp_path):
+    with pytest.raises(JitterError):
+        jitter.read_spectrum(CASES / "noise_garbled.txt")
+    with pytest.raises(JitterError):
+        jitter.read_spectrum(tmp_path / "none.txt")
+    with pytest.raises(JitterError):
+        jitter.read_spectrum(CASES / "noise_resistor.txt", "onoise_total")
+    header = tmp_path / "header.txt"
+    header.write_text(" frequency       inoise_spectrum\n")
+    with pytest.raises(JitterError):
+        jitter.read_spectrum(header)
+    negative = tmp_path / "negative.txt"
+    negative.write_text(" frequency inoise_spectrum\n 1e3 1e-12\n 1e4 -1e-12\n 1e5 1e-12\n")
+    with pytest.raises(JitterError):
+        jitter.read_spectrum(negative)
+
+
+def test_interpolate_refuses_to_extrapolate():
+    frequency = np.array([1e3, 1e6])
+    assert jitter.interpolate(frequency, [1.0, 1e-3], 1e4)[0] == pytest.approx(0.1)
+    with pytest.raises(JitterError):
+        jitter.interpolate(frequency, [1.0, 1e-3], 1e7)
+
+
+# Lock point
+
+def test_lock_vctrl_inside_and_outside_the_window():
+    table = {2: (690e6, 815e6, 930e6)}
+    oscillator = model.Oscillator((0.8, 1.0, 1.2), table, servo_hz=200e6, kvdd=-145e6)
+    pump, filter = model.Pump(20e-6, 20e-6), model.Filter(17e3, 30e-12, 0.75e-12)
+    loop = model.Loop(oscillator, pump, filter, band=2, n=16)
+    vctrl = jitter.lock_vctrl(loop)
+    assert oscillator.frequency(2, vctrl) == pytest.approx(800e6, rel=1e-6)
+    assert 0.95 < vctrl < 1.0
+    with pytest.raises(JitterError):
+        jitter.lock_vctrl(model.Loop(oscillator, pump, filter, band=2, n=19))
+
+
+# Noise summary
+
+def test_largest_devices_of_a_divider_in_both_orders():
+    shares = jitter.largest_devices((CASES / "noise_summary.log").read_text())
+    assert [name for name, _ in shares] == ["r1", "r2"]
+    assert [share for _, share in shares] == pytest.approx([0.75, 0.25], rel=1e-3)
+    swapped = jitter.largest_devices((CASES / "noise_summary_swapped.log").read_text())
+    assert [name for name, _ in swapped] == ["r2", "r1"]
+    assert swapped[0][1] == pytest.approx(0.75, rel=1e-3)
+
+
+def test_largest_devices_refuses_garbled_or_empty_summary():
+    text = (CASES / "noise_summary.log").read_text()
+    with pytest.raises(JitterError):
+        jitter.largest_devices(text.replace("onoise_r1 = 3", "onoise_r1 = x3"))
+    with pytest.raises(JitterError):
+        jitter.largest_devices("Circuit: nothing\n")
+
+
+# Control path gain
+
+def test_low_frequency_gain_is_the_flat_part():
+    frequency = np.geomspace(1e3, 1e8, 51)
+    gain = 0.2 / np.sqrt(1 + (frequency / 10e6) ** 2)
+    assert jitter.low_frequency_gain(frequency, gain) == pytest.approx(0.2, rel=1e-4)
+
+
+def test_low_frequency_gain_refuses_a_slope_or_too_few_points():
+    frequency = np.geomspace(1e3, 1e8, 51)
+    with pytest.raises(JitterError):
+        jitter.low_frequency_gain(frequency, 0.2 / np.sqrt(1 + (frequency / 2e3) ** 2))
+    with pytest.raises(JitterError):
+        jitter.low_frequency_gain(frequency[20:], np.full(31, 0.2))

@@ -1,0 +1,87 @@
+# Jitter estimate
+
+The random jitter of KETZO is an estimate, not a simulated figure. ngspice has no periodic noise analysis and its devices are silent in a transient, so `ketzo.jitter` builds the phase noise of the locked loop from simulated sensitivities and device noise. The ring's impulse sensitivity function (ISF) comes from charge kicks in one transient, every block's noise comes from .noise at frozen bias points, and the model's closed-loop transfers shape each source before it is integrated from 10 kHz to 25 MHz. Every figure below is from the schematic with the estimated wire loads.
+
+The model bench calls the estimate at each corner and holds the specification's jitter row (at most 12 ps rms at the worst corner, 9 ps as a stretch) to its total.
+
+## Ring
+
+The ring runs at the lock point (the loop's band, and vctrl solved from the fitted oscillator for n fref) with its bias, its ten converters and every tap load, as in the oscillator bench. After ten cycles of start-up, 30 triangular kicks of 2 fC and 10 ps are injected into o0p, one every three cycles, each a thirtieth of a cycle later in phase than the one before. A kick of 2 fC is a few percent of the node's charge swing, so the shift it leaves is linear in the charge. The kicks alternate in sign, so that their shifts do not add up to a ramp that the fit could mistake for a small error in the period. The transient uses 200 steps a cycle.
+
+The differential zero crossings of all five stages, rising and falling, are fitted together by least squares. Each of the ten edge classes has its own offset, all share one period and a slow drift, and every kick adds a step to the edges after it. The drift is a sum of Legendre polynomials up to the seventh order in time, because the filtered bias lines still move the ring's phase by a few ps over the run. Edges from a twentieth of a cycle before a kick to 1.5 cycles after it are left out, so that only the settled phase shift is kept. The phase of a kick is counted from the last rising crossing of stage 0 before it. The sensitivity per unit charge is then
+
+Γ(φ) = -2π f0 Δt / q   (rad/C, positive where positive charge advances the phase)
+
+where Δt is the settled shift of the later edges and f0 the ring's frequency in the run. A Fourier series of up to six harmonics through the 30 points gives Γ on a fine grid with its rms and dc values. A shift that does not follow the sign of the charge is fitted alongside and printed. It stays near zero while the kicks are small enough to be linear. The estimate also prints the fit residual and how far the rms and dc move when the edges are given one more cycle to settle.
+
+The noise at the node is read at twelve points of one unkicked cycle before the first kick. At each point, stage 0's inputs, stage 1's outputs, vbn and vpl are held by sources at their voltages in the cycle, and .noise (default solver) refers the noise at o0p to a test current into o0p. Stage 1 is present because its RF-CF network hangs on o0p. Stage 0's outputs settle to the operating point of the frozen inputs.
+
+The phase noise of one node is the cyclostationary sum
+
+S_φ(f) = [ |c0(f)|² + 2 Σ |ck|² ] / (2π f)²,   k = 1 to 8
+
+where ck is the k-th Fourier coefficient of Γ(φ) times the noise density at phase φ, read at k f0 for k ≥ 1 and at the offset f itself for k = 0. Flicker noise therefore reaches the phase only through the dc term. The ten ring nodes are summed as independent sources. A source that reaches two nodes is then counted at both, which holds for the noise that a cell's pair and tail share between its outputs and for each RF-CF network, whose current leaves one node and enters another. This overstates the ring by up to 3 dB.
+
+## Other sources
+
+| Source | What is simulated | How it reaches the output phase |
+|---|---|---|
+| Control path (ring_bias, bias_ref, replica and servo) | .noise at vpl with the ring at its balanced operating point, divided by the low-frequency gain from vctrl to vpl | times Kvco, over f², then the error transfer |
+| Pump with its bias | .noise with UP and DN both on, referred to a test current into vctrl, held by a noiseless resistor | times the share of a reference cycle in which UP and DN overlap, then the pump transfer |
+| Loop filter (R1) | .noise of the loopfilter cell, referred to a test current into vctrl | the pump transfer |
+| Divider | rms output voltage noise of its output stage (divider_inv2, loaded by the PFD) at its switching point, over the fb slope | white time noise at fref, then the reference transfer |
+| Reference | nothing, an assumed floor of -140 dBc/Hz at 50 MHz | the reference transfer, which includes N |
+
+The control-path deck also lists the devices with the largest share of the noise at vpl at 1 MHz in the progress lines, so that you can see where the noise comes from. The overlap of UP and DN and the fb slope come from one transient of the divider at N = 16, the PFD, the pump and the filter, clocked at the lock frequency through 200 Ohm. The control path is read at vpl because the replica servo turns every change of the tail current into a change of vpl. The noise at vpl is divided by the gain from vctrl to vpl below 10 kHz, not by the gain at each offset. That gain falls above a few MHz, but the ring follows vpl directly, so dividing by the falling gain would overstate the noise at high offsets. The estimate refuses a gain that is not flat within 5% below 10 kHz. The same reading at vbn is printed for comparison (control_vbn_dbc_1mhz). The PFD's own device noise is not in the estimate.
+
+The transfers are the model's `error_transfer`, `pump_transfer` and `reference_transfer` at the lock point. Sources are summed in power.
+
+## Running the estimate
+
+The model bench calls `estimate(folder, loop, corner, vctrl=None)` with a `model.Loop` at the lock point. You can also call it from a command bench of your own. When vctrl is not given, it is solved from the loop's oscillator for n fref in the loop's band, and it must lie inside the control window. The estimate needs every cell in the bench's cell list: ring_core, ring_bias, bias_ref, pfd, chargepump, loopfilter, divider, divider_load, cml2cmos, duty_det and duty_det_load. It returns a dictionary.
+
+| Key | Meaning |
+|---|---|
+| total_ps | integrated jitter, 10 kHz to 25 MHz, all sources |
+| by_source | jitter in ps of ring, control, pump, filter, reference and divider |
+| ring_dbc_1mhz | free-running ring phase noise at 1 MHz offset, dBc/Hz |
+| control_dbc_1mhz | free-running phase noise of the control path at 1 MHz, dBc/Hz, read at vpl |
+| control_vbn_dbc_1mhz | the same, read at vbn |
+| isf_rms, isf_dc | rms and dc of Γ, rad/C |
+| vctrl, ring_hz | lock point and the ring's frequency in the kicked run |
+| pfd_overlap_ps, divider_edge_fs | overlap of UP and DN, and the divider's rms edge noise |
+
+It writes its decks, logs and spectra into the folder, and phase_noise.png with the phase noise of each source against offset. A bench that calls it prints the total as jitter_rms_ps and the split as jitter_ring_ps, jitter_control_ps, jitter_pump_ps, jitter_filter_ps, jitter_reference_ps, jitter_divider_ps and ring_phase_noise_dbc_1mhz.
+
+## Results
+
+The figures below come from a private command bench that calls the estimate at one corner, not from the model bench. It finds the band for 800 MHz from three short unkicked runs of the ISF deck at that corner, fits the oscillator through them, and uses first-cut values for the rest of the loop (pump 20 uA, R1 17 kOhm, C1 30 pF, C2 0.75 pF, servo pole 200 MHz), so the loop shaping is not the fitted one. Each column was run with `signoff sim build/dev/jitter/ketzo.toml jitter --corner CORNER --out build/dev/jitter/runs/RUN` on the circuits in the tree at the time (schematic, estimate by the model).
+
+| Figure | tt (run tt8) | ss (run ss8) | ff |
+|---|---|---|---|
+| Lock point | band 4, 0.819 V | band 5, 0.803 V | not run |
+| Kvco (MHz/V) | 665.1 | 432.3 | |
+| Γ rms, dc (rad/C) | 4.22e12, 1.44e12 | 3.21e12, 1.07e12 | |
+| Free-running ring at 1 MHz (dBc/Hz) | -92.4 | -94.8 | |
+| Ring (ps) | 5.43 | 5.43 | |
+| Control path (ps) | 30.37 | 24.22 | |
+| Pump (ps) | 1.04 | 1.02 | |
+| Filter R1 (ps) | 1.84 | 1.61 | |
+| Reference, assumed (ps) | 0.92 | 0.76 | |
+| Divider (ps) | 0.07 | 0.10 | |
+| Total (ps) | 30.9 | 24.9 | |
+
+The total misses the specification's 12 ps at both corners. The control path dominates, and within it the replica's tail (xring.xreptail) carries 63% of the noise power at vpl at 1 MHz at tt and 56% at ss, through its flicker noise. The ring meets the plan's -93 dBc/Hz at 1 MHz at ss and misses it by 0.6 dB at tt. The kicked transient takes most of the time. It took 3.8 minutes at tt on a lightly loaded machine (run tt5) and 8.8 minutes in run tt8, when the machine was shared by many simulations.
+
+At ff the estimate was not run. In `signoff sim build/dev/jitter/ketzo.toml jitter --corner ff --out build/dev/jitter/runs/ff8`, the first 16 ns unkicked run of the ISF deck (band 2, 1.0 V) had used 11 minutes of CPU time without finishing and was stopped. A 1 ns copy of that deck, run by hand in ngspice on the same ff header, failed gmin and source stepping and was still in its transient operating point after 5 minutes. The same copy without the ten converters converged at once with dynamic gmin stepping, so the converters set the cost at ff.
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
+## Limits of the estimate
+
+- Γ is measured on o0p and taken to hold, shifted in phase, for the other nine nodes. Stage 0 is the stage whose tap drives the divider, but every tap carries the same load.
+- Frozen-input .noise puts stage 0's outputs at their static operating point rather than at their moving values in the cycle.
+- The control path is converted with the small-signal gain from vctrl to vpl and the fitted Kvco. A change of the tail current that the servo does not turn into vpl is not counted.
+- Pump noise is taken as white within each overlap, so its share of a cycle scales its power.
+- The divider term covers its output stage only, and the PFD's device noise is not included.
+- The reference floor is assumed, not measured.
