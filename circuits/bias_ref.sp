@@ -2,41 +2,93 @@
 
 .subckt bias_ref en fast iref_ring iref_cp vdd vss
 
-* enable inverter
+* enable and bypass inverters
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfastp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfastn fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* beta multiplier, 10 uA a branch
-* diode side W/L 1, long for matching and low lambda
-xm1 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* beta multiplier, 50 uA a branch
+* The branch current slews the filter capacitor within the settling target while the bypass is closed.
+* diode side W/L 5.75, long for matching and low lambda
+xm1 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=23 l=4 ad=6.67 as=6.67 pd=46.58 ps=46.58
 * four times the diode side, so the resistor carries the gate-voltage difference
-xm2 vpb vnb nres vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* about 0.2 V overdrive at 10 uA leaves 1.0 V output compliance at ss
-xm3 vnb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sets the current, about 31 squares
-xrs nres vss vss sky130_fd_pr__res_high_po w=1.41 l=53
+xm2 nc2 vnb nres vss sky130_fd_pr__nfet_01v8 w=92 l=4 ad=26.68 as=26.68 pd=184.58 ps=184.58
+* W/L = 46 keeps vpb near 0.6 V, which leaves room for the NMOS cascode below it
+xm3 pc1 vpb vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=2 ad=26.68 as=26.68 pd=184.58 ps=184.58
+xm4 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=2 ad=26.68 as=26.68 pd=184.58 ps=184.58
+* Cascodes on the two non-diode devices hold their drains still, so the branch current does not follow vdd.
+xm2c vpb vnc nc2 vss sky130_fd_pr__nfet_01v8 w=92 l=0.5 ad=26.68 as=26.68 pd=184.58 ps=184.58
+xm3c vnb vpc pc1 vdd sky130_fd_pr__pfet_01v8 w=92 l=0.5 ad=26.68 as=26.68 pd=184.58 ps=184.58
+* about 2 kOhm, for 50 uA
+xrs nres vss vss sky130_fd_pr__res_high_po w=1.41 l=8
+
+* cascode bias
+* Both run at a quarter of the branch current. vpc sits about 1.4 V below vdd and vnc about
+* 1.1 V above vss.
+xpcdiode vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xpcsink vpc vnb vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=4 ad=1.668 as=1.668 pd=12.08 ps=12.08
+* vnc comes mostly from a cascoded copy of the branch current. A third of it comes from vdd
+* through 150 kOhm, so that vnc is up before the core starts.
+xncsource ncc vpb vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=2 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xncsourcec vnc vpc ncc vdd sky130_fd_pr__pfet_01v8 w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xncswitch ncs enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 150 kOhm
+xncres ncs vnc vss sky130_fd_pr__res_high_po w=0.35 l=150
+xncdiode vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=4 ad=0.638 as=0.638 pd=5.98 ps=5.98
 
 * hold off while en is low
 xoffp vpb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffpf vpbf en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffc vpc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffn vnb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffnc vnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up kick
-* The pull-up is long and weak, so the sense device holds start low with well under 1 uA once vnb is up.
+* The kick holds on until the core carries most of its current, and two inverters square up
+* the sense node so that it lets go sharply. Do not latch it, because a latched kick kept the
+* operating point of the oscillator deck from converging at ff.
+* The pull-up is long and weak, and the L = 2 sense device outweighs it once vnb nears its final value.
 xstp start enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsts start vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsts start vnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstr start enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstk vpb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstip startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstin startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstkp kick startb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstkn kick startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstk vpb kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstkc vpc kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output mirrors, two reference units each for 20 uA
-xor1 iref_ring vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xor2 iref_ring vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoc1 iref_cp vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoc2 iref_cp vpb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* output gate filter, pole near 7 kHz
+* 2 MOhm of res_high_po and 12 pF of MIM to vdd, so vdd ripple reaches the output gates and
+* sources alike. A MOS capacitor would be a fifth of the area, but its gate current at 125 C
+* drops millivolts across the resistor, and the output current drifts after fast falls.
+xrf1 vpb rf1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrf2 rf1 vpbf vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xcf1 vpbf vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcf2 vpbf vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcf3 vpbf vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcf4 vpbf vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+* filter bypass, closed while fast is high
+* The gate line sits near 0.6 V, so the NMOS carries the charge. The PMOS takes back part of
+* the NMOS charge injection when fast falls.
+xbypn vpb fast vpbf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypp vpb fastb vpbf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output mirrors with cascodes
+* iref_ring is 100 uA because its own noise passes unfiltered into the ring's I0
+xor iref_ringc vpbf vdd vdd sky130_fd_pr__pfet_01v8 w=184 l=2 ad=53.36 as=53.36 pd=368.58 ps=368.58
+xorc iref_ring vpc iref_ringc vdd sky130_fd_pr__pfet_01v8 w=184 l=0.5 ad=53.36 as=53.36 pd=368.58 ps=368.58
+* iref_cp is 20 uA, as the pump's mirrors expect
+xoc iref_cpc vpbf vdd vdd sky130_fd_pr__pfet_01v8 w=36.8 l=2 ad=10.67 as=10.67 pd=74.18 ps=74.18
+xocc iref_cp vpc iref_cpc vdd sky130_fd_pr__pfet_01v8 w=36.8 l=0.5 ad=10.67 as=10.67 pd=74.18 ps=74.18
 
 * estimated wire loads
 cwring iref_ring vss 10f
 cwcp iref_cp vss 10f
 cwvpb vpb vss 10f
+cwvpbf vpbf vss 10f
+cwvpc vpc vss 10f
 
 .ends bias_ref

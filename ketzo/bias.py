@@ -1,0 +1,146 @@
+"""Bias path measurements"""
+
+import math
+import re
+
+import numpy as np
+
+from .measure import MeasureError
+
+# Source groups of the bias path, by instance name inside each block
+GROUPS = {
+    "rdeg": ("xringbias.xrdeg",),
+    "vtoi": ("xringbias.xvtoictrl", "xringbias.xvtoimid", "xringbias.xsinkctrl", "xringbias.xsinkmid",
+             "xringbias.xrefdiode"),
+    "mirror": ("xringbias.xtopdiode", "xringbias.xbase", "xringbias.xseg", "xringbias.xswitch",
+               "xringbias.xmirrorcasc", "xringbias.xcp"),
+    "vbn": ("xringbias.xvbndiode", "xringbias.xvbncopy"),
+    "reference": ("xbias.",),
+    "vmid": ("xringbias.xmid", "xringbias.xrmid", "xringbias.xcmid"),
+    "swing": ("xringbias.xswing", "xringbias.xrswing"),
+    "control": ("xringbias.xdecode", "xringbias.xeninv", "xringbias.xrefoff", "xringbias.xtopoff",
+                "xringbias.xvbnoff"),
+}
+
+# One device total in ngspice's noise plot, for example
+# onoise.m.xringbias.xbase.msky130_fd_pr__pfet_01v8 = 1.2e-12 or onoise_r.xringbias.xrdeg.rbody = 3e-13
+_MOSFET = re.compile(r"^\s*onoise\.m\.(\S+)\.m[a-z0-9_]+\s*=\s*(\S+)\s*$", re.I)
+_RESISTOR = re.compile(r"^\s*onoise_r\.(\S+)\.(r[a-z]+)\s*=\s*(\S+)\s*$", re.I)
+_FREQUENCY = re.compile(r"^\s*frequency\s*=\s*(\S+)\s*$")
+_TOTAL = re.compile(r"^\s*(onoise_spectrum|inoise_spectrum)\s*=\s*(\S+)\s*$", re.I)
+
+
+def _value(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"not a number in {line.strip()!r}") from None
+    if not math.isfinite(value) or value < 0:
+        raise MeasureError(f"not a noise density in {line.strip()!r}")
+    return value
+
+
+def contributions(log):
+    """Device totals and the output and input totals that 'print all' gives after each single-frequency noise run.
+
+    Returns {frequency: {instance: V/rtHz}} and {frequency: (onoise, inoise)}.
+    """
+    found = {}
+    totals = {}
+    current = None
+    for line in log.splitlines():
+        mark = _FREQUENCY.match(line)
+        if mark:
+            current = _value(mark[1], line)
+            if current in found:
+                raise MeasureError(f"frequency {current:g} Hz appears twice")
+            found[current] = {}
+            totals[current] = {}
+            continue
+        if current is None:
+            continue
+        total = _TOTAL.match(line)
+        if total:
+            totals[current][total[1].lower()] = _value(total[2], line)
+            continue
+        device = _MOSFET.match(line)
+        resistor = _RESISTOR.match(line)
+        if device:
+            name, value = device[1].lower(), _value(device[2], line)
+        elif resistor:
+            name, value = resistor[1].lower(), _value(resistor[3], line)
+        else:
+            continue
+        # A resistor prints its body and its heads, which add as powers.
+        found[current][name] = math.hypot(found[current].get(name, 0.0), value)
+    if not found:
+        raise MeasureError("no 'frequency =' line in the noise output")
+    for frequency, table in found.items():
+        if not table:
+            raise MeasureError(f"no device noise printed at {frequency:g} Hz")
+        pair = totals[frequency]
+        if set(pair) != {"onoise_spectrum", "inoise_spectrum"} or pair["inoise_spectrum"] == 0:
+            raise MeasureError(f"the output and input totals at {frequency:g} Hz are missing or zero")
+        totals[frequency] = (pair["onoise_spectrum"], pair["inoise_spectrum"])
+    return found, totals
+
+
+def group(table, groups=GROUPS):
+    """Sum one frequency's contributions as powers into the named groups. Every instance of a bias block must fall in a group."""
+    sums = {name: 0.0 for name in groups}
+    for instance, value in table.items():
+        names = [name for name, prefixes in groups.items() if any(instance.startswith(prefix) for prefix in prefixes)]
+        if len(names) > 1:
+            raise MeasureError(f"{instance} falls in groups {names}")
+        if names:
+            sums[names[0]] += value ** 2
+        elif instance.startswith(("xringbias.", "xbias.")):
+            raise MeasureError(f"{instance} is in no source group")
+    return {name: math.sqrt(power) for name, power in sums.items()}
+
+
+def settle_time(time, value, start, final, tolerance, stop=None):
+    """Time from start until value last leaves final +/- tolerance x |final| before stop.
+
+    Returns 0 when the value is already inside the band at start. Raises when the trace does not
+    reach stop or ends outside the band.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the trace holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not decrease")
+    if not (tolerance > 0 and math.isfinite(final) and final != 0):
+        raise MeasureError("the tolerance must be positive and the final value finite and non-zero")
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is outside the trace")
+
+    # Find the last sample outside the band
+    inside = np.abs(value - final) <= tolerance * abs(final)
+    window = (time >= start) & (time <= stop)
+    outside = np.nonzero(window & ~inside)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size or time[last + 1] > stop:
+        raise MeasureError(f"the value is still outside {tolerance:g} of {final:g} at {stop:g} s")
+
+    # Interpolate the crossing back into the band
+    edge = final + math.copysign(tolerance * abs(final), value[last] - final)
+    fraction = (edge - value[last]) / (value[last + 1] - value[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def relative_change(low, high, step):
+    """(high - low) / (mean x 2 step): the per-volt change between two points 2 step apart."""
+    for name, number in (("low", low), ("high", high), ("step", step)):
+        if not (isinstance(number, (int, float)) and math.isfinite(number)):
+            raise MeasureError(f"{name} is not a finite number: {number!r}")
+    if step <= 0 or low + high == 0:
+        raise MeasureError("the step must be positive and the mean non-zero")
+    return (high - low) / ((high + low) / 2) / (2 * step)
+
