@@ -14,7 +14,10 @@ vtrim0 dtrim0 0 0
 vtrim1 dtrim1 0 0
 vtrim2 dtrim2 0 0
 vtrim3 dtrim3 0 ${vdd}
-vcontrol vctrl 0 ${vctrl}
+
+* control voltage through a source resistance
+vcontrol vsource 0 ${vctrl}
+rsource vsource vctrl 10
 
 * reference, with the pump's share sunk in a diode like the pump's own
 xbias en fast iref_ring iref_cp vdd 0 bias_ref
@@ -74,6 +77,7 @@ xdutyload9 tap9 vdd 0 duty_det_load
 .ic v(o0p)=${vdd} v(o0n)=${low}
 
 .option method=trap
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

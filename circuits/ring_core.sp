@@ -9,26 +9,26 @@ xstage2 o1p o1n o2p o2n vbn vpl vdd vss ring_cell
 xstage3 o2p o2n o3p o3n vbn vpl vdd vss ring_cell
 xstage4 o3p o3n o4p o4n vbn vpl vdd vss ring_cell
 
-* quarter-scale replica
+* eighth-scale replica
 * The inputs sit at vdd and vlow, the state of a switched ring cell, so repn is the ring's low level.
-* It carries no RF-CF because it only sets the DC level.
-xrepinp repn vdd repcs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrepinn repp vlow repcs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreptail repcs vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreploadp repp vpl vdd vdd sky130_fd_pr__pfet_01v8 w=1.375 l=0.15 ad=0.3988 as=0.3988 pd=3.33 ps=3.33
-xreploadn repn vpl vdd vdd sky130_fd_pr__pfet_01v8 w=1.375 l=0.15 ad=0.3988 as=0.3988 pd=3.33 ps=3.33
+* It carries no RF-CF because it only sets the DC level. Every device is a ring device at W / 8.
+xrepinp repn vdd repcs vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.375 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
+xrepinn repp vlow repcs vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.375 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
+xreptail repcs vbn vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 ad=0.5438 as=0.5438 pd=4.33 ps=4.33
+xreploadp repp vpl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xreploadn repn vpl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * level shifters
 * Both inputs drop one NMOS gate voltage so that a PMOS pair can compare them and still
 * pull vpl near vss. A PMOS pair at vlow itself has no headroom at ss.
 xshiftrep vdd repn shiftrep vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshiftrepsink shiftrep vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xshiftrepsink shiftrep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshiftlow vdd vlow shiftlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshiftlowsink shiftlow vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xshiftlowsink shiftlow vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier bias
-* 1/16 of a tail from vbn, so the servo speeds up with the band
-xampbiasn ampbias vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 1/15 of a tail from vbn, so the servo speeds up with the band
+xampbiasn ampbias vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xampbiasp ampbias ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xamptail amptail ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -38,10 +38,6 @@ xampinrep ampdiode shiftrep amptail amptail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad
 xampinlow vpl shiftlow amptail amptail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xampmirrora ampdiode ampdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xampmirrorb vpl ampdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* servo compensation
-* About 100 fF makes vpl the dominant pole. Without it the servo peaked by 9.6 dB at ss in band 0.
-xcompvpl vpl vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * estimated wire loads
 cw0p o0p vss 25f

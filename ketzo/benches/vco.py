@@ -1,24 +1,35 @@
-"""Oscillator coverage, supply gain and drift"""
+"""Oscillator coverage, supply gain, drift and servo lag"""
 
+import math
 import os
+import resource
 import string
 
+import numpy as np
+
 from . import command
-from .. import measure, spice
+from .. import measure, oscillator, spice
 
 ROOT = spice.ROOT
 BANDS = range(8)
 WINDOW = (0.8, 1.2)
+VMID = 1.0
 SWING = 0.45
 SETTLE = 3e-9
-CYCLES = 21
+CYCLES = 8
 SUPPLY_STEP = 0.05
-TEMPERATURE_STEP = 30
+TEMPERATURES = (-40.0, 125.0)
+TARGET = 800e6
+SERVO_STEP = 0.02
+SERVO_BEFORE = 4
+SERVO_AFTER = 16e-9
+SERVO_CYCLES = 12
+SERVO_EDGE = 20e-12
 
 
 def expected(band, vctrl):
     """A low guess of the frequency, from the typical corner, to size the first run."""
-    return 0.85 * 500e6 * 1.13 ** band * (1 + vctrl - WINDOW[0])
+    return 0.8 * 560e6 * 1.07 ** band * (1 + 0.9 * (vctrl - WINDOW[0]))
 
 
 def deck(settings):
@@ -26,19 +37,30 @@ def deck(settings):
     return template.substitute(settings)
 
 
+def settings_for(folder, name, band, vctrl, vdd, temp, stop, step):
+    settings = {
+        "header": spice.header(), "netlist": spice.netlist(), "vdd": vdd, "low": round(vdd - SWING, 4),
+        "vctrl": vctrl, "temp": temp, "wave": folder / f"{name}.txt", "stop": f"{stop:.4g}", "step": f"{step:.4g}",
+    }
+    for bit in range(3):
+        settings[f"band{bit}"] = vdd if band >> bit & 1 else 0
+    return settings
+
+
+def ring_crossings(data):
+    """Rising zero crossings of o0p - o0n."""
+    return measure.edges(data["time"], data["v(o0p)"] - data["v(o0n)"], 0.0)
+
+
 def simulate(folder, name, band, vctrl, vdd, temp):
+    """Frequency at one band and control voltage, and whether phase 0 followed the ring."""
     guess = expected(band, vctrl)
 
     # A run that was too short for the frequency is repeated once, sized from what it saw.
     for attempt in range(2):
         stop = SETTLE + CYCLES / guess
-        wave = folder / f"{name}.txt"
-        settings = {
-            "header": spice.header(), "netlist": spice.netlist(), "vdd": vdd, "low": round(vdd - SWING, 4),
-            "vctrl": vctrl, "temp": temp, "wave": wave, "stop": f"{stop:.4g}", "step": f"{1 / (50 * 1.3 * guess):.4g}",
-        }
-        for bit in range(3):
-            settings[f"band{bit}"] = vdd if band >> bit & 1 else 0
+        settings = settings_for(folder, name, band, vctrl, vdd, temp, stop, 1 / (50 * 1.3 * guess))
+        wave = settings["wave"]
         if wave.exists():
             wave.unlink()
         spice.run(deck(settings), folder, name, minutes=30)
@@ -47,7 +69,7 @@ def simulate(folder, name, band, vctrl, vdd, temp):
         data = measure.read_wrdata(wave)
         time = data["time"]
         ring = data["v(o0p)"] - data["v(o0n)"]
-        measured = measure.edges(time, ring, 0.0)
+        measured = ring_crossings(data)
         measured = measured[measured > SETTLE]
         phase = measure.edges(time, data["v(ph0)"], vdd / 2)
         phase = phase[phase > SETTLE]
@@ -63,6 +85,57 @@ def simulate(folder, name, band, vctrl, vdd, temp):
         guess = 0.9 * measure.frequency(time, ring, 0.0, settle=SETTLE)
         print(f"{name}: {measured.size} cycles measured, running again for {CYCLES}", flush=True)
     raise spice.SimulationError(f"{name}: {measured.size} ring cycles after start-up, {CYCLES - 2} needed")
+
+
+def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP):
+    """Single-pole fit of the frequency's response to a vctrl step: (time constant, old hertz, new hertz).
+
+    A second run with the same source breakpoints and no step takes out the start-up drift.
+    """
+    guess = expected(band, vctrl)
+    start = SETTLE + SERVO_BEFORE / guess
+    after = max(SERVO_AFTER, SERVO_CYCLES / guess)
+
+    # A slow band gets one more pair of runs with a record long enough for its pole.
+    for attempt in range(2):
+        crossings = {}
+        for label, size in (("flat", 0.0), ("step", step)):
+            source = (f"pwl(0 {vctrl:.4f} {start:.5g} {vctrl:.4f} "
+                      f"{start + SERVO_EDGE:.5g} {vctrl + size:.4f})")
+            settings = settings_for(folder, f"{name}_{label}", band, source, vdd, temp, start + after,
+                                    1 / (50 * 1.3 * guess))
+            wave = settings["wave"]
+            if wave.exists():
+                wave.unlink()
+            spice.run(deck(settings), folder, f"{name}_{label}", minutes=30)
+
+            # both crossings of the ring's own stage 0, which the converters only delay
+            data = measure.read_wrdata(wave)
+            ring = data["v(o0p)"] - data["v(o0n)"]
+            both = np.sort(np.concatenate([measure.edges(data["time"], ring, 0.0),
+                                           measure.edges(data["time"], ring, 0.0, rising=False)]))
+            crossings[label] = both[both > SETTLE]
+
+        # Half cycles are counted, so the fitted frequencies are halved.
+        try:
+            tau, old, new = oscillator.servo_pole(crossings["flat"], crossings["step"], start + SERVO_EDGE / 2)
+            return tau, old / 2, new / 2
+        except measure.MeasureError as error:
+            if attempt or "too soon" not in str(error):
+                raise
+            after *= 2
+            print(f"{name}: {error}, running again for {after * 1e9:.0f} ns", flush=True)
+
+
+def drift_at(folder, band, vctrl, vdd, temp, base=None):
+    """Relative change at fixed codes from temp to each end of the range that differs from it."""
+    frequencies = {temp: base if base is not None else simulate(folder, "drift_base", band, vctrl, vdd, temp)[0]}
+    for end in TEMPERATURES:
+        if abs(end - temp) > 1:
+            label = "cold" if end < temp else "hot"
+            frequencies[end] = simulate(folder, f"drift_{label}", band, vctrl, vdd, end)[0]
+            print(f"band {band} at {vctrl:.4f} V, {end:g} C: {frequencies[end] / 1e6:.2f} MHz", flush=True)
+    return oscillator.drift(frequencies, temp)
 
 
 def main():
@@ -85,23 +158,40 @@ def main():
             missed += not followed
             print(f"band {band} at {vctrl} V: {table[band, vctrl] / 1e6:.1f} MHz", flush=True)
 
+    # servo step at vmid in every band, whose first part is the band's middle point
+    poles = {}
+    middle = {}
+    for band in BANDS:
+        tau, old, new = servo(folder, f"servo_band{band}", band, vdd, temp)
+        poles[band] = 1 / (2 * math.pi * tau) / 1e6
+        middle[band] = old
+        print(f"band {band} at {VMID} V: {old / 1e6:.1f} MHz, step to {new / 1e6:.1f} MHz, "
+              f"pole {poles[band]:.1f} MHz", flush=True)
+
     low = [table[band, WINDOW[0]] for band in BANDS]
     high = [table[band, WINDOW[1]] for band in BANDS]
     figures = measure.band_figures(low, high)
 
-    # supply gain near 800 MHz
-    band, vctrl = min(table, key=lambda point: abs(table[point] - 800e6))
-    print(f"supply and temperature points at band {band}, {vctrl} V", flush=True)
+    # lock point near 800 MHz
+    curves = {band: (low[band], middle[band], high[band]) for band in BANDS}
+    band, vctrl = oscillator.lock_point(curves, (WINDOW[0], VMID, WINDOW[1]), TARGET)
+    print(f"lock point at band {band}, {vctrl:.4f} V", flush=True)
+    locked = simulate(folder, "lock_point", band, vctrl, vdd, temp)[0]
+    fine_down = (low[band] / locked - 1) * 100
+    fine_up = (high[band] / locked - 1) * 100
+
+    # supply gain at the lock point
     raised = simulate(folder, "supply_high", band, vctrl, round(vdd + SUPPLY_STEP, 4), temp)[0]
     lowered = simulate(folder, "supply_low", band, vctrl, round(vdd - SUPPLY_STEP, 4), temp)[0]
     kvdd = (raised - lowered) / (2 * SUPPLY_STEP) / 1e6
 
-    # drift toward the middle of the temperature range
-    other = temp + TEMPERATURE_STEP if temp < 60 else temp - TEMPERATURE_STEP
-    moved = simulate(folder, "temperature", band, vctrl, vdd, other)[0]
-    drift = (moved - table[band, vctrl]) / table[band, vctrl] / (other - temp) * 1e6
+    # drift at the lock point's codes to the far ends of the range
+    changes = drift_at(folder, band, vctrl, vdd, temp, base=locked)
+    drift = oscillator.drift_per_kelvin(changes, temp) * 1e6
 
     plot(folder / "tuning.png", table, sweep, spice.corner())
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU time {children.ru_utime + children.ru_stime:.0f} s", flush=True)
 
     # report figures
     print(f"fmin_mhz = {figures['fmin_mhz']:.2f}")
@@ -109,11 +199,20 @@ def main():
     print(f"overlap_min_pct = {figures['overlap_min_pct']:.2f}")
     print(f"kvdd_mhz_per_v = {kvdd:.2f}")
     print(f"drift_ppm_per_k = {drift:.1f}")
+    for end, change in changes.items():
+        print(f"drift_to_{'cold' if end < temp else 'hot'}_pct = {change * 100:.3f}")
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    print(f"fine_down_pct = {fine_down:.2f}")
+    print(f"fine_up_pct = {fine_up:.2f}")
     print(f"fine_ratio_min = {figures['fine_ratio_min']:.4f}")
+    print(f"servo_pole_min_mhz = {min(poles.values()):.1f}")
     print(f"converter_missed_points = {missed}")
     for band in BANDS:
         print(f"band{band}_low_mhz = {low[band] / 1e6:.2f}")
+        print(f"band{band}_mid_mhz = {middle[band] / 1e6:.2f}")
         print(f"band{band}_high_mhz = {high[band] / 1e6:.2f}")
+        print(f"band{band}_servo_pole_mhz = {poles[band]:.1f}")
     return 0
 
 

@@ -1,8 +1,8 @@
 # Ring oscillator
 
-The oscillator is a five-stage differential current-mode ring on SKY130 at 1.8 V. Each delay cell carries a series RF-CF network from each input to the output of the same polarity. The network adds a left-half-plane zero and raises the frequency at a given tail current ("A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III). In a scratch deck at tt with 200 uA tails, the ring ran at 1029 MHz with the network and 941 MHz without it (schematic).
+The oscillator is a five-stage differential current-mode ring on SKY130 at 1.8 V. Each delay cell carries a series RF-CF network from each input to the output of the same polarity. The network adds a left-half-plane zero and raises the frequency at a given tail current ("A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III).
 
-A quarter-scale replica cell and an amplifier set the gate voltage of the PMOS triode loads (vpl) so that the low output level equals vlow. The bias block sets every tail current to I = M(band) x (I0 + (vctrl - vmid) / Rdeg), where I0 is the reference current and M(band) = 1.10^band comes from thermometer-decoded mirror segments. The swing is the reference current through a res_high_po resistor, so the frequency at fixed codes follows 1 / (R C) to first order.
+An eighth-scale replica cell and an amplifier set the gate voltage of the PMOS triode loads (vpl) so that the low output level equals vlow. The bias block sets every tail current to I = M(band) x (I0 + (vctrl - vmid) / Rdeg), and the swing is the reference current through a res_high_po resistor. The ring settles within each half period, so its own swing is about the replica's and the frequency at fixed codes goes as I / (C x swing). I0 and the swing come from one reference, so the frequency follows 1 / (R C) to first order.
 
 ## Blocks
 
@@ -12,19 +12,23 @@ A quarter-scale replica cell and an amplifier set the gate voltage of the PMOS t
 | circuits/ring_core.sp | ring_core | o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vlow vdd vss |
 | circuits/ring_bias.sp | ring_bias | vctrl band0 band1 band2 en iref vbn vlow vmid vdd vss |
 
-The input device whose gate is inp drains into outn, so outp follows inp. Stage k drives stage k+1, and stage 4 is crossed into stage 0. Every ring node carries a 25 fF wire-load estimate, vpl carries 10 fF, and vbn, vlow, vmid and iref carry 10 fF each.
+The input device whose gate is inp drains into outn, so outp follows inp. Stage k drives stage k+1, and stage 4 is crossed into stage 0. Every ring node carries a 25 fF wire-load estimate and vpl carries 10 fF.
 
-| Signal | Nominal | Notes |
+## Device sizes
+
+The sizes below are the ones to draw. Every replica device is the ring device at W / 8 with the same L, and the vbn diodes in ring_bias are a ring tail at W / 15 with the same L.
+
+| Device | W / L (um) | Reason |
 |---|---|---|
-| iref | 20 uA sourced into ring_bias | sunk in an NMOS diode, W/L = 40 |
-| I0 | 20 uA | one-to-one from iref |
-| Rdeg | 62 kOhm, w = 0.69 um | I0 x Rdeg is about 1.24 V |
-| vmid | 5/9 of vdd (1.0 V at 1.8 V) | res_high_po divider with 0.8 pF |
-| vlow | vdd - 0.45 V at tt | iref through 21 kOhm |
-| tail | 4 x the vbn diode | about 110 uA in band 0 at vmid |
-| en | low turns the tails off | pulls vbn and iref to vss and vtop to vdd |
+| Input pair (LVT) | 50 / 0.375 | 19 um2 a device, about 1.8 mV of pair offset sigma, is as much gate as the ring's 6 mW carries at 800 MHz. L = 0.375 gave a better fine ratio than L = 0.5 (1.30 against 1.23 in band 3 at tt) |
+| Tail | 15 / 0.5 | the five tail gates load vbn, and at L = 2 its pole fell near 10 MHz |
+| Triode loads | 20 / 0.2 | 4 um2 a device, and W / L = 100 holds vpl near 0.5 V at tt. Loads at L = 0.15 raised the stage delay spread from 1.56 to 2.06 ps |
+| RF | 0.35 / 6 (res_high_po) | about 7 kOhm |
+| CF | 6 x 6 (cap_mim_m3_1) | about 80 fF, so the zero sits near 300 MHz |
+| Replica | ring devices at W / 8 | a quarter-scale replica with its amplifier would pass its 0.5 mW share |
+| Level-shift sinks and amplifier bias | 1 / 0.5 | 1/15 of a tail each, so the servo speeds up with the band |
 
-vmid is a divider of vdd because a ratio of like resistors stays centred in the control window at every corner. Note that this makes the tail current depend on vdd through vmid, which is part of the supply gain below.
+The first cut's 100 fF compensation capacitor on vpl is gone, because the loads now put about 0.35 pF of gate on vpl and that node is the servo's dominant pole. With it, the pole of the frequency response in band 0 at tt was 56 MHz, and 62 MHz without it.
 
 ## Running the bench
 
@@ -34,40 +38,83 @@ You run the oscillator bench at one corner with:
 signoff sim signoff/ketzo.toml vco --corner tt --out build/dev/NAME -j 1
 ```
 
-The bench (ketzo/benches/vco.py with the deck template benches/vco.sp) takes iref from bias_ref, loads the ring with ten cml2cmos converters, 30 fF on each phase and the divider and detector input stages on every tap. It runs every band at vctrl = 0.8 and 1.2 V and times phase 0 over 19 or more cycles after 3 ns of start-up. When a converter cannot follow the ring (far above 800 MHz at ss), the point is timed on the ring nodes instead and counted in converter_missed_points. The supply gain is taken at vdd +/- 50 mV and the drift 30 K toward the middle of the temperature range, both at the point nearest 800 MHz.
+The bench (ketzo/benches/vco.py with the deck template benches/vco.sp) takes iref from bias_ref, loads the ring with ten cml2cmos converters, 30 fF on each phase and the divider and detector input stages on every tap, and drives vctrl through 10 Ohm. It runs every band at vctrl = 0.8 and 1.2 V and times phase 0 over 8 cycles after 3 ns of start-up. When a converter cannot follow the ring, the point is timed on the ring nodes instead and counted in converter_missed_points.
+
+In every band the bench then steps vctrl from 1.0 to 1.02 V and repeats the run with no step, so that the start-up drift of both runs cancels. The difference of their stage 0 crossings grows as (df / f) (t - ts - tau) once the response has settled, and tau is the single-pole time constant of the oscillator's response (ketzo/oscillator.py, servo_pole). The run without the step gives the band's frequency at 1.0 V (band{b}_mid_mhz).
+
+The lock point is the band whose 1.0 V frequency is nearest 800 MHz, with vctrl interpolated to 800 MHz. The supply gain is taken there at vdd +/- 50 mV, and the drift at the same codes at -40 and 125 C. At ss (125 C) and ff (-40 C) only the far end is run.
+
+| Figure | Meaning |
+|---|---|
+| fmin_mhz, fmax_mhz, overlap_min_pct, fine_ratio_min | coverage as the architecture defines it |
+| band{b}_low_mhz, band{b}_mid_mhz, band{b}_high_mhz | frequency at 0.8, 1.0 and 1.2 V in band b |
+| lock_band, lock_vctrl_v | codes near 800 MHz |
+| fine_down_pct, fine_up_pct | change from the lock point to 0.8 V and to 1.2 V in the lock band |
+| drift_to_cold_pct, drift_to_hot_pct | change at the lock codes from the corner's temperature to -40 C and to 125 C |
+| drift_ppm_per_k | the larger of those changes per kelvin, as a slope |
+| kvdd_mhz_per_v | supply gain at the lock codes |
+| servo_pole_min_mhz, band{b}_servo_pole_mhz | 1 / (2 pi tau), least over the bands and in each band |
+
+The stage delay spread is measured on benches/ring_mismatch.sp, which holds the ring with its bias, converters and tap loads at band 3 and vctrl = 1.0 V. It times the ten ring crossings in one window and prints the spacing of each to the next, less a tenth of the period, and their rms scaled to 800 MHz (spacing_rms_800_ps). You run it with mismatch samples:
+
+```
+signoff sim CONFIG ring_mismatch --corner tt --samples 16 -j 2
+```
 
 ## Results
 
-The figures below are from the schematic with estimated wire loads, one signoff sim run a corner. At ss, band 6 and band 7 at 1.2 V were timed on the ring nodes because the converter output stopped toggling above about 1.2 GHz.
+The figures below are from the schematic with estimated wire loads, on the ring files described here and the bias files of the same working tree. The tt column comes from one whole run of the bench (`signoff sim CONFIG vco --corner tt -j 1`). The ss run stopped at the servo fit of band 6, whose pole needed a longer record than the bench then gave. The ff run was stopped after the band ends, because every ff point took about two minutes of CPU time. In both cases the missing figures were then run by the same functions of ketzo/benches/vco.py on that run's corner netlist (marked "reduced"). The bench now repeats a servo pair once with twice the record when the first is too short.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fmin_mhz (band 0, 0.8 V) | 490.8 | 508.0 | 505.0 |
-| fmax_mhz (band 7, 1.2 V) | 1601.2 | 1345.2 | 1997.2 |
-| overlap_min_pct | 68.1 | 58.8 | 75.3 |
-| fine_ratio_min | 1.352 | 1.236 | 1.499 |
-| kvdd_mhz_per_v | -146.8 | -46.3 | -426.4 |
-| drift_ppm_per_k | 911 | 62 | 4374 |
+| fmin_mhz (band 0, 0.8 V) | 507.7 | 512.6 | 512.0 |
+| fmax_mhz (band 7, 1.2 V) | 1329.0 | 1039.9 | 1559.2 |
+| overlap_min_pct | 52.1 | 49.1 | 60.4 |
+| fine_ratio_min | 1.222 (band 7) | 1.098 (band 7) | 1.307 (band 7) |
+| lock band, vctrl | 3, 0.958 V | 4, 0.981 V (reduced) | 2, 0.978 V (reduced) |
+| fine_down_pct, fine_up_pct | -12.0, +14.5 | -8.8, +8.1 (reduced) | -18.1, +17.8 (reduced) |
+| drift_to_cold_pct | -5.66 | -1.75 (reduced) | not run (ff is at -40 C) |
+| drift_to_hot_pct | -0.55 | not run (ss is at 125 C) | +2.94 (reduced) |
+| drift_ppm_per_k | 845 | 106 (reduced) | 178 (reduced) |
+| kvdd_mhz_per_v | +88.2 | +156.9 (reduced) | +72.7 (reduced) |
+| servo_pole_min_mhz | 56.7 (band 7) | 32.7 (band 7, reduced) | 52.5 (band 7, reduced) |
+| converter_missed_points | 0 | 0 | 0 |
+| ngspice CPU time of the bench | 1645 s | 961 s to the stop, 395 s reduced | about 120 s a point, band ends only |
 
-| Band | tt 0.8 V | tt 1.2 V | ss 0.8 V | ss 1.2 V | ff 0.8 V | ff 1.2 V |
-|---|---|---|---|---|---|---|
-| 0 | 490.8 | 763.1 | 508.0 | 691.6 | 505.0 | 900.1 |
-| 1 | 577.6 | 870.6 | 583.8 | 777.8 | 602.6 | 1038.3 |
-| 2 | 668.2 | 981.5 | 661.2 | 865.8 | 706.4 | 1181.7 |
-| 3 | 761.6 | 1096.1 | 740.6 | 955.8 | 817.3 | 1333.1 |
-| 4 | 859.5 | 1214.9 | 822.7 | 1048.3 | 934.2 | 1490.0 |
-| 5 | 962.5 | 1338.5 | 908.0 | 1144.1 | 1059.4 | 1653.1 |
-| 6 | 1070.6 | 1467.2 | 996.6 | 1242.8 | 1191.7 | 1822.2 |
-| 7 | 1183.9 | 1601.2 | 1088.7 | 1345.2 | 1332.4 | 1997.2 |
-
-The replica servo was checked by an AC analysis of the closed servo (signal on vlow, response at the replica output) at the DC operating point, with ring_core, ring_bias and an ideal 20 uA reference in a scratch deck.
-
-| Corner | Band 0, 0.8 V | Band 7, 1.2 V | Largest peaking |
+| Band | tt 0.8 / 1.0 / 1.2 V | ss 0.8 / 1.0 / 1.2 V | ff 0.8 / 1.2 V |
 |---|---|---|---|
-| tt | 364 MHz | 246 MHz | 0.4 dB |
-| ss | 335 MHz | 219 MHz | 1.1 dB |
-| ff | 285 MHz | 209 MHz | 0.2 dB |
+| 0 | 507.7 / 614.2 / 699.7 | 512.6 / 582.0 / 637.1 | 512.0 / 776.3 |
+| 1 | 568.5 / 678.9 / 767.2 | 561.0 / 632.2 / 688.5 | 579.6 / 857.7 |
+| 2 | 634.5 / 748.9 / 840.2 | 613.0 / 686.2 / 743.6 | 657.4 / 945.2 |
+| 3 | 706.5 / 825.2 / 919.6 | 669.3 / 744.4 / 802.5 | 740.1 / 1041.7 |
+| 4 | 785.9 / 909.0 / 1006.8 | 730.5 / 807.2 / 865.5 | 834.8 / 1147.5 |
+| 5 | 873.9 / 1002.0 / 1103.5 | 797.3 / 874.6 / 931.0 | 937.5 / 1266.4 |
+| 6 | 973.2 / 1106.6 / 1211.2 | 870.3 / 944.7 / 994.0 | 1055.5 / 1402.1 |
+| 7 | 1087.1 / 1225.1 / 1329.0 | 947.3 / 1010.0 / 1039.9 | 1192.6 / 1559.2 |
+
+The ss points at 1.0 V in bands 6 and 7 come from the reduced runs.
+
+| Band | tt servo pole (MHz) | ss servo pole (MHz) | ff servo pole (MHz) |
+|---|---|---|---|
+| 0 | 88.3 | 96.4 | 73.1 (reduced) |
+| 1 | 88.1 | 87.4 | not run |
+| 2 | 83.6 | 83.1 | not run |
+| 3 | 80.2 | 77.0 | not run |
+| 4 | 73.4 | 68.4 | not run |
+| 5 | 69.2 | 60.9 | not run |
+| 6 | 65.5 | 60.7 (reduced) | not run |
+| 7 | 56.7 | 32.7 (reduced) | 52.5 (reduced) |
+
+At every corner the drift to the far end of the temperature range is smaller than the fine range on the side that the loop needs. A loop locked at tt and cooled to -40 C needs about 6% more frequency and has 14.5% above its lock point, at ss (125 C) cooling needs 1.8% against 8.1%, and at ff (-40 C) warming to 125 C needs 2.9% less against 18.1%. The fine range at ss is narrow because the ss tuning curves flatten in the upper bands.
+
+The ring core (ring, replica and amplifier) drew 5.80 mW at tt in band 3 at vctrl = 0.958 V, where it ran at 804 MHz with the converters and tap loads in place (a scratch copy of the vco deck with the ring on its own supply, `signoff sim CONFIG ... --corner tt`, schematic). By the device ratios (five tails, a replica tail of 1/8 and five amplifier currents of 1/15) that is 5.31 mW for the ring and 0.49 mW for the replica and its amplifier. The stage delay spread is 2.17 ps rms at 800 MHz, the mean of spacing_rms_800_ps over 16 samples at tt (`signoff sim CONFIG ring_mismatch --corner tt --samples 16 -j 1`, schematic, where CONFIG is signoff/ketzo.toml with the ring_mismatch bench and row added). That run still had the 100 fF capacitor on vpl, which does not move the stage delays. The per-sample figures ran from 1.45 to 3.21 ps, and the sample periods at fixed codes from 1096 to 1443 ps.
 
 ## Known limits
 
-The drift at fixed codes is above the 0.06% per K budget of the plan at tt (0.091% per K) and far above it at ff (0.44% per K between -40 and -10 C), and the supply gain at ff is -426 MHz/V. Both are open. The fine ratio falls from band 0 to band 7 because the frequency is not proportional to the tail current (it extrapolates to zero at about 30 uA), so Kvco / f is about 40% higher in band 0 than in band 7. The bench took 7.8 minutes at tt, 6.0 at ss and 22.9 at ff on one core, so ff is over the 10 minute aim. Power, phase noise and stage mismatch were not measured here.
+The stage delay spread (2.17 ps) is more than twice the 1.0 ps that the spacing budget gives the ring. Single-device steps on a ring-only scratch deck at tt (891 MHz, 10 fF on each node in place of the converters, schematic) moved the ten spacings by 0.20 ps rms for 1 mV of pair offset, 0.48 ps for 1% of tail current and 0.63 ps for 1% on one load. With the kit's mismatch constants that is about 0.35 ps a stage from the pair, 0.32 ps from the tail and 0.30 ps from the two loads, or about 1.4 ps at 800 MHz for the ring alone. The rest is seen only with the converters on the ring nodes. Halving the ring's share needs about four times the area in all three groups, and the node capacitance that comes with it does not fit the 6 mW ring budget at 800 MHz. The long tails that would help cannot be used, because their gate load slows vbn (doc/failures/ring-vbn-pole.md).
+
+The fine ratio falls with the band, because the frequency grows more slowly than the tail current at high current. It misses 1.20 at ss from band 3 upward (1.098 in band 7) and 1.30 at tt in bands 4 to 7 (1.222 in band 7). Band 0 to band 3 at tt and every band at ff meet both.
+
+The servo pole falls with the band as well. It misses 60 MHz in band 7 at every corner (56.7 MHz at tt, 32.7 MHz at ss and 52.5 MHz at ff) and holds at least 60.7 MHz in bands 0 to 6 at tt and ss. The lag is mostly in the bias path, where vbn and the band mirror settle over 2 to 3 ns at tt, with the replica servo behind them. At ss the top bands are also where the tuning curves flatten, and a 20 mV step moved band 7 by only 0.4%. The cause of that flattening was not isolated.
+
+The bench takes far more than the 10 minutes aimed for, mostly in the sixteen servo runs of about 25 ns each. At ff every point takes over two minutes of CPU time, which is the converter's slowness at cold ff.
