@@ -1,40 +1,92 @@
-KETZO cml2cmos at 800 MHz
+KETZO converters behind the ring at one trim code
 .include "${header}"
 .include "${netlist}"
+.temp ${temp}
 
-* supplies, the converter on its own
-vconv vdd 0 ${vdd}
-vload vdd_load 0 ${vdd}
+* supplies, the converters on their own
+vsupply vdd 0 ${vdd}
+vconv vdd_conv 0 ${vdd}
 
-* CML-like drive, vdd to vdd - 0.45 V with 60 ps edges
-vpos pos_source 0 pulse(${low} ${vdd} 0 60p 60p 565p 1250p)
-vneg neg_source 0 pulse(${vdd} ${low} 0 60p 60p 565p 1250p)
-rpos pos_source inp 300
-rneg neg_source inn 300
+* codes
+ven en 0 ${vdd}
+vfast fast 0 0
+vband0 band0 0 ${band0}
+vband1 band1 0 ${band1}
+vband2 band2 0 ${band2}
+vtrim0 dtrim0 0 ${bit0}
+vtrim1 dtrim1 0 ${bit1}
+vtrim2 dtrim2 0 ${bit2}
+vtrim3 dtrim3 0 ${bit3}
 
-* trim code
-vt0 dtrim0 0 ${bit0}
-vt1 dtrim1 0 ${bit1}
-vt2 dtrim2 0 ${bit2}
-vt3 dtrim3 0 ${bit3}
+* control voltage through a source resistance
+vcontrol vsource 0 ${vctrl}
+rsource vsource vctrl 100
 
-xdut inp inn dtrim0 dtrim1 dtrim2 dtrim3 out tap vdd 0 cml2cmos
+* bias and oscillator, the pump's share sunk in a diode like the pump's own
+xbias en fast iref_ring iref_cp vdd 0 bias_ref
+xcpdiode iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xringbias vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
+xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vlow vdd 0 ring_core
 
-* phase load and the same tap loads as in the PLL
-cload out 0 30f
-xdivider tap vdd_load 0 divider_load
-xdetector tap vdd_load 0 duty_det_load
+* converters, k reads (okp, okn) and k+5 reads (okn, okp)
+xconv0 o0p o0n dtrim0 dtrim1 dtrim2 dtrim3 ph0 tap0 vdd_conv 0 cml2cmos
+xconv1 o1p o1n dtrim0 dtrim1 dtrim2 dtrim3 ph1 tap1 vdd_conv 0 cml2cmos
+xconv2 o2p o2n dtrim0 dtrim1 dtrim2 dtrim3 ph2 tap2 vdd_conv 0 cml2cmos
+xconv3 o3p o3n dtrim0 dtrim1 dtrim2 dtrim3 ph3 tap3 vdd_conv 0 cml2cmos
+xconv4 o4p o4n dtrim0 dtrim1 dtrim2 dtrim3 ph4 tap4 vdd_conv 0 cml2cmos
+xconv5 o0n o0p dtrim0 dtrim1 dtrim2 dtrim3 ph5 tap5 vdd_conv 0 cml2cmos
+xconv6 o1n o1p dtrim0 dtrim1 dtrim2 dtrim3 ph6 tap6 vdd_conv 0 cml2cmos
+xconv7 o2n o2p dtrim0 dtrim1 dtrim2 dtrim3 ph7 tap7 vdd_conv 0 cml2cmos
+xconv8 o3n o3p dtrim0 dtrim1 dtrim2 dtrim3 ph8 tap8 vdd_conv 0 cml2cmos
+xconv9 o4n o4p dtrim0 dtrim1 dtrim2 dtrim3 ph9 tap9 vdd_conv 0 cml2cmos
+
+* phase loads
+cload0 ph0 0 30f
+cload1 ph1 0 30f
+cload2 ph2 0 30f
+cload3 ph3 0 30f
+cload4 ph4 0 30f
+cload5 ph5 0 30f
+cload6 ph6 0 30f
+cload7 ph7 0 30f
+cload8 ph8 0 30f
+cload9 ph9 0 30f
+
+* tap loads, the same on every tap
+* Tap 0 carries the dummies too. They hold the exact input stages of the divider and the detector,
+* and the whole blocks left the operating point without a solution.
+xdivload0 tap0 vdd 0 divider_load
+xdutyload0 tap0 vdd 0 duty_det_load
+xdivload1 tap1 vdd 0 divider_load
+xdivload2 tap2 vdd 0 divider_load
+xdivload3 tap3 vdd 0 divider_load
+xdivload4 tap4 vdd 0 divider_load
+xdivload5 tap5 vdd 0 divider_load
+xdivload6 tap6 vdd 0 divider_load
+xdivload7 tap7 vdd 0 divider_load
+xdivload8 tap8 vdd 0 divider_load
+xdivload9 tap9 vdd 0 divider_load
+xdutyload1 tap1 vdd 0 duty_det_load
+xdutyload2 tap2 vdd 0 duty_det_load
+xdutyload3 tap3 vdd 0 duty_det_load
+xdutyload4 tap4 vdd 0 duty_det_load
+xdutyload5 tap5 vdd 0 duty_det_load
+xdutyload6 tap6 vdd 0 duty_det_load
+xdutyload7 tap7 vdd 0 duty_det_load
+xdutyload8 tap8 vdd 0 duty_det_load
+xdutyload9 tap9 vdd 0 duty_det_load
+
+* kick one stage so the ring never sits at its balanced point
+.ic v(o0p)=${vdd} v(o0n)=${low}
 
 .option method=trap
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2.5p 12.5n
-meas tran t_rise when v(out)=${half} rise=5
-meas tran t_fall when v(out)=${half} fall=5
-meas tran t_next when v(out)=${half} rise=6
-meas tran t_input when v(inp)=v(inn) rise=5
-meas tran supply avg i(vconv) from=5n to=10n
-wrdata ${wave} v(inp) v(inn) v(out) v(tap)
+tran 2p ${stop} 0 ${step}
+meas tran supply avg i(vconv) from=${settle} to=${stop}
+wrdata ${wave} v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n)
+rusage everything
 .endc
 .end

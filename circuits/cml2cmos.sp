@@ -5,7 +5,8 @@
 * and to xp when it is low, so the total current never depends on the code.
 .subckt cml2cmos_trimcell bit bitb xn xp nb vss w=0.42
 * same length as the bias diode, so the ratio holds over corners
-* A 0.42 um sink is 1/29 of the diode, about 0.4 uA.
+* A 0.42 um sink is 1/29 of the diode, about 0.4 uA, sized from runs behind the ring
+* at all three corners.
 xs src nb vss vss sky130_fd_pr__nfet_01v8 w={w} l=2 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
 xa xn bit src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb xp bitb src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -19,13 +20,15 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 
 * NMOS pair on a PMOS mirror, y falls when ip rises
 .subckt cml2cmos_d2s ip in y nb vdd vss
-* small pair to keep the first-stage nodes light
-xm1 y ip t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2 d in t vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm3 d d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 y d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.5 bias units, about 16 uA
-xt t nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* L = 0.3 on pair and mirror for matching, W kept at 2 so that y stays light
+xm1 y ip t vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 d in t vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 d d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 y d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* three bias units, about 32 uA
+* y is slew-limited, so its edge rate turns the mirror's current mismatch into delay. At 16 uA the
+* converter's delay sigma was 13 to 20 ps, at 32 uA about 11 ps.
+xt t nb vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
 .ends cml2cmos_d2s
 
 .subckt cml2cmos inp inn dtrim0 dtrim1 dtrim2 dtrim3 out tap vdd vss
@@ -35,8 +38,9 @@ xrb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=98
 xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * input pair on resistor loads, so the two inputs see the same low-gain drains
-xm1 xn inp t1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2 xp inn t1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3 um2 a device for about 2.7 mV of offset sigma, while each ring node still sees only about 10 fF
+xm1 xn inp t1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2 xp inn t1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 12 k each for a 0.36 V swing
 xrl1 top xn vss sky130_fd_pr__res_high_po w=0.35 l=11.7
 xrl2 top xp vss sky130_fd_pr__res_high_po w=0.35 l=11.7
@@ -51,15 +55,29 @@ xi1 dtrim1 db1 vdd vss cml2cmos_inv
 xi2 dtrim2 db2 vdd vss cml2cmos_inv
 xi3 dtrim3 db3 vdd vss cml2cmos_inv
 
-* binary-weighted steering
-xu0 dtrim0 db0 xn xp nb vss cml2cmos_trimcell w=0.42
-xu1 dtrim1 db1 xn xp nb vss cml2cmos_trimcell w=0.84
-xu2 dtrim2 db2 xn xp nb vss cml2cmos_trimcell w=1.68
-xu3 dtrim3 db3 xn xp nb vss cml2cmos_trimcell w=3.36
+* binary weights from repeated unit cells
+* With one sink a bit, scaled by width, the 7 to 8 step was 1.4 % at ss against a mean of 0.91 %.
+xu0_0 dtrim0 db0 xn xp nb vss cml2cmos_trimcell w=0.42
+xu1_0 dtrim1 db1 xn xp nb vss cml2cmos_trimcell w=0.42
+xu1_1 dtrim1 db1 xn xp nb vss cml2cmos_trimcell w=0.42
+xu2_0 dtrim2 db2 xn xp nb vss cml2cmos_trimcell w=0.42
+xu2_1 dtrim2 db2 xn xp nb vss cml2cmos_trimcell w=0.42
+xu2_2 dtrim2 db2 xn xp nb vss cml2cmos_trimcell w=0.42
+xu2_3 dtrim2 db2 xn xp nb vss cml2cmos_trimcell w=0.42
+xu3_0 dtrim3 db3 xn xp nb vss cml2cmos_trimcell w=0.42
+xu3_1 dtrim3 db3 xn xp nb vss cml2cmos_trimcell w=0.42
+xu3_2 dtrim3 db3 xn xp nb vss cml2cmos_trimcell w=0.42
+xu3_3 dtrim3 db3 xn xp nb vss cml2cmos_trimcell w=0.42
+xu3_4 dtrim3 db3 xn xp nb vss cml2cmos_trimcell w=0.42
+xu3_5 dtrim3 db3 xn xp nb vss cml2cmos_trimcell w=0.42
+xu3_6 dtrim3 db3 xn xp nb vss cml2cmos_trimcell w=0.42
+xu3_7 dtrim3 db3 xn xp nb vss cml2cmos_trimcell w=0.42
 * Three units are always steered to xn. They centre the middle codes, which
 * otherwise sit about 1 % low at tt and ff because the restoring pairs do not
 * quite average the two chains.
-xuc vdd vss xn xp nb vss cml2cmos_trimcell w=1.26
+xuc0 vdd vss xn xp nb vss cml2cmos_trimcell w=0.42
+xuc1 vdd vss xn xp nb vss cml2cmos_trimcell w=0.42
+xuc2 vdd vss xn xp nb vss cml2cmos_trimcell w=0.42
 
 * two mirror-image converters, y is the inverse of inp and yb follows it
 * Each y rises through its mirror and falls directly, so each chain alone
@@ -94,12 +112,17 @@ xp9 out z2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.5
 xn9 out z2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * tap beside it, into about 10 fF
-xp10 tap z2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn10 tap z2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* L = 0.3 keeps the tap edge near the phase edge's rate. A faster tap edge made the
+* minimum-size load gates ring under trap integration at ff and -40 C, and each ring cut the time step eightfold.
+xp10 tap z2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn10 tap z2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dummy gates on z2b, equal to the out and tap drivers
-xp11 dum z2b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xn11 dum z2b vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+* Drains sit on the rails because an unloaded dummy output had the same convergence fault at ff as the fast tap.
+xp11 vdd z2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xn11 vss z2b vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xp12 vdd z2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn12 vss z2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads
 cwout out vss 5f

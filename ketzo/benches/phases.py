@@ -1,0 +1,146 @@
+"""Phase spacing and duty at 800 MHz behind the ring"""
+
+import math
+import os
+import string
+
+from . import command
+from .. import measure, phases, spice
+
+ROOT = spice.ROOT
+TARGET = 800e6
+TOLERANCE = 0.02
+WINDOW = (0.8, 1.2)
+BAND_STEP = 1.10
+KVCO_PER_F = 0.5
+SWING = 0.45
+SETTLE = 4e-9
+CYCLES = 8
+SEARCH_CYCLES = 4
+STEP = 10e-12
+TRIES = 5
+
+# starting points near 800 MHz, from the first runs of this bench
+START = {"tt": (3, 0.95), "ss": (4, 1.0), "ff": (2, 1.0)}
+
+
+def run_point(template, folder, name, band, vctrl, vdd, temp, extra=None, cycles=CYCLES):
+    """One transient of a ring deck template at a band and control voltage, read back."""
+    wave = folder / f"{name}.txt"
+    settings = {
+        "header": spice.header(), "netlist": spice.netlist(), "vdd": vdd, "low": round(vdd - SWING, 4),
+        "temp": temp, "vctrl": f"{vctrl:.4f}", "wave": wave, "stop": f"{SETTLE + cycles / TARGET:.4g}",
+        "step": f"{STEP:.3g}",
+    }
+    for bit in range(3):
+        settings[f"band{bit}"] = vdd if band >> bit & 1 else 0
+    settings.update(extra or {})
+    if wave.exists():
+        wave.unlink()
+    text = string.Template((ROOT / "benches" / template).read_text()).substitute(settings)
+    log = spice.run(text, folder, name, minutes=10)
+    return measure.read_wrdata(wave), log
+
+
+def ring_frequency(data, name):
+    time = data["time"]
+    crossings = phases.rising_edges(time, phases.ring_phases(data), 0.0, SETTLE)[0]
+    if crossings.size < 3:
+        raise measure.MeasureError(f"{name}: the ring made {crossings.size} cycles after {SETTLE:g} s")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def next_point(band, vctrl, frequency, slope, ratio):
+    """Band and control voltage for the target, from a slope in Hz/V and a frequency ratio a band."""
+    wanted = vctrl + (TARGET - frequency) / slope
+    if WINDOW[0] <= wanted <= WINDOW[1]:
+        return band, wanted
+    steps = round(math.log(TARGET / frequency) / math.log(ratio))
+    if steps == 0:
+        steps = 1 if wanted > WINDOW[1] else -1
+    new_band = min(7, max(0, band + steps))
+    moved = frequency * ratio ** (new_band - band)
+    wanted = vctrl + (TARGET - moved) / (slope * moved / frequency)
+    return new_band, min(WINDOW[1], max(WINDOW[0], wanted))
+
+
+def band_ratio(history, slope_per_f):
+    """Frequency ratio a band from the two latest points in different bands, else BAND_STEP."""
+    for index in range(len(history) - 1, 0, -1):
+        band, vctrl, frequency = history[index]
+        for old_band, old_vctrl, old_frequency in reversed(history[:index]):
+            if old_band != band:
+                # refer both points to one control voltage before comparing them
+                corrected = old_frequency * (1 + slope_per_f * (vctrl - old_vctrl))
+                ratio = (frequency / corrected) ** (1 / (band - old_band))
+                if 1.02 < ratio < 1.5:
+                    return ratio
+                return BAND_STEP
+    return BAND_STEP
+
+
+def find_point(template, folder, vdd, temp, corner, extra=None):
+    """Run the template until the ring is within TOLERANCE of the target, at most TRIES times.
+
+    The search runs are SEARCH_CYCLES long. Returns the band and the control voltage.
+    """
+    band, vctrl = START.get(corner, (3, 1.0))
+    history = []
+    for attempt in range(TRIES):
+        name = f"try{attempt}"
+        data, _ = run_point(template, folder, name, band, vctrl, vdd, temp, extra, SEARCH_CYCLES)
+        frequency = ring_frequency(data, name)
+        print(f"{name}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e6:.1f} MHz", flush=True)
+        if abs(frequency / TARGET - 1) <= TOLERANCE:
+            return band, vctrl
+
+        # use the measured gain once two points of one band are known
+        slope = KVCO_PER_F * frequency
+        for old_band, old_vctrl, old_frequency in history:
+            if old_band == band and abs(old_vctrl - vctrl) > 0.01 and old_frequency != frequency:
+                slope = (frequency - old_frequency) / (vctrl - old_vctrl)
+        history.append((band, vctrl, frequency))
+        band, vctrl = next_point(band, vctrl, frequency, slope, band_ratio(history, slope / frequency))
+        if any(old_band == band and abs(old_vctrl - vctrl) < 1e-4 for old_band, old_vctrl, _ in history):
+            raise measure.MeasureError(f"no band and vctrl within {TOLERANCE:.0%} of 800 MHz")
+    raise measure.MeasureError(f"not within {TOLERANCE:.0%} of 800 MHz after {TRIES} runs")
+
+
+def main():
+    folder = spice.run_folder("phases")
+    vdd = spice.vdd()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    corner = spice.corner()
+    print(f"phases bench at corner {corner or '?'}, vdd {vdd} V, {temp} C, seed "
+          f"{os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
+
+    # find band and vctrl for 800 MHz
+    band, vctrl = find_point("phases.sp", folder, vdd, temp, corner)
+
+    # time the outputs over a longer run
+    run_point("phases.sp", folder, "timing", band, vctrl, vdd, temp)
+    wave = folder / "timing.txt"
+    time, outputs = phases.read_phases(wave)
+    result = phases.figures(time, outputs, phases.ring_phases(measure.read_wrdata(wave)), vdd, SETTLE)
+    if abs(result["frequency_mhz"] * 1e6 / TARGET - 1) > TOLERANCE:
+        raise measure.MeasureError(f"the timing run ran at {result['frequency_mhz']:.1f} MHz")
+    print("spacing errors (ps): " + " ".join(f"{value:+.2f}" for value in result["errors_ps"]), flush=True)
+    print("duty cycles (%): " + " ".join(f"{value:.2f}" for value in result["duties_pct"]), flush=True)
+
+    # report figures
+    print(f"spacing_err_ps = {result['spacing_err_ps']:.3f}")
+    print(f"worst_pair = {result['worst_pair']}")
+    print(f"ring_spacing_err_ps = {result['ring_spacing_err_ps']:.3f}")
+    print(f"duty_spread_pct = {result['duty_spread_pct']:.3f}")
+    print(f"duty_min_pct = {result['duty_min_pct']:.3f}")
+    print(f"duty_max_pct = {result['duty_max_pct']:.3f}")
+    print(f"frequency_mhz = {result['frequency_mhz']:.2f}")
+    print(f"converter_delay_ps = {result['converter_delay_ps']:.2f}")
+    print(f"converter_delay_sigma_ps = {result['converter_delay_sigma_ps']:.3f}")
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    command("phases bench", main)

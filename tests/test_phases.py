@@ -1,0 +1,156 @@
+"""Tests of the phase spacing and duty measurements"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ketzo import phases
+from ketzo.measure import MeasureError
+
+PERIOD = 1.25e-9
+CASES = Path(__file__).parent / "cases"
+
+
+def ideal_edges(offsets=None, cycles=6, start=1e-9):
+    """Rising edges of ten phases at k T / 10, each moved by its offset."""
+    offsets = np.zeros(10) if offsets is None else np.asarray(offsets, dtype=float)
+    base = start + PERIOD * np.arange(cycles)
+    return [base + k * PERIOD / 10 + offsets[k] for k in range(10)]
+
+
+def square(time, rise, high, period=PERIOD, edge=20e-12):
+    """A trapezoid clock from 0 to 1 with its rising edges centred on rise + n period."""
+    phase = np.mod(time - rise + edge / 2, period)
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - high) / edge, 0, 1)
+    return up - down
+
+
+def test_ideal_spacing_is_zero():
+    print("ideal edges")
+    errors, period = phases.spacing(ideal_edges())
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert np.max(np.abs(errors)) < 1e-15
+
+
+def test_one_late_phase_gives_equal_and_opposite_errors():
+    print("phase 3 late by 5 ps")
+    offsets = np.zeros(10)
+    offsets[3] = 5e-12
+    errors, _ = phases.spacing(ideal_edges(offsets))
+    assert errors[2] == pytest.approx(5e-12, abs=1e-16)
+    assert errors[3] == pytest.approx(-5e-12, abs=1e-16)
+    assert phases.worst_spacing(errors) == (2, pytest.approx(5e-12, abs=1e-16))
+
+
+def test_last_pair_wraps_to_the_next_cycle():
+    print("phase 9 early by 3 ps")
+    offsets = np.zeros(10)
+    offsets[9] = -3e-12
+    errors, _ = phases.spacing(ideal_edges(offsets))
+    assert errors[9] == pytest.approx(3e-12, abs=1e-16)
+    assert errors[8] == pytest.approx(-3e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("first, second, pairs", [(4e-12, -6e-12, (6, 7)), (-6e-12, 4e-12, (2, 3))])
+def test_worst_is_found_in_both_orders(first, second, pairs):
+    print(f"phase 3 moved {first * 1e12:+.0f} ps, phase 7 {second * 1e12:+.0f} ps")
+    offsets = np.zeros(10)
+    offsets[3], offsets[7] = first, second
+    errors, _ = phases.spacing(ideal_edges(offsets))
+    index, worst = phases.worst_spacing(errors)
+    assert worst == pytest.approx(6e-12, abs=1e-16)
+    assert index in pairs
+
+
+def test_period_comes_from_phase_zero():
+    print("a slower clock")
+    edges = [times * 1.25 for times in ideal_edges()]
+    errors, period = phases.spacing(edges)
+    assert period == pytest.approx(1.25 * PERIOD, rel=1e-9)
+    assert np.max(np.abs(errors)) < 1e-15
+
+
+def test_swapped_phases_raise():
+    print("phases 3 and 4 swapped")
+    edges = ideal_edges()
+    edges[3], edges[4] = edges[4], edges[3]
+    with pytest.raises(MeasureError):
+        phases.spacing(edges)
+
+
+def test_missing_phase_raises():
+    print("phase 6 missing")
+    edges = ideal_edges()
+    edges[6] = np.array([])
+    with pytest.raises(MeasureError):
+        phases.spacing(edges)
+    with pytest.raises(MeasureError):
+        phases.spacing(edges[:9])
+
+
+def test_garbled_edges_raise():
+    print("a NaN among the edges")
+    edges = ideal_edges()
+    edges[2] = edges[2].copy()
+    edges[2][1] = np.nan
+    with pytest.raises(MeasureError):
+        phases.spacing(edges)
+
+
+def test_duty_of_a_known_clock():
+    print("40% clock and its inverse")
+    time = np.linspace(0, 10 * PERIOD, 20001)
+    clock = square(time, 0.3e-9, 0.4 * PERIOD)
+    assert phases.duty(time, clock, 0.5, 1e-9) == pytest.approx(40.0, abs=0.05)
+    assert phases.duty(time, 1 - clock, 0.5, 1e-9) == pytest.approx(60.0, abs=0.05)
+
+
+def test_figures_from_waveforms():
+    print("ten waveforms with phase 5 late by 4 ps and duties from 48 to 52%")
+    time = np.linspace(0, 12 * PERIOD, 120001)
+    duties = np.linspace(0.48, 0.52, 10)
+    offsets = np.zeros(10)
+    offsets[5] = 4e-12
+    outputs = [1.8 * square(time, 0.2e-9 + k * PERIOD / 10 + offsets[k], duties[k] * PERIOD) for k in range(10)]
+    ring = [0.9 * square(time, 0.2e-9 - 0.3e-9 + k * PERIOD / 10, 0.5 * PERIOD) - 0.45 for k in range(10)]
+    result = phases.figures(time, outputs, ring, 1.8, 1e-9)
+    assert result["spacing_err_ps"] == pytest.approx(4.0, abs=0.05)
+    assert result["worst_pair"] in (4, 5)
+    assert result["frequency_mhz"] == pytest.approx(800.0, rel=1e-4)
+    assert result["duty_min_pct"] == pytest.approx(48.0, abs=0.05)
+    assert result["duty_max_pct"] == pytest.approx(52.0, abs=0.05)
+    assert result["duty_spread_pct"] == pytest.approx(4.0, abs=0.05)
+    assert result["ring_spacing_err_ps"] < 0.05
+    assert result["converter_delay_ps"] == pytest.approx(300.4, abs=0.1)
+
+
+def test_wave_file_without_a_phase_raises():
+    print("wrdata file with no ph6 column")
+    with pytest.raises(MeasureError):
+        phases.read_phases(CASES / "phases_missing_ph6.txt")
+
+
+def test_search_moves_vctrl_inside_the_window():
+    print("760 MHz at 1.0 V with 400 MHz/V")
+    from ketzo.benches.phases import next_point
+    band, vctrl = next_point(3, 1.0, 760e6, 400e6, 1.1)
+    assert band == 3
+    assert vctrl == pytest.approx(1.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("frequency, band", [(600e6, 6), (1100e6, 0)])
+def test_search_changes_band_both_ways(frequency, band):
+    print(f"{frequency / 1e6:.0f} MHz in band 3")
+    from ketzo.benches.phases import next_point
+    new_band, vctrl = next_point(3, 1.0, frequency, 0.5 * frequency, 1.1)
+    assert new_band == band
+    assert 0.8 <= vctrl <= 1.2
+
+
+def test_band_ratio_from_two_bands():
+    print("band 2 and band 4 at one control voltage")
+    from ketzo.benches.phases import band_ratio
+    assert band_ratio([(2, 1.0, 700e6), (4, 1.0, 700e6 * 1.21)], 0.5) == pytest.approx(1.1, rel=1e-9)
+    assert band_ratio([(4, 1.0, 847e6), (2, 1.0, 700e6)], 0.5) == pytest.approx(1.1, rel=1e-3)
