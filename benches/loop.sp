@@ -14,7 +14,7 @@ xdriver ref_source ref vdd_driver 0 loop_driver
 
 * codes: N = 16, trim at mid code
 ven en 0 ${vdd}
-vfast fast 0 0
+vfast fast 0 ${fast}
 vpreset lf_preset 0 0
 vn0 n0 0 0
 vn1 n1 0 0
@@ -52,7 +52,6 @@ ${analysis}
 .control
 set wr_singlescale
 set wr_vecnames
-run
 ${output}
 .endc
 .end

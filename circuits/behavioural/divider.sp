@@ -14,3 +14,10 @@ afb [fbd] [fb] divider_dac
 .subckt divider_load clk vdd vss
 cload clk vss 3f
 .ends divider_load
+
+* Divider fitted to ring_fitted
+* fb rises when the oscillator's whole phase, fnom times time plus excess, passes a multiple
+* of ratio. The tanh edge lasts about 300 ps, so a real driver must follow it.
+.subckt divider_fitted excess fb vdd vss ratio=16 fnom=800e6 sharpness=20
+bfb fb vss v = v(vdd,vss) * 0.5 * (1 + tanh(sharpness * sin(2*pi*(fnom*time + v(excess,vss)) / ratio)))
+.ends divider_fitted

@@ -31,6 +31,14 @@ FIT_STOP = 45e-9
 FIT_SETTLE = 15e-9
 PRE_STOP = 60e-9
 
+# The TSPC divider's nodes float while its clock stands high, so this operating point falls back to
+# ngspice's transient operating point. It took 1 to 6.4 minutes at tt.
+OPERATING_POINT_MINUTES = 20
+
+# nodes that the loop deck drives from sources
+DRIVEN = {"vdd", "vdd_driver", "ref_source", "en", "fast", "lf_preset", "n0", "n1", "n2", "n3", "n4",
+          "band0", "band1", "band2", "dtrim0", "dtrim1", "dtrim2", "dtrim3"}
+
 
 def deck(settings):
     template = string.Template((ROOT / "benches" / "loop.sp").read_text())
@@ -42,21 +50,45 @@ class Bench:
         self.folder, self.header, self.netlist, self.vdd, self.kick = Path(folder), header, netlist, vdd, kick
         self.runs = 0
 
-    def settings(self, band, ref, forced):
+    def settings(self, band, ref, forced, fast=False):
         settings = {
             "header": self.header, "netlist": self.netlist, "root": ROOT, "vdd": f"{self.vdd:g}", "ref": ref,
+            "fast": f"{self.vdd:g}" if fast else "0",
             "control_voltage": f"vforce vctrl 0 {forced:.6g}" if forced is not None else "",
         }
         for bit in range(3):
             settings[f"band{bit}"] = f"{self.vdd:g}" if band >> bit & 1 else "0"
         return settings
 
+    def divider_state(self):
+        """Node voltages of the divider alone with its clock held low, named as in the loop deck."""
+        text = string.Template((ROOT / "benches" / "divider_start.sp").read_text()).substitute(
+            header=self.header, netlist=self.netlist, vdd=f"{self.vdd:g}")
+        log = spice.run(text, self.folder, "divider_start", minutes=2)
+        nodes = {}
+        for line in log.splitlines():
+            match = re.fullmatch(r"\s*(xdiv\.[\w.]+)\s*=\s*(\S+)\s*", line, re.I)
+            if match:
+                nodes[f"xpll.{match[1].lower()}"] = float(match[2])
+        if not nodes:
+            raise spice.SimulationError("divider_start: the operating point printed no divider node")
+        return nodes
+
     def operating_point(self, band, vctrl):
         """Every node voltage of the loop deck with vctrl held."""
         name = f"op_b{band}_{vctrl:.3f}".replace(".", "p")
-        text = deck(self.settings(band, "0", vctrl) | {"preset": "", "analysis": ".op", "output": "print all"})
+
+        # Offer the fallback the divider's state with its clock low, and the ring kicked. Runs with these
+        # .ic lines took 1 to 6.4 minutes at tt, and one run without them went on for over 8 minutes.
+        state = self.divider_state() | {"xpll.tap0": 0.0, "xpll.xdiv.ck": 0.0} | self.kick
+        cards = [f"v({node})={volts:.6g}" for node, volts in sorted(state.items())]
+        preset = "\n".join(".ic " + " ".join(cards[index:index + 8]) for index in range(0, len(cards), 8))
+        # Bypass the reference filters here. The fallback operating point ramps the supply in a few
+        # nanoseconds, so filtered lines would stay near zero and hold the reference off.
+        text = deck(self.settings(band, "0", vctrl, fast=True) | {"preset": preset, "analysis": ".options klu",
+                                                                  "output": "op\nprint all"})
         self.runs += 1
-        log = spice.run(text, self.folder, name, minutes=30)
+        log = spice.run(text, self.folder, name, minutes=OPERATING_POINT_MINUTES)
         nodes = {}
         for line in log.splitlines():
             match = re.fullmatch(r"\s*([a-z_][\w.]*)\s*=\s*(\S+)\s*", line, re.I)
@@ -67,16 +99,25 @@ class Bench:
         return nodes
 
     def simulate(self, name, band, ref, stop, vstart, start, forced=None):
-        """A transient from the state start, with vctrl and C1 at vstart and the ring kicked."""
-        state = dict(start) | {"vctrl": vstart, "xpll.xlf.vc1": vstart} | self.kick
+        """A transient from the state start, with vctrl and C1 at vstart and the ring kicked.
+
+        Every node of start carries an .ic, so the transient's own operating point has only the
+        devices' internal nodes to solve and converges at once. A start with uic would leave those
+        internal body nodes at zero and upset the preset at the first step.
+        """
+        state = {"xpll.xlf.vc1": vstart} | dict(start) | {"vctrl": vstart} | self.kick
         if forced is not None:
             state.pop("vctrl")
+
+        # Leave out the nodes that sources drive, which KLU can't take an .ic on.
+        state = {node: volts for node, volts in state.items() if node not in DRIVEN}
         cards = [f"v({node})={volts:.6g}" for node, volts in sorted(state.items())]
         preset = "\n".join(".ic " + " ".join(cards[index:index + 8]) for index in range(0, len(cards), 8))
+        vectors = "v(ref) v(fb) v(vctrl) v(xpll.xlf.vc1) v(ph0) i(vsupply)"
         settings = self.settings(band, ref, forced) | {
             "preset": preset,
-            "analysis": f".save v(ref) v(fb) v(vctrl) v(ph0) i(vsupply)\n.tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g} uic",
-            "output": f"wrdata {name}.data v(ref) v(fb) v(vctrl) v(ph0) i(vsupply)\nrusage all",
+            "analysis": f".options klu\n.save {vectors}\n.tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+            "output": f"run\nwrdata {name}.data {vectors}\nrusage all",
         }
         self.runs += 1
         log = spice.run(deck(settings), self.folder, name, minutes=90)
@@ -162,7 +203,7 @@ def main(argv=None):
         kick = {"xpll.xring.x0.state": 0.5}
     else:
         folder, header, netlist, vdd = spice.run_folder("loop"), spice.header(), spice.netlist(), spice.vdd()
-        kick = {"xpll.o0p": vdd, "xpll.o0n": vdd - 0.45}
+        kick = {f"xpll.o{stage}{side}": volts for stage in range(5) for side, volts in (("p", vdd), ("n", vdd - 0.45))}
     bench = Bench(folder, header, netlist, vdd, kick)
 
     # fit band and vctrl

@@ -1,0 +1,427 @@
+"""Loop model and lock on transistors"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import string
+import sys
+import time
+
+import numpy as np
+
+from . import command, vco
+from .loop import Bench
+from .. import lock, measure, model, spice
+
+ROOT = spice.ROOT
+TARGET_HZ = 800e6
+RATIO = 16
+POINTS = (0.8, 1.0, 1.2)
+BANDS = range(8)
+SUPPLY_STEP = 0.05
+PERIOD = 1 / model.REFERENCE_HZ
+
+# filter admittance points, Hz
+FILTER_HERTZ = (1e3, 300e3, 3e6, 100e6)
+
+# settling run
+# At ss the slow mode still moved the last 50 of 135 errors by 11 ps, so the run is longer.
+SETTLE_CYCLES = 185
+# A 50 ps ceiling left jumps of a few picoseconds in the settled error, because the fitted
+# divider's edge is no breakpoint. 20 ps keeps the last 50 errors within about 1 ps.
+SETTLE_STEP = 20e-12
+FB_START = 5e-9
+INITIAL_STEP = 1e-9
+
+# transistor run
+RUN_CYCLES = 10
+STEP_CYCLE = 3
+REF_STEP = 0.75e-9
+FIRST_EDGE_STOP = 40e-9
+OFFSET_LIMIT = 2e-4
+ATTEMPTS = 3
+PRESET_TOLERANCE = 1e-3
+EDGE = 50e-12
+
+
+class Clock:
+    """CPU time of the ngspice runs, by label."""
+
+    def __init__(self):
+        self.spent = {}
+
+    def __call__(self, label, work, *args, **kwargs):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            return work(*args, **kwargs)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+            self.spent[label] = self.spent.get(label, 0.0) + used
+
+
+def template(name, settings):
+    return string.Template((ROOT / "benches" / name).read_text()).substitute(settings)
+
+
+def subcircuit(path, name):
+    """One .subckt of a file in circuits/behavioural, by name."""
+    text = (ROOT / "circuits" / "behavioural" / path).read_text()
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\s+{name}\b", text, re.M | re.S | re.I)
+    if not match:
+        raise spice.SimulationError(f"circuits/behavioural/{path} holds no subcircuit {name}")
+    return match[0]
+
+
+def codes(band, vdd):
+    return {f"band{bit}": f"{vdd:g}" if band >> bit & 1 else "0" for bit in range(3)}
+
+
+# Block measurements
+
+def oscillator_point(folder, band, vctrl, vdd, temp, label=""):
+    name = f"osc{label}_b{band}_{int(round(vctrl * 1000))}mv"
+    hertz, _ = vco.simulate(folder, name, band, vctrl, vdd, temp)
+    print(f"oscillator: band {band} at {vctrl:g} V{label and ', ' + label}: {hertz / 1e6:.2f} MHz", flush=True)
+    return hertz
+
+
+def oscillator_table(folder, bands, vdd, temp):
+    return {band: tuple(oscillator_point(folder, band, volts, vdd, temp) for volts in POINTS) for band in bands}
+
+
+def lock_band_search(folder, vdd, temp, first=4):
+    """Band whose centre lies nearest 800 MHz, found one band at a time from the centre points."""
+    centres = {first: oscillator_point(folder, first, model.VMID, vdd, temp)}
+    direction = 1 if centres[first] < TARGET_HZ else -1
+    band = first
+
+    # step until the centres bracket the target
+    while (centres[band] - TARGET_HZ) * direction < 0 and band + direction in BANDS:
+        band += direction
+        centres[band] = oscillator_point(folder, band, model.VMID, vdd, temp)
+    return min(centres, key=lambda key: abs(math.log(centres[key] / TARGET_HZ))), centres
+
+
+def servo_pole(folder, band, vctrl, vdd, temp):
+    tau, _, _ = vco.servo(folder, f"servo_b{band}", band, vdd, temp, vctrl)
+    hertz = 1 / (2 * math.pi * tau)
+    print(f"servo: band {band} at {vctrl:g} V, lag {tau * 1e12:.0f} ps, pole {hertz / 1e6:.0f} MHz", flush=True)
+    return hertz
+
+
+def pump_currents(folder, vdd):
+    text = template("pump.sp", {"header": spice.header(), "netlist": spice.netlist(), "vdd": f"{vdd:g}",
+                                "vctrl": f"{model.VMID:g}"})
+    found = spice.measures(spice.run(text, folder, "pump", minutes=10))
+    missing = {"up_current", "down_current"} - set(found)
+    if missing:
+        raise spice.SimulationError(f"pump: the log gives no {', '.join(sorted(missing))}")
+    pump = model.Pump(found["up_current"], found["down_current"])
+    print(f"pump: UP {pump.up * 1e6:.2f} uA, DN {pump.down * 1e6:.2f} uA at {model.VMID:g} V", flush=True)
+    return pump
+
+
+def filter_values(folder):
+    """R1, C1 and C2 from the admittance of the loopfilter cell at a few frequencies."""
+    lines = []
+    for index, hertz in enumerate(FILTER_HERTZ):
+        lines += [f"ac lin 1 {hertz:g} {hertz:g}",
+                  f"let filter_g{index} = real(-i(vdrive))", f"print filter_g{index}",
+                  f"let filter_b{index} = imag(-i(vdrive))", f"print filter_b{index}"]
+    text = template("filter.sp", {"header": spice.header(), "netlist": spice.netlist(), "sweeps": "\n".join(lines)})
+    found = spice.measures(spice.run(text, folder, "filter", minutes=10))
+    admittance = []
+    for index in range(len(FILTER_HERTZ)):
+        if f"filter_g{index}" not in found or f"filter_b{index}" not in found:
+            raise spice.SimulationError(f"filter: the log gives no admittance at {FILTER_HERTZ[index]:g} Hz")
+        admittance.append(complex(found[f"filter_g{index}"], found[f"filter_b{index}"]))
+    return model.Filter(*lock.filter_values(FILTER_HERTZ, admittance))
+
+
+def drift_table(folder, band, vctrl, hertz, vdd, temp):
+    """Relative frequency change at fixed codes from the corner's temperature to each end of the range."""
+    drift = vco.drift_at(folder, band, vctrl, vdd, temp, base=hertz)
+    for end, change in drift.items():
+        print(f"drift: {change * 100:+.2f} % from {temp:g} C to {end:g} C", flush=True)
+    return drift
+
+
+def supply_gain(folder, band, vctrl, vdd, temp):
+    raised = oscillator_point(folder, band, vctrl, round(vdd + SUPPLY_STEP, 4), temp, label="vddhigh")
+    lowered = oscillator_point(folder, band, vctrl, round(vdd - SUPPLY_STEP, 4), temp, label="vddlow")
+    return (raised - lowered) / (2 * SUPPLY_STEP)
+
+
+# Settling run on the fitted oscillator and divider
+
+def fitted_curve(oscillator, band):
+    """Coefficients of the band's quadratic about VMID, constant first."""
+    volts = np.asarray(oscillator.vctrl) - model.VMID
+    f2, f1, f0 = np.polyfit(volts, oscillator.hertz[band], 2)
+    return f0, f1, f2
+
+
+def edge_sets(wave, vdd):
+    t = wave["time"]
+    return (measure.edges(t, wave["v(ref)"], vdd / 2), measure.edges(t, wave["v(ref)"], vdd / 2, rising=False),
+            measure.edges(t, wave["v(fb)"], vdd / 2))
+
+
+def windows_from_start(ref_falling):
+    # The reference starts low, so the first window opens at time zero.
+    return np.concatenate([[0.0], ref_falling])
+
+
+def at_cycles(wave, node, ref_rising, fb_rising, errors):
+    """A node's voltage at the earlier of each cycle's ref and fb edges."""
+    count = errors.size
+    times = np.where(np.isnan(errors), ref_rising[:count], np.minimum(ref_rising[:count], ref_rising[:count] + errors))
+    return np.interp(times, wave["time"], wave[node])
+
+
+def settling_run(folder, clock, vdd, oscillator, band, vstart):
+    f0, f1, f2 = fitted_curve(oscillator, band)
+    tau = 1 / (2 * math.pi * oscillator.servo_hz)
+    ref_delay = FB_START + INITIAL_STEP - EDGE / 2
+    stop = FB_START + INITIAL_STEP + (SETTLE_CYCLES + 0.75) * PERIOD
+    wave = folder / "settle.data"
+    settings = {
+        "header": spice.header(), "netlist": spice.netlist(), "root": ROOT, "vdd": f"{vdd:g}",
+        "behavioural": subcircuit("ring_core.sp", "ring_fitted") + "\n" + subcircuit("divider.sp", "divider_fitted"),
+        "ref_delay": f"{ref_delay:.6g}", "ref_high": f"{PERIOD / 2 - EDGE:.6g}", "ref_period": f"{PERIOD:.6g}",
+        "f0": f"{f0:.9g}", "f1": f"{f1:.9g}", "f2": f"{f2:.9g}", "fnom": f"{TARGET_HZ:.9g}", "vmid": f"{model.VMID:g}",
+        "tau": f"{tau:.6g}", "ratio": RATIO, "vstart": f"{vstart:.6f}", "excess": f"{-FB_START * TARGET_HZ:.6g}",
+        "step": f"{SETTLE_STEP:.6g}", "stop": f"{stop:.6g}", "wave": wave,
+    } | codes(band, vdd)
+    if wave.exists():
+        wave.unlink()
+    print(f"settling run: band {band}, C1 and C2 at {vstart:.4f} V, ref {INITIAL_STEP * 1e9:g} ns late, "
+          f"{SETTLE_CYCLES} cycles", flush=True)
+    clock("settling run", spice.run, template("settle.sp", settings), folder, "settle", minutes=40)
+    data = measure.read_wrdata(wave)
+    rising, falling, fb = edge_sets(data, vdd)
+    errors, counts = lock.cycle_errors(rising, windows_from_start(falling), fb)
+    vctrl = at_cycles(data, "v(vctrl)", rising, fb, errors)
+    vc1 = at_cycles(data, "v(xlf.vc1)", rising, fb, errors)
+    print(f"settling run: {errors.size} cycles, first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps, "
+          f"last 50 span {np.ptp(errors[-50:]) * 1e12:.2f} ps", flush=True)
+    return {"errors": errors, "counts": counts, "vctrl": vctrl, "vc1": vc1, "wave": data,
+            "final_vctrl": float(data["v(vctrl)"][-1]), "final_vc1": float(data["v(xlf.vc1)"][-1]),
+            "ref_delay": float(rising[0] - (ref_delay + EDGE / 2))}
+
+
+# Transistor run on the whole loop
+
+def reference_pwl(first, vdd):
+    points = [(0.0, 0.0)]
+    for cycle in range(RUN_CYCLES + 1):
+        rise = first + cycle * PERIOD + (REF_STEP if cycle >= STEP_CYCLE else 0.0)
+        fall = rise + PERIOD / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    return "pwl(" + " ".join(f"{when:.6g} {value:g}" for when, value in points) + ")"
+
+
+def transistor_run(folder, clock, vdd, band, settled, gain, hertz):
+    # Start every stage at full swing, so that the first counted cycle holds no start-up transient.
+    # A kick of stage 0 alone left the first fb period 860 ps long at tt.
+    kick = {f"xpll.o{stage}{side}": volts for stage in range(5)
+            for side, volts in (("p", vdd), ("n", vdd - vco.SWING))}
+    bench = Bench(folder, spice.header(), spice.netlist(), vdd, kick)
+    vctrl, vc1 = settled["final_vctrl"], settled["final_vc1"]
+    target = float(np.mean(settled["errors"][-10:]))
+    start = clock("operating point", bench.operating_point, band, vctrl)
+
+    attempts = []
+    for attempt in range(ATTEMPTS):
+        preset = {"xpll.xlf.vc1": vc1}
+
+        # find the first fb edge with ref held low
+        wave = clock("first edge", bench.simulate, f"first_edge{attempt}", band, "0", FIRST_EDGE_STOP, vctrl,
+                     start | preset)
+        if abs(wave["v(vctrl)"][0] - vctrl) > PRESET_TOLERANCE or abs(wave["v(xpll.xlf.vc1)"][0] - vc1) > PRESET_TOLERANCE:
+            raise spice.SimulationError(f"first_edge{attempt}: the run did not start from the preset C1 and C2")
+        fb = measure.edges(wave["time"], wave["v(fb)"], vdd / 2)
+        if fb.size == 0:
+            raise measure.MeasureError("fb never rose before the reference was started")
+        first = fb[0] - target - settled["ref_delay"]
+        print(f"transistor run {attempt}: C1 {vc1:.5f} V, C2 {vctrl:.5f} V, first fb edge at {fb[0] * 1e9:.3f} ns, "
+              f"ref edge placed at {first * 1e9:.3f} ns", flush=True)
+
+        # ten cycles, the step on the fourth
+        stop = first + RUN_CYCLES * PERIOD + PERIOD / 2 + PERIOD / 4 + REF_STEP
+        data = clock("transistor run", bench.simulate, f"transistor{attempt}", band, reference_pwl(first, vdd), stop,
+                     vctrl, start | preset)
+        rising, falling, fb = edge_sets(data, vdd)
+        errors, counts = lock.cycle_errors(rising, windows_from_start(falling), fb)
+        errors, counts = errors[:RUN_CYCLES], counts[:RUN_CYCLES]
+        if errors.size < RUN_CYCLES or np.any(np.isnan(errors[:STEP_CYCLE])):
+            raise measure.MeasureError(f"transistor run {attempt}: {errors.size} cycles with counts {list(counts)}")
+        offset = lock.frequency_offset(errors[:STEP_CYCLE], PERIOD)
+        attempts.append({"errors": errors, "counts": counts, "offset": offset, "wave": data, "rising": rising,
+                         "fb": fb, "vctrl_preset": vctrl, "vc1_preset": vc1, "iterations": bench.iterations})
+        print(f"transistor run {attempt}: errors {' '.join(f'{e * 1e12:.0f}' for e in errors)} ps, "
+              f"offset {offset * 1e6:+.0f} ppm", flush=True)
+        if abs(offset) <= OFFSET_LIMIT:
+            break
+
+        # preset C1 and C2 again from the offset and the gain
+        shift = -offset * hertz / gain
+        vctrl += shift
+        vc1 += shift
+    return attempts[-1], len(attempts)
+
+
+# Figures
+
+def model_figures(oscillator, pump, filt, band, vlock, temp, folder):
+    degrees, worst_band, worst_vctrl = model.margin_sweep(oscillator, pump, filt)
+    loop = model.Loop(oscillator, pump, filt, band, TARGET_HZ / model.REFERENCE_HZ)
+    jitter = model.supply_jitter(loop, vlock)
+    ramp = model.temperature_ramp(model.over_temperature(oscillator, temp), pump, filt, RATIO)
+    print(f"model: least margin in band {worst_band} at {worst_vctrl:g} V; ramp {ramp['worst_case']}", flush=True)
+    figures = {"pm_min_deg": degrees, "dj_pp_ps": jitter * 1e12, "temp_ramp_held": int(ramp["held"]),
+               "temp_ramp_vctrl_min": ramp["vctrl_min"], "temp_ramp_vctrl_max": ramp["vctrl_max"]}
+    try:
+        from .. import jitter as noise
+    except ImportError:
+        print("model: ketzo.jitter is not in the tree, so no jitter figure is printed", flush=True)
+    else:
+        figures["jitter_rms_ps"] = noise.estimate(folder / "jitter", loop, spice.corner(), vlock)["total_ps"]
+    return figures
+
+
+def comparisons(loop_model, settled, run):
+    """step_error_pct and the predicted errors of both runs."""
+    period_errors = settled["errors"]
+    state = model.State(period_errors[0] + INITIAL_STEP, settled["vctrl"][0], settled["vc1"][0], 0.0)
+    predicted_settling = model.step_response(loop_model, state, INITIAL_STEP, 101)
+    settling_pct = lock.step_error_pct(period_errors[2:101], predicted_settling[2:101], INITIAL_STEP)
+
+    errors = run["errors"]
+    k = STEP_CYCLE
+    vctrl = at_cycles(run["wave"], "v(vctrl)", run["rising"], run["fb"], errors)
+    vc1 = at_cycles(run["wave"], "v(xpll.xlf.vc1)", run["rising"], run["fb"], errors)
+    state = model.State(errors[k] + REF_STEP, vctrl[k], vc1[k], run["offset"])
+    predicted_run = model.step_response(loop_model, state, REF_STEP, RUN_CYCLES - k)
+    run_pct = lock.step_error_pct(errors[k:], predicted_run, REF_STEP)
+    return {"settling_pct": settling_pct, "transistor_pct": run_pct,
+            "predicted_settling": predicted_settling, "predicted_run": predicted_run}
+
+
+def plot(path, settled, run, compared, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.8))
+    cycles = np.arange(settled["errors"].size)
+    left.plot(cycles, settled["errors"] * 1e12, ".", markersize=3, label="settling run")
+    left.plot(np.arange(compared["predicted_settling"].size), compared["predicted_settling"] * 1e12, "-",
+              linewidth=1, label="model")
+    left.set_xlabel("reference cycle")
+    left.set_ylabel("phase error (ps)")
+    left.set_title(f"Settling run, {corner}")
+    left.legend(fontsize=8)
+    left.grid(True, alpha=0.3)
+    cycles = np.arange(run["errors"].size)
+    right.plot(cycles, run["errors"] * 1e12, "o", markersize=4, label="transistor run")
+    right.plot(STEP_CYCLE + np.arange(compared["predicted_run"].size), compared["predicted_run"] * 1e12, "-",
+               linewidth=1, label="model")
+    right.set_xlabel("reference cycle")
+    right.set_title(f"Transistor run, {corner}")
+    right.legend(fontsize=8)
+    right.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    print(f"wrote {path}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--loop", action="store_true", help="go on to the two-run lock and the model comparison")
+    args = parser.parse_args(argv)
+    began = time.monotonic()
+    clock = Clock()
+    vdd = spice.vdd()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    corner = spice.corner() or "?"
+    folder = spice.run_folder("loop" if args.loop else "model")
+    print(f"{'loop' if args.loop else 'model'} bench at corner {corner}, vdd {vdd:g} V, {temp:g} C", flush=True)
+
+    # measure the oscillator
+    if args.loop:
+        band, centres = clock("oscillator", lock_band_search, folder, vdd, temp)
+        table = {band: tuple(centres[band] if volts == model.VMID else
+                             clock("oscillator", oscillator_point, folder, band, volts, vdd, temp) for volts in POINTS)}
+    else:
+        table = clock("oscillator", oscillator_table, folder, BANDS, vdd, temp)
+        band = min(table, key=lambda key: abs(math.log(table[key][1] / TARGET_HZ)))
+    servo = clock("servo", servo_pole, folder, band, model.VMID, vdd, temp)
+    provisional = model.Oscillator(POINTS, table, servo, 0.0)
+    vlock = provisional.solve(band, TARGET_HZ)
+    if not model.WINDOW[0] <= vlock <= model.WINDOW[1]:
+        raise measure.MeasureError(f"band {band} reaches 800 MHz at {vlock:.3f} V, outside the control window")
+    print(f"oscillator: band {band} runs at 800 MHz at {vlock:.4f} V, gain {provisional.gain(band, vlock) / 1e6:.0f} MHz/V",
+          flush=True)
+
+    # measure the pump and the filter
+    pump = clock("pump and filter", pump_currents, folder, vdd)
+    filt = clock("pump and filter", filter_values, folder)
+    print(f"filter: R1 {filt.r1 / 1e3:.2f} kOhm, C1 {filt.c1 * 1e12:.2f} pF, C2 {filt.c2 * 1e12:.3f} pF", flush=True)
+
+    figures = {}
+    if args.loop:
+        oscillator = provisional
+    else:
+        # supply gain and drift at the lock point
+        kvdd = clock("supply and drift", supply_gain, folder, band, vlock, vdd, temp)
+        base = clock("supply and drift", oscillator_point, folder, band, vlock, vdd, temp, label="lock")
+        drift = clock("supply and drift", drift_table, folder, band, vlock, base, vdd, temp)
+        oscillator = model.Oscillator(POINTS, table, servo, kvdd, drift)
+        figures |= model_figures(oscillator, pump, filt, band, vlock, temp, folder)
+        figures["kvdd_mhz_per_v"] = kvdd / 1e6
+    loop_model = model.Loop(oscillator, pump, filt, band, RATIO)
+
+    if args.loop:
+        settled = settling_run(folder, clock, vdd, oscillator, band, vlock)
+        run, attempts = transistor_run(folder, clock, vdd, band, settled, oscillator.gain(band, vlock), TARGET_HZ)
+        held, parts = lock.lock_held((settled["errors"], settled["counts"]), (run["errors"], run["counts"]),
+                                     REF_STEP, STEP_CYCLE)
+        print("lock: " + ", ".join(f"{name} {'yes' if value else 'no'}" for name, value in parts.items()), flush=True)
+        compared = comparisons(loop_model, settled, run)
+        first_ref = run["rising"][0]
+        power = lock.mean_power(run["wave"]["time"], run["wave"]["i(vsupply)"], first_ref, run["wave"]["time"][-1], vdd)
+        plot(folder / "lock.png", settled, run, compared, corner)
+        first, final = lock.step_correction(run["errors"], REF_STEP, STEP_CYCLE)
+        figures |= {
+            "settle_error_last50_mean_ps": float(np.mean(settled["errors"][-50:])) * 1e12,
+            "settle_error_last50_span_ps": float(np.ptp(settled["errors"][-50:])) * 1e12,
+            "settle_model_error_pct": compared["settling_pct"],
+            "transistor_offset_ppm": run["offset"] * 1e6,
+            "transistor_attempts": attempts,
+            "transistor_step_seen_ps": first * 1e12,
+            "transistor_step_left_ps": final * 1e12,
+            "transistor_model_error_pct": compared["transistor_pct"],
+            "step_error_pct": max(compared["settling_pct"], compared["transistor_pct"]),
+            "power_mw": power * 1e3,
+            "lock_held": int(held),
+        }
+
+    # report the fit, the run times and the figures
+    parameters = {"band": band, "vlock_v": vlock, "kvco_mhz_per_v": oscillator.gain(band, vlock) / 1e6,
+                  "icp_up_ua": pump.up * 1e6, "icp_dn_ua": pump.down * 1e6, "r1_kohm": filt.r1 / 1e3,
+                  "c1_pf": filt.c1 * 1e12, "c2_pf": filt.c2 * 1e12, "servo_mhz": servo / 1e6}
+    for label, seconds in clock.spent.items():
+        print(f"cpu: {label} {seconds / 60:.2f} min", flush=True)
+    print(f"cpu: all ngspice runs {sum(clock.spent.values()) / 60:.2f} min, wall {(time.monotonic() - began) / 60:.2f} min",
+          flush=True)
+    for name, value in (parameters | figures).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    command("loop bench" if "--loop" in sys.argv else "model bench", main)

@@ -1,14 +1,102 @@
-# Closed-loop run time
+# Loop benches and their run time
 
-The loop bench runs the whole transistor deck (756 MOSFETs after flattening) at 800 MHz with N = 16. It first measures the oscillator at the run's corner, then finds the first fb edge with the reference held low, and then closes the loop with the reference 1 ns late for 110 reference cycles (2.2 us of simulated time) with a 25 ps ceiling on the time step.
+Lock on transistors is shown in two runs, because the whole transistor loop takes about an hour at tt from a 1 ns start. Both runs work at N = 16 (800 MHz), and both are made by the same command as the model bench, `python3 -m ketzo.benches.model --loop`. Every block is measured again in each run, at the run's corner, before the loop is closed.
 
-| Corner | Oscillator fit | Operating points and first edge | Closed loop | Whole bench | Run |
-|---|---|---|---|---|---|
-| tt | 5 min (4 runs of 45 ns) | 2 min | 48 min | 54.5 min | `signoff sim signoff/ketzo.toml loop --corner tt`, schematic |
-| tt | | | 520,238 iterations | 54.4 min | CI run of `.ci/run`, schematic |
-| ss | | | 461,476 iterations | 51.2 min | CI run of `.ci/run`, schematic |
-| ff | 22 min (4 runs of 45 ns) | 6.5 min | not run (estimated 2.53 million iterations) | 28.5 min | CI run of `.ci/run`, schematic |
+## Block measurements
 
-The whole bench at tt takes 54.5 minutes, which is over the 20 minutes that the plan allows before the two-run form (a settling run on a behavioural oscillator and divider fitted at the corner, and ten reference cycles on transistors alone) replaces it, and over the 30 minutes a corner that the specification names. The closed run costs about 1.2 s of CPU time for each nanosecond simulated, on one core. The three corners run side by side in CI, so the bench adds about one hour to a CI run on a machine with three or more free cores.
+| Quantity | How it is measured |
+|---|---|
+| Lock band and its tuning curve | The oscillator deck (`ketzo.benches.vco`) at vctrl = 1.0 V from band 4 up or down until 800 MHz is bracketed, then the chosen band at 0.8 and 1.2 V. The model bench measures every band at all three voltages. |
+| Servo lag | The oscillator's response to a 20 mV vctrl step, fitted as one pole by `ketzo.benches.vco.servo` |
+| UP and DN currents | benches/pump.sp, the real pump, bias_ref and ring_bias with vctrl held at 1.0 V |
+| R1, C1 and C2 | benches/filter.sp, the admittance of the loopfilter cell at 1 kHz, 300 kHz, 3 MHz and 100 MHz, fitted by `ketzo.lock.filter_values` |
+| Supply gain and drift (model bench only) | The oscillator deck at the lock point with vdd 50 mV high and low, and at each end of -40 to 125 C that differs from the corner's temperature |
 
-At ff the same deck runs about five times slower for each simulated nanosecond. In the CI run the oscillator fit at ff took 8 minutes for band 4 at 1.0 V and 3.5 to 5.2 minutes for each band 0 point, against about 1 minute at tt, and the first-edge run needed 68,225 Newton iterations for 60 ns against 13,493 at tt, so the closed run at ff would take about four hours. The cause has not been found yet. The bench therefore counts the Newton iterations of the first-edge run, scales them to the closed run, and does not start a closed run estimated at more than 0.8 million iterations. Such a corner fails the lock_every_corner row with that reason, and the row stays on the pending list until the two-run form is built.
+## Settling run
+
+benches/settle.sp holds the transistor bias_ref, ring_bias (which loads vctrl and makes vmid), pfd, chargepump and loopfilter. The oscillator and divider are the fitted stand-ins `ring_fitted` and `divider_fitted` in circuits/behavioural. The oscillator integrates the lock band's quadratic through its three measured points, behind a first-order lag at the measured servo pole. The divider's fb edge passes through the same two-inverter driver as the reference.
+
+C1, C2 and the lag start at the fitted lock voltage, fb rises at 5 ns, and ref starts 1 ns late. The run lasts 185 reference cycles with a 20 ps ceiling on the time step. At ss 135 cycles left the slow mode still moving (doc/failures/loop-settle-length.md).
+
+## Transistor run
+
+benches/loop.sp holds the whole ketzo_pll with 30 fF on every phase. C1 and C2 start at the settling run's last voltages. A 40 ns run with ref held low finds the first fb edge, and ref is then placed so that this edge sits at the settled error (the mean of the settling run's last 10 errors), less the reference driver's delay measured in the settling run. The run lasts 10 reference cycles. Cycles 0 to 2 give the frequency offset of fb. If it is over 0.02%, C1 and C2 are moved by the offset over the fitted gain and the run is repeated, at most three times in all. Cycles 3 to 9 see ref 0.75 ns late.
+
+## Judgement
+
+Cycles are counted between falling edges of ref (`ketzo.lock.cycle_errors`). lock_held is 1 when every cycle of both runs holds exactly one fb edge, the settling run's last 50 errors lie within 250 ps and span less than 5 ps, and the transistor run takes back at least a tenth of the step, measured against the trend of its first three cycles.
+
+step_error_pct is the larger of two comparisons with `ketzo.model.step_response`, each started from the run's own measured state (error, vctrl, the C1 voltage and the frequency offset). The settling run is compared over cycles 2 to 100 against its 1 ns start. The transistor run is compared over cycles 3 to 9 against its 0.75 ns step. power_mw is the mean supply power of the transistor run from its first ref edge to its end.
+
+## Operating point of the transistor deck
+
+The whole deck's operating point does not converge directly, because the TSPC divider's nodes float while its clock stands high (doc/failures/loop-divider-operating-point.md). The bench computes it once a run with vctrl forced, the reference filters bypassed and a limit of 20 minutes. Each transient then starts from it with an `.ic` on every node and no `uic`, so that the transient's own operating point converges at once (doc/failures/loop-uic-start.md).
+
+## Run time
+
+The figures below come from one loop bench run at tt on the schematic, `signoff sim build/dev/loop/ketzo.toml twinreal --corner tt` (run twinreal_tt2). That configuration runs `python3 -m ketzo.benches.model --loop` through a wrapper that lengthens the servo record of `ketzo.benches.vco.servo` to 30 ns, because the 10 ns record of the oscillator bench ended before four fitted time constants and the bench stopped there (run twin_tt4). The settling run of twinreal_tt2 had 135 cycles, before the change to 185.
+
+| Figure | tt | Run |
+|---|---|---|
+| Lock band, vctrl for 800 MHz, gain | band 3, 0.954 V, 560 MHz/V | block measurement |
+| Servo pole | 110 MHz | block measurement |
+| UP and DN at 1.0 V | 19.19 and 19.69 uA | block measurement |
+| R1, C1, C2 | 16.96 kOhm, 30.01 pF, 0.770 pF | block measurement |
+| Last 50 errors, mean and span | 8.78 ps and 1.61 ps | settling run |
+| Model against the settling run, cycles 2 to 100 | 4.33% of the step | settling run |
+| fb offset before the step (second attempt) | +107 ppm (first attempt +1892 ppm) | transistor run |
+| Step seen and left after 6 cycles | -752 ps and -126 ps | transistor run |
+| Model against the transistor run, cycles 3 to 9 | 7.87% of the step | transistor run |
+| step_error_pct | 7.87% | both runs |
+| power_mw | 13.25 mW | transistor run |
+| lock_held | 1 | both runs |
+
+The second transistor attempt measured +107 ppm, inside the 0.02% limit, so one re-preset was enough. The plot of both runs with the model's prediction is lock.png in the run folder.
+
+| Part of the run | CPU time at tt |
+|---|---|
+| Oscillator points (five) | 3.08 min |
+| Servo step | 1.96 min |
+| Pump and filter decks | 0.02 min |
+| Settling run, 135 cycles | 4.99 min |
+| Operating point of the whole deck | 6.35 min |
+| First-edge runs (two) | 2.07 min |
+| Transistor runs (two) | 11.08 min |
+| Whole bench | 29.55 min of ngspice, 30.8 min wall |
+
+The whole bench at tt is over the 20 minutes that the plan allows a bench at one corner. The operating point fallback and the second transistor attempt take most of the excess. Scaled from that run, 185 settling cycles would cost about 6.8 minutes at tt.
+
+The same loop bench at ss with 185 settling cycles (`signoff sim build/dev/loop/ketzo.toml twinreal --corner ss`, run twinreal_ss2, schematic, 30 ns servo record) gave these figures.
+
+| Figure | ss |
+|---|---|
+| Lock band, vctrl for 800 MHz, gain | band 4, 1.029 V, 319 MHz/V |
+| Servo pole | 97 MHz |
+| UP and DN at 1.0 V | 20.22 and 20.71 uA |
+| R1, C1, C2 | 20.14 kOhm, 33.57 pF, 0.865 pF |
+| Last 50 errors, mean and span | -0.71 ps and 0.98 ps |
+| Model against the settling run | 3.97% of the step |
+| fb offset before the step | -56 ppm after one re-preset (first attempt +702 ppm) |
+| Step seen and left after 6 cycles | -753 ps and -277 ps |
+| Model against the transistor run | 8.01% of the step |
+| step_error_pct | 8.01% |
+| power_mw | 13.77 mW |
+| lock_held | 1 |
+
+| Part of the run | CPU time at ss |
+|---|---|
+| Oscillator points (four) | 2.03 min |
+| Servo step | 1.82 min |
+| Settling run, 185 cycles | 5.95 min |
+| Operating point | 2.38 min |
+| First-edge runs (two) | 1.55 min |
+| Transistor runs (two) | 8.44 min |
+| Whole bench | 22.18 min of ngspice, 22.2 min wall |
+
+The ff corner was not run, so there is no ff to tt ratio yet.
+
+The model bench (`python3 -m ketzo.benches.model`, through the same wrapper) at tt measured all 24 oscillator points, the servo, pump and filter, but its supply-gain point at vdd + 50 mV (band 3 at 0.959 V) had not finished after 12 minutes and was stopped (run modelreal_tt1), so it printed no model figures. No other corner of the model bench was run.
+
+## Whole transistor loop
+
+The whole transistor closed loop (`python3 -m ketzo.benches.loop`) stays as a make target and is not a bench of the sign-off configuration. It took 54.5 minutes at tt on the first-cut blocks (`signoff sim signoff/ketzo.toml loop --corner tt`, schematic), 48 minutes of it in the closed run of 110 reference cycles, and it was not run at ff, where its first-edge run cost five times as much as at tt.
