@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ketzo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending lock tuning behavioural crossings clean
+.PHONY: test unit signoff pending lock twinlock tuning behavioural crossings clean
 
 test: unit signoff pending
 
@@ -31,15 +31,21 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# closed loop at the typical corner, with its plot
+# whole-transistor closed loop at the typical corner, with its plot
 lock:
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/lock
+	$(SIGNOFF) sim sweeps/closed.toml closed --corner tt -j 1 --out build/lock
 	@mkdir -p doc/plots
 	cp "$$(find build/lock -name lock.png | head -n 1)" doc/plots/lock_tt.png
 
+# two-run lock at the typical corner, with its plot
+twinlock:
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt -j 1 --out build/twinlock
+	@mkdir -p doc/plots
+	cp "$$(find build/twinlock -name lock.png | head -n 1)" doc/plots/lock_two_run_tt.png
+
 # tuning curves at the typical corner
 tuning:
-	KETZO_TUNING_POINTS=5 $(SIGNOFF) sim $(CONFIG) vco --corner tt --out build/tuning
+	KETZO_TUNING_POINTS=5 $(SIGNOFF) sim $(CONFIG) vco --corner tt -j 1 --out build/tuning
 	@mkdir -p doc/plots
 	cp "$$(find build/tuning -name tuning.png | head -n 1)" doc/plots/tuning_tt.png
 

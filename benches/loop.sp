@@ -47,6 +47,9 @@ cload9 ph9 0 30f
 ${control_voltage}
 ${preset}
 .option method=trap
+* skip gmin stepping
+* It fails on this deck at ff and costs about a minute before source stepping, which converges.
+.option gminsteps=0
 ${analysis}
 
 .control

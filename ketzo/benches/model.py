@@ -52,14 +52,14 @@ class Clock:
     def __init__(self):
         self.spent = {}
 
-    def __call__(self, label, work, *args, **kwargs):
+    def __call__(self, part, work, *args, **kwargs):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             return work(*args, **kwargs)
         finally:
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-            self.spent[label] = self.spent.get(label, 0.0) + used
+            self.spent[part] = self.spent.get(part, 0.0) + used
 
 
 def template(name, settings):

@@ -147,7 +147,7 @@ For comparison, the same pairs of decks (band 3 at 0.99 V at tt, band 4 at 1.05 
 
 ## Known limits
 
-The bias path does not meet the jitter budget's 3e-8 per rtHz from 0.3 to 25 MHz. It reaches 1.5e-7 at 1 MHz and 1.1e-7 at 10 MHz at tt. The filter in bias_ref removes the core's noise, but bias_ref's output mirror, the reference diode in ring_bias and the I0 sinks pass theirs unfiltered. In a copy of the tt noise deck with the same filter placed on the sink gate line inside ring_bias, the bias path fell from 1.22e-7 to 9.2e-8 at 1 MHz, with an earlier ring and vbn diode. That filter needs fast inside ring_bias, and ring_bias has no such port.
+The bias path does not meet the jitter budget's 3e-8 per rtHz from 0.3 to 25 MHz. It reaches 1.5e-7 at 1 MHz and 1.1e-7 at 10 MHz at tt. The filter in bias_ref removes the core's noise, but bias_ref's output mirror, the reference diode in ring_bias and the I0 sinks pass theirs unfiltered. A filter on the sink gate line inside ring_bias cannot take them out, because the control-side sinks couple srcctrl onto the isolated line and raise the tuning gain by 46% above the filter's pole, while the noise at vpl falls only 6% at 1 MHz (doc/failures/bias-sink-filter-gain.md). ring_bias therefore has no fast input.
 
 Above 1 MHz the floor is thermal. The I0 sinks must stay near weak inversion to keep 0.1 V of headroom at vctrl = 0.8 V, and the vbn diodes and the band mirror carry a few tens of microamps a device, so each device gives a few times 1e-8. Meeting the budget needs several times the current in the V-to-I and the vbn diodes, beyond the 2.0 mW share.
 
