@@ -289,7 +289,10 @@ def model_figures(oscillator, pump, filt, band, vlock, temp, folder):
     except ImportError:
         print("model: ketzo.jitter is not in the tree, so no jitter figure is printed", flush=True)
     else:
-        figures["jitter_rms_ps"] = noise.estimate(folder / "jitter", loop, spice.corner(), vlock)["total_ps"]
+        estimate = noise.estimate(folder / "jitter", loop, spice.corner(), vlock)
+        figures["jitter_rms_ps"] = estimate["total_ps"]
+        figures |= {f"jitter_{name}_ps": value for name, value in estimate["by_source"].items()}
+        figures["ring_phase_noise_dbc_1mhz"] = estimate["ring_dbc_1mhz"]
     return figures
 
 
