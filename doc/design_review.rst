@@ -1,11 +1,13 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading and hand arithmetic, with no
-simulation. A second reading of the plan and the specification added cases S1 to S4.
-The table gives each failing case, its severity, the fix that the design carries and
-the test or run that covers it. Where nothing covers a case yet, the table says so,
-and the open part is on the pending list (signoff/pending).
+The plan was reviewed before design work by reading and hand arithmetic (R1 to R11), read again
+with no simulation (S1 to S4), reviewed after the first loop had landed with block decks at one
+corner each (K1 to K9), and its changes read once more (P1 to P5). The table gives each failing
+case, its severity, the fix that the design carries and the test or run that covers it. Where
+nothing covers a case yet, or the fix falls short, the table says so and the open part is on the
+pending list (signoff/pending). The figures of each row are in the README's results table with
+the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -17,110 +19,202 @@ and the open part is on the pending list (signoff/pending).
      - Fix
      - Covered by
    * - R1
-     - At ss and 125 C the loop gain rose by 1.4 to 1.7 while the filter zero and
-       third pole fell by 0.74, leaving 52 to 55 degrees of phase margin.
+     - At ss and 125 C the loop gain rose by 1.4 to 1.7 while the filter zero and third pole
+       fell by 0.74, leaving 52 to 55 degrees of phase margin.
      - high
-     - The pump current and I0 are mirrored from one reference (bias_ref), and R1 and
-       Rdeg are res_high_po of one width, so the loop gain is a ratio of currents and
-       of resistors. C1/C2 = 40.
-     - The loop bench locks with the real blocks at tt and ss in CI (schematic). At ff
-       the closed run is over the bench's iteration budget and is not run. The phase
-       margin row needs the model, which is not built yet.
+     - The pump current and I0 come from one reference (bias_ref), and R1 and Rdeg are
+       res_high_po of one width, so the loop gain is a ratio of currents and of resistors.
+       C1/C2 = 40.
+     - The phase_margin row of the model bench, every band at 0.8, 1.0 and 1.2 V at tt, ss and
+       ff, with the pump, filter and oscillator fitted at the corner. The crossings sweep (make
+       crossings, passives against transistors) is built but has not been run.
    * - R2
-     - Linear band steps gave a first step of 1.186 and only 5.5% overlap when
-       Kvco/f was 20% low.
+     - Linear band steps gave a first step of 1.186 and only 5.5% overlap when Kvco/f was 20%
+       low.
      - high
-     - Eight geometric bands, M(b) = 1.10^b, from thermometer-decoded mirror segments.
+     - Eight geometric bands from thermometer-decoded mirror segments, now sized from the
+       measured frequency relation (K7).
      - band_overlap row of the vco bench at tt, ss and ff.
    * - R3
-     - A 0.5 to 1.2 V control window left the pump buffer and the V-to-I out of
-       saturation at the ends, about 100 ps of static phase error.
+     - A 0.5 to 1.2 V control window left the pump buffer and the V-to-I out of saturation at
+       the ends, about 100 ps of static phase error.
      - high
-     - Window 0.8 to 1.2 V, vmid 1.0 V. The pump buffer and V-to-I follow vctrl over
-       all of it.
-     - static_phase_error row at 0.8, 1.0 and 1.2 V over 8 mismatch samples at each
-       corner, and the vco bench at 0.8 and 1.2 V.
+     - Window 0.8 to 1.2 V, vmid 1.0 V. The pump buffer and V-to-I follow vctrl over all of it.
+     - static_phase_error row at 0.8, 1.0 and 1.2 V over 8 mismatch samples at each corner, and
+       the vco bench at 0.8 and 1.2 V.
    * - R4
      - Spacing budget of 3.3 sigma, and ph0 alone carried the detector load.
      - high
-     - Every converter has a tap with the same load. Tap 0 drives the divider and the
-       detector, taps 1 to 9 drive divider_load and duty_det_load.
-     - The top level and every bench use the real tap loads. The spacing row needs the
-       phases bench, which is not built yet.
+     - Every converter has a tap with the same load. Tap 0 drives the divider and the detector,
+       taps 1 to 9 drive divider_load and duty_det_load.
+     - The spacing row (phases bench, ring, ten converters and every tap load, 16 samples at
+       each corner). It fails: see K1.
    * - R5
-     - Band search skipped a neighbour, and a count-only lock detector passed a railed
-       loop. A stopped reference froze locked high.
+     - Band search skipped a neighbour, and a count-only lock detector passed a railed loop. A
+       stopped reference froze locked high.
      - high
-     - Search keeps every count and measures b and b+1. Lock needs phase_err low as
-       well as exact counts. A watchdog drops locked when ref stops.
-     - Not covered yet: the logic and its cocotb bench are not built.
+     - Search keeps every count and measures b and b+1. Lock needs phase_err low as well as
+       exact counts. A watchdog drops locked when ref stops.
+     - Not covered yet: the logic and its cocotb bench are not built (pending).
    * - R6
      - Binary duty trim left a whole step, 1.8% of the 2% budget.
      - medium
      - A last step alternates c and c+1 and keeps the better one.
-     - Not covered yet: the duty bench and the logic are not built.
+     - Not covered yet: the duty bench and the logic are not built (pending).
    * - R7
-     - The ring noise budget ignored the flat part of the error transfer, giving 12.0
-       to 12.6 ps.
+     - The ring noise budget ignored the flat part of the error transfer, giving 12.0 to 12.6
+       ps.
      - medium
      - Ring budget of -93 dBc/Hz at 1 MHz, loop gain held by R1.
-     - Not covered yet: the jitter estimate belongs to the model.
+     - The jitter row of the model bench, which shapes every source by the model's transfers
+       and prints the ring's free-running phase noise at 1 MHz (ring_phase_noise_dbc_1mhz).
    * - R8
-     - An extracted ring runs at 0.45 to 0.8 of its schematic, so the top band at ss
-       would reach only 704 MHz.
+     - An extracted ring runs at 0.45 to 0.8 of its schematic, so the top band at ss would
+       reach only 704 MHz.
      - high
-     - 25 fF on each ring node in the schematic, and the top band at ss is sized to
-       reach 960 MHz.
+     - 25 fF on each ring node in the schematic, and the top band at ss reaches at least 960
+       MHz.
      - coverage_high row at ss. The extracted ring is not built yet.
    * - R9
-     - With a fixed swing the tail current drifts 0.3% per K, so a loop calibrated cold
-       rails vctrl when warm.
+     - With a fixed swing the tail current drifts 0.3% per K, so a loop calibrated cold rails
+       vctrl when warm.
      - medium
-     - I0, the pump current and the swing come from one reference, so frequency at fixed
-       codes tracks 1/(RC).
-     - Not covered yet: the drift figure and the model's temperature ramp are not built.
+     - I0, the pump current and the swing come from one reference, so frequency at fixed codes
+       tracks 1/(RC) while the ring settles (K3).
+     - drift_ppm_per_k and the drift to each end of the range in the vco bench, and the
+       temperature_ramp row of the model bench.
    * - R10
      - The closed-loop transistor run was estimated at 28 minutes a corner.
      - medium
-     - The tt run is timed and recorded. Over 20 minutes, the two-run form is used.
-     - The loop bench prints run_minutes and its iteration count. The tt run took 54.5
-       minutes, over the 20 minute mark, and ff would take about four hours, so the bench
-       refuses a closed run over 0.8 million iterations (doc/loop_timing.md). The two-run
-       form is not built yet.
+     - The two-run form at every corner: a settling run on a fitted behavioural oscillator and
+       divider, and ten reference cycles on transistors.
+     - The loop bench at tt, ss and ff, with its CPU time recorded in doc/run_times.md. The
+       whole-transistor closed loop is make lock.
    * - R11
      - Presetting only vctrl leaves a frequency step that C1 pulls back within 15 ns.
      - medium
-     - C1 and C2 are preset together to the fitted lock voltage.
-     - The loop bench presets both. The model comparison is not built yet.
+     - C1 and C2 are preset together, and the model starts from each run's own measured state,
+       frequency offset included.
+     - The model_agreement row of the loop bench at tt, ss and ff.
    * - S1
-     - phase_err samples up or dn 1 ns after ref, so an fb edge that leads ref by
-       several ns is reset by ref before the sample and reads as no error.
+     - phase_err samples up or dn 1 ns after ref, so an fb edge that leads ref by several ns is
+       reset by ref before the sample and reads as no error.
      - high
-     - The PFD also samples dn 1 ns after each fb edge, retimes that flag to ref and ORs
-       it into phase_err.
-     - The project row phase_err_both_signs (pfdflag bench) at tt, ss and ff: fb 2 ns
-       early and 2 ns late must raise the flag, 0 and 100 ps either way must not.
+     - The PFD also samples dn 1 ns after each fb edge, retimes that flag to ref and ORs it
+       into phase_err.
+     - The project row phase_err_both_signs (pfdflag bench) at tt, ss and ff.
    * - S2
-     - The jitter figure left out the bias, reference and replica noise, which can add
-       about 12 ps through the gain from bias current to frequency.
+     - The jitter figure left out the bias, reference and replica noise.
      - high
-     - The jitter estimate must include ring_bias, bias_ref and the replica through
-       their gain to frequency, with a 5 ps budget for them.
-     - Not covered yet: the jitter estimate belongs to the model.
+     - Every block's noise is in the estimate: ring, control path (ring_bias, bias_ref, the
+       replica and its servo, read at vpl), pump, R1, divider and reference.
+     - The jitter row of the model bench, printed by source (jitter_ring_ps, jitter_control_ps
+       and so on) with the plot doc/plots/phase_noise_tt.png. The row fails, and the control
+       path carries most of it (pending).
    * - S3
-     - The replica servo lag lies between vctrl and frequency and was in no phase
-       margin figure. An 8 MHz servo costs 14 degrees at 2 MHz.
+     - The replica servo lag lies between vctrl and frequency and was in no phase margin
+       figure.
      - high
-     - The servo must reach at least 60 MHz at every corner, and the model must carry
-       the fitted lag. A 100 fF capacitor on vpl makes it the dominant pole.
-     - An AC analysis of the closed servo in a scratch deck gave 209 to 364 MHz over
-       tt, ss, ff and bands 0 and 7 (doc/ring_oscillator.md). No bench row holds it yet,
-       and the model's lag is not built.
+     - The lag is measured as a pole from a 20 mV vctrl step, and the model carries it.
+     - The project row servo_lag (vco bench, every band, at least 60 MHz) and the model's servo
+       pole. Band 7 misses 60 MHz (pending).
    * - S4
-     - A loop calibrated at -40 C and heated to 125 C without a restart drifts 9.9% at
-       0.06% per K, beyond the 9% fine range.
+     - A loop calibrated at -40 C and heated to 125 C without a restart runs out of fine range.
      - medium
-     - Size the fine range for the search error plus 165 K of drift, or cut the drift.
-     - Still open. The vco bench measures a least fine ratio of 1.24 at ss (about 11%
-       each way) and a drift of 914 ppm/K at tt and 4456 ppm/K at ff, so the case holds
-       against the schematic. It is on the pending list.
+     - See K3.
+     - The temperature_ramp row of the model bench at tt, ss and ff.
+   * - K1
+     - With kit mismatch the vco deck gave 58.8 to 83.5 ps of adjacent spacing error, and the
+       ten duty cycles spread over 45.4 to 56.9%.
+     - high
+     - Area in the ring's pair (50/0.375), loads (20/0.2) and tail, and in the converter's
+       input pair (6/0.5) and its d2s stage, with the ring current raised within its 6 mW.
+     - The spacing row (phases bench, 16 samples at each corner) and the duty spread it prints.
+       It fails: the ring stage reaches 2.17 ps sigma and the converter 9 to 18 ps against 1.0
+       and 0.9 ps (pending).
+   * - K2
+     - Control-path noise at vbn gave about -65 dBc/Hz at 1 MHz, about 100 ps rms over the flat
+       error transfer.
+     - high
+     - RC filters of about 7 kHz on the reference's output gates, bypassed while fast is high;
+       a 1 mA V-to-I and band mirror with long devices; vmid from the reference.
+     - The jitter row and the bias bench (path_noise_rel_1m). The bias path improved from
+       6.9e-7 to 1.5e-7 per rtHz at 1 MHz, still five times over its share (pending).
+   * - K3
+     - At ff the frequency followed the tail current (+4,448 ppm/K), because the ring did not
+       settle.
+     - high
+     - A ring that settles: higher stage gain and a node time constant under the stage delay at
+       cold ff.
+     - The vco bench's drift to each end of the range and the model's temperature_ramp row at
+       every corner.
+   * - K4
+     - The converter cut the time step eightfold at cold ff, so a ff deck cost five times tt.
+     - high
+     - The converter's unloaded dummy inverter and its fast tap driver were the ringing nodes;
+       the dummy is gate-only and the tap driver slower. KLU in transients, gmin stepping
+       skipped where it fails at ff.
+     - doc/converter.md (a 20 ns deck at ff went from 3.43 to 1.10 times the CPU time of tt)
+       and the bench times at each corner in doc/run_times.md.
+   * - K5
+     - Supply gain of -145 MHz/V at tt and -406 MHz/V at ff from several large terms.
+     - medium
+     - vmid from the reference, cascodes in bias_ref, the band mirror and the swing sink.
+     - kvdd_mhz_per_v in the vco bench and the supply_jitter stretch row. The ring tails' own
+       term is left, +88 MHz/V at tt and up to +180 MHz/V at ss (pending as supply-gain).
+   * - K6
+     - Lock was judged on a settling tail.
+     - medium
+     - lock_held needs the settling run's last 50 errors to span under 5 ps.
+     - The loop bench at tt, ss and ff (ketzo.lock, with tests).
+   * - K7
+     - Band steps were 1.11 to 1.18, not 1.10, and the fit assumed 1.10.
+     - medium
+     - Segments sized from the measured relation; every bench and the model read the measured
+       band frequencies.
+     - band{b}_low_mhz, band{b}_mid_mhz and band{b}_high_mhz from the vco bench, and the model
+       bench's table of every band at three voltages.
+   * - K8
+     - The converter bench drove a 15 V/ns edge, seven times the ring's.
+     - medium
+     - The converter is measured behind the real ring.
+     - The cml2cmos bench (behind the ring) and the phases bench.
+   * - K9
+     - The loop deck's operating point fell back to a transient operating point that took up to
+       25 minutes.
+     - medium
+     - The operating point is computed once a run, with the reference filters bypassed and a 20
+       minute bound, and every transient starts from it with an .ic on every node.
+     - The loop bench's recorded time. The whole-deck operating point still falls back to the
+       transient one, 1 to 6.4 minutes at tt, because the TSPC divider floats with its clock
+       high (pending).
+   * - P1
+     - Counting between rising ref edges and comparing means misjudged the two-run test both
+       ways.
+     - high
+     - Cycles counted between falling ref edges, settling judged by the span of the last 50
+       errors, three cycles that measure the fb offset before a 0.75 ns step.
+     - The loop bench at tt, ss and ff, and tests/test_loop.py (a 200 ps oscillation at 2.5 MHz
+       and a cycle with two fb edges must fail).
+   * - P2
+     - The noise fix costs power and slows cold start.
+     - medium
+     - Bias and band at about 1.9 mW, a bypass across each filter while fast is high, and the
+       measured settling for the model's cold start.
+     - The bias_settle row (bias bench, under 1 us with fast high at tt, ss and ff) and the
+       power row. The cold start itself waits for the logic (pending).
+   * - P3
+     - The spacing budget fell back below 4 sigma.
+     - medium
+     - Ring stage 1.0, converter 0.9 and buffer 0.5 ps sigma.
+     - The spacing row with 16 samples at each corner. It fails (see K1).
+   * - P4
+     - A band change in lock cannot hold lock over temperature.
+     - medium
+     - A ring that settles (K3); no band change in lock.
+     - The model's temperature_ramp row at every corner.
+   * - P5
+     - The CI budget did not fit the ff benches.
+     - medium
+     - The converter's cold-ff convergence is mended and the transistor run is ten cycles.
+     - CI time and the time of each bench at each corner in doc/run_times.md.

@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,28 +56,80 @@ def vdd():
         raise SimulationError("SIGNOFF_VDD is not set to a number") from None
 
 
+# Deck changes tried in turn when the operating point falls back to ngspice's transient one.
+# At ff the oscillator decks sit on a knife edge: the same deck converges by source stepping
+# with one of these and not with another, and the transient fallback leaves the 25 us
+# reference filter uncharged, so the ring never starts.
+_FALLBACK = "Transient op started"
+_VARIANTS = (
+    ("as written", ()),
+    ("without .nodeset", (".nodeset",)),
+    ("without KLU", (".options klu",)),
+    ("without .nodeset and KLU", (".nodeset", ".options klu")),
+)
+
+
+def variants(deck):
+    """(label, deck) pairs to try, the deck as written first, each differing from the ones before."""
+    seen, found = set(), []
+    for label, dropped in _VARIANTS:
+        lines = [line for line in deck.splitlines() if not line.strip().lower().startswith(dropped)] if dropped else deck.splitlines()
+        text = "\n".join(lines) + "\n"
+        if text not in seen:
+            seen.add(text)
+            found.append((label, text))
+    return found
+
+
+def _ngspice(path, folder, environment, deadline, give_up_on_fallback):
+    """Run one deck; return (exit code, output), or None when it fell back and give_up_on_fallback is set."""
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    timer = threading.Timer(max(1.0, deadline - time.monotonic()), process.kill)
+    timer.start()
+    lines = []
+    try:
+        for raw in process.stdout:
+            line = raw.decode(errors="replace")
+            lines.append(line)
+            if give_up_on_fallback and _FALLBACK in line:
+                process.kill()
+                process.wait()
+                return None
+        process.wait()
+    finally:
+        timer.cancel()
+    if time.monotonic() >= deadline:
+        raise SimulationError(f"{path} had not finished in its time")
+    return process.returncode, "".join(lines)
+
+
 def run(deck, folder, name, minutes=30):
     """Write deck (a whole ngspice deck, title first) to folder/name.sp, run it, and return the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
     log = folder / f"{name}.log"
     init = folder / ".spiceinit"
     if not init.exists():
         init.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    deadline = time.monotonic() + minutes * 60
+    tries = variants(deck)
     print(f"running {path.name} in {folder}", flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} had not finished after {minutes} minutes") from None
-    text = done.stdout.decode(errors="replace")
+
+    # try each variant until one converges without the transient fallback; the last may use it
+    for index, (label, text) in enumerate(tries):
+        path.write_text(text)
+        result = _ngspice(path, folder, environment, deadline, give_up_on_fallback=index < len(tries) - 1)
+        if result is not None:
+            break
+        print(f"{path.name}: the operating point fell back to a transient one {label}, trying again", flush=True)
+    code, text = result
     log.write_text(text)
     bad = [line.strip() for line in text.splitlines() if _FATAL.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{path}: exit {done.returncode}; {bad[:3]}; see {log}")
+    if code != 0 or bad:
+        raise SimulationError(f"{path}: exit {code}; {bad[:3]}; see {log}")
     return text
 
 

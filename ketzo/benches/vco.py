@@ -4,6 +4,7 @@ import math
 import os
 import resource
 import string
+import sys
 
 import numpy as np
 
@@ -158,15 +159,11 @@ def main():
             missed += not followed
             print(f"band {band} at {vctrl} V: {table[band, vctrl] / 1e6:.1f} MHz", flush=True)
 
-    # servo step at vmid in every band, whose first part is the band's middle point
-    poles = {}
+    # middle of the window in every band
     middle = {}
     for band in BANDS:
-        tau, old, new = servo(folder, f"servo_band{band}", band, vdd, temp)
-        poles[band] = 1 / (2 * math.pi * tau) / 1e6
-        middle[band] = old
-        print(f"band {band} at {VMID} V: {old / 1e6:.1f} MHz, step to {new / 1e6:.1f} MHz, "
-              f"pole {poles[band]:.1f} MHz", flush=True)
+        middle[band] = simulate(folder, f"band{band}_{int(VMID * 1000)}mv", band, VMID, vdd, temp)[0]
+        print(f"band {band} at {VMID} V: {middle[band] / 1e6:.1f} MHz", flush=True)
 
     low = [table[band, WINDOW[0]] for band in BANDS]
     high = [table[band, WINDOW[1]] for band in BANDS]
@@ -206,12 +203,30 @@ def main():
     print(f"fine_down_pct = {fine_down:.2f}")
     print(f"fine_up_pct = {fine_up:.2f}")
     print(f"fine_ratio_min = {figures['fine_ratio_min']:.4f}")
-    print(f"servo_pole_min_mhz = {min(poles.values()):.1f}")
     print(f"converter_missed_points = {missed}")
     for band in BANDS:
         print(f"band{band}_low_mhz = {low[band] / 1e6:.2f}")
         print(f"band{band}_mid_mhz = {middle[band] / 1e6:.2f}")
         print(f"band{band}_high_mhz = {high[band] / 1e6:.2f}")
+    return 0
+
+
+def servo_main():
+    folder = spice.run_folder("servo")
+    vdd = spice.vdd()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    print(f"servo bench at corner {spice.corner() or '?'}, vdd {vdd} V, {temp} C", flush=True)
+
+    # step vctrl at vmid in every band
+    poles = {}
+    for band in BANDS:
+        tau, old, new = servo(folder, f"servo_band{band}", band, vdd, temp)
+        poles[band] = 1 / (2 * math.pi * tau) / 1e6
+        print(f"band {band} at {VMID} V: {old / 1e6:.1f} MHz, step to {new / 1e6:.1f} MHz, "
+              f"pole {poles[band]:.1f} MHz", flush=True)
+
+    print(f"servo_pole_min_mhz = {min(poles.values()):.1f}")
+    for band in BANDS:
         print(f"band{band}_servo_pole_mhz = {poles[band]:.1f}")
     return 0
 
@@ -236,4 +251,7 @@ def plot(path, table, sweep, corner):
 
 
 if __name__ == "__main__":
-    command("vco bench", main)
+    if sys.argv[1:] == ["--servo"]:
+        command("servo bench", servo_main)
+    else:
+        command("vco bench", main)
