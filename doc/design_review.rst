@@ -26,8 +26,10 @@ the run that made them.
        res_high_po of one width, so the loop gain is a ratio of currents and of resistors.
        C1/C2 = 40.
      - The phase_margin row of the model bench, every band at 0.8, 1.0 and 1.2 V at tt, ss and
-       ff, with the pump, filter and oscillator fitted at the corner. The crossings sweep (make
-       crossings, passives against transistors) is built but has not been run.
+       ff, with the pump, filter and oscillator fitted at the corner. It is met at tt and ff
+       and fails at ss (36.0 degrees in band 7 at 1.2 V, where the band flattens), so it is
+       pending. The crossings sweep (make crossings, passives against transistors) is built but
+       has not been run.
    * - R2
      - Linear band steps gave a first step of 1.186 and only 5.5% overlap when Kvco/f was 20%
        low.
@@ -116,8 +118,8 @@ the run that made them.
        figure.
      - high
      - The lag is measured as a pole from a 20 mV vctrl step, and the model carries it.
-     - The project row servo_lag (vco bench, every band, at least 60 MHz) and the model's servo
-       pole. Band 7 misses 60 MHz (pending).
+     - The project row servo_lag (servo bench, every band, at least 60 MHz) and the model's
+       servo pole. Band 7 misses 60 MHz at ss (pending).
    * - S4
      - A loop calibrated at -40 C and heated to 125 C without a restart runs out of fine range.
      - medium

@@ -13,35 +13,70 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
   └───┤ divider │◄─────┼──────────────────────────┼───────────────────────────────────────────────────┤
       └─────────┘ n[4:0]                          │                  ┌──────────┐                    │
                                                   │        duty_hi ◄─┤ duty_det │◄───────────────────┘
-         bias_ref: one constant-gm reference for the ring's I0 and the pump current
+         bias_ref: one constant-gm reference for the ring's I0 and the pump current, filtered unless fast is high
 ```
+
+## Signal interface
+
+| Port | Direction | Domain | Meaning |
+|---|---|---|---|
+| ref | in | 50 MHz | reference clock, 40 to 60% duty |
+| en | in | static | enables the bias and the pump; low holds every block off |
+| fast | in | static | high closes the bypass across the reference filters, for a bias that settles within 1 us at start-up |
+| lf_preset | in | static | high presets the loop filter to vmid and holds the pump off |
+| n0 to n4 | in | static | divide ratio N = 12 to 16 |
+| band0 to band2 | in | static | coarse band, 0 to 7 |
+| dtrim0 to dtrim3 | in | static | shared duty trim of the ten converters |
+| ph0 to ph9 | out | 600 to 800 MHz | the ten phases, 36 degrees apart, 30 fF each |
+| fb | out | 50 MHz | divided clock from tap 0 |
+| phase_err | out | ref | up or dn still high 1 ns after a ref or fb edge |
+| duty_hi | out | ref | duty detector decision on tap 0, sampled at ref |
+| vctrl | analog | | control voltage, 0.8 to 1.2 V in lock |
+| vdd, vss | supply | | 1.8 V +/- 5% |
 
 ## Results
 
-Every figure below is from the schematic with the plan's estimated wire loads (nothing is extracted yet), measured by `signoff run signoff/ketzo.toml` in the CI run of the commit that added this table (`.ci/run` on a clean clone, 2026-12-21). The pump figure is the worst of 8 mismatch samples at each corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 93f9a0b (`signoff run signoff/ketzo.toml`, 2026-12-22), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. "no figure" is a bench that failed or had not finished when this table was written, and every such row is on the pending list. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.8 V | at most 600 MHz | 491.1 | 508.5 | 506.8 | vco |
-| Highest frequency, band 7 at 1.2 V | at least 800 MHz | 1601.7 | 1345.2 | 1998.2 | vco |
-| Least band overlap | at least 10% | 68.1 | 58.8 | 75.4 | vco |
-| Least fine ratio, f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.352 | 1.236 | 1.498 | vco |
-| Supply gain near 800 MHz (MHz/V) | no limit of its own | -144.6 | -44.1 | -406.1 | vco |
-| Drift at fixed codes (ppm/K) | plan: 600 | 914 | 60 | 4456 | vco |
-| Static phase error, worst of 8 samples | at most 100 ps | 20.4 | -23.2 | 24.2 | pfdcp |
-| phase_err wrong for fb 2 ns early, 100 ps early, aligned, 100 ps late, 2 ns late | 0 cases | 0 | 0 | 0 | pfdflag |
-| Lock held at 800 MHz (N = 16), whole transistor loop | 1 | 1 | 1 | not run | loop |
-| Phase error over the last 50 cycles, mean | within 250 ps | 14.1 ps | -1.1 ps | not run | loop |
-| Phase error wander about its mean | under 20 ps | 10.9 ps | 14.4 ps | not run | loop |
-| Power at 800 MHz with 30 fF on every phase | at most 16 mW at tt | 7.05 mW | not set | not set | loop |
+| Row | Limit | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 491.4 | 499.7 | 493.4 | vco | schematic |
+| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1302.1 | 1009.6 | 1523.3 | vco | schematic |
+| Least band overlap (%) | at least 10 | 52.1 | 49.6 | 60.6 | vco | schematic |
+| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.224 | 1.089 | 1.309 | vco | schematic |
+| Supply gain near 800 MHz (MHz/V) | none of its own | 88.0 | 179.7 | 75.3 | vco | schematic |
+| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 831.1 | 32.0 | 85.0 | vco | schematic |
+| Least servo pole over the bands (MHz) | project: at least 60 | 62.3 | 25.0 | no figure | servo | schematic |
+| Bias settling with fast high (us) | project: at most 1 | 0.383 | 0.806 | 0.252 | bias | schematic |
+| Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 1.53e-07 | 1.4e-07 | 1.64e-07 | bias | schematic |
+| phase_err wrong, fb 2 ns early to 2 ns late | project: 0 | 0 | 0 | 0 | pfdflag | schematic |
+| Phase margin, least over bands and window ends (deg) | at least 55 | 65.8 | 36.0 | 63.4 | model | model |
+| Temperature ramp holds lock (1 = yes) | project: 1 | 1 | 1 | 1 | model | model |
+| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 42.8 | 34.2 | 51.4 | model | model, estimate |
+| of which the control path (ps) |  | 42.2 | 33.6 | 50.9 | model | model, estimate |
+| of which the ring (ps) |  | 6.7 | 6.3 | 6.7 | model | model, estimate |
+| Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -92.0 | -94.5 | -91.3 | model | model, estimate |
+| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 2588.6 | 6622.4 | 2039.1 | model | model |
+| Lock held, two-run form at 800 MHz | 1 | no figure | no figure | no figure | loop | schematic and model |
+| Model against transistors, phase step (%) | at most 20 | no figure | no figure | no figure | loop | schematic and model |
+| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | no figure | no figure | no figure | loop | schematic |
+| Static phase error, worst of 8 samples (ps) | at most 100 | 37.1 | 41.4 | 40.1 | pfdcp | schematic |
+| Spacing error, worst of 16 samples (ps) | at most 8 | 40.0 (7 of 16) | 63.0 | 40.7 (13 of 16) | phases | schematic |
+| Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.1 (7 of 16) | 8.4 | 5.9 (13 of 16) | phases | schematic |
 
-The closed loop at ff is not run: its deck runs about five times slower a simulated nanosecond than at tt, so the bench stops before the closed run (doc/loop_timing.md) and the row stays on the pending list. The rows of the model, the logic, the flow and the duty and phases benches are not built yet. `signoff/pending` lists every open row and part with its reason.
+The phase margin misses at ss because band 7 flattens at vctrl = 1.2 V there (985.6 MHz at 1.0 V, 1009.6 MHz at 1.2 V), so the loop gain collapses at that window end. The jitter estimate is carried by the control path (the replica tail's flicker and the bias path), and the spacing error by the converters' mismatch. `signoff/pending` lists every open row and part with its reason and figure.
 
-![Lock transient at tt](doc/plots/lock_tt.png)
+![Two-run lock at tt](doc/plots/lock_two_run_tt.png)
 
-The lock transient above comes from the loop bench at tt (`signoff sim signoff/ketzo.toml loop --corner tt`, schematic, before R1 moved to the width of Rdeg), with the reference started 1 ns late. The tuning curves below come from the vco bench at tt, at the two ends of the control window (`make tuning` adds three points inside it).
+The plot above is the two-run lock of the loop bench at tt: the settling run on the fitted oscillator and divider with every other block as transistors, then ten reference cycles on transistors alone with a 0.75 ns step on ref, each with the model's prediction from the run's own state (doc/loop_timing.md). The phase noise below comes from the model bench at tt in the same CI run, an estimate from the ISF and .noise shaped by the fitted loop.
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+The tuning curves come from the vco bench at tt in the same CI run, with two points a band (0.8 and 1.2 V); `make tuning` gives five points a band and was not run for this plot.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+The time of each bench at each corner in that run is in doc/run_times.md.
 
 ## Getting started
 
@@ -51,19 +86,37 @@ Two commands do all the set-up work:
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the closed loop at the typical corner on the whole transistor deck and writes `doc/plots/lock_tt.png` |
-| `make test` | Runs the measurement tests, then `signoff run signoff/ketzo.toml` over every bench and corner, then prints the pending list |
+| `make test` | Runs the measurement and model tests, then `signoff run` on every configuration in `signoff/` (ketzo and ring_core), then prints the pending list |
+| `make lock` | Runs the whole-transistor closed loop at tt (about an hour on one core) and writes `doc/plots/lock_tt.png` |
 
-Other targets are `make tuning` (tuning curves at tt into `doc/plots/tuning_tt.png`) and `make behavioural` (the same loop on the stand-ins in `circuits/behavioural`).
+Other targets are `make twinlock` (the two-run lock at tt and its plot), `make tuning` (tuning curves at tt with five points a band), `make crossings` (each block's shortest bench at the crossings of the ranges, recorded in `doc/crossings.md`) and `make behavioural` (the loop on the stand-ins in `circuits/behavioural`).
+
+## Blocks
+
+| Block | Circuit | Bench | Note |
+|---|---|---|---|
+| Ring cell and core with replica servo | circuits/ring_cell.sp, circuits/ring_core.sp | vco, servo, phases | doc/ring_oscillator.md |
+| Ring bias (V-to-I, bands, vmid, vlow) | circuits/ring_bias.sp | bias, vco | doc/bias.md |
+| Bias reference with filters | circuits/bias_ref.sp | bias | doc/bias.md |
+| PFD | circuits/pfd.sp | pfdcp, pfdflag | |
+| Charge pump | circuits/chargepump.sp | pfdcp, model | |
+| Loop filter | circuits/loopfilter.sp | pfdcp, model | |
+| Divider | circuits/divider.sp | divider | doc/divider.md |
+| CML-to-CMOS converter | circuits/cml2cmos.sp | cml2cmos, phases | doc/converter.md |
+| Duty detector | circuits/duty_det.sp | duty_det | |
+| Loop model | ketzo/model.py | model, loop | doc/loop_model.md |
+| Jitter estimate | ketzo/jitter.py | model | doc/jitter.md |
+| Two-run lock | ketzo/benches/model.py, ketzo/lock.py | loop | doc/loop_timing.md |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | One block a file, as hand-written SPICE subcircuits, and the top level `ketzo_pll.sp` |
-| `circuits/behavioural/` | Behavioural stand-ins with the same ports, used to close the loop first |
+| `circuits/behavioural/` | Behavioural stand-ins with the same ports, and the fitted oscillator and divider of the settling run |
 | `benches/` | ngspice deck templates of the benches |
-| `ketzo/` | The bench commands, the ngspice runner and the measurement code |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurement code, and the planted circuit faults |
-| `doc/` | Design review table, design-failure notes, run timing and plots |
+| `ketzo/` | The bench commands, the ngspice runner, the measurement code, the loop model and the jitter estimate |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | Configurations of the longer runs that are make targets (crossings, closed loop) |
+| `tests/` | Tests of the measurement code and the model, their cases, and the planted circuit faults |
+| `doc/` | Design review table, block notes, design-failure notes, run times and plots |
