@@ -57,9 +57,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 93
 | of which the ring (ps) |  | 6.7 | 6.3 | 6.7 | model | model, estimate |
 | Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -92.0 | -94.5 | -91.3 | model | model, estimate |
 | Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 2588.6 | 6622.4 | 2039.1 | model | model |
-| Lock held, two-run form at 800 MHz | 1 | no figure | no figure | no figure | loop | schematic and model |
-| Model against transistors, phase step (%) | at most 20 | no figure | no figure | no figure | loop | schematic and model |
-| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | no figure | no figure | no figure | loop | schematic |
+| Lock held, two-run form at 800 MHz | 1 | 1 | 1 | no figure | loop | schematic and model |
+| Model against transistors, phase step (%) | at most 20 | 6.9 | 9.5 | no figure | loop | schematic and model |
+| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.4 | 13.8 | no figure | loop | schematic |
 | Static phase error, worst of 8 samples (ps) | at most 100 | 37.1 | 41.4 | 40.1 | pfdcp | schematic |
 | Spacing error, worst of 16 samples (ps) | at most 8 | 40.0 (7 of 16) | 63.0 | 40.7 (13 of 16) | phases | schematic |
 | Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.1 (7 of 16) | 8.4 | 5.9 (13 of 16) | phases | schematic |
@@ -76,7 +76,7 @@ The tuning curves come from the vco bench at tt in the same CI run, with two poi
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The time of each bench at each corner in that run is in doc/run_times.md.
+The time of each bench at each corner in that run is in doc/run_times.md. CI took about 90 minutes on 8 cores, over the 45 minutes that the project aims at.
 
 ## Getting started
 
