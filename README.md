@@ -46,7 +46,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 93
 | Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.224 | 1.089 | 1.309 | vco | schematic |
 | Supply gain near 800 MHz (MHz/V) | none of its own | 88.0 | 179.7 | 75.3 | vco | schematic |
 | Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 831.1 | 32.0 | 85.0 | vco | schematic |
-| Least servo pole over the bands (MHz) | project: at least 60 | 62.3 | 25.0 | no figure | servo | schematic |
+| Least servo pole over the bands (MHz) | project: at least 60 | 62.3 | 25.0 | 58.6 | servo | schematic |
 | Bias settling with fast high (us) | project: at most 1 | 0.383 | 0.806 | 0.252 | bias | schematic |
 | Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 1.53e-07 | 1.4e-07 | 1.64e-07 | bias | schematic |
 | phase_err wrong, fb 2 ns early to 2 ns late | project: 0 | 0 | 0 | 0 | pfdflag | schematic |
