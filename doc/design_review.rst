@@ -90,14 +90,16 @@ the run that made them.
      - medium
      - The two-run form at every corner: a settling run on a fitted behavioural oscillator and
        divider, and ten reference cycles on transistors.
-     - The loop bench at tt, ss and ff, with its CPU time recorded in doc/run_times.md. The
-       whole-transistor closed loop is make lock.
+     - The loop bench, which holds lock at tt and ss; at ff its transistor run found fb 2.9%
+       off and ran out of time (pending). Its time is in doc/run_times.md. The whole-transistor
+       closed loop is make lock.
    * - R11
      - Presetting only vctrl leaves a frequency step that C1 pulls back within 15 ns.
      - medium
      - C1 and C2 are preset together, and the model starts from each run's own measured state,
        frequency offset included.
-     - The model_agreement row of the loop bench at tt, ss and ff.
+     - The model_agreement row of the loop bench: 6.9% at tt and 9.5% at ss, no figure at ff
+       (pending).
    * - S1
      - phase_err samples up or dn 1 ns after ref, so an fb edge that leads ref by several ns is
        reset by ref before the sample and reads as no error.

@@ -64,7 +64,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 93
 | Spacing error, worst of 16 samples (ps) | at most 8 | 40.0 (7 of 16) | 63.0 | 40.7 (13 of 16) | phases | schematic |
 | Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.1 (7 of 16) | 8.4 | 5.9 (13 of 16) | phases | schematic |
 
-The phase margin misses at ss because band 7 flattens at vctrl = 1.2 V there (985.6 MHz at 1.0 V, 1009.6 MHz at 1.2 V), so the loop gain collapses at that window end. The jitter estimate is carried by the control path (the replica tail's flicker and the bias path), and the spacing error by the converters' mismatch. `signoff/pending` lists every open row and part with its reason and figure.
+The phase margin misses at ss because band 7 flattens at vctrl = 1.2 V there (985.6 MHz at 1.0 V, 1009.6 MHz at 1.2 V), so the loop gain collapses at that window end. At ff the loop bench's first transistor attempt found fb 2.9% slow at the settled C1 and C2, and its re-preset attempt ran past the bench's 60 minutes, so lock at ff has no figure yet. The jitter estimate is carried by the control path (the replica tail's flicker and the bias path), and the spacing error by the converters' mismatch. `signoff/pending` lists every open row and part with its reason and figure.
 
 ![Two-run lock at tt](doc/plots/lock_two_run_tt.png)
 
