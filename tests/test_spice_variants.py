@@ -1,0 +1,20 @@
+"""Deck variants of the ngspice runner"""
+
+from ketzo import spice
+
+DECK = "title\n.nodeset v(a)=1\n.options klu\n.option method=trap\n.end\n"
+
+
+def test_variants_drop_nodeset_then_klu_then_both():
+    found = spice.variants(DECK)
+    assert [label for label, _ in found] == ["as written", "without .nodeset", "without KLU", "without .nodeset and KLU"]
+    assert ".nodeset" in found[0][1] and ".options klu" in found[0][1]
+    assert ".nodeset" not in found[1][1] and ".options klu" in found[1][1]
+    assert ".nodeset" in found[2][1] and ".options klu" not in found[2][1]
+    assert ".nodeset" not in found[3][1] and ".options klu" not in found[3][1]
+    assert all(".option method=trap" in text for _, text in found)
+
+
+def test_a_deck_without_either_is_tried_once():
+    found = spice.variants("title\n.option method=trap\n.end\n")
+    assert [label for label, _ in found] == ["as written"]
