@@ -19,10 +19,16 @@ EDGE = 80e-12
 STEP = 10e-12
 
 
-# Settle for three cycles at zero offset, then measure at zero, early and late fb
-STEP_OFFSET = 300e-12
-OFFSETS = (0.0, 0.0, 0.0, -STEP_OFFSET, STEP_OFFSET)
+# Settle for three cycles at zero offset, then measure at zero, early and late fb.
+# When the charge keeps one sign between the early and late cycles, the zero lies outside them,
+# so the run is repeated with the next, wider offset; the last still failing is an error.
+STEP_OFFSETS = (300e-12, 2e-9, 6e-9)
 MEASURED = (2, 3, 4)
+
+
+def offsets_for(step_offset):
+    """fb offset of each cycle: three at zero, then early and late by step_offset."""
+    return (0.0, 0.0, 0.0, -step_offset, step_offset)
 
 
 def filter_capacitors():
@@ -46,23 +52,23 @@ def filter_capacitors():
     return names
 
 
-def fb_points(vdd):
+def fb_points(vdd, offsets):
     """PWL corners of the fb source, each rising edge moved by its cycle's offset."""
     points = [(0.0, 0.0)]
-    for cycle, offset in enumerate(OFFSETS):
+    for cycle, offset in enumerate(offsets):
         rise = FIRST_EDGE + cycle * PERIOD + offset
         fall = rise + PERIOD / 2
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     return " ".join(f"{time:.6g} {value:g}" for time, value in points)
 
 
-def simulate(folder, vdd):
+def simulate(folder, vdd, offsets):
     capacitors = filter_capacitors()
-    stop = FIRST_EDGE + (len(OFFSETS) - 0.5) * PERIOD
+    stop = FIRST_EDGE + (len(offsets) - 0.5) * PERIOD
     settings = {
         "header": spice.header(), "netlist": spice.netlist(),
         "first": f"{FIRST_EDGE:.6g}", "edge": f"{EDGE:.6g}", "high": f"{PERIOD / 2 - EDGE:.6g}",
-        "period": f"{PERIOD:.6g}", "fb_points": fb_points(vdd), "step": f"{STEP:.6g}", "stop": f"{stop:.6g}",
+        "period": f"{PERIOD:.6g}", "fb_points": fb_points(vdd, offsets), "step": f"{STEP:.6g}", "stop": f"{stop:.6g}",
         "levels": " ".join(f"{level:g}" for level in LEVELS), "saved": " ".join(capacitors),
         "filter_current": " + ".join(capacitors), "wave": "pfdcp",
     }
@@ -84,13 +90,13 @@ def pulse_near(time, wave, name, level, centre):
     return rise, later[0]
 
 
-def cycle_figures(wave, vdd):
+def cycle_figures(wave, vdd, expected):
     """Offset at the pins, net filter charge and reset overlap of each measured cycle."""
     time = wave["time"]
     ref_edges = measure.edges(time, wave["v(ref)"], vdd / 2)
     fb_edges = measure.edges(time, wave["v(fb)"], vdd / 2)
-    if ref_edges.size != len(OFFSETS) or fb_edges.size != len(OFFSETS):
-        raise measure.MeasureError(f"{ref_edges.size} ref and {fb_edges.size} fb edges, {len(OFFSETS)} expected")
+    if ref_edges.size != expected or fb_edges.size != expected:
+        raise measure.MeasureError(f"{ref_edges.size} ref and {fb_edges.size} fb edges, {expected} expected")
 
     offsets, charges, overlaps = [], [], []
     for cycle in MEASURED:
@@ -112,11 +118,19 @@ def cycle_figures(wave, vdd):
 def main():
     folder, vdd = spice.run_folder("pfdcp"), spice.vdd()
     print(f"pfdcp at corner {spice.corner() or 'unnamed'}, vdd {vdd:g} V", flush=True)
-    waves = simulate(folder, vdd)
+    for attempt, step_offset in enumerate(STEP_OFFSETS):
+        waves = simulate(folder, vdd, offsets_for(step_offset))
+        cycles = {level: cycle_figures(waves[level], vdd, len(offsets_for(step_offset))) for level in LEVELS}
+        one_sign = [level for level, (_, charges, _) in cycles.items() if np.all(charges > 0) or np.all(charges < 0)]
+        if not one_sign or attempt == len(STEP_OFFSETS) - 1:
+            break
+        print(f"the charge keeps one sign within {step_offset * 1e12:.0f} ps at vctrl "
+              f"{' '.join(f'{level:g}' for level in one_sign)} V, running again with fb "
+              f"{STEP_OFFSETS[attempt + 1] * 1e12:.0f} ps early and late", flush=True)
 
     figures, errors = {}, []
     for level in LEVELS:
-        offsets, charges, overlaps = cycle_figures(waves[level], vdd)
+        offsets, charges, overlaps = cycles[level]
         tag = f"{level:.1f}".replace(".", "p")
         order = np.argsort(offsets)
         early, zero, late = order
