@@ -119,8 +119,9 @@ def main():
     folder, vdd = spice.run_folder("pfdcp"), spice.vdd()
     print(f"pfdcp at corner {spice.corner() or 'unnamed'}, vdd {vdd:g} V", flush=True)
     for attempt, step_offset in enumerate(STEP_OFFSETS):
-        waves = simulate(folder, vdd, offsets_for(step_offset))
-        cycles = {level: cycle_figures(waves[level], vdd, len(offsets_for(step_offset))) for level in LEVELS}
+        offsets = offsets_for(step_offset)
+        waves = simulate(folder, vdd, offsets)
+        cycles = {level: cycle_figures(waves[level], vdd, len(offsets)) for level in LEVELS}
         one_sign = [level for level, (_, charges, _) in cycles.items() if np.all(charges > 0) or np.all(charges < 0)]
         if not one_sign or attempt == len(STEP_OFFSETS) - 1:
             break
