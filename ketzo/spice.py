@@ -5,9 +5,13 @@ import re
 import subprocess
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice runs a bench keeps going side by side, each on one thread
+WORKERS = 3
 
 # Lines that make a run worthless
 _FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -59,10 +63,12 @@ def vdd():
 # Deck changes tried in turn when the operating point falls back to ngspice's transient one.
 # At ff the oscillator decks sit on a knife edge: the same deck converges by source stepping
 # with one of these and not with another, and the transient fallback leaves the 25 us
-# reference filter uncharged, so the ring never starts.
+# reference filter uncharged, so the ring never starts. Decks that skip gmin stepping to save
+# time at ff get it back first: at ff and 125 C source stepping alone fails on the oscillator deck.
 _FALLBACK = "Transient op started"
 _VARIANTS = (
     ("as written", ()),
+    ("with gmin stepping", (".option gminsteps",)),
     ("without .nodeset", (".nodeset",)),
     ("without KLU", (".options klu",)),
     ("without .nodeset and KLU", (".nodeset", ".options klu")),
@@ -112,7 +118,10 @@ def run(deck, folder, name, minutes=30):
     log = folder / f"{name}.log"
     init = folder / ".spiceinit"
     if not init.exists():
-        init.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+        # Write it whole under another name first, because runs started side by side read it at once.
+        draft = folder / f".spiceinit.{threading.get_ident()}"
+        draft.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+        draft.replace(init)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     deadline = time.monotonic() + minutes * 60
     tries = variants(deck)
@@ -131,6 +140,19 @@ def run(deck, folder, name, minutes=30):
     if code != 0 or bad:
         raise SimulationError(f"{path}: exit {code}; {bad[:3]}; see {log}")
     return text
+
+
+def each(work, items, workers=WORKERS):
+    """[work(item) for item in items], with up to workers of them running at once.
+
+    The first error is raised once every item has ended.
+    """
+    items = list(items)
+    if len(items) < 2 or workers < 2:
+        return [work(item) for item in items]
+    with ThreadPoolExecutor(min(workers, len(items))) as pool:
+        futures = [pool.submit(work, item) for item in items]
+    return [future.result() for future in futures]
 
 
 def measures(text):

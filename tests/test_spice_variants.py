@@ -18,3 +18,12 @@ def test_variants_drop_nodeset_then_klu_then_both():
 def test_a_deck_without_either_is_tried_once():
     found = spice.variants("title\n.option method=trap\n.end\n")
     assert [label for label, _ in found] == ["as written"]
+
+
+def test_a_deck_that_skips_gmin_stepping_gets_it_back_first():
+    deck = "title\n.nodeset v(a)=1\n.option gminsteps=0\n.options klu\n.end\n"
+    found = spice.variants(deck)
+    assert [label for label, _ in found][:2] == ["as written", "with gmin stepping"]
+    assert ".option gminsteps=0" in found[0][1]
+    assert ".option gminsteps" not in found[1][1] and ".nodeset" in found[1][1] and ".options klu" in found[1][1]
+    assert all(".option gminsteps=0" in text for _, text in found[2:])
