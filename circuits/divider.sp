@@ -173,7 +173,16 @@ xfb xfb fb vdd vss divider_inv2
 
 .ends divider
 
-* Exact copy of the load on the clk port, for the taps that do not drive the divider
+* Load on the clk port, for the taps that do not drive the divider
+* The first inverter is the divider's own. Its output mid carries the gates of the second
+* inverter as gate-only devices (drains on the rails): with the whole second inverter and
+* nothing on ck, ck switched far faster than in the divider and rang under trap integration
+* at ff and -40 C, and the oscillator deck took four times the Newton iterations of tt.
 .subckt divider_load clk vdd vss
-xclkin clk ck vdd vss divider_clkin
+* the divider's first clock inverter, so the tap sees the same gates and Miller charge
+xp1 mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn1 mid clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gates of the second inverter at its own size, the load that mid drives in the divider
+xp2 vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn2 vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends divider_load

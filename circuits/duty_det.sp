@@ -1,6 +1,6 @@
 * KETZO duty-cycle detector
 
-* input stage, shared with the dummy load
+* input stage
 * Inverter a is the only gate on ph. Inverters p and n drive the two
 * averaging filters from complementary nodes, so both filters see the same
 * driver and load.
@@ -18,9 +18,19 @@ xnp nr b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 xnn nr b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends duty_det_input
 
-* dummy with the exact input load of duty_det
+* dummy with the input load of duty_det
+* Inverter a is the detector's own, and node a carries the gates of inverters b and p as
+* gate-only devices (drains on the rails). Unloaded copies of the filter drivers switched
+* far faster than in the detector and cost Newton iterations at ff and -40 C.
 .subckt duty_det_load ph vdd vss
-xin ph pr nr vdd vss duty_det_input
+* the detector's inverter a, so the tap sees the same gates and Miller charge
+xap a ph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xan a ph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gates of inverters b and p at their own sizes, the load that a drives in the detector
+xbp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbn vss a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpn vss a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends duty_det_load
 
 * two-section RC average

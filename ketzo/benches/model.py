@@ -13,7 +13,7 @@ import numpy as np
 
 from . import command, vco
 from .loop import Bench
-from .. import lock, measure, model, spice
+from .. import lock, measure, model, oscillator, spice
 
 ROOT = spice.ROOT
 TARGET_HZ = 800e6
@@ -89,7 +89,9 @@ def oscillator_point(folder, band, vctrl, vdd, temp, label=""):
 
 
 def oscillator_table(folder, bands, vdd, temp):
-    return {band: tuple(oscillator_point(folder, band, volts, vdd, temp) for volts in POINTS) for band in bands}
+    grid = [(band, volts) for band in bands for volts in POINTS]
+    found = dict(zip(grid, spice.each(lambda key: oscillator_point(folder, *key, vdd, temp), grid)))
+    return {band: tuple(found[band, volts] for volts in POINTS) for band in bands}
 
 
 def lock_band_search(folder, vdd, temp, first=4):
@@ -119,9 +121,7 @@ def pump_currents(folder, vdd):
     missing = {"up_current", "down_current"} - set(found)
     if missing:
         raise spice.SimulationError(f"pump: the log gives no {', '.join(sorted(missing))}")
-    pump = model.Pump(found["up_current"], found["down_current"])
-    print(f"pump: UP {pump.up * 1e6:.2f} uA, DN {pump.down * 1e6:.2f} uA at {model.VMID:g} V", flush=True)
-    return pump
+    return model.Pump(found["up_current"], found["down_current"])
 
 
 def filter_values(folder):
@@ -141,18 +141,18 @@ def filter_values(folder):
     return model.Filter(*lock.filter_values(FILTER_HERTZ, admittance))
 
 
-def drift_table(folder, band, vctrl, hertz, vdd, temp):
-    """Relative frequency change at fixed codes from the corner's temperature to each end of the range."""
-    drift = vco.drift_at(folder, band, vctrl, vdd, temp, base=hertz)
+def supply_and_drift(folder, band, vctrl, vdd, temp):
+    """Supply gain in Hz/V, and the relative change at fixed codes to each end of the temperature range."""
+    ends = [end for end in vco.TEMPERATURES if abs(end - temp) > 1]
+    names = {end: "cold" if end < temp else "hot" for end in ends}
+    runs = [("lock", vdd, temp), ("vddhigh", round(vdd + SUPPLY_STEP, 4), temp),
+            ("vddlow", round(vdd - SUPPLY_STEP, 4), temp)] + [(names[end], vdd, end) for end in ends]
+    hertz = spice.each(lambda run: oscillator_point(folder, band, vctrl, run[1], run[2], label=run[0]), runs)
+    found = dict(zip([label for label, _, _ in runs], hertz))
+    drift = oscillator.drift({temp: found["lock"]} | {end: found[names[end]] for end in ends}, temp)
     for end, change in drift.items():
         print(f"drift: {change * 100:+.2f} % from {temp:g} C to {end:g} C", flush=True)
-    return drift
-
-
-def supply_gain(folder, band, vctrl, vdd, temp):
-    raised = oscillator_point(folder, band, vctrl, round(vdd + SUPPLY_STEP, 4), temp, label="vddhigh")
-    lowered = oscillator_point(folder, band, vctrl, round(vdd - SUPPLY_STEP, 4), temp, label="vddlow")
-    return (raised - lowered) / (2 * SUPPLY_STEP)
+    return (found["vddhigh"] - found["vddlow"]) / (2 * SUPPLY_STEP), drift
 
 
 # Settling run on the fitted oscillator and divider
@@ -357,22 +357,27 @@ def main(argv=None):
     # measure the oscillator
     if args.loop:
         band, centres = clock("oscillator", lock_band_search, folder, vdd, temp)
-        table = {band: tuple(centres[band] if volts == model.VMID else
-                             clock("oscillator", oscillator_point, folder, band, volts, vdd, temp) for volts in POINTS)}
+        others = [volts for volts in POINTS if volts != model.VMID]
     else:
         table = clock("oscillator", oscillator_table, folder, BANDS, vdd, temp)
         band = min(table, key=lambda key: abs(math.log(table[key][1] / TARGET_HZ)))
-    servo = clock("servo", servo_pole, folder, band, model.VMID, vdd, temp)
+        others = []
+
+    # the servo, the pump and the filter, beside the rest of the band's points
+    tasks = [lambda volts=volts: oscillator_point(folder, band, volts, vdd, temp) for volts in others]
+    tasks += [lambda: servo_pole(folder, band, model.VMID, vdd, temp), lambda: pump_currents(folder, vdd),
+              lambda: filter_values(folder)]
+    *points, servo, pump, filt = clock("servo, pump and filter", spice.each, lambda task: task(), tasks)
+    if args.loop:
+        found = dict(zip(others, points))
+        table = {band: tuple(centres[band] if volts == model.VMID else found[volts] for volts in POINTS)}
     provisional = model.Oscillator(POINTS, table, servo, 0.0)
     vlock = provisional.solve(band, TARGET_HZ)
     if not model.WINDOW[0] <= vlock <= model.WINDOW[1]:
         raise measure.MeasureError(f"band {band} reaches 800 MHz at {vlock:.3f} V, outside the control window")
     print(f"oscillator: band {band} runs at 800 MHz at {vlock:.4f} V, gain {provisional.gain(band, vlock) / 1e6:.0f} MHz/V",
           flush=True)
-
-    # measure the pump and the filter
-    pump = clock("pump and filter", pump_currents, folder, vdd)
-    filt = clock("pump and filter", filter_values, folder)
+    print(f"pump: UP {pump.up * 1e6:.2f} uA, DN {pump.down * 1e6:.2f} uA at {model.VMID:g} V", flush=True)
     print(f"filter: R1 {filt.r1 / 1e3:.2f} kOhm, C1 {filt.c1 * 1e12:.2f} pF, C2 {filt.c2 * 1e12:.3f} pF", flush=True)
 
     figures = {}
@@ -380,9 +385,7 @@ def main(argv=None):
         oscillator = provisional
     else:
         # supply gain and drift at the lock point
-        kvdd = clock("supply and drift", supply_gain, folder, band, vlock, vdd, temp)
-        base = clock("supply and drift", oscillator_point, folder, band, vlock, vdd, temp, label="lock")
-        drift = clock("supply and drift", drift_table, folder, band, vlock, base, vdd, temp)
+        kvdd, drift = clock("supply and drift", supply_and_drift, folder, band, vlock, vdd, temp)
         oscillator = model.Oscillator(POINTS, table, servo, kvdd, drift)
         figures |= model_figures(oscillator, pump, filt, band, vlock, temp, folder)
         figures["kvdd_mhz_per_v"] = kvdd / 1e6

@@ -4,7 +4,6 @@ import math
 import os
 import resource
 import string
-import sys
 
 import numpy as np
 
@@ -53,6 +52,24 @@ def ring_crossings(data):
     return measure.edges(data["time"], data["v(o0p)"] - data["v(o0n)"], 0.0)
 
 
+def check_started(data, name):
+    """Raise unless o0p - o0n swings at least SWING peak to peak after SETTLE.
+
+    A ring left off by an operating point that fell back to the transient one sits at its
+    balanced point, where numerical noise crosses zero as often as a running ring.
+    """
+    missing = [key for key in ("time", "v(o0p)", "v(o0n)") if key not in data]
+    if missing:
+        raise measure.MeasureError(f"{name}: the wave has no {missing[0]}")
+    ring = data["v(o0p)"] - data["v(o0n)"]
+    settled = ring[data["time"] > SETTLE]
+    if settled.size < 2:
+        raise measure.MeasureError(f"{name}: no samples after {SETTLE * 1e9:g} ns")
+    swing = float(np.ptp(settled))
+    if not swing >= SWING:
+        raise spice.SimulationError(f"{name}: the ring swings {swing:.3g} V after start-up, less than {SWING} V")
+
+
 def simulate(folder, name, band, vctrl, vdd, temp):
     """Frequency at one band and control voltage, and whether phase 0 followed the ring."""
     guess = expected(band, vctrl)
@@ -69,6 +86,7 @@ def simulate(folder, name, band, vctrl, vdd, temp):
         # count edges on phase 0 and on the ring after start-up
         data = measure.read_wrdata(wave)
         time = data["time"]
+        check_started(data, name)
         ring = data["v(o0p)"] - data["v(o0n)"]
         measured = ring_crossings(data)
         measured = measured[measured > SETTLE]
@@ -112,6 +130,7 @@ def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP):
 
             # both crossings of the ring's own stage 0, which the converters only delay
             data = measure.read_wrdata(wave)
+            check_started(data, f"{name}_{label}")
             ring = data["v(o0p)"] - data["v(o0n)"]
             both = np.sort(np.concatenate([measure.edges(data["time"], ring, 0.0),
                                            measure.edges(data["time"], ring, 0.0, rising=False)]))
@@ -128,15 +147,16 @@ def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP):
             print(f"{name}: {error}, running again for {after * 1e9:.0f} ns", flush=True)
 
 
-def drift_at(folder, band, vctrl, vdd, temp, base=None):
-    """Relative change at fixed codes from temp to each end of the range that differs from it."""
-    frequencies = {temp: base if base is not None else simulate(folder, "drift_base", band, vctrl, vdd, temp)[0]}
-    for end in TEMPERATURES:
-        if abs(end - temp) > 1:
-            label = "cold" if end < temp else "hot"
-            frequencies[end] = simulate(folder, f"drift_{label}", band, vctrl, vdd, end)[0]
-            print(f"band {band} at {vctrl:.4f} V, {end:g} C: {frequencies[end] / 1e6:.2f} MHz", flush=True)
-    return oscillator.drift(frequencies, temp)
+def servo_poles(folder, vdd, temp):
+    """Pole of the step response at VMID in every band, in MHz."""
+    def run(band):
+        tau, old, new = servo(folder, f"servo_band{band}", band, vdd, temp)
+        pole = 1 / (2 * math.pi * tau) / 1e6
+        print(f"band {band} at {VMID} V: {old / 1e6:.1f} MHz, step to {new / 1e6:.1f} MHz, "
+              f"pole {pole:.1f} MHz", flush=True)
+        return pole
+
+    return dict(zip(BANDS, spice.each(run, BANDS)))
 
 
 def main():
@@ -145,25 +165,24 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     print(f"vco bench at corner {spice.corner() or '?'}, vdd {vdd} V, {temp} C", flush=True)
 
-    # sweep every band at both window ends, and inside it for a tuning plot
+    # points of the tuning plot
     points = int(os.environ.get("KETZO_TUNING_POINTS", "2"))
     if points < 2:
         raise spice.SimulationError("KETZO_TUNING_POINTS must be 2 or more")
     sweep = [round(WINDOW[0] + (WINDOW[1] - WINDOW[0]) * index / (points - 1), 4) for index in range(points)]
-    table = {}
-    missed = 0
-    for band in BANDS:
-        for vctrl in sweep:
-            name = f"band{band}_{int(vctrl * 1000)}mv"
-            table[band, vctrl], followed = simulate(folder, name, band, vctrl, vdd, temp)
-            missed += not followed
-            print(f"band {band} at {vctrl} V: {table[band, vctrl] / 1e6:.1f} MHz", flush=True)
+    # sweep every band at both window ends and the middle, and inside the window for a tuning plot
+    grid = [(band, vctrl) for band in BANDS for vctrl in sorted(set(sweep) | {VMID})]
 
-    # middle of the window in every band
-    middle = {}
-    for band in BANDS:
-        middle[band] = simulate(folder, f"band{band}_{int(VMID * 1000)}mv", band, VMID, vdd, temp)[0]
-        print(f"band {band} at {VMID} V: {middle[band] / 1e6:.1f} MHz", flush=True)
+    def point(key):
+        band, vctrl = key
+        hertz, followed = simulate(folder, f"band{band}_{int(round(vctrl * 1000))}mv", band, vctrl, vdd, temp)
+        print(f"band {band} at {vctrl} V: {hertz / 1e6:.1f} MHz", flush=True)
+        return hertz, followed
+
+    found = dict(zip(grid, spice.each(point, grid)))
+    table = {key: value[0] for key, value in found.items() if key[1] in sweep}
+    middle = {band: found[band, VMID][0] for band in BANDS}
+    missed = sum(not followed for _, followed in found.values())
 
     low = [table[band, WINDOW[0]] for band in BANDS]
     high = [table[band, WINDOW[1]] for band in BANDS]
@@ -173,18 +192,24 @@ def main():
     curves = {band: (low[band], middle[band], high[band]) for band in BANDS}
     band, vctrl = oscillator.lock_point(curves, (WINDOW[0], VMID, WINDOW[1]), TARGET)
     print(f"lock point at band {band}, {vctrl:.4f} V", flush=True)
-    locked = simulate(folder, "lock_point", band, vctrl, vdd, temp)[0]
+
+    # the lock point itself, the supply a step either side and the far ends of the temperature range
+    ends = [end for end in TEMPERATURES if abs(end - temp) > 1]
+    runs = [("lock_point", vdd, temp), ("supply_high", round(vdd + SUPPLY_STEP, 4), temp),
+            ("supply_low", round(vdd - SUPPLY_STEP, 4), temp)]
+    runs += [(f"drift_{'cold' if end < temp else 'hot'}", vdd, end) for end in ends]
+    hertz = dict(zip([name for name, _, _ in runs],
+                     spice.each(lambda run: simulate(folder, run[0], band, vctrl, run[1], run[2])[0], runs)))
+    locked = hertz["lock_point"]
     fine_down = (low[band] / locked - 1) * 100
     fine_up = (high[band] / locked - 1) * 100
-
-    # supply gain at the lock point
-    raised = simulate(folder, "supply_high", band, vctrl, round(vdd + SUPPLY_STEP, 4), temp)[0]
-    lowered = simulate(folder, "supply_low", band, vctrl, round(vdd - SUPPLY_STEP, 4), temp)[0]
-    kvdd = (raised - lowered) / (2 * SUPPLY_STEP) / 1e6
-
-    # drift at the lock point's codes to the far ends of the range
-    changes = drift_at(folder, band, vctrl, vdd, temp, base=locked)
+    kvdd = (hertz["supply_high"] - hertz["supply_low"]) / (2 * SUPPLY_STEP) / 1e6
+    changes = oscillator.drift({temp: locked} | {end: hertz[f"drift_{'cold' if end < temp else 'hot'}"] for end in ends},
+                               temp)
     drift = oscillator.drift_per_kelvin(changes, temp) * 1e6
+
+    # step vctrl at the middle of the window in every band
+    poles = servo_poles(folder, vdd, temp)
 
     plot(folder / "tuning.png", table, sweep, spice.corner())
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -204,29 +229,11 @@ def main():
     print(f"fine_up_pct = {fine_up:.2f}")
     print(f"fine_ratio_min = {figures['fine_ratio_min']:.4f}")
     print(f"converter_missed_points = {missed}")
+    print(f"servo_pole_min_mhz = {min(poles.values()):.1f}")
     for band in BANDS:
         print(f"band{band}_low_mhz = {low[band] / 1e6:.2f}")
         print(f"band{band}_mid_mhz = {middle[band] / 1e6:.2f}")
         print(f"band{band}_high_mhz = {high[band] / 1e6:.2f}")
-    return 0
-
-
-def servo_main():
-    folder = spice.run_folder("servo")
-    vdd = spice.vdd()
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    print(f"servo bench at corner {spice.corner() or '?'}, vdd {vdd} V, {temp} C", flush=True)
-
-    # step vctrl at vmid in every band
-    poles = {}
-    for band in BANDS:
-        tau, old, new = servo(folder, f"servo_band{band}", band, vdd, temp)
-        poles[band] = 1 / (2 * math.pi * tau) / 1e6
-        print(f"band {band} at {VMID} V: {old / 1e6:.1f} MHz, step to {new / 1e6:.1f} MHz, "
-              f"pole {poles[band]:.1f} MHz", flush=True)
-
-    print(f"servo_pole_min_mhz = {min(poles.values()):.1f}")
-    for band in BANDS:
         print(f"band{band}_servo_pole_mhz = {poles[band]:.1f}")
     return 0
 
@@ -251,7 +258,4 @@ def plot(path, table, sweep, corner):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["--servo"]:
-        command("servo bench", servo_main)
-    else:
-        command("vco bench", main)
+    command("vco bench", main)
