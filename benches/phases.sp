@@ -84,9 +84,9 @@ xdutyload9 tap9 vdd 0 duty_det_load
 .nodeset v(iref_ring)=0.7 v(vbn)=0.95 v(vmid)=1.0 v(vlow)=${low}
 
 .option method=trap
-* skip gmin stepping
-* It fails on this deck at ff and costs about a minute before source stepping, which converges.
-.option gminsteps=0
+* keep gmin stepping
+* Source stepping fails on this deck at tt, and the transient fallback leaves the ring off. At ff
+* gmin stepping fails instead, in about 13 s, and source stepping then converges.
 .options klu
 .control
 set wr_singlescale

@@ -154,3 +154,94 @@ def test_band_ratio_from_two_bands():
     from ketzo.benches.phases import band_ratio
     assert band_ratio([(2, 1.0, 700e6), (4, 1.0, 700e6 * 1.21)], 0.5) == pytest.approx(1.1, rel=1e-9)
     assert band_ratio([(4, 1.0, 847e6), (2, 1.0, 700e6)], 0.5) == pytest.approx(1.1, rel=1e-3)
+
+
+def linear_ring(calls, base=700e6, per_volt=0.5):
+    """A ring at base in band 3 and 1.0 V, 1.10 a band, with per_volt of its frequency a volt."""
+    def run(name, band, vctrl):
+        calls.append((name, band, vctrl))
+        return base * 1.1 ** (band - 3) * (1 + per_volt * (vctrl - 1.0))
+    return run
+
+
+def test_search_stops_at_a_first_run_inside_the_tolerance():
+    print("ring at 790 MHz on the first run")
+    from ketzo.benches.phases import search
+    calls = []
+    assert search(linear_ring(calls, base=790e6), (3, 1.0)) == (3, 1.0, "try0")
+    assert calls == [("try0", 3, 1.0)]
+
+
+def test_search_lands_on_the_second_run():
+    print("ring at 700 MHz on the first run, one band low")
+    from ketzo.benches.phases import search
+    calls = []
+    band, vctrl, name = search(linear_ring(calls), (3, 1.0))
+    assert (band, name) == (4, "try1")
+    assert vctrl == pytest.approx(1.0 + 30 / 385, abs=1e-6)
+    assert len(calls) == 2
+
+
+def test_search_moves_down_from_a_fast_start():
+    print("ring at 840 MHz on the first run")
+    from ketzo.benches.phases import search
+    calls = []
+    band, vctrl, name = search(linear_ring(calls, base=840e6), (3, 1.0))
+    assert (band, name) == (3, "try1")
+    assert vctrl == pytest.approx(1.0 - 40 / 420, abs=1e-6)
+
+
+def test_search_uses_the_corner_gain():
+    print("ring at 840 MHz with a gain of 0.8 of its frequency a volt")
+    from ketzo.benches.phases import search
+    calls = []
+    band, vctrl, name = search(linear_ring(calls, base=840e6, per_volt=0.8), (3, 1.0), gain=0.8)
+    assert (band, name) == (3, "try1")
+    assert vctrl == pytest.approx(1.0 - 40 / 672, abs=1e-6)
+    calls = []
+    search(linear_ring(calls, base=840e6, per_volt=0.8), (3, 1.0), gain=0.4)
+    assert len(calls) == 3
+
+
+def test_search_is_bounded_by_its_tries():
+    print("ring stuck at 500 MHz")
+    from ketzo.benches.phases import TRIES, search
+    calls = []
+    with pytest.raises(MeasureError):
+        search(lambda name, band, vctrl: calls.append(name) or 500e6, (3, 1.0))
+    assert 1 <= len(calls) <= TRIES
+
+
+@pytest.mark.parametrize("frequency", [float("nan"), -800e6, 0.0])
+def test_search_rejects_a_garbled_frequency(frequency):
+    print(f"ring frequency {frequency}")
+    from ketzo.benches.phases import search
+    with pytest.raises(MeasureError):
+        search(lambda name, band, vctrl: frequency, (3, 1.0))
+
+
+def test_ring_frequency_of_a_known_wave():
+    print("ring at 800 MHz, and one with too few cycles")
+    from ketzo.benches.phases import ring_frequency
+    time = np.linspace(0, 14e-9, 14001)
+    data = {"time": time}
+    for stage in range(5):
+        wave = 0.45 * np.sin(2 * np.pi * 800e6 * time - stage * np.pi / 5)
+        data[f"v(o{stage}p)"], data[f"v(o{stage}n)"] = wave, -wave
+    assert ring_frequency(data, "known") == pytest.approx(800e6, rel=1e-4)
+    short = {name: values[time < 6e-9] for name, values in data.items()}
+    with pytest.raises(MeasureError):
+        ring_frequency(short, "short")
+    del data["v(o0n)"]
+    with pytest.raises(MeasureError):
+        ring_frequency(data, "garbled")
+
+
+def test_every_corner_starts_inside_the_window():
+    print("start points")
+    from ketzo.benches.phases import GAIN, START, WINDOW
+    for corner in ("tt", "ss", "ff"):
+        band, vctrl = START[corner]
+        assert 0 <= band <= 7
+        assert WINDOW[0] <= vctrl <= WINDOW[1]
+        assert 0.2 < GAIN[corner] < 1.5

@@ -20,8 +20,11 @@ SEARCH_CYCLES = 4
 STEP = 10e-12
 TRIES = 5
 
-# starting points near 800 MHz, from the first runs of this bench
-START = {"tt": (3, 0.95), "ss": (4, 1.0), "ff": (2, 1.0)}
+# band and vctrl for 800 MHz, and the tuning gain there over frequency
+# From runs of this deck without mismatch (build/dev/phases/nominal and nominal_tt, schematic),
+# which gave 800.07 MHz at tt, 800.07 MHz at ss and 799.80 MHz at ff.
+START = {"tt": (3, 0.987), "ss": (4, 1.027), "ff": (2, 1.008)}
+GAIN = {"tt": 0.64, "ss": 0.38, "ff": 0.83}
 
 
 def run_point(template, folder, name, band, vctrl, vdd, temp, extra=None, cycles=CYCLES):
@@ -79,23 +82,25 @@ def band_ratio(history, slope_per_f):
     return BAND_STEP
 
 
-def find_point(template, folder, vdd, temp, corner, extra=None):
-    """Run the template until the ring is within TOLERANCE of the target, at most TRIES times.
+def search(run, start, gain=KVCO_PER_F):
+    """Step band and vctrl from start until run(name, band, vctrl) gives a frequency within TOLERANCE.
 
-    The search runs are SEARCH_CYCLES long. Returns the band and the control voltage.
+    gain is the tuning gain over frequency (per V) until two runs in one band measure it.
+    At most TRIES runs. Returns the band, the control voltage and the name of the run that landed.
     """
-    band, vctrl = START.get(corner, (3, 1.0))
+    band, vctrl = start
     history = []
     for attempt in range(TRIES):
         name = f"try{attempt}"
-        data, _ = run_point(template, folder, name, band, vctrl, vdd, temp, extra, SEARCH_CYCLES)
-        frequency = ring_frequency(data, name)
+        frequency = run(name, band, vctrl)
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise measure.MeasureError(f"{name}: the ring frequency {frequency} is not a positive number")
         print(f"{name}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e6:.1f} MHz", flush=True)
         if abs(frequency / TARGET - 1) <= TOLERANCE:
-            return band, vctrl
+            return band, vctrl, name
 
         # use the measured gain once two points of one band are known
-        slope = KVCO_PER_F * frequency
+        slope = gain * frequency
         for old_band, old_vctrl, old_frequency in history:
             if old_band == band and abs(old_vctrl - vctrl) > 0.01 and old_frequency != frequency:
                 slope = (frequency - old_frequency) / (vctrl - old_vctrl)
@@ -106,6 +111,20 @@ def find_point(template, folder, vdd, temp, corner, extra=None):
     raise measure.MeasureError(f"not within {TOLERANCE:.0%} of 800 MHz after {TRIES} runs")
 
 
+def land(template, folder, vdd, temp, corner, extra=None, cycles=CYCLES):
+    """Search from the corner's START with runs cycles long; band, vctrl and the run that landed."""
+    def run(name, band, vctrl):
+        data, _ = run_point(template, folder, name, band, vctrl, vdd, temp, extra, cycles)
+        return ring_frequency(data, name)
+
+    return search(run, START.get(corner, (3, 1.0)), GAIN.get(corner, KVCO_PER_F))
+
+
+def find_point(template, folder, vdd, temp, corner, extra=None):
+    """Band and control voltage within TOLERANCE of the target, from short runs."""
+    return land(template, folder, vdd, temp, corner, extra, SEARCH_CYCLES)[:2]
+
+
 def main():
     folder = spice.run_folder("phases")
     vdd = spice.vdd()
@@ -114,16 +133,13 @@ def main():
     print(f"phases bench at corner {corner or '?'}, vdd {vdd} V, {temp} C, seed "
           f"{os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
 
-    # find band and vctrl for 800 MHz
-    band, vctrl = find_point("phases.sp", folder, vdd, temp, corner)
-
-    # time the outputs over a longer run
-    run_point("phases.sp", folder, "timing", band, vctrl, vdd, temp)
-    wave = folder / "timing.txt"
+    # find band and vctrl for 800 MHz, timing the outputs in the run that lands
+    band, vctrl, name = land("phases.sp", folder, vdd, temp, corner)
+    wave = folder / f"{name}.txt"
     time, outputs = phases.read_phases(wave)
     result = phases.figures(time, outputs, phases.ring_phases(measure.read_wrdata(wave)), vdd, SETTLE)
     if abs(result["frequency_mhz"] * 1e6 / TARGET - 1) > TOLERANCE:
-        raise measure.MeasureError(f"the timing run ran at {result['frequency_mhz']:.1f} MHz")
+        raise measure.MeasureError(f"{name} ran at {result['frequency_mhz']:.1f} MHz at its outputs")
     print("spacing errors (ps): " + " ".join(f"{value:+.2f}" for value in result["errors_ps"]), flush=True)
     print("duty cycles (%): " + " ".join(f"{value:.2f}" for value in result["duties_pct"]), flush=True)
 
