@@ -40,14 +40,52 @@ DRIVEN = {"vdd", "vdd_driver", "ref_source", "en", "fast", "lf_preset", "n0", "n
           "band0", "band1", "band2", "dtrim0", "dtrim1", "dtrim2", "dtrim3"}
 
 
+# The PFD's edge stages store their state on dynamic nodes, which the operating point leaves set
+# or cleared by chance. One left set holds UP or DN on until the next edge of the other input, so
+# every transient starts with the PFD cleared and no edge pending, as it stands between edges.
+PFD_HIGH = ("nup", "ndn", "rstb0", "u2", "d2", "anyb", "xany.m")
+PFD_LOW = ("upi", "dni", "rst", "u1", "ub1", "ub2", "d1", "db1", "db2", "any")
+
+# edge stage of each input, and the buffered input that clocks it
+PFD_EDGES = (("xeu", "refi"), ("xed", "fbi"))
+
+# The pump's nodes follow the PFD's outputs, so they are left to the transient's own operating point.
+PUMP = "xpll.xcp."
+
+
+def pfd_cleared(vdd):
+    """Node voltages of the transistor PFD and its outputs after a reset, named as in the loop deck."""
+    state = {f"xpll.xpfd.{name}": vdd for name in PFD_HIGH} | {f"xpll.xpfd.{name}": 0.0 for name in PFD_LOW}
+    return state | {"xpll.up": 0.0, "xpll.dn": 0.0, "xpll.upb": vdd, "xpll.dnb": vdd}
+
+
+def pfd_edges(start, vdd):
+    """Precharge nodes n1 and a1 of both edge stages for the input levels in start, no edge pending.
+
+    A stage whose input is low is precharged (n1 and a1 high) and waits for the rising edge. A stage
+    whose input is high has taken its edge and been reset (n1 and a1 low). The operating point of
+    the loop deck finds fb high with n1 still high, which is an edge not yet taken: at tt it turned
+    DN on for the 12 ns up to the first ref edge and pulled vctrl down by 0.15 V.
+    """
+    state = {}
+    for stage, node in PFD_EDGES:
+        level = start.get(f"xpll.xpfd.{node}")
+        if level is None or not math.isfinite(level):
+            raise spice.SimulationError(f"the start state has no level of the PFD's {node}")
+        for inner in ("n1", "a1"):
+            state[f"xpll.xpfd.{stage}.{inner}"] = 0.0 if level > vdd / 2 else vdd
+    return state
+
+
 def deck(settings):
     template = string.Template((ROOT / "benches" / "loop.sp").read_text())
     return template.substitute(settings)
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd, kick):
+    def __init__(self, folder, header, netlist, vdd, kick, cleared=None):
         self.folder, self.header, self.netlist, self.vdd, self.kick = Path(folder), header, netlist, vdd, kick
+        self.cleared = pfd_cleared(vdd) if cleared is None else cleared
         self.runs = 0
 
     def settings(self, band, ref, forced, fast=False):
@@ -105,12 +143,17 @@ class Bench:
         devices' internal nodes to solve and converges at once. A start with uic would leave those
         internal body nodes at zero and upset the preset at the first step.
         """
-        state = {"xpll.xlf.vc1": vstart} | dict(start) | {"vctrl": vstart} | self.kick
+        missing = sorted(set(self.cleared) - set(start))
+        if missing:
+            raise spice.SimulationError(f"{name}: the start state has no node {missing[0]} of the PFD")
+        cleared = self.cleared | pfd_edges(start, self.vdd) if self.cleared else {}
+        state = {"xpll.xlf.vc1": vstart} | dict(start) | {"vctrl": vstart} | self.kick | cleared
         if forced is not None:
             state.pop("vctrl")
 
-        # Leave out the nodes that sources drive, which KLU can't take an .ic on.
-        state = {node: volts for node, volts in state.items() if node not in DRIVEN}
+        # Leave out the nodes that sources drive, which KLU can't take an .ic on, and the pump's.
+        state = {node: volts for node, volts in state.items()
+                 if node not in DRIVEN and not (self.cleared and node.startswith(PUMP))}
         cards = [f"v({node})={volts:.6g}" for node, volts in sorted(state.items())]
         preset = "\n".join(".ic " + " ".join(cards[index:index + 8]) for index in range(0, len(cards), 8))
         vectors = "v(ref) v(fb) v(vctrl) v(xpll.xlf.vc1) v(ph0) i(vsupply)"
@@ -201,10 +244,12 @@ def main(argv=None):
         netlist.write_text(mixed_netlist(real))
         vdd = 1.8
         kick = {"xpll.xring.x0.state": 0.5}
+        cleared = pfd_cleared(vdd) if "pfd" in real else {}
     else:
         folder, header, netlist, vdd = spice.run_folder("loop"), spice.header(), spice.netlist(), spice.vdd()
         kick = {f"xpll.o{stage}{side}": volts for stage in range(5) for side, volts in (("p", vdd), ("n", vdd - 0.45))}
-    bench = Bench(folder, header, netlist, vdd, kick)
+        cleared = None
+    bench = Bench(folder, header, netlist, vdd, kick, cleared)
 
     # fit band and vctrl
     band, vlock, gain = fit(bench)
