@@ -90,16 +90,17 @@ the run that made them.
      - medium
      - The two-run form at every corner: a settling run on a fitted behavioural oscillator and
        divider, and ten reference cycles on transistors.
-     - The loop bench, which holds lock at tt and ss; at ff its transistor run found fb 2.9%
-       off and ran out of time (pending). Its time is in doc/run_times.md. The whole-transistor
-       closed loop is make lock.
+     - The loop bench, which holds lock at tt, ss and ff, in 14 to 18 minutes of ngspice CPU a
+       corner in the loop runs before the CI run; at ff it first found fb 2.9% off, from an fb
+       edge left pending in the PFD at the start (doc/failures/loop-start-pfd-edge.md). Its time
+       is in doc/run_times.md. The whole-transistor closed loop is make lock.
    * - R11
      - Presetting only vctrl leaves a frequency step that C1 pulls back within 15 ns.
      - medium
      - C1 and C2 are preset together, and the model starts from each run's own measured state,
        frequency offset included.
-     - The model_agreement row of the loop bench: 6.9% at tt and 9.5% at ss, no figure at ff
-       (pending).
+     - The model_agreement row of the loop bench: 6.9% at tt, 9.4% at ss and 6.7% at ff (one
+       loop run at each corner before the CI run, schematic and model).
    * - S1
      - phase_err samples up or dn 1 ns after ref, so an fb edge that leads ref by several ns is
        reset by ref before the sample and reads as no error.
@@ -120,7 +121,7 @@ the run that made them.
        figure.
      - high
      - The lag is measured as a pole from a 20 mV vctrl step, and the model carries it.
-     - The project row servo_lag (servo bench, every band, at least 60 MHz) and the model's
+     - The project row servo_lag (oscillator bench, every band, at least 60 MHz) and the model's
        servo pole. Band 7 misses 60 MHz at ss (pending).
    * - S4
      - A loop calibrated at -40 C and heated to 125 C without a restart runs out of fine range.
@@ -156,10 +157,13 @@ the run that made them.
      - The converter cut the time step eightfold at cold ff, so a ff deck cost five times tt.
      - high
      - The converter's unloaded dummy inverter and its fast tap driver were the ringing nodes;
-       the dummy is gate-only and the tap driver slower. KLU in transients, gmin stepping
-       skipped where it fails at ff.
-     - doc/converter.md (a 20 ns deck at ff went from 3.43 to 1.10 times the CPU time of tt)
-       and the bench times at each corner in doc/run_times.md.
+       the dummy is gate-only and the tap driver slower. The tap dummies of the divider and
+       the detector had the same fault and now end in gate-only copies of the next stage.
+       KLU in transients; gmin stepping skipped where it fails at ff, and brought back by the
+       runner when the operating point falls back.
+     - doc/converter.md (a 20 ns deck at ff went from 3.43 to 1.10 times the CPU time of tt),
+       doc/failures/tap-dummy-ff-convergence.md (the oscillator deck at ff from 3.1 to 1.0
+       times tt) and the bench times at each corner in doc/run_times.md.
    * - K5
      - Supply gain of -145 MHz/V at tt and -406 MHz/V at ff from several large terms.
      - medium
@@ -188,10 +192,12 @@ the run that made them.
        25 minutes.
      - medium
      - The operating point is computed once a run, with the reference filters bypassed and a 20
-       minute bound, and every transient starts from it with an .ic on every node.
+       minute bound, and every transient starts from it with an .ic on every node. The PFD's
+       edge stages start in the state that matches their input levels, because the operating
+       point left an fb edge pending (doc/failures/loop-start-pfd-edge.md).
      - The loop bench's recorded time. The whole-deck operating point still falls back to the
-       transient one, 1 to 6.4 minutes at tt, because the TSPC divider floats with its clock
-       high (pending).
+       transient one, 1.0 to 3.4 minutes of CPU in the loop runs before the CI run, because the
+       TSPC divider floats with its clock high (pending).
    * - P1
      - Counting between rising ref edges and comparing means misjudged the two-run test both
        ways.

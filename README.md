@@ -46,7 +46,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 93
 | Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.224 | 1.089 | 1.309 | vco | schematic |
 | Supply gain near 800 MHz (MHz/V) | none of its own | 88.0 | 179.7 | 75.3 | vco | schematic |
 | Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 831.1 | 32.0 | 85.0 | vco | schematic |
-| Least servo pole over the bands (MHz) | project: at least 60 | 62.3 | 25.0 | 58.6 | servo | schematic |
+| Least servo pole over the bands (MHz) | project: at least 60 | 62.3 | 25.0 | 58.6 | vco | schematic |
 | Bias settling with fast high (us) | project: at most 1 | 0.383 | 0.806 | 0.252 | bias | schematic |
 | Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 1.53e-07 | 1.4e-07 | 1.64e-07 | bias | schematic |
 | phase_err wrong, fb 2 ns early to 2 ns late | project: 0 | 0 | 0 | 0 | pfdflag | schematic |
@@ -95,7 +95,7 @@ Other targets are `make twinlock` (the two-run lock at tt and its plot), `make t
 
 | Block | Circuit | Bench | Note |
 |---|---|---|---|
-| Ring cell and core with replica servo | circuits/ring_cell.sp, circuits/ring_core.sp | vco, servo, phases | doc/ring_oscillator.md |
+| Ring cell and core with replica servo | circuits/ring_cell.sp, circuits/ring_core.sp | vco, phases | doc/ring_oscillator.md |
 | Ring bias (V-to-I, bands, vmid, vlow) | circuits/ring_bias.sp | bias, vco | doc/bias.md |
 | Bias reference with filters | circuits/bias_ref.sp | bias | doc/bias.md |
 | PFD | circuits/pfd.sp | pfdcp, pfdflag | |
