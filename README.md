@@ -36,7 +36,7 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 93f9a0b (`signoff run signoff/ketzo.toml`, 2026-12-22), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. "no figure" is a bench that failed or had not finished when this table was written, and every such row is on the pending list. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 5f5ae03 (`signoff run signoff/ketzo.toml`, 2026-12-22), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. "no figure" is a bench that failed or had not finished when this table was written, and every such row is on the pending list. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -44,8 +44,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 93
 | Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1302.1 | 1009.6 | 1523.3 | vco | schematic |
 | Least band overlap (%) | at least 10 | 52.1 | 49.6 | 60.6 | vco | schematic |
 | Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.224 | 1.089 | 1.309 | vco | schematic |
-| Supply gain near 800 MHz (MHz/V) | none of its own | 88.0 | 179.7 | 75.3 | vco | schematic |
-| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 831.1 | 32.0 | 85.0 | vco | schematic |
+| Supply gain near 800 MHz (MHz/V) | none of its own | 87.9 | 179.6 | 76.0 | vco | schematic |
+| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 831.0 | 32.0 | 87.2 | vco | schematic |
 | Least servo pole over the bands (MHz) | project: at least 60 | 62.3 | 25.0 | 58.6 | vco | schematic |
 | Bias settling with fast high (us) | project: at most 1 | 0.383 | 0.806 | 0.252 | bias | schematic |
 | Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 1.53e-07 | 1.4e-07 | 1.64e-07 | bias | schematic |
@@ -56,15 +56,15 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 93
 | of which the control path (ps) |  | 42.2 | 33.6 | 50.9 | model | model, estimate |
 | of which the ring (ps) |  | 6.7 | 6.3 | 6.7 | model | model, estimate |
 | Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -92.0 | -94.5 | -91.3 | model | model, estimate |
-| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 2588.6 | 6622.4 | 2039.1 | model | model |
-| Lock held, two-run form at 800 MHz | 1 | 1 | 1 | no figure | loop | schematic and model |
-| Model against transistors, phase step (%) | at most 20 | 6.9 | 9.5 | no figure | loop | schematic and model |
-| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.4 | 13.8 | no figure | loop | schematic |
+| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 2588.6 | 6621.2 | 2070.7 | model | model |
+| Lock held, two-run form at 800 MHz | 1 | 1 | 1 | 1 | loop | schematic and model |
+| Model against transistors, phase step (%) | at most 20 | 6.9 | 9.4 | 6.7 | loop | schematic and model |
+| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.2 | 13.6 | 13.6 | loop | schematic |
 | Static phase error, worst of 8 samples (ps) | at most 100 | 37.1 | 41.4 | 40.1 | pfdcp | schematic |
-| Spacing error, worst of 16 samples (ps) | at most 8 | 40.0 (7 of 16) | 63.0 | 40.7 (13 of 16) | phases | schematic |
-| Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.1 (7 of 16) | 8.4 | 5.9 (13 of 16) | phases | schematic |
+| Spacing error, worst of 16 samples (ps) | at most 8 | 47.7 | 62.9 | 40.7 (14 of 16) | phases | schematic |
+| Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.2 | 8.5 | 5.8 (14 of 16) | phases | schematic |
 
-The phase margin misses at ss because band 7 flattens at vctrl = 1.2 V there (985.6 MHz at 1.0 V, 1009.6 MHz at 1.2 V), so the loop gain collapses at that window end. At ff the loop bench's first transistor attempt found fb 2.9% slow at the settled C1 and C2, and its re-preset attempt ran past the bench's 60 minutes, so lock at ff has no figure yet. The jitter estimate is carried by the control path (the replica tail's flicker and the bias path), and the spacing error by the converters' mismatch. `signoff/pending` lists every open row and part with its reason and figure.
+The phase margin misses at ss because band 7 flattens at vctrl = 1.2 V there (985.6 MHz at 1.0 V, 1009.6 MHz at 1.2 V), so the loop gain collapses at that window end. The loop holds lock in the two-run form at all three corners; its transistor runs now start with the PFD's edge stages matching their inputs, which an fb edge left pending at the start had upset (doc/failures/loop-start-pfd-edge.md). At ff 2 of the 16 phases samples give no figure, because their operating point falls back to the transient one in every deck variant and the ring does not start. The jitter estimate is carried by the control path (the replica tail's flicker and the bias path), and the spacing error by the converters' mismatch. `signoff/pending` lists every open row and part with its reason and figure.
 
 ![Two-run lock at tt](doc/plots/lock_two_run_tt.png)
 
@@ -76,7 +76,7 @@ The tuning curves come from the vco bench at tt in the same CI run, with two poi
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The time of each bench at each corner in that run is in doc/run_times.md. CI took about 90 minutes on 8 cores, over the 45 minutes that the project aims at.
+The time of each bench at each corner in that run is in doc/run_times.md. CI took 51 minutes on 8 cores, over the 45 minutes that the project aims at.
 
 ## Getting started
 

@@ -60,7 +60,7 @@ The band mirror feeds eight vbn diodes, of which xvbndiode is sized with the rin
 
 Frequency grows more slowly than the tail current, so the band currents step by 1.105 to 1.163 rather than by 1.10. The segments were fitted to the vco bench's tuning curves at tt, as the geometric mean of the 0.8 V and 1.2 V curves against ln M, for frequency steps of 1.10. The fit used an earlier ring, and with the present one the steps at vmid are 1.103 to 1.108 at tt. A change in the ring's sizes calls for the same fit again.
 
-vmid is one NMOS gate voltage plus a copy of the reference current through a resistor, so it does not follow vdd. It follows temperature by about +1.2 mV/K with tt models (0.94 V at -40 C and 1.13 V at 125 C, the bench's operating-point deck run by hand at those temperatures, schematic). That lowers the tail current's temperature coefficient at fixed vctrl = 1.0 V to +0.29%/K (492 uA at -40 C, 787 uA at 125 C), against +0.35%/K for iref, but it also moves the centre of the control window.
+vmid is one NMOS gate voltage plus a copy of the reference current through a resistor, so it does not follow vdd. It follows temperature by about +1.2 mV/K with tt models (0.94 V at -40 C and 1.13 V at 125 C, the bench's operating-point deck run alone at those temperatures, schematic). That lowers the tail current's temperature coefficient at fixed vctrl = 1.0 V to +0.29%/K (492 uA at -40 C, 787 uA at 125 C), against +0.35%/K for iref, but it also moves the centre of the control window.
 
 ## Start-up
 

@@ -73,7 +73,7 @@ The figures below come from a private command bench that calls the estimate at o
 
 The total misses the specification's 12 ps at both corners. The control path dominates, and within it the replica's tail (xring.xreptail) carries 63% of the noise power at vpl at 1 MHz at tt and 56% at ss, through its flicker noise. The ring meets the plan's -93 dBc/Hz at 1 MHz at ss and misses it by 0.6 dB at tt. The kicked transient takes most of the time. It took 3.8 minutes at tt on a lightly loaded machine (run tt5) and 8.8 minutes in run tt8, when the machine was shared by many simulations.
 
-At ff the estimate was not run. In `signoff sim build/dev/jitter/ketzo.toml jitter --corner ff --out build/dev/jitter/runs/ff8`, the first 16 ns unkicked run of the ISF deck (band 2, 1.0 V) had used 11 minutes of CPU time without finishing and was stopped. A 1 ns copy of that deck, run by hand in ngspice on the same ff header, failed gmin and source stepping and was still in its transient operating point after 5 minutes. The same copy without the ten converters converged at once with dynamic gmin stepping, so the converters set the cost at ff.
+At ff the estimate was not run. In `signoff sim build/dev/jitter/ketzo.toml jitter --corner ff --out build/dev/jitter/runs/ff8`, the first 16 ns unkicked run of the ISF deck (band 2, 1.0 V) had used 11 minutes of CPU time without finishing and was stopped. A 1 ns copy of that deck, run alone in ngspice on the same ff header, failed gmin and source stepping and was still in its transient operating point after 5 minutes. The same copy without the ten converters converged at once with dynamic gmin stepping, so the converters set the cost at ff.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 

@@ -83,7 +83,7 @@ The figures below come from the model with the plan's first-cut values (Icp 20 u
 
 | Case | Phase margin | Crossover |
 |---|---|---|
-| continuous loop, by hand | 72.25 degrees | 2.0 MHz |
+| continuous loop, closed form | 72.25 degrees | 2.0 MHz |
 | sampled loop, no servo pole | 70.48 degrees | 1.999 MHz |
 | sampled loop, servo pole at 60 MHz | 69.50 degrees | 1.991 MHz |
 
