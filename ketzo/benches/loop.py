@@ -146,7 +146,7 @@ class Bench:
         missing = sorted(set(self.cleared) - set(start))
         if missing:
             raise spice.SimulationError(f"{name}: the start state has no node {missing[0]} of the PFD")
-        cleared = self.cleared | pfd_edges(start, self.vdd) if self.cleared else {}
+        cleared = (self.cleared | pfd_edges(start, self.vdd)) if self.cleared else {}
         state = {"xpll.xlf.vc1": vstart} | dict(start) | {"vctrl": vstart} | self.kick | cleared
         if forced is not None:
             state.pop("vctrl")

@@ -13,14 +13,13 @@ import numpy as np
 
 from . import command, vco
 from .loop import Bench
-from .. import lock, measure, model, oscillator, spice
+from .. import lock, measure, model, spice
 
 ROOT = spice.ROOT
 TARGET_HZ = 800e6
 RATIO = 16
 POINTS = (0.8, 1.0, 1.2)
 BANDS = range(8)
-SUPPLY_STEP = 0.05
 PERIOD = 1 / model.REFERENCE_HZ
 
 # filter admittance points, Hz
@@ -143,16 +142,11 @@ def filter_values(folder):
 
 def supply_and_drift(folder, band, vctrl, vdd, temp):
     """Supply gain in Hz/V, and the relative change at fixed codes to each end of the temperature range."""
-    ends = [end for end in vco.TEMPERATURES if abs(end - temp) > 1]
-    names = {end: "cold" if end < temp else "hot" for end in ends}
-    runs = [("lock", vdd, temp), ("vddhigh", round(vdd + SUPPLY_STEP, 4), temp),
-            ("vddlow", round(vdd - SUPPLY_STEP, 4), temp)] + [(names[end], vdd, end) for end in ends]
-    hertz = spice.each(lambda run: oscillator_point(folder, band, vctrl, run[1], run[2], label=run[0]), runs)
-    found = dict(zip([label for label, _, _ in runs], hertz))
-    drift = oscillator.drift({temp: found["lock"]} | {end: found[names[end]] for end in ends}, temp)
+    _, kvdd, drift = vco.supply_and_drift(
+        lambda label, volts, degrees: oscillator_point(folder, band, vctrl, volts, degrees, label=label), vdd, temp)
     for end, change in drift.items():
         print(f"drift: {change * 100:+.2f} % from {temp:g} C to {end:g} C", flush=True)
-    return (found["vddhigh"] - found["vddlow"]) / (2 * SUPPLY_STEP), drift
+    return kvdd, drift
 
 
 # Settling run on the fitted oscillator and divider

@@ -147,6 +147,20 @@ def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP):
             print(f"{name}: {error}, running again for {after * 1e9:.0f} ns", flush=True)
 
 
+def supply_and_drift(frequency_at, vdd, temp):
+    """Frequency at vdd and temp, supply gain in Hz/V, and relative change to each far end of TEMPERATURES.
+
+    frequency_at(label, vdd, temp) gives one frequency at fixed codes; the runs go side by side.
+    """
+    ends = [end for end in TEMPERATURES if abs(end - temp) > 1]
+    labels = {end: "cold" if end < temp else "hot" for end in ends}
+    runs = [("lock", vdd, temp), ("vddhigh", round(vdd + SUPPLY_STEP, 4), temp),
+            ("vddlow", round(vdd - SUPPLY_STEP, 4), temp)] + [(labels[end], vdd, end) for end in ends]
+    found = dict(zip([label for label, _, _ in runs], spice.each(lambda run: frequency_at(*run), runs)))
+    drift = oscillator.drift({temp: found["lock"]} | {end: found[labels[end]] for end in ends}, temp)
+    return found["lock"], (found["vddhigh"] - found["vddlow"]) / (2 * SUPPLY_STEP), drift
+
+
 def servo_poles(folder, vdd, temp):
     """Pole of the step response at VMID in every band, in MHz."""
     def run(band):
@@ -194,18 +208,11 @@ def main():
     print(f"lock point at band {band}, {vctrl:.4f} V", flush=True)
 
     # the lock point itself, the supply a step either side and the far ends of the temperature range
-    ends = [end for end in TEMPERATURES if abs(end - temp) > 1]
-    runs = [("lock_point", vdd, temp), ("supply_high", round(vdd + SUPPLY_STEP, 4), temp),
-            ("supply_low", round(vdd - SUPPLY_STEP, 4), temp)]
-    runs += [(f"drift_{'cold' if end < temp else 'hot'}", vdd, end) for end in ends]
-    hertz = dict(zip([name for name, _, _ in runs],
-                     spice.each(lambda run: simulate(folder, run[0], band, vctrl, run[1], run[2])[0], runs)))
-    locked = hertz["lock_point"]
+    locked, kvdd, changes = supply_and_drift(
+        lambda label, volts, degrees: simulate(folder, label, band, vctrl, volts, degrees)[0], vdd, temp)
+    kvdd /= 1e6
     fine_down = (low[band] / locked - 1) * 100
     fine_up = (high[band] / locked - 1) * 100
-    kvdd = (hertz["supply_high"] - hertz["supply_low"]) / (2 * SUPPLY_STEP) / 1e6
-    changes = oscillator.drift({temp: locked} | {end: hertz[f"drift_{'cold' if end < temp else 'hot'}"] for end in ends},
-                               temp)
     drift = oscillator.drift_per_kelvin(changes, temp) * 1e6
 
     # step vctrl at the middle of the window in every band
