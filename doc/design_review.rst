@@ -90,17 +90,18 @@ the run that made them.
      - medium
      - The two-run form at every corner: a settling run on a fitted behavioural oscillator and
        divider, and ten reference cycles on transistors.
-     - The loop bench, which holds lock at tt, ss and ff, in 14 to 18 minutes of ngspice CPU a
-       corner in the loop runs before the CI run; at ff it first found fb 2.9% off, from an fb
-       edge left pending in the PFD at the start (doc/failures/loop-start-pfd-edge.md). Its time
-       is in doc/run_times.md. The whole-transistor closed loop is make lock.
+     - The loop bench, which holds lock at tt, ss and ff in the CI run of 5f5ae03, in 16.2 to
+       18.4 minutes of ngspice CPU a corner; in the CI run of 93f9a0b it found fb 2.9% off at ff,
+       from an fb edge left pending in the PFD at the start (doc/failures/loop-start-pfd-edge.md,
+       tests/test_loop_start.py). Its time is in doc/run_times.md. The whole-transistor closed
+       loop is make lock.
    * - R11
      - Presetting only vctrl leaves a frequency step that C1 pulls back within 15 ns.
      - medium
      - C1 and C2 are preset together, and the model starts from each run's own measured state,
        frequency offset included.
-     - The model_agreement row of the loop bench: 6.9% at tt, 9.4% at ss and 6.7% at ff (one
-       loop run at each corner before the CI run, schematic and model).
+     - The model_agreement row of the loop bench: 6.9% at tt, 9.4% at ss and 6.7% at ff (CI run
+       of 5f5ae03, schematic and model).
    * - S1
      - phase_err samples up or dn 1 ns after ref, so an fb edge that leads ref by several ns is
        reset by ref before the sample and reads as no error.
@@ -135,8 +136,10 @@ the run that made them.
      - Area in the ring's pair (50/0.375), loads (20/0.2) and tail, and in the converter's
        input pair (6/0.5) and its d2s stage, with the ring current raised within its 6 mW.
      - The spacing row (phases bench, 16 samples at each corner) and the duty spread it prints.
-       It fails: the ring stage reaches 2.17 ps sigma and the converter 9 to 18 ps against 1.0
-       and 0.9 ps (pending).
+       It fails: 47.7, 62.9 and 40.7 ps at tt, ss and ff in the CI run of 5f5ae03 (schematic),
+       with 2 samples at ff giving no figure; the ring stage reaches 2.17 ps sigma and the
+       converter 9 to 18 ps against 1.0 and 0.9 ps (pending). Keeping gmin stepping in the
+       deck gave every sample at tt a figure (doc/failures/phases-gmin-stepping.md).
    * - K2
      - Control-path noise at vbn gave about -65 dBc/Hz at 1 MHz, about 100 ps rms over the flat
        error transfer.
@@ -163,7 +166,9 @@ the run that made them.
        runner when the operating point falls back.
      - doc/converter.md (a 20 ns deck at ff went from 3.43 to 1.10 times the CPU time of tt),
        doc/failures/tap-dummy-ff-convergence.md (the oscillator deck at ff from 3.1 to 1.0
-       times tt) and the bench times at each corner in doc/run_times.md.
+       times tt), tests/test_spice_variants.py and tests/test_vco_started.py, and the bench times
+       at each corner in doc/run_times.md (CI run of 5f5ae03: ff over tt 1.16 for the vco bench,
+       1.34 for the model bench, 0.88 for the loop bench).
    * - K5
      - Supply gain of -145 MHz/V at tt and -406 MHz/V at ff from several large terms.
      - medium

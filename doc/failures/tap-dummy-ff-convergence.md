@@ -1,6 +1,6 @@
 # Tap dummies and the cold fast corner
 
-The oscillator deck (benches/vco.sp at band 4 and 1.0 V, ring_core with ring_bias, bias_ref, ten converters and the tap dummies, schematic) took 109 s at ff against 35 s at tt, a ratio of 3.1 where the plan allows 1.5. ngspice `rusage` of the same deck gave 18,538 transient Newton iterations and 129 rejected time points at ff, against 3,387 and none at tt. The converter's own fault of this kind (doc/failures/cml2cmos-ff-convergence.md) was mended earlier. This time it came from the dummies that stand for the divider and the detector on every tap.
+The oscillator deck (benches/vco.sp at band 4 and 1.0 V, ring_core with ring_bias, bias_ref, ten converters and the tap dummies, schematic), in copies run alone in ngspice with `rusage`, took 109 s at ff against 35 s at tt, a ratio of 3.1 where the plan allows 1.5. ngspice `rusage` of the same deck gave 18,538 transient Newton iterations and 129 rejected time points at ff, against 3,387 and none at tt. The converter's own fault of this kind (doc/failures/cml2cmos-ff-convergence.md) was mended earlier. This time it came from the dummies that stand for the divider and the detector on every tap.
 
 divider_load held the divider's whole clock input stage, both inverters, with nothing on the second inverter's output. In the divider that node drives three flip-flops (about 12 fF), but in the dummy it carried only its own junctions, so it switched several times faster than any other node and rang under trap integration at ff and -40 C. Removing the ten divider dummies from the deck brought the ff run to 4,181 iterations with no rejected point. duty_det_load had the same shape on a smaller scale: copies of the filter drivers with no filter behind them (14,711 iterations with only those dummies removed).
 
