@@ -33,3 +33,5 @@ The ff to tt ratio of ngspice CPU is 29.7 / 25.5 = 1.16 for the vco bench, 21.8 
 What sets the length now is the order of the rows. signoff starts runs in the order of the rows, so the three loop benches, whose rows come after the spacing and static phase error rows, started 30 minutes into the run, once the 48 phases samples and 24 pfdcp samples had freed their cores, and ended at 46 to 48 minutes. In the first 20 minutes the vco and model benches at three corners kept up to 18 ngspice runs on the 8 cores, so their wall times are longer than their CPU times would need.
 
 Earlier figures, from the CI run of 93f9a0b: vco 19.0 / 11.2 / 35.2 minutes of wall time at tt / ss / ff, servo 13.0 / 14.4 / 29.9, model 31.9 / 20.5 / 49.4, loop 25.9 / 25.7 / 25.0 and still running at ff, phases 47.3 / 25.8 / 45.1 summed over the samples; CI took about 94 minutes.
+
+A second run of `.ci/run` on a clean clone of commit 6f9641f, which shares the supply and drift runs between the vco and model benches, also printed "CI took 51 minutes" (2857 s of spec rows, 222 s for the fault) with the same verdicts, and printed the same figures as 5f5ae03 for the vco bench at ff (all lines compared) and the same failing rows.
