@@ -197,12 +197,15 @@ the run that made them.
        25 minutes.
      - medium
      - The operating point is computed once a run, with the reference filters bypassed and a 20
-       minute bound, and every transient starts from it with an .ic on every node. The PFD's
-       edge stages start in the state that matches their input levels, because the operating
-       point left an fb edge pending (doc/failures/loop-start-pfd-edge.md).
+       minute bound, beside the longer settling run, and every transient starts from it with an
+       .ic on every node. The PFD's edge stages start in the state that matches their input
+       levels, because the operating point left an fb edge pending
+       (doc/failures/loop-start-pfd-edge.md).
      - The loop bench's recorded time. The whole-deck operating point still falls back to the
        transient one, 1.0 to 3.4 minutes of CPU in the loop runs before the CI run, because the
-       TSPC divider floats with its clock high (pending).
+       TSPC divider floats with its clock high (pending). In a hand run of the CI run's operating
+       point deck at tt with tap 0 held low by a source, source stepping still failed and the
+       deck fell back, so the divider's clock is not the only cause.
    * - P1
      - Counting between rising ref edges and comparing means misjudged the two-run test both
        ways.

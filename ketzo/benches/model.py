@@ -41,6 +41,16 @@ REF_STEP = 0.75e-9
 FIRST_EDGE_STOP = 40e-9
 OFFSET_LIMIT = 2e-4
 ATTEMPTS = 3
+# The first-edge run holds vctrl at its preset and times the ring after it has started. When that
+# frequency misses 800 MHz by more than half the offset limit, C1 and C2 are preset again before
+# the transistor run, whose time it would waste: at tt and ss in the CI run of 5f5ae03 the first
+# transistor run found +501 and +655 ppm and was repeated.
+PREDICTED_LIMIT = OFFSET_LIMIT / 2
+RING_SETTLE = 5e-9
+# The first 40 ns run goes beside the settling run, at the model's lock voltage. It stands for the
+# settled C1 and C2 when both lie this close to that voltage: 0.1 mV moves the first fb edge by
+# about 0.5 ps at tt.
+EARLY_TOLERANCE = 1e-4
 PRESET_TOLERANCE = 1e-3
 EDGE = 50e-12
 
@@ -93,21 +103,27 @@ def oscillator_table(folder, bands, vdd, temp):
     return {band: tuple(found[band, volts] for volts in POINTS) for band in bands}
 
 
-def lock_band_search(folder, vdd, temp, first=4):
-    """Band whose centre lies nearest 800 MHz, found one band at a time from the centre points."""
-    centres = {first: oscillator_point(folder, first, model.VMID, vdd, temp)}
-    direction = 1 if centres[first] < TARGET_HZ else -1
-    band = first
+def lock_band_search(folder, vdd, temp, first=(2, 3, 4)):
+    """Band whose centre lies nearest 800 MHz.
 
-    # step until the centres bracket the target
-    while (centres[band] - TARGET_HZ) * direction < 0 and band + direction in BANDS:
-        band += direction
+    The first bands' centre points run side by side, then one band at a time outward until the
+    centres bracket the target.
+    """
+    centres = dict(zip(first, spice.each(lambda band: oscillator_point(folder, band, model.VMID, vdd, temp), first)))
+
+    # step outward until the centres bracket the target
+    for _ in BANDS:
+        if min(centres.values()) < TARGET_HZ <= max(centres.values()):
+            break
+        band = max(centres) + 1 if max(centres.values()) < TARGET_HZ else min(centres) - 1
+        if band not in BANDS:
+            break
         centres[band] = oscillator_point(folder, band, model.VMID, vdd, temp)
     return min(centres, key=lambda key: abs(math.log(centres[key] / TARGET_HZ))), centres
 
 
 def servo_pole(folder, band, vctrl, vdd, temp):
-    tau, _, _ = vco.servo(folder, f"servo_b{band}", band, vdd, temp, vctrl)
+    tau, _, _ = vco.servo(folder, f"servo_b{band}", band, vdd, temp, vctrl, workers=2)
     hertz = 1 / (2 * math.pi * tau)
     print(f"servo: band {band} at {vctrl:g} V, lag {tau * 1e12:.0f} ps, pole {hertz / 1e6:.0f} MHz", flush=True)
     return hertz
@@ -176,7 +192,7 @@ def at_cycles(wave, node, ref_rising, fb_rising, errors):
     return np.interp(times, wave["time"], wave[node])
 
 
-def settling_run(folder, clock, vdd, oscillator, band, vstart):
+def settling_run(folder, vdd, oscillator, band, vstart):
     f0, f1, f2 = fitted_curve(oscillator, band)
     tau = 1 / (2 * math.pi * oscillator.servo_hz)
     ref_delay = FB_START + INITIAL_STEP - EDGE / 2
@@ -194,7 +210,7 @@ def settling_run(folder, clock, vdd, oscillator, band, vstart):
         wave.unlink()
     print(f"settling run: band {band}, C1 and C2 at {vstart:.4f} V, ref {INITIAL_STEP * 1e9:g} ns late, "
           f"{SETTLE_CYCLES} cycles", flush=True)
-    clock("settling run", spice.run, template("settle.sp", settings), folder, "settle", minutes=40)
+    spice.run(template("settle.sp", settings), folder, "settle", minutes=40)
     data = measure.read_wrdata(wave)
     rising, falling, fb = edge_sets(data, vdd)
     errors, counts = lock.cycle_errors(rising, windows_from_start(falling), fb)
@@ -218,31 +234,68 @@ def reference_pwl(first, vdd):
     return "pwl(" + " ".join(f"{when:.6g} {value:g}" for when, value in points) + ")"
 
 
-def transistor_run(folder, clock, vdd, band, settled, gain, hertz):
+def transistor_bench(folder, vdd):
+    """The whole loop deck on transistors, every stage kicked to full swing at the start."""
     # Start every stage at full swing, so that the first counted cycle holds no start-up transient.
     # A kick of stage 0 alone left the first fb period 860 ps long at tt.
     kick = {f"xpll.o{stage}{side}": volts for stage in range(5)
             for side, volts in (("p", vdd), ("n", vdd - vco.SWING))}
-    bench = Bench(folder, spice.header(), spice.netlist(), vdd, kick)
+    return Bench(folder, spice.header(), spice.netlist(), vdd, kick)
+
+
+def predicted_offset(wave, vdd, hertz):
+    """Relative offset of the ring from hertz, timed on ph0 after RING_SETTLE (positive: fast)."""
+    missing = [key for key in ("time", "v(ph0)") if key not in wave]
+    if missing:
+        raise measure.MeasureError(f"the first-edge run has no {missing[0]}")
+    if not hertz > 0:
+        raise measure.MeasureError(f"the target frequency {hertz} is not positive")
+    return measure.frequency(wave["time"], wave["v(ph0)"], vdd / 2, settle=RING_SETTLE) / hertz - 1
+
+
+def first_edge(bench, start, band, vctrl, vc1, name):
+    """The deck with vctrl held at its preset and ref low, which gives the first fb edge and the ring's frequency."""
+    wave = bench.simulate(name, band, "0", FIRST_EDGE_STOP, vctrl, start | {"xpll.xlf.vc1": vc1}, forced=vctrl)
+    if abs(wave["v(vctrl)"][0] - vctrl) > PRESET_TOLERANCE or abs(wave["v(xpll.xlf.vc1)"][0] - vc1) > PRESET_TOLERANCE:
+        raise spice.SimulationError(f"{name}: the run did not start from the preset C1 and C2")
+    return wave
+
+
+def transistor_run(bench, start, clock, vdd, band, settled, gain, hertz, early=None):
+    """Ten reference cycles on transistors from the settled C1 and C2, with start as every other node.
+
+    Each attempt first finds the first fb edge and the ring's frequency with first_edge. early is
+    (vctrl, vc1, wave) of a first_edge run made beforehand, which stands in for the first attempt's
+    when C1 and C2 settled within EARLY_TOLERANCE of its preset. Returns the last transistor run,
+    the number of transistor runs, the number of first-edge attempts and whether early stood in.
+    """
     vctrl, vc1 = settled["final_vctrl"], settled["final_vc1"]
     target = float(np.mean(settled["errors"][-10:]))
-    start = clock("operating point", bench.operating_point, band, vctrl)
 
-    attempts = []
+    attempts, stood_in = [], False
     for attempt in range(ATTEMPTS):
         preset = {"xpll.xlf.vc1": vc1}
 
-        # find the first fb edge with ref held low
-        wave = clock("first edge", bench.simulate, f"first_edge{attempt}", band, "0", FIRST_EDGE_STOP, vctrl,
-                     start | preset)
-        if abs(wave["v(vctrl)"][0] - vctrl) > PRESET_TOLERANCE or abs(wave["v(xpll.xlf.vc1)"][0] - vc1) > PRESET_TOLERANCE:
-            raise spice.SimulationError(f"first_edge{attempt}: the run did not start from the preset C1 and C2")
+        # find the first fb edge and the ring's frequency with vctrl held and ref low
+        if attempt == 0 and early and abs(early[0] - vctrl) <= EARLY_TOLERANCE and abs(early[1] - vc1) <= EARLY_TOLERANCE:
+            vctrl, vc1, wave = early
+            preset, stood_in = {"xpll.xlf.vc1": vc1}, True
+            print(f"first edge {attempt}: the run beside the settling run stands in", flush=True)
+        else:
+            wave = clock("first edge", first_edge, bench, start, band, vctrl, vc1, f"first_edge{attempt}")
         fb = measure.edges(wave["time"], wave["v(fb)"], vdd / 2)
         if fb.size == 0:
             raise measure.MeasureError("fb never rose before the reference was started")
+        predicted = predicted_offset(wave, vdd, hertz)
+        print(f"first edge {attempt}: C1 {vc1:.5f} V, C2 {vctrl:.5f} V, first fb edge at {fb[0] * 1e9:.3f} ns, "
+              f"ring {predicted * 1e6:+.0f} ppm from {hertz / 1e6:g} MHz", flush=True)
+        if abs(predicted) > PREDICTED_LIMIT and attempt < ATTEMPTS - 1:
+            shift = -predicted * hertz / gain
+            vctrl += shift
+            vc1 += shift
+            continue
         first = fb[0] - target - settled["ref_delay"]
-        print(f"transistor run {attempt}: C1 {vc1:.5f} V, C2 {vctrl:.5f} V, first fb edge at {fb[0] * 1e9:.3f} ns, "
-              f"ref edge placed at {first * 1e9:.3f} ns", flush=True)
+        print(f"transistor run {attempt}: ref edge placed at {first * 1e9:.3f} ns", flush=True)
 
         # ten cycles, the step on the fourth
         stop = first + RUN_CYCLES * PERIOD + PERIOD / 2 + PERIOD / 4 + REF_STEP
@@ -255,7 +308,8 @@ def transistor_run(folder, clock, vdd, band, settled, gain, hertz):
             raise measure.MeasureError(f"transistor run {attempt}: {errors.size} cycles with counts {list(counts)}")
         offset = lock.frequency_offset(errors[:STEP_CYCLE], PERIOD)
         attempts.append({"errors": errors, "counts": counts, "offset": offset, "wave": data, "rising": rising,
-                         "fb": fb, "vctrl_preset": vctrl, "vc1_preset": vc1, "iterations": bench.iterations})
+                         "fb": fb, "vctrl_preset": vctrl, "vc1_preset": vc1, "iterations": bench.iterations,
+                         "predicted": predicted})
         print(f"transistor run {attempt}: errors {' '.join(f'{e * 1e12:.0f}' for e in errors)} ps, "
               f"offset {offset * 1e6:+.0f} ppm", flush=True)
         if abs(offset) <= OFFSET_LIMIT:
@@ -265,7 +319,7 @@ def transistor_run(folder, clock, vdd, band, settled, gain, hertz):
         shift = -offset * hertz / gain
         vctrl += shift
         vc1 += shift
-    return attempts[-1], len(attempts)
+    return attempts[-1], len(attempts), attempt + 1, stood_in
 
 
 # Figures
@@ -386,8 +440,19 @@ def main(argv=None):
     loop_model = model.Loop(oscillator, pump, filt, band, RATIO)
 
     if args.loop:
-        settled = settling_run(folder, clock, vdd, oscillator, band, vlock)
-        run, attempts = transistor_run(folder, clock, vdd, band, settled, oscillator.gain(band, vlock), TARGET_HZ)
+        # The whole deck's operating point and a first 40 ns run, at the model's lock point, go beside
+        # the settling run.
+        bench = transistor_bench(folder, vdd)
+
+        def early_edge():
+            start = bench.operating_point(band, vlock)
+            return start, first_edge(bench, start, band, vlock, vlock, "first_edge_early")
+
+        settled, (start, early) = clock("settling run, operating point and first edge", spice.each,
+                                        lambda task: task(), [lambda: settling_run(folder, vdd, oscillator, band, vlock),
+                                                              early_edge])
+        run, attempts, first_edges, stood_in = transistor_run(bench, start, clock, vdd, band, settled,
+                                                    oscillator.gain(band, vlock), TARGET_HZ, (vlock, vlock, early))
         held, parts = lock.lock_held((settled["errors"], settled["counts"]), (run["errors"], run["counts"]),
                                      REF_STEP, STEP_CYCLE)
         print("lock: " + ", ".join(f"{name} {'yes' if value else 'no'}" for name, value in parts.items()), flush=True)
@@ -402,6 +467,9 @@ def main(argv=None):
             "settle_model_error_pct": compared["settling_pct"],
             "transistor_offset_ppm": run["offset"] * 1e6,
             "transistor_attempts": attempts,
+            "first_edge_runs": first_edges,
+            "early_first_edge_used": int(stood_in),
+            "transistor_predicted_ppm": run["predicted"] * 1e6,
             "transistor_step_seen_ps": first * 1e12,
             "transistor_step_left_ps": final * 1e12,
             "transistor_model_error_pct": compared["transistor_pct"],

@@ -16,7 +16,7 @@ WINDOW = (0.8, 1.2)
 VMID = 1.0
 SWING = 0.45
 SETTLE = 3e-9
-CYCLES = 8
+CYCLES = 6
 SUPPLY_STEP = 0.05
 TEMPERATURES = (-40.0, 125.0)
 TARGET = 800e6
@@ -106,10 +106,11 @@ def simulate(folder, name, band, vctrl, vdd, temp):
     raise spice.SimulationError(f"{name}: {measured.size} ring cycles after start-up, {CYCLES - 2} needed")
 
 
-def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP):
+def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP, workers=1):
     """Single-pole fit of the frequency's response to a vctrl step: (time constant, old hertz, new hertz).
 
-    A second run with the same source breakpoints and no step takes out the start-up drift.
+    A second run with the same source breakpoints and no step takes out the start-up drift. With
+    workers = 2 the two runs go side by side.
     """
     guess = expected(band, vctrl)
     start = SETTLE + SERVO_BEFORE / guess
@@ -117,8 +118,8 @@ def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP):
 
     # A slow band gets one more pair of runs with a record long enough for its pole.
     for attempt in range(2):
-        crossings = {}
-        for label, size in (("flat", 0.0), ("step", step)):
+        def crossings_of(run, after=after):
+            label, size = run
             source = (f"pwl(0 {vctrl:.4f} {start:.5g} {vctrl:.4f} "
                       f"{start + SERVO_EDGE:.5g} {vctrl + size:.4f})")
             settings = settings_for(folder, f"{name}_{label}", band, source, vdd, temp, start + after,
@@ -134,7 +135,10 @@ def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP):
             ring = data["v(o0p)"] - data["v(o0n)"]
             both = np.sort(np.concatenate([measure.edges(data["time"], ring, 0.0),
                                            measure.edges(data["time"], ring, 0.0, rising=False)]))
-            crossings[label] = both[both > SETTLE]
+            return both[both > SETTLE]
+
+        runs = (("flat", 0.0), ("step", step))
+        crossings = dict(zip([label for label, _ in runs], spice.each(crossings_of, runs, workers=workers)))
 
         # Half cycles are counted, so the fitted frequencies are halved.
         try:
@@ -161,16 +165,13 @@ def supply_and_drift(frequency_at, vdd, temp):
     return found["lock"], (found["vddhigh"] - found["vddlow"]) / (2 * SUPPLY_STEP), drift
 
 
-def servo_poles(folder, vdd, temp):
-    """Pole of the step response at VMID in every band, in MHz."""
-    def run(band):
-        tau, old, new = servo(folder, f"servo_band{band}", band, vdd, temp)
-        pole = 1 / (2 * math.pi * tau) / 1e6
-        print(f"band {band} at {VMID} V: {old / 1e6:.1f} MHz, step to {new / 1e6:.1f} MHz, "
-              f"pole {pole:.1f} MHz", flush=True)
-        return pole
-
-    return dict(zip(BANDS, spice.each(run, BANDS)))
+def servo_run(folder, band, vdd, temp):
+    """Pole of the step response at VMID in MHz, and the frequency of the run without the step."""
+    tau, old, new = servo(folder, f"servo_band{band}", band, vdd, temp)
+    pole = 1 / (2 * math.pi * tau) / 1e6
+    print(f"band {band} at {VMID} V: {old / 1e6:.1f} MHz, step to {new / 1e6:.1f} MHz, "
+          f"pole {pole:.1f} MHz", flush=True)
+    return pole, old
 
 
 def main():
@@ -184,8 +185,8 @@ def main():
     if points < 2:
         raise spice.SimulationError("KETZO_TUNING_POINTS must be 2 or more")
     sweep = [round(WINDOW[0] + (WINDOW[1] - WINDOW[0]) * index / (points - 1), 4) for index in range(points)]
-    # sweep every band at both window ends and the middle, and inside the window for a tuning plot
-    grid = [(band, vctrl) for band in BANDS for vctrl in sorted(set(sweep) | {VMID})]
+    # sweep every band at both window ends, and inside the window for a tuning plot
+    grid = [(band, vctrl) for band in BANDS for vctrl in sweep]
 
     def point(key):
         band, vctrl = key
@@ -193,9 +194,15 @@ def main():
         print(f"band {band} at {vctrl} V: {hertz / 1e6:.1f} MHz", flush=True)
         return hertz, followed
 
-    found = dict(zip(grid, spice.each(point, grid)))
-    table = {key: value[0] for key, value in found.items() if key[1] in sweep}
-    middle = {band: found[band, VMID][0] for band in BANDS}
+    # step vctrl at the middle of the window in every band, beside the sweep
+    # The run without the step gives the band's frequency at the middle.
+    tasks = [lambda band=band: servo_run(folder, band, vdd, temp) for band in BANDS]
+    tasks += [lambda key=key: point(key) for key in grid]
+    results = spice.each(lambda task: task(), tasks)
+    poles = {band: results[band][0] for band in BANDS}
+    middle = {band: results[band][1] for band in BANDS}
+    found = dict(zip(grid, results[len(BANDS):]))
+    table = {key: value[0] for key, value in found.items()}
     missed = sum(not followed for _, followed in found.values())
 
     low = [table[band, WINDOW[0]] for band in BANDS]
@@ -214,9 +221,6 @@ def main():
     fine_down = (low[band] / locked - 1) * 100
     fine_up = (high[band] / locked - 1) * 100
     drift = oscillator.drift_per_kelvin(changes, temp) * 1e6
-
-    # step vctrl at the middle of the window in every band
-    poles = servo_poles(folder, vdd, temp)
 
     plot(folder / "tuning.png", table, sweep, spice.corner())
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

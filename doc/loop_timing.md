@@ -6,8 +6,8 @@ Lock on transistors is shown in two runs, because the whole transistor loop take
 
 | Quantity | How it is measured |
 |---|---|
-| Lock band and its tuning curve | The oscillator deck (`ketzo.benches.vco`) at vctrl = 1.0 V from band 4 up or down until 800 MHz is bracketed, then the chosen band at 0.8 and 1.2 V. The model bench measures every band at all three voltages. |
-| Servo lag | The oscillator's response to a 20 mV vctrl step, fitted as one pole by `ketzo.benches.vco.servo` |
+| Lock band and its tuning curve | The oscillator deck (`ketzo.benches.vco`) at vctrl = 1.0 V in bands 2, 3 and 4 side by side, then one band at a time up or down until 800 MHz is bracketed, then the chosen band at 0.8 and 1.2 V. The model bench measures every band at all three voltages. |
+| Servo lag | The oscillator's response to a 20 mV vctrl step, fitted as one pole by `ketzo.benches.vco.servo`, with the run that has the step and the run without it side by side |
 | UP and DN currents | benches/pump.sp, the real pump, bias_ref and ring_bias with vctrl held at 1.0 V |
 | R1, C1 and C2 | benches/filter.sp, the admittance of the loopfilter cell at 1 kHz, 300 kHz, 3 MHz and 100 MHz, fitted by `ketzo.lock.filter_values` |
 | Supply gain and drift (model bench only) | The oscillator deck at the lock point with vdd 50 mV high and low, and at each end of -40 to 125 C that differs from the corner's temperature |
@@ -20,7 +20,11 @@ C1, C2 and the lag start at the fitted lock voltage, fb rises at 5 ns, and ref s
 
 ## Transistor run
 
-benches/loop.sp holds the whole ketzo_pll with 30 fF on every phase. C1 and C2 start at the settling run's last voltages. A 40 ns run with ref held low finds the first fb edge, and ref is then placed so that this edge sits at the settled error (the mean of the settling run's last 10 errors), less the reference driver's delay measured in the settling run. The run lasts 10 reference cycles. Cycles 0 to 2 give the frequency offset of fb. If it is over 0.02%, C1 and C2 are moved by the offset over the fitted gain and the run is repeated, at most three times in all. Cycles 3 to 9 see ref 0.75 ns late.
+benches/loop.sp holds the whole ketzo_pll with 30 fF on every phase. C1 and C2 start at the settling run's last voltages. A 40 ns run with ref held low and vctrl held at its preset finds the first fb edge and times the ring on ph0 from 5 ns on. The first such run is made beside the settling run, with C1 and C2 at the model's lock voltage, and it stands for the settled state when both settled within 0.1 mV of that voltage (0.1 mV moves the first fb edge by about 0.5 ps at tt). Otherwise it is run again at the settled voltages. Until the first fb edge the pump is idle, so holding vctrl does not move that edge. When the ring misses 800 MHz by more than 0.01%, C1 and C2 are moved by the miss over the fitted gain and the 40 ns run is repeated. Otherwise ref is placed so that the first fb edge sits at the settled error (the mean of the settling run's last 10 errors), less the reference driver's delay measured in the settling run, and the transistor run follows.
+
+The transistor run lasts 10 reference cycles. Cycles 0 to 2 give the frequency offset of fb. If it is over 0.02%, C1 and C2 are moved by the offset over the fitted gain and both runs are repeated. There are at most three 40 ns runs in all, and the last is always followed by a transistor run. Cycles 3 to 9 see ref 0.75 ns late.
+
+The ring's frequency in the 40 ns run was added because the settling run's fitted oscillator comes from the oscillator deck, whose time steps differ from the loop deck's. In the CI run of 5f5ae03 the first transistor run found fb +501 ppm fast at tt and +655 ppm at ss, and each corner spent a second first-edge run and a second transistor run on it.
 
 ## Judgement
 
@@ -30,7 +34,7 @@ step_error_pct is the larger of two comparisons with `ketzo.model.step_response`
 
 ## Operating point of the transistor deck
 
-The whole deck's operating point does not converge directly, because the TSPC divider's nodes float while its clock stands high (doc/failures/loop-divider-operating-point.md). The bench computes it once a run with vctrl forced, the reference filters bypassed and a limit of 20 minutes. Each transient then starts from it with an `.ic` on every node and no `uic`, so that the transient's own operating point converges at once (doc/failures/loop-uic-start.md).
+The whole deck's operating point does not converge directly, because the TSPC divider's nodes float while its clock stands high (doc/failures/loop-divider-operating-point.md). The bench computes it once a run with vctrl forced to the model's lock voltage, the reference filters bypassed and a limit of 20 minutes, beside the settling run, which takes longer. Each transient then starts from it with an `.ic` on every node and no `uic`, so that the transient's own operating point converges at once (doc/failures/loop-uic-start.md). C1 and C2 are preset by their own `.ic` lines, so the few millivolts between the model's lock voltage and the settled vctrl reach only the bias nodes, which settle within the first nanoseconds of the 40 ns run.
 
 ## Run time
 

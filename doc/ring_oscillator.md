@@ -38,7 +38,7 @@ You run the oscillator bench at one corner with:
 signoff sim signoff/ketzo.toml vco --corner tt --out build/dev/NAME -j 1
 ```
 
-The bench (ketzo/benches/vco.py with the deck template benches/vco.sp) takes iref from bias_ref, loads the ring with ten cml2cmos converters, 30 fF on each phase and the divider and detector input stages on every tap, and drives vctrl through 10 Ohm. It runs every band at vctrl = 0.8 and 1.2 V and times phase 0 over 8 cycles after 3 ns of start-up. When a converter cannot follow the ring, the point is timed on the ring nodes instead and counted in converter_missed_points.
+The bench (ketzo/benches/vco.py with the deck template benches/vco.sp) takes iref from bias_ref, loads the ring with ten cml2cmos converters, 30 fF on each phase and the divider and detector input stages on every tap, and drives vctrl through 10 Ohm. It runs every band at vctrl = 0.8 and 1.2 V and times phase 0 over at least 6 cycles after 3 ns of start-up. When a converter cannot follow the ring, the point is timed on the ring nodes instead and counted in converter_missed_points.
 
 In every band the bench then steps vctrl from 1.0 to 1.02 V and repeats the run with no step, so that the start-up drift of both runs cancels. The difference of their stage 0 crossings grows as (df / f) (t - ts - tau) once the response has settled, and tau is the single-pole time constant of the oscillator's response (ketzo/oscillator.py, servo_pole). The run without the step gives the band's frequency at 1.0 V (band{b}_mid_mhz).
 
