@@ -110,8 +110,11 @@ def _ngspice(path, folder, environment, deadline, give_up_on_fallback):
     return process.returncode, "".join(lines)
 
 
-def run(deck, folder, name, minutes=30):
-    """Write deck (a whole ngspice deck, title first) to folder/name.sp, run it, and return the log text."""
+def run(deck, folder, name, minutes=30, fallback=False):
+    """Write deck (a whole ngspice deck, title first) to folder/name.sp, run it, and return the log text.
+
+    With fallback set, the deck runs as written and may end in ngspice's transient operating point.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -124,7 +127,7 @@ def run(deck, folder, name, minutes=30):
         draft.replace(init)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     deadline = time.monotonic() + minutes * 60
-    tries = variants(deck)
+    tries = variants(deck)[:1] if fallback else variants(deck)
     print(f"running {path.name} in {folder}", flush=True)
 
     # try each variant until one converges without the transient fallback; the last may use it

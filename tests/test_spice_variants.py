@@ -27,3 +27,33 @@ def test_a_deck_that_skips_gmin_stepping_gets_it_back_first():
     assert ".option gminsteps=0" in found[0][1]
     assert ".option gminsteps" not in found[1][1] and ".nodeset" in found[1][1] and ".options klu" in found[1][1]
     assert all(".option gminsteps=0" in text for _, text in found[2:])
+
+
+def fake_ngspice(falls_back, tried):
+    """_ngspice stand-in: the variants with .options klu fall back, the rest converge."""
+    def run(path, folder, environment, deadline, give_up_on_fallback):
+        text = path.read_text()
+        tried.append((".options klu" in text, give_up_on_fallback))
+        if falls_back and ".options klu" in text and give_up_on_fallback:
+            return None
+        return 0, "Note: Transient op started\n" if falls_back and ".options klu" in text else ""
+    return run
+
+
+def test_a_fallen_back_deck_moves_to_the_next_variant(tmp_path, monkeypatch):
+    print("deck with KLU that falls back")
+    tried = []
+    monkeypatch.setattr(spice, "_ngspice", fake_ngspice(True, tried))
+    spice.run(DECK, tmp_path, "deck")
+    assert tried[0] == (True, True) and tried[-1][0] is False
+    assert len(tried) == 3
+
+
+def test_fallback_runs_the_deck_as_written_only(tmp_path, monkeypatch):
+    print("deck with KLU that may fall back")
+    tried = []
+    monkeypatch.setattr(spice, "_ngspice", fake_ngspice(True, tried))
+    log = spice.run(DECK, tmp_path, "deck", fallback=True)
+    assert tried == [(True, False)]
+    assert "Transient op started" in log
+    assert ".options klu" in (tmp_path / "deck.sp").read_text()

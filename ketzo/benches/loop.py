@@ -31,8 +31,8 @@ FIT_STOP = 45e-9
 FIT_SETTLE = 15e-9
 PRE_STOP = 60e-9
 
-# The TSPC divider's nodes float while its clock stands high, so this operating point falls back to
-# ngspice's transient operating point. It took 1 to 6.4 minutes at tt.
+# The whole deck's operating point falls back to ngspice's transient operating point, so it is run
+# as written, with KLU. Without KLU the fallback took over 14 minutes at ff, against 29 s with it.
 OPERATING_POINT_MINUTES = 20
 
 # nodes that the loop deck drives from sources
@@ -126,7 +126,7 @@ class Bench:
         text = deck(self.settings(band, "0", vctrl, fast=True) | {"preset": preset, "analysis": ".options klu",
                                                                   "output": "op\nprint all"})
         self.runs += 1
-        log = spice.run(text, self.folder, name, minutes=OPERATING_POINT_MINUTES)
+        log = spice.run(text, self.folder, name, minutes=OPERATING_POINT_MINUTES, fallback=True)
         nodes = {}
         for line in log.splitlines():
             match = re.fullmatch(r"\s*([a-z_][\w.]*)\s*=\s*(\S+)\s*", line, re.I)
