@@ -56,11 +56,11 @@ CROSSINGS_CORNERS ?= ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 JOBS ?= $(shell nproc)
 crossings:
 	@mkdir -p build
-	-$(SIGNOFF) sim sweeps/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 1 -j $(JOBS) \
+	-$(SIGNOFF) sim sweeps/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/crossings 2>&1 | tee build/crossings.log
 	$(PYTHON) -m ketzo.crossings --log build/crossings.log --table build/crossings/spec/table.md \
 	  --benches "$(CROSSINGS_BENCHES)" --corners "$(CROSSINGS_CORNERS)" \
-	  --command "signoff sim sweeps/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 1" \
+	  --command "signoff sim sweeps/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0" \
 	  --out doc/crossings.md
 
 # the same loop on the behavioural stand-ins

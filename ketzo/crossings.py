@@ -8,6 +8,8 @@ from pathlib import Path
 
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 PAIR = re.compile(r"^\s*(\w+)=(\S+)\s*$")
+# signoff sim cuts a long figure line short with " and N more"
+MORE = re.compile(r" and \d+ more$")
 
 
 def figures_by_run(log_text):
@@ -17,7 +19,7 @@ def figures_by_run(log_text):
         match = FIGURES.match(line.strip())
         if not match:
             continue
-        pairs = [PAIR.match(part) for part in match[3].split(",")]
+        pairs = [PAIR.match(part) for part in MORE.sub("", match[3]).split(",")]
         if not pairs or not all(pairs):
             continue
         found[match[1], match[2]] = {pair[1]: pair[2] for pair in pairs}

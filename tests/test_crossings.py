@@ -6,6 +6,7 @@ LOG = """running stuff
 divider ss_cold: count_errors=0, fmax_ghz=2.1
 divider ff_hot_low: count_errors=1, fmax_ghz=3.4
 cml2cmos ss_cold: step_pct=0.9
+vco ss_cold: fmin_mhz=306.91, fmax_mhz=1266.6 and 15 more
 noise line: not=figures here
 """
 
@@ -15,6 +16,11 @@ def test_figures_are_read_by_bench_and_corner():
     assert runs["divider", "ss_cold"] == {"count_errors": "0", "fmax_ghz": "2.1"}
     assert runs["divider", "ff_hot_low"]["count_errors"] == "1"
     assert ("noise", "line") not in runs
+
+
+def test_shortened_line_keeps_its_figures():
+    runs = crossings.figures_by_run(LOG)
+    assert runs["vco", "ss_cold"] == {"fmin_mhz": "306.91", "fmax_mhz": "1266.6"}
 
 
 def test_runs_without_figures_are_listed():
