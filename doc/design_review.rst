@@ -28,8 +28,8 @@ the run that made them.
      - The phase_margin row of the model bench, every band at 0.8, 1.0 and 1.2 V at tt, ss and
        ff, with the pump, filter and oscillator fitted at the corner. It is met at tt and ff
        and fails at ss (36.0 degrees in band 7 at 1.2 V, where the band flattens), so it is
-       pending. The crossings sweep (make crossings, passives against transistors) is built but
-       has not been run.
+       pending. The crossings sweep (make crossings on 6f17c1f, doc/crossings.md) ran the
+       oscillator at four crossings and found it failing at three of them (pending).
    * - R2
      - Linear band steps gave a first step of 1.186 and only 5.5% overlap when Kvco/f was 20%
        low.
