@@ -107,12 +107,13 @@ def servo_pole(reference_edges, stepped_edges, step_time, least_edges=4, toleran
         raise MeasureError(f"{since.size} edges after the step, {2 * least_edges} needed")
 
     # fit the settled line, moving its start to four time constants
-    start = since[-1] / 2
+    start, tau = since[-1] / 2, None
     for _ in range(20):
         late = since >= start
         if late.sum() < least_edges:
+            fitted = f" ({tau:.3g} s)" if tau is not None else ""
             raise MeasureError(f"the record ends {since[-1]:.3g} s after the step, too soon for its "
-                               f"time constant ({tau:.3g} s)")
+                               f"time constant{fitted}")
         slope, intercept = np.polyfit(since[late], lead[late], 1)
         if slope == 0:
             raise MeasureError("the frequency did not move, so there is no pole to fit")

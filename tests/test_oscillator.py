@@ -166,3 +166,13 @@ def test_lock_point_below_the_middle():
 def test_lock_point_rejects_bad_input(curves, volts):
     with pytest.raises(MeasureError):
         oscillator.lock_point(curves, volts, 800e6)
+
+
+def test_servo_pole_too_short_on_the_first_fit_says_so():
+    print("record whose second half after the step holds one edge")
+    before = np.arange(1, 10) * 1e-9
+    after = np.concatenate([10.5e-9 + np.arange(15) * 0.5e-9, [40e-9]])
+    flat = np.concatenate([before, after])
+    stepped = np.concatenate([before, after - 1e-12 * np.arange(1, after.size + 1)])
+    with pytest.raises(MeasureError, match="too soon"):
+        oscillator.servo_pole(flat, stepped, 10e-9)

@@ -3,7 +3,7 @@
 import string
 
 from . import command
-from .. import measure, spice
+from .. import spice
 
 ROOT = spice.ROOT
 PERIOD = 1.25e-9
