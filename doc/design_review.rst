@@ -196,8 +196,8 @@ the run that made them.
      - The loop deck's operating point fell back to a transient operating point that took up to
        25 minutes.
      - medium
-     - The operating point is computed once a run, with the reference filters bypassed, KLU and
-       a 20 minute bound, beside the longer settling run, and every transient starts from it with
+     - The operating point is computed once a run, with the reference filters bypassed, with KLU
+       and the default solver side by side and a 20 minute bound, beside the longer settling run, and every transient starts from it with
        an .ic on every node (doc/failures/loop-operating-point-klu.md). The PFD's edge stages start in the state that matches their input
        levels, because the operating point left an fb edge pending
        (doc/failures/loop-start-pfd-edge.md).

@@ -110,6 +110,15 @@ def _ngspice(path, folder, environment, deadline, give_up_on_fallback):
     return process.returncode, "".join(lines)
 
 
+def _write_init(folder):
+    init = folder / ".spiceinit"
+    if not init.exists():
+        # Write it whole under another name first, because runs started side by side read it at once.
+        draft = folder / f".spiceinit.{threading.get_ident()}"
+        draft.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+        draft.replace(init)
+
+
 def run(deck, folder, name, minutes=30, fallback=False):
     """Write deck (a whole ngspice deck, title first) to folder/name.sp, run it, and return the log text.
 
@@ -119,12 +128,7 @@ def run(deck, folder, name, minutes=30, fallback=False):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    init = folder / ".spiceinit"
-    if not init.exists():
-        # Write it whole under another name first, because runs started side by side read it at once.
-        draft = folder / f".spiceinit.{threading.get_ident()}"
-        draft.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
-        draft.replace(init)
+    _write_init(folder)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     deadline = time.monotonic() + minutes * 60
     tries = variants(deck)[:1] if fallback else variants(deck)
@@ -143,6 +147,62 @@ def run(deck, folder, name, minutes=30, fallback=False):
     if code != 0 or bad:
         raise SimulationError(f"{path}: exit {code}; {bad[:3]}; see {log}")
     return text
+
+
+def race(decks, folder, minutes=30):
+    """Run (name, deck) pairs side by side and return (name, log) of the first that ends cleanly.
+
+    The others are stopped then. A deck that ends with an error drops out of the race, and the race
+    fails when every deck has dropped out or minutes have passed.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    _write_init(folder)
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    lock = threading.Condition()
+    processes, results, stopped = {}, {}, []
+
+    def one(name, text):
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        print(f"running {path.name} in {folder}", flush=True)
+        with lock:
+            if stopped:
+                results[name] = (False, "")
+                lock.notify_all()
+                return
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            processes[name] = process
+        output = process.communicate()[0].decode(errors="replace")
+        (folder / f"{name}.log").write_text(output)
+        clean = process.returncode == 0 and not any(_FATAL.search(line) for line in output.splitlines())
+        with lock:
+            results[name] = (clean, output)
+            lock.notify_all()
+
+    threads = [threading.Thread(target=one, args=deck, daemon=True) for deck in decks]
+    for thread in threads:
+        thread.start()
+
+    # wait in steps of a few seconds for a clean end, every deck's end or the time limit
+    winner = None
+    with lock:
+        for _ in range(int(minutes * 60 / 2) + 1):
+            winner = next((name for name, _ in decks if results.get(name, (False,))[0]), None)
+            if winner or len(results) == len(decks):
+                break
+            lock.wait(2.0)
+        stopped.append(True)
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
+    for thread in threads:
+        thread.join()
+    if winner is None:
+        raise SimulationError(f"no deck of {', '.join(name for name, _ in decks)} ended cleanly in {folder}")
+    print(f"{winner}.sp ended first", flush=True)
+    return winner, results[winner][1]
 
 
 def each(work, items, workers=WORKERS):

@@ -31,8 +31,10 @@ FIT_STOP = 45e-9
 FIT_SETTLE = 15e-9
 PRE_STOP = 60e-9
 
-# The whole deck's operating point falls back to ngspice's transient operating point, so it is run
-# as written, with KLU. Without KLU the fallback took over 14 minutes at ff, against 29 s with it.
+# The whole deck's operating point falls back to ngspice's transient operating point, whose time
+# swings from seconds to many minutes with the solver and the corner: 29 s with KLU and over 14
+# minutes without it at ff, over 6 minutes with KLU and about 2 minutes without it at tt. Both
+# solvers run side by side and the first to finish gives the operating point.
 OPERATING_POINT_MINUTES = 20
 
 # nodes that the loop deck drives from sources
@@ -126,7 +128,10 @@ class Bench:
         text = deck(self.settings(band, "0", vctrl, fast=True) | {"preset": preset, "analysis": ".options klu",
                                                                   "output": "op\nprint all"})
         self.runs += 1
-        log = spice.run(text, self.folder, name, minutes=OPERATING_POINT_MINUTES, fallback=True)
+        default = "\n".join(line for line in text.splitlines() if not line.strip().lower().startswith(".options klu"))
+        solver, log = spice.race([(f"{name}_klu", text), (f"{name}_default", default + "\n")], self.folder,
+                                 minutes=OPERATING_POINT_MINUTES)
+        print(f"operating point from {solver}", flush=True)
         nodes = {}
         for line in log.splitlines():
             match = re.fullmatch(r"\s*([a-z_][\w.]*)\s*=\s*(\S+)\s*", line, re.I)

@@ -34,7 +34,7 @@ step_error_pct is the larger of two comparisons with `ketzo.model.step_response`
 
 ## Operating point of the transistor deck
 
-The whole deck's operating point does not converge directly, because the TSPC divider's nodes float while its clock stands high (doc/failures/loop-divider-operating-point.md). The bench computes it once a run with vctrl forced to the model's lock voltage, the reference filters bypassed and a limit of 20 minutes, beside the settling run, which takes longer. The deck runs as written, with KLU, and takes ngspice's transient operating point, which without KLU ran for over 14 minutes at ff (doc/failures/loop-operating-point-klu.md). Each transient then starts from it with an `.ic` on every node and no `uic`, so that the transient's own operating point converges at once (doc/failures/loop-uic-start.md). C1 and C2 are preset by their own `.ic` lines, so the few millivolts between the model's lock voltage and the settled vctrl reach only the bias nodes, which settle within the first nanoseconds of the 40 ns run.
+The whole deck's operating point does not converge directly, because the TSPC divider's nodes float while its clock stands high (doc/failures/loop-divider-operating-point.md). The bench computes it once a run with vctrl forced to the model's lock voltage, the reference filters bypassed and a limit of 20 minutes, beside the settling run, which takes longer. The deck takes ngspice's transient operating point, whose time swings from seconds to many minutes with the solver and the corner, so it runs twice side by side, with KLU and with the default solver, and the first to finish gives the operating point (doc/failures/loop-operating-point-klu.md). Which one finished is printed, and the bench's figures can differ slightly between the two. Each transient then starts from it with an `.ic` on every node and no `uic`, so that the transient's own operating point converges at once (doc/failures/loop-uic-start.md). C1 and C2 are preset by their own `.ic` lines, so the few millivolts between the model's lock voltage and the settled vctrl reach only the bias nodes, which settle within the first nanoseconds of the 40 ns run.
 
 ## Run time
 
