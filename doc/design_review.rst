@@ -27,8 +27,9 @@ the run that made them.
        C1/C2 = 40.
      - The phase_margin row of the model bench, every band at 0.8, 1.0 and 1.2 V at tt, ss and
        ff, with the pump, filter and oscillator fitted at the corner. It is met at tt and ff
-       and fails at ss (36.0 degrees in band 7 at 1.2 V, where the band flattens), so it is
-       pending. The crossings sweep (make crossings on 6f17c1f, doc/crossings.md) ran the
+       and fails at ss (37.8 degrees in band 7 at 1.2 V in the CI run of bf42b29, where the
+       band flattens because the replica servo's amplifier runs out of headroom), so it is
+       pending with three recorded attempts (doc/failures/ring-servo-amplifier-headroom.md). The crossings sweep (make crossings on 6f17c1f, doc/crossings.md) ran the
        oscillator at four crossings and found it failing at three of them (pending).
    * - R2
      - Linear band steps gave a first step of 1.186 and only 5.5% overlap when Kvco/f was 20%
@@ -90,8 +91,8 @@ the run that made them.
      - medium
      - The two-run form at every corner: a settling run on a fitted behavioural oscillator and
        divider, and ten reference cycles on transistors.
-     - The loop bench, which holds lock at tt, ss and ff in the CI run of 5f5ae03, in 16.2 to
-       18.4 minutes of ngspice CPU a corner; in the CI run of 93f9a0b it found fb 2.9% off at ff,
+     - The loop bench, which holds lock at tt, ss and ff in the CI run of bf42b29, in 16.3 to
+       22.3 minutes of ngspice CPU a corner with one transistor run each; in the CI run of 93f9a0b it found fb 2.9% off at ff,
        from an fb edge left pending in the PFD at the start (doc/failures/loop-start-pfd-edge.md,
        tests/test_loop_start.py). Its time is in doc/run_times.md. The whole-transistor closed
        loop is make lock.
@@ -100,8 +101,8 @@ the run that made them.
      - medium
      - C1 and C2 are preset together, and the model starts from each run's own measured state,
        frequency offset included.
-     - The model_agreement row of the loop bench: 6.9% at tt, 9.4% at ss and 6.7% at ff (CI run
-       of 5f5ae03, schematic and model).
+     - The model_agreement row of the loop bench: 6.8% at tt, 7.2% at ss and 6.4% at ff (CI run
+       of bf42b29, schematic and model).
    * - S1
      - phase_err samples up or dn 1 ns after ref, so an fb edge that leads ref by several ns is
        reset by ref before the sample and reads as no error.
@@ -136,7 +137,7 @@ the run that made them.
      - Area in the ring's pair (50/0.375), loads (20/0.2) and tail, and in the converter's
        input pair (6/0.5) and its d2s stage, with the ring current raised within its 6 mW.
      - The spacing row (phases bench, 16 samples at each corner) and the duty spread it prints.
-       It fails: 47.7, 62.9 and 40.7 ps at tt, ss and ff in the CI run of 5f5ae03 (schematic),
+       It fails: 47.7, 62.9 and 40.7 ps at tt, ss and ff in the CI runs of 5f5ae03 and bf42b29 (schematic),
        with 2 samples at ff giving no figure; the ring stage reaches 2.17 ps sigma and the
        converter 9 to 18 ps against 1.0 and 0.9 ps (pending). Keeping gmin stepping in the
        deck gave every sample at tt a figure (doc/failures/phases-gmin-stepping.md).
@@ -147,7 +148,9 @@ the run that made them.
      - RC filters of about 7 kHz on the reference's output gates, bypassed while fast is high;
        a 1 mA V-to-I and band mirror with long devices; vmid from the reference.
      - The jitter row and the bias bench (path_noise_rel_1m). The bias path improved from
-       6.9e-7 to 1.5e-7 per rtHz at 1 MHz, still five times over its share (pending).
+       6.9e-7 to 1.5e-7 per rtHz at 1 MHz, still five times over its share, and the jitter
+       estimate is 42.8, 34.2 and 51.5 ps at tt, ss and ff in the CI run of bf42b29 (pending
+       with three recorded attempts, the last in doc/failures/ring-replica-servo-noise.md).
    * - K3
      - At ff the frequency followed the tail current (+4,448 ppm/K), because the ring did not
        settle.
@@ -167,8 +170,8 @@ the run that made them.
      - doc/converter.md (a 20 ns deck at ff went from 3.43 to 1.10 times the CPU time of tt),
        doc/failures/tap-dummy-ff-convergence.md (the oscillator deck at ff from 3.1 to 1.0
        times tt), tests/test_spice_variants.py and tests/test_vco_started.py, and the bench times
-       at each corner in doc/run_times.md (CI run of 5f5ae03: ff over tt 1.16 for the vco bench,
-       1.34 for the model bench, 0.88 for the loop bench).
+       at each corner in doc/run_times.md (CI run of bf42b29, 41 minutes: ff over tt 1.27 for
+       the vco bench, 1.27 for the model bench, 0.83 for the loop bench).
    * - K5
      - Supply gain of -145 MHz/V at tt and -406 MHz/V at ff from several large terms.
      - medium

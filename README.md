@@ -36,35 +36,35 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 5f5ae03 (`signoff run signoff/ketzo.toml`, 2026-12-22), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. "no figure" is a bench that failed or had not finished when this table was written, and every such row is on the pending list. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit bf42b29 (`signoff run signoff/ketzo.toml`, 2026-12-23), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. "no figure" is a bench that failed or had not finished when this table was written, and every such row is on the pending list. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 491.4 | 499.7 | 493.4 | vco | schematic |
-| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1302.1 | 1009.6 | 1523.3 | vco | schematic |
+| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 491.5 | 499.8 | 492.5 | vco | schematic |
+| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1302.1 | 1010.2 | 1523.3 | vco | schematic |
 | Least band overlap (%) | at least 10 | 52.1 | 49.6 | 60.6 | vco | schematic |
-| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.224 | 1.089 | 1.309 | vco | schematic |
-| Supply gain near 800 MHz (MHz/V) | none of its own | 87.9 | 179.6 | 76.0 | vco | schematic |
-| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 831.0 | 32.0 | 87.2 | vco | schematic |
+| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.224 | 1.089 | 1.310 | vco | schematic |
+| Supply gain near 800 MHz (MHz/V) | none of its own | 88.0 | 180.3 | 75.3 | vco | schematic |
+| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 837.9 | 41.2 | 88.0 | vco | schematic |
 | Least servo pole over the bands (MHz) | project: at least 60 | 62.3 | 25.0 | 58.6 | vco | schematic |
 | Bias settling with fast high (us) | project: at most 1 | 0.383 | 0.806 | 0.252 | bias | schematic |
 | Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 1.53e-07 | 1.4e-07 | 1.64e-07 | bias | schematic |
 | phase_err wrong, fb 2 ns early to 2 ns late | project: 0 | 0 | 0 | 0 | pfdflag | schematic |
-| Phase margin, least over bands and window ends (deg) | at least 55 | 65.8 | 36.0 | 63.4 | model | model |
+| Phase margin, least over bands and window ends (deg) | at least 55 | 65.8 | 37.8 | 63.4 | model | model |
 | Temperature ramp holds lock (1 = yes) | project: 1 | 1 | 1 | 1 | model | model |
-| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 42.8 | 34.2 | 51.4 | model | model, estimate |
-| of which the control path (ps) |  | 42.2 | 33.6 | 50.9 | model | model, estimate |
-| of which the ring (ps) |  | 6.7 | 6.3 | 6.7 | model | model, estimate |
+| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 42.8 | 34.2 | 51.5 | model | model, estimate |
+| of which the control path (ps) |  | 42.2 | 33.6 | 51.0 | model | model, estimate |
+| of which the ring (ps) |  | 6.7 | 6.2 | 6.7 | model | model, estimate |
 | Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -92.0 | -94.5 | -91.3 | model | model, estimate |
-| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 2588.6 | 6621.2 | 2070.7 | model | model |
+| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 2591.5 | 6661.5 | 2040.8 | model | model |
 | Lock held, two-run form at 800 MHz | 1 | 1 | 1 | 1 | loop | schematic and model |
-| Model against transistors, phase step (%) | at most 20 | 6.9 | 9.4 | 6.7 | loop | schematic and model |
+| Model against transistors, phase step (%) | at most 20 | 6.8 | 7.2 | 6.4 | loop | schematic and model |
 | Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.2 | 13.6 | 13.6 | loop | schematic |
 | Static phase error, worst of 8 samples (ps) | at most 100 | 37.1 | 41.4 | 40.1 | pfdcp | schematic |
 | Spacing error, worst of 16 samples (ps) | at most 8 | 47.7 | 62.9 | 40.7 (14 of 16) | phases | schematic |
 | Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.2 | 8.5 | 5.8 (14 of 16) | phases | schematic |
 
-The phase margin misses at ss because band 7 flattens at vctrl = 1.2 V there (985.6 MHz at 1.0 V, 1009.6 MHz at 1.2 V), so the loop gain collapses at that window end. The loop holds lock in the two-run form at all three corners; its transistor runs now start with the PFD's edge stages matching their inputs, which an fb edge left pending at the start had upset (doc/failures/loop-start-pfd-edge.md). At ff 2 of the 16 phases samples give no figure, because their operating point falls back to the transient one in every deck variant and the ring does not start. The jitter estimate is carried by the control path (the replica tail's flicker and the bias path), and the spacing error by the converters' mismatch. `signoff/pending` lists every open row and part with its reason and figure.
+The phase margin misses at ss because band 7 flattens at vctrl = 1.2 V there, so the loop gain collapses at that window end. The cause is the replica servo's amplifier, which runs out of headroom in band 7 at ss and lets the swing grow (doc/failures/ring-servo-amplifier-headroom.md). A four times wider amplifier met the margin and the servo pole at every corner but left the loop deck's operating point unfinished at tt and ff, so it is recorded and not built in. The loop holds lock in the two-run form at all three corners; its transistor runs now start with the PFD's edge stages matching their inputs, which an fb edge left pending at the start had upset (doc/failures/loop-start-pfd-edge.md). At ff 2 of the 16 phases samples give no figure, because their operating point falls back to the transient one in every deck variant and the ring does not start. The jitter estimate is carried by the control path (the replica tail's flicker and the bias path), and the spacing error by the converters' mismatch. A replica of eight eighth-scale units took the estimate to 27.0 ps at tt in a separate run and was withdrawn for its ff operating points (doc/failures/ring-replica-servo-noise.md). `signoff/pending` lists every open row and part with its reason and figure.
 
 ![Two-run lock at tt](doc/plots/lock_two_run_tt.png)
 
@@ -76,7 +76,7 @@ The tuning curves come from the vco bench at tt in the same CI run, with two poi
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The time of each bench at each corner in that run is in doc/run_times.md. CI took 51 minutes on 8 cores, over the 45 minutes that the project aims at.
+The time of each bench at each corner in that run is in doc/run_times.md. CI took 41 minutes on 8 cores, within the 45-minute limit.
 
 ## Getting started
 

@@ -38,6 +38,8 @@ The whole deck's operating point does not converge directly, because the TSPC di
 
 ## Run time
 
+In the CI run of bf42b29 the loop bench took 11.6, 11.3 and 14.1 minutes of wall time at tt, ss and ff, with one transistor run at each corner (doc/run_times.md). The tables below are older runs, kept for the parts of the bench they time.
+
 The figures below come from one loop bench run at tt on the schematic, `signoff sim build/dev/loop/ketzo.toml twinreal --corner tt` (run twinreal_tt2). That configuration runs `python3 -m ketzo.benches.model --loop` through a wrapper that lengthens the servo record of `ketzo.benches.vco.servo` to 30 ns, because the 10 ns record of the oscillator bench ended before four fitted time constants and the bench stopped there (run twin_tt4). The settling run of twinreal_tt2 had 135 cycles, before the change to 185.
 
 | Figure | tt | Run |

@@ -1,37 +1,40 @@
 # Run times
 
-The table below comes from one run of `.ci/run` on a clean clone of commit 5f5ae03 on an 8-core machine (2026-12-22, schematic). signoff ran up to eight bench runs at once, and the vco, model and loop benches each keep up to three ngspice runs going side by side (`WORKERS` in ketzo/spice.py), one thread each. A bench's wall time is from its command's start to its last line of output, read from the modification times of its command files, so it includes waiting for a shared core. The ngspice CPU time is what the bench itself printed: the vco bench prints all its runs, and the model and loop benches print the runs they make through the loop model's clock, which leaves out the jitter estimate's runs. A mismatch bench (phases, pfdcp) has one run a sample and prints no CPU time.
+The table below comes from one run of `.ci/run` on a clean clone of commit bf42b29 on an 8-core machine (2026-12-23, schematic). signoff ran up to eight bench runs at once, and the vco, model and loop benches each keep up to three ngspice runs going side by side (`WORKERS` in ketzo/spice.py), one thread each, with a few more for a moment where a servo step and its reference run, or the loop deck's two operating-point solvers, go side by side. Start and end are minutes from the first bench's start, read from the modification times of each run's command files, so a wall time includes waiting for a shared core. The ngspice CPU time is what the bench itself printed: the vco bench prints all its runs, and the model and loop benches print the runs they make through the loop model's clock, which leaves out the model bench's jitter estimate. A mismatch bench (phases, pfdcp) has one run a sample and prints no CPU time.
 
-| Bench | Corner | Runs | Wall time (min), longest | Wall time (min), sum | ngspice CPU (min) |
-|---|---|---|---|---|---|
-| bias | ff | 1 | 0.2 | 0.2 | not printed |
-| bias | ss | 1 | 0.2 | 0.2 | not printed |
-| bias | tt | 1 | 0.3 | 0.3 | not printed |
-| loop | ff | 1 | 15.6 | 15.6 | 16.2 |
-| loop | ss | 1 | 17.9 | 17.9 | 18.3 |
-| loop | tt | 1 | 17.6 | 17.6 | 18.4 |
-| model | ff | 1 | 26.3 | 26.3 | 21.8 |
-| model | ss | 1 | 21.4 | 21.4 | 12.7 |
-| model | tt | 1 | 23.0 | 23.0 | 16.3 |
-| pfdcp | ff | 8 | 1.0 | 6.9 | not printed |
-| pfdcp | ss | 8 | 0.9 | 6.9 | not printed |
-| pfdcp | tt | 8 | 1.1 | 7.5 | not printed |
-| pfdflag | ff | 1 | 1.1 | 1.1 | not printed |
-| pfdflag | ss | 1 | 0.9 | 0.9 | not printed |
-| pfdflag | tt | 1 | 0.9 | 0.9 | not printed |
-| phases | ff | 16 | 4.4 | 38.0 | not printed |
-| phases | ss | 16 | 1.4 | 14.9 | not printed |
-| phases | tt | 16 | 5.2 | 39.1 | not printed |
-| vco | ff | 1 | 21.2 | 21.2 | 29.7 |
-| vco | ss | 1 | 18.5 | 18.5 | 23.0 |
-| vco | tt | 1 | 19.0 | 19.0 | 25.5 |
+| Bench | Corner | Runs | Start (min) | End (min) | Wall time (min), longest | Wall time (min), sum | ngspice CPU (min) |
+|---|---|---|---|---|---|---|---|
+| bias | ff | 1 | 25.0 | 25.4 | 0.4 | 0.4 | not printed |
+| bias | ss | 1 | 24.8 | 25.2 | 0.4 | 0.4 | not printed |
+| bias | tt | 1 | 24.7 | 25.0 | 0.3 | 0.3 | not printed |
+| loop | ff | 1 | 24.1 | 38.2 | 14.1 | 14.1 | 18.5 |
+| loop | ss | 1 | 23.8 | 35.1 | 11.3 | 11.3 | 16.3 |
+| loop | tt | 1 | 23.8 | 35.4 | 11.6 | 11.6 | 22.3 |
+| model | ff | 1 | 0.0 | 20.1 | 20.1 | 20.1 | 16.4 |
+| model | ss | 1 | 0.0 | 16.4 | 16.4 | 16.4 | 9.1 |
+| model | tt | 1 | 0.0 | 18.0 | 18.0 | 18.0 | 12.9 |
+| pfdcp | ff | 8 | 23.0 | 24.8 | 1.3 | 8.3 | not printed |
+| pfdcp | ss | 8 | 22.1 | 23.5 | 0.7 | 5.6 | not printed |
+| pfdcp | tt | 8 | 21.3 | 22.8 | 0.8 | 5.9 | not printed |
+| pfdflag | ff | 1 | 24.6 | 26.2 | 1.6 | 1.6 | not printed |
+| pfdflag | ss | 1 | 24.5 | 25.9 | 1.3 | 1.3 | not printed |
+| pfdflag | tt | 1 | 24.5 | 25.9 | 1.4 | 1.4 | not printed |
+| phases | ff | 16 | 16.9 | 23.1 | 4.1 | 32.8 | not printed |
+| phases | ss | 16 | 14.3 | 17.9 | 1.2 | 12.5 | not printed |
+| phases | tt | 16 | 0.0 | 15.1 | 4.3 | 32.4 | not printed |
+| vco | ff | 1 | 0.0 | 16.3 | 16.3 | 16.3 | 22.5 |
+| vco | ss | 1 | 0.0 | 12.9 | 12.9 | 12.9 | 16.6 |
+| vco | tt | 1 | 0.0 | 13.5 | 13.5 | 13.5 | 17.7 |
 
-`.ci/run` printed "CI took 51 minutes": 48 minutes of spec rows (2877 s in signoff's report), 3 minutes for the pump fault's reruns of the pfdcp bench, and under a minute of unit tests. The servo runs now belong to the vco bench, which removed one bench a corner. The 51 minutes are still 6 over the 45 that the project aims at.
+`.ci/run` printed "CI took 41 minutes": 38 minutes of spec rows (2291 s in signoff's report), 3 minutes for the pump fault's reruns of the pfdcp bench (189 s) and 10 s of unit tests. That is within the 45 minutes that CI must keep to on 8 cores.
 
-The ff to tt ratio of ngspice CPU is 29.7 / 25.5 = 1.16 for the vco bench, 21.8 / 16.3 = 1.34 for the model bench and 16.2 / 18.4 = 0.88 for the loop bench, all within the plan's 1.5. In the CI run of 93f9a0b the same ratios were 1.85 and 1.55, and the loop bench at ff did not finish; the change is the tap dummies (doc/failures/tap-dummy-ff-convergence.md) and the PFD's start state in the loop bench (doc/failures/loop-start-pfd-edge.md).
+The ff to tt ratio of ngspice CPU is 22.5 / 17.7 = 1.27 for the vco bench, 16.4 / 12.9 = 1.27 for the model bench and 18.5 / 22.3 = 0.83 for the loop bench, all within the plan's 1.5. The loop bench at tt spent more CPU than at ff because both of its operating-point solvers ran for minutes there.
 
-What sets the length now is the order of the rows. signoff starts runs in the order of the rows, so the three loop benches, whose rows come after the spacing and static phase error rows, started 30 minutes into the run, once the 48 phases samples and 24 pfdcp samples had freed their cores, and ended at 46 to 48 minutes. In the first 20 minutes the vco and model benches at three corners kept up to 18 ngspice runs on the 8 cores, so their wall times are longer than their CPU times would need.
+The loop benches still start last, because signoff starts runs in the order of the rows. They started 24 minutes in, against 30 in the CI run of 5f5ae03, and took 11.3 to 14.1 minutes against 15.6 to 17.9. The changes since that run are these:
 
-Earlier figures, from the CI run of 93f9a0b: vco 19.0 / 11.2 / 35.2 minutes of wall time at tt / ss / ff, servo 13.0 / 14.4 / 29.9, model 31.9 / 20.5 / 49.4, loop 25.9 / 25.7 / 25.0 and still running at ff, phases 47.3 / 25.8 / 45.1 summed over the samples; CI took about 94 minutes.
+- The loop bench runs the whole deck's operating point and the first 40 ns run beside the settling run, and the 40 ns run times the ring so that C1 and C2 are moved before a transistor run (doc/failures/loop-first-offset.md). Every corner made one transistor run, against two at tt and ss before.
+- The loop deck's operating point runs with KLU and with the default solver side by side, and the first to finish is taken (doc/failures/loop-operating-point-klu.md).
+- The loop bench's band search starts from three bands side by side.
+- The vco bench takes each band's 1.0 V frequency from the servo run without the step, which removed 8 runs a corner, and times at least 6 cycles a point instead of 8. Its CPU time fell from 25.5 / 23.0 / 29.7 to 17.7 / 16.6 / 22.5 minutes at tt / ss / ff.
 
-A second run of `.ci/run` on a clean clone of commit 6f9641f, which shares the supply and drift runs between the vco and model benches, also printed "CI took 51 minutes" (2857 s of spec rows, 222 s for the fault) with the same verdicts, and printed the same figures as 5f5ae03 for the vco bench at ff (all lines compared) and the same failing rows.
+Earlier figures: the CI runs of 5f5ae03 and 6f9641f took 51 minutes each, and the CI run of 93f9a0b about 94 minutes, with the loop bench at ff not finished.
