@@ -110,28 +110,26 @@ def _ngspice(path, folder, environment, deadline, give_up_on_fallback):
     return process.returncode, "".join(lines)
 
 
-def _write_init(folder):
+def _prepare(folder):
+    """The run folder made, with its .spiceinit, and the environment of an ngspice run there."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     init = folder / ".spiceinit"
     if not init.exists():
         # Write it whole under another name first, because runs started side by side read it at once.
         draft = folder / f".spiceinit.{threading.get_ident()}"
         draft.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
         draft.replace(init)
+    return folder, os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
 
 
-def run(deck, folder, name, minutes=30, fallback=False):
-    """Write deck (a whole ngspice deck, title first) to folder/name.sp, run it, and return the log text.
-
-    With fallback set, the deck runs as written and may end in ngspice's transient operating point.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def run(deck, folder, name, minutes=30):
+    """Write deck (a whole ngspice deck, title first) to folder/name.sp, run it, and return the log text."""
+    folder, environment = _prepare(folder)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    _write_init(folder)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     deadline = time.monotonic() + minutes * 60
-    tries = variants(deck)[:1] if fallback else variants(deck)
+    tries = variants(deck)
     print(f"running {path.name} in {folder}", flush=True)
 
     # try each variant until one converges without the transient fallback; the last may use it
@@ -155,10 +153,7 @@ def race(decks, folder, minutes=30):
     The others are stopped then. A deck that ends with an error drops out of the race, and the race
     fails when every deck has dropped out or minutes have passed.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    _write_init(folder)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    folder, environment = _prepare(folder)
     lock = threading.Condition()
     processes, results, stopped = {}, {}, []
 

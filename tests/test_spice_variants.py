@@ -48,12 +48,3 @@ def test_a_fallen_back_deck_moves_to_the_next_variant(tmp_path, monkeypatch):
     assert tried[0] == (True, True) and tried[-1][0] is False
     assert len(tried) == 3
 
-
-def test_fallback_runs_the_deck_as_written_only(tmp_path, monkeypatch):
-    print("deck with KLU that may fall back")
-    tried = []
-    monkeypatch.setattr(spice, "_ngspice", fake_ngspice(True, tried))
-    log = spice.run(DECK, tmp_path, "deck", fallback=True)
-    assert tried == [(True, False)]
-    assert "Transient op started" in log
-    assert ".options klu" in (tmp_path / "deck.sp").read_text()
