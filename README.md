@@ -76,7 +76,7 @@ The tuning curves come from the vco bench at tt in the same CI run, with two poi
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The time of each bench at each corner in that run is in doc/run_times.md. CI took 41 minutes on 8 cores, within the 45-minute limit.
+The time of each bench at each corner in that run is in doc/run_times.md. CI took 41 minutes on 8 cores, and a second run on commit 131fcd7 took 44 minutes, within the 45-minute limit by one minute.
 
 ## Getting started
 
