@@ -39,4 +39,4 @@ The loop benches still start last, because signoff starts runs in the order of t
 
 Earlier figures: the CI runs of 5f5ae03 and 6f9641f took 51 minutes each, and the CI run of 93f9a0b about 94 minutes, with the loop bench at ff not finished.
 
-A second run of `.ci/run` on a clean clone of commit 131fcd7, which shares the runner's folder set-up between its two entry points and changes no bench's behaviour, printed "CI took 44 minutes" (2472 s of spec rows, 196 s for the fault) with the same verdicts, one transistor run at every corner and the same loop figures at tt, ss and ff to the printed digits. Its vco and model benches printed 10 to 16% more ngspice CPU time than in the first run for the same decks, and its loop benches started 27 minutes in. It leaves only a minute to the 45-minute limit, so the next bench added to CI needs time taken out elsewhere.
+A second run of `.ci/run` on a clean clone of commit 131fcd7, which shares the runner's folder set-up between its two entry points and changes no bench's behaviour, printed "CI took 44 minutes" (2472 s of spec rows, 196 s for the fault) with the same verdicts, one transistor run at every corner and the same loop figures at tt, ss and ff to the printed digits. Its vco and model benches printed 13 to 21% more ngspice CPU time than in the first run for the same decks, and its loop benches started 27 minutes in. It leaves only a minute to the 45-minute limit, so the next bench added to CI needs time taken out elsewhere.
