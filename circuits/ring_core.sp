@@ -27,17 +27,21 @@ xshiftlow vdd vlow shiftlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.5
 xshiftlowsink shiftlow vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier bias
-* 1/15 of a tail from vbn, so the servo speeds up with the band
+* The amplifier's current is a fixed share of a tail's, so in band 7 at ss every device runs at a
+* tail's overdrive. W = 8 on the PMOS diode leaves the NMOS bias device on vbn near saturation there.
 xampbiasn ampbias vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xampbiasp ampbias ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xamptail amptail ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xampbiasp ampbias ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* twice the diode, with 0.45 V across it at ss in band 7 at vctrl = 1.2 V
+xamptail amptail ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * amplifier pair and mirror
-* The pair sits in its own well, tied to amptail, to avoid body effect.
-xampinrep ampdiode shiftrep amptail amptail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xampinlow vpl shiftlow amptail amptail sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xampmirrora ampdiode ampdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xampmirrorb vpl ampdiode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pair sits in its own well, tied to amptail, to avoid body effect. W = 16 lowers its gate
+* drive so that amptail stays high enough for the tail source, and W = 8 on the mirror pulls vpl
+* below 0.3 V where band 7 at ss needs it.
+xampinrep ampdiode shiftrep amptail amptail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xampinlow vpl shiftlow amptail amptail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xampmirrora ampdiode ampdiode vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xampmirrorb vpl ampdiode vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * estimated wire loads
 cw0p o0p vss 25f

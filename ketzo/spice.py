@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 import time
@@ -11,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice runs a bench keeps going side by side, each on one thread
-WORKERS = 3
+WORKERS = int(os.environ.get("KETZO_WORKERS", "3"))
 
 # Lines that make a run worthless
 _FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -60,54 +61,70 @@ def vdd():
         raise SimulationError("SIGNOFF_VDD is not set to a number") from None
 
 
-# Deck changes tried in turn when the operating point falls back to ngspice's transient one.
-# At ff the oscillator decks sit on a knife edge: the same deck converges by source stepping
-# with one of these and not with another, and the transient fallback leaves the 25 us
-# reference filter uncharged, so the ring never starts. Decks that skip gmin stepping to save
-# time at ff get it back first: at ff and 125 C source stepping alone fails on the oscillator deck.
+# ngspice's notes on how an operating point was found
 _FALLBACK = "Transient op started"
-_VARIANTS = (
-    ("as written", ()),
-    ("with gmin stepping", (".option gminsteps",)),
-    ("without .nodeset", (".nodeset",)),
-    ("without KLU", (".options klu",)),
-    ("without .nodeset and KLU", (".nodeset", ".options klu")),
-)
+_STEPPED = re.compile(r"(gmin|source) stepping completed", re.I)
 
 
-def variants(deck):
-    """(label, deck) pairs to try, the deck as written first, each differing from the ones before."""
-    seen, found = set(), []
-    for label, dropped in _VARIANTS:
-        lines = [line for line in deck.splitlines() if not line.strip().lower().startswith(dropped)] if dropped else deck.splitlines()
-        text = "\n".join(lines) + "\n"
-        if text not in seen:
-            seen.add(text)
-            found.append((label, text))
-    return found
+class Tally:
+    """Operating points of a bench's runs that fell back or stepped, and the seconds the stepped ones took."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.fallbacks, self.stepped, self.stepped_seconds = 0, 0, 0.0
+
+    def add(self, name, fallbacks, stepped, seconds):
+        with self.lock:
+            self.fallbacks += fallbacks
+            self.stepped += stepped
+            self.stepped_seconds += seconds
+        if fallbacks:
+            print(f"{name}: {fallbacks} operating point(s) fell back to the transient one", flush=True)
+
+    def report(self):
+        """Print the tally and the ngspice CPU time of every run this process waited for."""
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"op_fallbacks = {self.fallbacks}")
+        print(f"op_stepped = {self.stepped}")
+        print(f"op_stepped_s = {self.stepped_seconds:.1f}")
+        print(f"ngspice_cpu_s = {children.ru_utime + children.ru_stime:.1f}", flush=True)
 
 
-def _ngspice(path, folder, environment, deadline, give_up_on_fallback):
-    """Run one deck; return (exit code, output), or None when it fell back and give_up_on_fallback is set."""
+TALLY = Tally()
+
+
+def _ngspice(path, folder, environment, deadline):
+    """Run one deck; return (exit code, output, seconds from start to each stepped operating point's end)."""
+    began = time.monotonic()
     process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     timer = threading.Timer(max(1.0, deadline - time.monotonic()), process.kill)
     timer.start()
-    lines = []
+    lines, stepped = [], []
     try:
         for raw in process.stdout:
             line = raw.decode(errors="replace")
             lines.append(line)
-            if give_up_on_fallback and _FALLBACK in line:
-                process.kill()
-                process.wait()
-                return None
+            if _STEPPED.search(line):
+                stepped.append(time.monotonic() - began)
         process.wait()
     finally:
         timer.cancel()
     if time.monotonic() >= deadline:
         raise SimulationError(f"{path} had not finished in its time")
-    return process.returncode, "".join(lines)
+    return process.returncode, "".join(lines), stepped
+
+
+def count_operating_points(name, text, stepped_seconds=()):
+    """Add a run's fallbacks and stepped operating points, read from its log, to TALLY.
+
+    An operating point that stepped ends in one "stepping completed" note, and one that fell back
+    in a "Transient op started" note, whatever it tried before.
+    """
+    lines = text.splitlines()
+    fallbacks = sum(_FALLBACK in line for line in lines)
+    stepped = sum(bool(_STEPPED.search(line)) for line in lines)
+    TALLY.add(name, fallbacks, stepped, sum(stepped_seconds))
 
 
 def _prepare(folder):
@@ -129,18 +146,11 @@ def run(deck, folder, name, minutes=30):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deadline = time.monotonic() + minutes * 60
-    tries = variants(deck)
     print(f"running {path.name} in {folder}", flush=True)
-
-    # try each variant until one converges without the transient fallback; the last may use it
-    for index, (label, text) in enumerate(tries):
-        path.write_text(text)
-        result = _ngspice(path, folder, environment, deadline, give_up_on_fallback=index < len(tries) - 1)
-        if result is not None:
-            break
-        print(f"{path.name}: the operating point fell back to a transient one {label}, trying again", flush=True)
-    code, text = result
+    path.write_text(deck)
+    code, text, stepped = _ngspice(path, folder, environment, deadline)
     log.write_text(text)
+    count_operating_points(name, text, stepped)
     bad = [line.strip() for line in text.splitlines() if _FATAL.search(line)]
     if code != 0 or bad:
         raise SimulationError(f"{path}: exit {code}; {bad[:3]}; see {log}")
@@ -197,6 +207,7 @@ def race(decks, folder, minutes=30):
     if winner is None:
         raise SimulationError(f"no deck of {', '.join(name for name, _ in decks)} ended cleanly in {folder}")
     print(f"{winner}.sp ended first", flush=True)
+    count_operating_points(winner, results[winner][1])
     return winner, results[winner][1]
 
 

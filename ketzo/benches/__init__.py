@@ -11,9 +11,13 @@ def print_figures(figures, digits=4):
 
 
 def command(label, main):
-    """Run a bench's main and exit non-zero when a simulation or a measurement fails."""
+    """Run a bench's main, print how its operating points were found, and exit non-zero when a
+    simulation or a measurement fails."""
     try:
-        sys.exit(main())
+        code = main()
     except (spice.SimulationError, measure.MeasureError) as error:
+        spice.TALLY.report()
         print(f"{label}: {error}", file=sys.stderr)
         sys.exit(1)
+    spice.TALLY.report()
+    sys.exit(code)

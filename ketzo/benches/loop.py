@@ -128,7 +128,7 @@ class Bench:
         text = deck(self.settings(band, "0", vctrl, fast=True) | {"preset": preset, "analysis": ".options klu",
                                                                   "output": "op\nprint all"})
         self.runs += 1
-        default = dict(spice.variants(text))["without KLU"]
+        default = "".join(line + "\n" for line in text.splitlines() if not line.strip().lower().startswith(".options klu"))
         solver, log = spice.race([(f"{name}_klu", text), (f"{name}_default", default)], self.folder,
                                  minutes=OPERATING_POINT_MINUTES)
         print(f"operating point from {solver}", flush=True)

@@ -8,7 +8,7 @@ import string
 import numpy as np
 
 from . import command
-from .. import measure, oscillator, spice
+from .. import held, measure, oscillator, spice
 
 ROOT = spice.ROOT
 BANDS = range(8)
@@ -32,15 +32,35 @@ def expected(band, vctrl):
     return 0.8 * 560e6 * 1.07 ** band * (1 + 0.9 * (vctrl - WINDOW[0]))
 
 
+def held_state(vdd):
+    """.ic and .nodeset lines of the oscillator deck's start, and the nodes that must be held.
+
+    The ring is held at one switched state and every converter, with its tap loads, at the levels
+    that state gives, because Newton's method finds no way from all-zero guesses through the ten
+    high-gain converter paths. The reference lines get first guesses only.
+    """
+    state = held.ring(vdd) | held.converters(vdd)
+    text = held.lines(".ic", state) + "\n" + held.lines(".nodeset", held.bias_guess(vdd))
+    return text, state
+
+
 def deck(settings):
     template = string.Template((ROOT / "benches" / "vco.sp").read_text())
     return template.substitute(settings)
+
+
+def checked_deck(settings, name):
+    """The deck, refused unless its start is held."""
+    text = deck(settings)
+    held.require(text, held_state(float(settings["vdd"]))[1], name)
+    return text
 
 
 def settings_for(folder, name, band, vctrl, vdd, temp, stop, step):
     settings = {
         "header": spice.header(), "netlist": spice.netlist(), "vdd": vdd, "low": round(vdd - SWING, 4),
         "vctrl": vctrl, "temp": temp, "wave": folder / f"{name}.txt", "stop": f"{stop:.4g}", "step": f"{step:.4g}",
+        "held": held_state(vdd)[0],
     }
     for bit in range(3):
         settings[f"band{bit}"] = vdd if band >> bit & 1 else 0
@@ -81,7 +101,7 @@ def simulate(folder, name, band, vctrl, vdd, temp):
         wave = settings["wave"]
         if wave.exists():
             wave.unlink()
-        spice.run(deck(settings), folder, name, minutes=30)
+        spice.run(checked_deck(settings, name), folder, name, minutes=30)
 
         # count edges on phase 0 and on the ring after start-up
         data = measure.read_wrdata(wave)
@@ -127,7 +147,7 @@ def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP, workers=1)
             wave = settings["wave"]
             if wave.exists():
                 wave.unlink()
-            spice.run(deck(settings), folder, f"{name}_{label}", minutes=30)
+            spice.run(checked_deck(settings, f"{name}_{label}"), folder, f"{name}_{label}", minutes=30)
 
             # both crossings of the ring's own stage 0, which the converters only delay
             data = measure.read_wrdata(wave)
