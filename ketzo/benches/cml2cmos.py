@@ -1,12 +1,13 @@
 """cml2cmos duty trim, delay and power behind the ring at 800 MHz"""
 
 import os
+import string
 
 import numpy as np
 
-from . import command
+from . import command, vco
 from .phases import SETTLE, find_point, run_point
-from .. import measure, phases, spice
+from .. import held, measure, phases, spice
 
 CODES = (8, 0, 7, 15)
 
@@ -14,7 +15,24 @@ CODES = (8, 0, 7, 15)
 def code_settings(code, vdd):
     settings = {f"bit{bit}": vdd if code >> bit & 1 else 0 for bit in range(4)}
     settings["settle"] = f"{SETTLE:.4g}"
+    settings["held"] = vco.held_state(vdd)[0]
     return settings
+
+
+def checked_deck(settings, name):
+    """The converter deck for settings, refused unless its start is held like the oscillator deck's."""
+    text = string.Template((spice.ROOT / "benches" / "cml2cmos.sp").read_text()).substitute(settings)
+    held.require(text, vco.held_state(float(settings["vdd"]))[1], name)
+    return text
+
+
+def check_start(vdd, temp):
+    """Raise unless every code's deck holds its start; the runs differ from these only in band and vctrl."""
+    for code in CODES:
+        settings = {"header": "", "netlist": "", "vdd": vdd, "low": round(vdd - vco.SWING, 4), "temp": temp,
+                    "vctrl": "1.0", "wave": "", "stop": "1n", "step": "1p",
+                    "band0": 0, "band1": 0, "band2": 0} | code_settings(code, vdd)
+        checked_deck(settings, f"code{code}")
 
 
 def evaluate(wave, log, vdd, code):
@@ -36,6 +54,8 @@ def main():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     corner = spice.corner()
     print(f"cml2cmos bench at corner {corner or '?'}, vdd {vdd} V, {temp} C", flush=True)
+
+    check_start(vdd, temp)
 
     # find 800 MHz at the mid code, then step the trim there
     band, vctrl = find_point("cml2cmos.sp", folder, vdd, temp, corner, code_settings(CODES[0], vdd))

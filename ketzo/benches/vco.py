@@ -32,6 +32,25 @@ def expected(band, vctrl):
     return 0.8 * 560e6 * 1.07 ** band * (1 + 0.9 * (vctrl - WINDOW[0]))
 
 
+def converter_outputs(vdd, prefix="", instance="xconv", low=0.2):
+    """Each converter's two first-stage outputs (y, yb) at the levels the held ring gives."""
+    state = {}
+    for k, high in enumerate(held.converter_inputs_high()):
+        name = f"{prefix}{instance}{k}."
+        state[name + "y"], state[name + "yb"] = (low, vdd) if high else (vdd, low)
+    return state
+
+
+def servo_guess(vdd, prefix="", core="xring"):
+    """First guesses for the replica servo's amplifier, the reference behind vpl."""
+    name = f"{prefix}{core}."
+    return {
+        name + "repn": round(vdd - SWING, 4), name + "repp": vdd, name + "repcs": round(vdd - 0.8, 4),
+        name + "shiftrep": round(vdd - 1.35, 4), name + "shiftlow": round(vdd - 1.35, 4),
+        name + "ampbias": round(vdd - 1.2, 4), name + "amptail": round(vdd - 0.2, 4), name + "ampdiode": 0.7,
+    }
+
+
 def held_state(vdd):
     """.ic and .nodeset lines of the oscillator deck's start, and the nodes that must be held.
 
@@ -39,8 +58,11 @@ def held_state(vdd):
     that state gives, because Newton's method finds no way from all-zero guesses through the ten
     high-gain converter paths. The reference lines get first guesses only.
     """
-    state = held.ring(vdd) | held.converters(vdd)
-    text = held.lines(".ic", state) + "\n" + held.lines(".nodeset", held.bias_guess(vdd))
+    # Hold y and yb and guess the servo's amplifier too. Without them every ff deck needed gmin
+    # stepping (doc/failures/oscillator-ff-gmin-stepping.md).
+    state = held.ring(vdd) | held.converters(vdd) | converter_outputs(vdd)
+    guesses = held.bias_guess(vdd) | servo_guess(vdd)
+    text = held.lines(".ic", state) + "\n" + held.lines(".nodeset", guesses)
     return text, state
 
 

@@ -1,0 +1,53 @@
+"""Held starts of the oscillator and converter decks"""
+
+import re
+
+import pytest
+
+from ketzo import held, spice
+from ketzo.benches import cml2cmos, vco
+
+
+def test_converter_outputs_follow_the_held_ring():
+    state = vco.converter_outputs(1.89)
+    assert len(state) == 20
+    phases = held.converters(1.89)
+    for k in range(10):
+        # y falls when the converter's input is high, and z1 inverts y
+        high = phases[f"ph{k}"] > 1.0
+        assert state[f"xconv{k}.y"] == (0.2 if high else 1.89)
+        assert state[f"xconv{k}.yb"] == (1.89 if high else 0.2)
+        assert (state[f"xconv{k}.y"] < 1.0) == (phases[f"xconv{k}.z1"] > 1.0)
+    assert state["xconv0.y"] != state["xconv5.y"]
+
+
+def test_servo_guess_tracks_the_supply():
+    low, high = vco.servo_guess(1.71), vco.servo_guess(1.89)
+    assert high["xring.repn"] == pytest.approx(1.44)
+    assert high["xring.amptail"] - low["xring.amptail"] == pytest.approx(0.18)
+    assert high["xring.shiftrep"] < high["xring.repn"] < high["xring.repp"]
+    assert vco.servo_guess(1.8, prefix="xpll.")["xpll.xring.ampdiode"] == 0.7
+
+
+def converter_settings(tmp_path, code=8, vdd=1.8):
+    return {"header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": vdd, "low": vdd - 0.45, "temp": 27,
+            "vctrl": "1.0", "wave": tmp_path / "w", "stop": "5n", "step": "10p",
+            "band0": 0, "band1": 0, "band2": 0} | cml2cmos.code_settings(code, vdd)
+
+
+def test_converter_deck_holds_its_start(tmp_path):
+    text = cml2cmos.checked_deck(converter_settings(tmp_path), "code8")
+    assert "uic" not in text.lower()
+    assert held.held_nodes(text) >= set(held.ring(1.8)) | {"xconv7.z2b", "xconv3.yb", "xdutyload9.a"}
+    assert re.search(r"^\.nodeset .*v\(xring\.amptail\)=1\.6", text, re.M)
+    cml2cmos.check_start(1.8, 27)
+
+
+def test_converter_deck_without_held_start_fails(tmp_path):
+    settings = converter_settings(tmp_path)
+    settings["held"] = held.lines(".ic", held.ring(1.8))
+    with pytest.raises(spice.SimulationError, match="does not hold"):
+        cml2cmos.checked_deck(settings, "code8")
+    del settings["held"]
+    with pytest.raises(KeyError):
+        cml2cmos.checked_deck(settings, "code8")
