@@ -32,7 +32,7 @@ def test_servo_guess_tracks_the_supply():
 def converter_settings(tmp_path, code=8, vdd=1.8):
     return {"header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": vdd, "low": vdd - 0.45, "temp": 27,
             "vctrl": "1.0", "wave": tmp_path / "w", "stop": "5n", "step": "10p",
-            "band0": 0, "band1": 0, "band2": 0} | cml2cmos.code_settings(code, vdd)
+            "band0": vdd, "band1": vdd, "band2": 0} | cml2cmos.point_settings(code, 3, vdd)
 
 
 def test_converter_deck_holds_its_start(tmp_path):
@@ -51,3 +51,17 @@ def test_converter_deck_without_held_start_fails(tmp_path):
     del settings["held"]
     with pytest.raises(KeyError):
         cml2cmos.checked_deck(settings, "code8")
+
+
+def test_decoder_state_follows_the_band():
+    # band 7 turns every thermometer output low and leaves the NOR stacks floating at vdd
+    seven = vco.decoder_state(1.8, 7)
+    assert all(seven[f"xringbias.therm{k}b"] == 0.0 for k in (1, 2, 3, 5, 6, 7))
+    assert seven["xringbias.xdecode1.mid2"] == 1.8
+    # band 2 passes the low output up through the NOR's on PMOS, a threshold above vss
+    two = vco.decoder_state(1.8, 2)
+    assert [two[f"xringbias.therm{k}b"] for k in (1, 2, 3, 5, 6, 7)] == [0.0, 0.0, 1.8, 1.8, 1.8, 1.8]
+    assert two["xringbias.xdecode2.mid"] == pytest.approx(0.45)
+    assert two["xringbias.xdecode3.stack"] == pytest.approx(1.35)
+    assert vco.band_of({"vdd": 1.8, "band0": 0, "band1": 1.8, "band2": 0}) == 2
+    assert vco.band_of({"vdd": 1.8, "band0": 1.8, "band1": 0, "band2": 1.8}) == 5

@@ -6,7 +6,7 @@ import string
 import numpy as np
 
 from . import command, vco
-from .phases import SETTLE, find_point, run_point
+from .phases import GAIN, KVCO_PER_F, SEARCH_CYCLES, SETTLE, START, ring_frequency, run_point, search
 from .. import held, measure, phases, spice
 
 CODES = (8, 0, 7, 15)
@@ -15,24 +15,39 @@ CODES = (8, 0, 7, 15)
 def code_settings(code, vdd):
     settings = {f"bit{bit}": vdd if code >> bit & 1 else 0 for bit in range(4)}
     settings["settle"] = f"{SETTLE:.4g}"
-    settings["held"] = vco.held_state(vdd)[0]
     return settings
+
+
+def point_settings(code, band, vdd):
+    """Code settings with the held start of the band's decoder."""
+    return code_settings(code, vdd) | {"held": vco.held_state(vdd, band)[0]}
 
 
 def checked_deck(settings, name):
     """The converter deck for settings, refused unless its start is held like the oscillator deck's."""
     text = string.Template((spice.ROOT / "benches" / "cml2cmos.sp").read_text()).substitute(settings)
-    held.require(text, vco.held_state(float(settings["vdd"]))[1], name)
+    held.require(text, vco.held_state(float(settings["vdd"]), vco.band_of(settings))[1], name)
     return text
 
 
 def check_start(vdd, temp):
     """Raise unless every code's deck holds its start; the runs differ from these only in band and vctrl."""
     for code in CODES:
-        settings = {"header": "", "netlist": "", "vdd": vdd, "low": round(vdd - vco.SWING, 4), "temp": temp,
-                    "vctrl": "1.0", "wave": "", "stop": "1n", "step": "1p",
-                    "band0": 0, "band1": 0, "band2": 0} | code_settings(code, vdd)
-        checked_deck(settings, f"code{code}")
+        for band in vco.BANDS:
+            settings = {"header": "", "netlist": "", "vdd": vdd, "low": round(vdd - vco.SWING, 4), "temp": temp,
+                        "vctrl": "1.0", "wave": "", "stop": "1n", "step": "1p"} | point_settings(code, band, vdd)
+            settings |= {f"band{bit}": vdd if band >> bit & 1 else 0 for bit in range(3)}
+            checked_deck(settings, f"code{code}")
+
+
+def find_point(vdd, temp, corner, folder):
+    """Band and vctrl within 2% of 800 MHz at the mid code, from short runs."""
+    def run(name, band, vctrl):
+        data, _ = run_point("cml2cmos.sp", folder, name, band, vctrl, vdd, temp,
+                            point_settings(CODES[0], band, vdd), SEARCH_CYCLES)
+        return ring_frequency(data, name)
+
+    return search(run, START.get(corner, (3, 1.0)), GAIN.get(corner, KVCO_PER_F))[:2]
 
 
 def evaluate(wave, log, vdd, code):
@@ -58,10 +73,11 @@ def main():
     check_start(vdd, temp)
 
     # find 800 MHz at the mid code, then step the trim there
-    band, vctrl = find_point("cml2cmos.sp", folder, vdd, temp, corner, code_settings(CODES[0], vdd))
+    band, vctrl = find_point(vdd, temp, corner, folder)
     results = {}
     for code in CODES:
-        data, log = run_point("cml2cmos.sp", folder, f"code{code}", band, vctrl, vdd, temp, code_settings(code, vdd))
+        data, log = run_point("cml2cmos.sp", folder, f"code{code}", band, vctrl, vdd, temp,
+                               point_settings(code, band, vdd))
         results[code] = evaluate(folder / f"code{code}.txt", log, vdd, code)
     for code in sorted(results):
         duties = results[code][0]

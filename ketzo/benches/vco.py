@@ -51,19 +51,86 @@ def servo_guess(vdd, prefix="", core="xring"):
     }
 
 
-def held_state(vdd):
+# ring_bias's band decoder, gate by gate: inputs, output and devices as (type, one end, gate, other end)
+DECODER = {
+    "xdecode1": (("band0", "band1", "band2"), "therm1b",
+                 (("p", "vdd", "a", "mid1"), ("p", "mid1", "b", "mid2"), ("p", "mid2", "c", "y"),
+                  ("n", "y", "a", "vss"), ("n", "y", "b", "vss"), ("n", "y", "c", "vss"))),
+    "xdecode2": (("band1", "band2"), "therm2b",
+                 (("p", "vdd", "a", "mid"), ("p", "mid", "b", "y"), ("n", "y", "a", "vss"), ("n", "y", "b", "vss"))),
+    "xdecode3": (("band1", "band0", "band2"), "therm3b",
+                 (("p", "vdd", "a1", "mid"), ("p", "vdd", "a2", "mid"), ("p", "mid", "b", "y"),
+                  ("n", "y", "a1", "stack"), ("n", "stack", "a2", "vss"), ("n", "y", "b", "vss"))),
+    "xdecode5": (("band0", "band1", "band2"), "therm5b",
+                 (("p", "vdd", "a1", "stack"), ("p", "stack", "a2", "y"), ("p", "vdd", "b", "y"),
+                  ("n", "y", "a1", "mid"), ("n", "y", "a2", "mid"), ("n", "mid", "b", "vss"))),
+    "xdecode6": (("band2", "band1"), "therm6b",
+                 (("p", "vdd", "a", "y"), ("p", "vdd", "b", "y"), ("n", "y", "a", "mid"), ("n", "mid", "b", "vss"))),
+    "xdecode7": (("band2", "band1", "band0"), "therm7b",
+                 (("p", "vdd", "a", "y"), ("p", "vdd", "b", "y"), ("p", "vdd", "c", "y"),
+                  ("n", "y", "a", "mid1"), ("n", "mid1", "b", "mid2"), ("n", "mid2", "c", "vss"))),
+}
+PINS = {3: ("a", "b", "c"), 2: ("a", "b")}
+THRESHOLD = 0.45
+
+
+def decoder_state(vdd, band, prefix="", bias="xringbias"):
+    """The band decoder's outputs and the nodes inside its stacks, for one band code.
+
+    A stack node that an on device ties to a rail or to the gate's output takes that level, less a
+    threshold where it passes through the wrong type. A node that every device leaves floating
+    takes the rail of its own stack.
+    """
+    bits = {f"band{bit}": bool(band >> bit & 1) for bit in range(3)}
+    state = {}
+    for gate, (inputs, output, devices) in DECODER.items():
+        pins = ("a1", "a2", "b") if gate in ("xdecode3", "xdecode5") else PINS[len(inputs)]
+        levels = dict(zip(pins, (bits[name] for name in inputs)))
+        on = [(one, other, kind) for kind, one, pin, other in devices if levels[pin] == (kind == "n")]
+
+        # the output from the pull-up side, then every node reached from a known one
+        known = {"vdd": vdd, "vss": 0.0}
+        pulled_up = {"vdd"}
+        for _ in devices:
+            pulled_up |= {b for a, b, kind in on if kind == "p" and a in pulled_up}
+            pulled_up |= {a for a, b, kind in on if kind == "p" and b in pulled_up}
+        known["y"] = vdd if "y" in pulled_up else 0.0
+        for _ in devices:
+            for one, other, kind in on:
+                for source, target in ((one, other), (other, one)):
+                    if source in known and target not in known:
+                        level = known[source]
+                        if kind == "p" and level < vdd / 2:
+                            level = THRESHOLD
+                        elif kind == "n" and level > vdd / 2:
+                            level = round(vdd - THRESHOLD, 4)
+                        known[target] = level
+        nodes = {node for _, one, _, other in devices for node in (one, other)} - {"vdd", "vss", "y"}
+        for node in sorted(nodes):
+            pmos_only = all(kind == "p" for kind, one, _, other in devices if node in (one, other))
+            state[f"{prefix}{bias}.{gate}.{node}"] = known.get(node, vdd if pmos_only else 0.0)
+        state[f"{prefix}{bias}.{output}"] = known["y"]
+    return state
+
+
+def held_state(vdd, band):
     """.ic and .nodeset lines of the oscillator deck's start, and the nodes that must be held.
 
     The ring is held at one switched state and every converter, with its tap loads, at the levels
     that state gives, because Newton's method finds no way from all-zero guesses through the ten
     high-gain converter paths. The reference lines get first guesses only.
     """
-    # Hold y and yb and guess the servo's amplifier too. Without them every ff deck needed gmin
-    # stepping (doc/failures/oscillator-ff-gmin-stepping.md).
-    state = held.ring(vdd) | held.converters(vdd) | converter_outputs(vdd)
+    # Hold y, yb and the band decoder and guess the servo's amplifier too. Without them most ff
+    # decks needed gmin stepping (doc/failures/oscillator-ff-gmin-stepping.md).
+    state = held.ring(vdd) | held.converters(vdd) | converter_outputs(vdd) | decoder_state(vdd, band)
     guesses = held.bias_guess(vdd) | servo_guess(vdd)
     text = held.lines(".ic", state) + "\n" + held.lines(".nodeset", guesses)
     return text, state
+
+
+def band_of(settings):
+    """The band code that a deck's band0 to band2 settings give."""
+    return sum(1 << bit for bit in range(3) if float(settings[f"band{bit}"]) > float(settings["vdd"]) / 2)
 
 
 def deck(settings):
@@ -74,7 +141,7 @@ def deck(settings):
 def checked_deck(settings, name):
     """The deck, refused unless its start is held."""
     text = deck(settings)
-    held.require(text, held_state(float(settings["vdd"]))[1], name)
+    held.require(text, held_state(float(settings["vdd"]), band_of(settings))[1], name)
     return text
 
 
@@ -82,7 +149,7 @@ def settings_for(folder, name, band, vctrl, vdd, temp, stop, step):
     settings = {
         "header": spice.header(), "netlist": spice.netlist(), "vdd": vdd, "low": round(vdd - SWING, 4),
         "vctrl": vctrl, "temp": temp, "wave": folder / f"{name}.txt", "stop": f"{stop:.4g}", "step": f"{step:.4g}",
-        "held": held_state(vdd)[0],
+        "held": held_state(vdd, band)[0],
     }
     for bit in range(3):
         settings[f"band{bit}"] = vdd if band >> bit & 1 else 0
