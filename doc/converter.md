@@ -35,6 +35,8 @@ The phases bench (ketzo/benches/phases.py with benches/phases.sp) holds the same
 
 Tap 0 carries divider_load and duty_det_load in both benches, like taps 1 to 9. They hold the exact input stages of the divider and the detector, and the whole blocks left the operating point without a solution (doc/failures/phases-operating-point.md).
 
+The cml2cmos deck starts from the oscillator deck's held state: the ring at one switched state, each converter's xn, xp, y, yb and latch pairs with its output, tap and tap loads at the levels that state gives, the band decoder's stack nodes for the band that is run, and first guesses on the reference lines and the servo's amplifier. Before, it held only one ring stage and skipped gmin stepping.
+
 Both benches run from these stanzas of the sign-off configuration:
 
 ```

@@ -63,6 +63,8 @@ signoff sim CONFIG ring_mismatch --corner tt --samples 16 -j 2
 
 ## Results
 
+The latest runs start every deck from the held state of ketzo/benches/vco.py (held_state) with the wider servo amplifier, on the schematic. `signoff sim signoff/ketzo.toml vco --corner C -j 1` gave a least servo pole of 94.1, 78.8 and 90.9 MHz at tt, ss and ff, a fine ratio of 1.237, 1.160 and 1.313, and 508.1 to 1330.5, 503.4 to 1121.6 and 513.1 to 1535.3 MHz of coverage, with no operating point falling back. Its ngspice CPU time was 602 s at tt and 1424 s at ff before the held converter outputs, decoder nodes and servo guesses, and 584 s at ss with the outputs and guesses (doc/failures/oscillator-ff-gmin-stepping.md). The older figures below were measured before the held start and with the first-cut amplifier.
+
 The figures below are from the schematic with estimated wire loads, on the ring files described here and the bias files of the same working tree. The tt column comes from one whole run of the bench (`signoff sim CONFIG vco --corner tt -j 1`). The ss run stopped at the servo fit of band 6, whose pole needed a longer record than the bench then gave. The ff run was stopped after the band ends, because every ff point took about two minutes of CPU time. In both cases the missing figures were then run by the same functions of ketzo/benches/vco.py on that run's corner netlist (marked "reduced"). The bench now repeats a servo pair once with twice the record when the first is too short.
 
 | Figure | tt | ss | ff |

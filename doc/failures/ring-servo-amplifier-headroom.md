@@ -50,8 +50,22 @@ The drift at ss grew tenfold. Before, the swing at ss (125 C) was 3 to 43% too l
 The loop bench at tt on this circuit (`signoff sim signoff/ketzo.toml loop --corner tt -j 1 --out build/dev/bandtop/loop_tt_amp`, schematic and model) gave no figure. Its settling run on the fitted oscillator held (186 cycles, last 50 errors within 0.23 ps), but the operating point of the whole-transistor deck (op_b3_0p977.sp) fell back to the transient one as written and with gmin stepping, and the third variant, without the `.nodeset`, had not converged when the bench's 60 minutes ran out. Whether the wider amplifier makes that operating point harder was not tested, so the power row is not measured on this circuit. At ff, op_ff_band0_1200mv.sp (a copy of the vco bench's deck for band 0 at 1.2 V, as written) converged by source stepping in 15 s with the old amplifier and fell back with the new one. The same copy for band 7 at 0.8 V fell back with the old amplifier too, and the vco bench at ff took 1713 s of ngspice CPU time against 1782 s in the CI run of 5f5ae03.
 
 
-## Withdrawn
+## Withdrawn before the held start
 
-Attempt 2 is not in the design. The loop bench was run on it at tt, ss and ff with KLU on the whole deck's operating point (`signoff sim signoff/ketzo.toml loop --corner C -j 1 --out build/dev/f_loop_C` in a copy of the tree, schematic and model). At ss it held lock with one transistor run (step_error_pct 10.0%, 13.40 mW). At tt and ff the settling runs held (last 50 errors spanning 0.23 and 0.02 ps), but the whole-deck operating points (op_b3_0p977.sp and op_b2_1p003.sp) were still in ngspice's transient operating point after 15 and 14 minutes of CPU time, and the runs were stopped. With the first-cut amplifier the same fallback took 29 s at ff (doc/failures/loop-operating-point-klu.md). A copy of the tt deck with every node given a .nodeset from the first-cut amplifier's operating point also failed gmin and source stepping and fell back.
+Attempt 2 was first withdrawn. The loop bench was run on it at tt, ss and ff with KLU on the whole deck's operating point (`signoff sim signoff/ketzo.toml loop --corner C -j 1 --out build/dev/f_loop_C` in a copy of the tree, schematic and model). At ss it held lock with one transistor run (step_error_pct 10.0%, 13.40 mW). At tt and ff the settling runs held (last 50 errors spanning 0.23 and 0.02 ps), but the whole-deck operating points (op_b3_0p977.sp and op_b2_1p003.sp) were still in ngspice's transient operating point after 15 and 14 minutes of CPU time, and the runs were stopped. With the first-cut amplifier the same fallback took 29 s at ff (doc/failures/loop-operating-point-klu.md). A copy of the tt deck with every node given a .nodeset from the first-cut amplifier's operating point also failed gmin and source stepping and fell back.
 
-The amplifier stays at its first-cut sizes until the loop deck's operating point converges with the wider one, so phase_margin and servo_lag stay open at ss.
+## Back in the design
+
+Attempt 2 is back in circuits/ring_core.sp, because every transistor deck now starts from a held state (ring nodes at one switched state, converter latches, and no operating point of a free ring), which removed the fallbacks that withdrew it. The vco bench on the held start (`signoff sim signoff/ketzo.toml vco --corner C -j 1 --out build/dev/vco/C`, schematic, C each of tt, ss and ff) gave the figures below, with no operating point falling back at any corner. The tt and ff columns are from commit 90a2e32, and the ss column from 2791d3d, which changes only the deck's start (build/dev/vco/ss_held). The same ss bench on 90a2e32 gave a servo pole of 78.7 MHz and fine ratio 1.160.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| servo_pole_min_mhz (project: at least 60) | 94.1 | 78.8 | 90.9 |
+| fine_ratio_min | 1.237 | 1.160 | 1.313 |
+| fmin_mhz | 508.1 | 503.4 | 513.1 |
+| fmax_mhz | 1330.5 | 1121.6 | 1535.3 |
+| overlap_min_pct | 52.5 | 41.3 | 60.7 |
+| kvdd_mhz_per_v | 88.3 | 98.4 | 74.5 |
+| drift_ppm_per_k | 915.3 | 319.5 | 231.4 |
+
+servo_lag is met at every corner. The phase margin and the loop deck with this amplifier were not rerun here.
