@@ -25,7 +25,8 @@ vpreset lf_preset 0 0
 xpump up upb dn dnb vctrl lf_preset vmid en iref_cp vdd 0 chargepump
 xfilter vctrl 0 loopfilter
 
-.ic v(vctrl)=${vctrl} v(xfilter.vc1)=${vctrl}
+* held start
+${held}
 
 .option method=trap
 .control

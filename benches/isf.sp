@@ -78,19 +78,11 @@ xdutyload7 tap7 vdd 0 duty_det_load
 xdutyload8 tap8 vdd 0 duty_det_load
 xdutyload9 tap9 vdd 0 duty_det_load
 
-* start the ring off balance
-.ic v(o0p)=${vdd} v(o0n)=${low}
-
-* steer the operating point into the biased state
-* With the ten converters on the ring, gmin and source stepping fail at ff with mismatch, and
-* the transient fallback leaves the 25 us reference filter uncharged, so the ring never starts.
-.nodeset v(iref_ring)=0.7 v(vbn)=0.95 v(vmid)=1.0 v(vlow)=${low}
+* held start
+${held}
 
 .options klu
 .option method=trap
-* skip gmin stepping
-* It fails on this deck at ff and costs about a minute before source stepping, which converges.
-.option gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,9 +17,16 @@ xbias en fast iref_ring iref_cp vdd 0 bias_ref
 xcpdiode iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias and ring
-* The ring sits at its balanced operating point and only loads vbn and vpl here.
 xringbias vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
 xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vlow vdd 0 ring_core
+
+* ring nodes held at one switched state
+* .noise ignores .ic, so sources hold every cell switched, and the ring loads vbn and vpl as it
+* does while running. The replica and its servo stay free and drive vpl.
+${ring}
+
+* first guesses for the reference lines
+${guess}
 
 .control
 set wr_singlescale

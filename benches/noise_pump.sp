@@ -17,6 +17,9 @@ xbias en fast iref_ring iref_cp vdd 0 bias_ref
 xringbias biasctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
 vbiasctrl biasctrl 0 ${vctrl}
 
+* first guesses for the reference lines
+${guess}
+
 * pump with UP and DN both on, as through the reset pulse in lock
 vup up 0 ${vdd}
 vupb upb 0 0

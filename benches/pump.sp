@@ -23,6 +23,9 @@ xrb vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
 xcp up upb dn dnb vctrl lf_preset vmid en iref_cp vdd 0 chargepump
 vhold vctrl 0 ${vctrl}
 
+* first guesses for the reference lines
+${guess}
+
 .control
 op
 let up_current = i(vhold)

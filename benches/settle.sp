@@ -35,6 +35,13 @@ xfbdriver fb_source fb vdd_driver 0 loop_driver
 * preset the filter and the oscillator's state
 .ic v(vctrl)=${vstart} v(xlf.vc1)=${vstart} v(xosc.lagged)=${vstart} v(excess)=${excess}
 
+* PFD between edges, ref and fb low
+.ic v(xpfd.nup)=${vdd} v(xpfd.ndn)=${vdd} v(xpfd.rstb0)=${vdd} v(xpfd.u2)=${vdd} v(xpfd.d2)=${vdd} v(xpfd.anyb)=${vdd}
+.ic v(xpfd.xany.m)=${vdd} v(xpfd.xeu.n1)=${vdd} v(xpfd.xeu.a1)=${vdd} v(xpfd.xed.n1)=${vdd} v(xpfd.xed.a1)=${vdd} v(xpfd.xfa.qb)=${vdd}
+.ic v(xpfd.xfb.qb)=${vdd} v(xpfd.xfs.qb)=${vdd} v(xpfd.upi)=0 v(xpfd.dni)=0 v(xpfd.rst)=0 v(xpfd.u1)=0
+.ic v(xpfd.ub1)=0 v(xpfd.ub2)=0 v(xpfd.d1)=0 v(xpfd.db1)=0 v(xpfd.db2)=0 v(xpfd.any)=0
+.ic v(up)=0 v(dn)=0 v(upb)=${vdd} v(dnb)=${vdd}
+
 * The reference's breakpoints met a time point 1e-23 s away at ss and stopped the run, so
 * breakpoints closer than 0.1 ps are merged.
 .options klu method=trap minbreak=1e-13

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import held, measure, spice
 
 ROOT = spice.ROOT
 
@@ -44,9 +44,98 @@ class JitterError(measure.MeasureError):
     """An input of the estimate is missing, garbled or out of range."""
 
 
+# PFD between edges with ref and fb low: both edge stages precharged, reset and error flags cleared
+PFD_HIGH = ("nup", "ndn", "rstb0", "u2", "d2", "anyb", "xany.m", "xeu.n1", "xeu.a1", "xed.n1", "xed.a1",
+            "xfa.qb", "xfb.qb", "xfs.qb")
+PFD_LOW = ("upi", "dni", "rst", "u1", "ub1", "ub2", "d1", "db1", "db2", "any")
+
+# divider held in reset by en with its clock low
+# The TSPC output nodes x1, x2 and xfb float while ck is low, so they are held at the levels the
+# reset leaves: q1 high, q2 low and fb low.
+DIVIDER_HIGH = ("q1", "x2", "xfb", "xj0", "xj1", "xj2", "d1")
+DIVIDER_LOW = ("x1", "q2", "jck", "j0", "j1", "j2", "ck")
+
+
 def _deck(name, settings):
     template = string.Template((ROOT / "benches" / name).read_text())
     return template.substitute(settings)
+
+
+def pfd_waiting(vdd, prefix="xpfd.", outputs=("up", "dn", "upb", "dnb")):
+    """The PFD's nodes with both inputs low and no edge pending, and its outputs (up, dn, upb, dnb)."""
+    state = {prefix + name: vdd for name in PFD_HIGH} | {prefix + name: 0.0 for name in PFD_LOW}
+    for name, volts in zip(outputs, (0.0, 0.0, vdd, vdd)):
+        state[name] = volts
+    return state
+
+
+def divider_reset(vdd, prefix="xdivider.", output="fb"):
+    """The divider's nodes while en is low and its clock is low, with fb low."""
+    state = {prefix + name: vdd for name in DIVIDER_HIGH} | {prefix + name: 0.0 for name in DIVIDER_LOW}
+    state[output] = 0.0
+    return state
+
+
+def kicked_ring_start(vdd):
+    """.ic and .nodeset lines of the kicked ring's start, and the nodes they must hold.
+
+    The ring, its converters and their tap loads are held as in the oscillator deck, and the
+    reference lines get first guesses.
+    """
+    state = held.ring(vdd) | held.converters(vdd)
+    return held.lines(".ic", state) + "\n" + held.lines(".nodeset", held.bias_guess(vdd)), state
+
+
+def edges_start(vdd, vctrl):
+    """.ic lines of the divider, PFD, pump and filter deck, and the nodes they must hold."""
+    state = divider_reset(vdd) | pfd_waiting(vdd) | {"vctrl": vctrl, "xfilter.vc1": vctrl}
+    return held.lines(".ic", state), state
+
+
+def reference_guess(vdd, bias="xringbias", servo=True):
+    """.nodeset lines for the lines of bias_ref and ring_bias, and of the servo's vpl when servo is set."""
+    guess = held.bias_guess(vdd, bias=bias)
+    if not servo:
+        guess.pop("xring.vpl")
+    return held.lines(".nodeset", guess)
+
+
+def ring_sources(vdd):
+    """Voltage sources that hold the ten ring nodes at held.ring's switched state."""
+    return "\n".join(f"vheld{node[1:]} {node} 0 {volts:.6g}" for node, volts in held.ring(vdd).items())
+
+
+def require_sources(deck, nodes, name):
+    """Raise unless a voltage source from each node to ground holds it in the deck."""
+    driven = set()
+    for line in deck.splitlines():
+        fields = line.lower().split()
+        if len(fields) >= 4 and fields[0].startswith("v") and fields[2] == "0":
+            driven.add(fields[1])
+    missing = sorted(set(node.lower() for node in nodes) - driven)
+    if missing:
+        raise spice.SimulationError(f"{name}: no source holds {', '.join(missing[:4])}")
+
+
+def isf_deck(settings):
+    """The kicked ring's deck, refused unless its start is held."""
+    text = _deck("isf.sp", settings)
+    held.require(text, kicked_ring_start(float(settings["vdd"]))[1], "isf")
+    return text
+
+
+def edges_deck(settings):
+    """The divider, PFD, pump and filter deck, refused unless its start is held."""
+    text = _deck("edges.sp", settings)
+    held.require(text, edges_start(float(settings["vdd"]), float(settings["vctrl"]))[1], "edges")
+    return text
+
+
+def noise_bias_deck(settings):
+    """The control path's noise deck, refused unless sources hold the ring."""
+    text = _deck("noise_bias.sp", settings)
+    require_sources(text, held.ring(float(settings["vdd"])), "noise_bias")
+    return text
 
 
 def _base(vdd, temp, band):
@@ -329,9 +418,9 @@ def ring_kicks(folder, settings, f0):
     if wave.exists():
         wave.unlink()
     step = period / STEPS_PER_CYCLE
-    deck = _deck("isf.sp", settings | {
+    deck = isf_deck(settings | {
         "kicks": " ".join(points), "wave": wave, "step": f"{step:.4g}", "stop": f"{stop:.6g}",
-        "low": f"{float(settings['vdd']) - 0.45:.4g}"})
+        "held": kicked_ring_start(float(settings["vdd"]))[0]})
     print(f"isf: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC, alternating in sign, over {stop * 1e9:.0f} ns",
           flush=True)
     spice.run(deck, folder, "isf", minutes=30)
@@ -402,7 +491,9 @@ def control_noise(folder, base, vctrl):
     for wave in waves.values():
         if wave.exists():
             wave.unlink()
-    deck = _deck("noise_bias.sp", base | {"vctrl": f"{vctrl:.6f}", "vpl_wave": waves["vpl"], "vbn_wave": waves["vbn"]})
+    vdd = float(base["vdd"])
+    deck = noise_bias_deck(base | {"vctrl": f"{vctrl:.6f}", "vpl_wave": waves["vpl"], "vbn_wave": waves["vbn"],
+                                   "ring": ring_sources(vdd), "guess": reference_guess(vdd)})
     print("control path noise", flush=True)
     log = spice.run(deck, folder, "noise_bias", minutes=10)
     for name, share in largest_devices(log):
@@ -454,7 +545,8 @@ def pump_noise(folder, base, vctrl):
         if wave.exists():
             wave.unlink()
     deck = _deck("noise_pump.sp", base | {"vctrl": f"{vctrl:.6f}", "pump_wave": waves["pump"],
-                                          "filter_wave": waves["filter"]})
+                                          "filter_wave": waves["filter"],
+                                          "guess": reference_guess(float(base["vdd"]), servo=False)})
     print("pump and filter noise", flush=True)
     spice.run(deck, folder, "noise_pump", minutes=10)
     return {name: read_spectrum(wave) for name, wave in waves.items()}
@@ -469,8 +561,9 @@ def edge_figures(folder, base, vctrl, f0, fref):
     if wave.exists():
         wave.unlink()
     stop = 2e-9 + 3.2 * ref_period
-    deck = _deck("edges.sp", base | {
-        "vctrl": f"{vctrl:.6f}", "clock_edge": f"{clock_period / 10:.4g}", "clock_high": f"{clock_period * 0.4:.4g}",
+    deck = edges_deck(base | {
+        "vctrl": f"{vctrl:.6f}", "held": edges_start(vdd, round(vctrl, 6))[0],
+        "clock_edge": f"{clock_period / 10:.4g}", "clock_high": f"{clock_period * 0.4:.4g}",
         "clock_period": f"{clock_period:.6g}", "ref_delay": f"{2e-9 + ref_period / 2:.6g}",
         "ref_high": f"{ref_period / 2 - 100e-12:.6g}", "ref_period": f"{ref_period:.6g}",
         "step": f"{EDGE_STEP:.4g}", "stop": f"{stop:.6g}", "wave": wave})

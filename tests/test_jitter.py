@@ -1,12 +1,13 @@
 """Jitter estimate tests."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ketzo import jitter, model
+from ketzo import held, jitter, model, spice
 from ketzo.jitter import JitterError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -291,3 +292,113 @@ def test_low_frequency_gain_refuses_a_slope_or_too_few_points():
         jitter.low_frequency_gain(frequency, 0.2 / np.sqrt(1 + (frequency / 2e3) ** 2))
     with pytest.raises(JitterError):
         jitter.low_frequency_gain(frequency[20:], np.full(31, 0.2))
+
+
+# Held starts of the estimate's decks
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    for name in ("header", "netlist"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text("* stand-in\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(path))
+    return tmp_path
+
+
+def base_settings(vdd=1.8):
+    return jitter._base(vdd, 27.0, 3) | {"vctrl": "1.000000"}
+
+
+def test_kicked_ring_deck_holds_its_start(signoff_files):
+    lines, state = jitter.kicked_ring_start(1.8)
+    text = jitter.isf_deck(base_settings() | {"kicks": "0 0", "wave": "isf.txt", "step": "6e-12", "stop": "5e-8",
+                                              "held": lines})
+    assert held.held_nodes(text) >= set(held.ring(1.8)) | {"xconv7.z1b", "xdivload9.mid"}
+    assert "uic" not in text.lower()
+    assert re.search(r"^\.nodeset .*v\(vbn\)=0\.95", text, re.M)
+
+
+def test_kicked_ring_deck_without_held_start_fails(signoff_files):
+    settings = base_settings() | {"kicks": "0 0", "wave": "isf.txt", "step": "6e-12", "stop": "5e-8",
+                                  "held": "* nothing held"}
+    with pytest.raises(spice.SimulationError, match="does not hold"):
+        jitter.isf_deck(settings)
+
+    # a ring held without its converters is refused too
+    settings["held"] = held.lines(".ic", held.ring(1.8))
+    with pytest.raises(spice.SimulationError, match="ph0, ph1, ph2, ph3 and 96 more"):
+        jitter.isf_deck(settings)
+
+
+def edges_settings(held_lines):
+    return base_settings(1.89) | {"held": held_lines, "clock_edge": "1.25e-10", "clock_high": "5e-10",
+                                  "clock_period": "1.25e-9", "ref_delay": "1.2e-8", "ref_high": "9.9e-9",
+                                  "ref_period": "2e-8", "step": "5e-12", "stop": "6.6e-8", "wave": "edges.txt"}
+
+
+def test_edges_deck_holds_divider_pfd_and_filter(signoff_files):
+    lines, state = jitter.edges_start(1.89, 1.0)
+    text = jitter.edges_deck(edges_settings(lines))
+    nodes = held.held_nodes(text)
+    assert {"xdivider.xfb", "xdivider.x1", "xpfd.xeu.n1", "xpfd.xed.n1", "vctrl", "xfilter.vc1"} <= nodes
+    assert state["vctrl"] == state["xfilter.vc1"] == 1.0
+
+
+def test_edges_deck_without_held_start_fails(signoff_files):
+    with pytest.raises(spice.SimulationError, match="does not hold"):
+        jitter.edges_deck(edges_settings("* nothing held"))
+
+    # C1 and C2 alone are not a held start
+    with pytest.raises(spice.SimulationError, match="dn, dnb, fb, up and 39 more"):
+        jitter.edges_deck(edges_settings(".ic v(vctrl)=1 v(xfilter.vc1)=1"))
+
+
+def test_pfd_waits_for_both_edges():
+    state = jitter.pfd_waiting(1.8)
+    for edge, latch, output in (("xeu", "nup", "upi"), ("xed", "ndn", "dni")):
+        assert state[f"xpfd.{edge}.n1"] == state[f"xpfd.{edge}.a1"] == 1.8
+        assert state[f"xpfd.{latch}"] == 1.8 and state[f"xpfd.{output}"] == 0.0
+    assert state["up"] == state["dn"] == 0.0 and state["upb"] == state["dnb"] == 1.8
+    assert state["xpfd.rst"] == 0.0 and state["xpfd.rstb0"] == 1.8
+    # every error flag reads low
+    assert all(state[f"xpfd.{flag}.qb"] == 1.8 for flag in ("xfa", "xfb", "xfs"))
+
+
+def test_divider_reset_holds_fb_low():
+    state = jitter.divider_reset(1.71)
+    assert state["fb"] == 0.0 and state["xdivider.xfb"] == 1.71
+    # each TSPC output and its inverter disagree
+    assert state["xdivider.x1"] != state["xdivider.q1"]
+    assert state["xdivider.x2"] != state["xdivider.q2"]
+    for stage in range(3):
+        assert state[f"xdivider.xj{stage}"] == 1.71 and state[f"xdivider.j{stage}"] == 0.0
+
+
+def bias_noise_settings(ring):
+    return base_settings() | {"vpl_wave": "vpl.txt", "vbn_wave": "vbn.txt", "ring": ring,
+                              "guess": jitter.reference_guess(1.8)}
+
+
+def test_bias_noise_deck_holds_the_ring_by_sources(signoff_files):
+    text = jitter.noise_bias_deck(bias_noise_settings(jitter.ring_sources(1.8)))
+    assert re.search(r"^vheld4p o4p 0 1\.35$", text, re.M)
+    assert re.search(r"^vheld0p o0p 0 1\.8$", text, re.M)
+    # the servo stays free
+    assert "v(xring.vpl)=0.55" in text and not re.search(r"^v\w* xring\.vpl ", text, re.M)
+
+
+def test_bias_noise_deck_without_held_ring_fails(signoff_files):
+    with pytest.raises(spice.SimulationError, match="no source holds o0n, o0p"):
+        jitter.noise_bias_deck(bias_noise_settings("* ring free"))
+    one_short = "\n".join(line for line in jitter.ring_sources(1.8).splitlines() if " o3n " not in line)
+    with pytest.raises(spice.SimulationError, match="o3n"):
+        jitter.noise_bias_deck(bias_noise_settings(one_short))
+    # an .ic does nothing in .noise, so it does not count
+    with pytest.raises(spice.SimulationError, match="no source holds"):
+        jitter.noise_bias_deck(bias_noise_settings(held.lines(".ic", held.ring(1.8))))
+
+
+def test_reference_guess_without_the_servo():
+    assert "xring.vpl" in jitter.reference_guess(1.8)
+    lines = jitter.reference_guess(1.71, bias="xrb", servo=False)
+    assert "xring.vpl" not in lines and "v(xrb.vtop)=0.8" in lines and "v(vlow)=1.26" in lines

@@ -1,11 +1,12 @@
 """Loop model tests"""
 
 import math
+import string
 
 import numpy as np
 import pytest
 
-from ketzo import model
+from ketzo import held, jitter, model, spice
 from ketzo.model import Filter, Loop, ModelError, Oscillator, Pump, State
 
 POINTS = (0.8, 1.0, 1.2)
@@ -294,3 +295,29 @@ def test_step_garbled():
         model.step_response(first_cut(), State(float("nan"), 1.0, 1.0, 0.0), 1e-9, 10)
     with pytest.raises(ModelError):
         model.step_response(first_cut(), State(0.0, 1.0, 1.0, 0.0), 25e-9, 10)
+
+
+# Held start of the settling run's deck
+
+def settle_deck(text=None):
+    template = text if text is not None else (spice.ROOT / "benches" / "settle.sp").read_text()
+    settings = {"header": "h.spice", "netlist": "n.spice", "root": spice.ROOT, "vdd": "1.71", "behavioural": "",
+                "ref_delay": "5.975e-9", "ref_high": "9.95e-9", "ref_period": "2e-8", "f0": "8e8", "f1": "5e8",
+                "f2": "0", "fnom": "8e8", "vmid": "1", "tau": "2e-9", "ratio": 16, "vstart": "0.98",
+                "excess": "-4", "step": "2e-11", "stop": "3.7e-6", "wave": "settle.data",
+                "band0": "0", "band1": "1.71", "band2": "0"}
+    return string.Template(template).substitute(settings)
+
+
+def test_settling_deck_holds_the_pfd_and_filter():
+    state = jitter.pfd_waiting(1.71) | {"vctrl": 0.98, "xlf.vc1": 0.98}
+    text = settle_deck()
+    held.require(text, state, "settle")
+    assert "v(xpfd.xed.n1)=1.71" in text and "v(upb)=1.71" in text
+
+
+def test_settling_deck_without_the_pfd_fails():
+    template = (spice.ROOT / "benches" / "settle.sp").read_text()
+    bare = "\n".join(line for line in template.splitlines() if "xpfd" not in line)
+    with pytest.raises(spice.SimulationError, match="does not hold"):
+        held.require(settle_deck(bare), jitter.pfd_waiting(1.71), "settle")

@@ -13,7 +13,7 @@ import numpy as np
 
 from . import command, vco
 from .loop import Bench
-from .. import lock, measure, model, spice
+from .. import held, lock, measure, model, spice
 
 ROOT = spice.ROOT
 TARGET_HZ = 800e6
@@ -130,8 +130,10 @@ def servo_pole(folder, band, vctrl, vdd, temp):
 
 
 def pump_currents(folder, vdd):
+    guess = held.bias_guess(vdd, bias="xrb")
+    guess.pop("xring.vpl")
     text = template("pump.sp", {"header": spice.header(), "netlist": spice.netlist(), "vdd": f"{vdd:g}",
-                                "vctrl": f"{model.VMID:g}"})
+                                "vctrl": f"{model.VMID:g}", "guess": held.lines(".nodeset", guess)})
     found = spice.measures(spice.run(text, folder, "pump", minutes=10))
     missing = {"up_current", "down_current"} - set(found)
     if missing:

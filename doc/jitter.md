@@ -6,7 +6,7 @@ The model bench calls the estimate at each corner and holds the specification's 
 
 ## Ring
 
-The ring runs at the lock point (the loop's band, and vctrl solved from the fitted oscillator for n fref) with its bias, its ten converters and every tap load, as in the oscillator bench. After ten cycles of start-up, 30 triangular kicks of 2 fC and 10 ps are injected into o0p, one every three cycles, each a thirtieth of a cycle later in phase than the one before. A kick of 2 fC is a few percent of the node's charge swing, so the shift it leaves is linear in the charge. The kicks alternate in sign, so that their shifts do not add up to a ramp that the fit could mistake for a small error in the period. The transient uses 200 steps a cycle.
+The ring runs at the lock point (the loop's band, and vctrl solved from the fitted oscillator for n fref) with its bias, its ten converters and every tap load, as in the oscillator bench. It starts from the oscillator deck's held state: `.ic` (without `uic`) holds the ten ring nodes at one switched state and every converter and tap load at the levels that state gives, and `.nodeset` gives the reference lines a first guess. The deck is refused unless every one of those nodes is held. After ten cycles of start-up, 30 triangular kicks of 2 fC and 10 ps are injected into o0p, one every three cycles, each a thirtieth of a cycle later in phase than the one before. A kick of 2 fC is a few percent of the node's charge swing, so the shift it leaves is linear in the charge. The kicks alternate in sign, so that their shifts do not add up to a ramp that the fit could mistake for a small error in the period. The transient uses 200 steps a cycle.
 
 The differential zero crossings of all five stages, rising and falling, are fitted together by least squares. Each of the ten edge classes has its own offset, all share one period and a slow drift, and every kick adds a step to the edges after it. The drift is a sum of Legendre polynomials up to the seventh order in time, because the filtered bias lines still move the ring's phase by a few ps over the run. Edges from a twentieth of a cycle before a kick to 1.5 cycles after it are left out, so that only the settled phase shift is kept. The phase of a kick is counted from the last rising crossing of stage 0 before it. The sensitivity per unit charge is then
 
@@ -26,13 +26,13 @@ where ck is the k-th Fourier coefficient of Γ(φ) times the noise density at ph
 
 | Source | What is simulated | How it reaches the output phase |
 |---|---|---|
-| Control path (ring_bias, bias_ref, replica and servo) | .noise at vpl with the ring at its balanced operating point, divided by the low-frequency gain from vctrl to vpl | times Kvco, over f², then the error transfer |
+| Control path (ring_bias, bias_ref, replica and servo) | .noise at vpl with the ten ring nodes held by sources in one switched state, divided by the low-frequency gain from vctrl to vpl | times Kvco, over f², then the error transfer |
 | Pump with its bias | .noise with UP and DN both on, referred to a test current into vctrl, held by a noiseless resistor | times the share of a reference cycle in which UP and DN overlap, then the pump transfer |
 | Loop filter (R1) | .noise of the loopfilter cell, referred to a test current into vctrl | the pump transfer |
 | Divider | rms output voltage noise of its output stage (divider_inv2, loaded by the PFD) at its switching point, over the fb slope | white time noise at fref, then the reference transfer |
 | Reference | nothing, an assumed floor of -140 dBc/Hz at 50 MHz | the reference transfer, which includes N |
 
-The control-path deck also lists the devices with the largest share of the noise at vpl at 1 MHz in the progress lines, so that you can see where the noise comes from. The overlap of UP and DN and the fb slope come from one transient of the divider at N = 16, the PFD, the pump and the filter, clocked at the lock frequency through 200 Ohm. The control path is read at vpl because the replica servo turns every change of the tail current into a change of vpl. The noise at vpl is divided by the gain from vctrl to vpl below 10 kHz, not by the gain at each offset. That gain falls above a few MHz, but the ring follows vpl directly, so dividing by the falling gain would overstate the noise at high offsets. The estimate refuses a gain that is not flat within 5% below 10 kHz. The same reading at vbn is printed for comparison (control_vbn_dbc_1mhz). The PFD's own device noise is not in the estimate.
+`.noise` ignores `.ic`, so the control-path deck holds the ring by construction. A voltage source on each ring node puts every cell in the switched state of the kicked run, and the ring loads vbn and vpl as it does while running. The replica and its servo amplifier stay free, so their noise reaches vpl. The deck is refused unless a source holds each of the ten nodes. The divider and PFD transient starts with the divider in reset and its floating TSPC outputs at the levels the reset leaves (fb low), the PFD between edges with both edge stages precharged and its flags low, and C1 and C2 at the lock voltage. The control-path deck also lists the devices with the largest share of the noise at vpl at 1 MHz in the progress lines, so that you can see where the noise comes from. The overlap of UP and DN and the fb slope come from one transient of the divider at N = 16, the PFD, the pump and the filter, clocked at the lock frequency through 200 Ohm. The control path is read at vpl because the replica servo turns every change of the tail current into a change of vpl. The noise at vpl is divided by the gain from vctrl to vpl below 10 kHz, not by the gain at each offset. That gain falls above a few MHz, but the ring follows vpl directly, so dividing by the falling gain would overstate the noise at high offsets. The estimate refuses a gain that is not flat within 5% below 10 kHz. The same reading at vbn is printed for comparison (control_vbn_dbc_1mhz). The PFD's own device noise is not in the estimate.
 
 The transfers are the model's `error_transfer`, `pump_transfer` and `reference_transfer` at the lock point. Sources are summed in power.
 
