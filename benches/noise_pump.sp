@@ -28,9 +28,10 @@ vdnb dnb 0 0
 xpump up upb dn dnb vctrl lf_preset vmid en iref_cp vdd 0 chargepump
 
 * hold vctrl at the lock point
-* The hold resistor is noiseless, so the noise referred to the probe is the pump's alone.
+* The hold resistor is noiseless, so the noise referred to the probe is the pump's alone, whatever
+* its value. It is low so that the net current of UP and DN moves vctrl by under a millivolt.
 vhold hold 0 ${vctrl}
-rhold hold vctrl 1meg noisy=0
+rhold hold vctrl 1k noisy=0
 cfilter vctrl 0 30p
 iprobe 0 vctrl dc 0 ac 1
 
