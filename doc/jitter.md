@@ -55,25 +55,27 @@ It writes its decks, logs and spectra into the folder, and phase_noise.png with 
 
 ## Results
 
-The figures below come from a private command bench that calls the estimate at one corner, not from the model bench. It finds the band for 800 MHz from three short unkicked runs of the ISF deck at that corner, fits the oscillator through them, and uses first-cut values for the rest of the loop (pump 20 uA, R1 17 kOhm, C1 30 pF, C2 0.75 pF, servo pole 200 MHz), so the loop shaping is not the fitted one. Each column was run with `signoff sim build/dev/jitter/ketzo.toml jitter --corner CORNER --out build/dev/jitter/runs/RUN` on the circuits in the tree at the time (schematic, estimate by the model).
+The figures below come from the model bench with every transistor deck on its held start, one column a corner, each run with `signoff sim signoff/ketzo.toml model --corner CORNER -j 1 --out build/dev/model/RUN` on commit 993f80a (runs tt2, ss and ff, schematic, estimate by the model). The loop shaping is the one the same run fitted.
 
-| Figure | tt (run tt8) | ss (run ss8) | ff |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock point | band 4, 0.819 V | band 5, 0.803 V | not run |
-| Kvco (MHz/V) | 665.1 | 432.3 | |
-| Γ rms, dc (rad/C) | 4.22e12, 1.44e12 | 3.21e12, 1.07e12 | |
-| Free-running ring at 1 MHz (dBc/Hz) | -92.4 | -94.8 | |
-| Ring (ps) | 5.43 | 5.43 | |
-| Control path (ps) | 30.37 | 24.22 | |
-| Pump (ps) | 1.04 | 1.02 | |
-| Filter R1 (ps) | 1.84 | 1.61 | |
-| Reference, assumed (ps) | 0.92 | 0.76 | |
-| Divider (ps) | 0.07 | 0.10 | |
-| Total (ps) | 30.9 | 24.9 | |
+| Lock point | band 3, 0.978 V | band 4, 0.979 V | band 2, 1.004 V |
+| Kvco (MHz/V) | 538.2 | 362.0 | 703.7 |
+| Γ rms, dc (rad/C) | 4.20e12, 1.49e12 | 3.24e12, 0.84e12 | 5.23e12, 1.77e12 |
+| Free-running ring at 1 MHz (dBc/Hz) | -91.9 | -95.6 | -91.5 |
+| Ring (ps) | 6.70 | 5.14 | 6.52 |
+| Control path (ps) | 41.12 | 32.41 | 49.42 |
+| Pump (ps) | 1.03 | 1.00 | 1.01 |
+| Filter R1 (ps) | 1.69 | 1.56 | 1.71 |
+| Reference, assumed (ps) | 0.83 | 0.75 | 0.88 |
+| Divider (ps) | 0.07 | 0.09 | 0.05 |
+| Total (ps) | 41.7 | 32.9 | 49.9 |
 
-The total misses the specification's 12 ps at both corners. The control path dominates, and within it the replica's tail (xring.xreptail) carries 63% of the noise power at vpl at 1 MHz at tt and 56% at ss, through its flicker noise. The ring meets the plan's -93 dBc/Hz at 1 MHz at ss and misses it by 0.6 dB at tt. The kicked transient takes most of the time. It took 3.8 minutes at tt on a lightly loaded machine (run tt5) and 8.8 minutes in run tt8, when the machine was shared by many simulations.
+The total misses the specification's 12 ps at every corner. The control path dominates, and within it the replica's tail (xring.xreptail) carries 67% of the noise power at vpl at 1 MHz at tt, 60% at ss and 70% at ff, through its flicker noise. The ring meets the plan's -93 dBc/Hz at 1 MHz at ss and misses it by 1.1 dB at tt and 1.5 dB at ff.
 
-At ff the estimate was not run. In `signoff sim build/dev/jitter/ketzo.toml jitter --corner ff --out build/dev/jitter/runs/ff8`, the first 16 ns unkicked run of the ISF deck (band 2, 1.0 V) had used 11 minutes of CPU time without finishing and was stopped. A 1 ns copy of that deck, run alone in ngspice on the same ff header, failed gmin and source stepping and was still in its transient operating point after 5 minutes. The same copy without the ten converters converged at once with dynamic gmin stepping, so the converters set the cost at ff.
+Holding the ring by sources leaves the control path as it was. At tt in band 3 at 0.978 V, the noise at vpl at 1 MHz was 80.044 nV/rtHz with the ring held and 80.044 nV/rtHz from the earlier deck that solved the free ring at its balanced point (both run alone in ngspice on the tt header, schematic), and the held deck's operating point needed no stepping where the earlier one needed gmin stepping three times.
+
+The kicks fit less cleanly than on the earlier ring. The residual of the Fourier fit was 31.5%, 49.5% and 24.3% of the rms at tt, ss and ff, and a shift of either sign of -0.27, +0.18 and +0.16 ps a kick remained. The start does not cause it. The same kicked deck at tt with the earlier start (only o0p and o0n given an .ic, run alone through `ketzo.jitter.ring_kicks`, build/dev/model/isfcmp/tt_old) gave a residual of 22.7%, a shift of either sign of -0.10 ps, and Γ within 0.5% in rms and 2.4% in dc of the held run.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 

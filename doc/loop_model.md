@@ -77,6 +77,16 @@ You give it a table of oscillators by temperature. `over_temperature(oscillator,
 | worst_case | the case nearest a window edge, with its band and the voltage reached |
 | cases | each calibration with its band, vctrl extremes and least phase margin at them |
 
+The ramp's results at the three corners came from the model bench runs tt2, ss and ff (`signoff sim signoff/ketzo.toml model --corner CORNER -j 1 --out build/dev/model/RUN` on commit 993f80a, model on schematic measurements). Each row is the case nearest a window edge.
+
+| Corner | Drift to the far end(s) | Calibration | vctrl reached | Margin to the window |
+|---|---|---|---|---|
+| tt | -6.16% at -40 C, +0.13% at 125 C | -40 C, band 3 at 1.081 V | 1.081 V | 119 mV |
+| ss | -5.28% at -40 C | -40 C, band 5 at 0.908 V | 0.805 V at 125 C | 5 mV |
+| ff | +3.83% at 125 C | -40 C, band 2 at 1.004 V | 0.963 V at 125 C | 163 mV |
+
+The ramp holds at every corner, but only by 5 mV at ss. There the drift puts 800 MHz near the middle of bands 4 and 5 at -40 C (765.0 and 834.4 MHz at 1.0 V), so calibration takes band 5 by 0.7 MHz. Warmed to 125 C, band 5 must run at 0.908 of its 1.0 V frequency, and at 0.8 V it runs at 0.905 of it (797.6 against 880.9 MHz). Half a band step and the whole drift from -40 to 125 C must fit inside the fine range below vmid, and at ss they leave 0.3% of frequency. An earlier ss run of the same circuit measured band 5 at 800.2 MHz at 0.8 V and failed the ramp by 0.5 mV (doc/failures/ring-servo-amplifier-headroom.md).
+
 ## Figures with the first-cut values
 
 The figures below come from the model with the plan's first-cut values (Icp 20 uA, R1 17 kOhm, C1 30 pF, C2 0.75 pF, Kvco / f 0.75 per V at 800 MHz, N = 16). They are not measured figures. You print them with `python3 -m pytest -q -s tests/test_model.py -k first_cut`.
