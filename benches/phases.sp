@@ -75,18 +75,10 @@ xdutyload7 tap7 vdd 0 duty_det_load
 xdutyload8 tap8 vdd 0 duty_det_load
 xdutyload9 tap9 vdd 0 duty_det_load
 
-* kick one stage so the ring never sits at its balanced point
-.ic v(o0p)=${vdd} v(o0n)=${low}
-
-* steer the operating point into the biased state
-* With the ten converters on the ring, gmin and source stepping fail at ff with mismatch, and
-* the transient fallback leaves the 25 us reference filter uncharged, so the ring never starts.
-.nodeset v(iref_ring)=0.7 v(vbn)=0.95 v(vmid)=1.0 v(vlow)=${low}
+* held start
+${held}
 
 .option method=trap
-* keep gmin stepping
-* Source stepping fails on this deck at tt, and the transient fallback leaves the ring off. At ff
-* gmin stepping fails instead, in about 13 s, and source stepping then converges.
 .options klu
 .control
 set wr_singlescale

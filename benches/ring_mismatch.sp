@@ -62,8 +62,29 @@ xdutyload7 tap7 vdd 0 duty_det_load
 xdutyload8 tap8 vdd 0 duty_det_load
 xdutyload9 tap9 vdd 0 duty_det_load
 
-* kick one stage so the ring never sits at its balanced point
-.ic v(o0p)={vdd} v(o0n)={vdd-0.45}
+* held start, as mismatch_held() in ketzo/benches/phases.py writes it
+.ic v(o0p)={vdd} v(o0n)={vdd-0.45} v(o1p)={vdd} v(o1n)={vdd-0.45} v(o2p)={vdd} v(o2n)={vdd-0.45}
+.ic v(o3p)={vdd} v(o3n)={vdd-0.45} v(o4p)={vdd-0.45} v(o4n)={vdd} v(xconv0.xn)={vdd-0.8} v(xconv0.xp)={vdd-0.3}
+.ic v(xconv0.z1)={vdd} v(xconv0.z1b)=0 v(xconv0.z2)=0 v(xconv0.z2b)={vdd} v(ph0)={vdd} v(tap0)={vdd}
+.ic v(xdivload0.mid)=0 v(xdutyload0.a)=0 v(xconv1.xn)={vdd-0.8} v(xconv1.xp)={vdd-0.3} v(xconv1.z1)={vdd} v(xconv1.z1b)=0
+.ic v(xconv1.z2)=0 v(xconv1.z2b)={vdd} v(ph1)={vdd} v(tap1)={vdd} v(xdivload1.mid)=0 v(xdutyload1.a)=0
+.ic v(xconv2.xn)={vdd-0.8} v(xconv2.xp)={vdd-0.3} v(xconv2.z1)={vdd} v(xconv2.z1b)=0 v(xconv2.z2)=0 v(xconv2.z2b)={vdd}
+.ic v(ph2)={vdd} v(tap2)={vdd} v(xdivload2.mid)=0 v(xdutyload2.a)=0 v(xconv3.xn)={vdd-0.8} v(xconv3.xp)={vdd-0.3}
+.ic v(xconv3.z1)={vdd} v(xconv3.z1b)=0 v(xconv3.z2)=0 v(xconv3.z2b)={vdd} v(ph3)={vdd} v(tap3)={vdd}
+.ic v(xdivload3.mid)=0 v(xdutyload3.a)=0 v(xconv4.xn)={vdd-0.3} v(xconv4.xp)={vdd-0.8} v(xconv4.z1)=0 v(xconv4.z1b)={vdd}
+.ic v(xconv4.z2)={vdd} v(xconv4.z2b)=0 v(ph4)=0 v(tap4)=0 v(xdivload4.mid)={vdd} v(xdutyload4.a)={vdd}
+.ic v(xconv5.xn)={vdd-0.3} v(xconv5.xp)={vdd-0.8} v(xconv5.z1)=0 v(xconv5.z1b)={vdd} v(xconv5.z2)={vdd} v(xconv5.z2b)=0
+.ic v(ph5)=0 v(tap5)=0 v(xdivload5.mid)={vdd} v(xdutyload5.a)={vdd} v(xconv6.xn)={vdd-0.3} v(xconv6.xp)={vdd-0.8}
+.ic v(xconv6.z1)=0 v(xconv6.z1b)={vdd} v(xconv6.z2)={vdd} v(xconv6.z2b)=0 v(ph6)=0 v(tap6)=0
+.ic v(xdivload6.mid)={vdd} v(xdutyload6.a)={vdd} v(xconv7.xn)={vdd-0.3} v(xconv7.xp)={vdd-0.8} v(xconv7.z1)=0 v(xconv7.z1b)={vdd}
+.ic v(xconv7.z2)={vdd} v(xconv7.z2b)=0 v(ph7)=0 v(tap7)=0 v(xdivload7.mid)={vdd} v(xdutyload7.a)={vdd}
+.ic v(xconv8.xn)={vdd-0.3} v(xconv8.xp)={vdd-0.8} v(xconv8.z1)=0 v(xconv8.z1b)={vdd} v(xconv8.z2)={vdd} v(xconv8.z2b)=0
+.ic v(ph8)=0 v(tap8)=0 v(xdivload8.mid)={vdd} v(xdutyload8.a)={vdd} v(xconv9.xn)={vdd-0.8} v(xconv9.xp)={vdd-0.3}
+.ic v(xconv9.z1)={vdd} v(xconv9.z1b)=0 v(xconv9.z2)=0 v(xconv9.z2b)={vdd} v(ph9)={vdd} v(tap9)={vdd}
+.ic v(xdivload9.mid)=0 v(xdutyload9.a)=0
+.nodeset v(xbias.vnb)=0.8 v(xbias.vpb)={vdd-1.25} v(xbias.vpbf)={vdd-1.25} v(xbias.vpc)={vdd-1.45} v(xbias.vnc)=1.05 v(iref_ring)=0.66
+.nodeset v(vbn)=0.95 v(vmid)=1 v(vlow)={vdd-0.45} v(xringbias.vtop)=0.8 v(xringbias.vcp)={vdd-1.3} v(xring.vpl)=0.55
+
 .options klu
 .tran 10p 22n
 

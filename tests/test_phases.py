@@ -1,5 +1,6 @@
 """Tests of the phase spacing and duty measurements"""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -245,3 +246,88 @@ def test_every_corner_starts_inside_the_window():
         assert 0 <= band <= 7
         assert WINDOW[0] <= vctrl <= WINDOW[1]
         assert 0.2 < GAIN[corner] < 1.5
+
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    for name in ("header", "netlist"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text("* stand-in\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(path))
+    return tmp_path
+
+
+def test_phases_deck_holds_its_start(signoff_files):
+    print("phases deck at ff, band 2, 1.008 V")
+    from ketzo import held
+    from ketzo.benches.phases import checked_deck, point_settings
+    settings = point_settings(signoff_files / "try0.txt", 2, 1.008, 1.89, -40)
+    text = checked_deck("phases.sp", settings, "try0")
+    nodes = held.held_nodes(text)
+    assert nodes >= set(held.ring(1.89)) | {"xconv7.z1b", "xconv0.xn", "tap9", "xdutyload4.a"}
+    assert "v(o0p)=1.89" in text and "v(o4p)=1.44" in text
+    assert re.search(r"^\.nodeset .*v\(vbn\)=0\.95", text, re.M)
+    assert not re.search(r"\buic\b", text, re.I)
+    assert "${" not in text
+
+
+def test_phases_deck_without_held_start_fails(signoff_files):
+    print("phases deck with its held start left out, then with uic")
+    from ketzo import spice
+    from ketzo.benches.phases import checked_deck, point_settings
+    settings = point_settings(signoff_files / "try0.txt", 2, 1.008, 1.89, -40)
+    with pytest.raises(spice.SimulationError, match="does not hold"):
+        checked_deck("phases.sp", settings | {"held": "* nothing held"}, "try0")
+    kicked = settings | {"held": ".ic v(o0p)=1.89 v(o0n)=1.44"}
+    with pytest.raises(spice.SimulationError, match="does not hold"):
+        checked_deck("phases.sp", kicked, "try0")
+    with pytest.raises(spice.SimulationError, match="uic"):
+        checked_deck("phases.sp", settings | {"step": "10p uic"}, "try0")
+
+
+def filled(text, vdd):
+    """A signoff deck's {vdd} expressions worked out at one supply."""
+    return re.sub(r"\{vdd(?:-([0-9.]+))?\}", lambda match: f"{vdd - float(match[1] or 0):.6g}", text)
+
+
+def levels(text, keyword):
+    """{node: volts} of a deck's lines that begin with keyword."""
+    found = {}
+    for line in text.splitlines():
+        if line.split(" ", 1)[0] == keyword:
+            found.update((node, float(volts)) for node, volts in re.findall(r"v\(([^)]+)\)=([-+0-9.e]+)", line))
+    return found
+
+
+def test_mismatch_deck_holds_the_bench_start():
+    print("ring_mismatch.sp against the phases deck's held start at 1.71 and 1.89 V")
+    from ketzo import held
+    from ketzo.benches.phases import held_state, mismatch_held
+    deck = (Path(__file__).parent.parent / "benches" / "ring_mismatch.sp").read_text()
+    assert mismatch_held() in deck
+    for vdd in (1.71, 1.89):
+        text = filled(deck, vdd)
+        held.require(text, held_state(vdd)[1], "ring_mismatch")
+        assert levels(text, ".ic") == pytest.approx(held_state(vdd)[1], abs=1e-9)
+        assert levels(text, ".nodeset") == pytest.approx(held.bias_guess(vdd), abs=1e-9)
+    assert levels(filled(deck, 1.71), ".ic")["o4p"] == pytest.approx(1.26)
+    assert levels(filled(deck, 1.89), ".ic")["xconv4.xp"] == pytest.approx(1.09)
+
+
+def test_mismatch_deck_without_held_start_fails():
+    print("ring_mismatch.sp with its .ic lines left out")
+    from ketzo import held, spice
+    from ketzo.benches.phases import held_state
+    deck = (Path(__file__).parent.parent / "benches" / "ring_mismatch.sp").read_text()
+    bare = "\n".join(line for line in filled(deck, 1.8).splitlines() if not line.startswith(".ic"))
+    with pytest.raises(spice.SimulationError, match="does not hold"):
+        held.require(bare, held_state(1.8)[1], "ring_mismatch")
+
+
+def test_mismatch_held_refuses_a_level_that_scales(monkeypatch):
+    print("a guess at half of vdd")
+    from ketzo import held
+    from ketzo.benches.phases import mismatch_held
+    monkeypatch.setattr(held, "bias_guess", lambda vdd: {"vmid": vdd / 2})
+    with pytest.raises(ValueError, match="vmid"):
+        mismatch_held()

@@ -5,7 +5,7 @@ import os
 import string
 
 from . import command
-from .. import measure, phases, spice
+from .. import held, measure, phases, spice
 
 ROOT = spice.ROOT
 TARGET = 800e6
@@ -27,21 +27,65 @@ START = {"tt": (3, 0.987), "ss": (4, 1.027), "ff": (2, 1.008)}
 GAIN = {"tt": 0.64, "ss": 0.38, "ff": 0.83}
 
 
-def run_point(template, folder, name, band, vctrl, vdd, temp, extra=None, cycles=CYCLES):
-    """One transient of a ring deck template at a band and control voltage, read back."""
-    wave = folder / f"{name}.txt"
+def held_state(vdd):
+    """.ic and .nodeset lines of a ring deck's start, and the nodes that must be held.
+
+    The ring sits at one switched state and every converter, with its tap loads, at the levels that
+    state gives. The reference lines get first guesses only.
+    """
+    state = held.ring(vdd) | held.converters(vdd)
+    text = held.lines(".ic", state) + "\n" + held.lines(".nodeset", held.bias_guess(vdd))
+    return text, state
+
+
+def mismatch_held():
+    """.ic and .nodeset lines of benches/ring_mismatch.sp, with {vdd} left for signoff to fill.
+
+    Every held level either follows vdd or stays put, which two supplies tell apart.
+    """
+    low, high = 1.8, 1.9
+    blocks = []
+    for keyword, state in ((".ic", lambda vdd: held_state(vdd)[1]), (".nodeset", held.bias_guess)):
+        first, second = state(low), state(high)
+        items = []
+        for node, volts in first.items():
+            if abs(second[node] - volts - (high - low)) < 1e-9:
+                below = round(low - volts, 4)
+                items.append(f"v({node})={{vdd-{below:g}}}" if below else f"v({node})={{vdd}}")
+            elif abs(second[node] - volts) < 1e-9:
+                items.append(f"v({node})={volts:g}")
+            else:
+                raise ValueError(f"{node} neither follows vdd nor stays put")
+        blocks += [f"{keyword} " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+    return "\n".join(blocks)
+
+
+def point_settings(wave, band, vctrl, vdd, temp, cycles=CYCLES):
     settings = {
         "header": spice.header(), "netlist": spice.netlist(), "vdd": vdd, "low": round(vdd - SWING, 4),
         "temp": temp, "vctrl": f"{vctrl:.4f}", "wave": wave, "stop": f"{SETTLE + cycles / TARGET:.4g}",
-        "step": f"{STEP:.3g}",
+        "step": f"{STEP:.3g}", "held": held_state(vdd)[0],
     }
     for bit in range(3):
         settings[f"band{bit}"] = vdd if band >> bit & 1 else 0
+    return settings
+
+
+def checked_deck(template, settings, name):
+    """A ring deck template filled in, refused unless its start is held."""
+    text = string.Template((ROOT / "benches" / template).read_text()).substitute(settings)
+    held.require(text, held_state(float(settings["vdd"]))[1], name)
+    return text
+
+
+def run_point(template, folder, name, band, vctrl, vdd, temp, extra=None, cycles=CYCLES):
+    """One transient of a ring deck template at a band and control voltage, read back."""
+    wave = folder / f"{name}.txt"
+    settings = point_settings(wave, band, vctrl, vdd, temp, cycles)
     settings.update(extra or {})
     if wave.exists():
         wave.unlink()
-    text = string.Template((ROOT / "benches" / template).read_text()).substitute(settings)
-    log = spice.run(text, folder, name, minutes=10)
+    log = spice.run(checked_deck(template, settings, name), folder, name, minutes=10)
     return measure.read_wrdata(wave), log
 
 
