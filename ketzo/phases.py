@@ -44,8 +44,9 @@ def rising_edges(time, signals, level, settle):
 def align(edges):
     """Edge times in cycle rows and phase columns, with phase 0 of the next cycle as an eleventh column.
 
-    Every edge must sit within a twentieth of a period of its slot k T / 10 after phase 0,
-    so a missing, doubled or swapped phase raises rather than passing as a small error.
+    Every edge must sit within a twentieth of a period of its slot k T / 10, counted either from
+    phase 0 or from the cycle's median offset, so a missing, doubled or swapped phase raises
+    rather than passing as a small error.
     """
     if len(edges) != PHASES:
         raise MeasureError(f"{len(edges)} phases given, {PHASES} needed")
@@ -60,23 +61,27 @@ def align(edges):
         raise MeasureError(f"phase 0 has {first.size} rising edges, 3 needed")
 
     # Keep whole cycles in which every phase has an edge
+    # Phase 0's own error moves every slot of its cycle, so an edge is also measured from the
+    # median offset. Otherwise phase 0 early by 30 ps and another phase late by 37 ps read as a stray.
     rows = []
     for start, stop in zip(first[:-1], first[1:]):
         period = stop - start
-        row = [start]
-        for k in range(1, PHASES):
-            slot = start + k * period / PHASES
-            times = edges[k]
-            nearest = times[np.argmin(np.abs(times - slot))]
-            if abs(nearest - slot) > period / 20:
-                if slot > times[-1] + period / 20 or slot < times[0] - period / 20:
-                    row = None
-                    break
-                raise MeasureError(f"phase {k} has no edge within a twentieth of a period of its slot "
-                                   f"at {slot:.4g} s (nearest {nearest:.4g} s)")
-            row.append(nearest)
-        if row is not None:
-            rows.append(row + [stop])
+        slots = start + np.arange(PHASES) * period / PHASES
+        nearest = np.array([times[np.argmin(np.abs(times - slot))] for times, slot in zip(edges, slots)])
+        offsets = nearest - slots
+        strays = np.minimum(np.abs(offsets), np.abs(offsets - np.median(offsets))) > period / 20
+        if not strays.any():
+            rows.append(list(nearest) + [stop])
+            continue
+
+        # drop a cycle cut by the record's ends, and raise on any other stray
+        ends = [slots[k] > edges[k][-1] + period / 20 or slots[k] < edges[k][0] - period / 20
+                for k in np.flatnonzero(strays)]
+        if any(ends):
+            continue
+        k = int(np.flatnonzero(strays)[0])
+        raise MeasureError(f"phase {k} has no edge within a twentieth of a period of its slot "
+                           f"at {slots[k]:.4g} s (nearest {nearest[k]:.4g} s)")
     if len(rows) < 2:
         raise MeasureError(f"{len(rows)} whole cycles with every phase, 2 needed")
     return np.array(rows)

@@ -73,6 +73,28 @@ def test_period_comes_from_phase_zero():
     assert np.max(np.abs(errors)) < 1e-15
 
 
+def test_early_phase_zero_and_a_late_phase_are_timed():
+    print("phase 0 early by 30 ps, phase 6 late by 37 ps, 67 ps from its slot after phase 0")
+    offsets = np.zeros(10)
+    offsets[0], offsets[6] = -30e-12, 37e-12
+    errors, period = phases.spacing(ideal_edges(offsets))
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert errors[0] == pytest.approx(30e-12, abs=1e-16)
+    assert errors[5] == pytest.approx(37e-12, abs=1e-16)
+    assert errors[6] == pytest.approx(-37e-12, abs=1e-16)
+    assert errors[9] == pytest.approx(-30e-12, abs=1e-16)
+    assert phases.worst_spacing(errors)[0] in (5, 6)
+
+
+@pytest.mark.parametrize("late", [70e-12, -70e-12])
+def test_a_lone_phase_past_a_twentieth_raises(late):
+    print(f"phase 6 alone moved {late * 1e12:+.0f} ps")
+    offsets = np.zeros(10)
+    offsets[6] = late
+    with pytest.raises(MeasureError, match="phase 6"):
+        phases.spacing(ideal_edges(offsets))
+
+
 def test_swapped_phases_raise():
     print("phases 3 and 4 swapped")
     edges = ideal_edges()
