@@ -13,3 +13,5 @@ Runs of `signoff sim signoff/ketzo.toml phases --corner C --samples 16 -j 1` on 
 | ss | 16 of 16 | 21.9 to 61.9 | 8.09 | 0 | 3 of 28 | 30 | 595 |
 
 No operating point fell back at any corner. At ff every operating point still needs stepping, and it takes two thirds of the bench's ngspice time: dynamic gmin stepping converged in 25 decks (11 to 37 s), true gmin stepping in 3 (50 to 61 s) and source stepping in 3 (101 to 122 s). At tt and ss plain Newton converged in 1 to 3 s, and the stepped decks took 5 to 25 s.
+
+Two ff decks were run again without KLU, as copies of the bench's own decks run alone in ngspice. Sample 7's first run, whose operating point needed source stepping with KLU (132 s in all), converged by dynamic gmin stepping without it (76 s), but its transient took 33 s against 18 s. Sample 2's first run took 53 s without KLU against 33 s with it. Both ran at the same frequency either way (891.26 and 834.82 MHz), so KLU is kept.
