@@ -37,6 +37,9 @@ xdut clk ${n0} ${n1} ${n2} ${n3} ${n4} en fb vdd_divider 0 divider
 xfbp fb_load fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfbn fb_load fb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* held start
+${held}
+
 .option method=trap
 .tran ${step} ${stop} 0 ${step}
 

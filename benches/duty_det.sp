@@ -18,8 +18,10 @@ xrefn ref ref_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 xdut ph ref duty_hi vdd 0 duty_det
 
-* start the averages 5 % of duty on the wrong side, as after a trim step
-.ic v(xdut.xfp.mid)=${start_true} v(xdut.vp)=${start_true} v(xdut.xfn.mid)=${start_inverse} v(xdut.vn)=${start_inverse}
+* held start
+* The averages start 5 % of duty on the wrong side, as after a trim step, and the output latch
+* holds the wrong decision.
+${held}
 
 .option method=trap
 .control

@@ -37,6 +37,9 @@ xrb vctrl 0 0 0 en iref_ring vbn vlow vmid vdd 0 ring_bias
 xflagp flag_load phase_err vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xflagn flag_load phase_err 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* held start
+${held}
+
 .option method=trap
 .save v(ref) v(fb) v(up) v(dn) ${saved}
 

@@ -4,7 +4,7 @@ import os
 import string
 
 from . import command
-from .. import bias, measure, spice
+from .. import bias, held, measure, spice
 
 ROOT = spice.ROOT
 BAND = 3
@@ -27,8 +27,34 @@ FAST_TOLERANCE = 0.01
 SLOW_TOLERANCE = 0.001
 
 
+# ring cells of the load, every one with its inputs on these nets
+CELLS = 5
+HELD_INPUTS = ("vdd", "vlow")
+
+
+def held_cells(text, name):
+    """Raise unless the deck's ring load is held by construction: five ring_cell instances, each
+    with its inputs on vdd and vlow, so that every cell sits in one switched state and none drives
+    another. .op and .noise ignore .ic, so this is the only hold those decks can have.
+    """
+    cells = [line.split() for line in text.splitlines()
+             if line.strip().lower().startswith("x") and line.split()[-1].lower() == "ring_cell"]
+    if len(cells) != CELLS:
+        raise spice.SimulationError(f"{name}: {len(cells)} ring cells, {CELLS} expected")
+    for fields in cells:
+        if len(fields) != 10:
+            raise spice.SimulationError(f"{name}: {fields[0]} has {len(fields) - 2} ports, 8 expected")
+        if tuple(node.lower() for node in fields[1:3]) != HELD_INPUTS:
+            raise spice.SimulationError(f"{name}: {fields[0]} reads {fields[1]} and {fields[2]}, "
+                                        f"not the held levels on {' and '.join(HELD_INPUTS)}")
+
+
 def deck(name, settings):
-    return string.Template((ROOT / "benches" / name).read_text()).substitute(settings)
+    """The deck from benches/<name>, refused unless its ring load is held and no transient uses uic."""
+    text = string.Template((ROOT / "benches" / name).read_text()).substitute(settings)
+    held_cells(text, name)
+    held.require(text, (), name)
+    return text
 
 
 def operating_point(folder, name, settings):

@@ -5,7 +5,7 @@ import string
 import numpy as np
 
 from . import command, print_figures
-from .. import measure, spice
+from .. import held, measure, spice
 
 ROOT = spice.ROOT
 RATIOS = (12, 14, 16)
@@ -14,6 +14,32 @@ STEPS_PER_CYCLE = 50
 ENABLE_CYCLES = 6
 RESET_CYCLES = 3
 FB_PERIODS = 3
+
+
+# The run starts with the clock and en low, where the reset holds the counter at 000 and d1
+# high. Every TSPC output x floats while its clock is low, so each is held at the level that
+# state gives, with the gates after it. Without ck itself held as well, the operating point at
+# ff still needed gmin stepping.
+FLOPS_HIGH = ("xj0", "xj1", "xj2", "xfb", "x2", "q1", "d1", "j1n", "j2n")
+FLOPS_LOW = ("ck", "x1", "q2", "j0", "j1", "j2", "jck", "mode")
+
+
+def held_state(vdd, instance="xdut", fb="fb"):
+    """.ic lines of the divider in reset with its clock low, and the nodes that must be held."""
+    state = {f"{instance}.{name}": vdd for name in FLOPS_HIGH}
+    state |= {f"{instance}.{name}": 0.0 for name in FLOPS_LOW} | {fb: 0.0}
+    return held.lines(".ic", state), set(state)
+
+
+def deck(settings):
+    return string.Template((ROOT / "benches" / "divider.sp").read_text()).substitute(settings)
+
+
+def checked_deck(settings, vdd, name):
+    """The deck, refused unless its start is held."""
+    text = deck(settings)
+    held.require(text, held_state(vdd)[1], name)
+    return text
 
 
 def codes(ratio):
@@ -57,21 +83,23 @@ def charge(time, current, start, stop):
     return float(-np.trapezoid(current[inside], time[inside]))
 
 
-def simulate(folder, name, ratio, hertz, vdd):
+def settings_for(name, ratio, hertz, vdd):
     period = 1 / hertz
 
     # Start the clock half a cycle in and raise en a few cycles later
     # The run covers the first fb edge, which comes within N cycles, and FB_PERIODS more.
     enable_at = (ENABLE_CYCLES + 0.3) * period
     stop = enable_at + (ratio * (FB_PERIODS + 2) + 4) * period
-    settings = {
+    return {
         "header": spice.header(), "netlist": spice.netlist(), "vdd": f"{vdd:g}",
         "period": f"{period:.6g}", "high": f"{period / 2 - 60e-12:.6g}", "delay": f"{period / 2:.6g}",
         "enable_at": f"{enable_at:.6g}", "step": f"{period / STEPS_PER_CYCLE:.6g}", "stop": f"{stop:.6g}",
-        "wave": f"{name}.data", **codes(ratio),
+        "wave": f"{name}.data", "held": held_state(vdd)[0], **codes(ratio),
     }
-    deck = string.Template((ROOT / "benches" / "divider.sp").read_text()).substitute(settings)
-    spice.run(deck, folder, name, minutes=20)
+
+
+def simulate(folder, name, ratio, hertz, vdd):
+    spice.run(checked_deck(settings_for(name, ratio, hertz, vdd), vdd, name), folder, name, minutes=20)
     return measure.read_wrdata(folder / f"{name}.data")
 
 

@@ -3,7 +3,7 @@
 import string
 
 from . import command
-from .. import spice
+from .. import held, spice
 
 ROOT = spice.ROOT
 PERIOD = 1.25e-9
@@ -13,9 +13,43 @@ SEARCH_LOW, SEARCH_HIGH = 49.0, 51.0
 SEARCH_STEPS = 4
 
 
+def held_state(vdd, side, instance="xdut", output="duty_hi"):
+    """.ic lines of the detector's start, and the nodes that must be held.
+
+    side is +1 for a source above 50 % and -1 below, and the averages and the decision start on
+    the other side. ref starts low, so the comparator is precharged and the output latch keeps
+    the last decision.
+    """
+    true, inverse = vdd * (0.5 - side * START_ERROR), vdd * (0.5 + side * START_ERROR)
+    decided = 0.0 if side > 0 else vdd
+    state = {f"{instance}.xfp.mid": true, f"{instance}.vp": true,
+             f"{instance}.xfn.mid": inverse, f"{instance}.vn": inverse,
+             f"{instance}.o1": vdd, f"{instance}.o2": vdd, f"{instance}.xsa.x1": vdd, f"{instance}.xsa.x2": vdd,
+             output: decided, f"{instance}.qb": vdd - decided}
+    return held.lines(".ic", state), set(state)
+
+
 def deck(settings):
     template = string.Template((ROOT / "benches" / "duty_det.sp").read_text())
     return template.substitute(settings)
+
+
+def settings_for(vdd, duty):
+    """Deck settings for a source set to duty, and the side of 50 % it lies on."""
+    side = 1 if duty > 50 else -1
+    settings = {
+        "header": spice.header(), "netlist": spice.netlist(), "vdd": vdd, "half": vdd / 2,
+        "duty": duty, "low_time": f"{duty / 100 * PERIOD - 60e-12:.6e}",
+        "held": held_state(vdd, side)[0],
+    }
+    return settings, side
+
+
+def checked_deck(settings, vdd, side, name):
+    """The deck, refused unless its start is held."""
+    text = deck(settings)
+    held.require(text, held_state(vdd, side)[1], name)
+    return text
 
 
 class Bench:
@@ -26,18 +60,13 @@ class Bench:
     def simulate(self, duty):
         """(measured ph duty in %, duty_hi as 0 or 1, detector power in W) for a source set to duty."""
         self.runs += 1
-        side = 1 if duty > 50 else -1
-        settings = {
-            "header": spice.header(), "netlist": spice.netlist(), "vdd": self.vdd, "half": self.vdd / 2,
-            "duty": duty, "low_time": f"{duty / 100 * PERIOD - 60e-12:.6e}",
-            "start_true": self.vdd * (0.5 - side * START_ERROR),
-            "start_inverse": self.vdd * (0.5 + side * START_ERROR),
-        }
-        log = spice.run(deck(settings), self.folder, f"run{self.runs}", minutes=15)
+        settings, side = settings_for(self.vdd, duty)
+        name = f"run{self.runs}"
+        log = spice.run(checked_deck(settings, self.vdd, side, name), self.folder, name, minutes=15)
         values = spice.measures(log)
-        for name in ("t_rise", "t_fall", "t_next", "decision", "supply"):
-            if name not in values:
-                raise spice.SimulationError(f"run {self.runs}: {name} was not measured")
+        for key in ("t_rise", "t_fall", "t_next", "decision", "supply"):
+            if key not in values:
+                raise spice.SimulationError(f"run {self.runs}: {key} was not measured")
         measured = (values["t_fall"] - values["t_rise"]) / (values["t_next"] - values["t_rise"]) * 100
         level = values["decision"] / self.vdd
         if 0.2 < level < 0.8:

@@ -6,7 +6,7 @@ import string
 import numpy as np
 
 from . import command, print_figures
-from .. import measure, spice
+from .. import held, measure, spice
 
 ROOT = spice.ROOT
 LEVELS = (0.8, 1.0, 1.2)
@@ -24,6 +24,43 @@ STEP = 10e-12
 # so the run is repeated with the next, wider offset; the last still failing is an error.
 STEP_OFFSETS = (300e-12, 2e-9, 6e-9)
 MEASURED = (2, 3, 4)
+
+
+# Both clocks start low, so both edge stages wait precharged with the reset released, and every
+# flag flip-flop holds a low. The flip-flops' outputs float while their clock is low.
+PFD_HIGH = ("nup", "ndn", "rstb0", "anyb", "errb", "xeu.n1", "xeu.a1", "xed.n1", "xed.a1",
+            "xfa.qb", "xfb.qb", "xfs.qb")
+PFD_LOW = ("upi", "dni", "rst", "any", "flaga", "flagfb", "flagb")
+
+# the filter's two capacitors, preset by the deck's own .ic to each control level
+FILTER = ("vctrl", "xlf.vc1")
+
+
+def pfd_cleared(vdd, prefix=""):
+    """The PFD and its outputs between edges, with both inputs low and no flag set."""
+    inner = f"{prefix}xpfd."
+    state = {inner + name: vdd for name in PFD_HIGH} | {inner + name: 0.0 for name in PFD_LOW}
+    outputs = {"up": 0.0, "dn": 0.0, "upb": vdd, "dnb": vdd, "phase_err": 0.0}
+    return state | {prefix + name: volts for name, volts in outputs.items()}
+
+
+def held_state(vdd):
+    """.ic and .nodeset lines of the detector decks' start, and the nodes that must be held.
+
+    The reference and ring_bias (xrb here) get first guesses, since both have an off state.
+    """
+    state = pfd_cleared(vdd)
+    guess = {node: volts for node, volts in held.bias_guess(vdd, bias="xrb").items()
+             if not node.startswith("xring.")}
+    text = held.lines(".ic", state) + "\n" + held.lines(".nodeset", guess)
+    return text, set(state) | set(FILTER)
+
+
+def checked_deck(template, settings, vdd, name):
+    """The deck from benches/<template>, refused unless its start is held."""
+    text = string.Template((ROOT / "benches" / template).read_text()).substitute(settings)
+    held.require(text, held_state(vdd)[1], name)
+    return text
 
 
 def offsets_for(step_offset):
@@ -62,18 +99,20 @@ def fb_points(vdd, offsets):
     return " ".join(f"{time:.6g} {value:g}" for time, value in points)
 
 
-def simulate(folder, vdd, offsets):
-    capacitors = filter_capacitors()
+def settings_for(vdd, offsets, capacitors):
     stop = FIRST_EDGE + (len(offsets) - 0.5) * PERIOD
-    settings = {
-        "header": spice.header(), "netlist": spice.netlist(),
+    return {
+        "header": spice.header(), "netlist": spice.netlist(), "held": held_state(vdd)[0],
         "first": f"{FIRST_EDGE:.6g}", "edge": f"{EDGE:.6g}", "high": f"{PERIOD / 2 - EDGE:.6g}",
         "period": f"{PERIOD:.6g}", "fb_points": fb_points(vdd, offsets), "step": f"{STEP:.6g}", "stop": f"{stop:.6g}",
         "levels": " ".join(f"{level:g}" for level in LEVELS), "saved": " ".join(capacitors),
         "filter_current": " + ".join(capacitors), "wave": "pfdcp",
     }
-    deck = string.Template((ROOT / "benches" / "pfdcp.sp").read_text()).substitute(settings)
-    spice.run(deck, folder, "pfdcp", minutes=20)
+
+
+def simulate(folder, vdd, offsets):
+    settings = settings_for(vdd, offsets, filter_capacitors())
+    spice.run(checked_deck("pfdcp.sp", settings, vdd, "pfdcp"), folder, "pfdcp", minutes=20)
     return {level: measure.read_wrdata(folder / f"pfdcp_{level:g}") for level in LEVELS}
 
 

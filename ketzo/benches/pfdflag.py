@@ -1,11 +1,10 @@
 """Detector error flag check"""
 
-import string
 from time import monotonic
 
 import numpy as np
 
-from . import command, print_figures
+from . import command, pfdcp, print_figures
 from .. import measure, spice
 
 ROOT = spice.ROOT
@@ -50,15 +49,19 @@ def flag_samples(time, ref, flag, level, cycles=SAMPLED):
     return np.interp(middles, time, flag) > level
 
 
-def simulate(folder):
+def settings_for(vdd):
     stop = FIRST_EDGE + CYCLES * PERIOD + 4e-9
-    settings = {
+    return {
         "header": spice.header(), "netlist": spice.netlist(), "vstart": f"{VSTART:g}",
+        "held": pfdcp.held_state(vdd)[0],
         "first": f"{FIRST_EDGE:.6g}", "edge": f"{EDGE:.6g}", "high": f"{PERIOD / 2 - EDGE:.6g}",
         "period": f"{PERIOD:.6g}", "step": f"{STEP:.6g}", "stop": f"{stop:.6g}",
         "shifts": " ".join(str(shift) for shift, _ in CASES), "wave": "pfdflag",
     }
-    deck = string.Template((ROOT / "benches" / "pfdflag.sp").read_text()).substitute(settings)
+
+
+def simulate(folder, vdd):
+    deck = pfdcp.checked_deck("pfdflag.sp", settings_for(vdd), vdd, "pfdflag")
     spice.run(deck, folder, "pfdflag", minutes=20)
     return {shift: measure.read_wrdata(folder / f"pfdflag_{shift}") for shift, _ in CASES}
 
@@ -87,7 +90,7 @@ def main():
     started = monotonic()
     folder, vdd = spice.run_folder("pfdflag"), spice.vdd()
     print(f"pfdflag at corner {spice.corner() or 'unnamed'}, vdd {vdd:g} V", flush=True)
-    waves = simulate(folder)
+    waves = simulate(folder, vdd)
 
     # Compare every case with its expected level
     failing, high = 0, {}
