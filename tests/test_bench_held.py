@@ -42,7 +42,8 @@ def test_pfdcp_deck_holds_pfd_and_filter(signoff_files):
     print("pfdcp deck")
     settings = pfdcp.settings_for(VDD, pfdcp.offsets_for(300e-12), ["@c.xlf.xc2.c1[i]"])
     text = pfdcp.checked_deck("pfdcp.sp", settings, VDD, "pfdcp")
-    assert held.held_nodes(text) >= {"vctrl", "xlf.vc1", "xpfd.nup", "xpfd.xfs.qb"}
+    assert held.held_nodes(text) >= {"vctrl", "xlf.vc1", "xpfd.nup", "xpfd.xfs.qb", "ref", "fb"}
+    assert ic_value(text, "ref") == ic_value(text, "fb") == 0.0
     assert re.search(r"^\.nodeset .*v\(xrb\.vtop\)", text, re.M)
     assert "xring." not in text
 
@@ -92,6 +93,7 @@ def test_duty_det_starts_on_the_other_side(signoff_files, duty, decided):
     settings, side = duty_det.settings_for(VDD, duty)
     text = duty_det.checked_deck(settings, VDD, side, "run")
     assert ic_value(text, "duty_hi") == decided and ic_value(text, "xdut.qb") == VDD - decided
+    assert ic_value(text, "ph") == ic_value(text, "ref") == 0.0
     # the average of ph starts below the one of its inverse when ph is above 50 %, and the other way
     assert (ic_value(text, "xdut.vp") < ic_value(text, "xdut.vn")) == (duty > 50)
     assert ic_value(text, "xdut.vp") == pytest.approx(VDD * (0.5 - side * duty_det.START_ERROR))

@@ -18,14 +18,15 @@ def held_state(vdd, side, instance="xdut", output="duty_hi"):
 
     side is +1 for a source above 50 % and -1 below, and the averages and the decision start on
     the other side. ref starts low, so the comparator is precharged and the output latch keeps
-    the last decision.
+    the last decision. ph and ref are held at their start levels too, because without them every
+    operating point at ff needed gmin stepping.
     """
     true, inverse = vdd * (0.5 - side * START_ERROR), vdd * (0.5 + side * START_ERROR)
     decided = 0.0 if side > 0 else vdd
     state = {f"{instance}.xfp.mid": true, f"{instance}.vp": true,
              f"{instance}.xfn.mid": inverse, f"{instance}.vn": inverse,
              f"{instance}.o1": vdd, f"{instance}.o2": vdd, f"{instance}.xsa.x1": vdd, f"{instance}.xsa.x2": vdd,
-             output: decided, f"{instance}.qb": vdd - decided}
+             output: decided, f"{instance}.qb": vdd - decided, "ph": 0.0, "ref": 0.0}
     return held.lines(".ic", state), set(state)
 
 

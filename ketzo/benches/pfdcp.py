@@ -47,11 +47,15 @@ def pfd_cleared(vdd, prefix=""):
 def held_state(vdd):
     """.ic and .nodeset lines of the detector decks' start, and the nodes that must be held.
 
-    The reference and ring_bias (xrb here) get first guesses, since both have an off state.
+    The reference, ring_bias (xrb here) and the pump's PMOS bias line get first guesses, since
+    each has an off state. With the PFD alone held, every operating point at ff needed gmin
+    stepping. Holding the clocks at their start levels and the pump's two nodes under its en
+    switches as well, with the guess on vbp, let plain Newton converge at every corner.
     """
-    state = pfd_cleared(vdd)
+    state = pfd_cleared(vdd) | {"ref": 0.0, "fb": 0.0, "xcp.nd": 0.0, "xcp.bt": 0.0}
     guess = {node: volts for node, volts in held.bias_guess(vdd, bias="xrb").items()
              if not node.startswith("xring.")}
+    guess["xcp.vbp"] = round(vdd - 1.36, 4)
     text = held.lines(".ic", state) + "\n" + held.lines(".nodeset", guess)
     return text, set(state) | set(FILTER)
 
