@@ -45,11 +45,9 @@ cload8 ph8 0 30f
 cload9 ph9 0 30f
 
 ${control_voltage}
-${preset}
+* held start
+${held}
 .option method=trap
-* skip gmin stepping
-* It fails on this deck at ff and costs about a minute before source stepping, which converges.
-.option gminsteps=0
 ${analysis}
 
 .control

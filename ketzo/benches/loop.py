@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import command
-from .. import measure, spice
+from .. import held, measure, spice
 
 ROOT = spice.ROOT
 TARGET_HZ = 800e6
@@ -31,10 +31,8 @@ FIT_STOP = 45e-9
 FIT_SETTLE = 15e-9
 PRE_STOP = 60e-9
 
-# The whole deck's operating point falls back to ngspice's transient operating point, whose time
-# swings from seconds to many minutes with the solver and the corner: 29 s with KLU and over 14
-# minutes without it at ff, over 6 minutes with KLU and about 2 minutes without it at tt. Both
-# solvers run side by side and the first to finish gives the operating point.
+# The stand-ins' operating point can fall back to ngspice's transient one, whose time swings with
+# the solver, so both solvers run side by side there and the first to finish gives it.
 OPERATING_POINT_MINUTES = 20
 
 # nodes that the loop deck drives from sources
@@ -42,7 +40,7 @@ DRIVEN = {"vdd", "vdd_driver", "ref_source", "en", "fast", "lf_preset", "n0", "n
           "band0", "band1", "band2", "dtrim0", "dtrim1", "dtrim2", "dtrim3"}
 
 
-# The PFD's edge stages store their state on dynamic nodes, which the operating point leaves set
+# The PFD's edge stages store their state on dynamic nodes, which an operating point leaves set
 # or cleared by chance. One left set holds UP or DN on until the next edge of the other input, so
 # every transient starts with the PFD cleared and no edge pending, as it stands between edges.
 PFD_HIGH = ("nup", "ndn", "rstb0", "u2", "d2", "anyb", "xany.m")
@@ -51,8 +49,16 @@ PFD_LOW = ("upi", "dni", "rst", "u1", "ub1", "ub2", "d1", "db1", "db2", "any")
 # edge stage of each input, and the buffered input that clocks it
 PFD_EDGES = (("xeu", "refi"), ("xed", "fbi"))
 
+# error-flag flip-flops with their clocks and outputs
+PFD_FLAGS = (("xfa", "refd", "flaga"), ("xfb", "fbd", "flagfb"), ("xfs", "refd", "flagb"))
+
 # The pump's nodes follow the PFD's outputs, so they are left to the transient's own operating point.
 PUMP = "xpll.xcp."
+
+# divider-alone run before the loop deck, clocked at 800 MHz
+DIVIDER_CYCLES = 3
+DIVIDER_PERIOD = 1.25e-9
+DIVIDER_STEP = 10e-12
 
 
 def pfd_cleared(vdd):
@@ -65,8 +71,8 @@ def pfd_edges(start, vdd):
     """Precharge nodes n1 and a1 of both edge stages for the input levels in start, no edge pending.
 
     A stage whose input is low is precharged (n1 and a1 high) and waits for the rising edge. A stage
-    whose input is high has taken its edge and been reset (n1 and a1 low). The operating point of
-    the loop deck finds fb high with n1 still high, which is an edge not yet taken: at tt it turned
+    whose input is high has taken its edge and been reset (n1 and a1 low). An operating point of
+    the loop deck found fb high with n1 still high, which is an edge not yet taken: at tt it turned
     DN on for the 12 ns up to the first ref edge and pulled vctrl down by 0.15 V.
     """
     state = {}
@@ -79,16 +85,90 @@ def pfd_edges(start, vdd):
     return state
 
 
+def pfd_start(ref_high, fb_high, vdd):
+    """The PFD between edges for the given input levels, with its error flags low.
+
+    A flag flip-flop's qb floats while its clock is low, and its x while the clock is high, so
+    both are held with the edge stages.
+    """
+    levels = {"refi": ref_high, "refd": ref_high, "fbi": fb_high, "fbd": fb_high}
+    state = pfd_cleared(vdd) | {f"xpll.xpfd.{node}": vdd if high else 0.0 for node, high in levels.items()}
+    state |= pfd_edges(state, vdd)
+    for flop, clock, output in PFD_FLAGS:
+        name = f"xpll.xpfd.{flop}."
+        state |= {name + "x": vdd, name + "y": 0.0 if levels[clock] else vdd, name + "qb": vdd,
+                  f"xpll.xpfd.{output}": 0.0}
+    return state | {"xpll.xpfd.errb": vdd, "phase_err": 0.0}
+
+
+def converter_start(vdd):
+    """The ten converters and their tap loads at the levels of the held ring, named as in the loop deck.
+
+    Tap 0 drives the divider's clock input and the duty detector, taps 1 to 9 their dummies.
+    """
+    state = held.converters(vdd, instance="xpll.xconv", tap="xpll.tap{k}", tap_loads=())
+    for k, high in enumerate(held.converter_inputs_high()):
+        if k == 0:
+            loads = ("xpll.xdiv.xclkin.mid", "xpll.xduty.xin.a")
+        else:
+            loads = (f"xpll.xdivload{k}.mid", f"xpll.xdutyload{k}.a")
+        state |= {node: 0.0 if high else vdd for node in loads}
+    return state
+
+
+def duty_start(vdd):
+    """The duty detector with ref low: comparator precharged, output latch low, both averages at mid-supply."""
+    state = {f"xpll.xduty.{node}": vdd / 2 for node in ("xfp.mid", "vp", "xfn.mid", "vn")}
+    state |= {f"xpll.xduty.{node}": vdd for node in ("o1", "o2", "xsa.x1", "xsa.x2", "qb")}
+    return state | {"duty_hi": 0.0}
+
+
+def last_point(text):
+    """{node: volts} at the last point of an ngspice ASCII raw file, without the devices' internal nodes."""
+    lines = [line.strip() for line in text.splitlines()]
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [line.split()[1].lower() for line in lines[first:first + count]]
+        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise spice.SimulationError("the raw file has no list of variables or no values") from None
+    if count < 1 or points < 1 or len(numbers) != points * (count + 1):
+        raise spice.SimulationError(f"the raw file holds {len(numbers)} numbers for {points} points of {count} variables")
+    state = {}
+    for name, value in zip(names, numbers[-count:]):
+        match = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if match:
+            try:
+                state[match[1]] = float(value)
+            except ValueError:
+                raise spice.SimulationError(f"the raw file gives {value!r} for {name}") from None
+    return state
+
+
 def deck(settings):
     template = string.Template((ROOT / "benches" / "loop.sp").read_text())
     return template.substitute(settings)
 
 
+def preset_lines(state, guesses):
+    """.ic lines for state and .nodeset lines for guesses, without the nodes that sources drive.
+
+    KLU can't take an .ic on a node that only a source drives.
+    """
+    state = {node: volts for node, volts in sorted(state.items()) if node not in DRIVEN}
+    text = held.lines(".ic", state, per_line=8)
+    return text + ("\n" + held.lines(".nodeset", guesses) if guesses else "")
+
+
 class Bench:
-    def __init__(self, folder, header, netlist, vdd, kick, cleared=None):
-        self.folder, self.header, self.netlist, self.vdd, self.kick = Path(folder), header, netlist, vdd, kick
-        self.cleared = pfd_cleared(vdd) if cleared is None else cleared
+    """The loop deck on transistors, every transient started from the held state."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
         self.runs = 0
+        self.divider = None
 
     def settings(self, band, ref, forced, fast=False):
         settings = {
@@ -101,74 +181,76 @@ class Bench:
         return settings
 
     def divider_state(self):
-        """Node voltages of the divider alone with its clock held low, named as in the loop deck."""
+        """Node voltages of the divider alone after a few clock cycles, stopped with the clock high.
+
+        The held ring puts tap 0 high, and the TSPC stages' precharged nodes float while the clock
+        is high, so they are held at the levels of a running divider. Names are the loop deck's.
+        """
+        if self.divider is not None:
+            return self.divider
+        # stop halfway through the last cycle's high phase
+        delay, high = DIVIDER_PERIOD / 2, DIVIDER_PERIOD / 2 - 50e-12
+        stop = delay + (DIVIDER_CYCLES - 1) * DIVIDER_PERIOD + 50e-12 + high / 2
         text = string.Template((ROOT / "benches" / "divider_start.sp").read_text()).substitute(
-            header=self.header, netlist=self.netlist, vdd=f"{self.vdd:g}")
-        log = spice.run(text, self.folder, "divider_start", minutes=2)
-        nodes = {}
-        for line in log.splitlines():
-            match = re.fullmatch(r"\s*(xdiv\.[\w.]+)\s*=\s*(\S+)\s*", line, re.I)
-            if match:
-                nodes[f"xpll.{match[1].lower()}"] = float(match[2])
-        if not nodes:
-            raise spice.SimulationError("divider_start: the operating point printed no divider node")
-        return nodes
+            header=self.header, netlist=self.netlist, vdd=f"{self.vdd:g}", delay=f"{delay:.6g}",
+            high=f"{high:.6g}", period=f"{DIVIDER_PERIOD:.6g}", step=f"{DIVIDER_STEP:.6g}", stop=f"{stop:.6g}",
+            keep=f"{stop - 2 * DIVIDER_STEP:.6g}", raw="divider_start.raw")
+        raw = self.folder / "divider_start.raw"
+        if raw.exists():
+            raw.unlink()
+        spice.run(text, self.folder, "divider_start", minutes=5)
+        found = last_point(raw.read_text())
+        if found.get("clk", 0.0) < self.vdd / 2:
+            raise spice.SimulationError("divider_start: the clock is not high at the end of the run")
+        state = {f"xpll.{node}": volts for node, volts in found.items() if node.startswith("xdiv.")}
+        if "fb" not in found or not state:
+            raise spice.SimulationError("divider_start: the run gives no divider node")
+        self.divider = state | {"fb": found["fb"]}
+        return self.divider
 
-    def operating_point(self, band, vctrl):
-        """Every node voltage of the loop deck with vctrl held."""
-        name = f"op_b{band}_{vctrl:.3f}".replace(".", "p")
+    def start(self, band=None, vctrl=None):
+        """The held state of every transient: ring, converters, divider, PFD and duty detector.
 
-        # Offer the fallback the divider's state with its clock low, and the ring kicked. Runs with these
-        # .ic lines took 1 to 6.4 minutes at tt, and one run without them went on for over 8 minutes.
-        state = self.divider_state() | {"xpll.tap0": 0.0, "xpll.xdiv.ck": 0.0} | self.kick
-        cards = [f"v({node})={volts:.6g}" for node, volts in sorted(state.items())]
-        preset = "\n".join(".ic " + " ".join(cards[index:index + 8]) for index in range(0, len(cards), 8))
-        # Bypass the reference filters here. The fallback operating point ramps the supply in a few
-        # nanoseconds, so filtered lines would stay near zero and hold the reference off.
-        text = deck(self.settings(band, "0", vctrl, fast=True) | {"preset": preset, "analysis": ".options klu",
-                                                                  "output": "op\nprint all"})
-        self.runs += 1
-        default = "".join(line + "\n" for line in text.splitlines() if not line.strip().lower().startswith(".options klu"))
-        solver, log = spice.race([(f"{name}_klu", text), (f"{name}_default", default)], self.folder,
-                                 minutes=OPERATING_POINT_MINUTES)
-        print(f"operating point from {solver}", flush=True)
-        nodes = {}
-        for line in log.splitlines():
-            match = re.fullmatch(r"\s*([a-z_][\w.]*)\s*=\s*(\S+)\s*", line, re.I)
-            if match and "#" not in match[1] and match[1].lower() not in ("vctrl", "xpll.xlf.vc1"):
-                nodes[match[1].lower()] = float(match[2])
-        if not {"xpll.vbn", "ref", "vdd"} <= set(nodes):
-            raise spice.SimulationError(f"{name}: the operating point lacks the bias nodes")
-        return nodes
+        band and vctrl are not used; the held state is the same at every band and control voltage.
+        """
+        divider = self.divider_state()
+        ring = held.ring(self.vdd, prefix="xpll.")
+        fb_high = divider["fb"] > self.vdd / 2
+        return (ring | divider | converter_start(self.vdd) | pfd_start(False, fb_high, self.vdd)
+                | duty_start(self.vdd))
+
+    def guesses(self):
+        return held.bias_guess(self.vdd, prefix="xpll.", bias="xrb")
+
+    def required(self, forced):
+        """Nodes that a transient's .ic lines must hold."""
+        nodes = set(self.start()) | {"xpll.xlf.vc1"}
+        return nodes if forced is not None else nodes | {"vctrl"}
+
+    def checked_deck(self, settings, forced, name):
+        """The deck, refused unless its start is held."""
+        text = deck(settings)
+        held.require(text, self.required(forced) - DRIVEN, name)
+        return text
 
     def simulate(self, name, band, ref, stop, vstart, start, forced=None):
-        """A transient from the state start, with vctrl and C1 at vstart and the ring kicked.
+        """A transient from the held state start, with C2 at vstart and C1 at start's xpll.xlf.vc1 or vstart.
 
-        Every node of start carries an .ic, so the transient's own operating point has only the
-        devices' internal nodes to solve and converges at once. A start with uic would leave those
-        internal body nodes at zero and upset the preset at the first step.
+        The .ic lines hold their nodes only while the transient's own operating point is solved, and
+        a run without uic releases them at the first step.
         """
-        missing = sorted(set(self.cleared) - set(start))
-        if missing:
-            raise spice.SimulationError(f"{name}: the start state has no node {missing[0]} of the PFD")
-        cleared = (self.cleared | pfd_edges(start, self.vdd)) if self.cleared else {}
-        state = {"xpll.xlf.vc1": vstart} | dict(start) | {"vctrl": vstart} | self.kick | cleared
+        state = {"xpll.xlf.vc1": vstart} | dict(start) | {"vctrl": vstart}
         if forced is not None:
             state.pop("vctrl")
-
-        # Leave out the nodes that sources drive, which KLU can't take an .ic on, and the pump's.
-        state = {node: volts for node, volts in state.items()
-                 if node not in DRIVEN and not (self.cleared and node.startswith(PUMP))}
-        cards = [f"v({node})={volts:.6g}" for node, volts in sorted(state.items())]
-        preset = "\n".join(".ic " + " ".join(cards[index:index + 8]) for index in range(0, len(cards), 8))
         vectors = "v(ref) v(fb) v(vctrl) v(xpll.xlf.vc1) v(ph0) i(vsupply)"
         settings = self.settings(band, ref, forced) | {
-            "preset": preset,
+            "held": preset_lines(state, self.guesses()),
             "analysis": f".options klu\n.save {vectors}\n.tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
             "output": f"run\nwrdata {name}.data {vectors}\nrusage all",
         }
+        text = self.checked_deck(settings, forced, name)
         self.runs += 1
-        log = spice.run(deck(settings), self.folder, name, minutes=90)
+        log = spice.run(text, self.folder, name, minutes=90)
         found = re.findall(r"Transient iterations\s*=\s*(\d+)", log)
         if len(found) != 1:
             raise spice.SimulationError(f"{name}: the log gives no count of transient iterations")
@@ -182,10 +264,52 @@ class Bench:
         return hertz
 
 
+class StandIns(Bench):
+    """The loop deck on the behavioural stand-ins, each transient started from an operating point.
+
+    kick starts the stand-in ring, and a transistor PFD among the stand-ins is started cleared.
+    """
+
+    def __init__(self, folder, header, netlist, vdd, kick, real_pfd):
+        super().__init__(folder, header, netlist, vdd)
+        self.kick, self.real_pfd = kick, real_pfd
+
+    def start(self, band=None, vctrl=None):
+        """Every node voltage of the loop deck's operating point with vctrl held, the ring kicked."""
+        name = f"op_b{band}_{vctrl:.3f}".replace(".", "p")
+        text = deck(self.settings(band, "0", vctrl, fast=True) | {"held": preset_lines(self.kick, {}),
+                                                                  "analysis": ".options klu",
+                                                                  "output": "op\nprint all"})
+        self.runs += 1
+        default = "".join(line + "\n" for line in text.splitlines() if not line.strip().lower().startswith(".options klu"))
+        solver, log = spice.race([(f"{name}_klu", text), (f"{name}_default", default)], self.folder,
+                                 minutes=OPERATING_POINT_MINUTES)
+        print(f"operating point from {solver}", flush=True)
+        nodes = {}
+        for line in log.splitlines():
+            match = re.fullmatch(r"\s*([a-z_][\w.]*)\s*=\s*(\S+)\s*", line, re.I)
+            if match and "#" not in match[1] and match[1].lower() not in ("vctrl", "xpll.xlf.vc1"):
+                nodes[match[1].lower()] = float(match[2])
+        if not {"xpll.vbn", "ref", "vdd"} <= set(nodes):
+            raise spice.SimulationError(f"{name}: the operating point lacks the bias nodes")
+        nodes |= self.kick
+        if self.real_pfd:
+            nodes = {node: volts for node, volts in nodes.items() if not node.startswith(PUMP)}
+            nodes |= pfd_cleared(self.vdd)
+            nodes |= pfd_edges(nodes, self.vdd)
+        return nodes
+
+    def guesses(self):
+        return {}
+
+    def required(self, forced):
+        return set(self.kick)
+
+
 def fit(bench, first_band=4, attempts=4):
     """Band and vctrl for 800 MHz from the oscillator at this corner."""
     band = first_band
-    start = bench.operating_point(band, sum(WINDOW) / 2)
+    start = bench.start(band, sum(WINDOW) / 2)
     centre = bench.frequency(band, sum(WINDOW) / 2, start)
     band = min(7, max(0, band + round(math.log(TARGET_HZ / centre) / math.log(BAND_STEP))))
     tried = {}
@@ -248,20 +372,17 @@ def main(argv=None):
         netlist = folder / "cells.spice"
         netlist.write_text(mixed_netlist(real))
         vdd = 1.8
-        kick = {"xpll.xring.x0.state": 0.5}
-        cleared = pfd_cleared(vdd) if "pfd" in real else {}
+        bench = StandIns(folder, header, netlist, vdd, {"xpll.xring.x0.state": 0.5}, "pfd" in real)
     else:
         folder, header, netlist, vdd = spice.run_folder("loop"), spice.header(), spice.netlist(), spice.vdd()
-        kick = {f"xpll.o{stage}{side}": volts for stage in range(5) for side, volts in (("p", vdd), ("n", vdd - 0.45))}
-        cleared = None
-    bench = Bench(folder, header, netlist, vdd, kick, cleared)
+        bench = Bench(folder, header, netlist, vdd)
 
     # fit band and vctrl
     band, vlock, gain = fit(bench)
     print(f"fit: band {band}, vctrl {vlock:.4f} V for 800 MHz, {gain / 1e6:.1f} MHz/V", flush=True)
 
     # find the first fb edge with the reference held low
-    start = bench.operating_point(band, vlock)
+    start = bench.start(band, vlock)
     wave = bench.simulate("first_edge", band, "0", PRE_STOP, vlock, start)
     fb_edges = measure.edges(wave["time"], wave["v(fb)"], vdd / 2)
     if fb_edges.size == 0:
@@ -287,7 +408,7 @@ def main(argv=None):
     ref_edges = measure.edges(t, wave["v(ref)"], vdd / 2)
     fb_edges = measure.edges(t, wave["v(fb)"], vdd / 2)
     errors, counts = measure.phase_errors(ref_edges, fb_edges)
-    held = measure.lock_held(ref_edges, fb_edges, cycles=HELD_CYCLES)
+    locked = measure.lock_held(ref_edges, fb_edges, cycles=HELD_CYCLES)
     last = errors[-HELD_CYCLES:]
 
     # power over the held cycles
@@ -307,7 +428,7 @@ def main(argv=None):
     print(f"closed_iterations = {bench.iterations}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"lock_held = {int(held)}")
+    print(f"lock_held = {int(locked)}")
     return 0
 
 

@@ -235,12 +235,8 @@ def reference_pwl(first, vdd):
 
 
 def transistor_bench(folder, vdd):
-    """The whole loop deck on transistors, every stage kicked to full swing at the start."""
-    # Start every stage at full swing, so that the first counted cycle holds no start-up transient.
-    # A kick of stage 0 alone left the first fb period 860 ps long at tt.
-    kick = {f"xpll.o{stage}{side}": volts for stage in range(5)
-            for side, volts in (("p", vdd), ("n", vdd - vco.SWING))}
-    return Bench(folder, spice.header(), spice.netlist(), vdd, kick)
+    """The whole loop deck on transistors, every transient from the held start with the ring at full swing."""
+    return Bench(folder, spice.header(), spice.netlist(), vdd)
 
 
 def predicted_offset(wave, vdd, hertz):
@@ -440,15 +436,14 @@ def main(argv=None):
     loop_model = model.Loop(oscillator, pump, filt, band, RATIO)
 
     if args.loop:
-        # The whole deck's operating point and a first 40 ns run, at the model's lock point, go beside
-        # the settling run.
+        # A first 40 ns run from the held start, at the model's lock point, goes beside the settling run.
         bench = transistor_bench(folder, vdd)
 
         def early_edge():
-            start = bench.operating_point(band, vlock)
+            start = bench.start()
             return start, first_edge(bench, start, band, vlock, vlock, "first_edge_early")
 
-        settled, (start, early) = clock("settling run, operating point and first edge", spice.each,
+        settled, (start, early) = clock("settling run and first edge", spice.each,
                                         lambda task: task(), [lambda: settling_run(folder, vdd, oscillator, band, vlock),
                                                               early_edge])
         run, attempts, first_edges, stood_in = transistor_run(bench, start, clock, vdd, band, settled,
