@@ -129,10 +129,10 @@ def test_last_point_refuses_a_garbled_file(damage):
         loop.last_point(text)
 
 
-def divider_bench(monkeypatch, tmp_path, clock):
-    """A bench whose divider-alone run writes a raw file ending with the clock at clock volts."""
+def divider_bench(monkeypatch, tmp_path, clock, fb=1.79):
+    """A bench whose divider-alone run writes a raw file ending with the clock and fb at the given volts."""
     def run(text, folder, name, minutes):
-        (folder / "divider_start.raw").write_text(raw_text(NAMES, [[1e-9, clock, 1.79, 0.4, 0.02, clock]]))
+        (folder / "divider_start.raw").write_text(raw_text(NAMES, [[1e-9, clock, fb, 0.4, 0.02, clock]]))
         return ""
 
     monkeypatch.setattr(spice, "run", run)
@@ -147,8 +147,14 @@ def test_divider_state_is_named_as_in_the_loop_deck(monkeypatch, tmp_path):
 
 def test_divider_state_with_the_clock_low_fails(monkeypatch, tmp_path):
     print("divider-alone run ending with the clock low")
-    with pytest.raises(spice.SimulationError, match="not high"):
+    with pytest.raises(spice.SimulationError, match="clock is not high"):
         divider_bench(monkeypatch, tmp_path, 0.1).divider_state()
+
+
+def test_divider_state_with_fb_low_fails(monkeypatch, tmp_path):
+    print("divider-alone run ending before fb rose")
+    with pytest.raises(spice.SimulationError, match="fb is not high"):
+        divider_bench(monkeypatch, tmp_path, 1.8, fb=0.05).divider_state()
 
 
 # decks
@@ -183,6 +189,8 @@ def test_the_transient_starts_from_the_held_state(monkeypatch, tmp_path):
     assert {node: values[node] for node in held.ring(VDD, prefix="xpll.")} == held.ring(VDD, prefix="xpll.")
     assert values["xpll.xconv0.z1"] == VDD and values["xpll.xdiv.xj0"] == VDD
     assert values["xpll.xpfd.xed.n1"] == 0.0 and values["xpll.xpfd.xeu.n1"] == VDD
+    assert values["xpll.xpfd.fbb"] == 0.0 and values["xpll.xpfd.refb"] == VDD
+    assert values["ref"] == 0.0 and values["xdriver.mid"] == VDD
     assert not any(node.startswith("xpll.xcp.") or node in loop.DRIVEN for node in values)
     guesses = ic_values(deck, ".nodeset")
     assert guesses["xpll.xbias.vnb"] == 0.8 and "xpll.xrb.vtop" in guesses and "xpll.xring.vpl" in guesses
@@ -195,7 +203,7 @@ def test_a_forced_control_voltage_gets_no_ic(monkeypatch, tmp_path):
         bench.simulate("probe", 3, "0", 1e-9, 0.99, bench.start(), forced=0.99)
     values = ic_values(decks[0])
     assert "vctrl" not in values and values["xpll.xlf.vc1"] == 0.99
-    assert values["xpll.xpfd.xed.n1"] == VDD
+    assert values["xpll.xpfd.xed.n1"] == VDD and values["xpll.xpfd.fbb"] == VDD
     assert "vforce vctrl 0 0.99" in decks[0]
 
 

@@ -56,7 +56,11 @@ PFD_FLAGS = (("xfa", "refd", "flaga"), ("xfb", "fbd", "flagfb"), ("xfs", "refd",
 PUMP = "xpll.xcp."
 
 # divider-alone run before the loop deck, clocked at 800 MHz
-DIVIDER_CYCLES = 3
+# From state 000, fb rises on the fifth clock edge. The run stops in the sixth cycle, so the loop
+# deck's first fb edge comes about 19 ns after its start, when the ring has settled. With the
+# third cycle the first edge came at 3.1 ns, and the ring's start-up put +481 ppm into the offset
+# fitted over the transistor run's first three cycles at tt.
+DIVIDER_CYCLES = 6
 DIVIDER_PERIOD = 1.25e-9
 DIVIDER_STEP = 10e-12
 
@@ -91,7 +95,8 @@ def pfd_start(ref_high, fb_high, vdd):
     A flag flip-flop's qb floats while its clock is low, and its x while the clock is high, so
     both are held with the edge stages.
     """
-    levels = {"refi": ref_high, "refd": ref_high, "fbi": fb_high, "fbd": fb_high}
+    levels = {"refi": ref_high, "refd": ref_high, "fbi": fb_high, "fbd": fb_high, "refb": not ref_high,
+              "fbb": not fb_high}
     state = pfd_cleared(vdd) | {f"xpll.xpfd.{node}": vdd if high else 0.0 for node, high in levels.items()}
     state |= pfd_edges(state, vdd)
     for flop, clock, output in PFD_FLAGS:
@@ -114,6 +119,14 @@ def converter_start(vdd):
             loads = (f"xpll.xdivload{k}.mid", f"xpll.xdutyload{k}.a")
         state |= {node: 0.0 if high else vdd for node in loads}
     return state
+
+
+def reference_low(vdd):
+    """The reference driver's two stages with ref low.
+
+    Without them plain Newton failed at ss and took gmin stepping (27 s); with them it converged.
+    """
+    return {"xdriver.mid": vdd, "ref": 0.0}
 
 
 def duty_start(vdd):
@@ -202,14 +215,16 @@ class Bench:
         found = last_point(raw.read_text())
         if found.get("clk", 0.0) < self.vdd / 2:
             raise spice.SimulationError("divider_start: the clock is not high at the end of the run")
+        if found.get("fb", 0.0) < self.vdd / 2:
+            raise spice.SimulationError("divider_start: fb is not high at the end of the run")
         state = {f"xpll.{node}": volts for node, volts in found.items() if node.startswith("xdiv.")}
-        if "fb" not in found or not state:
+        if not state:
             raise spice.SimulationError("divider_start: the run gives no divider node")
         self.divider = state | {"fb": found["fb"]}
         return self.divider
 
     def start(self, band=None, vctrl=None):
-        """The held state of every transient: ring, converters, divider, PFD and duty detector.
+        """The held state of every transient: ring, converters, divider, PFD, duty detector and ref low.
 
         band and vctrl are not used; the held state is the same at every band and control voltage.
         """
@@ -217,7 +232,7 @@ class Bench:
         ring = held.ring(self.vdd, prefix="xpll.")
         fb_high = divider["fb"] > self.vdd / 2
         return (ring | divider | converter_start(self.vdd) | pfd_start(False, fb_high, self.vdd)
-                | duty_start(self.vdd))
+                | duty_start(self.vdd) | reference_low(self.vdd))
 
     def guesses(self):
         return held.bias_guess(self.vdd, prefix="xpll.", bias="xrb")
