@@ -20,7 +20,7 @@ C1, C2 and the lag start at the fitted lock voltage, fb rises at 5 ns, and ref s
 
 ## Transistor run
 
-benches/loop.sp holds the whole ketzo_pll with 30 fF on every phase. C1 and C2 start at the settling run's last voltages. A 40 ns run with ref held low and vctrl held at its preset finds the first fb edge and times the ring on ph0 from 5 ns on. The first such run is made beside the settling run, with C1 and C2 at the model's lock voltage, and it stands for the settled state when both settled within 0.1 mV of that voltage (0.1 mV moves the first fb edge by about 0.5 ps at tt). Otherwise it is run again at the settled voltages. Until the first fb edge the pump is idle, so holding vctrl does not move that edge. When the ring misses 800 MHz by more than 0.01%, C1 and C2 are moved by the miss over the fitted gain and the 40 ns run is repeated. Otherwise ref is placed so that the first fb edge sits at the settled error (the mean of the settling run's last 10 errors), less the reference driver's delay measured in the settling run, and the transistor run follows.
+benches/loop.sp holds the whole ketzo_pll with 30 fF on every phase. C1 and C2 start at the settling run's last voltages. Every transient starts from the held state described below. A 40 ns run with ref held low and vctrl held at its preset finds the first fb edge and times the ring on ph0 from 5 ns on. The first such run is made beside the settling run, with C1 and C2 at the model's lock voltage, and it stands for the settled state when both settled within 0.1 mV of that voltage (0.1 mV moves the first fb edge by about 0.5 ps at tt). Otherwise it is run again at the settled voltages. Until the first fb edge the pump is idle, so holding vctrl does not move that edge. When the ring misses 800 MHz by more than 0.01%, C1 and C2 are moved by the miss over the fitted gain and the 40 ns run is repeated. Otherwise ref is placed so that the first fb edge sits at the settled error (the mean of the settling run's last 10 errors), less the reference driver's delay measured in the settling run, and the transistor run follows.
 
 The transistor run lasts 10 reference cycles. Cycles 0 to 2 give the frequency offset of fb. If it is over 0.02%, C1 and C2 are moved by the offset over the fitted gain and both runs are repeated. There are at most three 40 ns runs in all, and the last is always followed by a transistor run. Cycles 3 to 9 see ref 0.75 ns late.
 
@@ -32,9 +32,25 @@ Cycles are counted between falling edges of ref (`ketzo.lock.cycle_errors`). loc
 
 step_error_pct is the larger of two comparisons with `ketzo.model.step_response`, each started from the run's own measured state (error, vctrl, the C1 voltage and the frequency offset). The settling run is compared over cycles 2 to 100 against its 1 ns start. The transistor run is compared over cycles 3 to 9 against its 0.75 ns step. power_mw is the mean supply power of the transistor run from its first ref edge to its end.
 
-## Operating point of the transistor deck
+## Held start of the transistor deck
 
-The whole deck's operating point does not converge directly, because the TSPC divider's nodes float while its clock stands high (doc/failures/loop-divider-operating-point.md). The bench computes it once a run with vctrl forced to the model's lock voltage, the reference filters bypassed and a limit of 20 minutes, beside the settling run, which takes longer. The deck takes ngspice's transient operating point, whose time swings from seconds to many minutes with the solver and the corner, so it runs twice side by side, with KLU and with the default solver, and the first to finish gives the operating point (doc/failures/loop-operating-point-klu.md). Which one finished is printed, and the bench's figures can differ slightly between the two. Each transient then starts from it with an `.ic` on every node and no `uic`, so that the transient's own operating point converges at once (doc/failures/loop-uic-start.md). C1 and C2 are preset by their own `.ic` lines, so the few millivolts between the model's lock voltage and the settled vctrl reach only the bias nodes, which settle within the first nanoseconds of the 40 ns run.
+No transient of the loop deck starts from an operating point of the free ring. Each one starts with `.ic` lines, without `uic`, which hold these nodes while the transient's own operating point is solved and release them at the first step.
+
+| Part | Held state |
+|---|---|
+| Ring | The ten ring nodes at one switched state of the running ring (`ketzo.held.ring`, prefix `xpll.`) |
+| Converters | Each converter's first stage, latch pairs, phase and tap at the levels that state gives (`ketzo.held.converters`), with the first inverter of each tap load at the opposite level. Tap 0 loads are the divider's clock input and the duty detector, taps 1 to 9 their dummies. |
+| Divider | Every node of the divider, taken from a short run of the divider alone (benches/divider_start.sp) |
+| PFD | Cleared between edges for ref low and fb high: edge stages, reset path, output drivers, input buffers and the error-flag flip-flops with their flags low |
+| Reference driver | Both stages with ref low |
+| Duty detector | Comparator precharged, output latch low, both averages at half the supply |
+| Loop filter | C1 at its preset, and C2 too unless vctrl is forced by a source |
+
+The reference lines of bias_ref, ring_bias and the replica servo get `.nodeset` guesses only (`ketzo.held.bias_guess`), because each also has a state with no current. The pump's nodes follow the PFD's outputs and are left free. Nodes that only a source drives carry no `.ic`, because KLU can't take one there. The deck builder refuses a deck whose `.ic` lines leave out any of these nodes or whose transient uses `uic` (`ketzo.held.require`).
+
+The divider-alone run clocks the divider at 800 MHz from state 000 and stops in the sixth clock cycle, halfway through its high phase. Tap 0 is high in the held ring, so the divider's clock is high, and its TSPC stages keep their state on precharged nodes that float then. The run ends one cycle after fb rises, so the loop deck's first fb edge comes about 19 ns after its start, when the ring has settled. The divider-alone run holds its six TSPC output nodes in state 000 at its own start, because they float while the clock is low.
+
+The settled C1 and C2 come from the settling run of the same command, and the held state is the same for every transient of a run.
 
 ## Run time
 
