@@ -10,15 +10,6 @@ from ketzo.benches import bias, divider, duty_det, pfdcp, pfdflag
 VDD = 1.8
 
 
-@pytest.fixture
-def signoff_files(tmp_path, monkeypatch):
-    for name in ("header", "netlist"):
-        path = tmp_path / f"{name}.spice"
-        path.write_text("* stand-in\n")
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(path))
-    return tmp_path
-
-
 def ic_value(text, node):
     match = re.search(rf"v\({re.escape(node)}\)=(\S+)", text)
     assert match, f"{node} is not held"

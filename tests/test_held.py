@@ -8,15 +8,6 @@ from ketzo import held, spice
 from ketzo.benches import vco
 
 
-@pytest.fixture
-def signoff_files(tmp_path, monkeypatch):
-    for name in ("header", "netlist"):
-        path = tmp_path / f"{name}.spice"
-        path.write_text("* stand-in\n")
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(path))
-    return tmp_path
-
-
 def stage_agrees(state, stage, vdd):
     """Whether stage's positive output follows its input as a settled cell would."""
     source = (stage - 1) % held.STAGES

@@ -296,15 +296,6 @@ def test_low_frequency_gain_refuses_a_slope_or_too_few_points():
 
 # Held starts of the estimate's decks
 
-@pytest.fixture
-def signoff_files(tmp_path, monkeypatch):
-    for name in ("header", "netlist"):
-        path = tmp_path / f"{name}.spice"
-        path.write_text("* stand-in\n")
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(path))
-    return tmp_path
-
-
 def base_settings(vdd=1.8):
     return jitter._base(vdd, 27.0, 3) | {"vctrl": "1.000000"}
 

@@ -270,15 +270,6 @@ def test_every_corner_starts_inside_the_window():
         assert 0.2 < GAIN[corner] < 1.5
 
 
-@pytest.fixture
-def signoff_files(tmp_path, monkeypatch):
-    for name in ("header", "netlist"):
-        path = tmp_path / f"{name}.spice"
-        path.write_text("* stand-in\n")
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(path))
-    return tmp_path
-
-
 def test_phases_deck_holds_its_start(signoff_files):
     print("phases deck at ff, band 2, 1.008 V")
     from ketzo import held
