@@ -81,9 +81,17 @@ xdutyload9 tap9 vdd 0 duty_det_load
 .ic v(xconv8.xn)={vdd-0.3} v(xconv8.xp)={vdd-0.8} v(xconv8.z1)=0 v(xconv8.z1b)={vdd} v(xconv8.z2)={vdd} v(xconv8.z2b)=0
 .ic v(ph8)=0 v(tap8)=0 v(xdivload8.mid)={vdd} v(xdutyload8.a)={vdd} v(xconv9.xn)={vdd-0.8} v(xconv9.xp)={vdd-0.3}
 .ic v(xconv9.z1)={vdd} v(xconv9.z1b)=0 v(xconv9.z2)=0 v(xconv9.z2b)={vdd} v(ph9)={vdd} v(tap9)={vdd}
-.ic v(xdivload9.mid)=0 v(xdutyload9.a)=0
+.ic v(xdivload9.mid)=0 v(xdutyload9.a)=0 v(xconv0.y)=0.2 v(xconv0.yb)={vdd} v(xconv1.y)=0.2 v(xconv1.yb)={vdd}
+.ic v(xconv2.y)=0.2 v(xconv2.yb)={vdd} v(xconv3.y)=0.2 v(xconv3.yb)={vdd} v(xconv4.y)={vdd} v(xconv4.yb)=0.2
+.ic v(xconv5.y)={vdd} v(xconv5.yb)=0.2 v(xconv6.y)={vdd} v(xconv6.yb)=0.2 v(xconv7.y)={vdd} v(xconv7.yb)=0.2
+.ic v(xconv8.y)={vdd} v(xconv8.yb)=0.2 v(xconv9.y)=0.2 v(xconv9.yb)={vdd} v(xringbias.xdecode1.mid1)={vdd} v(xringbias.xdecode1.mid2)=0.45
+.ic v(xringbias.therm1b)=0 v(xringbias.xdecode2.mid)=0.45 v(xringbias.therm2b)=0 v(xringbias.xdecode3.mid)=0.45 v(xringbias.xdecode3.stack)=0 v(xringbias.therm3b)=0
+.ic v(xringbias.xdecode5.mid)={vdd-0.45} v(xringbias.xdecode5.stack)={vdd} v(xringbias.therm5b)={vdd} v(xringbias.xdecode6.mid)=0 v(xringbias.therm6b)={vdd} v(xringbias.xdecode7.mid1)=0
+.ic v(xringbias.xdecode7.mid2)=0 v(xringbias.therm7b)={vdd}
 .nodeset v(xbias.vnb)=0.8 v(xbias.vpb)={vdd-1.25} v(xbias.vpbf)={vdd-1.25} v(xbias.vpc)={vdd-1.45} v(xbias.vnc)=1.05 v(iref_ring)=0.66
 .nodeset v(vbn)=0.95 v(vmid)=1 v(vlow)={vdd-0.45} v(xringbias.vtop)=0.8 v(xringbias.vcp)={vdd-1.3} v(xring.vpl)=0.55
+.nodeset v(xring.repn)={vdd-0.45} v(xring.repp)={vdd} v(xring.repcs)={vdd-0.8} v(xring.shiftrep)={vdd-1.35} v(xring.shiftlow)={vdd-1.35} v(xring.ampbias)={vdd-1.2}
+.nodeset v(xring.amptail)={vdd-0.2} v(xring.ampdiode)=0.7
 
 .options klu
 .tran 10p 22n

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import held, measure, spice
+from .benches import vco
 
 ROOT = spice.ROOT
 
@@ -76,14 +77,13 @@ def divider_reset(vdd, prefix="xdivider.", output="fb"):
     return state
 
 
-def kicked_ring_start(vdd):
+def kicked_ring_start(vdd, band):
     """.ic and .nodeset lines of the kicked ring's start, and the nodes they must hold.
 
-    The ring, its converters and their tap loads are held as in the oscillator deck, and the
-    reference lines get first guesses.
+    The start is the oscillator deck's (ketzo.benches.vco.held_state), with the band decoder at
+    the band's code.
     """
-    state = held.ring(vdd) | held.converters(vdd)
-    return held.lines(".ic", state) + "\n" + held.lines(".nodeset", held.bias_guess(vdd)), state
+    return vco.held_state(vdd, band)
 
 
 def edges_start(vdd, vctrl):
@@ -120,7 +120,7 @@ def require_sources(deck, nodes, name):
 def isf_deck(settings):
     """The kicked ring's deck, refused unless its start is held."""
     text = _deck("isf.sp", settings)
-    held.require(text, kicked_ring_start(float(settings["vdd"]))[1], "isf")
+    held.require(text, kicked_ring_start(float(settings["vdd"]), vco.band_of(settings))[1], "isf")
     return text
 
 
@@ -420,7 +420,7 @@ def ring_kicks(folder, settings, f0):
     step = period / STEPS_PER_CYCLE
     deck = isf_deck(settings | {
         "kicks": " ".join(points), "wave": wave, "step": f"{step:.4g}", "stop": f"{stop:.6g}",
-        "held": kicked_ring_start(float(settings["vdd"]))[0]})
+        "held": kicked_ring_start(float(settings["vdd"]), vco.band_of(settings))[0]})
     print(f"isf: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC, alternating in sign, over {stop * 1e9:.0f} ns",
           flush=True)
     spice.run(deck, folder, "isf", minutes=30)

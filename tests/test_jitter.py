@@ -301,7 +301,7 @@ def base_settings(vdd=1.8):
 
 
 def test_kicked_ring_deck_holds_its_start(signoff_files):
-    lines, state = jitter.kicked_ring_start(1.8)
+    lines, state = jitter.kicked_ring_start(1.8, 3)
     text = jitter.isf_deck(base_settings() | {"kicks": "0 0", "wave": "isf.txt", "step": "6e-12", "stop": "5e-8",
                                               "held": lines})
     assert held.held_nodes(text) >= set(held.ring(1.8)) | {"xconv7.z1b", "xdivload9.mid"}
@@ -317,7 +317,7 @@ def test_kicked_ring_deck_without_held_start_fails(signoff_files):
 
     # a ring held without its converters is refused too
     settings["held"] = held.lines(".ic", held.ring(1.8))
-    with pytest.raises(spice.SimulationError, match="ph0, ph1, ph2, ph3 and 96 more"):
+    with pytest.raises(spice.SimulationError, match="ph0, ph1, ph2, ph3 and 132 more"):
         jitter.isf_deck(settings)
 
 

@@ -4,7 +4,7 @@ import math
 import os
 import string
 
-from . import command
+from . import command, vco
 from .. import held, measure, phases, spice
 
 ROOT = spice.ROOT
@@ -27,15 +27,18 @@ START = {"tt": (3, 0.987), "ss": (4, 1.027), "ff": (2, 1.008)}
 GAIN = {"tt": 0.64, "ss": 0.38, "ff": 0.83}
 
 
-def held_state(vdd):
+def held_state(vdd, band):
     """.ic and .nodeset lines of a ring deck's start, and the nodes that must be held.
 
-    The ring sits at one switched state and every converter, with its tap loads, at the levels that
-    state gives. The reference lines get first guesses only.
+    The start is the oscillator deck's (ketzo.benches.vco.held_state): the ring at one switched
+    state, every converter with its outputs and tap loads at the levels that state gives, the band
+    decoder at the band's code, and first guesses on the reference lines and the servo's amplifier.
     """
-    state = held.ring(vdd) | held.converters(vdd)
-    text = held.lines(".ic", state) + "\n" + held.lines(".nodeset", held.bias_guess(vdd))
-    return text, state
+    return vco.held_state(vdd, band)
+
+
+# benches/ring_mismatch.sp ties band0 and band1 high and band2 low
+MISMATCH_BAND = 3
 
 
 def mismatch_held():
@@ -45,7 +48,8 @@ def mismatch_held():
     """
     low, high = 1.8, 1.9
     blocks = []
-    for keyword, state in ((".ic", lambda vdd: held_state(vdd)[1]), (".nodeset", held.bias_guess)):
+    for keyword, state in ((".ic", lambda vdd: held_state(vdd, MISMATCH_BAND)[1]),
+                           (".nodeset", lambda vdd: held.bias_guess(vdd) | vco.servo_guess(vdd))):
         first, second = state(low), state(high)
         items = []
         for node, volts in first.items():
@@ -64,7 +68,7 @@ def point_settings(wave, band, vctrl, vdd, temp, cycles=CYCLES):
     settings = {
         "header": spice.header(), "netlist": spice.netlist(), "vdd": vdd, "low": round(vdd - SWING, 4),
         "temp": temp, "vctrl": f"{vctrl:.4f}", "wave": wave, "stop": f"{SETTLE + cycles / TARGET:.4g}",
-        "step": f"{STEP:.3g}", "held": held_state(vdd)[0],
+        "step": f"{STEP:.3g}", "held": held_state(vdd, band)[0],
     }
     for bit in range(3):
         settings[f"band{bit}"] = vdd if band >> bit & 1 else 0
@@ -74,7 +78,7 @@ def point_settings(wave, band, vctrl, vdd, temp, cycles=CYCLES):
 def checked_deck(template, settings, name):
     """A ring deck template filled in, refused unless its start is held."""
     text = string.Template((ROOT / "benches" / template).read_text()).substitute(settings)
-    held.require(text, held_state(float(settings["vdd"]))[1], name)
+    held.require(text, held_state(float(settings["vdd"]), vco.band_of(settings))[1], name)
     return text
 
 
