@@ -15,3 +15,5 @@ Runs of `signoff sim signoff/ketzo.toml phases --corner C --samples 16 -j 1` on 
 No operating point fell back at any corner. At ff every operating point still needs stepping, and it takes two thirds of the bench's ngspice time: dynamic gmin stepping converged in 25 decks (11 to 37 s), true gmin stepping in 3 (50 to 61 s) and source stepping in 3 (101 to 122 s). At tt and ss plain Newton converged in 1 to 3 s, and the stepped decks took 5 to 25 s.
 
 Two ff decks were run again without KLU, as copies of the bench's own decks run alone in ngspice. Sample 7's first run, whose operating point needed source stepping with KLU (132 s in all), converged by dynamic gmin stepping without it (76 s), but its transient took 33 s against 18 s. Sample 2's first run took 53 s without KLU against 33 s with it. Both ran at the same frequency either way (891.26 and 834.82 MHz), so KLU is kept.
+
+The phases, ring mismatch and kicked-ring (ISF) decks now start from the oscillator deck's whole held state (`ketzo.benches.vco.held_state`), which also holds the converters' outputs and the band decoder's stack nodes and guesses the servo's amplifier (doc/failures/oscillator-ff-gmin-stepping.md). On the phases bench at ff with three samples (`signoff sim signoff/ketzo.toml phases --corner ff --samples 3 -j 3 --out build/dev/phases/ff` on cac2edc, schematic) no operating point stepped and none fell back, and the samples took 54 to 112 s of ngspice CPU each. The model bench at ff on the same tree (`signoff sim signoff/ketzo.toml model --corner ff -j 1 --out build/dev/model/ff`) had 11 stepped operating points taking 124 s, against 40 taking 1065 s before, and 1524 s of ngspice CPU in all.
