@@ -12,6 +12,14 @@ vdriver vdd_driver 0 ${vdd}
 vref ref_source 0 pulse(0 ${vdd} ${ref_delay} 50p 50p ${ref_high} ${ref_period})
 xrefdriver ref_source ref vdd_driver 0 loop_driver
 
+* ref also clocks the duty detector's comparator in ketzo_pll. Without that load the driver's
+* delay here was 41 ps against 45.8 ps in the transistor deck at tt, and the transistor run's
+* first edge came 4 to 9 ps off the settled error. The averages are held near mid-supply, and the
+* comparator's output latch is left out.
+vdutyp dutyp 0 {${vdd}/2+0.01}
+vdutyn dutyn 0 {${vdd}/2-0.01}
+xdutysa ref dutyp dutyn duty_o1 duty_o2 vdd 0 duty_det_sa
+
 * codes
 ven en 0 ${vdd}
 vfast fast 0 0
@@ -41,6 +49,9 @@ xfbdriver fb_source fb vdd_driver 0 loop_driver
 .ic v(xpfd.xfb.qb)=${vdd} v(xpfd.xfs.qb)=${vdd} v(xpfd.upi)=0 v(xpfd.dni)=0 v(xpfd.rst)=0 v(xpfd.u1)=0
 .ic v(xpfd.ub1)=0 v(xpfd.ub2)=0 v(xpfd.d1)=0 v(xpfd.db1)=0 v(xpfd.db2)=0 v(xpfd.any)=0
 .ic v(up)=0 v(dn)=0 v(upb)=${vdd} v(dnb)=${vdd}
+
+* the duty detector's comparator precharged, ref low
+.ic v(duty_o1)=${vdd} v(duty_o2)=${vdd} v(xdutysa.x1)=${vdd} v(xdutysa.x2)=${vdd}
 
 * The reference's breakpoints met a time point 1e-23 s away at ss and stopped the run, so
 * breakpoints closer than 0.1 ps are merged.

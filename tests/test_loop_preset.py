@@ -18,6 +18,15 @@ def ring_wave(hertz, stop=40e-9, step=5e-12):
     return {"time": time, "v(ph0)": VDD / 2 * (1 + np.sin(2 * math.pi * hertz * time))}
 
 
+def test_predicted_offset_leaves_out_the_start_up():
+    """A ring 1200 ppm slow for its first 10 ns, then 300 ppm fast, is timed at the fast rate."""
+    time = np.arange(0.0, model.FIRST_EDGE_STOP, 5e-12)
+    slow, fast = TARGET * (1 - 1200e-6), TARGET * (1 + 300e-6)
+    phase = np.where(time < 10e-9, slow * time, slow * 10e-9 + fast * (time - 10e-9))
+    wave = {"time": time, "v(ph0)": VDD / 2 * (1 + np.sin(2 * math.pi * phase))}
+    assert model.predicted_offset(wave, VDD, TARGET) * 1e6 == pytest.approx(300.0, abs=30.0)
+
+
 @pytest.mark.parametrize("ppm", [+500.0, -500.0, +150.0])
 def test_predicted_offset_has_its_sign_and_size(ppm):
     print(f"ring {ppm:+g} ppm from 800 MHz")

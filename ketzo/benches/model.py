@@ -38,7 +38,7 @@ INITIAL_STEP = 1e-9
 RUN_CYCLES = 10
 STEP_CYCLE = 3
 REF_STEP = 0.75e-9
-FIRST_EDGE_STOP = 40e-9
+FIRST_EDGE_STOP = 60e-9
 OFFSET_LIMIT = 2e-4
 ATTEMPTS = 3
 # The first-edge run holds vctrl at its preset and times the ring after it has started. When that
@@ -46,8 +46,13 @@ ATTEMPTS = 3
 # the transistor run, whose time it would waste: at tt and ss in the CI run of 5f5ae03 the first
 # transistor run found +501 and +655 ppm and was repeated.
 PREDICTED_LIMIT = OFFSET_LIMIT / 2
-RING_SETTLE = 5e-9
-# The first 40 ns run goes beside the settling run, at the model's lock voltage. It stands for the
+# The held ring starts at full swing, but its bias lines and servo take 20 to 30 ns to settle, and
+# the ring runs up to 1300 ppm slow meanwhile (first-edge runs at tt and ff, schematic). Timed from
+# 5 ns on in a 40 ns run, the first-edge run put the ring at -7 ppm at ff where the transistor run
+# found +274 ppm, and from 15 ns on at +36 ppm at tt where it found +204 ppm, so both corners spent
+# a second transistor run. From 30 ns on in a 60 ns run, 24 settled cycles are timed.
+RING_SETTLE = 30e-9
+# The first 60 ns run goes beside the settling run, at the model's lock voltage. It stands for the
 # settled C1 and C2 when both lie this close to that voltage: 0.1 mV moves the first fb edge by
 # about 0.5 ps at tt.
 EARLY_TOLERANCE = 1e-4
@@ -438,7 +443,7 @@ def main(argv=None):
     loop_model = model.Loop(oscillator, pump, filt, band, RATIO)
 
     if args.loop:
-        # A first 40 ns run from the held start, at the model's lock point, goes beside the settling run.
+        # A first 60 ns run from the held start, at the model's lock point, goes beside the settling run.
         bench = transistor_bench(folder, vdd)
 
         def early_edge():

@@ -20,11 +20,11 @@ C1, C2 and the lag start at the fitted lock voltage, fb rises at 5 ns, and ref s
 
 ## Transistor run
 
-benches/loop.sp holds the whole ketzo_pll with 30 fF on every phase. C1 and C2 start at the settling run's last voltages. Every transient starts from the held state described below. A 40 ns run with ref held low and vctrl held at its preset finds the first fb edge and times the ring on ph0 from 5 ns on. The first such run is made beside the settling run, with C1 and C2 at the model's lock voltage, and it stands for the settled state when both settled within 0.1 mV of that voltage (0.1 mV moves the first fb edge by about 0.5 ps at tt). Otherwise it is run again at the settled voltages. Until the first fb edge the pump is idle, so holding vctrl does not move that edge. When the ring misses 800 MHz by more than 0.01%, C1 and C2 are moved by the miss over the fitted gain and the 40 ns run is repeated. Otherwise ref is placed so that the first fb edge sits at the settled error (the mean of the settling run's last 10 errors), less the reference driver's delay measured in the settling run, and the transistor run follows.
+benches/loop.sp holds the whole ketzo_pll with 30 fF on every phase. C1 and C2 start at the settling run's last voltages. Every transient starts from the held state described below. A 60 ns run with ref held low and vctrl held at its preset finds the first fb edge and times the ring on ph0 from 30 ns on, after the held ring's bias lines and servo have settled (doc/failures/loop-first-edge-start-up.md). The first such run is made beside the settling run, with C1 and C2 at the model's lock voltage, and it stands for the settled state when both settled within 0.1 mV of that voltage (0.1 mV moves the first fb edge by about 0.5 ps at tt). Otherwise it is run again at the settled voltages. Until the first fb edge the pump is idle, so holding vctrl does not move that edge. When the ring misses 800 MHz by more than 0.01%, C1 and C2 are moved by the miss over the fitted gain and the 60 ns run is repeated. Otherwise ref is placed so that the first fb edge sits at the settled error (the mean of the settling run's last 10 errors), less the reference driver's delay measured in the settling run, whose ref also clocks the duty detector's comparator as in ketzo_pll, and the transistor run follows.
 
-The transistor run lasts 10 reference cycles. Cycles 0 to 2 give the frequency offset of fb. If it is over 0.02%, C1 and C2 are moved by the offset over the fitted gain and both runs are repeated. There are at most three 40 ns runs in all, and the last is always followed by a transistor run. Cycles 3 to 9 see ref 0.75 ns late.
+The transistor run lasts 10 reference cycles. Cycles 0 to 2 give the frequency offset of fb. If it is over 0.02%, C1 and C2 are moved by the offset over the fitted gain and both runs are repeated. There are at most three 60 ns runs in all, and the last is always followed by a transistor run. Cycles 3 to 9 see ref 0.75 ns late.
 
-The ring's frequency in the 40 ns run was added because the settling run's fitted oscillator comes from the oscillator deck, whose time steps differ from the loop deck's. In the CI run of 5f5ae03 the first transistor run found fb +501 ppm fast at tt and +655 ppm at ss, and each corner spent a second first-edge run and a second transistor run on it.
+The ring's frequency in the first-edge run was added because the settling run's fitted oscillator comes from the oscillator deck, whose time steps differ from the loop deck's. In the CI run of 5f5ae03 the first transistor run found fb +501 ppm fast at tt and +655 ppm at ss, and each corner spent a second first-edge run and a second transistor run on it.
 
 ## Judgement
 
