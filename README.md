@@ -108,6 +108,10 @@ Other targets are `make twinlock` (the two-run lock at tt and its plot), `make t
 | Jitter estimate | ketzo/jitter.py | model | doc/jitter.md |
 | Two-run lock | ketzo/benches/model.py, ketzo/lock.py | loop | doc/loop_timing.md |
 
+## How the decks start
+
+No deck takes an operating point of a free ring, which has no single solution. Every transistor transient starts with `.ic` lines, without `uic`, on its regenerative nodes: the ten ring nodes at one switched state of the running ring, each converter from its first stage to its tap loads at the levels that state gives, and the state of the divider, the PFD, the duty detector and the loop filter (`ketzo/held.py` and each bench's `held_state`). The reference lines that also have a state with no current get `.nodeset` guesses only. Decks of `.op`, `.ac` and `.noise` hold the ring by construction, with its cells biased in one switched state by the deck's own sources. The deck builders refuse a deck that leaves out any of these nodes. Each bench prints op_fallbacks, the operating points that fell back to ngspice's transient one (a project row of at most 0 on every transistor bench), op_stepped and op_stepped_s, the ones that needed gmin or source stepping and their seconds, and ngspice_cpu_s; `.ci/run` prints the sum of the last (`ketzo/cputime.py`).
+
 ## Layout of the repository
 
 | Path | Contents |

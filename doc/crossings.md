@@ -96,7 +96,7 @@ The three vco runs that failed printed a frequency for some tuning points before
 
 **cml2cmos at ss_passives_low** (build/crossings/spec/cml2cmos/ss_passives_low). The bench stopped at its first run with "try0: the ring made 0 cycles after 4e-09 s", so no trim, delay or power figure was obtained. That run is band 3 at vctrl = 1.0 V, and its operating point shows the same bias as the vco run (vlow 0.906 V, vmid 1.256 V, vbn 1.31 V). The cause is the one given for the vco at this corner.
 
-**vco at ff_passives_high** (build/crossings/spec/vco/ff_passives_high). The bench stopped with "band0_1200mv.sp had not finished in its time". The operating point of the band 0 deck at 1.2 V fell back to the transient one as written, with gmin stepping, without .nodeset and without KLU. The last variant (without .nodeset and KLU), which may use the fallback, was still running when the 30-minute limit of ketzo/spice.py ran out. The band 4 deck at 1.2 V also fell back three times before it converged. This is the operating point problem of doc/failures/ff-operating-point-fallback.md, met here at 1.89 V and -40 C with high passives. The other 23 tuning points ran and tune forwards, from 320.1 MHz in band 0 at 0.8 V to 1233.7 MHz in band 7 at 1.2 V, but the servo runs were not reached.
+**vco at ff_passives_high** (build/crossings/spec/vco/ff_passives_high). The bench stopped with "band0_1200mv.sp had not finished in its time". The operating point of the band 0 deck at 1.2 V fell back to the transient one as written, with gmin stepping, without .nodeset and without KLU. The last variant (without .nodeset and KLU), which may use the fallback, was still running when the 30-minute limit of ketzo/spice.py ran out. The band 4 deck at 1.2 V also fell back three times before it converged. This is the operating point problem of doc/failures/ff-operating-point-fallback.md, met here at 1.89 V and -40 C with high passives. The other 23 tuning points ran and tune forwards, from 320.1 MHz in band 0 at 0.8 V to 1233.7 MHz in band 7 at 1.2 V, but the servo runs were not reached. A rerun of this bench alone on the held start (`signoff sim sweeps/crossings.toml vco --corner ff_passives_high --samples 0 -j 1` on 6795b0e, schematic, 10.9 minutes of wall time with two ngspice runs side by side) ran every point with no operating point falling back: 333.2 to 1239.6 MHz, overlap 63.6%, fine ratio 1.389, but a servo pole of 55.5 to 58.8 MHz over the bands against the project's 60 MHz. The rest of this table was not rerun.
 
 **Servo pole at ss_cold** (build/crossings/spec/vco/ss_cold). The least servo pole is 33.1 MHz in band 7, against the project's 60 MHz, and no band reaches 60 MHz (33.1 to 44.2 MHz). Every servo pair except band 0's needed a second run with a longer record. The servo_lag row is already pending at ss (25.0 MHz), with the band mirror and vbn settling over 2 to 3 ns as its stated cause. In this run the vco bench also counted one converter miss (converter_missed_points = 1) in band 7 at 1.2 V, where ph0 made no edges at 1266.6 MHz and the point was timed on the ring nodes.
 
