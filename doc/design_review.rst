@@ -3,7 +3,9 @@ Design review findings
 
 The plan was reviewed before design work by reading and hand arithmetic (R1 to R11), read again
 with no simulation (S1 to S4), reviewed after the first loop had landed with block decks at one
-corner each (K1 to K9), and its changes read once more (P1 to P5). The table gives each failing
+corner each (K1 to K9), and its changes read once more (P1 to P5). The corners stage was
+reviewed with four block runs and hand checks of the model (C1 to C6), and those changes read
+once more (D1 to D4). The table gives each failing
 case, its severity, the fix that the design carries and the test or run that covers it. Where
 nothing covers a case yet, or the fix falls short, the table says so and the open part is on the
 pending list (signoff/pending). The figures of each row are in the README's results table with
@@ -239,3 +241,79 @@ the run that made them.
      - medium
      - The converter's cold-ff convergence is mended and the transistor run is ten cycles.
      - CI time and the time of each bench at each corner in doc/run_times.md.
+   * - C1
+     - The loop deck's operating point ran with the ring free and ten converter latches in no
+       defined state, so it fell back to the transient one in every variant, and two changes
+       that met their rows were withdrawn for it. Two phases samples at ff gave no figure.
+     - high
+     - Every transistor transient starts from a held ring (ketzo/held.py): the ten ring nodes at
+       one switched state, each converter from its first stage to its tap loads, the divider's
+       and PFD's state and C1 and C2, by .ic without uic, with .nodeset guesses only on the
+       reference lines that have an off state. No node without a DC path was found; the
+       converters and the references' second solutions were what stopped plain Newton
+       (doc/failures/held-start-newton.md). The runner's deck variants are gone, and the wider
+       servo amplifier is back.
+     - The project rows op_fallbacks_BENCH (at most 0) on every transistor bench at tt, ss and
+       ff, with op_stepped and op_stepped_s printed beside them, and tests/test_held.py and
+       tests/test_spice_tally.py. In the CI run of 6606527 (schematic) every op_fallbacks row was
+       0 at tt, ss and ff, every one of the 48 phases samples gave a figure, and the servo pole
+       was 94.0, 78.8 and 91.0 MHz and the phase margin 67.0, 66.2 and 63.8 degrees.
+   * - C2
+     - The model took the supply's phase deviation in cycles where it is radians, 2 pi too
+       large.
+     - medium
+     - Not mended yet: the supply-jitter correction comes with the matched converters.
+     - Not covered: the supply_jitter stretch row still prints the old figure (pending).
+   * - C3
+     - The eighth-scale replica's tail carried two thirds of the control-path noise.
+     - high
+     - Not built yet: the full-scale replica comes with the split tail.
+     - The jitter row, pending.
+   * - C4
+     - The whole tail current passes through vctrl, so every bias device reaches the tails.
+     - high
+     - Not built yet: the split tail, static part on a filtered line, fine part on vbn.
+     - The jitter and servo_lag rows; the split tail is not built (pending under jitter).
+   * - C5
+     - The converter turns current mismatch into delay on a slow single-ended node.
+     - high
+     - Not built yet: a converter with no slow single-ended node before its edge is steep.
+     - The spacing row, pending.
+   * - C6
+     - CI had no room for the stages still to come, and its benches used about 260 minutes of
+       ngspice CPU.
+     - medium
+     - Every bench prints its ngspice CPU (ngspice_cpu_s), and .ci/run prints the total
+       (ketzo/cputime.py) beside the wall time. The fallbacks of C1 are gone.
+     - The CI run's wall and CPU time, recorded for each bench and corner in doc/run_times.md.
+       In the CI run of 6606527, CI took 69 minutes and 447.5 minutes of ngspice CPU, over its
+       45 minutes and its aim of 200: not mended, pending as ci-time
+       (doc/failures/ci-time-held-start.md).
+   * - D1
+     - With fast already low, band search on a filtered static line reads the wrong counts.
+     - high
+     - Not built yet: the static line and its bypass come with the split tail, and fast stays
+       high through band search in the logic.
+     - Not covered: the logic and the split tail are not built (pending).
+   * - D2
+     - The jitter budget left out the swing and mid lines.
+     - medium
+     - Not built yet: vlow and vmid filtered and bypassed while fast is high, with the split tail.
+     - Not covered yet; the jitter row is pending.
+   * - D3
+     - An AC-coupled converter has a slow state that a start holding only the regenerative
+       nodes leaves out.
+     - high
+     - Not built yet: the AC-coupled converter comes with the matched converters, and its
+       coupling nodes join the held start then. Today's converter has no coupling node, and its
+       first stage is held with the latches.
+     - Not covered until that converter exists.
+   * - D4
+     - .ic holds nothing in .op, .ac and .noise, so the noise deck solved the free ring.
+     - medium
+     - The noise and operating-point decks bias the ring cells in one switched state from the
+       deck's own sources (benches/noise_bias.sp holds the ring by ten sources, and the bias decks
+       load ring_bias with ring cells whose inputs sit on vdd and vlow). The pump noise deck
+       holds vctrl through 1 kOhm (doc/failures/jitter-pump-noise-operating-point.md).
+     - op_fallbacks_model and op_fallbacks_bias at tt, ss and ff, which count every operating
+       point of those decks.

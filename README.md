@@ -36,35 +36,36 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit bf42b29 (`signoff run signoff/ketzo.toml`, 2026-12-23), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. "no figure" is a bench that failed or had not finished when this table was written, and every such row is on the pending list. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 6606527 (`signoff run signoff/ketzo.toml`, 2026-12-23), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 491.5 | 499.8 | 492.5 | vco | schematic |
-| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1302.1 | 1010.2 | 1523.3 | vco | schematic |
-| Least band overlap (%) | at least 10 | 52.1 | 49.6 | 60.6 | vco | schematic |
-| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.224 | 1.089 | 1.310 | vco | schematic |
-| Supply gain near 800 MHz (MHz/V) | none of its own | 88.0 | 180.3 | 75.3 | vco | schematic |
-| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 837.9 | 41.2 | 88.0 | vco | schematic |
-| Least servo pole over the bands (MHz) | project: at least 60 | 62.3 | 25.0 | 58.6 | vco | schematic |
+| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 508.5 | 503.4 | 512.7 | vco | schematic |
+| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1330.6 | 1121.6 | 1534.9 | vco | schematic |
+| Least band overlap (%) | at least 10 | 52.5 | 41.3 | 60.7 | vco | schematic |
+| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.237 | 1.160 | 1.313 | vco | schematic |
+| Supply gain near 800 MHz (MHz/V) | none of its own | 80.8 | 98.4 | 72.7 | vco | schematic |
+| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 910.0 | 319.5 | 227.8 | vco | schematic |
+| Least servo pole over the bands (MHz) | project: at least 60 | 94.0 | 78.8 | 91.0 | vco | schematic |
 | Bias settling with fast high (us) | project: at most 1 | 0.383 | 0.806 | 0.252 | bias | schematic |
-| Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 1.53e-07 | 1.4e-07 | 1.64e-07 | bias | schematic |
+| Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 1.64e-07 | 1.40e-07 | 1.53e-07 | bias | schematic |
 | phase_err wrong, fb 2 ns early to 2 ns late | project: 0 | 0 | 0 | 0 | pfdflag | schematic |
-| Phase margin, least over bands and window ends (deg) | at least 55 | 65.8 | 37.8 | 63.4 | model | model |
+| Phase margin, least over bands and window ends (deg) | at least 55 | 67.0 | 66.2 | 63.8 | model | model |
 | Temperature ramp holds lock (1 = yes) | project: 1 | 1 | 1 | 1 | model | model |
-| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 42.8 | 34.2 | 51.5 | model | model, estimate |
-| of which the control path (ps) |  | 42.2 | 33.6 | 51.0 | model | model, estimate |
-| of which the ring (ps) |  | 6.7 | 6.2 | 6.7 | model | model, estimate |
-| Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -92.0 | -94.5 | -91.3 | model | model, estimate |
-| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 2591.5 | 6661.5 | 2040.8 | model | model |
+| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 41.7 | 32.9 | 49.9 | model | model, estimate |
+| of which the control path (ps) |  | 41.1 | 32.4 | 49.4 | model | model, estimate |
+| of which the ring (ps) |  | 6.7 | 5.1 | 6.5 | model | model, estimate |
+| Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -91.4 | -95.6 | -91.9 | model | model, estimate |
+| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 2344.1 | 3300.1 | 1965.2 | model | model |
 | Lock held, two-run form at 800 MHz | 1 | 1 | 1 | 1 | loop | schematic and model |
-| Model against transistors, phase step (%) | at most 20 | 6.8 | 7.2 | 6.4 | loop | schematic and model |
-| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.2 | 13.6 | 13.6 | loop | schematic |
-| Static phase error, worst of 8 samples (ps) | at most 100 | 37.1 | 41.4 | 40.1 | pfdcp | schematic |
-| Spacing error, worst of 16 samples (ps) | at most 8 | 47.7 | 62.9 | 40.7 (14 of 16) | phases | schematic |
-| Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.2 | 8.5 | 5.8 (14 of 16) | phases | schematic |
+| Model against transistors, phase step (%) | at most 20 | 6.3 | 8.8 | 4.9 | loop | schematic and model |
+| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.2 | 13.4 | 13.6 | loop | schematic |
+| Static phase error, worst of 8 samples (ps) | at most 100 | 37.1 | 41.6 | 40.2 | pfdcp | schematic |
+| Spacing error, worst of 16 samples (ps) | at most 8 | 47.8 | 62.2 | 40.5 | phases | schematic |
+| Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.4 | 8.2 | 6.0 | phases | schematic |
+| Operating points fallen back to the transient one, any bench | project: 0 | 0 | 0 | 0 | all transistor benches | schematic |
 
-The phase margin misses at ss because band 7 flattens at vctrl = 1.2 V there, so the loop gain collapses at that window end. The cause is the replica servo's amplifier, which runs out of headroom in band 7 at ss and lets the swing grow (doc/failures/ring-servo-amplifier-headroom.md). A four times wider amplifier met the margin and the servo pole at every corner but left the loop deck's operating point unfinished at tt and ff, so it is recorded and not built in. The loop holds lock in the two-run form at all three corners; its transistor runs now start with the PFD's edge stages matching their inputs, which an fb edge left pending at the start had upset (doc/failures/loop-start-pfd-edge.md). At ff 2 of the 16 phases samples give no figure, because their operating point falls back to the transient one in every deck variant and the ring does not start. The jitter estimate is carried by the control path (the replica tail's flicker and the bias path), and the spacing error by the converters' mismatch. A replica of eight eighth-scale units took the estimate to 27.0 ps at tt in a separate run and was withdrawn for its ff operating points (doc/failures/ring-replica-servo-noise.md). `signoff/pending` lists every open row and part with its reason and figure.
+Every transistor deck now starts from a held state (see "How the decks start" below), so no operating point fell back at any corner, every phases sample gave a figure, and the four times wider servo amplifier is back in the ring: it meets the phase margin and the servo pole at every corner (doc/failures/ring-servo-amplifier-headroom.md). The loop holds lock in the two-run form at all three corners with one transistor run each. The temperature ramp holds at every corner; model bench runs on an earlier commit had it hold at ss by only 5 mV of vctrl (doc/loop_model.md). The jitter estimate is carried by the control path (the eighth-scale replica tail's flicker and the bias path), the spacing error by the converters' mismatch, and the supply jitter still carries the model's 2 pi error in its supply term; the full-scale replica with a split tail and the matched converters are the next parts of the plan. `signoff/pending` lists every open row and part with its reason and figure.
 
 ![Two-run lock at tt](doc/plots/lock_two_run_tt.png)
 
@@ -76,7 +77,7 @@ The tuning curves come from the vco bench at tt in the same CI run, with two poi
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The time of each bench at each corner in that run is in doc/run_times.md. CI took 41 minutes on 8 cores, and a second run on commit 131fcd7 took 44 minutes, within the 45-minute limit by one minute.
+The time of each bench at each corner in that run is in doc/run_times.md. CI took 69 minutes on 8 cores, with 447.5 minutes of ngspice CPU, over the 45 minutes it must keep to (doc/failures/ci-time-held-start.md; pending as ci-time). The CI runs of bf42b29 and 131fcd7 had taken 41 and 44 minutes, counting less of their CPU.
 
 ## Getting started
 

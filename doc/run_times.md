@@ -1,6 +1,53 @@
 # Run times
 
-The table below comes from one run of `.ci/run` on a clean clone of commit bf42b29 on an 8-core machine (2026-12-23, schematic). signoff ran up to eight bench runs at once, and the vco, model and loop benches each keep up to three ngspice runs going side by side (`WORKERS` in ketzo/spice.py), one thread each, with a few more for a moment where a servo step and its reference run, or the loop deck's two operating-point solvers, go side by side. Start and end are minutes from the first bench's start, read from the modification times of each run's command files, so a wall time includes waiting for a shared core. The ngspice CPU time is what the bench itself printed: the vco bench prints all its runs, and the model and loop benches print the runs they make through the loop model's clock, which leaves out the model bench's jitter estimate. A mismatch bench (phases, pfdcp) has one run a sample and prints no CPU time.
+## CI run of 6606527
+
+The table below comes from one run of `.ci/run` on a clean clone of commit 6606527, with an empty HOME and nothing beside the clone, on an 8-core machine (AMD EPYC at 2.0 GHz, 2026-12-23, schematic). `.ci/run` printed "CI took 69 minutes" and "ngspice CPU of 120 bench runs: 447.5 minutes"; the whole script, package install included, took 4200 s. Its verdicts were SIGNOFF OPEN for ketzo and ring_core, with every miss on the pending list, and every op_fallbacks row at 0 at tt, ss and ff.
+
+signoff ran up to eight bench runs at once, and the vco, model and loop benches each keep up to three ngspice runs going side by side (`WORKERS` in ketzo/spice.py), one thread each. Start and end are minutes from the first bench's start, read from the creation time of each run's folder and the last modification time of its files, so a wall time includes waiting for a shared core. The ngspice CPU time is the sum of what each run's bench printed (ngspice_cpu_s), now printed by every bench and every mismatch sample; op_stepped and op_stepped_s count the operating points that needed gmin or source stepping and their seconds. The table was made by a short script run by hand on the run's folder, which is not part of the project.
+
+| Bench | Corner | Runs | Start (min) | End (min) | Wall, longest (min) | Wall, sum (min) | ngspice CPU (min) | op_stepped | op_stepped_s (s) | op_fallbacks |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bias | ff | 1 | 37.2 | 37.7 | 0.5 | 0.5 | 0.3 | 15 | 32.7 | 0 |
+| bias | ss | 1 | 37.1 | 37.6 | 0.5 | 0.5 | 0.3 | 14 | 29.1 | 0 |
+| bias | tt | 1 | 36.6 | 37.1 | 0.5 | 0.5 | 0.3 | 14 | 24.5 | 0 |
+| cml2cmos | ff | 1 | 39.3 | 43.7 | 4.4 | 4.4 | 4.0 | 0 | 0.0 | 0 |
+| cml2cmos | ss | 1 | 39.1 | 44.0 | 4.9 | 4.9 | 4.4 | 0 | 0.0 | 0 |
+| cml2cmos | tt | 1 | 38.9 | 43.6 | 4.7 | 4.7 | 4.0 | 0 | 0.0 | 0 |
+| divider | ff | 1 | 38.8 | 40.4 | 1.6 | 1.6 | 1.2 | 0 | 0.0 | 0 |
+| divider | ss | 1 | 37.7 | 39.3 | 1.6 | 1.6 | 1.2 | 0 | 0.0 | 0 |
+| divider | tt | 1 | 37.6 | 39.1 | 1.5 | 1.5 | 1.2 | 0 | 0.0 | 0 |
+| duty_det | ff | 1 | 41.0 | 42.6 | 1.6 | 1.6 | 1.5 | 0 | 0.0 | 0 |
+| duty_det | ss | 1 | 40.4 | 41.9 | 1.5 | 1.5 | 1.3 | 0 | 0.0 | 0 |
+| duty_det | tt | 1 | 39.5 | 41.0 | 1.5 | 1.5 | 1.3 | 0 | 0.0 | 0 |
+| loop | ff | 1 | 35.6 | 62.3 | 26.7 | 26.7 | 32.0 | 7 | 304.7 | 0 |
+| loop | ss | 1 | 34.7 | 57.9 | 23.2 | 23.2 | 26.1 | 1 | 4.2 | 0 |
+| loop | tt | 1 | 34.3 | 58.4 | 24.0 | 24.0 | 27.3 | 1 | 4.6 | 0 |
+| model | ff | 1 | 0.0 | 29.2 | 29.2 | 29.2 | 30.3 | 11 | 340.3 | 0 |
+| model | ss | 1 | 0.0 | 25.7 | 25.7 | 25.7 | 25.4 | 1 | 3.2 | 0 |
+| model | tt | 1 | 0.0 | 28.7 | 28.7 | 28.7 | 29.1 | 2 | 259.8 | 0 |
+| pfdcp | ff | 8 | 32.2 | 37.2 | 3.0 | 20.6 | 16.2 | 1 | 41.2 | 0 |
+| pfdcp | ss | 8 | 30.5 | 34.2 | 2.0 | 14.9 | 14.8 | 0 | 0.0 | 0 |
+| pfdcp | tt | 8 | 28.7 | 32.1 | 1.7 | 13.7 | 13.6 | 0 | 0.0 | 0 |
+| pfdflag | ff | 1 | 36.4 | 39.5 | 3.1 | 3.1 | 2.0 | 0 | 0.0 | 0 |
+| pfdflag | ss | 1 | 36.2 | 38.8 | 2.6 | 2.6 | 1.9 | 0 | 0.0 | 0 |
+| pfdflag | tt | 1 | 36.1 | 38.8 | 2.8 | 2.8 | 1.8 | 0 | 0.0 | 0 |
+| phases | ff | 16 | 24.5 | 30.5 | 2.8 | 27.1 | 27.0 | 0 | 0.0 | 0 |
+| phases | ss | 16 | 19.9 | 26.2 | 1.8 | 23.7 | 23.6 | 0 | 0.0 | 0 |
+| phases | tt | 16 | 0.0 | 21.4 | 8.4 | 45.7 | 26.0 | 0 | 0.0 | 0 |
+| vco | ff | 1 | 0.0 | 19.5 | 19.5 | 19.5 | 26.6 | 2 | 159.9 | 0 |
+| vco | ss | 1 | 0.0 | 18.1 | 18.1 | 18.1 | 22.7 | 1 | 49.9 | 0 |
+| vco | tt | 1 | 0.0 | 19.7 | 19.7 | 19.7 | 25.6 | 1 | 119.0 | 0 |
+
+The spec rows took 3740 s in signoff's report (62 minutes) and the pump fault's reruns of the pfdcp bench at tt 442 s, 54.4 minutes of the CPU total. The unit tests took 13 s.
+
+CI is over the 45 minutes it must keep to, and its CPU over the 200 minutes it aims at (doc/failures/ci-time-held-start.md). The loop benches were the last to start, 34 to 36 minutes in, because signoff starts runs in the order of the rows and the loop rows come after the 72 mismatch samples of the phases and pfdcp benches; each then took 23 to 27 minutes. The vco and model benches ran 18 to 29 minutes, with six benches of three ngspice runs each and two phases samples sharing the eight cores at the start.
+
+Stepped operating points cost 1.4 minutes or less of CPU at each corner of every bench but the vco bench at tt and ff (2.0 and 2.7 minutes), the model bench at tt and ff (4.3 and 5.7 minutes) and the loop bench at ff (5.1 minutes). The ff to tt ratio of ngspice CPU is 1.04 for the vco bench, 1.04 for the model bench, 1.17 for the loop bench and 1.04 for the phases bench.
+
+## Earlier runs
+
+The table below came from one run of `.ci/run` on a clean clone of commit bf42b29 on an 8-core machine (2026-12-23, schematic). signoff ran up to eight bench runs at once, and the vco, model and loop benches each keep up to three ngspice runs going side by side (`WORKERS` in ketzo/spice.py), one thread each, with a few more for a moment where a servo step and its reference run, or the loop deck's two operating-point solvers, go side by side. Start and end are minutes from the first bench's start, read from the modification times of each run's command files, so a wall time includes waiting for a shared core. The ngspice CPU time is what the bench itself printed: the vco bench prints all its runs, and the model and loop benches print the runs they make through the loop model's clock, which leaves out the model bench's jitter estimate. A mismatch bench (phases, pfdcp) has one run a sample and prints no CPU time.
 
 | Bench | Corner | Runs | Start (min) | End (min) | Wall time (min), longest | Wall time (min), sum | ngspice CPU (min) |
 |---|---|---|---|---|---|---|---|

@@ -68,4 +68,16 @@ Attempt 2 is back in circuits/ring_core.sp, because every transistor deck now st
 | kvdd_mhz_per_v | 88.3 | 98.4 | 74.5 |
 | drift_ppm_per_k | 915.3 | 319.5 | 231.4 |
 
-servo_lag is met at every corner. The phase margin and the loop deck with this amplifier were not rerun here.
+servo_lag is met at every corner. The CI run of 6606527 (schematic, and model for the margin and the ramp) measured the same amplifier in the whole design:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| servo_pole_min_mhz (vco) | 94.0 | 78.8 | 91.0 |
+| pm_min_deg (model; at least 55) | 67.0 | 66.2 | 63.8 |
+| temp_ramp_held (model) | 1 | 1 | 1 |
+| lock_held (loop) | 1 | 1 | 1 |
+| step_error_pct (loop; at most 20) | 6.3 | 8.8 | 4.9 |
+| power_mw (loop; at most 16 at tt) | 13.20 | 13.38 | 13.57 |
+| op_fallbacks (vco, model, loop) | 0 | 0 | 0 |
+
+The temperature ramp at ss, which had failed by 0.5 mV with this amplifier (vctrl 0.7995 V), held in this run, and the bench printed temp_ramp_vctrl_min 0.977 V and temp_ramp_vctrl_max 1.105 V at ss. The model bench runs of doc/loop_model.md on 993f80a had it held by only 5 mV (0.805 V at 125 C after calibration in band 5 at -40 C). The two were not reconciled here, and nothing was changed for the ramp; a band search that leaves room for the drift belongs to the logic.
