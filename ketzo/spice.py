@@ -9,6 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import shared
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice runs a bench keeps going side by side, each on one thread
@@ -71,7 +73,11 @@ class Tally:
 
     def __init__(self):
         self.lock = threading.Lock()
-        self.fallbacks, self.stepped, self.stepped_seconds = 0, 0, 0.0
+        self.fallbacks, self.stepped, self.stepped_seconds, self.shared = 0, 0, 0.0, 0
+
+    def share(self):
+        with self.lock:
+            self.shared += 1
 
     def add(self, name, fallbacks, stepped, seconds):
         with self.lock:
@@ -87,6 +93,7 @@ class Tally:
         print(f"op_fallbacks = {self.fallbacks}")
         print(f"op_stepped = {self.stepped}")
         print(f"op_stepped_s = {self.stepped_seconds:.1f}")
+        print(f"shared_runs = {self.shared}")
         print(f"ngspice_cpu_s = {children.ru_utime + children.ru_stime:.1f}", flush=True)
 
 
@@ -140,20 +147,41 @@ def _prepare(folder):
     return folder, os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
 
 
-def run(deck, folder, name, minutes=30):
-    """Write deck (a whole ngspice deck, title first) to folder/name.sp, run it, and return the log text."""
+def run(deck, folder, name, minutes=30, outputs=None):
+    """Write deck (a whole ngspice deck, title first) to folder/name.sp, run it, and return the log text.
+
+    With outputs, the names (relative to folder) of the files the deck writes, the run goes through
+    the build's deck store (ketzo.shared): a deck that another bench of the build runs alike is
+    run once, and its log and outputs are copied here.
+    """
     folder, environment = _prepare(folder)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deadline = time.monotonic() + minutes * 60
-    print(f"running {path.name} in {folder}", flush=True)
-    path.write_text(deck)
-    code, text, stepped = _ngspice(path, folder, environment, deadline)
-    log.write_text(text)
-    count_operating_points(name, text, stepped)
-    bad = [line.strip() for line in text.splitlines() if _FATAL.search(line)]
-    if code != 0 or bad:
-        raise SimulationError(f"{path}: exit {code}; {bad[:3]}; see {log}")
+
+    def simulate():
+        deadline = time.monotonic() + minutes * 60
+        print(f"running {path.name} in {folder}", flush=True)
+        path.write_text(deck)
+        code, text, stepped = _ngspice(path, folder, environment, deadline)
+        log.write_text(text)
+        count_operating_points(name, text, stepped)
+        bad = [line.strip() for line in text.splitlines() if _FATAL.search(line)]
+        if code != 0 or bad:
+            raise SimulationError(f"{path}: exit {code}; {bad[:3]}; see {log}")
+        return text
+
+    if outputs is None:
+        return simulate()
+    try:
+        text, how = shared.run(simulate, deck, folder, name, list(outputs), header(), netlist(), minutes, ROOT)
+    except shared.StoreError as error:
+        raise SimulationError(str(error)) from None
+    if how != "ran":
+        path.write_text(deck)
+        log.write_text(text)
+        count_operating_points(name, text)
+        TALLY.share()
+        print(f"{name}: {how} the run of the same deck by another bench", flush=True)
     return text
 
 

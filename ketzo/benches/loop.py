@@ -211,7 +211,7 @@ class Bench:
         raw = self.folder / "divider_start.raw"
         if raw.exists():
             raw.unlink()
-        spice.run(text, self.folder, "divider_start", minutes=5)
+        spice.run(text, self.folder, "divider_start", minutes=5, outputs=[raw.name])
         found = last_point(raw.read_text())
         if found.get("clk", 0.0) < self.vdd / 2:
             raise spice.SimulationError("divider_start: the clock is not high at the end of the run")
@@ -265,7 +265,7 @@ class Bench:
         }
         text = self.checked_deck(settings, forced, name)
         self.runs += 1
-        log = spice.run(text, self.folder, name, minutes=90)
+        log = spice.run(text, self.folder, name, minutes=90, outputs=[f"{name}.data"])
         found = re.findall(r"Transient iterations\s*=\s*(\d+)", log)
         if len(found) != 1:
             raise spice.SimulationError(f"{name}: the log gives no count of transient iterations")

@@ -139,7 +139,7 @@ def pump_currents(folder, vdd):
     guess.pop("xring.vpl")
     text = template("pump.sp", {"header": spice.header(), "netlist": spice.netlist(), "vdd": f"{vdd:g}",
                                 "vctrl": f"{model.VMID:g}", "guess": held.lines(".nodeset", guess)})
-    found = spice.measures(spice.run(text, folder, "pump", minutes=10))
+    found = spice.measures(spice.run(text, folder, "pump", minutes=10, outputs=[]))
     missing = {"up_current", "down_current"} - set(found)
     if missing:
         raise spice.SimulationError(f"pump: the log gives no {', '.join(sorted(missing))}")
@@ -154,7 +154,7 @@ def filter_values(folder):
                   f"let filter_g{index} = real(-i(vdrive))", f"print filter_g{index}",
                   f"let filter_b{index} = imag(-i(vdrive))", f"print filter_b{index}"]
     text = template("filter.sp", {"header": spice.header(), "netlist": spice.netlist(), "sweeps": "\n".join(lines)})
-    found = spice.measures(spice.run(text, folder, "filter", minutes=10))
+    found = spice.measures(spice.run(text, folder, "filter", minutes=10, outputs=[]))
     admittance = []
     for index in range(len(FILTER_HERTZ)):
         if f"filter_g{index}" not in found or f"filter_b{index}" not in found:
@@ -217,7 +217,7 @@ def settling_run(folder, vdd, oscillator, band, vstart):
         wave.unlink()
     print(f"settling run: band {band}, C1 and C2 at {vstart:.4f} V, ref {INITIAL_STEP * 1e9:g} ns late, "
           f"{SETTLE_CYCLES} cycles", flush=True)
-    spice.run(template("settle.sp", settings), folder, "settle", minutes=40)
+    spice.run(template("settle.sp", settings), folder, "settle", minutes=40, outputs=[wave.name])
     data = measure.read_wrdata(wave)
     rising, falling, fb = edge_sets(data, vdd)
     errors, counts = lock.cycle_errors(rising, windows_from_start(falling), fb)
@@ -327,32 +327,36 @@ def transistor_run(bench, start, clock, vdd, band, settled, gain, hertz, early=N
 
 # Figures
 
-def model_figures(oscillator, pump, filt, band, vlock, temp, folder):
+def model_figures(oscillator, pump, filt, band, vlock, temp):
     degrees, worst_band, worst_vctrl = model.margin_sweep(oscillator, pump, filt)
-    loop = model.Loop(oscillator, pump, filt, band, TARGET_HZ / model.REFERENCE_HZ)
+    loop = model.Loop(oscillator, pump, filt, band, RATIO)
     jitter = model.supply_jitter(loop, vlock)
     ramp = model.temperature_ramp(model.over_temperature(oscillator, temp), pump, filt, RATIO)
     print(f"model: least margin in band {worst_band} at {worst_vctrl:g} V; ramp {ramp['worst_case']}", flush=True)
-    figures = {"pm_min_deg": degrees, "dj_pp_ps": jitter * 1e12, "temp_ramp_held": int(ramp["held"]),
-               "temp_ramp_vctrl_min": ramp["vctrl_min"], "temp_ramp_vctrl_max": ramp["vctrl_max"]}
-    try:
-        from .. import jitter as noise
-    except ImportError:
-        print("model: ketzo.jitter is not in the tree, so no jitter figure is printed", flush=True)
-    else:
-        estimate = noise.estimate(folder / "jitter", loop, spice.corner(), vlock)
-        figures["jitter_rms_ps"] = estimate["total_ps"]
-        figures |= {f"jitter_{name}_ps": value for name, value in estimate["by_source"].items()}
-        figures["ring_phase_noise_dbc_1mhz"] = estimate["ring_dbc_1mhz"]
-    return figures
+    return {"pm_min_deg": degrees, "dj_pp_ps": jitter * 1e12, "temp_ramp_held": int(ramp["held"]),
+            "temp_ramp_vctrl_min": ramp["vctrl_min"], "temp_ramp_vctrl_max": ramp["vctrl_max"]}
+
+
+def jitter_figures(loop, vlock, folder):
+    """The random jitter estimate of ketzo.jitter at the lock point, by source."""
+    from .. import jitter as noise
+
+    estimate = noise.estimate(folder / "jitter", loop, spice.corner(), vlock)
+    figures = {"jitter_rms_ps": estimate["total_ps"], "ring_phase_noise_dbc_1mhz": estimate["ring_dbc_1mhz"]}
+    return figures | {f"jitter_{name}_ps": value for name, value in estimate["by_source"].items()}
+
+
+def settling_comparison(loop_model, settled):
+    """The model's step response from the settling run's first cycle, and its error over cycles 2 to 100."""
+    period_errors = settled["errors"]
+    state = model.State(period_errors[0] + INITIAL_STEP, settled["vctrl"][0], settled["vc1"][0], 0.0)
+    predicted = model.step_response(loop_model, state, INITIAL_STEP, 101)
+    return predicted, lock.step_error_pct(period_errors[2:101], predicted[2:101], INITIAL_STEP)
 
 
 def comparisons(loop_model, settled, run):
     """step_error_pct and the predicted errors of both runs."""
-    period_errors = settled["errors"]
-    state = model.State(period_errors[0] + INITIAL_STEP, settled["vctrl"][0], settled["vc1"][0], 0.0)
-    predicted_settling = model.step_response(loop_model, state, INITIAL_STEP, 101)
-    settling_pct = lock.step_error_pct(period_errors[2:101], predicted_settling[2:101], INITIAL_STEP)
+    predicted_settling, settling_pct = settling_comparison(loop_model, settled)
 
     errors = run["errors"]
     k = STEP_CYCLE
@@ -435,11 +439,23 @@ def main(argv=None):
     if args.loop:
         oscillator = provisional
     else:
-        # supply gain and drift at the lock point
-        kvdd, drift = clock("supply and drift", supply_and_drift, folder, band, vlock, vdd, temp)
+        # Side by side: the supply gain and drift at the lock point, the noise estimate, and the
+        # settling run and first 60 ns transistor run that check the fitted lock point. The loop
+        # bench makes the same two runs from the same measurements, and takes them from the deck
+        # store (ketzo.shared) when this bench has made them.
+        bench = transistor_bench(folder, vdd)
+        tasks = [lambda: supply_and_drift(folder, band, vlock, vdd, temp),
+                 lambda: jitter_figures(model.Loop(provisional, pump, filt, band, RATIO), vlock, folder),
+                 lambda: settling_run(folder, vdd, provisional, band, vlock),
+                 lambda: first_edge(bench, bench.start(), band, vlock, vlock, "first_edge_early")]
+        (kvdd, drift), noise, settled, early = clock("supply, drift, noise and lock point", spice.each,
+                                                     lambda task: task(), tasks, workers=len(tasks))
         oscillator = model.Oscillator(POINTS, table, servo, kvdd, drift)
-        figures |= model_figures(oscillator, pump, filt, band, vlock, temp, folder)
+        figures |= model_figures(oscillator, pump, filt, band, vlock, temp) | noise
         figures["kvdd_mhz_per_v"] = kvdd / 1e6
+        _, settling_pct = settling_comparison(model.Loop(oscillator, pump, filt, band, RATIO), settled)
+        figures["settle_model_error_pct"] = settling_pct
+        figures["lock_point_offset_ppm"] = predicted_offset(early, vdd, TARGET_HZ) * 1e6
     loop_model = model.Loop(oscillator, pump, filt, band, RATIO)
 
     if args.loop:

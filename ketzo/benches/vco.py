@@ -190,7 +190,7 @@ def simulate(folder, name, band, vctrl, vdd, temp):
         wave = settings["wave"]
         if wave.exists():
             wave.unlink()
-        spice.run(checked_deck(settings, name), folder, name, minutes=30)
+        spice.run(checked_deck(settings, name), folder, name, minutes=30, outputs=[wave.name])
 
         # count edges on phase 0 and on the ring after start-up
         data = measure.read_wrdata(wave)
@@ -236,7 +236,8 @@ def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP, workers=1)
             wave = settings["wave"]
             if wave.exists():
                 wave.unlink()
-            spice.run(checked_deck(settings, f"{name}_{label}"), folder, f"{name}_{label}", minutes=30)
+            spice.run(checked_deck(settings, f"{name}_{label}"), folder, f"{name}_{label}", minutes=30,
+                      outputs=[wave.name])
 
             # both crossings of the ring's own stage 0, which the converters only delay
             data = measure.read_wrdata(wave)

@@ -113,6 +113,10 @@ Other targets are `make twinlock` (the two-run lock at tt and its plot), `make t
 
 No deck takes an operating point of a free ring, which has no single solution. Every transistor transient starts with `.ic` lines, without `uic`, on its regenerative nodes: the ten ring nodes at one switched state of the running ring, each converter from its first stage to its tap loads at the levels that state gives, and the state of the divider, the PFD, the duty detector and the loop filter (`ketzo/held.py` and each bench's `held_state`). The reference lines that also have a state with no current get `.nodeset` guesses only. Decks of `.op`, `.ac` and `.noise` hold the ring by construction, with its cells biased in one switched state by the deck's own sources. The deck builders refuse a deck that leaves out any of these nodes. Each bench prints op_fallbacks, the operating points that fell back to ngspice's transient one (a project row of at most 0 on every transistor bench), op_stepped and op_stepped_s, the ones that needed gmin or source stepping and their seconds, and ngspice_cpu_s; `.ci/run` prints the sum of the last (`ketzo/cputime.py`).
 
+## Decks that several benches share
+
+The vco, model and loop benches measure the same oscillator points, servo steps, pump currents and filter at each corner, and the loop bench's settling run and first 60 ns transistor run are made from the same measurements as the model bench's check of its lock point. These decks go through a store under `build/decks` (`ketzo/shared.py`), keyed by what the simulation reads: the deck's text without its own folder and output names, the corner's header, and the text of every subcircuit the deck reaches. The first bench to ask for a deck runs it, a bench that asks meanwhile waits for it, and a bench that asks later copies its log and outputs and prints that it did; a deck that failed fails every bench that asks for it. Each bench prints shared_runs, the decks it took from the store, and its ngspice_cpu_s counts only the runs it made itself, so `.ci/run`'s total counts every deck once. `make signoff` empties the store first, so every deck of a sign-off is run in it.
+
 ## Layout of the repository
 
 | Path | Contents |

@@ -19,7 +19,7 @@ Phase error is t_fb - t_ref in seconds, positive when fb is late, as `ketzo.meas
 | Loop | band, n, fref | | band in use, divide ratio (need not be whole) and reference frequency |
 | State | error, vctrl, vc1, offset | s, V, V | a run's own state at the first compared cycle (see Step response) |
 
-The model bench (ketzo/benches/model.py) fills these at the run's corner. It runs the oscillator deck at each band and table point, fits the servo pole from a vctrl step, reads the pump currents at 1.0 V, fits R1, C1 and C2 to the admittance of the loopfilter cell, and takes kvdd and the drift at the lock point. Each class checks its input and raises `ModelError` on a value that is missing, not a number, out of range, a band without a table, or a curve that does not rise over the table.
+The model bench (ketzo/benches/model.py) fills these at the run's corner. It runs the oscillator deck at each band and table point, fits the servo pole from a vctrl step, reads the pump currents at 1.0 V, fits R1, C1 and C2 to the admittance of the loopfilter cell, and takes kvdd and the drift at the lock point. Beside the supply and drift runs and the jitter estimate it makes the loop bench's settling run, whose errors over cycles 2 to 100 it holds against the model's step response (settle_model_error_pct), and the loop bench's first 60 ns transistor run at the lock voltage, which times the whole transistor loop's ring there (lock_point_offset_ppm, positive when the ring runs fast); the loop bench copies both from the build's deck store (README, Decks that several benches share). Each class checks its input and raises `ModelError` on a value that is missing, not a number, out of range, a band without a table, or a curve that does not rise over the table.
 
 ## Loop gain
 

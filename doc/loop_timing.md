@@ -52,6 +52,10 @@ The divider-alone run clocks the divider at 800 MHz from state 000 and stops in 
 
 The settled C1 and C2 come from the settling run of the same command, and the held state is the same for every transient of a run.
 
+## Decks shared with the model bench
+
+The model bench makes the same block measurements (its oscillator table holds every band's points at 0.8, 1.0 and 1.2 V), and from them the same settling run and the same first 60 ns run at the lock voltage, which check its fit. These decks go through the build's deck store (`ketzo/shared.py`), so the loop bench copies what the model and vco benches have made, and waits for what they are making; it prints each deck it copied and the count as shared_runs. In the run share1loop at tt (doc/failures/ci-time-held-start.md) the loop bench copied every block measurement, the settling run and the first 60 ns run, and made one first-edge run and one transistor run itself.
+
 ## Run time
 
 In the CI run of 6606527 the loop bench took 24.0, 23.2 and 26.7 minutes of wall time at tt, ss and ff and 27.3, 26.1 and 32.0 minutes of ngspice CPU, with one transistor run at each corner, sharing the machine with the benches that started before it (doc/run_times.md). In the CI run of bf42b29 it took 11.6, 11.3 and 14.1 minutes of wall time. The tables below are older runs, kept for the parts of the bench they time.
