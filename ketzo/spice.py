@@ -1,5 +1,7 @@
 """ngspice runs for the project's command benches."""
 
+import contextlib
+import fcntl
 import os
 import re
 import resource
@@ -15,6 +17,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice runs a bench keeps going side by side, each on one thread
 WORKERS = int(os.environ.get("KETZO_WORKERS", "3"))
+
+# Every ngspice run with the kit's models holds about 1.05 GB, and the kicked-ring deck 1.6 GB. In
+# the CI run of ccf69fa, 25 runs of all the benches together filled the machine's 24 GB and the
+# kernel killed two (doc/failures/ci-memory.md), so the runs of all benches of a checkout share
+# one slot each per 1.5 GB of the machine's memory.
+SLOT_BYTES = 1.5e9
+SLOT_POLL = 1.0
+SLOT_WAIT_MINUTES = 180
 
 # Lines that make a run worthless
 _FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -100,8 +110,56 @@ class Tally:
 TALLY = Tally()
 
 
+def memory_bytes(meminfo="/proc/meminfo"):
+    """The machine's memory from MemTotal."""
+    try:
+        text = Path(meminfo).read_text()
+    except OSError as error:
+        raise SimulationError(f"{meminfo} can't be read: {error}") from None
+    match = re.search(r"^MemTotal:\s+(\d+)\s+kB", text, re.M)
+    if not match:
+        raise SimulationError(f"{meminfo} gives no MemTotal")
+    return int(match[1]) * 1024
+
+
+def slot_count(memory=None):
+    return max(1, int((memory_bytes() if memory is None else memory) // SLOT_BYTES))
+
+
+@contextlib.contextmanager
+def slot(folder=None, count=None, minutes=SLOT_WAIT_MINUTES):
+    """Hold one of the checkout's ngspice slots (a file lock under build/slots) while the block runs.
+
+    The kernel frees a lock whose process has ended, so a killed bench leaves no slot taken.
+    """
+    folder = Path(folder or os.environ.get("KETZO_SLOTS") or ROOT / "build" / "slots")
+    folder.mkdir(parents=True, exist_ok=True)
+    count = slot_count() if count is None else count
+    for _ in range(int(minutes * 60 / SLOT_POLL) + 1):
+        for index in range(count):
+            stream = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                stream.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(stream, fcntl.LOCK_UN)
+                stream.close()
+            return
+        time.sleep(SLOT_POLL)
+    raise SimulationError(f"no ngspice slot of {count} came free in {minutes:g} minutes")
+
+
 def _ngspice(path, folder, environment, deadline):
-    """Run one deck; return (exit code, output, seconds from start to each stepped operating point's end)."""
+    """Run one deck in a slot; return (exit code, output, seconds from start to each stepped operating point's end)."""
+    with slot():
+        return _ngspice_now(path, folder, environment, deadline)
+
+
+def _ngspice_now(path, folder, environment, deadline):
     began = time.monotonic()
     process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -167,7 +225,8 @@ def run(deck, folder, name, minutes=30, outputs=None):
         count_operating_points(name, text, stepped)
         bad = [line.strip() for line in text.splitlines() if _FATAL.search(line)]
         if code != 0 or bad:
-            raise SimulationError(f"{path}: exit {code}; {bad[:3]}; see {log}")
+            killed = " (killed by a signal, such as the kernel's when memory runs out)" if code < 0 else ""
+            raise SimulationError(f"{path}: exit {code}{killed}; {bad[:3]}; see {log}")
         return text
 
     if outputs is None:
@@ -199,15 +258,16 @@ def race(decks, folder, minutes=30):
         path = folder / f"{name}.sp"
         path.write_text(text)
         print(f"running {path.name} in {folder}", flush=True)
-        with lock:
-            if stopped:
-                results[name] = (False, "")
-                lock.notify_all()
-                return
-            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-            processes[name] = process
-        output = process.communicate()[0].decode(errors="replace")
+        with slot():
+            with lock:
+                if stopped:
+                    results[name] = (False, "")
+                    lock.notify_all()
+                    return
+                process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+                processes[name] = process
+            output = process.communicate()[0].decode(errors="replace")
         (folder / f"{name}.log").write_text(output)
         clean = process.returncode == 0 and not any(_FATAL.search(line) for line in output.splitlines())
         with lock:

@@ -117,6 +117,8 @@ No deck takes an operating point of a free ring, which has no single solution. E
 
 The vco, model and loop benches measure the same oscillator points, servo steps, pump currents and filter at each corner, and the loop bench's settling run and first 60 ns transistor run are made from the same measurements as the model bench's check of its lock point. These decks go through a store under `build/decks` (`ketzo/shared.py`), keyed by what the simulation reads: the deck's text without its own folder and output names, the corner's header, and the text of every subcircuit the deck reaches. The first bench to ask for a deck runs it, a bench that asks meanwhile waits for it, and a bench that asks later copies its log and outputs and prints that it did; a deck that failed fails every bench that asks for it. Each bench prints shared_runs, the decks it took from the store, and its ngspice_cpu_s counts only the runs it made itself, so `.ci/run`'s total counts every deck once. `make signoff` empties the store first, so every deck of a sign-off is run in it.
 
+Every ngspice run with the kit's models holds about 1 GB, so the runs of all benches of a checkout share one slot for each 1.5 GB of the machine's memory (file locks under `build/slots`, `ketzo.spice.slot`); a run waits for a free slot before ngspice starts (doc/failures/ci-memory.md).
+
 ## Layout of the repository
 
 | Path | Contents |
