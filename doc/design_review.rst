@@ -286,9 +286,12 @@ the run that made them.
      - Every bench prints its ngspice CPU (ngspice_cpu_s), and .ci/run prints the total
        (ketzo/cputime.py) beside the wall time. The fallbacks of C1 are gone.
      - The CI run's wall and CPU time, recorded for each bench and corner in doc/run_times.md.
-       In the CI run of 6606527, CI took 69 minutes and 447.5 minutes of ngspice CPU, over its
-       45 minutes and its aim of 200: not mended, pending as ci-time
-       (doc/failures/ci-time-held-start.md).
+       In the CI run of 6606527, CI took 69 minutes and 447.5 minutes of ngspice CPU. The vco,
+       model and loop benches now run each common deck once through a deck store, the model bench
+       makes the loop bench's settling run at the start of CI, and all runs share slots by memory
+       (doc/failures/ci-time-held-start.md, doc/failures/ci-memory.md): the CI run of 41f817c
+       took 28 minutes and 199.8 minutes of ngspice CPU, on a machine twice as fast as that of
+       6606527. tests/test_shared.py and tests/test_spice_slots.py test the store and the slots.
    * - D1
      - With fast already low, band search on a filtered static line reads the wrong counts.
      - high

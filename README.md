@@ -36,7 +36,7 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 6606527 (`signoff run signoff/ketzo.toml`, 2026-12-23), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 41f817c (`signoff run signoff/ketzo.toml`, 2026-12-23), which printed the figures of the CI run of 6606527 to their last digit, on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The tuning curves come from the vco bench at tt in the same CI run, with two poi
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The time of each bench at each corner in that run is in doc/run_times.md. CI took 69 minutes on 8 cores, with 447.5 minutes of ngspice CPU, over the 45 minutes it must keep to (doc/failures/ci-time-held-start.md; pending as ci-time). The CI runs of bf42b29 and 131fcd7 had taken 41 and 44 minutes, counting less of their CPU.
+The time of each bench at each corner in that run is in doc/run_times.md. CI took 28 minutes on 8 cores, with 199.8 minutes of ngspice CPU, within the 45 minutes it must keep to; the benches run each shared deck once (Decks that several benches share, below). The CI run of 6606527, before that change and on a machine half as fast, took 69 minutes.
 
 ## Getting started
 

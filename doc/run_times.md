@@ -1,5 +1,50 @@
 # Run times
 
+## CI run of 41f817c
+
+The table below comes from one run of `.ci/run` on a clean clone of commit 41f817c, with an empty HOME and nothing beside the clone, on an 8-core machine with 24 GB (AMD EPYC, 2026-12-23, schematic). `.ci/run` printed "CI took 28 minutes" and "ngspice CPU of 120 bench runs: 199.8 minutes"; the whole script, package install included, took 28.1 minutes. Its verdicts were SIGNOFF OPEN for ketzo and ring_core, with every miss on the pending list, every op_fallbacks row at 0 at tt, ss and ff, every phases sample with a figure, and every figure of the CI run of 6606527 again to its printed digits.
+
+The vco, model and loop benches share their common decks through the deck store (README, Decks that several benches share): shared_runs counts the decks a bench copied or waited for, and its ngspice CPU only the runs it made. The model bench makes the loop bench's settling run and first 60 ns transistor run, so the loop bench made one first-edge run and one transistor run at each corner. All ngspice runs of the checkout share 16 slots, one for each 1.5 GB of memory (doc/failures/ci-memory.md). Start and end are minutes from the first bench's start, read from the modification time of each run's command file and the last modification time of its files, so a wall time includes waiting for a shared core or slot. The table was made by a short script run by hand on the run's folder, which is not part of the project.
+
+| Bench | Corner | Runs | Start (min) | End (min) | Wall, longest (min) | Wall, sum (min) | ngspice CPU (min) | shared_runs | op_stepped | op_stepped_s (s) | op_fallbacks |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| bias | ff | 1 | 19.3 | 19.5 | 0.2 | 0.2 | 0.2 | 0 | 15 | 13.8 | 0 |
+| bias | ss | 1 | 19.2 | 19.3 | 0.2 | 0.2 | 0.2 | 0 | 14 | 8.2 | 0 |
+| bias | tt | 1 | 19.1 | 19.3 | 0.2 | 0.2 | 0.2 | 0 | 14 | 10.3 | 0 |
+| cml2cmos | ff | 1 | 20.0 | 22.1 | 2.1 | 2.1 | 2.1 | 0 | 0 | 0.0 | 0 |
+| cml2cmos | ss | 1 | 20.0 | 22.1 | 2.1 | 2.1 | 2.1 | 0 | 0 | 0.0 | 0 |
+| cml2cmos | tt | 1 | 19.8 | 21.6 | 1.8 | 1.8 | 1.7 | 0 | 0 | 0.0 | 0 |
+| divider | ff | 1 | 19.8 | 20.6 | 0.7 | 0.7 | 0.7 | 0 | 0 | 0.0 | 0 |
+| divider | ss | 1 | 19.5 | 20.2 | 0.6 | 0.6 | 0.6 | 0 | 0 | 0.0 | 0 |
+| divider | tt | 1 | 19.3 | 20.0 | 0.7 | 0.7 | 0.7 | 0 | 0 | 0.0 | 0 |
+| duty_det | ff | 1 | 21.1 | 22.1 | 1.0 | 1.0 | 1.0 | 0 | 0 | 0.0 | 0 |
+| duty_det | ss | 1 | 20.6 | 21.5 | 1.0 | 1.0 | 0.9 | 0 | 0 | 0.0 | 0 |
+| duty_det | tt | 1 | 20.2 | 21.1 | 0.9 | 0.9 | 0.9 | 0 | 0 | 0.0 | 0 |
+| loop | ff | 1 | 19.0 | 25.1 | 6.2 | 6.2 | 6.1 | 12 | 7 | 80.6 | 0 |
+| loop | ss | 1 | 18.9 | 23.1 | 4.2 | 4.2 | 4.1 | 12 | 1 | 0.0 | 0 |
+| loop | tt | 1 | 18.5 | 23.4 | 4.9 | 4.9 | 4.8 | 12 | 1 | 0.0 | 0 |
+| model | ff | 1 | 0.0 | 15.8 | 15.8 | 15.8 | 24.1 | 2 | 14 | 280.9 | 0 |
+| model | ss | 1 | 0.0 | 16.9 | 16.9 | 16.9 | 17.8 | 9 | 2 | 6.4 | 0 |
+| model | tt | 1 | 0.0 | 15.8 | 15.8 | 15.8 | 22.3 | 2 | 3 | 152.5 | 0 |
+| pfdcp | ff | 8 | 17.8 | 19.2 | 0.7 | 5.6 | 5.5 | 0 | 1 | 15.1 | 0 |
+| pfdcp | ss | 8 | 17.1 | 18.5 | 0.7 | 5.4 | 5.3 | 0 | 24 | 347.8 | 0 |
+| pfdcp | tt | 8 | 16.4 | 17.8 | 0.7 | 5.6 | 5.5 | 0 | 0 | 0.0 | 0 |
+| pfdflag | ff | 1 | 19.1 | 20.0 | 0.9 | 0.9 | 0.9 | 0 | 0 | 0.0 | 0 |
+| pfdflag | ss | 1 | 19.1 | 19.8 | 0.7 | 0.7 | 0.7 | 0 | 0 | 0.0 | 0 |
+| pfdflag | tt | 1 | 19.1 | 19.8 | 0.8 | 0.8 | 0.8 | 0 | 0 | 0.0 | 0 |
+| phases | ff | 16 | 13.8 | 17.1 | 1.6 | 14.9 | 13.5 | 0 | 0 | 0.0 | 0 |
+| phases | ss | 16 | 10.7 | 14.9 | 1.4 | 17.1 | 12.4 | 0 | 0 | 0.0 | 0 |
+| phases | tt | 16 | 0.0 | 11.4 | 4.1 | 27.6 | 13.8 | 0 | 0 | 0.0 | 0 |
+| vco | ff | 1 | 0.0 | 9.0 | 9.0 | 9.0 | 10.5 | 16 | 2 | 175.3 | 0 |
+| vco | ss | 1 | 0.0 | 9.0 | 9.0 | 9.0 | 10.3 | 9 | 1 | 33.7 | 0 |
+| vco | tt | 1 | 0.0 | 9.3 | 9.3 | 9.3 | 10.1 | 16 | 1 | 153.4 | 0 |
+
+The spec rows took 1508 s in signoff's report (25.1 minutes) and the pump fault's reruns of the pfdcp bench 163 s; the spec rows' runs in the table add up to 179.8 minutes of ngspice CPU, and the fault's 24 reruns the other 20.0. The unit tests took 10.5 s.
+
+Against the CI run of 6606527 below: the model bench took 15.8 to 16.9 minutes of wall time against 25.7 to 29.2, the vco bench 9.0 to 9.3 against 18.1 to 19.7, and the loop bench started 18.5 to 19.0 minutes in, against 34.3 to 35.6, and took 4.2 to 6.2 minutes against 23.2 to 26.7. This machine ran the vco bench at tt alone in half the CPU of the machine of that run (doc/failures/ci-time-held-start.md), so about half of the gain is the machine's.
+
+An earlier run of `.ci/run` on a clean clone of ccf69fa, the deck store without the slots, ended red after 28.8 minutes: the kernel killed the kicked-ring deck of the model bench at tt and ss for want of memory (doc/failures/ci-memory.md).
+
 ## CI run of 6606527
 
 The table below comes from one run of `.ci/run` on a clean clone of commit 6606527, with an empty HOME and nothing beside the clone, on an 8-core machine (AMD EPYC at 2.0 GHz, 2026-12-23, schematic). `.ci/run` printed "CI took 69 minutes" and "ngspice CPU of 120 bench runs: 447.5 minutes"; the whole script, package install included, took 4200 s. Its verdicts were SIGNOFF OPEN for ketzo and ring_core, with every miss on the pending list, and every op_fallbacks row at 0 at tt, ss and ff.
