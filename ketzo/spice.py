@@ -153,10 +153,13 @@ def slot(folder=None, count=None, minutes=SLOT_WAIT_MINUTES):
     raise SimulationError(f"no ngspice slot of {count} came free in {minutes:g} minutes")
 
 
-def _ngspice(path, folder, environment, deadline):
-    """Run one deck in a slot; return (exit code, output, seconds from start to each stepped operating point's end)."""
+def _ngspice(path, folder, environment, minutes):
+    """Run one deck in a slot, within minutes of the slot's start.
+
+    Returns (exit code, output, seconds from start to each stepped operating point's end).
+    """
     with slot():
-        return _ngspice_now(path, folder, environment, deadline)
+        return _ngspice_now(path, folder, environment, time.monotonic() + minutes * 60)
 
 
 def _ngspice_now(path, folder, environment, deadline):
@@ -217,10 +220,9 @@ def run(deck, folder, name, minutes=30, outputs=None):
     log = folder / f"{name}.log"
 
     def simulate():
-        deadline = time.monotonic() + minutes * 60
         print(f"running {path.name} in {folder}", flush=True)
         path.write_text(deck)
-        code, text, stepped = _ngspice(path, folder, environment, deadline)
+        code, text, stepped = _ngspice(path, folder, environment, minutes)
         log.write_text(text)
         count_operating_points(name, text, stepped)
         bad = [line.strip() for line in text.splitlines() if _FATAL.search(line)]
@@ -232,7 +234,9 @@ def run(deck, folder, name, minutes=30, outputs=None):
     if outputs is None:
         return simulate()
     try:
-        text, how = shared.run(simulate, deck, folder, name, list(outputs), header(), netlist(), minutes, ROOT)
+        # another bench's run of the deck may wait for a slot before its own minutes begin
+        text, how = shared.run(simulate, deck, folder, name, list(outputs), header(), netlist(),
+                               minutes + SLOT_WAIT_MINUTES, ROOT)
     except shared.StoreError as error:
         raise SimulationError(str(error)) from None
     if how != "ran":
