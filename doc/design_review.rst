@@ -290,8 +290,8 @@ the run that made them.
        model and loop benches now run each common deck once through a deck store, the model bench
        makes the loop bench's settling run at the start of CI, and all runs share slots by memory
        (doc/failures/ci-time-held-start.md, doc/failures/ci-memory.md): the CI run of 41f817c
-       took 28 minutes and 199.8 minutes of ngspice CPU, on a machine twice as fast as that of
-       6606527. tests/test_shared.py and tests/test_spice_slots.py test the store and the slots.
+       took 28 minutes and 199.8 minutes of ngspice CPU, and that of 0487eea 33 minutes and 237.0,
+       on a machine twice as fast as that of 6606527. tests/test_shared.py and tests/test_spice_slots.py test the store and the slots.
    * - D1
      - With fast already low, band search on a filtered static line reads the wrong counts.
      - high

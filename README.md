@@ -77,7 +77,7 @@ The tuning curves come from the vco bench at tt in the same CI run, with two poi
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The time of each bench at each corner in that run is in doc/run_times.md. CI took 28 minutes on 8 cores, with 199.8 minutes of ngspice CPU, within the 45 minutes it must keep to; the benches run each shared deck once (Decks that several benches share, below). The CI run of 6606527, before that change and on a machine half as fast, took 69 minutes.
+The time of each bench at each corner in that run is in doc/run_times.md. CI took 28 minutes on 8 cores, with 199.8 minutes of ngspice CPU, within the 45 minutes it must keep to; the benches run each shared deck once (Decks that several benches share, below). The CI run of 0487eea, with the same figures, took 33 minutes and 237.0 minutes of CPU on the same machine, which spends about a fifth more CPU on the same work from one run to the next. The CI run of 6606527, before that change and on a machine half as fast, took 69 minutes.
 
 ## Getting started
 

@@ -1,5 +1,42 @@
 # Run times
 
+## CI run of 0487eea
+
+The table below comes from one run of `.ci/run` on a clean clone of commit 0487eea, with an empty HOME and nothing beside the clone, on the same 8-core machine with 24 GB as the run of 41f817c below (AMD EPYC, 2026-12-23, schematic). 0487eea differs from 41f817c only in when a deck's minutes start (at its ngspice slot, not before it) and how long a bench waits for another bench's run of the same deck. `.ci/run` printed "CI took 33 minutes" and "ngspice CPU of 120 bench runs: 237.0 minutes"; the spec rows took 1805 s in signoff's report and the pump fault's reruns 179 s. Its verdicts were SIGNOFF OPEN for ketzo and ring_core, every op_fallbacks row at 0, every phases sample with a figure, and every row's value the same as in the run of 41f817c (signoff's values.csv of both runs compared line by line). Every bench made the same runs, copied the same decks and stepped the same operating points as in that run, and still printed 5 to 40% more ngspice CPU for them, so the same work costs this machine about a fifth more CPU from one run to the next. The columns are those of the table below.
+
+| Bench | Corner | Runs | Start (min) | End (min) | Wall, longest (min) | Wall, sum (min) | ngspice CPU (min) | shared_runs | op_stepped | op_stepped_s (s) | op_fallbacks |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| bias | ff | 1 | 23.2 | 23.5 | 0.2 | 0.2 | 0.2 | 0 | 15 | 12.7 | 0 |
+| bias | ss | 1 | 23.1 | 23.3 | 0.2 | 0.2 | 0.2 | 0 | 14 | 8.9 | 0 |
+| bias | tt | 1 | 23.0 | 23.2 | 0.2 | 0.2 | 0.2 | 0 | 14 | 10.8 | 0 |
+| cml2cmos | ff | 1 | 24.1 | 26.5 | 2.4 | 2.4 | 2.4 | 0 | 0 | 0.0 | 0 |
+| cml2cmos | ss | 1 | 24.0 | 26.6 | 2.6 | 2.6 | 2.6 | 0 | 0 | 0.0 | 0 |
+| cml2cmos | tt | 1 | 23.9 | 26.2 | 2.3 | 2.3 | 2.3 | 0 | 0 | 0.0 | 0 |
+| divider | ff | 1 | 23.9 | 24.7 | 0.8 | 0.8 | 0.8 | 0 | 0 | 0.0 | 0 |
+| divider | ss | 1 | 23.5 | 24.2 | 0.8 | 0.8 | 0.8 | 0 | 0 | 0.0 | 0 |
+| divider | tt | 1 | 23.3 | 24.1 | 0.8 | 0.8 | 0.8 | 0 | 0 | 0.0 | 0 |
+| duty_det | ff | 1 | 25.3 | 26.3 | 1.0 | 1.0 | 1.0 | 0 | 0 | 0.0 | 0 |
+| duty_det | ss | 1 | 24.7 | 25.7 | 1.0 | 1.0 | 1.0 | 0 | 0 | 0.0 | 0 |
+| duty_det | tt | 1 | 24.2 | 25.3 | 1.1 | 1.1 | 1.0 | 0 | 0 | 0.0 | 0 |
+| loop | ff | 1 | 22.8 | 30.1 | 7.3 | 7.3 | 7.3 | 12 | 7 | 89.4 | 0 |
+| loop | ss | 1 | 22.4 | 27.1 | 4.7 | 4.7 | 4.7 | 12 | 1 | 0.0 | 0 |
+| loop | tt | 1 | 22.4 | 27.9 | 5.5 | 5.5 | 5.5 | 12 | 1 | 0.0 | 0 |
+| model | ff | 1 | 0.0 | 20.1 | 20.1 | 20.1 | 28.5 | 2 | 14 | 333.7 | 0 |
+| model | ss | 1 | 0.0 | 18.5 | 18.5 | 18.5 | 24.4 | 2 | 2 | 6.0 | 0 |
+| model | tt | 1 | 0.0 | 18.1 | 18.1 | 18.1 | 27.2 | 2 | 3 | 192.8 | 0 |
+| pfdcp | ff | 8 | 21.6 | 23.1 | 0.8 | 6.3 | 6.2 | 0 | 1 | 16.7 | 0 |
+| pfdcp | ss | 8 | 20.8 | 22.3 | 0.8 | 6.2 | 6.2 | 0 | 24 | 409.1 | 0 |
+| pfdcp | tt | 8 | 20.0 | 21.5 | 0.8 | 5.9 | 5.9 | 0 | 0 | 0.0 | 0 |
+| pfdflag | ff | 1 | 22.9 | 24.0 | 1.1 | 1.1 | 1.1 | 0 | 0 | 0.0 | 0 |
+| pfdflag | ss | 1 | 22.9 | 23.9 | 1.0 | 1.0 | 1.0 | 0 | 0 | 0.0 | 0 |
+| pfdflag | tt | 1 | 22.9 | 23.9 | 1.0 | 1.0 | 1.0 | 0 | 0 | 0.0 | 0 |
+| phases | ff | 16 | 17.9 | 20.8 | 1.7 | 15.8 | 15.0 | 0 | 0 | 0.0 | 0 |
+| phases | ss | 16 | 14.2 | 18.7 | 1.6 | 19.0 | 14.4 | 0 | 0 | 0.0 | 0 |
+| phases | tt | 16 | 0.0 | 14.7 | 7.2 | 38.6 | 17.6 | 0 | 0 | 0.0 | 0 |
+| vco | ff | 1 | 0.0 | 12.5 | 12.5 | 12.5 | 13.2 | 16 | 2 | 194.4 | 0 |
+| vco | ss | 1 | 0.0 | 10.1 | 10.1 | 10.1 | 10.2 | 16 | 1 | 44.4 | 0 |
+| vco | tt | 1 | 0.0 | 11.1 | 11.1 | 11.1 | 12.2 | 16 | 1 | 177.2 | 0 |
+
 ## CI run of 41f817c
 
 The table below comes from one run of `.ci/run` on a clean clone of commit 41f817c, with an empty HOME and nothing beside the clone, on an 8-core machine with 24 GB (AMD EPYC, 2026-12-23, schematic). `.ci/run` printed "CI took 28 minutes" and "ngspice CPU of 120 bench runs: 199.8 minutes"; the whole script, package install included, took 28.1 minutes. Its verdicts were SIGNOFF OPEN for ketzo and ring_core, with every miss on the pending list, every op_fallbacks row at 0 at tt, ss and ff, every phases sample with a figure, and every figure of the CI run of 6606527 again to its printed digits.
