@@ -58,7 +58,7 @@ The model bench makes the same block measurements (its oscillator table holds ev
 
 ## Run time
 
-In the CI run of 41f817c the loop bench started 18.5 to 19.0 minutes in, copied 12 decks at each corner, made one first-edge run and one transistor run, and took 4.9, 4.2 and 6.2 minutes of wall time and 4.8, 4.1 and 6.1 minutes of ngspice CPU at tt, ss and ff (doc/run_times.md). In the CI run of 6606527 the loop bench took 24.0, 23.2 and 26.7 minutes of wall time at tt, ss and ff and 27.3, 26.1 and 32.0 minutes of ngspice CPU, with one transistor run at each corner, sharing the machine with the benches that started before it (doc/run_times.md). In the CI run of bf42b29 it took 11.6, 11.3 and 14.1 minutes of wall time. The tables below are older runs, kept for the parts of the bench they time.
+In the CI run of 41f817c the loop bench started 18.5 to 19.0 minutes in, copied 12 decks at each corner, made one first-edge run and one transistor run, and took 4.9, 4.2 and 6.2 minutes of wall time and 4.8, 4.1 and 6.1 minutes of ngspice CPU at tt, ss and ff (schematic, doc/run_times.md). In the CI run of 6606527 the loop bench took 24.0, 23.2 and 26.7 minutes of wall time at tt, ss and ff and 27.3, 26.1 and 32.0 minutes of ngspice CPU, with one transistor run at each corner, sharing the machine with the benches that started before it (doc/run_times.md). In the CI run of bf42b29 it took 11.6, 11.3 and 14.1 minutes of wall time. The tables below are older runs, kept for the parts of the bench they time.
 
 The figures below come from one loop bench run at tt on the schematic, `signoff sim build/dev/loop/ketzo.toml twinreal --corner tt` (run twinreal_tt2). That configuration runs `python3 -m ketzo.benches.model --loop` through a wrapper that lengthens the servo record of `ketzo.benches.vco.servo` to 30 ns, because the 10 ns record of the oscillator bench ended before four fitted time constants and the bench stopped there (run twin_tt4). The settling run of twinreal_tt2 had 135 cycles, before the change to 185.
 

@@ -16,10 +16,10 @@ The benches no longer repeat each other's decks, and the loop bench's long runs 
 
 1. A deck store (`ketzo/shared.py`, under build/decks). The oscillator points and servo steps of the vco bench, the model bench's oscillator table, servo step, pump and filter decks, and the loop bench's band search, servo step, pump, filter, settling run, divider start and transistor runs go through it, keyed by the deck's text without its folder and output names, the corner's header and every subcircuit the deck reaches. A bench that asks for a deck another bench has run, or is running, copies its log and outputs. `make signoff` empties the store first.
 2. The model bench makes the settling run and the first 60 ns transistor run at its lock point, beside its supply and drift runs and its jitter estimate. Both check the fitted model: the settling run against the model's step response (settle_model_error_pct), and the first 60 ns run by the whole transistor loop's ring frequency at the model's lock voltage (lock_point_offset_ppm). The loop bench makes the same two runs from the same measurements, so it copies them when the model bench, which starts at the beginning of CI, has made them.
-3. The pfdcp deck runs with KLU, which took its run at tt from 43 to 41 s of CPU with the same figures (`signoff sim signoff/ketzo.toml pfdcp --corner tt --samples 2`, 8.336 to 37.09 ps both times).
+3. The pfdcp deck runs with KLU, which took its run at tt from 43 to 41 s of CPU with the same figures (`signoff sim signoff/ketzo.toml pfdcp --corner tt --samples 2`, schematic, 8.336 to 37.09 ps both times).
 
 This machine (AMD EPYC, 8 cores, 2026-12-23, a later session than the CI run of 6606527) ran the vco bench at tt alone, before the change, in 677 s of ngspice CPU and 4.5 minutes of wall time (`signoff sim signoff/ketzo.toml vco --corner tt -j 1`, schematic), half the 1343.8 s of the machine that ran the CI of 6606527.
 
-After the change, `signoff sim signoff/ketzo.toml vco model --corner tt -j 2` (run share1, schematic, empty store) took 7.1 minutes of wall time for both benches side by side. The model bench made 1023 s of ngspice runs and copied 2 (the servo step of band 3), and the vco bench made 479 s and copied 16 (its points at 0.8 and 1.2 V, which the model bench had made). The model bench's figures were those of the CI run of 6606527 to the printed digits: pm_min_deg 67.0, jitter_rms_ps 41.7, dj_pp_ps 2344. Then `signoff sim signoff/ketzo.toml loop --corner tt -j 1` (run share1loop) copied its oscillator points, servo step, pump, filter, divider start, settling run and first 60 ns run, made one more first-edge run and one transistor run, and took 4.2 minutes of wall time and 4.21 minutes of ngspice CPU, against 24.0 minutes and 27.3 minutes in the CI run of 6606527. It gave lock_held 1, step_error_pct 6.27, power_mw 13.20 and transistor_offset_ppm +65, as in that CI run.
+After the change, `signoff sim signoff/ketzo.toml vco model --corner tt -j 2` (run share1, schematic, empty store) took 7.1 minutes of wall time for both benches side by side. The model bench made 1023 s of ngspice runs and copied 2 (the servo step of band 3), and the vco bench made 479 s and copied 16 (its points at 0.8 and 1.2 V, which the model bench had made). The model bench's figures were those of the CI run of 6606527 to the printed digits: pm_min_deg 67.0, jitter_rms_ps 41.7, dj_pp_ps 2344. Then `signoff sim signoff/ketzo.toml loop --corner tt -j 1` (run share1loop, schematic, on the store that share1 left) copied its oscillator points, servo step, pump, filter, divider start, settling run and first 60 ns run, made one more first-edge run and one transistor run, and took 4.2 minutes of wall time and 4.21 minutes of ngspice CPU, against 24.0 minutes and 27.3 minutes in the CI run of 6606527. It gave lock_held 1, step_error_pct 6.27, power_mw 13.20 and transistor_offset_ppm +65, as in that CI run.
 
 The CI run of 41f817c (`.ci/run` on a clean clone, schematic, with the slots of ci-memory.md) took 28 minutes and 199.8 minutes of ngspice CPU on this machine, green, with the same figures as the CI run of 6606527 (doc/run_times.md). The loop benches started 18.5 to 19.0 minutes in and took 4.2 to 6.2 minutes. On the machine of the CI run of 6606527, which took twice the CPU for the same bench, the same work would take about twice as long, so CI there would again be near or over its 45 minutes. The CI run of 0487eea, the same work, took 33 minutes and 237.0 minutes of CPU on the same machine as 41f817c.
