@@ -18,17 +18,17 @@ xbias en fast iref_ring iref_cp vddbias 0 bias_ref
 xcpdiode iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias under test
-xringbias vctrl band0 band1 band2 en iref_ring vbn vlow vmid vddbias 0 ring_bias
+xringbias vctrl band0 band1 band2 en fast iref_ring vbn vbs vlow vmid vddbias 0 ring_bias
 
 * ring load
 * Five cells held in one state load vbn like the running ring without oscillating, so the
 * operating point stays put. Cell 0 returns its tail current through vtail.
 vloadgate vpl 0 ${vpl}
-xcell0 vdd vlow c0p c0n vbn vpl vdd tail0 ring_cell
-xcell1 vdd vlow c1p c1n vbn vpl vdd 0 ring_cell
-xcell2 vdd vlow c2p c2n vbn vpl vdd 0 ring_cell
-xcell3 vdd vlow c3p c3n vbn vpl vdd 0 ring_cell
-xcell4 vdd vlow c4p c4n vbn vpl vdd 0 ring_cell
+xcell0 vdd vlow c0p c0n vbn vbs vpl vdd tail0 ring_cell
+xcell1 vdd vlow c1p c1n vbn vbs vpl vdd 0 ring_cell
+xcell2 vdd vlow c2p c2n vbn vbs vpl vdd 0 ring_cell
+xcell3 vdd vlow c3p c3n vbn vbs vpl vdd 0 ring_cell
+xcell4 vdd vlow c4p c4n vbn vbs vpl vdd 0 ring_cell
 vtail tail0 0 0
 htail tailsense 0 vtail 1
 

@@ -25,8 +25,8 @@ rsource vsource vctrl 100
 * bias and oscillator, the pump's share sunk in a diode like the pump's own
 xbias en fast iref_ring iref_cp vdd 0 bias_ref
 xcpdiode iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xringbias vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
-xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vlow vdd 0 ring_core
+xringbias vctrl band0 band1 band2 en fast iref_ring vbn vbs vlow vmid vdd 0 ring_bias
+xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vbs vlow vdd 0 ring_core
 
 * converters, k reads (okp, okn) and k+5 reads (okn, okp)
 xconv0 o0p o0n dtrim0 dtrim1 dtrim2 dtrim3 ph0 tap0 vdd_conv 0 cml2cmos

@@ -10,7 +10,7 @@ vzero zero 0 0
 vsixteen n4 0 ${vdd}
 ven en 0 pwl(0 0 2n 0 2.1n ${vdd})
 xbias en fast iref_ring iref_cp vdd 0 bias_ref
-xringbias vctrl zero zero zero en iref_ring vbn vlow vmid vdd 0 ring_bias
+xringbias vctrl zero zero zero en fast iref_ring vbn vbs vlow vmid vdd 0 ring_bias
 
 * clock at the lock frequency and the reference, through real source impedances
 vclock clocksource 0 pulse(0 ${vdd} 0 ${clock_edge} ${clock_edge} ${clock_high} ${clock_period})

@@ -24,8 +24,8 @@ xbias en fast iref_ring iref_cp vdd 0 bias_ref
 xcpdiode iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * oscillator
-xringbias vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
-xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vlow vdd 0 ring_core
+xringbias vctrl band0 band1 band2 en fast iref_ring vbn vbs vlow vmid vdd 0 ring_bias
+xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vbs vlow vdd 0 ring_core
 
 * charge kicks into o0p
 * Each kick is a triangle far shorter than a stage delay, and its charge is a few percent of the node's
@@ -87,7 +87,7 @@ ${held}
 set wr_singlescale
 set wr_vecnames
 tran ${step} ${stop} 0 ${step}
-wrdata ${wave} v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(vbn) v(xring.vpl)
+wrdata ${wave} v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(vbn) v(vbs) v(xring.vpl)
 rusage all
 .endc
 .end

@@ -17,8 +17,8 @@ xbias en fast iref_ring iref_cp vdd 0 bias_ref
 xcpdiode iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias and ring
-xringbias vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
-xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vlow vdd 0 ring_core
+xringbias vctrl band0 band1 band2 en fast iref_ring vbn vbs vlow vmid vdd 0 ring_bias
+xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vbs vlow vdd 0 ring_core
 
 * ring nodes held at one switched state
 * .noise ignores .ic, so sources hold every cell switched, and the ring loads vbn and vpl as it
@@ -32,15 +32,16 @@ ${guess}
 set wr_singlescale
 set wr_vecnames
 
-* list every device's share of the noise at vpl at 1 MHz
-noise v(xring.vpl) vcontrol dec 1 1meg 1meg 1
-print all
-
+* spectra at vpl and vbn
 noise v(xring.vpl) vcontrol dec 10 1k 1g
-setplot noise2
+setplot noise1
 wrdata ${vpl_wave} inoise_spectrum onoise_spectrum
 noise v(vbn) vcontrol dec 10 1k 1g
-setplot noise4
+setplot noise3
 wrdata ${vbn_wave} inoise_spectrum onoise_spectrum
+
+* every device's noise at vpl, one frequency a run
+* The tables go to files because ngspice's warnings can land inside a line of the log.
+${summaries}
 .endc
 .end

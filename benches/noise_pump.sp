@@ -14,7 +14,7 @@ vpreset lf_preset 0 0
 
 * reference, ring bias for vmid and its own vctrl
 xbias en fast iref_ring iref_cp vdd 0 bias_ref
-xringbias biasctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
+xringbias biasctrl band0 band1 band2 en fast iref_ring vbn vbs vlow vmid vdd 0 ring_bias
 vbiasctrl biasctrl 0 ${vctrl}
 
 * first guesses for the reference lines

@@ -31,7 +31,7 @@ xlf vctrl 0 loopfilter
 .ic v(vctrl)=${vstart} v(xlf.vc1)=${vstart}
 
 * ring bias, the source of vmid and the load of iref_ring and vctrl
-xrb vctrl 0 0 0 en iref_ring vbn vlow vmid vdd 0 ring_bias
+xrb vctrl 0 0 0 en fast iref_ring vbn vbs vlow vmid vdd 0 ring_bias
 
 * logic input on phase_err
 xflagp flag_load phase_err vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

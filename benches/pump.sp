@@ -19,7 +19,7 @@ vdnb dnb 0 ${vdd}
 
 * pump with its own reference and the ring bias that makes vmid
 xbias en fast iref_ring iref_cp vdd 0 bias_ref
-xrb vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
+xrb vctrl band0 band1 band2 en fast iref_ring vbn vbs vlow vmid vdd 0 ring_bias
 xcp up upb dn dnb vctrl lf_preset vmid en iref_cp vdd 0 chargepump
 vhold vctrl 0 ${vctrl}
 

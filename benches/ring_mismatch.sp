@@ -1,24 +1,26 @@
 KETZO ring stage spacing under mismatch
 
 * supply, codes and a control voltage near 800 MHz at tt
+* Band 5 at 0.975 V runs near 805 MHz at tt. Band 3 at 1.0 V, the codes of the earlier ring,
+* now runs near 693 MHz.
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vfast fast 0 0
 vband0 band0 0 {vdd}
-vband1 band1 0 {vdd}
-vband2 band2 0 0
+vband1 band1 0 0
+vband2 band2 0 {vdd}
 vtrim0 dtrim0 0 0
 vtrim1 dtrim1 0 0
 vtrim2 dtrim2 0 0
 vtrim3 dtrim3 0 {vdd}
-vcontrol vsource 0 1.0
+vcontrol vsource 0 0.975
 rsource vsource vctrl 100
 
 * reference and oscillator
 xbias en fast iref_ring iref_cp vdd 0 bias_ref
 xcpdiode iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xringbias vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
-xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vlow vdd 0 ring_core
+xringbias vctrl band0 band1 band2 en fast iref_ring vbn vbs vlow vmid vdd 0 ring_bias
+xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vbs vlow vdd 0 ring_core
 
 * converters with their phase and tap loads
 xconv0 o0p o0n dtrim0 dtrim1 dtrim2 dtrim3 ph0 tap0 vdd 0 cml2cmos
@@ -62,7 +64,7 @@ xdutyload7 tap7 vdd 0 duty_det_load
 xdutyload8 tap8 vdd 0 duty_det_load
 xdutyload9 tap9 vdd 0 duty_det_load
 
-* held start, as mismatch_held() in ketzo/benches/phases.py writes it
+* held start of band 5, as mismatch_held() in ketzo/benches/phases.py writes it
 .ic v(o0p)={vdd} v(o0n)={vdd-0.45} v(o1p)={vdd} v(o1n)={vdd-0.45} v(o2p)={vdd} v(o2n)={vdd-0.45}
 .ic v(o3p)={vdd} v(o3n)={vdd-0.45} v(o4p)={vdd-0.45} v(o4n)={vdd} v(xconv0.xn)={vdd-0.8} v(xconv0.xp)={vdd-0.3}
 .ic v(xconv0.z1)={vdd} v(xconv0.z1b)=0 v(xconv0.z2)=0 v(xconv0.z2b)={vdd} v(ph0)={vdd} v(tap0)={vdd}
@@ -84,14 +86,14 @@ xdutyload9 tap9 vdd 0 duty_det_load
 .ic v(xdivload9.mid)=0 v(xdutyload9.a)=0 v(xconv0.y)=0.2 v(xconv0.yb)={vdd} v(xconv1.y)=0.2 v(xconv1.yb)={vdd}
 .ic v(xconv2.y)=0.2 v(xconv2.yb)={vdd} v(xconv3.y)=0.2 v(xconv3.yb)={vdd} v(xconv4.y)={vdd} v(xconv4.yb)=0.2
 .ic v(xconv5.y)={vdd} v(xconv5.yb)=0.2 v(xconv6.y)={vdd} v(xconv6.yb)=0.2 v(xconv7.y)={vdd} v(xconv7.yb)=0.2
-.ic v(xconv8.y)={vdd} v(xconv8.yb)=0.2 v(xconv9.y)=0.2 v(xconv9.yb)={vdd} v(xringbias.xdecode1.mid1)={vdd} v(xringbias.xdecode1.mid2)=0.45
-.ic v(xringbias.therm1b)=0 v(xringbias.xdecode2.mid)=0.45 v(xringbias.therm2b)=0 v(xringbias.xdecode3.mid)=0.45 v(xringbias.xdecode3.stack)=0 v(xringbias.therm3b)=0
-.ic v(xringbias.xdecode5.mid)={vdd-0.45} v(xringbias.xdecode5.stack)={vdd} v(xringbias.therm5b)={vdd} v(xringbias.xdecode6.mid)=0 v(xringbias.therm6b)={vdd} v(xringbias.xdecode7.mid1)=0
+.ic v(xconv8.y)={vdd} v(xconv8.yb)=0.2 v(xconv9.y)=0.2 v(xconv9.yb)={vdd} v(xringbias.xdecode1.mid1)={vdd} v(xringbias.xdecode1.mid2)={vdd}
+.ic v(xringbias.therm1b)=0 v(xringbias.xdecode2.mid)={vdd} v(xringbias.therm2b)=0 v(xringbias.xdecode3.mid)={vdd} v(xringbias.xdecode3.stack)=0 v(xringbias.therm3b)=0
+.ic v(xringbias.xdecode5.mid)=0 v(xringbias.xdecode5.stack)=0.45 v(xringbias.therm5b)=0 v(xringbias.xdecode6.mid)={vdd-0.45} v(xringbias.therm6b)={vdd} v(xringbias.xdecode7.mid1)={vdd-0.45}
 .ic v(xringbias.xdecode7.mid2)=0 v(xringbias.therm7b)={vdd}
 .nodeset v(xbias.vnb)=0.8 v(xbias.vpb)={vdd-1.25} v(xbias.vpbf)={vdd-1.25} v(xbias.vpc)={vdd-1.45} v(xbias.vnc)=1.05 v(iref_ring)=0.66
-.nodeset v(vbn)=0.95 v(vmid)=1 v(vlow)={vdd-0.45} v(xringbias.vtop)=0.8 v(xringbias.vcp)={vdd-1.3} v(xring.vpl)=0.55
-.nodeset v(xring.repn)={vdd-0.45} v(xring.repp)={vdd} v(xring.repcs)={vdd-0.8} v(xring.shiftrep)={vdd-1.35} v(xring.shiftlow)={vdd-1.35} v(xring.ampbias)={vdd-1.2}
-.nodeset v(xring.amptail)={vdd-0.2} v(xring.ampdiode)=0.7
+.nodeset v(vbn)=0.95 v(vbs)=0.75 v(vmid)=1 v(vlow)={vdd-0.45} v(xringbias.vtop)=0.8 v(xringbias.vcp)={vdd-1.3}
+.nodeset v(xring.vpl)=0.55 v(xring.repn)={vdd-0.45} v(xring.repp)={vdd} v(xring.repcs)={vdd-0.8} v(xring.shiftrep)={vdd-1.35} v(xring.shiftlow)={vdd-1.35}
+.nodeset v(xring.ampbias)={vdd-1.2} v(xring.amptail)={vdd-0.2} v(xring.ampdiode)=0.7
 
 .options klu
 .tran 10p 22n

@@ -30,7 +30,7 @@ vband2 band2 0 ${band2}
 
 * bias, detector, pump and filter as transistors
 xbias en fast iref_ring iref_cp vdd 0 bias_ref
-xrb vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd 0 ring_bias
+xrb vctrl band0 band1 band2 en fast iref_ring vbn vbs vlow vmid vdd 0 ring_bias
 xpfd ref fb up upb dn dnb phase_err vdd 0 pfd
 xcp up upb dn dnb vctrl lf_preset vmid en iref_cp vdd 0 chargepump
 xlf vctrl 0 loopfilter

@@ -5,10 +5,10 @@
 
 * reference currents and ring bias
 xbias en fast iref_ring iref_cp vdd vss bias_ref
-xrb vctrl band0 band1 band2 en iref_ring vbn vlow vmid vdd vss ring_bias
+xrb vctrl band0 band1 band2 en fast iref_ring vbn vbs vlow vmid vdd vss ring_bias
 
 * ring, placed 0 4 1 3 2
-xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vlow vdd vss ring_core
+xring o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vbs vlow vdd vss ring_core
 
 * converters: k reads (okp, okn), k+5 reads (okn, okp)
 xconv0 o0p o0n dtrim0 dtrim1 dtrim2 dtrim3 ph0 tap0 vdd vss cml2cmos

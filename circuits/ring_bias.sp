@@ -1,10 +1,11 @@
 * KETZO ring bias
 
-.subckt ring_bias vctrl band0 band1 band2 en iref vbn vlow vmid vdd vss
+.subckt ring_bias vctrl band0 band1 band2 en fast iref vbn vbs vlow vmid vdd vss
 
 * enable and thermometer decode
 * therm<k>b is low when band >= k
 xeninv en enb vdd vss ring_bias_inv
+xfastinv fast fastb vdd vss ring_bias_inv
 xdecode1 band0 band1 band2 therm1b vdd vss ring_bias_nor3
 xdecode2 band1 band2 therm2b vdd vss ring_bias_nor2
 xdecode3 band1 band0 band2 therm3b vdd vss ring_bias_aoi21
@@ -21,7 +22,7 @@ xrefoff iref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * V-to-I, vctrl against vmid across rdeg
 * The pair runs near weak inversion (W/L = 600 at 190 uA), so its sources sit 0.13 V or more above
-* vss at vctrl = 0.8 V and 2/gm is under 6% of rdeg.
+* vss at vctrl = 0.8 V. Its 2/gm is a third of rdeg, which is why the tuning compresses at the window ends.
 xvtoictrl vtop vctrl srcctrl vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 ad=87.0 as=87.0 pd=600.58 ps=600.58
 xvtoimid vdd vmid srcmid vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 ad=87.0 as=87.0 pd=600.58 ps=600.58
 * I0 is twice iref, about 190 uA, from long sinks for low flicker
@@ -33,37 +34,39 @@ xsinkmid1 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 p
 xsinkmid2 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xsinkmid3 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xsinkmid4 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* 6.7 kOhm, so I0 x Rdeg is about 1.26 V, and the same width as the loop filter's R1
-xrdeg srcctrl srcmid vss sky130_fd_pr__res_high_po w=0.69 l=13.4
+* About 1.2 kOhm, with the same width as the loop filter's R1. The fine tails take about 0.3 of
+* the tail current, so the V-to-I swings most of its I0 for the whole tail's tuning. At 1.8 kOhm
+* the fine ratio fell further, and at 1 kOhm the servo pole at ss fell.
+xrdeg srcctrl srcmid vss sky130_fd_pr__res_high_po w=0.69 l=2.4
 
 * band mirror
-* The diode is wide so that vtop stays above 0.8 V at ss and the vctrl device stays saturated
-* at vctrl = 1.2 V. The base is 1.225 times the diode. Frequency grows more slowly than the tail
-* current, so band b carries 1.105 to 1.163 times the current of band b - 1, fitted to the tuning
-* curves at tt for frequency steps of 1.10. The mirror feeds eight vbn diodes, so every current
-* here is eight times a tail's share.
-xtopdiode vtop vtop vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116.0 as=116.0 pd=800.58 ps=800.58
+* W = 200 keeps vtop above 0.8 V at ss with the vctrl device saturated at 1.2 V. At W = 400 the
+* gate load on vtop held the servo pole in band 7 at ss near 55 MHz. The base is 1.225 times the
+* diode. Frequency grows more slowly than the tail current, so band b carries 1.105 to 1.163 times
+* the current of band b - 1, fitted to the tuning curves at tt for frequency steps of 1.10. The
+* static mirror below copies every width at half.
+xtopdiode vtop vtop vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
 xtopoff vtop en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbase mirrorout vtop vdd vdd sky130_fd_pr__pfet_01v8 w=490 l=0.5 ad=142.1 as=142.1 pd=980.6 ps=980.6
-xseg1 seg1 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=51.42 l=0.5 ad=14.91 as=14.91 pd=103.4 ps=103.4
-xswitch1 mirrorout therm1b seg1 vdd sky130_fd_pr__pfet_01v8 w=8.6 l=0.15 ad=2.494 as=2.494 pd=17.78 ps=17.78
-xseg2 seg2 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=59.82 l=0.5 ad=17.35 as=17.35 pd=120.2 ps=120.2
-xswitch2 mirrorout therm2b seg2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xseg3 seg3 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=70.35 l=0.5 ad=20.4 as=20.4 pd=141.3 ps=141.3
-xswitch3 mirrorout therm3b seg3 vdd sky130_fd_pr__pfet_01v8 w=11.7 l=0.15 ad=3.393 as=3.393 pd=23.98 ps=23.98
-xseg4 seg4 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=83.82 l=0.5 ad=24.31 as=24.31 pd=168.2 ps=168.2
-xswitch4 mirrorout therm4b seg4 vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xseg5 seg5 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=101.5 l=0.5 ad=29.44 as=29.44 pd=203.6 ps=203.6
-xswitch5 mirrorout therm5b seg5 vdd sky130_fd_pr__pfet_01v8 w=16.9 l=0.15 ad=4.901 as=4.901 pd=34.38 ps=34.38
-xseg6 seg6 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=125.5 l=0.5 ad=36.4 as=36.4 pd=251.6 ps=251.6
-xswitch6 mirrorout therm6b seg6 vdd sky130_fd_pr__pfet_01v8 w=20.9 l=0.15 ad=6.061 as=6.061 pd=42.38 ps=42.38
-xseg7 seg7 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=159.6 l=0.5 ad=46.29 as=46.29 pd=319.8 ps=319.8
-xswitch7 mirrorout therm7b seg7 vdd sky130_fd_pr__pfet_01v8 w=26.6 l=0.15 ad=7.714 as=7.714 pd=53.78 ps=53.78
+xbase mirrorout vtop vdd vdd sky130_fd_pr__pfet_01v8 w=245 l=0.5 ad=71.05 as=71.05 pd=490.6 ps=490.6
+xseg1 seg1 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=25.71 l=0.5 ad=7.456 as=7.456 pd=52 ps=52
+xswitch1 mirrorout therm1b seg1 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.15 ad=1.247 as=1.247 pd=9.18 ps=9.18
+xseg2 seg2 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=29.91 l=0.5 ad=8.674 as=8.674 pd=60.4 ps=60.4
+xswitch2 mirrorout therm2b seg2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xseg3 seg3 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=35.18 l=0.5 ad=10.2 as=10.2 pd=70.93 ps=70.93
+xswitch3 mirrorout therm3b seg3 vdd sky130_fd_pr__pfet_01v8 w=5.85 l=0.15 ad=1.696 as=1.696 pd=12.28 ps=12.28
+xseg4 seg4 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=41.91 l=0.5 ad=12.15 as=12.15 pd=84.4 ps=84.4
+xswitch4 mirrorout therm4b seg4 vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xseg5 seg5 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=50.75 l=0.5 ad=14.72 as=14.72 pd=102.1 ps=102.1
+xswitch5 mirrorout therm5b seg5 vdd sky130_fd_pr__pfet_01v8 w=8.45 l=0.15 ad=2.45 as=2.45 pd=17.48 ps=17.48
+xseg6 seg6 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=62.75 l=0.5 ad=18.2 as=18.2 pd=126.1 ps=126.1
+xswitch6 mirrorout therm6b seg6 vdd sky130_fd_pr__pfet_01v8 w=10.45 l=0.15 ad=3.03 as=3.03 pd=21.48 ps=21.48
+xseg7 seg7 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=79.8 l=0.5 ad=23.14 as=23.14 pd=160.2 ps=160.2
+xswitch7 mirrorout therm7b seg7 vdd sky130_fd_pr__pfet_01v8 w=13.3 l=0.15 ad=3.857 as=3.857 pd=27.18 ps=27.18
 
 * mirror cascode
 * One cascode holds every mirror output about 0.25 V below vdd, so their current does not
 * follow vdd. Its gate sits one PMOS gate voltage below vdd.
-xmirrorcasc vbn vcp mirrorout vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 ad=232.0 as=232.0 pd=1600.58 ps=1600.58
+xmirrorcasc vbn vcp mirrorout vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.6 ps=800.6
 * W = 4 keeps the cascode saturated with vbn at 1.27 V in band 7 at ss
 xcpdiode vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * an eighth of iref
@@ -72,47 +75,112 @@ xcpoff vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * vbn load
 * Seven copies of xvbndiode share the mirror current with it, which raises the pole of vbn under
-* the tail gates and cuts the diodes' share of the tail noise. Every copy must keep the size of
-* xvbndiode, or the tail current moves by the ratio.
-xvbncopy1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbncopy2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbncopy3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbncopy4 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbncopy5 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbncopy6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbncopy7 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the tail gates and cuts the diodes' share of the tail noise. L = 1 gives four times the area of
+* L = 0.5 against flicker. Every copy must keep the size of xvbndiode, or the tail current moves
+* by the ratio.
+xvbncopy1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbncopy2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbncopy3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbncopy4 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbncopy5 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbncopy6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbncopy7 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail reference diode
-* 1/15 of a ring tail at the same L, so the ratio holds over process
-xvbndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fine tail reference diode
+* 1/3.2 of a fine tail at the same L, so the ratio holds over process
+xvbndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvbnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* static part
+* Half of iref sets the static current, and a copy of the band mirror at half of every width
+* scales it with the same thermometer code, so that both parts follow M(band). Its noise does not
+* matter because vbs is filtered below.
+xstatsink statdiode iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xstatdiode statdiode statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29.0 as=29.0 pd=200.58 ps=200.58
+xstatoff statdiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstatbase statout statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=122.5 l=0.5 ad=35.53 as=35.53 pd=245.58 ps=245.58
+xstatseg1 sseg1 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=12.855 l=0.5 ad=3.728 as=3.728 pd=26.29 ps=26.29
+xstatswitch1 statout therm1b sseg1 vdd sky130_fd_pr__pfet_01v8 w=2.15 l=0.15 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+xstatseg2 sseg2 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=14.955 l=0.5 ad=4.337 as=4.337 pd=30.49 ps=30.49
+xstatswitch2 statout therm2b sseg2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xstatseg3 sseg3 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=17.59 l=0.5 ad=5.101 as=5.101 pd=35.76 ps=35.76
+xstatswitch3 statout therm3b sseg3 vdd sky130_fd_pr__pfet_01v8 w=2.925 l=0.15 ad=0.8483 as=0.8483 pd=6.43 ps=6.43
+xstatseg4 sseg4 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=20.955 l=0.5 ad=6.077 as=6.077 pd=42.49 ps=42.49
+xstatswitch4 statout therm4b sseg4 vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xstatseg5 sseg5 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=25.375 l=0.5 ad=7.359 as=7.359 pd=51.33 ps=51.33
+xstatswitch5 statout therm5b sseg5 vdd sky130_fd_pr__pfet_01v8 w=4.225 l=0.15 ad=1.225 as=1.225 pd=9.03 ps=9.03
+xstatseg6 sseg6 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=31.375 l=0.5 ad=9.099 as=9.099 pd=63.33 ps=63.33
+xstatswitch6 statout therm6b sseg6 vdd sky130_fd_pr__pfet_01v8 w=5.225 l=0.15 ad=1.515 as=1.515 pd=11.03 ps=11.03
+xstatseg7 sseg7 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=39.9 l=0.5 ad=11.57 as=11.57 pd=80.38 ps=80.38
+xstatswitch7 statout therm7b sseg7 vdd sky130_fd_pr__pfet_01v8 w=6.65 l=0.15 ad=1.929 as=1.929 pd=13.88 ps=13.88
+xstatcasc vbsd vcp statout vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58.0 as=58.0 pd=400.58 ps=400.58
+
+* static tail reference diodes
+* Two of them are 1/3.5 of a static tail at the same L, so the ratio holds over process. They carry
+* enough current to settle vbs within the band search's 8 cycles while fast is high.
+xvbsdiode1 vbsd vbsd vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xvbsdiode2 vbsd vbsd vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xvbsoff vbsd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vbs filter, pole near 8 kHz
+* 4 MOhm of res_high_po and about 5 pF of static tail gate keep the reference and the static
+* mirror off the tails. A bypass closes while fast is high, so that a band step settles within the
+* band search. With a further 2.9 pF of MIM here a band step at ss took 180 ns.
+xrvbs1 vbsd vbs1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrvbs2 vbs1 vbs2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrvbs3 vbs2 vbs3 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrvbs4 vbs3 vbs vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xbypvbsn vbsd fast vbs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypvbsp vbsd fastb vbs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * swing reference
-* Half of iref through 9.6 kOhm makes 0.45 V at tt, so the swing follows iref x R. The cascode, biased
+* Half of iref through 14.5 kOhm makes 0.68 V at tt, so the swing follows iref x R. The RF-CF ring
+* switches before its nodes settle and swings about 0.4 of this, which still drives the converters
+* at ff. The cascode, biased
 * from vmid, keeps the sink current off vlow and so off vdd.
 xswingsink swingc iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xswingcasc vlow vmid swingc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrswing vdd vlow vss sky130_fd_pr__res_high_po w=0.69 l=19.2
+xswingcasc vswing vmid swingc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrswing vdd vswing vss sky130_fd_pr__res_high_po w=0.69 l=29
+
+* vlow filter, pole near 13 kHz
+* The swing resistor and its sink reach the frequency one for one through the servo. The capacitor
+* goes to vdd so that vlow still follows vdd. With two of them vlow took 1.16 us to settle at ss.
+xrvlow1 vswing vlow1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrvlow2 vlow1 vlow2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrvlow3 vlow2 vlow3 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrvlow4 vlow3 vlow vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xcvlow1 vlow vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xbypvlown vswing fast vlow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypvlowp vswing fastb vlow vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mid-rail reference
-* vmid is one NMOS gate voltage plus half of iref times a resistor, so it does not follow vdd. The
-* capacitor holds vmid while the pump presets the filter.
+* vmid is one NMOS gate voltage plus half of iref times a resistor, so it does not follow vdd.
 xmidsink midc iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * The sink's drain would otherwise follow vdd through the PMOS diode. The cascode takes its
 * gate from vbn because a gate on vmid could not start.
 xmidcasc midp vbn midc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * L = 4 for a high output resistance on vmid
 xmidpdiode midp midp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmidpout vmid midp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmidpout vmidraw midp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmidpoff midp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 3.8 kOhm over a diode near its zero-temperature-coefficient current puts vmid at 1.0 V at tt
-xrmid vmid middiode vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+xrmid vmidraw middiode vss sky130_fd_pr__res_high_po w=0.69 l=7.6
 xmiddiode middiode middiode vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 0.8 pF
-xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* vmid filter, pole near 8 kHz
+* vmid reaches the tail current through the V-to-I like vctrl does. The V-to-I gate and the MIM
+* hold vmid while the pump presets the filter.
+xrvmid1 vmidraw vmid1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrvmid2 vmid1 vmid2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrvmid3 vmid2 vmid3 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrvmid4 vmid3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xbypvmidn vmidraw fast vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypvmidp vmidraw fastb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 cwvbn vbn vss 10f
+cwvbs vbs vss 10f
 cwvlow vlow vss 10f
 cwvmid vmid vss 10f
 cwiref iref vss 10f

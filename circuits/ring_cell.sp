@@ -1,17 +1,23 @@
 * KETZO ring delay cell
 
-.subckt ring_cell inp inn outp outn vbn vpl vdd vss
+.subckt ring_cell inp inn outp outn vbn vbs vpl vdd vss
 
 * input pair
 * LVT for gain at 0.45 V of swing. 19 um2 a device (offset near 1.8 mV) is as much gate as the
-* 6 mW ring budget carries at 800 MHz, and L = 0.375 rather than 0.5 lifts the fine ratio.
-xinp outn inp cs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.375 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xinn outp inn cs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.375 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* 6 mW ring budget carries at 800 MHz. L = 0.38 rather than 0.5 lifts the fine ratio, and it lies
+* on the drawing grid.
+xinp outn inp cs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.38 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xinn outp inn cs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.38 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* tail
-* 15 times the vbn diode in ring_bias at the same L, so the ratio holds over process. L = 0.5
-* because the five tail gates load vbn, and at L = 2 they put its pole near 10 MHz.
-xtail cs vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* static tail, about 70% of the current
+* 3.5 times the vbs diode pair in ring_bias at the same L. vbs is filtered, so its gate load
+* costs nothing, and 92 um2 keeps this tail's share of the stage delay spread small.
+xtails cs vbs vss vss sky130_fd_pr__nfet_01v8 w=46 l=2 ad=13.34 as=13.34 pd=92.58 ps=92.58
+
+* fine tail, about 30% of the current
+* 3.2 times a vbn diode at the same L. It carries the tuning, and its small gate keeps the pole
+* of vbn high. L = 1 gives it four times the area of L = 0.5 against flicker.
+xtailf cs vbn vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * triode loads
 * 4 um2 each for a load resistance mismatch near 0.35%, and W/L = 100 holds vpl near 0.5 V at tt

@@ -1,35 +1,40 @@
 * KETZO ring core with replica servo
 
-.subckt ring_core o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vlow vdd vss
+.subckt ring_core o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n vbn vbs vlow vdd vss
 
 * ring, stage 4 crossed into stage 0
-xstage0 o4n o4p o0p o0n vbn vpl vdd vss ring_cell
-xstage1 o0p o0n o1p o1n vbn vpl vdd vss ring_cell
-xstage2 o1p o1n o2p o2n vbn vpl vdd vss ring_cell
-xstage3 o2p o2n o3p o3n vbn vpl vdd vss ring_cell
-xstage4 o3p o3n o4p o4n vbn vpl vdd vss ring_cell
+xstage0 o4n o4p o0p o0n vbn vbs vpl vdd vss ring_cell
+xstage1 o0p o0n o1p o1n vbn vbs vpl vdd vss ring_cell
+xstage2 o1p o1n o2p o2n vbn vbs vpl vdd vss ring_cell
+xstage3 o2p o2n o3p o3n vbn vbs vpl vdd vss ring_cell
+xstage4 o3p o3n o4p o4n vbn vbs vpl vdd vss ring_cell
 
-* eighth-scale replica
+* full-scale replica
 * The inputs sit at vdd and vlow, the state of a switched ring cell, so repn is the ring's low level.
-* It carries no RF-CF because it only sets the DC level. Every device is a ring device at W / 8.
-xrepinp repn vdd repcs vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.375 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-xrepinn repp vlow repcs vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.375 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
-xreptail repcs vbn vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.5 ad=0.5438 as=0.5438 pd=4.33 ps=4.33
-xreploadp repp vpl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xreploadn repn vpl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Every device is a ring device, so the replica tail's own noise is a ring tail's, and its split
+* tail follows the ring's static and fine parts. It carries no RF-CF because it only sets the DC level.
+xrepinp repn vdd repcs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.38 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xrepinn repp vlow repcs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.38 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xreptails repcs vbs vss vss sky130_fd_pr__nfet_01v8 w=46 l=2 ad=13.34 as=13.34 pd=92.58 ps=92.58
+xreptailf repcs vbn vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xreploadp repp vpl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xreploadn repn vpl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * level shifters
 * Both inputs drop one NMOS gate voltage so that a PMOS pair can compare them and still
-* pull vpl near vss. A PMOS pair at vlow itself has no headroom at ss.
-xshiftrep vdd repn shiftrep vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshiftrepsink shiftrep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshiftlow vdd vlow shiftlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshiftlowsink shiftlow vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull vpl near vss. A PMOS pair at vlow itself has no headroom at ss. 12 um2 a follower,
+* because their flicker reaches the swing one for one, and W = 12 lowers their gate voltage so
+* that the sinks keep their headroom at ss with the larger swing.
+xshiftrep vdd repn shiftrep vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xshiftlow vdd vlow shiftlow vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* a tenth of a static tail each, on the filtered line, so that their noise stays off the swing
+xshiftrepsink shiftrep vbs vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xshiftlowsink shiftlow vbs vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
 
 * amplifier bias
-* The amplifier's current is a fixed share of a tail's, so in band 7 at ss every device runs at a
-* tail's overdrive. W = 8 on the PMOS diode leaves the NMOS bias device on vbn near saturation there.
-xampbiasn ampbias vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The amplifier's current is a fixed share of a static tail's, so it follows the band. W = 8 on
+* the PMOS diode leaves the NMOS bias device near saturation in band 7 at ss.
+xampbiasn ampbias vbs vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
 xampbiasp ampbias ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * twice the diode, with 0.45 V across it at ss in band 7 at vctrl = 1.2 V
 xamptail amptail ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -37,7 +42,7 @@ xamptail amptail ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4
 * amplifier pair and mirror
 * The pair sits in its own well, tied to amptail, to avoid body effect. W = 16 lowers its gate
 * drive so that amptail stays high enough for the tail source, and W = 8 on the mirror pulls vpl
-* below 0.3 V where band 7 at ss needs it.
+* below 0.3 V where band 7 at ss needs it. At L = 1 the servo rang harder.
 xampinrep ampdiode shiftrep amptail amptail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xampinlow vpl shiftlow amptail amptail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xampmirrora ampdiode ampdiode vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -55,5 +60,10 @@ cw3n o3n vss 25f
 cw4p o4p vss 25f
 cw4n o4n vss 25f
 cwvpl vpl vss 10f
+
+* servo compensation
+* About 0.8 pF makes vpl the servo's dominant pole. With 0.2 or 0.4 pF the servo still rang near
+* 500 MHz in the low bands at tt, and a resistor in series let it ring again.
+xcvpl vpl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .ends ring_core

@@ -15,12 +15,30 @@ GROUPS = {
     "mirror": ("xringbias.xtopdiode", "xringbias.xbase", "xringbias.xseg", "xringbias.xswitch",
                "xringbias.xmirrorcasc", "xringbias.xcp"),
     "vbn": ("xringbias.xvbndiode", "xringbias.xvbncopy"),
+    "vbs": ("xringbias.xstat", "xringbias.xvbsdiode", "xringbias.xrvbs", "xringbias.xbypvbs"),
     "reference": ("xbias.",),
-    "vmid": ("xringbias.xmid", "xringbias.xrmid", "xringbias.xcmid"),
-    "swing": ("xringbias.xswing", "xringbias.xrswing"),
+    "vmid": ("xringbias.xmid", "xringbias.xrmid", "xringbias.xcmid", "xringbias.xrvmid", "xringbias.xbypvmid"),
+    "swing": ("xringbias.xswing", "xringbias.xrswing", "xringbias.xrvlow", "xringbias.xbypvlow"),
     "control": ("xringbias.xdecode", "xringbias.xeninv", "xringbias.xrefoff", "xringbias.xtopoff",
-                "xringbias.xvbnoff"),
+                "xringbias.xvbnoff", "xringbias.xvbsoff", "xringbias.xfastinv"),
 }
+
+# blocks whose every instance must fall in a group
+BLOCKS = ("xringbias.", "xbias.")
+
+# Source groups of the control path's noise at vpl
+# The bias path's groups, with the swing group named after its line, and the ring core's devices.
+# The noise deck's diode on the pump's share of the reference is counted with the reference.
+CONTROL_GROUPS = {name: GROUPS[name] for name in ("rdeg", "vtoi", "mirror", "vbn", "vbs")} | {
+    "vlow": GROUPS["swing"],
+    "vmid": GROUPS["vmid"],
+    "reference": GROUPS["reference"] + ("xcpdiode",),
+    "replica": ("xring.xrep",),
+    "servo": ("xring.xshift", "xring.xamp"),
+    "ring": ("xring.xstage",),
+    "control": GROUPS["control"],
+}
+CONTROL_BLOCKS = ("xringbias.", "xbias.", "xring.", "xcpdiode")
 
 # One device total in ngspice's noise plot, for example
 # onoise.m.xringbias.xbase.msky130_fd_pr__pfet_01v8 = 1.2e-12 or onoise_r.xringbias.xrdeg.rbody = 3e-13
@@ -85,8 +103,11 @@ def contributions(log):
     return found, totals
 
 
-def group(table, groups=GROUPS):
-    """Sum one frequency's contributions as powers into the named groups. Every instance of a bias block must fall in a group."""
+def group(table, groups=GROUPS, blocks=BLOCKS):
+    """Sum one frequency's contributions as powers into the named groups.
+
+    Every instance whose name starts with one of blocks must fall in exactly one group.
+    """
     sums = {name: 0.0 for name in groups}
     for instance, value in table.items():
         names = [name for name, prefixes in groups.items() if any(instance.startswith(prefix) for prefix in prefixes)]
@@ -94,7 +115,7 @@ def group(table, groups=GROUPS):
             raise MeasureError(f"{instance} falls in groups {names}")
         if names:
             sums[names[0]] += value ** 2
-        elif instance.startswith(("xringbias.", "xbias.")):
+        elif instance.startswith(tuple(blocks)):
             raise MeasureError(f"{instance} is in no source group")
     return {name: math.sqrt(power) for name, power in sums.items()}
 
@@ -133,6 +154,96 @@ def settle_time(time, value, start, final, tolerance, stop=None):
     edge = final + math.copysign(tolerance * abs(final), value[last] - final)
     fraction = (edge - value[last]) / (value[last + 1] - value[last])
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def _trace(time, value):
+    """time and value as arrays, refused unless one-dimensional, of one length, finite and with time increasing."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the trace holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase")
+    return time, value
+
+
+def _mean(time, value, start, stop):
+    """Samples from start to stop, the ends interpolated, and their time-weighted mean."""
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(span, time, value)
+    return samples, float(np.trapezoid(samples, span) / (stop - start))
+
+
+def final_level(time, value, span, tolerance):
+    """Time-weighted mean of value over the last span of the trace, refused when the value moves away
+    from it by more than tolerance x |mean| within the span."""
+    time, value = _trace(time, value)
+    if not (span > 0 and tolerance > 0 and time[0] <= time[-1] - span):
+        raise MeasureError(f"a span of {span:g} s and a tolerance of {tolerance:g} do not fit the trace")
+    samples, level = _mean(time, value, time[-1] - span, time[-1])
+    if np.max(np.abs(samples - level)) > tolerance * abs(level):
+        raise MeasureError(f"the value still moves by more than {tolerance:g} of {level:g} over the last {span:g} s")
+    return level
+
+
+def step_settle_time(time, value, start, stop, span, tolerance):
+    """Time from a step at start until value last leaves its new level by more than tolerance x the
+    step, before stop, and the step itself.
+
+    The old level is the mean over span before start, the new one the mean over span before stop.
+    Raises when either level moves by more than the band within its span, because the step is then
+    not clean, and when the step is zero.
+    """
+    time, value = _trace(time, value)
+    if not (span > 0 and tolerance > 0):
+        raise MeasureError("the span and the tolerance must be positive")
+    if not time[0] <= start - span < start < stop - span < stop <= time[-1]:
+        raise MeasureError(f"the step from {start:g} to {stop:g} s with {span:g} s spans is outside the trace")
+
+    # Take both levels and check that each is flat
+    old, before = _mean(time, value, start - span, start)
+    new, after = _mean(time, value, stop - span, stop)
+    step = after - before
+    if step == 0:
+        raise MeasureError(f"no step at {start:g} s")
+    band = tolerance * abs(step)
+    for name, samples, level in (("old", old, before), ("new", new, after)):
+        if np.max(np.abs(samples - level)) > band:
+            raise MeasureError(f"the {name} level of the step at {start:g} s moves by more than "
+                               f"{tolerance:g} of the step within its span")
+
+    return settle_time(time, value, start, after, band / abs(after), stop=stop), step
+
+
+def departure(time, value, start, stop, span):
+    """Largest distance of value from its mean over span before start, from start to stop, as a
+    fraction of that mean."""
+    time, value = _trace(time, value)
+    if not (span > 0 and time[0] <= start - span and start < stop <= time[-1]):
+        raise MeasureError(f"the window from {start:g} to {stop:g} s with a {span:g} s span is outside the trace")
+    _, level = _mean(time, value, start - span, start)
+    if level == 0:
+        raise MeasureError(f"the level before {start:g} s is zero")
+    samples, _ = _mean(time, value, start, stop)
+    return float(np.max(np.abs(samples - level)) / abs(level))
+
+
+def largest(figures, names):
+    """The largest of the named figures, each of which must be there and a finite number."""
+    if not names:
+        raise MeasureError("no figures to take the largest of")
+    values = []
+    for name in names:
+        if name not in figures:
+            raise MeasureError(f"no figure {name}")
+        value = figures[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number: {value!r}")
+        values.append(value)
+    return max(values)
 
 
 def relative_change(low, high, step):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import held, measure, spice
+from . import bias, held, measure, spice
 from .benches import vco
 
 ROOT = spice.ROOT
@@ -34,6 +34,9 @@ BIAS_POINTS = 12
 HARMONICS = 8
 RING_NODES = 10
 SPECTRUM = (1e3, 1e10)
+
+# frequencies of the control path's split by source group, 10 kHz to 25 MHz
+SPLIT_FREQUENCIES = (1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2.5e7)
 
 # divider and PFD transient, at N = 16
 EDGE_STEP = 5e-12
@@ -451,7 +454,7 @@ def ring_kicks(folder, settings, f0):
         raise JitterError("no whole ring cycle before the first kick")
     origin = before[-2]
     cycle = {}
-    names = ["v(o4p)", "v(o4n)", "v(o1p)", "v(o1n)", "v(vbn)", "v(xring.vpl)"]
+    names = ["v(o4p)", "v(o4n)", "v(o1p)", "v(o1n)", "v(vbn)", "v(vbs)", "v(xring.vpl)"]
     phases = np.arange(BIAS_POINTS) / BIAS_POINTS
     for name in names:
         cycle[name] = np.interp(origin + phases * measured, time, data[name])
@@ -467,12 +470,13 @@ def ring_noise(folder, base, phases, cycle):
             wave.unlink()
         waves.append(wave)
         for source, name in (("vinp", "v(o4n)"), ("vinn", "v(o4p)"), ("vnextp", "v(o1p)"), ("vnextn", "v(o1n)"),
-                             ("vbias", "v(vbn)"), ("vload", "v(xring.vpl)")):
+                             ("vbias", "v(vbn)"), ("vstatic", "v(vbs)"), ("vload", "v(xring.vpl)")):
             lines.append(f"alter {source} dc = {cycle[name][index]:.6f}")
         lines.append(f"noise v(o0p) iprobe dec 10 {SPECTRUM[0]:g} {SPECTRUM[1]:g}")
         lines.append(f"setplot noise{2 * index + 1}")
         lines.append(f"wrdata {wave} inoise_spectrum onoise_spectrum")
-    first = {"o4n": "v(o4n)", "o4p": "v(o4p)", "o1p": "v(o1p)", "o1n": "v(o1n)", "vbn": "v(vbn)", "vpl": "v(xring.vpl)"}
+    first = {"o4n": "v(o4n)", "o4p": "v(o4p)", "o1p": "v(o1p)", "o1n": "v(o1n)", "vbn": "v(vbn)", "vbs": "v(vbs)",
+             "vpl": "v(xring.vpl)"}
     deck = _deck("noise_ring.sp", base | {key: f"{cycle[name][0]:.6f}" for key, name in first.items()}
                  | {"analyses": "\n".join(lines)})
     print(f"ring noise at {len(phases)} points of the cycle", flush=True)
@@ -482,28 +486,108 @@ def ring_noise(folder, base, phases, cycle):
 
 
 def control_noise(folder, base, vctrl):
-    """Control-path noise at vpl and at vbn, referred to vctrl by the path's low-frequency gain (V/rtHz).
+    """Control-path noise at vpl and at vbn, and each source group's share of the noise power at vpl.
 
-    The gain from vctrl to vpl falls above a few MHz, but the ring follows vpl itself at once, so the
-    noise at vpl is divided by the gain at low frequency rather than by the gain at each frequency.
+    The spectra are referred to vctrl by the path's low-frequency gain (V/rtHz). The gain from
+    vctrl to vpl falls above a few MHz, but the ring follows vpl itself at once, so the noise at
+    vpl is divided by the gain at low frequency rather than by the gain at each frequency. The
+    shares are those of source_shares at SPLIT_FREQUENCIES.
     """
     waves = {"vpl": folder / "noise_vpl.txt", "vbn": folder / "noise_vbn.txt"}
-    for wave in waves.values():
-        if wave.exists():
-            wave.unlink()
+    tables = [folder / f"noise_split_{index}.txt" for index in range(len(SPLIT_FREQUENCIES))]
+    for path in [*waves.values(), *tables]:
+        if path.exists():
+            path.unlink()
     vdd = float(base["vdd"])
     deck = noise_bias_deck(base | {"vctrl": f"{vctrl:.6f}", "vpl_wave": waves["vpl"], "vbn_wave": waves["vbn"],
-                                   "ring": ring_sources(vdd), "guess": reference_guess(vdd)})
+                                   "ring": ring_sources(vdd), "guess": reference_guess(vdd),
+                                   "summaries": split_runs(tables)})
     print("control path noise", flush=True)
-    log = spice.run(deck, folder, "noise_bias", minutes=10)
-    for name, share in largest_devices(log):
+    spice.run(deck, folder, "noise_bias", minutes=10)
+
+    # Split the noise at vpl by source group
+    try:
+        summary = {hertz: table.read_text() for hertz, table in zip(SPLIT_FREQUENCIES, tables)}
+    except (OSError, UnicodeDecodeError) as error:
+        raise JitterError(f"a noise summary of the control path is missing: {error}") from None
+    shares = source_shares("".join(summary.values()))
+    for name, share in largest_devices(summary[1e6]):
         print(f"control path at 1 MHz: {name} carries {share * 100:.0f}% of the noise power at vpl", flush=True)
+    for index, hertz in enumerate(SPLIT_FREQUENCIES):
+        if hertz in (1e5, 1e6, 1e7):
+            split = ", ".join(f"{name} {values[index] * 100:.1f}%" for name, values in shares.items())
+            print(f"control path at {hertz:.0e} Hz: {split}", flush=True)
+
+    # Refer the spectra to vctrl
     referred = {}
     for name, wave in waves.items():
         frequency, inputs = read_spectrum(wave)
         _, outputs = read_spectrum(wave, "onoise_spectrum")
         referred[name] = (frequency, outputs / low_frequency_gain(frequency, outputs / inputs))
-    return referred
+    return referred, shares
+
+
+def split_runs(tables, frequencies=SPLIT_FREQUENCIES):
+    """Control lines of one noise run at vpl per frequency, each printing every device's noise to its table."""
+    if len(tables) != len(frequencies):
+        raise JitterError(f"{len(tables)} tables for {len(frequencies)} frequencies")
+    return "\n".join(f"noise v(xring.vpl) vcontrol dec 1 {hertz:g} {hertz:g} 1\nprint all > {table}"
+                     for hertz, table in zip(frequencies, tables))
+
+
+def source_shares(summary, frequencies=SPLIT_FREQUENCIES, groups=bias.CONTROL_GROUPS, blocks=bias.CONTROL_BLOCKS):
+    """Each group's share of the output noise power at each frequency, from ngspice noise summaries.
+
+    summary holds the 'print all' output of one single-frequency noise run per frequency. Every
+    device must fall in a group, and the groups must carry the printed total. Returns
+    {group: array of shares, one a frequency}.
+    """
+    try:
+        found, totals = bias.contributions(summary)
+    except measure.MeasureError as error:
+        raise JitterError(f"noise summary: {error}") from None
+    printed = np.array(sorted(found))
+    shares = {name: np.zeros(len(frequencies)) for name in groups}
+    for index, hertz in enumerate(frequencies):
+        near = printed[np.isclose(printed, hertz, rtol=1e-6)]
+        if near.size != 1:
+            raise JitterError(f"the noise summary holds no table at {hertz:g} Hz")
+        key = float(near[0])
+        try:
+            powers = {name: value ** 2 for name, value in bias.group(found[key], groups, blocks).items()}
+        except measure.MeasureError as error:
+            raise JitterError(f"noise summary at {hertz:g} Hz: {error}") from None
+        unknown = [name for name in found[key] if not name.startswith(tuple(blocks))]
+        if unknown:
+            raise JitterError(f"noise summary at {hertz:g} Hz: {', '.join(unknown[:3])} is in no source group")
+        whole = sum(powers.values())
+        output = totals[key][0] ** 2
+        if not abs(whole - output) <= 1e-3 * output:
+            raise JitterError(f"the source groups carry {whole / output * 100:.2f}% of the noise power "
+                              f"at {hertz:g} Hz, not all of it")
+        for name, power in powers.items():
+            shares[name][index] = power / whole
+    extra = [hertz for hertz in printed if not np.any(np.isclose(hertz, frequencies, rtol=1e-6))]
+    if extra:
+        raise JitterError(f"the noise summary holds a table at {extra[0]:g} Hz, which is not asked for")
+    return shares
+
+
+def shares_at(shares, hertz, frequencies=SPLIT_FREQUENCIES):
+    """Shares interpolated in log frequency, held at the end values outside the frequencies."""
+    position = np.log(np.asarray(hertz, dtype=float))
+    return {name: np.interp(position, np.log(frequencies), values) for name, values in shares.items()}
+
+
+def split_jitter(offsets, s_phi, shares, f0, frequencies=SPLIT_FREQUENCIES):
+    """Jitter (s) of each group's part of one phase spectrum, which must add up in power to the whole."""
+    parts = {name: integrate_jitter(offsets, s_phi * share, f0)
+             for name, share in shares_at(shares, offsets, frequencies).items()}
+    whole = integrate_jitter(offsets, s_phi, f0)
+    added = total_jitter(parts)
+    if not abs(added ** 2 - whole ** 2) <= 0.01 * whole ** 2:
+        raise JitterError(f"the groups add up to {added * 1e12:.3f} ps, not the path's {whole * 1e12:.3f} ps")
+    return parts
 
 
 def low_frequency_gain(frequency, gain, below=10e3):
@@ -662,7 +746,7 @@ def estimate(folder, loop, corner, vctrl=None):
 
     # Read every block's noise
     spectra = ring_noise(folder, base, phases, cycle)
-    control = control_noise(folder, base, vctrl)
+    control, shares = control_noise(folder, base, vctrl)
     pump = pump_noise(folder, base, vctrl)
     overlap, slope = edge_figures(folder, base, vctrl, f0, loop.fref)
     divider_rms = divider_noise(folder, base, slope)
@@ -693,11 +777,15 @@ def estimate(folder, loop, corner, vctrl=None):
 
     by_source = {name: integrate_jitter(offsets, spectrum, f0) * 1e12 for name, spectrum in shaped.items()}
     total = total_jitter(by_source)
+    by_control = {name: value * 1e12 for name, value in split_jitter(offsets, shaped["control"], shares, f0).items()}
+    print("control path by source group: " + ", ".join(f"{name} {value:.2f} ps" for name, value in by_control.items()),
+          flush=True)
     ring_1mhz = float(dbc(interpolate(offsets, ring_free, 1e6))[0])
     plot(folder / "phase_noise.png", offsets, shaped, ring_free, corner, total)
     return {
         "total_ps": total,
         "by_source": by_source,
+        "by_control": by_control,
         "ring_dbc_1mhz": ring_1mhz,
         "control_dbc_1mhz": float(dbc(interpolate(offsets, control_free, 1e6))[0]),
         "control_vbn_dbc_1mhz": float(dbc((kvco * interpolate(*control["vbn"], 1e6)) ** 2 / 1e12)[0]),

@@ -2,10 +2,12 @@
 
 import re
 
+import numpy as np
 import pytest
 
 from ketzo import held, spice
 from ketzo.benches import bias, divider, duty_det, pfdcp, pfdflag
+from ketzo.measure import MeasureError
 
 VDD = 1.8
 
@@ -100,33 +102,77 @@ def test_duty_det_deck_without_held_start_fails(signoff_files):
 
 # bias decks, held by construction
 
-def bias_settings(tmp_path):
-    return bias.common(VDD, 27) | {
-        "spectrum": tmp_path / "spectrum.txt", "folder": tmp_path, "wave": tmp_path / "settle.txt",
-        "enrise": "1e-07", "enedge": "1.001e-07", "fastfall": "3e-06", "fastedge": "3.0001e-06",
-        "step": "1n", "stop": "1.2e-04", "maxstep": "20n"}
+def bias_settings(tmp_path, name):
+    if name == "bias_settle.sp":
+        return bias.settle_settings(VDD, 27, tmp_path / "settle.txt")
+    return bias.common(VDD, 27) | {"spectrum": tmp_path / "spectrum.txt", "folder": tmp_path}
 
 
 @pytest.mark.parametrize("name", ["bias_op.sp", "bias_noise.sp", "bias_settle.sp"])
 def test_bias_decks_hold_their_cells(signoff_files, name):
     print(name)
-    text = bias.deck(name, bias_settings(signoff_files))
+    text = bias.deck(name, bias_settings(signoff_files, name))
     assert len(re.findall(r"^x\S+ vdd vlow .* ring_cell$", text, re.M)) == bias.CELLS
+
+
+def band_points(text):
+    """Breakpoints of each band source in a deck, as (time, volts) pairs."""
+    points = {}
+    for bit in range(3):
+        match = re.search(rf"^vband{bit} band{bit} 0 pwl\((.*)\)$", text, re.M)
+        assert match, f"band{bit} has no pwl source"
+        values = [float(value) for value in match[1].split()]
+        points[bit] = list(zip(values[::2], values[1::2]))
+    return points
+
+
+def test_bias_settle_deck_steps_the_band(signoff_files):
+    print("band code of the settling deck: 3, then 4, 5, 4, 7 and 3 with 100 ps edges")
+    points = band_points(bias.deck("bias_settle.sp", bias_settings(signoff_files, "bias_settle.sp")))
+
+    def code(moment):
+        levels = [np.interp(moment, *zip(*points[bit])) for bit in range(3)]
+        assert all(level in (0.0, VDD) for level in levels), f"a band bit is between levels at {moment:g} s"
+        return sum(1 << bit for bit, level in enumerate(levels) if level == VDD)
+
+    moments = (0.0, 2.4e-6, 2.6e-6, 3.3e-6, 4.0e-6, 4.7e-6, 5.4e-6, 6.1e-6)
+    assert [code(moment) for moment in moments] == [3, 3, 4, 5, 4, 7, 3, 3]
+    for bit in range(3):
+        times = [moment for moment, _ in points[bit]]
+        assert times[1::2] == pytest.approx([2.5e-6, 3.2e-6, 3.9e-6, 4.6e-6, 5.3e-6])
+        assert [after - before for before, after in zip(times[1::2], times[2::2])] == pytest.approx([100e-12] * 5)
+
+
+def test_bias_settle_deck_probes_cell_0(signoff_files):
+    print("settling deck's tail probe")
+    text = bias.deck("bias_settle.sp", bias_settings(signoff_files, "bias_settle.sp"))
+    assert re.search(r"^xcell0 vdd vlow c0p c0n vbn vbs vpl vdd tail0 ring_cell$", text, re.M)
+    assert re.search(r"^vtail tail0 0 0$", text, re.M)
+    assert re.search(r"^wrdata .* i\(vtail\)", text, re.M)
+
+
+@pytest.mark.parametrize("steps", [((1.5e-6, 4), (2.2e-6, 7)), ((2.2e-6, 4), (1.5e-6, 3)),
+                                   ((1.5e-6, 4), (7e-6, 3)), ((0.05e-6, 4), (1.5e-6, 3))])
+def test_bias_settle_steps_out_of_place_fail(signoff_files, monkeypatch, steps):
+    print(f"band steps {steps}")
+    monkeypatch.setattr(bias, "BAND_STEPS", steps)
+    with pytest.raises(MeasureError, match="band steps"):
+        bias.settle_settings(VDD, 27, signoff_files / "settle.txt")
 
 
 def test_bias_ring_closed_fails(tmp_path):
     print("a deck whose cells form a ring")
-    text = "\n".join(f"xcell{k} c{(k - 1) % 5}p c{(k - 1) % 5}n c{k}p c{k}n vbn vpl vdd 0 ring_cell" for k in range(5))
+    text = "\n".join(f"xcell{k} c{(k - 1) % 5}p c{(k - 1) % 5}n c{k}p c{k}n vbn vbs vpl vdd 0 ring_cell" for k in range(5))
     with pytest.raises(spice.SimulationError, match="held levels"):
         bias.held_cells(text, "ring")
 
 
 def test_bias_missing_or_garbled_cells_fail():
     print("four cells, and a cell short of ports")
-    four = "\n".join(f"xcell{k} vdd vlow c{k}p c{k}n vbn vpl vdd 0 ring_cell" for k in range(4))
+    four = "\n".join(f"xcell{k} vdd vlow c{k}p c{k}n vbn vbs vpl vdd 0 ring_cell" for k in range(4))
     with pytest.raises(spice.SimulationError, match="4 ring cells"):
         bias.held_cells(four, "four")
-    short = four + "\nxcell4 vdd vlow c4p vbn vpl vdd 0 ring_cell"
+    short = four + "\nxcell4 vdd vlow c4p vbn vbs vpl vdd 0 ring_cell"
     with pytest.raises(spice.SimulationError, match="ports"):
         bias.held_cells(short, "short")
 
@@ -138,4 +184,4 @@ def test_bias_settle_with_uic_fails(signoff_files, monkeypatch):
     (signoff_files / "benches" / "bias_settle.sp").write_text(template.replace("${maxstep}", "${maxstep} uic"))
     monkeypatch.setattr(bias, "ROOT", signoff_files)
     with pytest.raises(spice.SimulationError, match="uic"):
-        bias.deck("bias_settle.sp", bias_settings(signoff_files))
+        bias.deck("bias_settle.sp", bias_settings(signoff_files, "bias_settle.sp"))

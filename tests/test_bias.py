@@ -147,6 +147,162 @@ def test_start_outside_the_trace_raises():
         bias.settle_time(time, value, 30e-6, 1.0, 0.01)
 
 
+# band steps
+
+def stepped(tau, low=10.0, high=11.0, start=2e-6, stop=6e-6, points=24001):
+    time = np.linspace(0, stop, points)
+    value = np.where(time < start, low, high + (low - high) * np.exp(-(time - start) / tau))
+    return time, value
+
+
+def test_step_settles_to_its_own_size():
+    print("a 10% step, 1% of the step against 0.1% of the level")
+    time, value = stepped(100e-9)
+    seconds, size = bias.step_settle_time(time, value, 2e-6, 6e-6, 0.2e-6, 0.01)
+    assert seconds == pytest.approx(math.log(100) * 100e-9, rel=1e-2)
+    assert size == pytest.approx(1.0, rel=1e-6)
+
+
+def test_step_down_settles_alike_and_keeps_its_sign():
+    print("the same step up and down")
+    time, rising = stepped(100e-9)
+    _, falling = stepped(100e-9, low=11.0, high=10.0)
+    up, size_up = bias.step_settle_time(time, rising, 2e-6, 6e-6, 0.2e-6, 0.01)
+    down, size_down = bias.step_settle_time(time, falling, 2e-6, 6e-6, 0.2e-6, 0.01)
+    assert down == pytest.approx(up, rel=1e-6)
+    assert size_up == pytest.approx(1.0, rel=1e-6) and size_down == pytest.approx(-1.0, rel=1e-6)
+
+
+def test_step_overshoot_sets_the_time():
+    print("a step that rings back across the band")
+    time, value = stepped(50e-9)
+    value = np.where((time > 3e-6) & (time < 3.1e-6), 11.05, value)
+    seconds, _ = bias.step_settle_time(time, value, 2e-6, 6e-6, 0.2e-6, 0.01)
+    assert seconds == pytest.approx(1.1e-6, abs=1e-9)
+
+
+def test_step_with_a_drifting_old_level_raises():
+    print("a step taken before the line settled")
+    time, value = stepped(100e-9)
+    value = value + np.where(time < 2e-6, 0.5 * time / 2e-6, 0.5)
+    with pytest.raises(MeasureError, match="old level"):
+        bias.step_settle_time(time, value, 2e-6, 6e-6, 0.2e-6, 0.01)
+
+
+def test_step_still_settling_at_the_stop_raises():
+    print("a step too slow for its window")
+    time, value = stepped(3e-6)
+    with pytest.raises(MeasureError, match="new level"):
+        bias.step_settle_time(time, value, 2e-6, 6e-6, 0.2e-6, 0.01)
+
+
+def test_no_step_raises():
+    print("a flat line")
+    time = np.linspace(0, 6e-6, 601)
+    with pytest.raises(MeasureError, match="no step"):
+        bias.step_settle_time(time, np.full(601, 0.8), 2e-6, 6e-6, 0.2e-6, 0.01)
+
+
+@pytest.mark.parametrize("time, value, start, stop", [
+    ([0, 1e-6, 2e-6], [0.0, 1.0], 0.5e-6, 2e-6),
+    ([0, 1e-6, 2e-6], [0.0, float("nan"), 1.0], 0.5e-6, 2e-6),
+    ([0, 1e-6, 2e-6], [0.0, 1.0, 1.0], 0.05e-6, 2e-6),
+    ([0, 1e-6, 2e-6], [0.0, 1.0, 1.0], 0.5e-6, 3e-6),
+    ([0, 1e-6, 2e-6], [0.0, 1.0, 1.0], 1.5e-6, 1.0e-6),
+    ([0, 1e-6, 0.9e-6, 2e-6], [0.0, 1.0, 1.0, 1.0], 0.5e-6, 2e-6),
+])
+def test_garbled_step_inputs_raise(time, value, start, stop):
+    print(f"step window {start:g} to {stop:g} s over {len(time)} times and {len(value)} values")
+    with pytest.raises(MeasureError):
+        bias.step_settle_time(time, value, start, stop, 0.1e-6, 0.01)
+
+
+# departure across the band steps
+
+def test_departure_is_the_largest_excursion_either_way():
+    print("a 1.0 V line that dips by 3 mV and rises by 5 mV")
+    time = np.linspace(0, 4e-6, 4001)
+    dip = np.where((time > 2e-6) & (time < 2.1e-6), -0.003, 0.0)
+    rise = np.where((time > 3e-6) & (time < 3.1e-6), 0.005, 0.0)
+    assert bias.departure(time, 1.0 + dip + rise, 1.5e-6, 4e-6, 0.1e-6) == pytest.approx(0.005, rel=1e-6)
+    assert bias.departure(time, 1.0 - dip - rise, 1.5e-6, 4e-6, 0.1e-6) == pytest.approx(0.005, rel=1e-6)
+    assert bias.departure(time, 2.0 + dip, 1.5e-6, 4e-6, 0.1e-6) == pytest.approx(0.0015, rel=1e-6)
+
+
+def test_departure_ignores_what_comes_before_the_start():
+    print("an en transient before the window")
+    time = np.linspace(0, 4e-6, 4001)
+    value = np.where(time < 1e-6, 0.0, 1.0)
+    assert bias.departure(time, value, 1.5e-6, 4e-6, 0.1e-6) == 0.0
+
+
+@pytest.mark.parametrize("time, value, start, stop", [
+    ([0, 1e-6, 2e-6], [1.0, 1.0], 1e-6, 2e-6),
+    ([0, 1e-6, 2e-6], [1.0, float("nan"), 1.0], 1e-6, 2e-6),
+    ([0, 1e-6, 2e-6], [0.0, 0.0, 1.0], 1e-6, 2e-6),
+    ([0, 1e-6, 2e-6], [1.0, 1.0, 1.0], 0.05e-6, 2e-6),
+    ([0, 1e-6, 2e-6], [1.0, 1.0, 1.0], 1e-6, 3e-6),
+])
+def test_garbled_departure_inputs_raise(time, value, start, stop):
+    print(f"departure from {start:g} to {stop:g} s over {len(time)} times and {len(value)} values")
+    with pytest.raises(MeasureError):
+        bias.departure(time, value, start, stop, 0.1e-6)
+
+
+# final level
+
+def test_final_level_is_the_time_weighted_mean():
+    print("a line that sits at 0.8 V after a pulse")
+    time = np.array([0.0, 1e-6, 2e-6, 10e-6, 12e-6, 20e-6])
+    value = np.array([0.0, 0.9, 0.8, 0.8, 0.8002, 0.8])
+    assert bias.final_level(time, value, 10e-6, 0.001) == pytest.approx(0.8001, rel=1e-9)
+
+
+def test_final_level_of_a_drifting_line_raises():
+    print("a line 0.02% off its final value and drifting by 0.002% over the last span")
+    time = np.linspace(0, 100e-6, 1001)
+    value = 0.8 * (1 + 0.002 * np.exp(-time / 40e-6))
+    with pytest.raises(MeasureError, match="still moves"):
+        bias.final_level(time, value, 5e-6, 1e-6)
+    assert bias.final_level(time, value, 5e-6, 1e-4) == pytest.approx(0.8 * (1 + 0.002 * math.exp(-97.5 / 40)),
+                                                                      rel=1e-6)
+
+
+@pytest.mark.parametrize("time, value, span", [
+    ([0, 1e-6, 2e-6], [0.8, 0.8], 1e-6),
+    ([0, 1e-6, 2e-6], [0.8, float("inf"), 0.8], 1e-6),
+    ([0, 2e-6, 1e-6], [0.8, 0.8, 0.8], 1e-6),
+    ([0, 1e-6, 2e-6], [0.8, 0.8, 0.8], 3e-6),
+    ([0, 1e-6, 2e-6], [0.8, 0.8, 0.8], 0.0),
+])
+def test_garbled_final_level_inputs_raise(time, value, span):
+    print(f"final level over {span:g} s of {len(time)} times and {len(value)} values")
+    with pytest.raises(MeasureError):
+        bias.final_level(time, value, span, 1e-4)
+
+
+# worst of several figures
+
+def test_largest_in_either_order():
+    print("two settling times in both orders")
+    assert bias.largest({"vbs": 92.0, "tail": 84.0}, ["vbs", "tail"]) == 92.0
+    assert bias.largest({"vbs": 84.0, "tail": 92.0}, ["vbs", "tail"]) == 92.0
+    assert bias.largest({"vbs": 84.0, "tail": 92.0, "vbn": 500.0}, ["tail", "vbs"]) == 92.0
+
+
+@pytest.mark.parametrize("figures, names", [
+    ({"vbs": 92.0}, ["vbs", "tail"]),
+    ({"vbs": 92.0, "tail": float("nan")}, ["vbs", "tail"]),
+    ({"vbs": 92.0, "tail": "84"}, ["vbs", "tail"]),
+    ({"vbs": 92.0, "tail": None}, ["vbs", "tail"]),
+    ({"vbs": 92.0}, []),
+])
+def test_largest_refuses_missing_or_garbled_figures(figures, names):
+    print(f"largest of {names} in {figures}")
+    with pytest.raises(MeasureError):
+        bias.largest(figures, names)
+
+
 # supply coefficient
 
 def test_relative_change_sign_follows_the_order():

@@ -367,7 +367,7 @@ def test_divider_reset_holds_fb_low():
 
 def bias_noise_settings(ring):
     return base_settings() | {"vpl_wave": "vpl.txt", "vbn_wave": "vbn.txt", "ring": ring,
-                              "guess": jitter.reference_guess(1.8)}
+                              "guess": jitter.reference_guess(1.8), "summaries": "* no split"}
 
 
 def test_bias_noise_deck_holds_the_ring_by_sources(signoff_files):

@@ -321,8 +321,8 @@ def test_mismatch_deck_holds_the_bench_start():
     assert mismatch_held() in deck
     for vdd in (1.71, 1.89):
         text = filled(deck, vdd)
-        held.require(text, held_state(vdd, 3)[1], "ring_mismatch")
-        assert levels(text, ".ic") == pytest.approx(held_state(vdd, 3)[1], abs=1e-9)
+        held.require(text, held_state(vdd, 5)[1], "ring_mismatch")
+        assert levels(text, ".ic") == pytest.approx(held_state(vdd, 5)[1], abs=1e-9)
         assert levels(text, ".nodeset") == pytest.approx(held.bias_guess(vdd) | servo_guess(vdd), abs=1e-9)
     assert levels(filled(deck, 1.71), ".ic")["o4p"] == pytest.approx(1.26)
     assert levels(filled(deck, 1.89), ".ic")["xconv4.xp"] == pytest.approx(1.09)
@@ -335,7 +335,7 @@ def test_mismatch_deck_without_held_start_fails():
     deck = (Path(__file__).parent.parent / "benches" / "ring_mismatch.sp").read_text()
     bare = "\n".join(line for line in filled(deck, 1.8).splitlines() if not line.startswith(".ic"))
     with pytest.raises(spice.SimulationError, match="does not hold"):
-        held.require(bare, held_state(1.8, 3)[1], "ring_mismatch")
+        held.require(bare, held_state(1.8, 5)[1], "ring_mismatch")
 
 
 def test_mismatch_held_refuses_a_level_that_scales(monkeypatch):

@@ -16,15 +16,29 @@ SUPPLY_STEP = 0.05
 GAIN_STEP = 0.05
 WINDOW = (0.8, 1.2)
 
-# en rises at 0.1 us and fast falls at 3 us. The run then lasts several of the filter's 25 us
-# time constants, so that a slow drift after fast falls shows.
+# en rises at 0.1 us, and every line has settled by 2.5 us at ss. While fast is high the band code
+# then steps every 0.7 us from 3 to 4, 5, 4, 7 and back to 3. Out of band 4, the step to 5 is the
+# slowest at ss and the step to 7 at tt. fast falls at 6 us. The filtered lines then settle with
+# time constants near 40 us at ss, so the run lasts 300 us.
 EN_RISE = 0.1e-6
-FAST_FALL = 3e-6
+BAND_STEPS = ((2.5e-6, 4), (3.2e-6, 5), (3.9e-6, 4), (4.6e-6, 7), (5.3e-6, 3))
+FAST_FALL = 6e-6
 EDGE = 100e-12
-STOP = 120e-6
+STOP = 300e-6
+# 5 ns steps put the band step times within about 2 ns of those at 1 ns steps.
+MAX_STEP = "5n"
 FINAL_SPAN = 5e-6
+# Every line must hold its final value to a tenth of the slow tolerance over that span.
+SETTLED = 0.0001
+LEVEL_SPAN = 0.1e-6
 FAST_TOLERANCE = 0.01
 SLOW_TOLERANCE = 0.001
+STEP_TOLERANCE = 0.01
+LINES = ("vbn", "vbs", "vlow", "vmid")
+TAIL_LINES = ("vbn", "vbs")
+STEPPED = ("vbs", "vbn", "tail")
+# lines that the band code does not set, held to their level across the steps
+HELD_LINES = ("vlow", "vmid")
 
 
 # ring cells of the load, every one with its inputs on these nets
@@ -42,8 +56,8 @@ def held_cells(text, name):
     if len(cells) != CELLS:
         raise spice.SimulationError(f"{name}: {len(cells)} ring cells, {CELLS} expected")
     for fields in cells:
-        if len(fields) != 10:
-            raise spice.SimulationError(f"{name}: {fields[0]} has {len(fields) - 2} ports, 8 expected")
+        if len(fields) != 11:
+            raise spice.SimulationError(f"{name}: {fields[0]} has {len(fields) - 2} ports, 9 expected")
         if tuple(node.lower() for node in fields[1:3]) != HELD_INPUTS:
             raise spice.SimulationError(f"{name}: {fields[0]} reads {fields[1]} and {fields[2]}, "
                                         f"not the held levels on {' and '.join(HELD_INPUTS)}")
@@ -158,14 +172,41 @@ def tuning(folder, vdd, temp):
             "tail_window_ratio": points[WINDOW[1]]["tail_current"] / points[WINDOW[0]]["tail_current"]}
 
 
-def settling(folder, vdd, temp):
-    """Settling of vbn from en with fast high, and after fast falls."""
-    wave = folder / "settle.txt"
+def band_wave(bit, vdd):
+    """Source of one band bit, from BAND through each code of BAND_STEPS."""
+    def level(code):
+        return vdd if code >> bit & 1 else 0
+
+    points = [(0, level(BAND))]
+    code = BAND
+    for moment, new in BAND_STEPS:
+        points += [(moment, level(code)), (moment + EDGE, level(new))]
+        code = new
+    return "pwl(" + " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points) + ")"
+
+
+def settle_settings(vdd, temp, wave):
+    """Settings of benches/bias_settle.sp, refused unless the band steps end at BAND before fast falls."""
+    moments = [moment for moment, _ in BAND_STEPS]
+    if not (EN_RISE < moments[0] and moments == sorted(set(moments)) and moments[-1] < FAST_FALL):
+        raise measure.MeasureError("the band steps must fall in order between en rising and fast falling")
+    if BAND_STEPS[-1][1] != BAND:
+        raise measure.MeasureError(f"the band steps end at {BAND_STEPS[-1][1]}, not at band {BAND}")
     settings = common(vdd, temp) | {
         "wave": wave, "enrise": f"{EN_RISE:.6g}", "enedge": f"{EN_RISE + EDGE:.6g}",
         "fastfall": f"{FAST_FALL:.6g}", "fastedge": f"{FAST_FALL + EDGE:.6g}",
-        "step": "1n", "stop": f"{STOP:.6g}", "maxstep": "20n",
+        "step": "1n", "stop": f"{STOP:.6g}", "maxstep": MAX_STEP,
     }
+    for bit in range(3):
+        settings[f"band{bit}"] = band_wave(bit, vdd)
+    return settings
+
+
+def settling(folder, vdd, temp):
+    """Settling of every line from en with fast high, of vbs, vbn and the probed tail across the band
+    steps, and of every line after fast falls."""
+    wave = folder / "settle.txt"
+    settings = settle_settings(vdd, temp, wave)
     if wave.exists():
         wave.unlink()
     log = spice.run(deck("bias_settle.sp", settings), folder, "settle", minutes=15)
@@ -173,15 +214,40 @@ def settling(folder, vdd, temp):
         raise spice.SimulationError("the settling deck stopped before writing its waves")
     data = measure.read_wrdata(wave)
     time = data["time"]
+    traces = {}
+    for name, column in [(node, f"v({node})") for node in LINES] + [("tail", "i(vtail)")]:
+        if column not in data:
+            raise measure.MeasureError(f"the settling deck wrote no {column}")
+        traces[name] = data[column]
+
+    # Time each line from en and from fast falling
+    # The code is back at BAND by the end of the run, so the last span gives the final value of both.
     figures = {}
-    for node in ("vbn", "vmid"):
-        trace = data[f"v({node})"]
-        ending = time >= time[-1] - FINAL_SPAN
-        final = float(trace[ending].mean())
+    for node in LINES:
+        trace = traces[node]
+        final = bias.final_level(time, trace, FINAL_SPAN, SETTLED)
         figures[f"{node}_settle_fast_us"] = 1e6 * bias.settle_time(time, trace, EN_RISE, final, FAST_TOLERANCE,
-                                                                   stop=FAST_FALL)
+                                                                   stop=BAND_STEPS[0][0])
         figures[f"{node}_settle_slow_us"] = 1e6 * bias.settle_time(time, trace, FAST_FALL, final, SLOW_TOLERANCE,
                                                                    stop=time[-1] - FINAL_SPAN)
+
+    # Time each band step up to the next event
+    code = BAND
+    steps = {name: [] for name in STEPPED}
+    for (start, new), stop in zip(BAND_STEPS, [moment for moment, _ in BAND_STEPS[1:]] + [FAST_FALL]):
+        for name in STEPPED:
+            seconds, size = bias.step_settle_time(time, traces[name], start, stop, LEVEL_SPAN, STEP_TOLERANCE)
+            steps[name].append(1e9 * seconds)
+            print(f"band {code} to {new}: {name} steps by {size:.4g} and settles in {1e9 * seconds:.1f} ns",
+                  flush=True)
+        code = new
+    for name in STEPPED:
+        figures[f"{name}_step_settle_ns"] = max(steps[name])
+
+    # Bound how far vlow and vmid move across the band steps
+    for node in HELD_LINES:
+        figures[f"{node}_step_move_pct"] = 100 * bias.departure(time, traces[node], BAND_STEPS[0][0], FAST_FALL,
+                                                                 LEVEL_SPAN)
     return figures
 
 
@@ -197,9 +263,10 @@ def main():
     figures |= supply(folder, vdd, temp)
     figures |= settling(folder, vdd, temp)
 
-    # report figures, with the settling under the names the model reads
-    figures["bias_settle_fast_us"] = figures["vbn_settle_fast_us"]
-    figures["bias_settle_slow_us"] = figures["vbn_settle_slow_us"]
+    # report figures, the fast settling over the two tail gate lines and the slow one over every line
+    figures["bias_settle_fast_us"] = bias.largest(figures, [f"{node}_settle_fast_us" for node in TAIL_LINES])
+    figures["bias_settle_slow_us"] = bias.largest(figures, [f"{node}_settle_slow_us" for node in LINES])
+    figures["band_step_settle_ns"] = bias.largest(figures, ["vbs_step_settle_ns", "tail_step_settle_ns"])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -343,7 +343,8 @@ def jitter_figures(loop, vlock, folder):
 
     estimate = noise.estimate(folder / "jitter", loop, spice.corner(), vlock)
     figures = {"jitter_rms_ps": estimate["total_ps"], "ring_phase_noise_dbc_1mhz": estimate["ring_dbc_1mhz"]}
-    return figures | {f"jitter_{name}_ps": value for name, value in estimate["by_source"].items()}
+    figures |= {f"jitter_{name}_ps": value for name, value in estimate["by_source"].items()}
+    return figures | {f"jitter_control_{name}_ps": value for name, value in estimate["by_control"].items()}
 
 
 def settling_comparison(loop_model, settled):

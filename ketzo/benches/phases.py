@@ -37,8 +37,8 @@ def held_state(vdd, band):
     return vco.held_state(vdd, band)
 
 
-# benches/ring_mismatch.sp ties band0 and band1 high and band2 low
-MISMATCH_BAND = 3
+# benches/ring_mismatch.sp ties band0 and band2 high and band1 low
+MISMATCH_BAND = 5
 
 
 def mismatch_held():

@@ -17,8 +17,10 @@ so Kvco / f is 1 / (I0 Rdeg). I0 is a copy of iref_ring, so the loop gain depend
 | ring_bias | vctrl | input | control voltage, 0.8 to 1.2 V |
 | ring_bias | band0 to band2 | input | band code, thermometer-decoded inside |
 | ring_bias | en | input | low pulls vbn and iref to vss |
+| ring_bias | fast | input | high closes the bypasses across the vbs, vlow and vmid filters |
 | ring_bias | iref | input | reference current from bias_ref |
-| ring_bias | vbn | output | gate line of the ring tails |
+| ring_bias | vbn | output | gate line of the fine tails, which carry the tuning |
+| ring_bias | vbs | output | filtered gate line of the static tails, about 70% of each tail's current |
 | ring_bias | vlow | output | vdd less one swing, for the replica servo |
 | ring_bias | vmid | output | centre of the control window and the pump's preset level |
 | both | vdd, vss | supply | 1.8 V and ground |
@@ -62,9 +64,21 @@ Frequency grows more slowly than the tail current, so the band currents step by 
 
 vmid is one NMOS gate voltage plus a copy of the reference current through a resistor, so it does not follow vdd. It follows temperature by about +1.2 mV/K with tt models (0.94 V at -40 C and 1.13 V at 125 C, the bench's operating-point deck run alone at those temperatures, schematic). That lowers the tail current's temperature coefficient at fixed vctrl = 1.0 V to +0.29%/K (492 uA at -40 C, 787 uA at 125 C), against +0.35%/K for iref, but it also moves the centre of the control window.
 
+## Filters in ring_bias
+
+Each ring cell's tail is split into a static part on vbs, about 70% of the current, and a fine part on vbn that carries the tuning. The static current is half of iref, scaled with the band code by a copy of the band mirror at a quarter of every width, and two diodes (w = 6.6 um, l = 2 um, together 1/3.5 of a static tail) set the unfiltered line vbsd. vbs, vlow and vmid each reach their loads through an RC filter. vbn is not filtered.
+
+| Line | Filtered from | Resistor | Capacitor | Pole, as sized in circuits/ring_bias.sp |
+|---|---|---|---|---|
+| vbs | vbsd | 4 x res_high_po, w = 0.35 um, l = 1000 um, about 4 MOhm | 1 x cap_mim_m3_1, 38 x 38 um, to vss, and the static tail gates | near 4 kHz |
+| vlow | vswing | the same | 2 x cap_mim_m3_1, 38 x 38 um, to vdd | near 7 kHz |
+| vmid | vmidraw | the same | 1 x cap_mim_m3_1, 38 x 38 um, to vss | near 8 kHz |
+
+Every filter has a bypass of an NMOS and a PMOS (w = 4 um, l = 0.15 um) across its resistor, with gates on fast and its inverse. The vlow capacitors go to vdd so that vlow still follows vdd.
+
 ## Start-up
 
-You raise en with fast high, wait for the bias, then drop fast. The filter then holds the output gates, and the lines move only by the charge that the bypass switches inject and by gate current through the filter resistor.
+You raise en with fast high, wait for the bias, then run the band search and drop fast. While fast is high a band step reaches vbs through the bypass, and vbs, vlow, vmid and the tail current must settle to 1% within 8 reference cycles (160 ns at 50 MHz) of a band step. Every line must settle to 1% within 1 us of en. After fast falls the filters hold the output gates of bias_ref and the vbs, vlow and vmid lines of ring_bias, and the lines move only by the charge that the bypass switches inject and by steady currents through the filter resistors.
 
 ## Running the bench
 
@@ -74,7 +88,9 @@ You run the bias bench at one corner with:
 signoff sim signoff/ketzo.toml bias --corner tt
 ```
 
-The bench (ketzo/benches/bias.py with benches/bias_noise.sp, benches/bias_op.sp and benches/bias_settle.sp) drives bias_ref and ring_bias at band 3. Five ring cells held in one state load vbn like the running ring and do not oscillate, so the operating point holds for .noise and for a 120 us transient. The tail current of one of them is the probed output.
+The bench (ketzo/benches/bias.py with benches/bias_noise.sp, benches/bias_op.sp and benches/bias_settle.sp) drives bias_ref and ring_bias at band 3. Five ring cells held in one state load vbn and vbs like the ring's five stages and do not oscillate, so the operating point holds for .noise and for a 300 us transient. The tail current of one of them is the probed output.
+
+In the transient en rises at 0.1 us with fast high. From 2.5 us the band code steps every 0.7 us from 3 to 4, 5, 4, 7 and back to 3, with 100 ps edges on the band sources. fast falls at 6 us. A step's size is the change between the means over the 100 ns before it and the 100 ns before the next event, and the bench refuses a step whose levels move by more than 1% of the step over those spans. Out of band 4, the step to 5 is the slowest at ss and the step to 7 at tt, which is why both are in the sequence. A line's final value is its mean over the last 5 us at band 3 with fast low, and the bench refuses a line that still moves by more than 0.01% there. The transient uses gear integration at 5 ns steps or less, because trap integration rings on the probed tail current at such steps.
 
 | Figure | Meaning |
 |---|---|
@@ -82,8 +98,13 @@ The bench (ketzo/benches/bias.py with benches/bias_noise.sp, benches/bias_op.sp 
 | path_noise_rel_100k, _1m, _10m | the same, from the bias blocks and the vbn diodes alone |
 | vctrl_noise_GROUP_nv_F | each source group referred to vctrl, in nV/rtHz |
 | bias_pole_mhz | -3 dB frequency of the tail current's response to vctrl |
-| bias_settle_fast_us | en rising to vbn within 1% of its final value, fast high |
-| bias_settle_slow_us | fast falling to vbn within 0.1% of its final value |
+| bias_settle_fast_us | en rising to the last of vbn, vbs, vlow and vmid within 1% of its final value, fast high |
+| bias_settle_slow_us | fast falling to the last of vbn, vbs, vlow and vmid within 0.1% of its final value |
+| vbn_, vbs_, vlow_, vmid_settle_fast_us | en rising to the line within 1% of its final value, fast high |
+| vbn_, vbs_, vlow_, vmid_settle_slow_us | fast falling to the line within 0.1% of its final value |
+| vbs_, vbn_, tail_step_settle_ns | a band step to vbs, vbn or the probed tail current within 1% of the step's size, the longest over the five steps |
+| band_step_settle_ns | the larger of vbs_step_settle_ns and tail_step_settle_ns |
+| vlow_, vmid_step_move_pct | largest distance of the line from its level before the first band step, until fast falls, in % of that level |
 | tail_gain_per_v | relative tail current change per volt of vctrl at vmid |
 | tail_window_ratio | tail current at 1.2 V over that at 0.8 V |
 | bias_supply_pct_per_v | tail current change per volt with the bias blocks' supply moved alone |
@@ -125,6 +146,45 @@ Noise at 1 MHz by source group, referred to vctrl, at tt (nV/rtHz):
 
 The largest single devices at 1 MHz are the reference diode in ring_bias (6.8e-8 of the tail current), each of the eight vbn diodes (3.9e-8), the PMOS mirror diode (3.2e-8) and bias_ref's iref_ring output (3.0e-8).
 
+## Settling
+
+The figures below are from the schematic, one run of `signoff sim signoff/ketzo.toml bias --corner C -j 1 --out build/dev/h1/C` for each corner (C is tt, ss or ff), on ring_bias with the split tail and its three filters. Each run takes about 56 s of ngspice CPU time, most of it in the 300 us transient.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vbn_settle_fast_us | 0.44 | 0.66 | 0.33 |
+| vbs_settle_fast_us | 0.42 | 0.85 | 0.30 |
+| vlow_settle_fast_us | 0.71 | 1.16 | 0.49 |
+| vmid_settle_fast_us | 0.54 | 0.93 | 0.35 |
+| bias_settle_fast_us | 0.71 | 1.16 | 0.49 |
+| vbn_settle_slow_us | 0 | 0 | 0 |
+| vbs_settle_slow_us | 0 | 36.5 | 0 |
+| vlow_settle_slow_us | 0 | 99.9 | 0 |
+| vmid_settle_slow_us | 0 | 52.6 | 0 |
+| bias_settle_slow_us | 0 | 99.9 | 0 |
+| vbs_step_settle_ns | 121.9 | 180.4 | 54.5 |
+| vbn_step_settle_ns | 27.6 | 30.9 | 13.0 |
+| tail_step_settle_ns | 112.6 | 166.9 | 48.0 |
+| band_step_settle_ns | 121.9 | 180.4 | 54.5 |
+| vlow_step_move_pct | 0.22 | 0.33 | 0.16 |
+| vmid_step_move_pct | 0.36 | 0.27 | 0.44 |
+
+The bench prints each band step's time. For vbs and the probed tail current, in ns:
+
+| Step | vbs, tt | tail, tt | vbs, ss | tail, ss | vbs, ff | tail, ff |
+|---|---|---|---|---|---|---|
+| 3 to 4 | 92.7 | 83.9 | 174.8 | 161.4 | 52.3 | 47.6 |
+| 4 to 5 | 98.6 | 89.6 | 180.4 | 166.9 | 51.0 | 46.4 |
+| 5 to 4 | 95.3 | 85.9 | 178.1 | 163.1 | 52.8 | 47.5 |
+| 4 to 7 | 121.9 | 112.6 | 168.1 | 157.2 | 49.8 | 46.0 |
+| 7 to 3 | 95.5 | 84.7 | 173.2 | 156.1 | 54.5 | 48.0 |
+
+Against the limits under Start-up, every line meets both at tt and ff. At ss (1.71 V, 125 C) vlow misses the limit after en, vbs misses the one after every band step, and the tail current misses it after three of the five steps. bias_settle_fast_us is the bias_settle row's figure. vlow and vmid stay within 0.44% of their level across all band steps at every corner, so they never leave their 1% band. vmid moves with the band because the gate of its sink's cascode is on vbn.
+
+From en, every line approaches its final value with one shared time constant, about 110 ns at tt, 160 ns at ss and 70 to 90 ns at ff (fitted from 0.8 to 1.1 us in the settle.txt waves of the same runs).
+
+With fast high the lines at ss sit away from the values that the filters settle to: vlow 0.42% below, vmid 0.24% and vbs 0.15% above, and the probed tail current 0.51% above (at 5.95 us against the last 5 us of the same run). The final values match the operating point of the noise deck, which holds fast low, so the shift is steady. For vlow it is 4.3 mV, which 4 MOhm carries at about 1 nA. After fast falls the lines move to those values with time constants of 35 to 45 us (fitted from 100 to 200 us in the same waves), and vlow takes 100 us to come within 0.1%. At tt and ff the shift is 0.014% or less.
+
 ## Oscillator figures
 
 The vco bench ran with these blocks and the present ring (`signoff sim build/dev/bias/ketzo.toml vco --corner C -j 1`, schematic, C is tt or ss). The tt run finished. The ss run stopped in the bench's servo-step stage at band 6, so its supply gain comes from two copies of its band 4 deck at vctrl = 1.05 V and vdd +/- 50 mV. An earlier ff run had not finished its first point after 6 minutes and gives no figure.
@@ -147,10 +207,12 @@ For comparison, the same pairs of decks (band 3 at 0.99 V at tt, band 4 at 1.05 
 
 ## Known limits
 
-The bias path does not meet the jitter budget's 3e-8 per rtHz from 0.3 to 25 MHz. It reaches 1.5e-7 at 1 MHz and 1.1e-7 at 10 MHz at tt. The filter in bias_ref removes the core's noise, but bias_ref's output mirror, the reference diode in ring_bias and the I0 sinks pass theirs unfiltered. A filter on the sink gate line inside ring_bias cannot take them out, because the control-side sinks couple srcctrl onto the isolated line and raise the tuning gain by 46% above the filter's pole, while the noise at vpl falls only 6% at 1 MHz (doc/failures/bias-sink-filter-gain.md). ring_bias therefore has no fast input.
+The bias path does not meet the jitter budget's 3e-8 per rtHz from 0.3 to 25 MHz. It reaches 1.5e-7 at 1 MHz and 1.1e-7 at 10 MHz at tt. The filter in bias_ref removes the core's noise, but bias_ref's output mirror, the reference diode in ring_bias and the I0 sinks pass theirs unfiltered. A filter on the sink gate line inside ring_bias cannot take them out, because the control-side sinks couple srcctrl onto the isolated line and raise the tuning gain by 46% above the filter's pole, while the noise at vpl falls only 6% at 1 MHz (doc/failures/bias-sink-filter-gain.md).
 
 Above 1 MHz the floor is thermal. The I0 sinks must stay near weak inversion to keep 0.1 V of headroom at vctrl = 0.8 V, and the vbn diodes and the band mirror carry a few tens of microamps a device, so each device gives a few times 1e-8. Meeting the budget needs several times the current in the V-to-I and the vbn diodes, beyond the 2.0 mW share.
 
-At ss, vbn settles to 0.1% only 12 us after fast falls, because gate current in the output mirrors flows through the filter resistor once the bypass opens. tt and ff settle at once.
+At ss, vlow settles too slowly after en, and vbs and the tail current too slowly after a band step (see Settling). tt and ff meet both limits. At ss the band search also runs on a tail current 0.5% above the one that the filters settle to after fast falls.
+
+The bench loads vbs with the five ring cells alone. The ring core also puts its replica's static tail and three sinks of its servo (xshiftrepsink, xshiftlowsink and xampbiasn) on vbs, so vbs carries more gate in the oscillator than in the bench, and a band step can settle more slowly there.
 
 tail_supply_pct_per_v includes the ring tail's own output conductance. The bias blocks alone give 0.8 to 2.0%/V, but the oscillator's supply gain at ss rose from 81 to 180 MHz/V, because nothing now offsets the ring's own term.

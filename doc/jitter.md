@@ -32,9 +32,30 @@ where ck is the k-th Fourier coefficient of Γ(φ) times the noise density at ph
 | Divider | rms output voltage noise of its output stage (divider_inv2, loaded by the PFD) at its switching point, over the fb slope | white time noise at fref, then the reference transfer |
 | Reference | nothing, an assumed floor of -140 dBc/Hz at 50 MHz | the reference transfer, which includes N |
 
-`.noise` ignores `.ic`, so the control-path deck holds the ring by construction. A voltage source on each ring node puts every cell in the switched state of the kicked run, and the ring loads vbn and vpl as it does while running. The replica and its servo amplifier stay free, so their noise reaches vpl. The deck is refused unless a source holds each of the ten nodes. The divider and PFD transient starts with the divider in reset and its floating TSPC outputs at the levels the reset leaves (fb low), the PFD between edges with both edge stages precharged and its flags low, and C1 and C2 at the lock voltage. The control-path deck also lists the devices with the largest share of the noise at vpl at 1 MHz in the progress lines, so that you can see where the noise comes from. The overlap of UP and DN and the fb slope come from one transient of the divider at N = 16, the PFD, the pump and the filter, clocked at the lock frequency through 200 Ohm. The control path is read at vpl because the replica servo turns every change of the tail current into a change of vpl. The noise at vpl is divided by the gain from vctrl to vpl below 10 kHz, not by the gain at each offset. That gain falls above a few MHz, but the ring follows vpl directly, so dividing by the falling gain would overstate the noise at high offsets. The estimate refuses a gain that is not flat within 5% below 10 kHz. The same reading at vbn is printed for comparison (control_vbn_dbc_1mhz). The PFD's own device noise is not in the estimate.
+`.noise` ignores `.ic`, so the control-path deck holds the ring by construction. A voltage source on each ring node puts every cell in the switched state of the kicked run, and the ring loads vbn and vpl as it does while running. The replica and its servo amplifier stay free, so their noise reaches vpl. The deck is refused unless a source holds each of the ten nodes. The divider and PFD transient starts with the divider in reset and its floating TSPC outputs at the levels the reset leaves (fb low), the PFD between edges with both edge stages precharged and its flags low, and C1 and C2 at the lock voltage. The overlap of UP and DN and the fb slope come from one transient of the divider at N = 16, the PFD, the pump and the filter, clocked at the lock frequency through 200 Ohm. The control path is read at vpl because the replica servo turns every change of the tail current into a change of vpl. The noise at vpl is divided by the gain from vctrl to vpl below 10 kHz, not by the gain at each offset. That gain falls above a few MHz, but the ring follows vpl directly, so dividing by the falling gain would overstate the noise at high offsets. The estimate refuses a gain that is not flat within 5% below 10 kHz. The same reading at vbn is printed for comparison (control_vbn_dbc_1mhz). The PFD's own device noise is not in the estimate.
 
 The transfers are the model's `error_transfer`, `pump_transfer` and `reference_transfer` at the lock point. Sources are summed in power.
+
+## Control path by source group
+
+The control path's jitter is also split by where its noise comes from. The same deck runs one .noise at vpl at each of 11 offsets from 10 kHz to 25 MHz (1, 2 and 5 a decade, and 25 MHz), and `print all` writes every device's noise at vpl to a table of its own. Each device is put in a source group by its instance name, and a group's share of the noise power at vpl is its devices' power over the total. The shares are interpolated linearly in log offset (held at the end values outside 10 kHz to 25 MHz), multiplied into the control path's shaped phase noise and integrated over the same band as the total. The groups' jitters add up in power to the control path's.
+
+| Group | Instances |
+|---|---|
+| rdeg | xringbias.xrdeg |
+| vtoi | V-to-I pair, I0 sinks and reference diode (xringbias.xvtoi\*, xsink\*, xrefdiode) |
+| mirror | fine band mirror, its cascode and the cascode bias (xringbias.xtopdiode, xbase, xseg\*, xswitch\*, xmirrorcasc, xcp\*) |
+| vbn | vbn diode and its copies (xringbias.xvbndiode, xvbncopy\*) |
+| vbs | static mirror, vbs diodes, vbs filter and bypass (xringbias.xstat\*, xvbsdiode\*, xrvbs\*, xbypvbs\*) |
+| vlow | swing resistor, swing sink and cascode, vlow filter and bypass (xringbias.xswing\*, xrswing, xrvlow\*, xbypvlow\*) |
+| vmid | vmid devices, filter and bypass (xringbias.xmid\*, xrmid, xcmid, xrvmid\*, xbypvmid\*) |
+| reference | bias_ref (xbias.\*) and the deck's diode on the pump's share of it (xcpdiode) |
+| replica | xring.xrep\* |
+| servo | level shifters and amplifier (xring.xshift\*, xring.xamp\*) |
+| ring | the held ring cells (xring.xstage\*) |
+| control | decode, enable inverter, fast inverter and the off switches of iref, vtop, vbn and vbs (xringbias.xdecode\*, xeninv, xfastinv, xrefoff, xtopoff, xvbnoff, xvbsoff) |
+
+The off switches of the cascode bias, the static mirror and vmid fall in their own blocks' groups, because the bias bench groups them that way (`ketzo.bias.GROUPS`). The estimate fails if a device of the deck falls in no group or in two, if a table is missing, garbled or at an offset that was not asked for, if the groups do not carry the table's total within 0.1%, or if the groups' jitters differ in power from the control path's by more than 1%. Note that the group named control gives jitter_control_control_ps. The progress lines list each group's share at 100 kHz, 1 MHz and 10 MHz and the four devices with the largest share at 1 MHz.
 
 ## Running the estimate
 
@@ -44,6 +65,7 @@ The model bench calls `estimate(folder, loop, corner, vctrl=None)` with a `model
 |---|---|
 | total_ps | integrated jitter, 10 kHz to 25 MHz, all sources |
 | by_source | jitter in ps of ring, control, pump, filter, reference and divider |
+| by_control | jitter in ps of each source group of the control path |
 | ring_dbc_1mhz | free-running ring phase noise at 1 MHz offset, dBc/Hz |
 | control_dbc_1mhz | free-running phase noise of the control path at 1 MHz, dBc/Hz, read at vpl |
 | control_vbn_dbc_1mhz | the same, read at vbn |
@@ -51,7 +73,7 @@ The model bench calls `estimate(folder, loop, corner, vctrl=None)` with a `model
 | vctrl, ring_hz | lock point and the ring's frequency in the kicked run |
 | pfd_overlap_ps, divider_edge_fs | overlap of UP and DN, and the divider's rms edge noise |
 
-It writes its decks, logs and spectra into the folder, and phase_noise.png with the phase noise of each source against offset. A bench that calls it prints the total as jitter_rms_ps and the split as jitter_ring_ps, jitter_control_ps, jitter_pump_ps, jitter_filter_ps, jitter_reference_ps, jitter_divider_ps and ring_phase_noise_dbc_1mhz.
+It writes its decks, logs and spectra into the folder, and phase_noise.png with the phase noise of each source against offset. A bench that calls it prints the total as jitter_rms_ps and the split as jitter_ring_ps, jitter_control_ps, jitter_pump_ps, jitter_filter_ps, jitter_reference_ps, jitter_divider_ps and ring_phase_noise_dbc_1mhz, and the control path's groups as jitter_control_GROUP_ps (for example jitter_control_replica_ps).
 
 ## Results
 
@@ -85,5 +107,6 @@ The kicks fit less cleanly than on the earlier ring. The residual of the Fourier
 - Frozen-input .noise puts stage 0's outputs at their static operating point rather than at their moving values in the cycle.
 - The control path is converted with the small-signal gain from vctrl to vpl and the fitted Kvco. A change of the tail current that the servo does not turn into vpl is not counted.
 - Pump noise is taken as white within each overlap, so its share of a cycle scales its power.
+- The split by source group takes each group's share of the noise at vpl, so it carries the control path's own limits. Between the 11 offsets of the split the shares are interpolated.
 - The divider term covers its output stage only, and the PFD's device noise is not included.
 - The reference floor is assumed, not measured.

@@ -55,7 +55,7 @@ The lock point is the band whose 1.0 V frequency is nearest 800 MHz, with vctrl 
 | kvdd_mhz_per_v | supply gain at the lock codes |
 | servo_pole_min_mhz, band{b}_servo_pole_mhz | 1 / (2 pi tau), least over the bands and in each band |
 
-The stage delay spread is measured on benches/ring_mismatch.sp, which holds the ring with its bias, converters and tap loads at band 3 and vctrl = 1.0 V. It times the ten ring crossings in one window and prints the spacing of each to the next, less a tenth of the period, and their rms scaled to 800 MHz (spacing_rms_800_ps). You run it with mismatch samples:
+The stage delay spread is measured on benches/ring_mismatch.sp, which holds the ring with its bias, converters and tap loads at band 5 and vctrl = 0.975 V, near 805 MHz at tt. It times the ten ring crossings in one window and prints the spacing of each to the next, less a tenth of the period, and their rms scaled to 800 MHz (spacing_rms_800_ps). You run it with mismatch samples:
 
 ```
 signoff sim CONFIG ring_mismatch --corner tt --samples 16 -j 2
@@ -109,11 +109,29 @@ The ss points at 1.0 V in bands 6 and 7 come from the reduced runs.
 
 At every corner the drift to the far end of the temperature range is smaller than the fine range on the side that the loop needs. A loop locked at tt and cooled to -40 C needs about 6% more frequency and has 14.5% above its lock point, at ss (125 C) cooling needs 1.8% against 8.1%, and at ff (-40 C) warming to 125 C needs 2.9% less against 18.1%. The fine range at ss is narrow because the ss tuning curves flatten in the upper bands.
 
-The ring core (ring, replica and amplifier) drew 5.80 mW at tt in band 3 at vctrl = 0.958 V, where it ran at 804 MHz with the converters and tap loads in place (a scratch copy of the vco deck with the ring on its own supply, `signoff sim CONFIG ... --corner tt`, schematic). By the device ratios (five tails, a replica tail of 1/8 and five amplifier currents of 1/15) that is 5.31 mW for the ring and 0.49 mW for the replica and its amplifier. The stage delay spread is 2.17 ps rms at 800 MHz, the mean of spacing_rms_800_ps over 16 samples at tt (`signoff sim CONFIG ring_mismatch --corner tt --samples 16 -j 1`, schematic, where CONFIG is signoff/ketzo.toml with the ring_mismatch bench and row added). That run still had the 100 fF capacitor on vpl, which does not move the stage delays. The per-sample figures ran from 1.45 to 3.21 ps, and the sample periods at fixed codes from 1096 to 1443 ps.
+The ring core (ring, replica and amplifier) drew 5.80 mW at tt in band 3 at vctrl = 0.958 V, where it ran at 804 MHz with the converters and tap loads in place (a scratch copy of the vco deck with the ring on its own supply, `signoff sim CONFIG ... --corner tt`, schematic). By the device ratios (five tails, a replica tail of 1/8 and five amplifier currents of 1/15) that is 5.31 mW for the ring and 0.49 mW for the replica and its amplifier.
+
+The stage delay spread of the split-tail ring is 2.96 ps rms at 800 MHz, the mean of spacing_rms_800_ps over 16 samples at tt in band 5 at vctrl = 0.975 V (`signoff sim CONFIG ring_mismatch --corner tt --samples 16 -j 1`, schematic, where CONFIG is signoff/ketzo.toml with the ring_mismatch bench and row added). The per-sample figures ran from 1.38 to 6.81 ps, and the sample periods at fixed codes from 1224 to 1288 ps. These runs, and every run below, had the fine tail at 3.2 / 0.5, the level shifters at 2 / 0.5 and the 200 fF on vpl with no series resistor. The same command on the later tree, with the fine tail at 6.4 / 1, the level shifters at 4 / 1 and a res_high_po in series with the vpl capacitor, gave 8.56 ps (4.28 to 15.37 ps, periods 1224 to 1300 ps), and its shares were not taken. Without mismatch, the scratch copy described below runs with a period of 1242 ps and already prints 1.08 ps, because the replica servo oscillates and moves the crossings from cycle to cycle (see Known limits).
+
+The share of each device group comes from steps on one device of stage 2 in a scratch copy of the deck, with the ring cells copied in and a source in series with the device's gate (`signoff sim CONFIG ring_shift --corner tt -j 1`, schematic). The kit models the mismatch of these transistors as a threshold shift alone, with a sigma of its matching constant over sqrt(W L), so a gate source gives exactly that shift. The copy averages every spacing over 12 cycles to keep the servo's oscillation out of the steps. The rms change of the ten spacings for one device, per volt, times the device's sigma and the square root of the number of such devices in the ring gives the group's share, and the shares add in quadrature. This assumes that the response is linear over the step, that every stage acts alike, and that the input device on inn and the load on outn act like their partners, which the ring's symmetry gives.
+
+| Group | Devices | Sigma | Step | Spacing change, rms | Share at 800 MHz |
+|---|---|---|---|---|---|
+| Input pair, LVT 50 / 0.38 | 10 | 1.25 mV | 5 mV | 1.40 ps | 1.11 ps |
+| Static tail, 46 / 2 | 5 | 0.35 mV | 2 mV | 0.26 ps | 0.10 ps |
+| Fine tail, 3.2 / 0.5 | 5 | 3.20 mV | 10 mV | 0.40 ps | 0.29 ps |
+| Loads, PMOS 20 / 0.2 | 10 | 2.93 mV | 10 mV | 2.12 ps | 1.96 ps |
+| RF, res_high_po 0.35 / 6 | 10 | 117 Ohm | 500 Ohm | 0.13 ps | 0.09 ps |
+| Converter input devices, 6 / 0.5 | 20 | 2.22 mV | 10 mV | 0.025 ps | 0.025 ps |
+| All, in quadrature | | | | | 2.28 ps |
+
+The converters do not add to the spread. With the converters and tap loads taken off, the ring runs with a period of 1070 ps, and the same steps give 1.06, 0.10, 0.29 and 1.96 ps at 800 MHz for the first four groups, 2.25 ps together against 2.28 ps with them. Their own input devices add 0.025 ps. The first 6 of the 16 samples, run again on the scratch copy without steps (`signoff sim CONFIG ring_shift --corner tt --samples 6 -j 1`), gave the same single-window figures to four digits and 1.42 to 2.83 ps over 12 cycles, with an rms of 2.30 ps against the 2.28 ps of the table. The shares therefore cover the mismatch, and the rest of the 2.96 ps is the servo's oscillation, which some samples raise well above the nominal 1.08 ps (4.37 ps in one window against 2.10 ps over 12 cycles).
 
 ## Known limits
 
-The stage delay spread (2.17 ps) is more than twice the 1.0 ps that the spacing budget gives the ring. Single-device steps on a ring-only scratch deck at tt (891 MHz, 10 fF on each node in place of the converters, schematic) moved the ten spacings by 0.20 ps rms for 1 mV of pair offset, 0.48 ps for 1% of tail current and 0.63 ps for 1% on one load. With the kit's mismatch constants that is about 0.35 ps a stage from the pair, 0.32 ps from the tail and 0.30 ps from the two loads, or about 1.4 ps at 800 MHz for the ring alone. The rest is seen only with the converters on the ring nodes. Halving the ring's share needs about four times the area in all three groups, and the node capacitance that comes with it does not fit the 6 mW ring budget at 800 MHz. The long tails that would help cannot be used, because their gate load slows vbn (doc/failures/ring-vbn-pole.md).
+The stage delay spread (2.96 ps, or 2.3 ps with the servo's oscillation averaged out) is about three times the 1.0 ps that the spacing budget gives the ring. The loads (1.96 ps) and the input pair (1.11 ps) carry nearly all of it, and the split tail (0.10 and 0.29 ps) no longer matters. A share falls with the square root of the area, so 1.0 ps with the tails as they are and a stable servo needs, for example, about 2.7 times the pair area and 8.6 times the load area.
+
+The replica servo is not stable with this ring. In band 5 at vctrl = 1.0 V and tt, repn oscillates near 510 MHz and grows with a time constant of about 20 ns even with the ring stopped by sources on o0p and o0n. With the ring running it reaches about 80 mV peak to peak on repn at 55 ns, and gear integration gives the same growth as trap. In band 3 at vctrl = 1.0 V it runs near 417 MHz, 3/5 of the ring frequency, reaches 0.38 V peak to peak on repn, and moves the ring period by up to 5% from cycle to cycle. These figures are from `ngspice -b` runs of scratch copies of the deck with signoff's tt header and a waveform dump added, on the schematic. Without mismatch the oscillation alone gives 1.08 ps of spacing spread in the bench's window, so the 1.0 ps budget cannot be met until the servo is stable. On the later tree with the series resistor on the vpl capacitor the spread rose to 8.56 ps, and the cause has not been traced.
 
 The fine ratio falls with the band, because the frequency grows more slowly than the tail current at high current. It misses 1.20 at ss from band 3 upward (1.098 in band 7) and 1.30 at tt in bands 4 to 7 (1.222 in band 7). Band 0 to band 3 at tt and every band at ff meet both.
 
