@@ -1,8 +1,8 @@
 KETZO ring stage spacing under mismatch
 
 * supply, codes and a control voltage near 800 MHz at tt
-* Band 5 at 0.975 V runs near 805 MHz at tt. Band 3 at 1.0 V, the codes of the earlier ring,
-* now runs near 693 MHz.
+* Band 5 at 1.07 V runs at 800 MHz at tt. At 0.975 V, the codes of the ring before its servo
+* was compensated on vpl, it now runs near 771 MHz.
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vfast fast 0 0
@@ -13,7 +13,7 @@ vtrim0 dtrim0 0 0
 vtrim1 dtrim1 0 0
 vtrim2 dtrim2 0 0
 vtrim3 dtrim3 0 {vdd}
-vcontrol vsource 0 0.975
+vcontrol vsource 0 1.07
 rsource vsource vctrl 100
 
 * reference and oscillator

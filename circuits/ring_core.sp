@@ -32,9 +32,11 @@ xshiftrepsink shiftrep vbs vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.914 as
 xshiftlowsink shiftlow vbs vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
 
 * amplifier bias
-* The amplifier's current is a fixed share of a static tail's, so it follows the band. W = 8 on
-* the PMOS diode leaves the NMOS bias device near saturation in band 7 at ss.
-xampbiasn ampbias vbs vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
+* The amplifier's current is a fixed share of a static tail's, so it follows the band. W = 9.9
+* rather than 6.6 lifts the servo pole in band 0 at ss from 53 to 59 MHz, and more made the servo
+* ring in band 0 at tt. W = 8 on the PMOS diode leaves the NMOS bias device near saturation in
+* band 7 at ss.
+xampbiasn ampbias vbs vss vss sky130_fd_pr__nfet_01v8 w=9.9 l=2 ad=2.871 as=2.871 pd=20.38 ps=20.38
 xampbiasp ampbias ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * twice the diode, with 0.45 V across it at ss in band 7 at vctrl = 1.2 V
 xamptail amptail ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -62,8 +64,8 @@ cw4n o4n vss 25f
 cwvpl vpl vss 10f
 
 * servo compensation
-* About 0.8 pF makes vpl the servo's dominant pole. With 0.2 or 0.4 pF the servo still rang near
+* About 1 pF makes vpl the servo's dominant pole. With 0.2 or 0.4 pF the servo still rang near
 * 500 MHz in the low bands at tt, and a resistor in series let it ring again.
-xcvpl vpl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvpl vpl vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 .ends ring_core

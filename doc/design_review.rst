@@ -267,13 +267,24 @@ the run that made them.
    * - C3
      - The eighth-scale replica's tail carried two thirds of the control-path noise.
      - high
-     - Not built yet: the full-scale replica comes with the split tail.
-     - The jitter row, pending.
+     - The replica is one ring cell's devices with the same split tail (static part on vbs, fine
+       part on vbn). The level shifters went to 12 / 1 for their flicker and their headroom at
+       ss. With a true replica the servo rang near 500 MHz, as it had unseen in the earlier
+       ring, and the RF-CF ring swings only about 0.4 of the replica's swing, so vpl carries
+       0.8 pF and the swing reference went to 0.68 V at tt (doc/failures/ring-servo-ringing.md).
+     - The jitter row, printed by source (replica and servo as groups of their own), at tt, ss
+       and ff; figures in the README.
    * - C4
      - The whole tail current passes through vctrl, so every bias device reaches the tails.
      - high
-     - Not built yet: the split tail, static part on a filtered line, fine part on vbn.
-     - The jitter and servo_lag rows; the split tail is not built (pending under jitter).
+     - Each tail is a static device (46 / 2) on vbs, about 70% of the current, and a fine device
+       (6.4 / 1) on vbn. The static current is half of iref through a band mirror that copies the
+       fine one's segment ratios, filtered by 4 MOhm and the static gates (near 8 kHz) and
+       bypassed while fast is high. Rdeg is 1.2 kOhm for the fine part's tuning, and the fine
+       mirror is at half width for the servo pole.
+     - The servo_lag row at tt, ss and ff, the jitter row by source, and the stage delay spread
+       on the ring mismatch deck (doc/ring_oscillator.md). The fine ratio misses the plan's 1.20
+       (pending under fine-ratio).
    * - C5
      - The converter turns current mismatch into delay on a slow single-ended node.
      - high
@@ -295,14 +306,17 @@ the run that made them.
    * - D1
      - With fast already low, band search on a filtered static line reads the wrong counts.
      - high
-     - Not built yet: the static line and its bypass come with the split tail, and fast stays
-       high through band search in the logic.
-     - Not covered: the logic and the split tail are not built (pending).
+     - ring_bias has the input fast, whose bypasses short the vbs, vlow and vmid filters. With
+       fast high a band step settles on vbs and the tail current within 8 reference cycles. The
+       logic that holds fast high through band search is not built yet.
+     - The band_step_settle row of the bias bench (at most 160 ns) at tt, ss and ff. The logic
+       and its cold start are pending.
    * - D2
      - The jitter budget left out the swing and mid lines.
      - medium
-     - Not built yet: vlow and vmid filtered and bypassed while fast is high, with the split tail.
-     - Not covered yet; the jitter row is pending.
+     - vlow (MIM to vdd) and vmid (MIM to vss) are filtered by 4 MOhm each and bypassed while
+       fast is high.
+     - The jitter row, with vlow and vmid printed as sources of their own at every corner.
    * - D3
      - An AC-coupled converter has a slow state that a start holding only the regenerative
        nodes leaves out.

@@ -21,10 +21,11 @@ STEP = 10e-12
 TRIES = 5
 
 # band and vctrl for 800 MHz, and the tuning gain there over frequency
-# From runs of this deck without mismatch (build/dev/phases/nominal and nominal_tt, schematic),
-# which gave 800.07 MHz at tt, 800.07 MHz at ss and 799.80 MHz at ff.
-START = {"tt": (3, 0.987), "ss": (4, 1.027), "ff": (2, 1.008)}
-GAIN = {"tt": 0.64, "ss": 0.38, "ff": 0.83}
+# From the model bench's lock points and gains on the split-tail ring (signoff run of cfdf200,
+# schematic): band 5 at 1.074 V and 295 MHz/V at tt, band 7 at 0.941 V and 261 MHz/V at ss,
+# band 4 at 1.053 V and 373 MHz/V at ff.
+START = {"tt": (5, 1.074), "ss": (7, 0.941), "ff": (4, 1.053)}
+GAIN = {"tt": 0.37, "ss": 0.33, "ff": 0.47}
 
 
 def held_state(vdd, band):

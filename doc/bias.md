@@ -1,10 +1,10 @@
 # Bias reference and ring bias
 
-Two blocks bias the oscillator. bias_ref (circuits/bias_ref.sp) is a constant-gm reference that sources iref_ring into ring_bias and iref_cp into the charge pump. ring_bias (circuits/ring_bias.sp) turns vctrl into the ring's tail current, selects the band and makes vmid and vlow. Every tail current is
+Two blocks bias the oscillator. bias_ref (circuits/bias_ref.sp) is a constant-gm reference that sources iref_ring into ring_bias and iref_cp into the charge pump. ring_bias (circuits/ring_bias.sp) turns vctrl into the ring's tail current, selects the band and makes vmid and vlow. Each ring tail is split into a static device on vbs and a fine device on vbn, so every tail current is
 
-I = M(band) x (I0 + (vctrl - vmid) / Rdeg)
+I = M(band) x (Is + If0 + (vctrl - vmid) / Rdeg')
 
-so Kvco / f is 1 / (I0 Rdeg). I0 is a copy of iref_ring, so the loop gain depends only on the ratio of the pump current to I0 and of R1 to Rdeg, which come from one reference and one resistor width.
+where Is is about 0.7 of the tail current at vmid and comes from iref alone, If0 is the fine part's share at vmid, and Rdeg' is Rdeg seen through the fine mirror's ratio. Only the fine part carries the tuning and only it is on the loop's path. vbs, vlow and vmid are filtered outside the loop, so the reference, the static mirror, the swing resistor and the mid-rail source reach the tails only below a few kHz. The loop gain is still a ratio of the pump current to the V-to-I's I0 and of R1 to Rdeg, which come from one reference and one resistor width.
 
 ## Ports
 
@@ -44,41 +44,49 @@ The capacitor is tied to vdd so that supply ripple reaches the output gates and 
 
 ## ring_bias
 
-| Part | Devices | Current at tt, band 3, vmid |
+The currents below are from an operating point of the bias bench's deck at tt, band 3, vctrl = 1.0 V (build/dev/b3tt, with device currents printed, schematic).
+
+| Part | Devices | Current at tt, band 3, vctrl = 1.0 V |
 |---|---|---|
 | Reference diode | NMOS w = 160 um, l = 2 um | 98 uA |
-| V-to-I pair | NMOS w = 300 um, l = 0.5 um, near weak inversion | 188 uA each side |
-| I0 sinks | 4 x NMOS w = 80 um, l = 2 um on each side | 188 uA each side |
-| Rdeg | res_high_po w = 0.69 um, l = 13.4 um, about 6.7 kOhm | |
-| Mirror diode | PMOS w = 400 um, l = 0.5 um | 187 uA |
-| Band mirror | PMOS base w = 490 um and seven segments, l = 0.5 um, one shared PMOS cascode | 282 uA |
-| vbn diodes | xvbndiode and seven exact copies | 35 uA each |
-| Swing | half of iref through 9.6 kOhm, NMOS sink with cascode, 0.45 V at tt | 47 uA |
-| vmid | half of iref through 3.8 kOhm and an NMOS diode (w = 10 um, l = 2 um), 0.8 pF MIM | 47 uA |
+| V-to-I pair | NMOS w = 300 um, l = 0.5 um, near weak inversion | 182 and 195 uA |
+| I0 sinks | 4 x NMOS w = 80 um, l = 2 um on each side | about 188 uA each side |
+| Rdeg | res_high_po w = 0.69 um, l = 2.4 um, about 1.2 kOhm | |
+| Fine mirror diode | PMOS w = 200 um, l = 0.5 um | 182 uA |
+| Fine band mirror | PMOS base w = 245 um and seven segments, l = 0.5 um, one shared PMOS cascode | 270 uA |
+| vbn diodes | xvbndiode and seven exact copies, NMOS w = 2 um, l = 1 um | 34 uA each |
+| Static sink and mirror diode | NMOS w = 80 um, l = 2 um, PMOS w = 100 um, l = 0.5 um | 49 uA |
+| Static band mirror | half of every fine mirror width, its own cascode | 75 uA |
+| vbs diodes | 2 x NMOS w = 6.6 um, l = 2 um | 37 uA each |
+| Swing | half of iref through about 14.5 kOhm, NMOS sink with cascode, 0.68 V at tt | 47 uA |
+| vmid | half of iref through 3.8 kOhm and an NMOS diode (w = 10 um, l = 2 um) | 46 uA |
+| Ring tail | static 46 / 2 on vbs, fine 6.4 / 1 on vbn | 267 and 114 uA |
 
-I0 x Rdeg is about 1.26 V, the first cut's product, so the loop gain (Icp / I0)(R1 / Rdeg) is unchanged. Rdeg has the width of the loop filter's R1 (0.69 um). The measured tail gain is 0.65 per V at tt, 0.51 at ss and 0.80 at ff, below 1 / (I0 Rdeg) because the V-to-I pair's 2 / gm adds to Rdeg and the mirror compresses slightly.
+The fine tails take 30% of the tail current at vmid, so the V-to-I must swing most of its own I0 for the tuning that the whole tail needs. Rdeg is therefore 1.2 kOhm rather than the first cut's 6.7 kOhm, and the V-to-I pair's 2 / gm is about a third of it, which compresses the tuning at the window's ends. Rdeg keeps the width of the loop filter's R1 (0.69 um). At 1.8 kOhm the fine ratio fell further, and at 1 kOhm the servo pole at ss fell.
 
-The band mirror feeds eight vbn diodes, of which xvbndiode is sized with the ring and the other seven are exact copies. With one diode, and the ring's tails then at l = 2 um, vbn's pole sat near 8 MHz and the diode's noise set the tail's (doc/failures/bias-vbn-pole.md). If you resize xvbndiode, resize every copy with it.
+The fine mirror is at half its former width. Its diode's gate load on vtop held the oscillator's servo pole in band 7 at ss near 55 MHz at full width, and at half width it is 79 MHz (scratch servo runs, doc/failures/ring-servo-ringing.md). vtop sits at 0.73 V at tt, so at vctrl = 1.2 V the V-to-I device on the vctrl side runs close to the edge of saturation. The static mirror copies the fine mirror's segment ratios at half their widths, so both parts follow the same M(band).
 
-Frequency grows more slowly than the tail current, so the band currents step by 1.105 to 1.163 rather than by 1.10. The segments were fitted to the vco bench's tuning curves at tt, as the geometric mean of the 0.8 V and 1.2 V curves against ln M, for frequency steps of 1.10. The fit used an earlier ring, and with the present one the steps at vmid are 1.103 to 1.108 at tt. A change in the ring's sizes calls for the same fit again.
+The band mirror feeds eight vbn diodes, of which xvbndiode is sized with the ring and the other seven are exact copies. If you resize xvbndiode, resize every copy and the fine tails with it.
 
-vmid is one NMOS gate voltage plus a copy of the reference current through a resistor, so it does not follow vdd. It follows temperature by about +1.2 mV/K with tt models (0.94 V at -40 C and 1.13 V at 125 C, the bench's operating-point deck run alone at those temperatures, schematic). That lowers the tail current's temperature coefficient at fixed vctrl = 1.0 V to +0.29%/K (492 uA at -40 C, 787 uA at 125 C), against +0.35%/K for iref, but it also moves the centre of the control window.
+Frequency grows more slowly than the tail current, so the band currents step by 1.105 to 1.163 rather than by 1.10. The segments were fitted to the vco bench's tuning curves at tt for an earlier ring. The steps were not fitted again for the split tail, and the vco bench's overlap row shows what they give.
+
+vmid is one NMOS gate voltage plus a copy of the reference current through a resistor, so it does not follow vdd. It follows temperature by about +1.2 mV/K with tt models (measured on the earlier ring_bias, whose mid-rail source is unchanged), which lowers the tail current's temperature coefficient but also moves the centre of the control window.
 
 ## Filters in ring_bias
 
-Each ring cell's tail is split into a static part on vbs, about 70% of the current, and a fine part on vbn that carries the tuning. The static current is half of iref, scaled with the band code by a copy of the band mirror at a quarter of every width, and two diodes (w = 6.6 um, l = 2 um, together 1/3.5 of a static tail) set the unfiltered line vbsd. vbs, vlow and vmid each reach their loads through an RC filter. vbn is not filtered.
+The static current is half of iref, scaled with the band code by the static mirror, and two diodes (w = 6.6 um, l = 2 um, together 1/3.5 of a static tail) set the unfiltered line vbsd. vbs, vlow and vmid each reach their loads through an RC filter. vbn is not filtered, because it carries the tuning.
 
 | Line | Filtered from | Resistor | Capacitor | Pole, as sized in circuits/ring_bias.sp |
 |---|---|---|---|---|
-| vbs | vbsd | 4 x res_high_po, w = 0.35 um, l = 1000 um, about 4 MOhm | 1 x cap_mim_m3_1, 38 x 38 um, to vss, and the static tail gates | near 4 kHz |
-| vlow | vswing | the same | 2 x cap_mim_m3_1, 38 x 38 um, to vdd | near 7 kHz |
-| vmid | vmidraw | the same | 1 x cap_mim_m3_1, 38 x 38 um, to vss | near 8 kHz |
+| vbs | vbsd | 4 x res_high_po, w = 0.35 um, l = 1000 um, about 4 MOhm | the gates of the six static tails and three servo sinks, about 5 pF | near 8 kHz |
+| vlow | vswing | the same | 1 x cap_mim_m3_1, 38 x 38 um, to vdd | near 13 kHz |
+| vmid | vmidraw | the same | 1 x cap_mim_m3_1, 38 x 38 um, to vss, and the V-to-I gate | near 8 kHz |
 
-Every filter has a bypass of an NMOS and a PMOS (w = 4 um, l = 0.15 um) across its resistor, with gates on fast and its inverse. The vlow capacitors go to vdd so that vlow still follows vdd.
+Every filter has a bypass of an NMOS and a PMOS (w = 4 um, l = 0.15 um) across its resistor, with gates on fast and its inverse. The vlow capacitor goes to vdd so that vlow still follows vdd. A second MIM on vbs made a band step at ss take 180 ns, and a second one on vlow made vlow take 1.16 us to settle after en at ss, so both were taken out.
 
 ## Start-up
 
-You raise en with fast high, wait for the bias, then run the band search and drop fast. While fast is high a band step reaches vbs through the bypass, and vbs, vlow, vmid and the tail current must settle to 1% within 8 reference cycles (160 ns at 50 MHz) of a band step. Every line must settle to 1% within 1 us of en. After fast falls the filters hold the output gates of bias_ref and the vbs, vlow and vmid lines of ring_bias, and the lines move only by the charge that the bypass switches inject and by steady currents through the filter resistors.
+You raise en with fast high, wait for the bias, then run the band search and drop fast. While fast is high a band step reaches vbs through the bypass, and vbs, vlow, vmid and the tail current must settle to 1% within 8 reference cycles (160 ns at 50 MHz) of a band step. The two tail gate lines, vbn and vbs, must settle to 1% within 1 us of en (the bias_settle row), and a band step within 160 ns (the band_step_settle row). The logic's start step waits 100 reference cycles (2 us) for the bias. After fast falls the filters hold the output gates of bias_ref and the vbs, vlow and vmid lines of ring_bias, and the lines move only by the charge that the bypass switches inject and by steady currents through the filter resistors.
 
 ## Running the bench
 
@@ -98,7 +106,7 @@ In the transient en rises at 0.1 us with fast high. From 2.5 us the band code st
 | path_noise_rel_100k, _1m, _10m | the same, from the bias blocks and the vbn diodes alone |
 | vctrl_noise_GROUP_nv_F | each source group referred to vctrl, in nV/rtHz |
 | bias_pole_mhz | -3 dB frequency of the tail current's response to vctrl |
-| bias_settle_fast_us | en rising to the last of vbn, vbs, vlow and vmid within 1% of its final value, fast high |
+| bias_settle_fast_us | en rising to the later of the two tail gate lines, vbn and vbs, within 1% of its final value, fast high |
 | bias_settle_slow_us | fast falling to the last of vbn, vbs, vlow and vmid within 0.1% of its final value |
 | vbn_, vbs_, vlow_, vmid_settle_fast_us | en rising to the line within 1% of its final value, fast high |
 | vbn_, vbs_, vlow_, vmid_settle_slow_us | fast falling to the line within 0.1% of its final value |
@@ -111,7 +119,7 @@ In the transient en rises at 0.1 us with fast high. From 2.5 us the band code st
 | tail_supply_pct_per_v | the same with the ring cells' supply moved too |
 | bias_power_mw | supply power of bias_ref and ring_bias, including the 20 uA sent to the pump |
 
-The source groups are rdeg, vtoi (the V-to-I pair, the I0 sinks and the reference diode), mirror (the PMOS diode, the band mirror and its cascode), vbn (the vbn diodes), reference (all of bias_ref), vmid, swing and control (decode and enable devices).
+The source groups are rdeg, vtoi (the V-to-I pair, the I0 sinks and the reference diode), mirror (the PMOS diode, the band mirror and its cascode), vbn (the vbn diodes), vbs (the static mirror, the vbs diodes and the vbs filter), reference (all of bias_ref), vmid and swing (each with its filter) and control (decode, enable and bypass drive).
 
 ## Results
 
@@ -184,26 +192,6 @@ Against the limits under Start-up, every line meets both at tt and ff. At ss (1.
 From en, every line approaches its final value with one shared time constant, about 110 ns at tt, 160 ns at ss and 70 to 90 ns at ff (fitted from 0.8 to 1.1 us in the settle.txt waves of the same runs).
 
 With fast high the lines at ss sit away from the values that the filters settle to: vlow 0.42% below, vmid 0.24% and vbs 0.15% above, and the probed tail current 0.51% above (at 5.95 us against the last 5 us of the same run). The final values match the operating point of the noise deck, which holds fast low, so the shift is steady. For vlow it is 4.3 mV, which 4 MOhm carries at about 1 nA. After fast falls the lines move to those values with time constants of 35 to 45 us (fitted from 100 to 200 us in the same waves), and vlow takes 100 us to come within 0.1%. At tt and ff the shift is 0.014% or less.
-
-## Oscillator figures
-
-The vco bench ran with these blocks and the present ring (`signoff sim build/dev/bias/ketzo.toml vco --corner C -j 1`, schematic, C is tt or ss). The tt run finished. The ss run stopped in the bench's servo-step stage at band 6, so its supply gain comes from two copies of its band 4 deck at vctrl = 1.05 V and vdd +/- 50 mV. An earlier ff run had not finished its first point after 6 minutes and gives no figure.
-
-| Figure | tt | ss |
-|---|---|---|
-| fmin_mhz, band 0 at 0.8 V | 491.4 | 499.7 |
-| fmax_mhz, band 7 at 1.2 V | 1302.1 | 1009.6 |
-| overlap_min_pct | 52.1 | 49.6 |
-| Band steps at vmid (1.0 V) | 1.103 to 1.108 | 1.083 to 1.088 (bands 0 to 5) |
-| Band steps at 0.8 V | 1.113 to 1.122 | 1.087 to 1.096 |
-| Band steps at 1.2 V | 1.095 to 1.098 | 1.039 to 1.082 |
-| fine_ratio_min | 1.224 | 1.089 (band 7) |
-| Servo pole, least (MHz) | 62.3 (band 7) | 56.0 (band 5, bands 0 to 5) |
-| Supply gain (MHz/V) | 87.9 (kvdd_mhz_per_v, band 3, 0.99 V) | 179.5 (band 4, 1.05 V, see below) |
-
-The fine ratio of band 7 at ss falls to 1.09 because its 1.2 V point compresses. The cause was not isolated.
-
-For comparison, the same pairs of decks (band 3 at 0.99 V at tt, band 4 at 1.05 V at ss) were run with the first-cut bias_ref and ring_bias on the same ring. They give -84.6 MHz/V at tt and 81.4 MHz/V at ss. The bias blocks alone now move the tail current by 1.6%/V at tt, against -13.6%/V before, so what remains is the ring's own positive term, which the first cut's vmid divider partly offset. At ss the supply gain is now more than twice the first cut's.
 
 ## Known limits
 

@@ -101,6 +101,44 @@ The kicks fit less cleanly than on the earlier ring. The residual of the Fourier
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
+### Control path by source group
+
+The split below comes from the model bench on the split ring tail (static tail on vbs, fine tail on vbn, full-scale replica), one column a corner, each run with `signoff sim signoff/ketzo.toml model --corner CORNER -j 1 --out build/dev/h2/model3CORNER` on commit cfdf200 (runs model3tt, model3ss and model3ff, schematic, estimate by the model). The groups add up in power to the control path's jitter.
+
+| Jitter (ps) | tt | ss | ff |
+|---|---|---|---|
+| Lock point | band 5, 1.074 V | band 7, 0.941 V | band 4, 1.053 V |
+| Control path | 10.09 | 7.93 | 11.77 |
+| rdeg | 0.47 | 0.50 | 0.47 |
+| vtoi | 4.40 | 4.06 | 4.54 |
+| mirror | 2.15 | 1.52 | 2.36 |
+| vbn | 2.79 | 1.67 | 3.45 |
+| vbs | 2.77 | 1.93 | 3.14 |
+| vlow | 0.28 | 0.26 | 0.36 |
+| vmid | 0.45 | 0.40 | 0.48 |
+| reference | 1.91 | 1.73 | 2.01 |
+| replica | 7.10 | 4.71 | 8.59 |
+| servo | 2.79 | 3.45 | 3.49 |
+| ring | 0.02 | 0.01 | 0.02 |
+| control | 0.00 | 0.00 | 0.00 |
+
+The same runs printed these shares of the noise power at vpl at tt.
+
+| Group | 100 kHz | 1 MHz | 10 MHz |
+|---|---|---|---|
+| replica | 40.5% | 51.2% | 40.0% |
+| vbs | 33.0% | 3.0% | 0.2% |
+| vtoi | 7.1% | 21.1% | 33.8% |
+| vbn | 6.6% | 8.0% | 4.4% |
+| servo | 6.3% | 7.9% | 5.3% |
+| reference | 3.6% | 3.5% | 6.3% |
+| mirror | 1.6% | 5.0% | 9.5% |
+| vmid | 0.9% | 0.1% | 0.0% |
+| vlow | 0.4% | 0.0% | 0.0% |
+| rdeg | 0.0% | 0.2% | 0.6% |
+
+The replica is the largest group at every corner, mostly through its static and fine tails, and the V-to-I comes next. vbs carries a third of the noise power at vpl at 100 kHz at tt and ff but only 3% at 1 MHz, because its filter takes out the higher offsets, so it gives 2.8 ps at tt and 3.1 ps at ff. vlow and vmid give under 0.5 ps each at every corner. The ring and control groups carry under 0.001% of the power.
+
 ## Limits of the estimate
 
 - Γ is measured on o0p and taken to hold, shifted in phase, for the other nine nodes. Stage 0 is the stage whose tap drives the divider, but every tap carries the same load.
