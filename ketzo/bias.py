@@ -126,14 +126,7 @@ def settle_time(time, value, start, final, tolerance, stop=None):
     Returns 0 when the value is already inside the band at start. Raises when the trace does not
     reach stop or ends outside the band.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value must be one-dimensional and of one length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("the trace holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time must not decrease")
+    time, value = _trace(time, value, strict=False)
     if not (tolerance > 0 and math.isfinite(final) and final != 0):
         raise MeasureError("the tolerance must be positive and the final value finite and non-zero")
     stop = time[-1] if stop is None else stop
@@ -156,16 +149,18 @@ def settle_time(time, value, start, final, tolerance, stop=None):
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
 
 
-def _trace(time, value):
-    """time and value as arrays, refused unless one-dimensional, of one length, finite and with time increasing."""
+def _trace(time, value, strict=True):
+    """time and value as arrays, refused unless one-dimensional, of one length, finite and with time
+    increasing (or, unless strict, not decreasing)."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise MeasureError("time and value must be one-dimensional and of one length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasureError("the trace holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must increase")
+    steps = np.diff(time)
+    if np.any(steps <= 0) if strict else np.any(steps < 0):
+        raise MeasureError("time must increase" if strict else "time must not decrease")
     return time, value
 
 

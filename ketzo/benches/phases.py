@@ -10,6 +10,9 @@ from .. import held, measure, phases, spice
 ROOT = spice.ROOT
 TARGET = 800e6
 TOLERANCE = 0.02
+# The search lands inside a narrower band, because the outputs of the run that lands are timed
+# over other edges than the ring, and two ss samples landed at 2.0% on the ring and 2.1% at the outputs.
+LANDING = 0.015
 WINDOW = (0.8, 1.2)
 BAND_STEP = 1.10
 KVCO_PER_F = 0.5
@@ -132,7 +135,7 @@ def band_ratio(history, slope_per_f):
 
 
 def search(run, start, gain=KVCO_PER_F):
-    """Step band and vctrl from start until run(name, band, vctrl) gives a frequency within TOLERANCE.
+    """Step band and vctrl from start until run(name, band, vctrl) gives a frequency within LANDING.
 
     gain is the tuning gain over frequency (per V) until two runs in one band measure it.
     At most TRIES runs. Returns the band, the control voltage and the name of the run that landed.
@@ -145,7 +148,7 @@ def search(run, start, gain=KVCO_PER_F):
         if not math.isfinite(frequency) or frequency <= 0:
             raise measure.MeasureError(f"{name}: the ring frequency {frequency} is not a positive number")
         print(f"{name}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e6:.1f} MHz", flush=True)
-        if abs(frequency / TARGET - 1) <= TOLERANCE:
+        if abs(frequency / TARGET - 1) <= LANDING:
             return band, vctrl, name
 
         # use the measured gain once two points of one band are known
@@ -156,8 +159,8 @@ def search(run, start, gain=KVCO_PER_F):
         history.append((band, vctrl, frequency))
         band, vctrl = next_point(band, vctrl, frequency, slope, band_ratio(history, slope / frequency))
         if any(old_band == band and abs(old_vctrl - vctrl) < 1e-4 for old_band, old_vctrl, _ in history):
-            raise measure.MeasureError(f"no band and vctrl within {TOLERANCE:.0%} of 800 MHz")
-    raise measure.MeasureError(f"not within {TOLERANCE:.0%} of 800 MHz after {TRIES} runs")
+            raise measure.MeasureError(f"no band and vctrl within {LANDING:.1%} of 800 MHz")
+    raise measure.MeasureError(f"not within {LANDING:.1%} of 800 MHz after {TRIES} runs")
 
 
 def land(template, folder, vdd, temp, corner, extra=None, cycles=CYCLES):

@@ -2,7 +2,7 @@
 
 KETZO is a ten-phase clock PLL for a wide stacked-memory PHY, designed at transistor level on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 12 to 16 and delivers ten CMOS phases, 36 degrees apart, at 600 to 800 MHz, each into 30 fF. The phases place data and strobe edges in the PHY's phase interpolators.
 
-The oscillator is a five-stage differential current-mode ring. Each delay cell carries a series RF-CF network from each input to the output of the same polarity, which adds a left-half-plane zero and raises the oscillation frequency at a given tail current (after "A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III). A replica servo sets the PMOS triode loads so that the swing holds, and eight geometric bands (1.10 apart) cover the corners. A tri-state PFD and a current-steering charge pump drive a passive second-order filter, and a TSPC divider closes the loop from tap 0. Ten CML-to-CMOS converters make the phases and share one four-bit duty trim, which an RC-average duty detector sets.
+The oscillator is a five-stage differential current-mode ring. Each delay cell carries a series RF-CF network from each input to the output of the same polarity, which adds a left-half-plane zero and raises the oscillation frequency at a given tail current (after "A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III). Each cell's tail is split into a static part on a filtered line and a fine part that carries the tuning, so that the bias path's noise reaches the tails at a third of its amplitude. A full-scale replica servo sets the PMOS triode loads so that the swing holds, and eight geometric bands (1.10 apart) cover the corners. A tri-state PFD and a current-steering charge pump drive a passive second-order filter, and a TSPC divider closes the loop from tap 0. Ten CML-to-CMOS converters make the phases and share one four-bit duty trim, which an RC-average duty detector sets.
 
 ```
  ref ─►┌─────┐ up/dn ┌────┐      ┌────┐ vctrl ┌─────────┐ vbn ┌──────────────────────┐ 10 CML ┌──────────┐ ph[9:0]
@@ -22,7 +22,7 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 |---|---|---|---|
 | ref | in | 50 MHz | reference clock, 40 to 60% duty |
 | en | in | static | enables the bias and the pump; low holds every block off |
-| fast | in | static | high closes the bypass across the reference filters, for a bias that settles within 1 us at start-up |
+| fast | in | static | high closes the bypasses across the reference filters and the ring bias's vbs, vlow and vmid filters, for a bias that settles within 1 us of en and 8 reference cycles of a band step; held high through band search |
 | lf_preset | in | static | high presets the loop filter to vmid and holds the pump off |
 | n0 to n4 | in | static | divide ratio N = 12 to 16 |
 | band0 to band2 | in | static | coarse band, 0 to 7 |

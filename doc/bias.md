@@ -123,84 +123,66 @@ The source groups are rdeg, vtoi (the V-to-I pair, the I0 sinks and the referenc
 
 ## Results
 
-The figures below are from the schematic, one run of `signoff sim build/dev/bias/ketzo.toml bias --corner C` for each corner (C is tt, ss or ff), with build/dev/bias/ketzo.toml a copy of signoff/ketzo.toml that adds the bias bench. The first-cut column is the same bench on the first-cut bias_ref and ring_bias, with the present ring and its vbn diode, at tt. The bench takes 13 s of CPU time at tt, 12 s at ss and 16 s at ff.
-
-| Figure | First cut, tt | tt | ss | ff |
-|---|---|---|---|---|
-| path_noise_rel_100k | 1.24e-6 | 3.37e-7 | 2.87e-7 | 3.81e-7 |
-| path_noise_rel_1m | 6.88e-7 | 1.53e-7 | 1.40e-7 | 1.64e-7 |
-| path_noise_rel_10m | 3.60e-7 | 1.09e-7 | 1.10e-7 | 1.07e-7 |
-| bias_pole_mhz | 242 | 267 | 250 | 267 |
-| bias_settle_fast_us | 0.10 | 0.38 | 0.81 | 0.25 |
-| bias_settle_slow_us | 0 | 0 | 12.3 | 0 |
-| tail_gain_per_v | 0.70 | 0.65 | 0.51 | 0.80 |
-| tail_window_ratio | 1.33 | 1.32 | 1.25 | 1.39 |
-| bias_supply_pct_per_v | -13.6 | 1.6 | 0.8 | 2.0 |
-| tail_supply_pct_per_v | -6.3 | 8.8 | 9.8 | 8.8 |
-| vmid_v | 1.000 | 1.011 | 1.077 | 0.968 |
-| Swing, vdd - vlow (V) | 0.443 | 0.447 | 0.572 | 0.362 |
-| bias_power_mw | 0.35 | 1.90 | 1.93 | 1.93 |
-
-Noise at 1 MHz by source group, referred to vctrl, at tt (nV/rtHz):
-
-| Group | First cut | Now |
-|---|---|---|
-| rdeg | 32 | 11 |
-| vtoi | 409 | 135 |
-| mirror | 177 | 64 |
-| vbn | 438 | 168 |
-| reference | 753 | 49 |
-| vmid | 11 | 42 |
-
-The largest single devices at 1 MHz are the reference diode in ring_bias (6.8e-8 of the tail current), each of the eight vbn diodes (3.9e-8), the PMOS mirror diode (3.2e-8) and bias_ref's iref_ring output (3.0e-8).
-
-## Settling
-
-The figures below are from the schematic, one run of `signoff sim signoff/ketzo.toml bias --corner C -j 1 --out build/dev/h1/C` for each corner (C is tt, ss or ff), on ring_bias with the split tail and its three filters. Each run takes about 56 s of ngspice CPU time, most of it in the 300 us transient.
+The figures below are from the schematic, one run of the bias bench at each corner in the CI run of ae0da28 (`signoff run signoff/ketzo.toml`), which gave the figures of the signoff run of cfdf200 to their last digit. The bench takes about 55 s of ngspice CPU time a corner, most of it in the 300 us settling transient.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vbn_settle_fast_us | 0.44 | 0.66 | 0.33 |
-| vbs_settle_fast_us | 0.42 | 0.85 | 0.30 |
-| vlow_settle_fast_us | 0.71 | 1.16 | 0.49 |
-| vmid_settle_fast_us | 0.54 | 0.93 | 0.35 |
-| bias_settle_fast_us | 0.71 | 1.16 | 0.49 |
-| vbn_settle_slow_us | 0 | 0 | 0 |
-| vbs_settle_slow_us | 0 | 36.5 | 0 |
-| vlow_settle_slow_us | 0 | 99.9 | 0 |
+| path_noise_rel_100k | 1.87e-7 | 1.56e-7 | 2.16e-7 |
+| path_noise_rel_1m | 4.68e-8 | 4.50e-8 | 4.86e-8 |
+| path_noise_rel_10m | 3.37e-8 | 3.44e-8 | 3.26e-8 |
+| bias_pole_mhz | 193 | 171 | 210 |
+| tail_gain_per_v | 0.622 | 0.513 | 0.726 |
+| tail_window_ratio | 1.278 | 1.234 | 1.318 |
+| bias_supply_pct_per_v | 7.8 | 6.1 | 9.3 |
+| tail_supply_pct_per_v | 11.7 | 10.0 | 13.5 |
+| vmid_v | 1.008 | 1.073 | 0.965 |
+| Swing, vdd - vlow (V) | 0.662 | 0.848 | 0.535 |
+| bias_power_mw | 2.10 | 2.10 | 2.17 |
+
+Noise at 1 MHz by source group, referred to vctrl, at tt (nV/rtHz). The first column is the ring_bias before the split tail (commit 411e907).
+
+| Group | Before the split | Now |
+|---|---|---|
+| rdeg | 11 | 6.0 |
+| vtoi | 135 | 51.2 |
+| mirror | 64 | 21.9 |
+| vbn | 168 | 35.0 |
+| vbs | | 28.9 |
+| reference | 49 | 20.6 |
+| vmid | 42 | 3.3 |
+| swing | | 0.3 |
+
+## Settling
+
+The figures below come from the same runs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vbn_settle_fast_us | 0.41 | 0.61 | 0.29 |
+| vbs_settle_fast_us | 0.42 | 0.82 | 0.21 |
+| vlow_settle_fast_us | 0.67 | 1.11 | 0.41 |
+| vmid_settle_fast_us | 0.55 | 0.93 | 0.31 |
+| bias_settle_fast_us (vbn and vbs) | 0.42 | 0.82 | 0.29 |
+| vbs_settle_slow_us | 0 | 26.3 | 0 |
+| vlow_settle_slow_us | 0 | 94.2 | 0 |
 | vmid_settle_slow_us | 0 | 52.6 | 0 |
-| bias_settle_slow_us | 0 | 99.9 | 0 |
-| vbs_step_settle_ns | 121.9 | 180.4 | 54.5 |
-| vbn_step_settle_ns | 27.6 | 30.9 | 13.0 |
-| tail_step_settle_ns | 112.6 | 166.9 | 48.0 |
-| band_step_settle_ns | 121.9 | 180.4 | 54.5 |
-| vlow_step_move_pct | 0.22 | 0.33 | 0.16 |
-| vmid_step_move_pct | 0.36 | 0.27 | 0.44 |
+| vbs_step_settle_ns | 58.3 | 84.8 | 24.2 |
+| vbn_step_settle_ns | 30.4 | 37.1 | 11.7 |
+| tail_step_settle_ns | 51.6 | 76.0 | 22.0 |
+| band_step_settle_ns | 58.3 | 84.8 | 24.2 |
+| vlow_step_move_pct | 0.46 | 0.76 | 0.32 |
+| vmid_step_move_pct | 0.51 | 0.42 | 0.49 |
 
-The bench prints each band step's time. For vbs and the probed tail current, in ns:
+Every band step settles within its 160 ns at every corner, and the tail gate lines within 1 us of en. vlow takes 1.11 us at ss to come within 1% of its value after en, which the logic's 2 us start step covers. vlow and vmid stay within 0.8% of their level across all band steps, so they never leave their 1% band. vmid moves with the band because the gate of its sink's cascode is on vbn.
 
-| Step | vbs, tt | tail, tt | vbs, ss | tail, ss | vbs, ff | tail, ff |
-|---|---|---|---|---|---|---|
-| 3 to 4 | 92.7 | 83.9 | 174.8 | 161.4 | 52.3 | 47.6 |
-| 4 to 5 | 98.6 | 89.6 | 180.4 | 166.9 | 51.0 | 46.4 |
-| 5 to 4 | 95.3 | 85.9 | 178.1 | 163.1 | 52.8 | 47.5 |
-| 4 to 7 | 121.9 | 112.6 | 168.1 | 157.2 | 49.8 | 46.0 |
-| 7 to 3 | 95.5 | 84.7 | 173.2 | 156.1 | 54.5 | 48.0 |
-
-Against the limits under Start-up, every line meets both at tt and ff. At ss (1.71 V, 125 C) vlow misses the limit after en, vbs misses the one after every band step, and the tail current misses it after three of the five steps. bias_settle_fast_us is the bias_settle row's figure. vlow and vmid stay within 0.44% of their level across all band steps at every corner, so they never leave their 1% band. vmid moves with the band because the gate of its sink's cascode is on vbn.
-
-From en, every line approaches its final value with one shared time constant, about 110 ns at tt, 160 ns at ss and 70 to 90 ns at ff (fitted from 0.8 to 1.1 us in the settle.txt waves of the same runs).
-
-With fast high the lines at ss sit away from the values that the filters settle to: vlow 0.42% below, vmid 0.24% and vbs 0.15% above, and the probed tail current 0.51% above (at 5.95 us against the last 5 us of the same run). The final values match the operating point of the noise deck, which holds fast low, so the shift is steady. For vlow it is 4.3 mV, which 4 MOhm carries at about 1 nA. After fast falls the lines move to those values with time constants of 35 to 45 us (fitted from 100 to 200 us in the same waves), and vlow takes 100 us to come within 0.1%. At tt and ff the shift is 0.014% or less.
+From en, every line approaches its final value with one shared time constant, which is bias_ref's start. With fast high at ss the lines sit a little away from the values that the filters settle to (about 0.4% for vlow on the earlier filter sizes), because steady currents of about 1 nA cross the 4 MOhm resistors once the bypasses open, and after fast falls they move there with time constants of 25 to 45 us. At tt and ff the shift is 0.014% or less.
 
 ## Known limits
 
-The bias path does not meet the jitter budget's 3e-8 per rtHz from 0.3 to 25 MHz. It reaches 1.5e-7 at 1 MHz and 1.1e-7 at 10 MHz at tt. The filter in bias_ref removes the core's noise, but bias_ref's output mirror, the reference diode in ring_bias and the I0 sinks pass theirs unfiltered. A filter on the sink gate line inside ring_bias cannot take them out, because the control-side sinks couple srcctrl onto the isolated line and raise the tuning gain by 46% above the filter's pole, while the noise at vpl falls only 6% at 1 MHz (doc/failures/bias-sink-filter-gain.md).
+The bias path misses the jitter budget's 3e-8 per rtHz at 1 MHz by about 1.6 times (4.5e-8 to 4.9e-8 over the corners), against 1.5e-7 before the split tail. The V-to-I and its reference diode, the vbn diodes and, below 1 MHz, the vbs filter's own resistor lead. The control path's jitter by source is in doc/jitter.md.
 
-Above 1 MHz the floor is thermal. The I0 sinks must stay near weak inversion to keep 0.1 V of headroom at vctrl = 0.8 V, and the vbn diodes and the band mirror carry a few tens of microamps a device, so each device gives a few times 1e-8. Meeting the budget needs several times the current in the V-to-I and the vbn diodes, beyond the 2.0 mW share.
+The tuning compresses at the window's ends (tail_window_ratio 1.23 to 1.32), because the V-to-I's 2/gm is a third of Rdeg and its vctrl device nears the edge of saturation at 1.2 V. The oscillator's fine ratio misses the plan's 1.20 at every corner (signoff/pending, fine-ratio).
 
-At ss, vlow settles too slowly after en, and vbs and the tail current too slowly after a band step (see Settling). tt and ff meet both limits. At ss the band search also runs on a tail current 0.5% above the one that the filters settle to after fast falls.
+The bias blocks now move the tail current by 6 to 9%/V of their own supply, against 0.8 to 2%/V before the split. This was not traced to a device.
 
-The bench loads vbs with the five ring cells alone. The ring core also puts its replica's static tail and three sinks of its servo (xshiftrepsink, xshiftlowsink and xampbiasn) on vbs, so vbs carries more gate in the oscillator than in the bench, and a band step can settle more slowly there.
-
-tail_supply_pct_per_v includes the ring tail's own output conductance. The bias blocks alone give 0.8 to 2.0%/V, but the oscillator's supply gain at ss rose from 81 to 180 MHz/V, because nothing now offsets the ring's own term.
+The bench loads vbs with the five ring cells alone. The ring core also puts its replica's static tail and three servo sinks on vbs, so vbs carries more gate in the oscillator than in the bench, and a band step can settle a little more slowly there.

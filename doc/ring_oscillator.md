@@ -2,7 +2,7 @@
 
 The oscillator is a five-stage differential current-mode ring on SKY130 at 1.8 V. Each delay cell carries a series RF-CF network from each input to the output of the same polarity. The network adds a left-half-plane zero and raises the frequency at a given tail current ("A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III).
 
-Each tail is split in two. The static part, about 70% of the current, sits on vbs, a line that ring_bias filters and sets from the reference current alone. The fine part, about 30%, sits on vbn and carries the tuning (doc/bias.md gives the tail current as a function of band and vctrl). A full-scale replica cell with the same split tail and an amplifier set the gate voltage of the PMOS triode loads (vpl) so that the replica's low level equals vlow. About 0.8 pF of MIM on vpl is the servo's compensation. The swing is the reference current through a res_high_po resistor, and the tail current comes from the same reference, so the frequency follows 1 / (R C) to first order.
+Each tail is split in two. The static part, about 70% of the current, sits on vbs, a line that ring_bias filters and sets from the reference current alone. The fine part, about 30%, sits on vbn and carries the tuning (doc/bias.md gives the tail current as a function of band and vctrl). A full-scale replica cell with the same split tail and an amplifier set the gate voltage of the PMOS triode loads (vpl) so that the replica's low level equals vlow. About 1 pF of MIM on vpl is the servo's compensation. The swing is the reference current through a res_high_po resistor, and the tail current comes from the same reference, so the frequency follows 1 / (R C) to first order.
 
 The load resistance is the replica's swing over the tail current, so the frequency at fixed codes goes as I / (C x swing). The RF-CF ring switches before its nodes settle, so it swings only about half of the replica's swing (o0p swings 0.35 V against the replica's 0.66 V in band 5 at 800 MHz at tt, see Results).
 
@@ -32,12 +32,13 @@ The sizes below are the ones to draw. Every replica device is the ring device at
 | CF | 6 x 6 (cap_mim_m3_1) | about 80 fF, so the zero sits near 300 MHz |
 | Replica | ring devices at full size | the replica tail's own noise is a ring tail's, and its split tail follows the ring's static and fine parts |
 | Level shifters (NMOS followers) | 12 / 1 | their flicker reaches the swing one for one, and W = 12 lowers their gate voltage so that the sinks keep their headroom at ss |
-| Level-shift sinks and amplifier bias (NMOS, on vbs) | 6.6 / 2 | a tenth of a static tail each, on the filtered line to keep their noise off the swing. The amplifier's current follows the band |
+| Level-shift sinks (NMOS, on vbs) | 6.6 / 2 | a tenth of a static tail each, on the filtered line to keep their noise off the swing |
+| Amplifier bias (NMOS, on vbs) | 9.9 / 2 | the amplifier's current follows the band. At 6.6 / 2 the servo pole in band 0 at ss was 53 MHz, and wider made the servo ring in band 0 at tt |
 | Amplifier bias diode (PMOS) | 8 / 0.5 | leaves the NMOS bias device near saturation in band 7 at ss |
 | Amplifier tail (PMOS) | 16 / 0.5 | twice the diode, with 0.45 V across it at ss in band 7 at vctrl = 1.2 V |
 | Amplifier pair (PMOS, in its own well on amptail) | 16 / 0.5 | the own well avoids body effect, and W = 16 lowers the gate drive so that amptail stays high enough for the tail. At L = 1 the servo rang harder |
 | Amplifier mirror (NMOS) | 8 / 0.5 | pulls vpl below 0.3 V, where band 7 at ss needs it |
-| vpl capacitor | 20 x 20 (cap_mim_m3_1) | about 0.8 pF makes vpl the servo's dominant pole. With 0.2 or 0.4 pF the servo still rang near 500 MHz in the low bands at tt, and a resistor in series let it ring again (doc/failures/ring-servo-ringing.md) |
+| vpl capacitor | 23 x 23 (cap_mim_m3_1) | about 1 pF makes vpl the servo's dominant pole. With 0.2 or 0.4 pF the servo still rang near 500 MHz in the low bands at tt (doc/failures/ring-servo-ringing.md) |
 
 ## Running the bench
 

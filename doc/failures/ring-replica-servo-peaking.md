@@ -7,3 +7,5 @@ At low tail current the replica output pole (load resistance times node capacita
 A 7 x 7 um MIM capacitor (about 100 fF) on vpl makes that node the dominant pole. With the final band currents the peaking is at most 1.1 dB (ss, band 0) and the closed-loop bandwidth is 209 MHz or more in bands 0 and 7 at every corner.
 
 The resized ring no longer carries this capacitor. Its loads put about 0.35 pF of gate on vpl, which makes vpl the dominant pole by itself, and the capacitor only slowed the oscillator's response to vctrl (doc/ring_oscillator.md).
+
+The split-tail ring carries about 1 pF on vpl again, because with a full-scale replica and no capacitor the servo rang near 500 MHz (doc/failures/ring-servo-ringing.md).
