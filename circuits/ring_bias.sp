@@ -135,7 +135,7 @@ xbypvbsp vbsd fastb vbs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 
 * swing reference
 * Half of iref through 14.5 kOhm makes 0.68 V at tt, so the swing follows iref x R. The RF-CF ring
-* switches before its nodes settle and swings about 0.4 of this, which still drives the converters
+* switches before its nodes settle and swings about half of this, which still drives the converters
 * at ff. The cascode, biased
 * from vmid, keeps the sink current off vlow and so off vdd.
 xswingsink swingc iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58

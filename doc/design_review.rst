@@ -273,7 +273,8 @@ the run that made them.
        ring, and the RF-CF ring swings only about 0.4 of the replica's swing, so vpl carries
        0.8 pF and the swing reference went to 0.68 V at tt (doc/failures/ring-servo-ringing.md).
      - The jitter row, printed by source (replica and servo as groups of their own), at tt, ss
-       and ff; figures in the README.
+       and ff: 11.9, 9.7 and 13.7 ps in the CI run of ae0da28, the replica 7.1, 4.7 and 8.6 ps
+       of it. ff misses 12 ps (pending).
    * - C4
      - The whole tail current passes through vctrl, so every bias device reaches the tails.
      - high
@@ -282,9 +283,10 @@ the run that made them.
        fine one's segment ratios, filtered by 4 MOhm and the static gates (near 8 kHz) and
        bypassed while fast is high. Rdeg is 1.2 kOhm for the fine part's tuning, and the fine
        mirror is at half width for the servo pole.
-     - The servo_lag row at tt, ss and ff, the jitter row by source, and the stage delay spread
-       on the ring mismatch deck (doc/ring_oscillator.md). The fine ratio misses the plan's 1.20
-       (pending under fine-ratio).
+     - The servo_lag row at tt, ss and ff (81.4, 59.4 and 85.3 MHz in the CI run of ae0da28, ss
+       pending), the jitter row by source (control path 10.1, 7.9 and 11.8 ps against 41.1, 32.4
+       and 49.4 before), and the stage delay spread on the ring mismatch deck, 2.26 ps at tt
+       (doc/ring_oscillator.md). The fine ratio misses the plan's 1.20 (pending under fine-ratio).
    * - C5
      - The converter turns current mismatch into delay on a slow single-ended node.
      - high
@@ -309,14 +311,15 @@ the run that made them.
      - ring_bias has the input fast, whose bypasses short the vbs, vlow and vmid filters. With
        fast high a band step settles on vbs and the tail current within 8 reference cycles. The
        logic that holds fast high through band search is not built yet.
-     - The band_step_settle row of the bias bench (at most 160 ns) at tt, ss and ff. The logic
-       and its cold start are pending.
+     - The band_step_settle row of the bias bench (at most 160 ns): 58.3, 84.8 and 24.2 ns at
+       tt, ss and ff in the CI run of ae0da28. The logic and its cold start are pending.
    * - D2
      - The jitter budget left out the swing and mid lines.
      - medium
      - vlow (MIM to vdd) and vmid (MIM to vss) are filtered by 4 MOhm each and bypassed while
        fast is high.
-     - The jitter row, with vlow and vmid printed as sources of their own at every corner.
+     - The jitter row, with vlow and vmid printed as sources of their own at every corner: 0.28
+       and 0.45 ps at tt, at most 0.36 and 0.48 ps at any corner (CI run of ae0da28).
    * - D3
      - An AC-coupled converter has a slow state that a start holding only the regenerative
        nodes leaves out.

@@ -36,36 +36,45 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 41f817c (`signoff run signoff/ketzo.toml`, 2026-12-23), which printed the figures of the CI run of 6606527 to their last digit, on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ae0da28 (`signoff run signoff/ketzo.toml`, 2026-12-24), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's. One ss sample of the phases bench gave no figure in that run, because its search landed at the edge of the 2% band, and its worst figures are over the 15 others; commit 610ae71 makes the search land within 1.5%.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 508.5 | 503.4 | 512.7 | vco | schematic |
-| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1330.6 | 1121.6 | 1534.9 | vco | schematic |
-| Least band overlap (%) | at least 10 | 52.5 | 41.3 | 60.7 | vco | schematic |
-| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.237 | 1.160 | 1.313 | vco | schematic |
-| Supply gain near 800 MHz (MHz/V) | none of its own | 80.8 | 98.4 | 72.7 | vco | schematic |
-| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 910.0 | 319.5 | 227.8 | vco | schematic |
-| Least servo pole over the bands (MHz) | project: at least 60 | 94.0 | 78.8 | 91.0 | vco | schematic |
-| Bias settling with fast high (us) | project: at most 1 | 0.383 | 0.806 | 0.252 | bias | schematic |
-| Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 1.64e-07 | 1.40e-07 | 1.53e-07 | bias | schematic |
+| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 474.2 | 435.6 | 489.1 | vco | schematic |
+| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 987.4 | 856.5 | 1102.3 | vco | schematic |
+| Least band overlap (%) | at least 10 | 40.8 | 31.7 | 47.3 | vco | schematic |
+| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.158 | 1.128 | 1.189 | vco | schematic |
+| Supply gain near 800 MHz (MHz/V) | none of its own | 77.6 | 114.1 | 80.1 | vco | schematic |
+| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 487.2 | 170.2 | -191.9 | vco | schematic |
+| Least servo pole over the bands (MHz) | project: at least 60 | 81.4 | 59.4 | 85.3 | vco | schematic |
+| Tail gate lines settled after en, fast high (us) | project: at most 1 | 0.421 | 0.824 | 0.287 | bias | schematic |
+| Band step settled on vbs and the tail, fast high (ns) | project: at most 160 | 58.3 | 84.8 | 24.1 | bias | schematic |
+| Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 4.68e-08 | 4.50e-08 | 4.86e-08 | bias | schematic |
 | phase_err wrong, fb 2 ns early to 2 ns late | project: 0 | 0 | 0 | 0 | pfdflag | schematic |
-| Phase margin, least over bands and window ends (deg) | at least 55 | 67.0 | 66.2 | 63.8 | model | model |
+| Phase margin, least over bands and window ends (deg) | at least 55 | 62.5 | 66.9 | 55.2 | model | model |
 | Temperature ramp holds lock (1 = yes) | project: 1 | 1 | 1 | 1 | model | model |
-| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 41.7 | 32.9 | 49.9 | model | model, estimate |
-| of which the control path (ps) |  | 41.1 | 32.4 | 49.4 | model | model, estimate |
-| of which the ring (ps) |  | 6.7 | 5.1 | 6.5 | model | model, estimate |
-| Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -91.4 | -95.6 | -91.9 | model | model, estimate |
-| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 2344.1 | 3300.1 | 1965.2 | model | model |
+| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 11.9 | 9.7 | 13.7 | model | model, estimate |
+| of which the control path (ps) |  | 10.1 | 7.9 | 11.8 | model | model, estimate |
+| of which the ring (ps) |  | 6.1 | 5.2 | 6.7 | model | model, estimate |
+| control path: replica (ps) |  | 7.11 | 4.71 | 8.59 | model | model, estimate |
+| control path: V-to-I and its reference diode (ps) |  | 4.41 | 4.05 | 4.55 | model | model, estimate |
+| control path: servo amplifier and level shifters (ps) |  | 2.81 | 3.51 | 3.54 | model | model, estimate |
+| control path: vbn diodes (ps) |  | 2.80 | 1.68 | 3.46 | model | model, estimate |
+| control path: vbs, static line (ps) |  | 2.74 | 1.90 | 3.11 | model | model, estimate |
+| control path: fine band mirror (ps) |  | 2.15 | 1.52 | 2.36 | model | model, estimate |
+| control path: bias_ref (ps) |  | 1.92 | 1.73 | 2.01 | model | model, estimate |
+| control path: vlow, swing line (ps) |  | 0.28 | 0.27 | 0.36 | model | model, estimate |
+| control path: vmid (ps) |  | 0.45 | 0.40 | 0.48 | model | model, estimate |
+| Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -95.8 | -97.0 | -94.7 | model | model, estimate |
+| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 3514.1 | 4842.4 | 3652.1 | model | model |
 | Lock held, two-run form at 800 MHz | 1 | 1 | 1 | 1 | loop | schematic and model |
-| Model against transistors, phase step (%) | at most 20 | 6.3 | 8.8 | 4.9 | loop | schematic and model |
-| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.2 | 13.4 | 13.6 | loop | schematic |
-| Static phase error, worst of 8 samples (ps) | at most 100 | 37.1 | 41.6 | 40.2 | pfdcp | schematic |
-| Spacing error, worst of 16 samples (ps) | at most 8 | 47.8 | 62.2 | 40.5 | phases | schematic |
-| Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.4 | 8.2 | 6.0 | phases | schematic |
-| Operating points fallen back to the transient one, any bench | project: 0 | 0 | 0 | 0 | all transistor benches | schematic |
+| Model against transistors, phase step (%) | at most 20 | 3.4 | 7.1 | 2.6 | loop | schematic and model |
+| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.67 | 14.35 | 13.89 | loop | schematic |
+| Static phase error, worst of 8 samples (ps) | at most 100 | 39.0 | 43.3 | 41.7 | pfdcp | schematic |
+| Spacing error, worst of 16 samples (ps) | at most 8 | 58.9 | 69.6 | 48.7 | phases | schematic |
+| Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 8.5 | 9.7 | 7.4 | phases | schematic |
 
-Every transistor deck now starts from a held state (see "How the decks start" below), so no operating point fell back at any corner, every phases sample gave a figure, and the four times wider servo amplifier is back in the ring: it meets the phase margin and the servo pole at every corner (doc/failures/ring-servo-amplifier-headroom.md). The loop holds lock in the two-run form at all three corners with one transistor run each. The temperature ramp holds at every corner; model bench runs on an earlier commit had it hold at ss by only 5 mV of vctrl (doc/loop_model.md). The jitter estimate is carried by the control path (the eighth-scale replica tail's flicker and the bias path), the spacing error by the converters' mismatch, and the supply jitter still carries the model's 2 pi error in its supply term; the full-scale replica with a split tail and the matched converters are the next parts of the plan. `signoff/pending` lists every open row and part with its reason and figure.
+Each ring tail is now split into a static part on the filtered line vbs and a fine part on vbn, the replica is a full ring cell with the same split tail, and vlow and vmid are filtered too. The jitter estimate fell from 41.7, 32.9 and 49.9 ps (CI run of 6606527) to 11.9, 9.7 and 13.7 ps, and it misses the specification's 12 ps at ff only. The replica's tails are still the largest source of the control path. With a true replica the servo rang near 500 MHz, as it had unseen in the earlier ring, so vpl carries about 1 pF, and the servo pole in band 0 at ss is 59.4 MHz against the project's 60 (doc/failures/ring-servo-ringing.md). The RF-CF ring swings about half of the replica's swing, so the swing reference is 0.68 V at tt, and the smaller ring swing raised the spacing error, which the converters set. `signoff/pending` lists every open row and part with its reason and figure.
 
 ![Two-run lock at tt](doc/plots/lock_two_run_tt.png)
 
@@ -77,7 +86,7 @@ The tuning curves come from the vco bench at tt in the same CI run, with two poi
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The time of each bench at each corner in that run is in doc/run_times.md. CI took 28 minutes on 8 cores, with 199.8 minutes of ngspice CPU, within the 45 minutes it must keep to; the benches run each shared deck once (Decks that several benches share, below). The CI run of 0487eea, with the same figures, took 33 minutes and 237.0 minutes of CPU on the same machine, which spends about a fifth more CPU on the same work from one run to the next. The CI run of 6606527, before that change and on a machine half as fast, took 69 minutes.
+The time of each bench at each corner of the CI run of 41f817c is in doc/run_times.md. The CI run of ae0da28 took 46 minutes on 8 cores with 274.0 minutes of ngspice CPU, past the 45 minutes CI must keep to: the model bench now takes 17 to 21 minutes a corner and the loop bench at ff made a second transistor run after a re-preset (16 minutes). The CI run of 41f817c, on the earlier ring, took 28 minutes and 199.8 minutes of CPU.
 
 ## Getting started
 

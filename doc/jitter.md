@@ -77,48 +77,44 @@ It writes its decks, logs and spectra into the folder, and phase_noise.png with 
 
 ## Results
 
-The figures below come from the model bench with every transistor deck on its held start, one column a corner, each run with `signoff sim signoff/ketzo.toml model --corner CORNER -j 1 --out build/dev/model/RUN` on commit 993f80a (runs tt2, ss and ff, schematic, estimate by the model). The loop shaping is the one the same run fitted.
+The figures below come from the model bench in the CI run of ae0da28 (`signoff run signoff/ketzo.toml` on a clean clone, schematic, estimate by the model), on the ring with the split tail and the full-scale replica. The loop shaping is the one the same run fitted.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock point | band 3, 0.978 V | band 4, 0.979 V | band 2, 1.004 V |
-| Kvco (MHz/V) | 538.2 | 362.0 | 703.7 |
-| Γ rms, dc (rad/C) | 4.20e12, 1.49e12 | 3.24e12, 0.84e12 | 5.23e12, 1.77e12 |
-| Free-running ring at 1 MHz (dBc/Hz) | -91.9 | -95.6 | -91.5 |
-| Ring (ps) | 6.70 | 5.14 | 6.52 |
-| Control path (ps) | 41.12 | 32.41 | 49.42 |
-| Pump (ps) | 1.03 | 1.00 | 1.01 |
-| Filter R1 (ps) | 1.69 | 1.56 | 1.71 |
-| Reference, assumed (ps) | 0.83 | 0.75 | 0.88 |
-| Divider (ps) | 0.07 | 0.09 | 0.05 |
-| Total (ps) | 41.7 | 32.9 | 49.9 |
+| Lock point | band 5, 1.075 V | band 7, 0.946 V | band 4, 1.053 V |
+| Kvco (MHz/V) | 294.0 | 257.1 | 373.0 |
+| Γ rms, dc (rad/C) | 4.32e12, 1.11e12 | 3.20e12, 1.10e12 | 5.48e12, 1.31e12 |
+| ISF fit residual (% of rms) | 14.8 | 99.9 | 3.7 |
+| Free-running ring at 1 MHz (dBc/Hz) | -95.8 | -97.0 | -94.7 |
+| Ring (ps) | 6.13 | 5.25 | 6.72 |
+| Control path (ps) | 10.10 | 7.95 | 11.78 |
+| Pump (ps) | 0.92 | 0.93 | 0.92 |
+| Filter R1 (ps) | 1.25 | 1.32 | 1.25 |
+| Reference, assumed (ps) | 0.64 | 0.65 | 0.68 |
+| Divider (ps) | 0.05 | 0.08 | 0.04 |
+| Total (ps) | 11.9 | 9.7 | 13.7 |
 
-The total misses the specification's 12 ps at every corner. The control path dominates, and within it the replica's tail (xring.xreptail) carries 67% of the noise power at vpl at 1 MHz at tt, 60% at ss and 70% at ff, through its flicker noise. The ring meets the plan's -93 dBc/Hz at 1 MHz at ss and misses it by 1.1 dB at tt and 1.5 dB at ff.
-
-Holding the ring by sources leaves the control path as it was. At tt in band 3 at 0.978 V, the noise at vpl at 1 MHz was 80.044 nV/rtHz with the ring held and 80.044 nV/rtHz from the earlier deck that solved the free ring at its balanced point (both run alone in ngspice on the tt header, schematic), and the held deck's operating point needed no stepping where the earlier one needed gmin stepping three times.
-
-The kicks fit less cleanly than on the earlier ring. The residual of the Fourier fit was 31.5%, 49.5% and 24.3% of the rms at tt, ss and ff, and a shift of either sign of -0.27, +0.18 and +0.16 ps a kick remained. The start does not cause it. The same kicked deck at tt with the earlier start (only o0p and o0n given an .ic, run alone through `ketzo.jitter.ring_kicks`, build/dev/model/isfcmp/tt_old) gave a residual of 22.7%, a shift of either sign of -0.10 ps, and Γ within 0.5% in rms and 2.4% in dc of the held run.
+The total meets the specification's 12 ps at tt and ss and misses it by 1.7 ps at ff. Before the split tail and the full-scale replica it was 41.7, 32.9 and 49.9 ps (CI run of 6606527). The ring meets the plan's -93 dBc/Hz at 1 MHz at every corner. The kicks fit cleanly at tt and ff, but at ss the fit residual is as large as the rms, so the ring's figure at ss is uncertain. The cause was not isolated.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
 ### Control path by source group
 
-The split below comes from the model bench on the split ring tail (static tail on vbs, fine tail on vbn, full-scale replica), one column a corner, each run with `signoff sim signoff/ketzo.toml model --corner CORNER -j 1 --out build/dev/h2/model3CORNER` on commit cfdf200 (runs model3tt, model3ss and model3ff, schematic, estimate by the model). The groups add up in power to the control path's jitter.
+The split below comes from the same runs. The groups add up in power to the control path's jitter.
 
 | Jitter (ps) | tt | ss | ff |
 |---|---|---|---|
-| Lock point | band 5, 1.074 V | band 7, 0.941 V | band 4, 1.053 V |
-| Control path | 10.09 | 7.93 | 11.77 |
+| Control path | 10.10 | 7.95 | 11.78 |
 | rdeg | 0.47 | 0.50 | 0.47 |
-| vtoi | 4.40 | 4.06 | 4.54 |
+| vtoi | 4.41 | 4.05 | 4.55 |
 | mirror | 2.15 | 1.52 | 2.36 |
-| vbn | 2.79 | 1.67 | 3.45 |
-| vbs | 2.77 | 1.93 | 3.14 |
-| vlow | 0.28 | 0.26 | 0.36 |
+| vbn | 2.80 | 1.68 | 3.46 |
+| vbs | 2.74 | 1.90 | 3.11 |
+| vlow | 0.28 | 0.27 | 0.36 |
 | vmid | 0.45 | 0.40 | 0.48 |
-| reference | 1.91 | 1.73 | 2.01 |
-| replica | 7.10 | 4.71 | 8.59 |
-| servo | 2.79 | 3.45 | 3.49 |
+| reference | 1.92 | 1.73 | 2.01 |
+| replica | 7.11 | 4.71 | 8.59 |
+| servo | 2.81 | 3.51 | 3.54 |
 | ring | 0.02 | 0.01 | 0.02 |
 | control | 0.00 | 0.00 | 0.00 |
 
@@ -126,18 +122,18 @@ The same runs printed these shares of the noise power at vpl at tt.
 
 | Group | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|
-| replica | 40.5% | 51.2% | 40.0% |
-| vbs | 33.0% | 3.0% | 0.2% |
-| vtoi | 7.1% | 21.1% | 33.8% |
+| replica | 40.8% | 51.1% | 40.1% |
+| vbs | 32.4% | 2.9% | 0.2% |
+| vtoi | 7.2% | 21.1% | 33.8% |
 | vbn | 6.6% | 8.0% | 4.4% |
-| servo | 6.3% | 7.9% | 5.3% |
+| servo | 6.5% | 8.0% | 5.1% |
 | reference | 3.6% | 3.5% | 6.3% |
 | mirror | 1.6% | 5.0% | 9.5% |
 | vmid | 0.9% | 0.1% | 0.0% |
 | vlow | 0.4% | 0.0% | 0.0% |
 | rdeg | 0.0% | 0.2% | 0.6% |
 
-The replica is the largest group at every corner, mostly through its static and fine tails, and the V-to-I comes next. vbs carries a third of the noise power at vpl at 100 kHz at tt and ff but only 3% at 1 MHz, because its filter takes out the higher offsets, so it gives 2.8 ps at tt and 3.1 ps at ff. vlow and vmid give under 0.5 ps each at every corner. The ring and control groups carry under 0.001% of the power.
+The replica is the largest group at every corner, mostly through its static and fine tails, and the V-to-I comes next. vbs carries a third of the noise power at vpl at 100 kHz but only 3% at 1 MHz, because its filter takes out the higher offsets. vlow and vmid give under 0.5 ps each at every corner. The ring and control groups carry under 0.001% of the power.
 
 ## Limits of the estimate
 

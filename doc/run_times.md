@@ -1,5 +1,20 @@
 # Run times
 
+## CI run of ae0da28
+
+One run of `.ci/run` on a clean clone of commit ae0da28, the split ring tail and full-scale replica, on the same 8-core machine (2026-12-24, schematic), printed "ngspice CPU of 120 bench runs: 274.0 minutes" and took 45 minutes 58 seconds (`time`), past the 45 minutes CI must keep to. Its verdict was SIGNOFF FAIL for ketzo, because one ss phases sample gave no figure (its search landed at the edge of the 2% band, which 610ae71 mends), and SIGNOFF OPEN for ring_core. The minutes below are read from the modification times of each bench's command files, from the first bench's start.
+
+| Bench | Corner | Start (min) | End (min) | ngspice CPU (min) |
+|---|---|---|---|---|
+| vco | tt, ss, ff | 0 | 13, 15, 11 | 13.1, 16.5, 14.3 |
+| model | tt, ss, ff | 0 | 17, 21, 21 | 25.4, 28.8, 33.4 |
+| phases | 48 samples | 0 | 24 | |
+| pfdcp | 24 samples | 22 | 26 | |
+| loop | tt, ss, ff | 26 | 31, 30, 42 | 5.1, 3.8, 15.9 |
+| bias, pfdflag, divider, duty_det, cml2cmos | | 26 to 27 | 27 to 30 | |
+
+The loop bench at ff set C1 and C2 again after its first transistor run and made a second one of 8 minutes, which put it on the critical path. The model bench takes 17 to 21 minutes a corner against 16 to 17 on the earlier ring.
+
 ## CI run of 0487eea
 
 The table below comes from one run of `.ci/run` on a clean clone of commit 0487eea, with an empty HOME and nothing beside the clone, on the same 8-core machine with 24 GB as the run of 41f817c below (AMD EPYC, 2026-12-23, schematic). 0487eea differs from 41f817c only in when a deck's minutes start (at its ngspice slot, not before it) and how long a bench waits for another bench's run of the same deck. `.ci/run` printed "CI took 33 minutes" and "ngspice CPU of 120 bench runs: 237.0 minutes"; the spec rows took 1805 s in signoff's report and the pump fault's reruns 179 s. Its verdicts were SIGNOFF OPEN for ketzo and ring_core, every op_fallbacks row at 0, every phases sample with a figure, and every row's value the same as in the run of 41f817c (signoff's values.csv of both runs compared line by line). Every bench made the same runs, copied the same decks and stepped the same operating points as in that run, and still printed 5 to 40% more ngspice CPU for them, so the same work costs this machine about a fifth more CPU from one run to the next. The columns are those of the table below.
