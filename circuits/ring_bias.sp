@@ -40,11 +40,12 @@ xsinkmid4 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 p
 xrdeg srcctrl srcmid vss sky130_fd_pr__res_high_po w=0.69 l=2.4
 
 * band mirror
-* W = 200 keeps vtop above 0.8 V at ss with the vctrl device saturated at 1.2 V. At W = 400 the
-* gate load on vtop held the servo pole in band 7 at ss near 55 MHz. The base is 1.225 times the
-* diode. Frequency grows more slowly than the tail current, so band b carries 1.105 to 1.163 times
-* the current of band b - 1, fitted to the tuning curves at tt for frequency steps of 1.10. The
-* static mirror below copies every width at half.
+* At W = 400 the gate load on vtop held the servo pole in band 7 at ss near 55 MHz. At W = 200
+* vtop sits near 0.73 V at tt, so the vctrl device nears the edge of saturation at 1.2 V and the
+* tuning compresses there. The base is 1.225 times the diode. Frequency grows more slowly than
+* the tail current, so band b carries 1.105 to 1.163 times the current of band b - 1, fitted to the
+* tuning curves of an earlier ring at tt for frequency steps of 1.10. The static mirror below
+* copies every width at half.
 xtopdiode vtop vtop vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
 xtopoff vtop en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbase mirrorout vtop vdd vdd sky130_fd_pr__pfet_01v8 w=245 l=0.5 ad=71.05 as=71.05 pd=490.6 ps=490.6
