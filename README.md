@@ -86,7 +86,7 @@ The tuning curves come from the vco bench at tt in the same CI run, with two poi
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The time of each bench at each corner of the CI run of 41f817c is in doc/run_times.md. The CI run of ae0da28 took 46 minutes on 8 cores with 274.0 minutes of ngspice CPU, past the 45 minutes CI must keep to: the model bench now takes 17 to 21 minutes a corner and the loop bench at ff made a second transistor run after a re-preset (16 minutes). The CI run of 41f817c, on the earlier ring, took 28 minutes and 199.8 minutes of CPU.
+The CI run of 610ae71, with the phases search mended and the other figures of ae0da28, ended SIGNOFF OPEN for both configurations after 45 minutes 51 seconds with 265.9 minutes of ngspice CPU, every phases sample with a figure (worst spacing 69.6 ps at ss), still just past the 45 minutes CI must keep to. The time of each bench at each corner of the CI run of 41f817c is in doc/run_times.md. The CI run of ae0da28 took 46 minutes on 8 cores with 274.0 minutes of ngspice CPU, past the 45 minutes CI must keep to: the model bench now takes 17 to 21 minutes a corner and the loop bench at ff made a second transistor run after a re-preset (16 minutes). The CI run of 41f817c, on the earlier ring, took 28 minutes and 199.8 minutes of CPU.
 
 ## Getting started
 

@@ -13,6 +13,8 @@ One run of `.ci/run` on a clean clone of commit ae0da28, the split ring tail and
 | loop | tt, ss, ff | 26 | 31, 30, 42 | 5.1, 3.8, 15.9 |
 | bias, pfdflag, divider, duty_det, cml2cmos | | 26 to 27 | 27 to 30 | |
 
+The CI run of 610ae71, which lands the phases search within 1.5%, ended SIGNOFF OPEN for ketzo and ring_core after 45 minutes 51 seconds (`time`) with "ngspice CPU of 120 bench runs: 265.9 minutes", every phases sample with a figure. Its figures outside the phases bench were those of ae0da28.
+
 The loop bench at ff set C1 and C2 again after its first transistor run and made a second one of 8 minutes, which put it on the critical path. The model bench takes 17 to 21 minutes a corner against 16 to 17 on the earlier ring.
 
 ## CI run of 0487eea
