@@ -1,7 +1,9 @@
 * KETZO programmable divider
 
-* Every flip-flop here is dynamic TSPC logic. It holds its state only while
-* its clock runs, so clk must toggle whenever en is high and after en falls.
+* Every flip-flop here is dynamic TSPC logic and holds its state only while
+* its clock runs. en low holds the counter in reset without a clock, and the
+* prescaler and the output flip-flop take their state from the first clock
+* edges after en rises.
 
 * clock input stage
 * The first inverter is minimum size to keep the tap load near 2 fF.
@@ -101,6 +103,16 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends divider_inv2
 
+* counter clock gate, y = not(a or b)
+* The a stack matches divider_inv2's drive. The b devices sit next to the rails and carry the
+* static enable, so they add no load to a.
+.subckt divider_nor2 a b y vdd vss
+xpb s b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xpa y a s vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends divider_nor2
+
 * three-input NAND, minimum n stack since it switches at half rate
 .subckt divider_nand3 a b c y vdd vss
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -130,8 +142,9 @@ xnc t c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 xclkin clk ck vdd vss divider_clkin
 
 * 2/3 prescaler at the clock rate
-* While en is low, d1 is held high, so q1 stays high and the counter clock
-* stays low. The first ck edge after en rises then starts a fresh cycle.
+* While en is low, d1 is held high, so q1 goes high at the next ck edge. The
+* counter clock is held low by en itself, so the counter is in reset even with
+* the clock stopped. The first ck edge after en rises then starts a fresh cycle.
 xd1 q1 q2 en d1 vdd vss divider_oai21
 xp1 d1 ck x1 vdd vss divider_tspc
 xq1 x1 q1 vdd vss divider_inv2
@@ -139,7 +152,10 @@ xp2 q1 mode ck x2 vdd vss divider_tspc_and
 xq2 x2 q2 vdd vss divider_inv
 
 * counter clock, rising as q1 falls
-xjck q1 jck vdd vss divider_inv2
+* en low forces it low whether or not the clock runs, because with the ring stopped q1 can sit
+* low and jck high, and the reset pull-ups in the counter would then fight the output stacks.
+xenb en enb vdd vss divider_inv
+xjck q1 enb jck vdd vss divider_nor2
 
 * Johnson counter, 000 100 110 111 011 001
 * The term (j1 or not j2) sends the unused state 101 to 000.

@@ -32,7 +32,7 @@ fb rises on the clk edge that moves the counter from 110 to 111 and stays high f
 
 ## Reset and start
 
-While en is low, the first prescaler flip-flop is held high, which holds the counter clock low. The counter flip-flops are then pulled to 000 and fb goes low. In the bench runs fb was low from the third clk edge after the clock started until en rose. The first clk edge after en rises starts a prescaler cycle. In runs of the bench deck at 1.71 V (ss process at -40 C, ff process at 125 C), the first rising edge of fb followed the fifth clk edge after en for N = 12 and 16, and the sixth for N = 13. After that, every fb period is exactly N clk cycles.
+While en is low, the counter clock jck is forced low by a NOR of q1 and the inverse of en, and the reset pull-ups set the counter flip-flops to 000. This holds with the clock stopped, which is the state that en leaves, because en low takes the ring's tail current away and tap 0 stops toggling. The first prescaler flip-flop's input is held high as well, so a clock that still runs brings q1 high and fb low within three clk edges. The first clk edge after en rises starts a prescaler cycle. In runs of the bench deck at 1.71 V (ss process at -40 C, ff process at 125 C), with the clock running through the reset, the first rising edge of fb followed the fifth clk edge after en for N = 12 and 16, and the sixth for N = 13. After that, every fb period is exactly N clk cycles.
 
 ## Testbench
 
@@ -52,12 +52,12 @@ The clock comes from a pulse source with 60 ps edges through two kit inverters, 
 
 ## Results
 
-These come from the schematic with estimated loads, by the divider bench at each corner (`signoff sim signoff/ketzo.toml divider --corner CORNER -j 1`).
+These come from the schematic with estimated loads, by the divider bench at each corner (`signoff sim signoff/ketzo.toml divider --corner CORNER -j 1`), run on the divider with the counter clock gated by en.
 
 | Corner | count_errors | fb_delay_ps | power_uw | clk_cin_ff | load_cin_ff |
 |---|---|---|---|---|---|
-| tt | 0 | 193.4 | 171.4 | 1.64 | 1.64 |
-| ss | 0 | 260.4 | 160.4 | 1.712 | 1.712 |
-| ff | 0 | 149.5 | 181.5 | 1.679 | 1.679 |
+| tt | 0 | 193.5 | 175.1 | 1.64 | 1.64 |
+| ss | 0 | 260.4 | 163.8 | 1.712 | 1.712 |
+| ff | 0 | 149.6 | 185.3 | 1.679 | 1.679 |
 
 The divider holds 127 MOSFETs and divider_load holds 4. Runs of the same deck outside the bench, with the schematic, counted right for every N from 12 to 16 at 2.2 GHz at ss, and failed at 2.4 GHz. They also counted right at ss process at -40 C and at ff process at 125 C, both at 1.71 V, from 800 MHz to 2 GHz, and at 100 MHz at ff process and 125 C. With the clk edges slowed to about 240 ps by an extra 12 fF at ss, N = 16 still counted right at 1.6 GHz.
