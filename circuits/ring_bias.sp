@@ -6,6 +6,8 @@
 * therm<k>b is low when band >= k
 xeninv en enb vdd vss ring_bias_inv
 xfastinv fast fastb vdd vss ring_bias_inv
+xfastinv2 fastb fastd vdd vss ring_bias_inv
+xfastinv3 fastd fastbd vdd vss ring_bias_inv
 xdecode1 band0 band1 band2 therm1b vdd vss ring_bias_nor3
 xdecode2 band1 band2 therm2b vdd vss ring_bias_nor2
 xdecode3 band1 band0 band2 therm3b vdd vss ring_bias_aoi21
@@ -137,10 +139,15 @@ xbypvbsp vbsd fastb vbs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * swing reference
 * Half of iref through 14.5 kOhm makes 0.68 V at tt, so the swing follows iref x R. The RF-CF ring
 * switches before its nodes settle and swings about half of this, which still drives the converters
-* at ff. The cascode, biased
-* from vmid, keeps the sink current off vlow and so off vdd.
+* at ff. The cascode keeps the sink current off vlow and so off vdd.
 xswingsink swingc iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xswingcasc vswing vmid swingc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xswingcasc vswing swingbias swingc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The cascode gate is a long diode fed from the static mirror's diode, so iref alone biases it. On
+* vmid it could not start, because vmid needed vbn, vbn needs vctrl and the preset ties vctrl to
+* vmid. A tenth of the static diode's current, and L = 4 so that the sink keeps 0.17 V or more at
+* ss and -40 C.
+xswingbiassrc swingbias statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xswingbiasdiode swingbias swingbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrswing vdd vswing vss sky130_fd_pr__res_high_po w=0.69 l=29
 
 * vlow filter, pole near 13 kHz
@@ -155,29 +162,54 @@ xbypvlown vswing fast vlow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xbypvlowp vswing fastb vlow vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mid-rail reference
-* vmid is one NMOS gate voltage plus half of iref times a resistor, so it does not follow vdd.
-xmidsink midc iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* The sink's drain would otherwise follow vdd through the PMOS diode. The cascode takes its
-* gate from vbn because a gate on vmid could not start.
-xmidcasc midp vbn midc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* L = 4 for a high output resistance on vmid
-xmidpdiode midp midp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmidpout vmidraw midp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmidpoff midp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 3.8 kOhm over a diode near its zero-temperature-coefficient current puts vmid at 1.0 V at tt
-xrmid vmidraw middiode vss sky130_fd_pr__res_high_po w=0.69 l=7.6
-xmiddiode middiode middiode vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vmid is 5/9 of vdd across nine equal res_high_po units, so it holds over temperature and needs
+* neither iref nor vctrl, which lets the V-to-I start from the pump's preset. It follows vdd on
+* purpose. The window's top end is set below vdd (the pump's UP source, and vtop one PMOS gate
+* voltage down, which keeps the vctrl device saturated), and its bottom end above vss (the I0
+* sinks and the DN source), so the centre should move by about half of a vdd change. It sits
+* near 0.95 V at 1.71 V and 1.05 V at 1.89 V.
+xmidon midtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrmidtop1 midtop midt1 vss sky130_fd_pr__res_high_po w=1.41 l=8
+xrmidtop2 midt1 midt2 vss sky130_fd_pr__res_high_po w=1.41 l=8
+xrmidtop3 midt2 midt3 vss sky130_fd_pr__res_high_po w=1.41 l=8
+xrmidtop4 midt3 vmidraw vss sky130_fd_pr__res_high_po w=1.41 l=8
+xrmidbot1 vmidraw midb1 vss sky130_fd_pr__res_high_po w=1.41 l=8
+xrmidbot2 midb1 midb2 vss sky130_fd_pr__res_high_po w=1.41 l=8
+xrmidbot3 midb2 midb3 vss sky130_fd_pr__res_high_po w=1.41 l=8
+xrmidbot4 midb3 midb4 vss sky130_fd_pr__res_high_po w=1.41 l=8
+xrmidbot5 midb4 vss vss sky130_fd_pr__res_high_po w=1.41 l=8
+
+* mid-rail boost while fast is high
+* The preset charges the loop filter's 30 pF from vmid through R1, and with 4.4 kOhm of divider
+* alone vmid took 2.9 us after en at tt to come within 1%. A second divider of the same ratio at a quarter of the
+* resistance joins while fast is high. Its switches are wide so that their drop moves vmid by
+* about 1 mV when fast falls. They take fast through two more inverters, whose slow edge on the
+* wide gates opens them after the bypass, because on fastb itself their gate charge reached vmid
+* and moved it by 38 mV.
+xmidfasten midfast1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
+xmidfastp midfast2 fastbd midfast1 vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
+xrmidfasttop1 midfast2 midft1 vss sky130_fd_pr__res_high_po w=5.73 l=8
+xrmidfasttop2 midft1 midft2 vss sky130_fd_pr__res_high_po w=5.73 l=8
+xrmidfasttop3 midft2 midft3 vss sky130_fd_pr__res_high_po w=5.73 l=8
+xrmidfasttop4 midft3 vmidraw vss sky130_fd_pr__res_high_po w=5.73 l=8
+xrmidfastbot1 vmidraw midfb1 vss sky130_fd_pr__res_high_po w=5.73 l=8
+xrmidfastbot2 midfb1 midfb2 vss sky130_fd_pr__res_high_po w=5.73 l=8
+xrmidfastbot3 midfb2 midfb3 vss sky130_fd_pr__res_high_po w=5.73 l=8
+xrmidfastbot4 midfb3 midfb4 vss sky130_fd_pr__res_high_po w=5.73 l=8
+xrmidfastbot5 midfb4 midfb5 vss sky130_fd_pr__res_high_po w=5.73 l=8
+xmidfastn midfb5 fastd vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 
 * vmid filter, pole near 8 kHz
-* vmid reaches the tail current through the V-to-I like vctrl does. The V-to-I gate and the MIM
-* hold vmid while the pump presets the filter.
+* vmid reaches the tail current through the V-to-I like vctrl does. The bypass is at W = 24 and
+* its PMOS sits in its own well on vmidraw, because a switch at mid-rail is weak. At W = 8 with the
+* well on vdd, vmid took 2.2 us at ss to come within 1%, and at ss and -40 C, W = 24 on vdd took 3.3 us.
 xrvmid1 vmidraw vmid1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrvmid2 vmid1 vmid2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrvmid3 vmid2 vmid3 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrvmid4 vmid3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xbypvmidn vmidraw fast vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbypvmidp vmidraw fastb vmid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbypvmidn vmidraw fast vmid vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbypvmidp vmidraw fastb vmid vmidraw sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * estimated wire loads
 cwvbn vbn vss 10f

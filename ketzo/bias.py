@@ -250,3 +250,14 @@ def relative_change(low, high, step):
         raise MeasureError("the step must be positive and the mean non-zero")
     return (high - low) / ((high + low) / 2) / (2 * step)
 
+
+
+
+def temperature_ends(name, cold, hot):
+    """Figures NAME_cold_v, NAME_hot_v and NAME_temp_range_mv of one line at the two temperature ends,
+    the range being |hot - cold| in mV."""
+    for label, number in (("cold", cold), ("hot", hot)):
+        if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+            raise MeasureError(f"{name} at the {label} end is not a finite number: {number!r}")
+    return {f"{name}_cold_v": float(cold), f"{name}_hot_v": float(hot),
+            f"{name}_temp_range_mv": 1e3 * abs(hot - cold)}

@@ -315,3 +315,28 @@ def test_relative_change_sign_follows_the_order():
 def test_relative_change_refuses_bad_inputs(low, high, step):
     with pytest.raises(MeasureError):
         bias.relative_change(low, high, step)
+
+
+# temperature ends
+
+def test_temperature_ends_in_either_order():
+    print("a line at 0.90 V cold and 1.10 V hot, and the same line reversed")
+    rising = bias.temperature_ends("vmid", 0.90, 1.10)
+    assert rising == {"vmid_cold_v": 0.90, "vmid_hot_v": 1.10,
+                      "vmid_temp_range_mv": pytest.approx(200.0, rel=1e-9)}
+    falling = bias.temperature_ends("swing", 0.62, 0.60)
+    assert falling["swing_cold_v"] == 0.62 and falling["swing_hot_v"] == 0.60
+    assert falling["swing_temp_range_mv"] == pytest.approx(20.0, rel=1e-9)
+
+
+def test_flat_line_has_no_range():
+    print("a line that holds 0.9958 V at both ends")
+    assert bias.temperature_ends("vmid", 0.9958, 0.9958)["vmid_temp_range_mv"] == 0.0
+
+
+@pytest.mark.parametrize("cold, hot", [(None, 1.0), (1.0, float("nan")), ("0.9", 1.0), (1.0, float("inf")),
+                                       (True, 1.0)])
+def test_temperature_ends_refuse_garbled_values(cold, hot):
+    print(f"cold {cold!r}, hot {hot!r}")
+    with pytest.raises(MeasureError):
+        bias.temperature_ends("vmid", cold, hot)

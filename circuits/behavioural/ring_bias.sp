@@ -4,7 +4,8 @@
 * behavioural ring reads it as a number rather than as a gate voltage.
 .subckt ring_bias vctrl band0 band1 band2 en fast iref vbn vbs vlow vmid vdd vss
 rdiode iref vss 6.5k
-bmid vmid vss v = 1.0
+* vmid is 5/9 of vdd, as in the transistor block
+bmid vmid vss v = v(vdd,vss) * 5 / 9
 * the behavioural ring reads vbn alone
 bbs vbs vss v = 0
 blow vlow vss v = v(vdd,vss) - 0.45

@@ -15,6 +15,7 @@ NOISE_FREQUENCIES = (1e5, 1e6, 1e7)
 SUPPLY_STEP = 0.05
 GAIN_STEP = 0.05
 WINDOW = (0.8, 1.2)
+TEMPERATURE_ENDS = (-40, 125)
 
 # en rises at 0.1 us, and every line has settled by 2.5 us at ss. While fast is high the band code
 # then steps every 0.7 us from 3 to 4, 5, 4, 7 and back to 3. Out of band 4, the step to 5 is the
@@ -172,6 +173,20 @@ def tuning(folder, vdd, temp):
             "tail_window_ratio": points[WINDOW[1]]["tail_current"] / points[WINDOW[0]]["tail_current"]}
 
 
+def temperature(folder, vdd):
+    """vmid and the swing, vdd - vlow, at both ends of the temperature range, at the corner's process
+    and supply."""
+    points = {}
+    for end in TEMPERATURE_ENDS:
+        label = "cold" if end < 0 else "hot"
+        points[label] = operating_point(folder, f"temperature_{label}", common(vdd, end))
+        print(f"{end} C: vmid {points[label]['vmid_op']:.4f} V, swing {vdd - points[label]['vlow_op']:.4f} V",
+              flush=True)
+    figures = bias.temperature_ends("vmid", points["cold"]["vmid_op"], points["hot"]["vmid_op"])
+    figures |= bias.temperature_ends("swing", vdd - points["cold"]["vlow_op"], vdd - points["hot"]["vlow_op"])
+    return figures
+
+
 def band_wave(bit, vdd):
     """Source of one band bit, from BAND through each code of BAND_STEPS."""
     def level(code):
@@ -261,6 +276,7 @@ def main():
     figures = noise(folder, vdd, temp)
     figures |= tuning(folder, vdd, temp)
     figures |= supply(folder, vdd, temp)
+    figures |= temperature(folder, vdd)
     figures |= settling(folder, vdd, temp)
 
     # report figures, the fast settling over the two tail gate lines and the slow one over every line

@@ -22,7 +22,7 @@ where Is is about 0.7 of the tail current at vmid and comes from iref alone, If0
 | ring_bias | vbn | output | gate line of the fine tails, which carry the tuning |
 | ring_bias | vbs | output | filtered gate line of the static tails, about 70% of each tail's current |
 | ring_bias | vlow | output | vdd less one swing, for the replica servo |
-| ring_bias | vmid | output | centre of the control window and the pump's preset level |
+| ring_bias | vmid | output | centre of the control window and the pump's preset level, 5/9 of vdd |
 | both | vdd, vss | supply | 1.8 V and ground |
 
 ## bias_ref
@@ -59,7 +59,7 @@ The currents below are from an operating point of the bias bench's deck at tt, b
 | Static band mirror | half of every fine mirror width, its own cascode | 75 uA |
 | vbs diodes | 2 x NMOS w = 6.6 um, l = 2 um | 37 uA each |
 | Swing | half of iref through about 14.5 kOhm, NMOS sink with cascode, 0.68 V at tt | 47 uA |
-| vmid | half of iref through 3.8 kOhm and an NMOS diode (w = 10 um, l = 2 um) | 46 uA |
+| vmid | 5/9 of vdd across nine res_high_po units (w = 1.41 um, l = 8 um), and a second divider at a quarter of the resistance while fast is high | about 100 uA, and 400 uA more while fast is high |
 | Ring tail | static 46 / 2 on vbs, fine 6.4 / 1 on vbn | 267 and 114 uA |
 
 The fine tails take 30% of the tail current at vmid, so the V-to-I must swing most of its own I0 for the tuning that the whole tail needs. Rdeg is therefore 1.2 kOhm rather than the first cut's 6.7 kOhm, and the V-to-I pair's 2 / gm is about a third of it, which compresses the tuning at the window's ends. Rdeg keeps the width of the loop filter's R1 (0.69 um). At 1.8 kOhm the fine ratio fell further, and at 1 kOhm the servo pole at ss fell.
@@ -70,7 +70,13 @@ The band mirror feeds eight vbn diodes, of which xvbndiode is sized with the rin
 
 Frequency grows more slowly than the tail current, so the band currents step by 1.105 to 1.163 rather than by 1.10. The segments were fitted to the vco bench's tuning curves at tt for an earlier ring. The steps were not fitted again for the split tail, and the vco bench's overlap row shows what they give.
 
-vmid is one NMOS gate voltage plus a copy of the reference current through a resistor, so it does not follow vdd. It follows temperature by about +1.2 mV/K with tt models (measured on the earlier ring_bias, whose mid-rail source is unchanged), which lowers the tail current's temperature coefficient but also moves the centre of the control window.
+## vmid and the swing
+
+vmid is 5/9 of vdd, taken from nine equal res_high_po units behind a PMOS switch that en closes, and filtered like vbs. It needs neither iref nor vctrl, and it moves by 1.7 mV or less from -40 to 125 C. It follows vdd at 0.56 V/V on purpose. The window's top end is set below vdd, by the pump's UP source and by vtop, one PMOS gate voltage down, which must keep the V-to-I's vctrl device saturated. Its bottom end is set above vss, by the I0 sinks and the DN source. A centre that moves by about half of a vdd change keeps both ends' room, so vmid is 0.946 V at 1.71 V and 1.046 V at 1.89 V. Note that at a fixed vctrl the tail current then moves with vdd (tail_supply_pct_per_v), which the loop takes out in lock, and that vmid's filter keeps ripple above a few kHz off it.
+
+While fast is high, a second divider of the same ratio at a quarter of the resistance joins vmidraw, so that vmid holds within 1% while the preset charges the loop filter's 30 pF through R1. Its gates are driven through two extra inverters so that it opens after the vmid bypass when fast falls. vmid then steps by about -3 mV and returns to the divider's value over some 50 us (vmid_settle_slow_us).
+
+The swing reference is half of iref through about 14.5 kOhm, so it follows 1/mobility like the tail current, and the ring's frequency at fixed codes depends on R and C alone. It spans 0.47 to 0.95 V from -40 to 125 C at tt. The swing cascode's gate is a long NMOS diode fed by a tenth of the static mirror diode's current, which iref alone biases.
 
 ## Filters in ring_bias
 
@@ -82,11 +88,27 @@ The static current is half of iref, scaled with the band code by the static mirr
 | vlow | vswing | the same | 1 x cap_mim_m3_1, 38 x 38 um, to vdd | near 13 kHz |
 | vmid | vmidraw | the same | 1 x cap_mim_m3_1, 38 x 38 um, to vss, and the V-to-I gate | near 8 kHz |
 
-Every filter has a bypass of an NMOS and a PMOS (w = 4 um, l = 0.15 um) across its resistor, with gates on fast and its inverse. The vlow capacitor goes to vdd so that vlow still follows vdd. A second MIM on vbs made a band step at ss take 180 ns, and a second one on vlow made vlow take 1.16 us to settle after en at ss, so both were taken out.
+Every filter has a bypass of an NMOS and a PMOS (w = 4 um, l = 0.15 um, and w = 24 um for vmid, whose PMOS sits in its own well on vmidraw) across its resistor, with gates on fast and its inverse. The vlow capacitor goes to vdd so that vlow still follows vdd. A second MIM on vbs made a band step at ss take 180 ns, and a second one on vlow made vlow take 1.16 us to settle after en at ss, so both were taken out.
 
 ## Start-up
 
 You raise en with fast high, wait for the bias, then run the band search and drop fast. While fast is high a band step reaches vbs through the bypass, and vbs, vlow, vmid and the tail current must settle to 1% within 8 reference cycles (160 ns at 50 MHz) of a band step. The two tail gate lines, vbn and vbs, must settle to 1% within 1 us of en (the bias_settle row), and a band step within 160 ns (the band_step_settle row). The logic's start step waits 100 reference cycles (2 us) for the bias. After fast falls the filters hold the output gates of bias_ref and the vbs, vlow and vmid lines of ring_bias, and the lines move only by the charge that the bypass switches inject and by steady currents through the filter resistors.
+
+### Start-up paths
+
+Every line leaves its state with no current by a path of the circuit's own. bias_ref's kick pulls vpb down after en and lets go once the core carries its current, and it had let go at every corner below (kick at 0 V at the end of each deck). iref then feeds the reference diode, the I0 sinks, vcp, the static mirror's diode (and from it vbs and the swing cascode's gate) and the swing sink. vmid comes from the divider as soon as en closes its switch, the preset carries it to vctrl, and the V-to-I then feeds vtop, the band mirror and vbn. The replica servo's vpl follows once vbs and vlow are up, because its amplifier runs from vbs.
+
+The table below comes from scratch decks of the schematic (`build/wa/startup.py`, not committed) with the top level's instance lines of bias_ref, ring_bias, the charge pump, the loop filter and the ring core at band 3, and no `.ic` or `.nodeset`. The supply rises from 0 in 1 us with en low, en rises at 1.2 us and fast and lf_preset 10 ns later, and vctrl sees only the preset switch and the filter. Each figure is the time from en until the line stays within 1% of its value 5 to 6 us after en. The decks were run before the two inverters that delay the mid-rail boost were added, which move its turn-on by a few ns.
+
+| Line (us after en) | tt | ss | ff | ss devices, 1.71 V, -40 C |
+|---|---|---|---|---|
+| vbn | 1.94 | 2.31 | 1.29 | not within 1% after 6 us |
+| vbs | 0.45 | 0.82 | 0.24 | 0.43 |
+| vlow | 0.64 | 1.11 | 0.32 | 0.52 |
+| vmid | 1.19 | 1.55 | 0.86 | 2.49 |
+| vpl | 1.28 | 1.52 | 0.76 | not within 1% after 6 us |
+
+Every line starts, but vbn misses 2 us at ss and at ss and -40 C. The charge pump's preset switch (w = 2 um) is about 5 kOhm at mid-rail at tt and nearly off at ss and -40 C, so vctrl follows vmid slowly and vbn, which reads vctrl - vmid, with it (doc/failures/bias-power-on-start.md). The same deck with vctrl held at 0 V by DN, en high, then DN released and lf_preset raised, gave at tt vbn 1.93, vbs 0.02, vmid 1.18 and vpl 1.26 us after lf_preset rose.
 
 ## Running the bench
 
@@ -118,6 +140,9 @@ In the transient en rises at 0.1 us with fast high. From 2.5 us the band code st
 | bias_supply_pct_per_v | tail current change per volt with the bias blocks' supply moved alone |
 | tail_supply_pct_per_v | the same with the ring cells' supply moved too |
 | bias_power_mw | supply power of bias_ref and ring_bias, including the 20 uA sent to the pump |
+| vmid_cold_v, vmid_hot_v | vmid at -40 and 125 C, at the corner's process and supply, vctrl = 1.0 V |
+| swing_cold_v, swing_hot_v | vdd - vlow at -40 and 125 C, likewise |
+| vmid_temp_range_mv, swing_temp_range_mv | the distance between the two ends, in mV |
 
 The source groups are rdeg, vtoi (the V-to-I pair, the I0 sinks and the reference diode), mirror (the PMOS diode, the band mirror and its cascode), vbn (the vbn diodes), vbs (the static mirror, the vbs diodes and the vbs filter), reference (all of bias_ref), vmid and swing (each with its filter) and control (decode, enable and bypass drive).
 
@@ -152,6 +177,21 @@ Noise at 1 MHz by source group, referred to vctrl, at tt (nV/rtHz). The first co
 | vmid | 42 | 3.3 |
 | swing | | 0.3 |
 
+The figures below are from one run of the bias bench at each corner after vmid became a divider (`signoff sim signoff/ketzo.toml bias --corner C -j 1`, schematic). The other figures of the tables above are from the earlier circuit.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vmid_cold_v | 0.9958 | 0.9458 | 1.046 |
+| vmid_hot_v | 0.9974 | 0.9452 | 1.058 |
+| vmid_temp_range_mv | 1.7 | 0.6 | 12.1 |
+| swing_cold_v | 0.469 | 0.426 | 0.535 |
+| swing_hot_v | 0.950 | 0.847 | 1.076 |
+| swing_temp_range_mv | 481 | 421 | 542 |
+| path_noise_rel_1m | 4.65e-8 | 4.36e-8 | 4.91e-8 |
+| bias_power_mw | 2.13 | 2.17 | 2.14 |
+
+The swing at 125 C is still above the 0.72 to 0.80 V at which the ring loses its headroom at 1.71 V with low passives, so the swing row of the hot, low-supply crossing stays open.
+
 ## Settling
 
 The figures below come from the same runs.
@@ -173,7 +213,7 @@ The figures below come from the same runs.
 | vlow_step_move_pct | 0.46 | 0.76 | 0.32 |
 | vmid_step_move_pct | 0.51 | 0.42 | 0.49 |
 
-Every band step settles within its 160 ns at every corner, and the tail gate lines within 1 us of en. vlow takes 1.11 us at ss to come within 1% of its value after en, which the logic's 2 us start step covers. vlow and vmid stay within 0.8% of their level across all band steps, so they never leave their 1% band. vmid moves with the band because the gate of its sink's cascode is on vbn.
+Every band step settles within its 160 ns at every corner, and the tail gate lines within 1 us of en. vlow takes 1.11 us at ss to come within 1% of its value after en, which the logic's 2 us start step covers. vlow and vmid stay within 0.8% of their level across all band steps, so they never leave their 1% band.
 
 From en, every line approaches its final value with one shared time constant, which is bias_ref's start. With fast high at ss the lines sit a little away from the values that the filters settle to (about 0.4% for vlow on the earlier filter sizes), because steady currents of about 1 nA cross the 4 MOhm resistors once the bypasses open, and after fast falls they move there with time constants of 25 to 45 us. At tt and ff the shift is 0.014% or less.
 
