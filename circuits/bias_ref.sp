@@ -2,11 +2,20 @@
 
 .subckt bias_ref en fast iref_ring iref_cp vdd vss
 
-* enable and bypass inverters
+* enable inverter
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfastp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfastn fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bypass drive, closed while fast is high or en is low
+* With en low the closed bypass carries xoffp's pull-up onto the filtered line. A hold-off device
+* of its own on vpbf leaked through the 2 MOhm filter at 125 C once the bypass opened, and every
+* output current fell by 2.2% at tt and 7.3% at ff.
+xbypnorpa bypnor fast vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xbypnorpb bypb enb bypnor vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xbypnorna bypb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbypnornb bypb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbypinvp byp bypb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbypinvn byp bypb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * beta multiplier, 50 uA a branch
 * The branch current slews the filter capacitor within the settling target while the bypass is closed.
@@ -39,7 +48,6 @@ xncdiode vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=4 ad=0.638 as=0.638 pd=
 
 * hold off while en is low
 xoffp vpb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoffpf vpbf en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffc vpc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffn vnb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffnc vnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -70,11 +78,11 @@ xcf2 vpbf vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xcf3 vpbf vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xcf4 vpbf vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
-* filter bypass, closed while fast is high
+* filter bypass
 * The gate line sits near 0.6 V, so the NMOS carries the charge. The PMOS takes back part of
 * the NMOS charge injection when fast falls.
-xbypn vpb fast vpbf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbypp vpb fastb vpbf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypn vpb byp vpbf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypp vpb bypb vpbf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output mirrors with cascodes
 * iref_ring is 100 uA because its own noise passes unfiltered into the ring's I0

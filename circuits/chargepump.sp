@@ -52,8 +52,12 @@ xblo dump bm vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 p
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * preset switch to vmid
-xprn vctrl lf_preset vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xprp vctrl presetb vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The preset charges C1 through R1 from power-on, and the V-to-I needs vctrl near vmid within a
+* microsecond of en. At W = 2 the switch was about 5 kOhm at mid-rail and vbn took 2.3 us at ss to
+* come within 1%. At W = 32 their junctions leak about 0.1 nA net at 125 C, and release moves
+* vctrl by about 1 mV at tt.
+xprn vctrl lf_preset vmid vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xprp vctrl presetb vmid vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * estimated wire loads
 cwvbn iref vss 10f
