@@ -9,6 +9,7 @@ REFERENCE_HZ = 50e6
 WINDOW = (0.8, 1.2)
 VMID = 1.0
 TEMPERATURES = (-40.0, 125.0)
+COUNT_CYCLES = 64
 
 
 class ModelError(ValueError):
@@ -645,55 +646,99 @@ def over_temperature(oscillator, celsius):
     return table
 
 
-def temperature_ramp(oscillator_by_temperature, pump, filter, n, fref=REFERENCE_HZ, steps=166):
+# Calibration as the logic does it
+
+def window_count(oscillator, band, vctrl, n, fref=REFERENCE_HZ):
+    """fb edges in the logic's 64-cycle count window with the band held at vctrl."""
+    vctrl, n, fref = _count_inputs(oscillator, vctrl, n, fref)
+    cycles = COUNT_CYCLES * oscillator.frequency(band, vctrl) / (n * fref)
+    return math.floor(cycles + 1e-9)
+
+
+def band_search(oscillator, vmid, n, fref=REFERENCE_HZ):
+    """Band that the logic's search keeps with vctrl preset to vmid, and the counts it took.
+
+    A binary search sets each bit of the band index while the count stays at 64 or below. The band
+    found and the one above it are then compared, and the one whose count is nearer 64 is kept. A
+    tie keeps the lower band. The count is the whole number of fb edges in the window, so the band
+    kept need not be the one whose frequency is nearest n fref.
+    """
+    vmid, n, fref = _count_inputs(oscillator, vmid, n, fref)
+    bands = sorted(oscillator.hertz)
+    counts = {}
+
+    def counted(index):
+        if index not in counts:
+            counts[index] = window_count(oscillator, bands[index], vmid, n, fref)
+        return counts[index]
+
+    # Search the bits, then compare the neighbour above
+    found = 0
+    for bit in reversed(range((len(bands) - 1).bit_length())):
+        trial = found + (1 << bit)
+        if trial < len(bands) and counted(trial) <= COUNT_CYCLES:
+            found = trial
+    miss = abs(counted(found) - COUNT_CYCLES)
+    if found + 1 < len(bands) and abs(counted(found + 1) - COUNT_CYCLES) < miss:
+        found += 1
+    return bands[found], {bands[index]: count for index, count in sorted(counts.items())}
+
+
+def calibration_room(oscillator_by_temperature, vmid_by_temperature, shift):
+    """Least room in percent left for the lock point after calibration, over every band at -40 and 125 C.
+
+    Calibration leaves the lock point up to half a band step from vmid, one count of the 64-cycle
+    window further, and the relative frequency shift that fast's fall leaves further still. Each
+    side of vmid is held against the tuning to its window end, with the step to the neighbouring band
+    on that side. An end band takes the ratio to its one neighbour on its open side as well. The lock
+    point can land on either side, so the nearer end sets the figure.
+    """
+    table, vmids = _temperature_tables(oscillator_by_temperature, vmid_by_temperature, "calibration_room")
+    shift = abs(_number("fast-fall shift", shift))
+    rows = []
+    for celsius in TEMPERATURES:
+        oscillator = _oscillator_at(table, celsius)
+        vmid = _vmid_at(vmids, celsius)
+        bands = sorted(oscillator.hertz)
+        for index, band in enumerate(bands):
+            centre = oscillator.frequency(band, vmid)
+            below, above = _step_ratios(oscillator, bands, index, vmid)
+            down = 1 - oscillator.frequency(band, WINDOW[0]) / centre
+            up = oscillator.frequency(band, WINDOW[1]) / centre - 1
+            for side, tuning, half_step in (("below", down, abs(1 - below) / 2), ("above", up, abs(above - 1) / 2)):
+                room = tuning - half_step - 1 / COUNT_CYCLES - shift
+                rows.append({"celsius": celsius, "band": band, "side": side, "vmid_v": vmid,
+                             "tuning_pct": 100 * tuning, "half_step_pct": 100 * half_step, "room_pct": 100 * room})
+
+    worst = min(rows, key=lambda row: row["room_pct"])
+    return {"room_pct": worst["room_pct"], "band": worst["band"], "celsius": worst["celsius"],
+            "side": worst["side"], "vmid_v": worst["vmid_v"], "rows": rows}
+
+
+def temperature_ramp(oscillator_by_temperature, vmid_by_temperature, pump, filter, n, fref=REFERENCE_HZ, steps=166):
     """Calibrate at each end of -40 to 125 C, ramp the die to the other end and back.
 
     oscillator_by_temperature maps a temperature in C to the oscillator there (over_temperature
-    makes it from one oscillator and its drift). Between entries each table point follows a
-    straight line in temperature, and steps sets the points of each leg. Calibration picks the
-    band whose frequency at VMID is nearest n fref. Die temperature moves over milliseconds and
-    the loop settles in about half a microsecond, so the loop is quasi-static: at each temperature
-    vctrl sits where the band runs at n fref. Each case also gives the least phase margin at its
-    two vctrl extremes, where those lie inside the window.
+    makes it from one oscillator and its drift), and vmid_by_temperature the measured vmid. Between
+    entries each table point and vmid follow a straight line in temperature, and steps sets the
+    points of each leg. Calibration is band_search at the start temperature's vmid. Die temperature
+    moves over milliseconds and the loop settles in about half a microsecond, so the loop is
+    quasi-static: at each temperature vctrl sits where the band runs at n fref. Each case also gives
+    the least phase margin at its two vctrl extremes, where those lie inside the window.
     """
-    if not isinstance(oscillator_by_temperature, dict) or len(oscillator_by_temperature) < 2:
-        raise ModelError("temperature_ramp needs oscillators at two or more temperatures")
-    table = {}
-    for celsius, oscillator in oscillator_by_temperature.items():
-        if not isinstance(oscillator, Oscillator):
-            raise ModelError(f"the entry at {celsius} C is not an Oscillator")
-        table[_number("temperature", celsius)] = oscillator
-    temperatures = sorted(table)
+    table, vmids = _temperature_tables(oscillator_by_temperature, vmid_by_temperature, "temperature_ramp")
+    n, fref = _ramp_inputs(pump, filter, n, fref, steps)
     low, high = TEMPERATURES
-    if temperatures[0] > low or temperatures[-1] < high:
-        raise ModelError(f"oscillators cover {temperatures[0]:g} to {temperatures[-1]:g} C, not {low:g} to {high:g} C")
-    first = table[temperatures[0]]
-    if any(oscillator.vctrl != first.vctrl for oscillator in table.values()):
-        raise ModelError("the oscillators over temperature are tabled at different control voltages")
-    bands = sorted(set.intersection(*(set(oscillator.hertz) for oscillator in table.values())))
-    if not bands:
-        raise ModelError("no band has a table at every temperature")
-    if not isinstance(pump, Pump) or not isinstance(filter, Filter):
-        raise ModelError("temperature_ramp needs a Pump and a Filter")
-    n = _number("divide ratio", n, positive=True)
-    fref = _number("reference frequency", fref, positive=True)
-    if int(steps) != steps or steps < 2:
-        raise ModelError(f"steps must be a whole number of two or more, not {steps!r}")
-
-    def oscillator_at(celsius):
-        hertz = {band: tuple(np.interp(celsius, temperatures, [table[t].hertz[band][index] for t in temperatures])
-                             for index in range(3)) for band in bands}
-        return Oscillator(first.vctrl, hertz, first.servo_hz, first.kvdd)
 
     # Calibrate at each end, then ramp across and back
     legs = np.concatenate([np.linspace(0, 1, steps), np.linspace(1, 0, steps)[1:]])
     cases = []
     for start, finish in ((low, high), (high, low)):
-        calibrated = oscillator_at(start)
-        band = min(bands, key=lambda b: abs(calibrated.frequency(b, VMID) - n * fref))
+        vmid = _vmid_at(vmids, start)
+        band, _ = band_search(_oscillator_at(table, start), vmid, n, fref)
         path = []
         for share in legs:
-            oscillator = oscillator_at(start + (finish - start) * share)
+            oscillator = _oscillator_at(table, start + (finish - start) * share)
             path.append((oscillator.solve(band, n * fref), oscillator))
         (smallest, at_smallest), (largest, at_largest) = min(path, key=lambda p: p[0]), max(path, key=lambda p: p[0])
         margin = min(smallest - WINDOW[0], WINDOW[1] - largest)
@@ -701,7 +746,7 @@ def temperature_ramp(oscillator_by_temperature, pump, filter, n, fref=REFERENCE_
         if margin >= 0:
             degrees = min(phase_margin(Loop(oscillator, pump, filter, band, n, fref), volts)[0]
                           for volts, oscillator in ((smallest, at_smallest), (largest, at_largest)))
-        cases.append({"calibrated_c": start, "band": band, "vctrl_calibrated": path[0][0],
+        cases.append({"calibrated_c": start, "vmid_v": vmid, "band": band, "vctrl_calibrated": path[0][0],
                       "vctrl_min": smallest, "vctrl_max": largest, "margin_v": margin,
                       "held": margin >= 0, "pm_min_deg": degrees})
 
@@ -709,7 +754,7 @@ def temperature_ramp(oscillator_by_temperature, pump, filter, n, fref=REFERENCE_
     worst = min(cases, key=lambda case: case["margin_v"])
     low_side = worst["vctrl_min"] - WINDOW[0] <= WINDOW[1] - worst["vctrl_max"]
     extreme = worst["vctrl_min"] if low_side else worst["vctrl_max"]
-    summary = (f"calibrated at {worst['calibrated_c']:g} C in band {worst['band']} "
+    summary = (f"calibrated at {worst['calibrated_c']:g} C (vmid {worst['vmid_v']:.3f} V) in band {worst['band']} "
                f"(vctrl {worst['vctrl_calibrated']:.3f} V), vctrl reaches {extreme:.3f} V")
     return {"held": all(case["held"] for case in cases),
             "vctrl_min": min(case["vctrl_min"] for case in cases),
@@ -717,3 +762,76 @@ def temperature_ramp(oscillator_by_temperature, pump, filter, n, fref=REFERENCE_
             "margin_v": worst["margin_v"],
             "worst_case": summary,
             "cases": cases}
+
+
+def _oscillator_at(table, celsius):
+    """The oscillator at celsius, each table point on a straight line between the tabled temperatures."""
+    temperatures = sorted(table)
+    first = table[temperatures[0]]
+    bands = sorted(set.intersection(*(set(oscillator.hertz) for oscillator in table.values())))
+    hertz = {band: tuple(np.interp(celsius, temperatures, [table[t].hertz[band][index] for t in temperatures])
+                         for index in range(3)) for band in bands}
+    return Oscillator(first.vctrl, hertz, first.servo_hz, first.kvdd)
+
+
+def _step_ratios(oscillator, bands, index, vmid):
+    """f(b - 1) / f(b) and f(b + 1) / f(b) at vmid, an end band mirroring the ratio to its one neighbour."""
+    centre = oscillator.frequency(bands[index], vmid)
+    below = oscillator.frequency(bands[index - 1], vmid) / centre if index > 0 else None
+    above = oscillator.frequency(bands[index + 1], vmid) / centre if index + 1 < len(bands) else None
+    return below or 1 / above, above or 1 / below
+
+
+def _vmid_at(vmids, celsius):
+    temperatures = sorted(vmids)
+    return float(np.interp(celsius, temperatures, [vmids[t] for t in temperatures]))
+
+
+# Input checks of the calibration and the ramp
+
+def _count_inputs(oscillator, vctrl, n, fref):
+    if not isinstance(oscillator, Oscillator):
+        raise ModelError("a count needs an Oscillator")
+    return (_number("vctrl", vctrl), _number("divide ratio", n, positive=True),
+            _number("reference frequency", fref, positive=True))
+
+
+def _temperature_tables(oscillator_by_temperature, vmid_by_temperature, name):
+    """Oscillators and vmid by temperature, each covering -40 to 125 C, with their bands in common."""
+    low, high = TEMPERATURES
+    if not isinstance(oscillator_by_temperature, dict) or len(oscillator_by_temperature) < 2:
+        raise ModelError(f"{name} needs oscillators at two or more temperatures")
+    table = {}
+    for celsius, oscillator in oscillator_by_temperature.items():
+        if not isinstance(oscillator, Oscillator):
+            raise ModelError(f"the entry at {celsius} C is not an Oscillator")
+        table[_number("temperature", celsius)] = oscillator
+    temperatures = sorted(table)
+    if temperatures[0] > low or temperatures[-1] < high:
+        raise ModelError(f"oscillators cover {temperatures[0]:g} to {temperatures[-1]:g} C, not {low:g} to {high:g} C")
+    first = table[temperatures[0]]
+    if any(oscillator.vctrl != first.vctrl for oscillator in table.values()):
+        raise ModelError("the oscillators over temperature are tabled at different control voltages")
+    bands = set.intersection(*(set(oscillator.hertz) for oscillator in table.values()))
+    if len(bands) < 2:
+        raise ModelError(f"{len(bands)} band(s) have a table at every temperature, two or more needed")
+
+    if not isinstance(vmid_by_temperature, dict) or not vmid_by_temperature:
+        raise ModelError(f"{name} needs vmid by temperature")
+    vmids = {_number("vmid temperature", celsius): _number(f"vmid at {celsius} C", volts, positive=True)
+             for celsius, volts in vmid_by_temperature.items()}
+    if min(vmids) > low or max(vmids) < high:
+        raise ModelError(f"vmid covers {min(vmids):g} to {max(vmids):g} C, not {low:g} to {high:g} C")
+    return table, vmids
+
+
+def _ramp_inputs(pump, filter, n, fref, steps):
+    if not isinstance(pump, Pump) or not isinstance(filter, Filter):
+        raise ModelError("temperature_ramp needs a Pump and a Filter")
+    try:
+        whole = int(steps) == steps and steps >= 2
+    except (TypeError, ValueError):
+        whole = False
+    if not whole:
+        raise ModelError(f"steps must be a whole number of two or more, not {steps!r}")
+    return _number("divide ratio", n, positive=True), _number("reference frequency", fref, positive=True)

@@ -6,7 +6,9 @@ import string
 import numpy as np
 import pytest
 
-from ketzo import held, jitter, model, spice
+from ketzo import held, jitter, measure, model, spice
+from ketzo.benches import model as bench
+from ketzo.benches.bias import held_cells
 from ketzo.model import Filter, Loop, ModelError, Oscillator, Pump, State
 
 POINTS = (0.8, 1.0, 1.2)
@@ -222,25 +224,193 @@ def test_step_first_cut_crosses_zero():
     assert abs(errors[-1]) < 5e-12
 
 
+# Calibration as the logic does it
+
+def at_vmid(centres):
+    """Bands of slope 0.75 per V about 1.0 V with the given frequencies there."""
+    return Oscillator(POINTS, {band: tuple(hertz * (1 + 0.75 * (v - 1.0)) for v in POINTS)
+                               for band, hertz in centres.items()}, math.inf, 0.0)
+
+
+def spread(centres):
+    """Eight bands, 1.1 apart, around the given ones."""
+    table = {band: 800e6 * 1.1 ** (band - 3) for band in range(8)}
+    return table | centres
+
+
+def test_count_is_whole_edges():
+    # 64 x 812.4 / 800 = 64.99 edges, of which 64 are whole
+    assert model.window_count(at_vmid({4: 812.4e6}), 4, 1.0, 16) == 64
+    assert model.window_count(at_vmid({4: 800e6}), 4, 1.0, 16) == 64
+    assert model.window_count(at_vmid({4: 799e6}), 4, 1.0, 16) == 63
+
+
+def test_search_keeps_the_nearer_count_not_the_nearer_frequency():
+    # Band 3 is 12 MHz below 800 MHz and band 4 12.4 MHz above, but they count 63 and 64
+    oscillator = at_vmid(spread({3: 788e6, 4: 812.4e6}))
+    band, counts = model.band_search(oscillator, 1.0, 16)
+    nearest = min(oscillator.hertz, key=lambda b: abs(oscillator.frequency(b, 1.0) - 800e6))
+    print(f"search kept band {band} with counts {counts}, nearest frequency band {nearest}")
+    assert nearest == 3
+    assert band == 4
+    assert counts[4] == 64 and model.window_count(oscillator, 3, 1.0, 16) == 63
+
+
+def test_search_keeps_the_lower_band_when_nearer():
+    # 797 MHz counts 63 and 830 MHz counts 66
+    band, counts = model.band_search(at_vmid(spread({3: 797e6, 4: 830e6})), 1.0, 16)
+    assert band == 3
+    assert counts[3] == 63 and counts[4] == 66
+
+
+def test_search_tie_keeps_the_lower_band():
+    # 790 MHz counts 63 and 815 MHz counts 65, one from 64 each
+    band, counts = model.band_search(at_vmid(spread({3: 790e6, 4: 815e6})), 1.0, 16)
+    assert (counts[3], counts[4]) == (63, 65)
+    assert band == 3
+
+
+def test_search_path_measures_the_neighbour():
+    # Band 4 counts 65 and band 3 62: the search runs 4, 2, 3 and keeps 4 only because it then
+    # compares 3 with 4
+    band, counts = model.band_search(at_vmid(spread({3: 780e6, 4: 815e6})), 1.0, 16)
+    assert sorted(counts) == [2, 3, 4]
+    assert band == 4
+    # One band up: the search runs 4, 6, 5 and compares 4 (62) with 5 (65)
+    band, counts = model.band_search(at_vmid(spread({4: 780e6, 5: 815e6})), 1.0, 16)
+    assert sorted(counts) == [4, 5, 6]
+    assert band == 5
+
+
+def test_search_counts_at_vmid():
+    # At 1.1 V band 2 runs at 781.8 MHz (62 counts) and band 3 at 860 MHz (68), so band 2 is kept
+    oscillator = Oscillator(POINTS, straight(600e6, bands=range(8)), math.inf, 0.0)
+    assert model.band_search(oscillator, 1.0, 16)[0] == 3
+    assert model.band_search(oscillator, 1.1, 16)[0] == 2
+
+
+# Calibration room
+
+def flat_table(table=None):
+    table = table or straight(600e6, bands=range(8))
+    oscillator = Oscillator(POINTS, table, math.inf, 0.0)
+    return {-40.0: oscillator, 125.0: oscillator}
+
+
+def test_room_by_hand():
+    # At 125 C vmid is 1.08 V, where a band runs at 1.06 of its 1.0 V frequency and 1.15 at 1.2 V.
+    # Above: 1.15 / 1.06 - 1 = 8.4906 %, less half of 10 %, 1.5625 % and 0.2 % leaves 1.7281 %.
+    # At -40 C below 0.9 V: 1 - 0.85 / 0.925 = 8.1081 %, less 4.5455 %, 1.5625 % and 0.2 % is 1.8002 %.
+    room = model.calibration_room(flat_table(), {-40: 0.9, 125: 1.08}, 0.002)
+    print(f"room {room['room_pct']:.4f} % at {room['celsius']:g} C {room['side']} vmid")
+    assert room["room_pct"] == pytest.approx(1.7281, abs=1e-3)
+    assert (room["celsius"], room["side"]) == (125.0, "above")
+    cold = min((row for row in room["rows"] if row["celsius"] == -40), key=lambda row: row["room_pct"])
+    assert cold["room_pct"] == pytest.approx(1.8002, abs=1e-3)
+    assert cold["side"] == "below"
+
+
+def test_room_cold_end_worst():
+    # vmid 0.88 V at -40 C: 1 - 0.85 / 0.91 = 6.5934 %, so 6.5934 - 4.5455 - 1.5625 - 0.2 = 0.2855 %
+    room = model.calibration_room(flat_table(), {-40: 0.88, 125: 1.06}, -0.002)
+    assert room["room_pct"] == pytest.approx(0.2855, abs=1e-3)
+    assert (room["celsius"], room["side"]) == (-40.0, "below")
+
+
+def test_room_names_the_band():
+    # Band 6 tunes at half the slope. At -40 C (0.9 V) it runs at 0.95 of its 1.0 V frequency and
+    # 0.9 at 0.8 V, and band 5 at 0.925 / (1.1 x 0.95) of it, so the room below is
+    # 5.2632 - 5.7416 - 1.5625 - 0.2 = -2.2410 %.
+    table = straight(600e6, bands=range(8))
+    table[6] = tuple(800e6 * 1.1 ** 3 * (1 + 0.5 * (v - 1.0)) for v in POINTS)
+    room = model.calibration_room(flat_table(table), {-40: 0.9, 125: 1.08}, 0.002)
+    assert room["room_pct"] == pytest.approx(-2.2410, abs=1e-3)
+    assert (room["band"], room["celsius"], room["side"]) == (6, -40.0, "below")
+
+
+def test_room_vmid_outside_the_window():
+    room = model.calibration_room(flat_table(), {-40: 0.9, 125: 1.25}, 0.0)
+    assert room["room_pct"] < -5
+    assert (room["celsius"], room["side"]) == (125.0, "above")
+
+
+@pytest.mark.parametrize("vmids, shift", [({-40: 0.9}, 0.0), ({-40: 0.9, 27: 1.0}, 0.0), ({}, 0.0), (None, 0.0),
+                                          ({-40: 0.9, 125: "high"}, 0.0), ({-40: 0.9, 125: float("nan")}, 0.0),
+                                          ({-40: 0.9, 125: 1.1}, "small"), ({-40: 0.9, 125: 1.1}, None)])
+def test_room_garbled(vmids, shift):
+    with pytest.raises(ModelError):
+        model.calibration_room(flat_table(), vmids, shift)
+
+
+def test_room_needs_two_bands_and_both_ends():
+    with pytest.raises(ModelError):
+        model.calibration_room(flat_table(straight(600e6)), {-40: 0.9, 125: 1.1}, 0.0)
+    oscillator = Oscillator(POINTS, straight(600e6, bands=range(8)), math.inf, 0.0)
+    with pytest.raises(ModelError):
+        model.calibration_room({27: oscillator, 125: oscillator}, {-40: 0.9, 125: 1.1}, 0.0)
+
+
+@pytest.mark.parametrize("arguments", [("band table", 1.0, 16), (None, 1.0, 16)])
+def test_search_garbled(arguments):
+    with pytest.raises(ModelError):
+        model.band_search(*arguments)
+
+
+def test_search_garbled_numbers():
+    oscillator = Oscillator(POINTS, straight(600e6, bands=range(8)), math.inf, 0.0)
+    for vmid, n in (("mid", 16), (1.0, 0), (1.0, "sixteen"), (float("nan"), 16)):
+        with pytest.raises(ModelError):
+            model.band_search(oscillator, vmid, n)
+
+
 # Temperature ramp
+
+FLAT_VMID = {-40: 1.0, 125: 1.0}
+
 
 def test_temperature_ramp_held():
     # At -40 C band 3 sits at 776 MHz, so 800 MHz needs 1 + (800 / 776 - 1) / 0.75 = 1.0412 V, and
-    # at 125 C 0.9365 V. Calibrated at 125 C band 2 (763.6 MHz) is nearer than band 3 (840 MHz),
-    # and at -40 C it runs at 705.5 MHz at VMID, so vctrl reaches 1 + (800 / 705.45 - 1) / 0.75 = 1.1787 V.
+    # at 125 C 0.9365 V. Calibrated at 125 C band 2 (763.6 MHz, 61 counts) ties with band 3 (840 MHz,
+    # 67 counts), so band 2 is kept, and at -40 C it runs at 705.5 MHz at 1.0 V, so vctrl reaches
+    # 1 + (800 / 705.45 - 1) / 0.75 = 1.1787 V.
     table = model.over_temperature(oscillator(600e6, drift={-40: -0.03, 125: 0.05}, bands=range(8)), 27)
-    result = model.temperature_ramp(table, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12), 16)
+    result = model.temperature_ramp(table, FLAT_VMID, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12), 16)
     print(result["worst_case"])
     assert result["held"]
     assert result["vctrl_min"] == pytest.approx(0.93651, abs=1e-4)
     assert result["vctrl_max"] == pytest.approx(1.17869, abs=1e-4)
-    assert "125 C in band 2" in result["worst_case"]
+    hot = result["cases"][1]
+    assert (hot["calibrated_c"], hot["band"]) == (125.0, 2)
+    assert "125 C" in result["worst_case"] and "band 2" in result["worst_case"]
     assert all(60 < case["pm_min_deg"] < 72.25 for case in result["cases"])
+
+
+def test_temperature_ramp_calibrates_at_the_measured_vmid():
+    # Hot, vmid is 1.1 V: band 2 counts 62 and band 3 68, so band 2 is kept and the lock point is
+    # 1 + (800 / 727.27 - 1) / 0.75 = 1.1333 V. At 1.0 V band 3 would run at 800 MHz exactly.
+    table = flat_table()
+    pump, filt = Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12)
+    result = model.temperature_ramp(table, {-40: 1.0, 125: 1.1}, pump, filt, 16)
+    cold, hot = result["cases"]
+    assert (cold["band"], hot["band"]) == (3, 2)
+    assert hot["vmid_v"] == pytest.approx(1.1)
+    assert result["vctrl_max"] == pytest.approx(1.13333, abs=1e-4)
+    assert result["vctrl_min"] == pytest.approx(1.0, abs=1e-4)
+    assert "vmid 1.100 V" in result["worst_case"]
+    assert model.temperature_ramp(table, FLAT_VMID, pump, filt, 16)["vctrl_max"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_temperature_ramp_interpolates_vmid():
+    # 125 C lies 98 / 123 of the way from 27 to 150 C, so vmid is 1.0956 V there
+    result = model.temperature_ramp(flat_table(), {-40: 1.0, 27: 1.0, 150: 1.12}, Pump(20e-6, 20e-6),
+                                    Filter(17e3, 30e-12, 0.75e-12), 16)
+    assert result["cases"][1]["vmid_v"] == pytest.approx(1.0 + 0.12 * 98 / 123, abs=1e-6)
+    assert result["cases"][1]["band"] == 2
 
 
 def test_temperature_ramp_lost():
     table = model.over_temperature(oscillator(600e6, drift={-40: -0.06, 125: 0.05}, bands=range(8)), 27)
-    result = model.temperature_ramp(table, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12), 16)
+    result = model.temperature_ramp(table, FLAT_VMID, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12), 16)
     assert not result["held"]
     assert result["vctrl_max"] > 1.2
 
@@ -248,15 +418,78 @@ def test_temperature_ramp_lost():
 def test_temperature_ramp_passes_the_corner_temperature():
     # Both ends are 2% slow, so the fastest point is the corner's own 27 C in the middle of the ramp
     table = model.over_temperature(oscillator(600e6, drift={-40: -0.02, 125: -0.02}, bands=range(8)), 27)
-    result = model.temperature_ramp(table, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12), 16, steps=166)
+    result = model.temperature_ramp(table, FLAT_VMID, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12), 16,
+                                    steps=166)
     assert result["vctrl_min"] == pytest.approx(1.0, abs=1e-3)
     assert result["vctrl_max"] == pytest.approx(1 + (1 / 0.98 - 1) / 0.75, abs=1e-4)
 
 
 def test_temperature_ramp_needs_both_ends():
     with pytest.raises(ModelError):
-        model.temperature_ramp({27: oscillator(), 125: oscillator()}, Pump(20e-6, 20e-6),
-                               Filter(17e3, 30e-12, 0.75e-12), 16)
+        model.temperature_ramp({27: oscillator(bands=range(8)), 125: oscillator(bands=range(8))}, FLAT_VMID,
+                               Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12), 16)
+
+
+@pytest.mark.parametrize("vmids, steps", [(None, 166), ({125: 1.0}, 166), ({-40: 1.0, 125: "mid"}, 166),
+                                          (FLAT_VMID, 1), (FLAT_VMID, "many")])
+def test_temperature_ramp_garbled(vmids, steps):
+    with pytest.raises(ModelError):
+        model.temperature_ramp(flat_table(), vmids, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12), 16,
+                               steps=steps)
+
+
+# Window centre deck and the fast-fall shift
+
+def settling_tail(tau, stop=bench.WINDOW_STOP, change=-0.01):
+    time = np.concatenate([np.linspace(0, bench.FAST_FALL, 50), np.linspace(bench.FAST_FALL + 1e-10, stop, 4000)])
+    after = np.clip(time - bench.FAST_FALL, 0, None)
+    return time, -400e-6 * (1 + change * (1 - np.exp(-after / tau)))
+
+
+@pytest.mark.parametrize("change", [-0.01, 0.004])
+def test_fast_shift_known(change):
+    # 40 us settles to exp(-10) of the change by the end, so the shift is the change itself
+    time, tail = settling_tail(40e-6, change=change)
+    shift = bench.fast_shift(time, tail, "known")
+    print(f"shift {shift * 100:+.5f} % for {change * 100:+g} %")
+    assert shift == pytest.approx(change, abs=2e-6)
+
+
+def test_fast_shift_stopped_short():
+    time, tail = settling_tail(40e-6, stop=300e-6)
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        bench.fast_shift(time, tail, "short")
+
+
+def test_fast_shift_still_moving():
+    time, tail = settling_tail(300e-6)
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        bench.fast_shift(time, tail, "slow")
+
+
+def test_fast_shift_missing_or_dead():
+    time, tail = settling_tail(40e-6)
+    with pytest.raises(measure.MeasureError):
+        bench.fast_shift(time, None, "missing")
+    with pytest.raises(measure.MeasureError):
+        bench.fast_shift(time, 0 * tail, "dead")
+
+
+def test_mean_over_a_ramp():
+    time = np.linspace(0, 10, 11)
+    assert bench.mean_over(time, 2 * time, 2.5, 7.5, "ramp") == pytest.approx(10.0)
+    with pytest.raises(measure.MeasureError):
+        bench.mean_over(time, time, 5, 12, "outside")
+
+
+def test_window_deck_is_held_and_bounded():
+    settings = {"header": "h.spice", "netlist": "n.spice", "vdd": "1.71", "temp": "125", "fastfall": "2e-06",
+                "fastedge": "2.0001e-06", "points": 20000, "step": "1n", "stop": "0.000402", "maxstep": "2e-07",
+                "wave": "w.data", "band0": "1.71", "band1": "0", "band2": "1.71"}
+    text = string.Template((spice.ROOT / "benches" / "window.sp").read_text()).substitute(settings)
+    held_cells(text, "window")
+    control = text.lower().split(".control")[1]
+    assert control.index("stop after 20000") < control.index("tran ")
 
 
 # Garbled input

@@ -12,6 +12,7 @@ import time
 import numpy as np
 
 from . import command, vco
+from .bias import held_cells
 from .loop import Bench
 from .. import held, lock, measure, model, spice
 
@@ -58,6 +59,19 @@ RING_SETTLE = 30e-9
 EARLY_TOLERANCE = 1e-4
 PRESET_TOLERANCE = 1e-3
 EDGE = 50e-12
+
+# window centre and the shift after fast falls
+# The deck starts from its operating point, so 2 us of fast high is already settled. The filtered
+# lines settle with time constants near 40 us at ss, so the run goes on 400 us past the fall.
+FAST_FALL = 2e-6
+WINDOW_STOP = 402e-6
+WINDOW_MAX_STEP = 0.2e-6
+WINDOW_POINTS = 20000
+WINDOW_SPAN = 1e-6
+# The tail's mean over the last 20 us must sit within this of the mean over the 20 us before.
+FINAL_SPAN = 20e-6
+SETTLED = 1e-4
+PRESET_MISS = 1e-3
 
 
 class Clock:
@@ -170,6 +184,74 @@ def supply_and_drift(folder, band, vctrl, vdd, temp):
     for end, change in drift.items():
         print(f"drift: {change * 100:+.2f} % from {temp:g} C to {end:g} C", flush=True)
     return kvdd, drift
+
+
+def window_centre(folder, band, vdd, celsius):
+    """vmid with fast high and vctrl preset onto it, and the relative change of a ring tail's current
+    from just before fast falls to the end of the run, at one temperature.
+    """
+    name = f"window_{'m' if celsius < 0 else ''}{abs(celsius):g}c"
+    wave = folder / f"{name}.data"
+    settings = {"header": spice.header(), "netlist": spice.netlist(), "vdd": f"{vdd:g}", "temp": f"{celsius:g}",
+                "fastfall": f"{FAST_FALL:.6g}", "fastedge": f"{FAST_FALL + 100e-12:.9g}", "points": WINDOW_POINTS,
+                "step": "1n", "stop": f"{WINDOW_STOP:.6g}", "maxstep": f"{WINDOW_MAX_STEP:.6g}", "wave": wave.name}
+    settings |= codes(band, vdd)
+    text = template("window.sp", settings)
+    held_cells(text, name)
+    if wave.exists():
+        wave.unlink()
+    log = spice.run(text, folder, name, minutes=20)
+    if "@done" not in log:
+        raise spice.SimulationError(f"{name}: the deck stopped before writing its wave")
+
+    # read the preset
+    found = spice.measures(log)
+    missing = [key for key in ("window_vmid", "window_vctrl", "window_tail") if key not in found]
+    if missing:
+        raise measure.MeasureError(f"{name} printed no {', '.join(missing)}")
+    vmid = found["window_vmid"]
+    if abs(found["window_vctrl"] - vmid) > PRESET_MISS:
+        raise measure.MeasureError(f"{name}: vctrl {found['window_vctrl']:.4f} V did not reach vmid {vmid:.4f} V")
+
+    # take the tail before the fall and at the end
+    data = measure.read_wrdata(wave)
+    shift = fast_shift(data["time"], data.get("i(vtail)"), name)
+    print(f"window at {celsius:g} C: vmid {vmid:.4f} V, tail {found['window_tail'] * 1e6:.2f} uA, "
+          f"{shift * 100:+.4f} % after fast falls", flush=True)
+    return vmid, shift
+
+
+def fast_shift(time, tail, name):
+    """Relative change of the tail current from the span before FAST_FALL to the end of the run.
+
+    Raises when the run stopped short of WINDOW_STOP or the current is still moving at the end.
+    """
+    if tail is None:
+        raise measure.MeasureError(f"{name} wrote no i(vtail)")
+    time, tail = np.asarray(time, dtype=float), np.abs(np.asarray(tail, dtype=float))
+    if time.size < 2 or time[-1] < WINDOW_STOP * (1 - 1e-6):
+        end = time[-1] if time.size else 0.0
+        raise measure.MeasureError(f"{name}: the transient stopped at {end * 1e6:.2f} us of "
+                                   f"{WINDOW_STOP * 1e6:g} us after {time.size} points")
+    before = mean_over(time, tail, FAST_FALL - WINDOW_SPAN, FAST_FALL, name)
+    final = mean_over(time, tail, time[-1] - FINAL_SPAN, time[-1], name)
+    earlier = mean_over(time, tail, time[-1] - 2 * FINAL_SPAN, time[-1] - FINAL_SPAN, name)
+    if not before > 0:
+        raise measure.MeasureError(f"{name}: the tail carries {before:g} A before fast falls")
+    if abs(final - earlier) > SETTLED * before:
+        raise measure.MeasureError(f"{name}: the tail still moves {(final - earlier) / before * 100:+.4f} % "
+                                   f"over the last {FINAL_SPAN * 1e6:g} us")
+    return final / before - 1
+
+
+def mean_over(time, values, start, stop, name):
+    """Time average of values from start to stop, on the trapezoids of the run's own points."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    if grid[0] < time[0] or grid[-1] > time[-1] or not stop > start:
+        raise measure.MeasureError(f"{name}: {start * 1e6:g} to {stop * 1e6:g} us lies outside the run")
+    level = np.interp(grid, time, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))
 
 
 # Settling run on the fitted oscillator and divider
@@ -327,14 +409,38 @@ def transistor_run(bench, start, clock, vdd, band, settled, gain, hertz, early=N
 
 # Figures
 
-def model_figures(oscillator, pump, filt, band, vlock, temp):
+def model_figures(oscillator, pump, filt, band, vlock, temp, windows):
+    """Margin, supply jitter, and the ramp and calibration room on the measured vmid and fast-fall shift.
+
+    windows maps each temperature of window_centre to its (vmid, shift).
+    """
     degrees, worst_band, worst_vctrl = model.margin_sweep(oscillator, pump, filt)
     loop = model.Loop(oscillator, pump, filt, band, RATIO)
     jitter = model.supply_jitter(loop, vlock)
-    ramp = model.temperature_ramp(model.over_temperature(oscillator, temp), pump, filt, RATIO)
-    print(f"model: least margin in band {worst_band} at {worst_vctrl:g} V; ramp {ramp['worst_case']}", flush=True)
+    print(f"model: least margin in band {worst_band} at {worst_vctrl:g} V", flush=True)
+
+    # calibrate on the measured vmid, with the largest shift
+    table = model.over_temperature(oscillator, temp)
+    vmids = {celsius: vmid for celsius, (vmid, _) in windows.items()}
+    shift = max((shift for _, shift in windows.values()), key=abs)
+    ramp = model.temperature_ramp(table, vmids, pump, filt, RATIO)
+    room = model.calibration_room(table, vmids, shift)
+    print(f"model: ramp {ramp['worst_case']}", flush=True)
+    for celsius in model.TEMPERATURES:
+        row = min((row for row in room["rows"] if row["celsius"] == celsius), key=lambda row: row["room_pct"])
+        print(f"calibration room at {celsius:g} C: band {row['band']} {row['side']} vmid {row['vmid_v']:.4f} V, "
+              f"tuning {row['tuning_pct']:.2f} %, half step {row['half_step_pct']:.2f} %, one count "
+              f"{100 / model.COUNT_CYCLES:.2f} %, shift {abs(shift) * 100:.3f} %, room {row['room_pct']:.2f} %", flush=True)
+    print(f"model: least calibration room {room['room_pct']:.2f} % in band {room['band']} at {room['celsius']:g} C, "
+          f"{room['side']} vmid", flush=True)
+
+    low, high = model.TEMPERATURES
     return {"pm_min_deg": degrees, "dj_pp_ps": jitter * 1e12, "temp_ramp_held": int(ramp["held"]),
-            "temp_ramp_vctrl_min": ramp["vctrl_min"], "temp_ramp_vctrl_max": ramp["vctrl_max"]}
+            "temp_ramp_vctrl_min": ramp["vctrl_min"], "temp_ramp_vctrl_max": ramp["vctrl_max"],
+            "cal_room_pct": room["room_pct"], "cal_room_band": room["band"], "cal_room_temp_c": room["celsius"],
+            "vmid_cold_v": vmids[low], "vmid_v": vmids[temp], "vmid_hot_v": vmids[high],
+            "fast_shift_cold_pct": 100 * windows[low][1], "fast_shift_pct": 100 * windows[temp][1],
+            "fast_shift_hot_pct": 100 * windows[high][1], "fast_shift_used_pct": 100 * abs(shift)}
 
 
 def jitter_figures(loop, vlock, folder):
@@ -419,11 +525,16 @@ def main(argv=None):
         band = min(table, key=lambda key: abs(math.log(table[key][1] / TARGET_HZ)))
         others = []
 
-    # the servo, the pump and the filter, beside the rest of the band's points
+    # the servo, the pump and the filter, beside the rest of the band's points and the window decks
+    temperatures = [] if args.loop else sorted({temp, *model.TEMPERATURES})
     tasks = [lambda volts=volts: oscillator_point(folder, band, volts, vdd, temp) for volts in others]
     tasks += [lambda: servo_pole(folder, band, model.VMID, vdd, temp), lambda: pump_currents(folder, vdd),
               lambda: filter_values(folder)]
-    *points, servo, pump, filt = clock("servo, pump and filter", spice.each, lambda task: task(), tasks)
+    tasks += [lambda celsius=celsius: window_centre(folder, band, vdd, celsius) for celsius in temperatures]
+    label = "servo, pump, filter and window" if temperatures else "servo, pump and filter"
+    results = clock(label, spice.each, lambda task: task(), tasks)
+    points, (servo, pump, filt) = results[:len(others)], results[len(others):len(others) + 3]
+    windows = dict(zip(temperatures, results[len(others) + 3:]))
     if args.loop:
         found = dict(zip(others, points))
         table = {band: tuple(centres[band] if volts == model.VMID else found[volts] for volts in POINTS)}
@@ -452,7 +563,7 @@ def main(argv=None):
         (kvdd, drift), noise, settled, early = clock("supply, drift, noise and lock point", spice.each,
                                                      lambda task: task(), tasks, workers=len(tasks))
         oscillator = model.Oscillator(POINTS, table, servo, kvdd, drift)
-        figures |= model_figures(oscillator, pump, filt, band, vlock, temp) | noise
+        figures |= model_figures(oscillator, pump, filt, band, vlock, temp, windows) | noise
         figures["kvdd_mhz_per_v"] = kvdd / 1e6
         _, settling_pct = settling_comparison(model.Loop(oscillator, pump, filt, band, RATIO), settled)
         figures["settle_model_error_pct"] = settling_pct

@@ -21,6 +21,8 @@ Phase error is t_fb - t_ref in seconds, positive when fb is late, as `ketzo.meas
 
 The model bench (ketzo/benches/model.py) fills these at the run's corner. It runs the oscillator deck at each band and table point, fits the servo pole from a vctrl step, reads the pump currents at 1.0 V, fits R1, C1 and C2 to the admittance of the loopfilter cell, and takes kvdd and the drift at the lock point. Beside the supply and drift runs and the jitter estimate it makes the loop bench's settling run, whose errors over cycles 2 to 100 it holds against the model's step response (settle_model_error_pct), and the loop bench's first 60 ns transistor run at the lock voltage, which times the whole transistor loop's ring there (lock_point_offset_ppm, positive when the ring runs fast); the loop bench copies both from the build's deck store (README, Decks that several benches share). Each class checks its input and raises `ModelError` on a value that is missing, not a number, out of range, a band without a table, or a curve that does not rise over the table.
 
+Beside the servo, pump and filter runs, the model bench runs benches/window.sp at the corner's temperature and at -40 and 125 C. The deck holds the ring's five cells in one switched state by construction and solves the operating point of bias_ref and ring_bias with fast high, moving vctrl onto vmid in two passes as the preset does. That vmid is the one the band search calibrates at. The deck then lets fast fall at 2 us and runs 400 us more, bounded by `stop after 20000`, and the bench fails unless the run reaches its stop time and the tail current has stopped moving (its mean over the last 20 us within 0.01% of the 20 us before).
+
 ## Loop gain
 
 Each band's frequency is the quadratic through its three points, so the tuning gain Kvco(vctrl) follows the measured curve. The filter impedance from the pump to vctrl is
@@ -63,29 +65,60 @@ The band's curve is scaled so that it passes through n fref (1 + offset) at the 
 
 For small steps the edge-by-edge run agrees with the sampled linear loop to better than 0.01 ps in 10 ps (`test_step_matches_linear_loop`). For large steps it carries what the linear model leaves out: the curvature of the tuning curve, unequal UP and DN currents, and a frequency that moves while a pulse is still on.
 
+## Calibration
+
+The logic's band search presets vctrl to vmid and counts fb edges over a 64-cycle reference window in each band it tries. `window_count` gives that count as the whole number of fb periods in 64 reference periods at the band's frequency at vmid, floor(64 f / (N fref)). `band_search` then follows the logic. A binary search sets each bit of the band from the top while the count stays at 64 or below, and the band found is compared with the one above it. The band whose count is nearer 64 is kept, and a tie keeps the lower band. Because the count is a whole number, the band kept can differ from the one whose frequency is nearest N fref. With band 3 at 788 MHz and band 4 at 812.4 MHz, for example, band 3 is nearer 800 MHz in frequency, but the counts are 63 and 64, so band 4 is kept.
+
+## Calibration room
+
+After calibration the lock point can lie above or below vmid by half a band step, and a count that is off by one in 64 moves it by a further 1.5625% of frequency. When fast falls, the filtered lines (vbs, vlow, vmid and bias_ref's output filter) leave their bypasses and settle to slightly different levels, which shifts the frequency at a fixed vctrl again. Every one of these must fit within the tuning from vmid to the window end on that side, or the lock point lands outside 0.8 to 1.2 V. `calibration_room` returns the least room in percent of the frequency at vmid:
+
+    room = tuning from vmid to the window end - half the step to the neighbouring band - 100 / 64 - |fast-fall shift|
+
+| Term | How it is taken |
+|---|---|
+| tuning | f(band, 1.2 V) / f(band, vmid) - 1 above vmid, 1 - f(band, 0.8 V) / f(band, vmid) below |
+| half step | half of \|f(neighbour, vmid) / f(band, vmid) - 1\| for the neighbouring band on the same side. An end band mirrors the ratio to its one neighbour |
+| one count | 100 / 64 = 1.5625% |
+| fast-fall shift | the largest relative change of a ring tail's current from just before fast falls to the end of the window deck, over the temperatures run |
+
+The room is taken for every band on both sides of vmid at -40 C and at 125 C, each with the vmid measured there, and the least of them is the cal_room row (`model.cal_room_pct`, at least 0). The side with less tuning, usually the window end nearer vmid, sets it. The tail current stands in for the frequency, which grows more slowly than the tail current, so the shift is an upper bound. Note that vlow moves too when fast falls, which changes the swing and so the frequency, and the figure leaves that out. At 125 C the shift is set mostly by leakage onto bias_ref's filtered gate line (doc/failures/bias-ref-filter-off-leakage.md). The oscillator at each end is the corner's table scaled by the drift, so the tuning in percent at the ends is the corner's own. Only vmid and the shift change with temperature.
+
+The bench prints each of these:
+
+| Figure | Meaning |
+|---|---|
+| cal_room_pct | least room over every band, side and temperature end (%) |
+| cal_room_band, cal_room_temp_c | band and temperature that set it |
+| vmid_cold_v, vmid_v, vmid_hot_v | vmid at -40 C, at the corner's temperature and at 125 C |
+| fast_shift_cold_pct, fast_shift_pct, fast_shift_hot_pct | tail shift after fast falls at the same three temperatures (%) |
+| fast_shift_used_pct | the largest of them in size, used in the room |
+
 ## Temperature ramp
 
-`temperature_ramp` calibrates the loop at -40 C and at 125 C in turn, then moves the die to the other end and back. Calibration picks the band whose frequency at vctrl = 1.0 V is nearest n fref, as the logic's band search does. Die temperature moves over milliseconds and the loop settles in about half a microsecond, so the loop is taken as quasi-static. At each temperature vctrl sits where the band runs at n fref. Lock is held when that voltage stays inside 0.8 to 1.2 V over the whole ramp.
+`temperature_ramp` calibrates the loop at -40 C and at 125 C in turn, then moves the die to the other end and back. Calibration is `band_search` at the vmid of the start temperature, taken on a straight line between the temperatures at which vmid was measured. Die temperature moves over milliseconds and the loop settles in about half a microsecond, so the loop is taken as quasi-static. At each temperature vctrl sits where the band runs at n fref. Lock is held when that voltage stays inside 0.8 to 1.2 V over the whole ramp.
 
-You give it a table of oscillators by temperature. `over_temperature(oscillator, celsius)` makes one from the corner's oscillator and its drift table, scaling every band by the drift at each end. Between entries each table point follows a straight line in temperature, so a corner at 27 C with both ends slow still sees its fastest point in the middle of the ramp. At ss and ff the corner itself sits at one end of the range, and the table holds the corner and the far end.
+You give it a table of oscillators by temperature and a table of vmid by temperature. `over_temperature(oscillator, celsius)` makes the first from the corner's oscillator and its drift table, scaling every band by the drift at each end. Between entries each table point follows a straight line in temperature, so a corner at 27 C with both ends slow still sees its fastest point in the middle of the ramp. At ss and ff the corner itself sits at one end of the range, and the table holds the corner and the far end.
 
 | Key | Meaning |
 |---|---|
 | held | true when vctrl stays inside the window in both cases |
 | vctrl_min, vctrl_max | extremes of vctrl over both cases |
 | margin_v | least distance from vctrl to a window edge, negative when outside |
-| worst_case | the case nearest a window edge, with its band and the voltage reached |
-| cases | each calibration with its band, vctrl extremes and least phase margin at them |
+| worst_case | the case nearest a window edge, with its vmid, band and the voltage reached |
+| cases | each calibration with its vmid, band, vctrl extremes and least phase margin at them |
 
-The ramp's results at the three corners came from the model bench runs tt2, ss and ff (`signoff sim signoff/ketzo.toml model --corner CORNER -j 1 --out build/dev/model/RUN` on commit 993f80a, model on schematic measurements). Each row is the case nearest a window edge.
+The figures below come from one model bench run at ss (`signoff sim signoff/ketzo.toml model --corner ss -j 1 --out build/wc/model_ss`, commit 557a93d with vmid a 5/9 divider of vdd), model on schematic measurements. The run took 35 of its decks from the build's deck store, made by an earlier run of the same bench and by the vco bench on the same commit. tt and ff have not been run with the measured vmid yet.
 
-| Corner | Drift to the far end(s) | Calibration | vctrl reached | Margin to the window |
-|---|---|---|---|---|
-| tt | -6.16% at -40 C, +0.13% at 125 C | -40 C, band 3 at 1.081 V | 1.081 V | 119 mV |
-| ss | -5.28% at -40 C | -40 C, band 5 at 0.908 V | 0.805 V at 125 C | 5 mV |
-| ff | +3.83% at 125 C | -40 C, band 2 at 1.004 V | 0.963 V at 125 C | 163 mV |
+| Figure | ss |
+|---|---|
+| vmid at -40 C and 125 C | 0.9446 V, 0.9453 V |
+| tail shift after fast falls at -40 C and 125 C | -0.102%, -0.004% |
+| calibration room, least | -1.27%, band 7 below vmid at -40 C |
+| room at 125 C, least | -1.25%, band 7 below vmid |
+| temperature ramp | held, vctrl 0.819 to 1.008 V, calibrated at -40 C in band 7 at 1.008 V |
 
-The ramp holds at every corner, but only by 5 mV at ss. There the drift puts 800 MHz near the middle of bands 4 and 5 at -40 C (765.0 and 834.4 MHz at 1.0 V), so calibration takes band 5 by 0.7 MHz. Warmed to 125 C, band 5 must run at 0.908 of its 1.0 V frequency, and at 0.8 V it runs at 0.905 of it (797.6 against 880.9 MHz). Half a band step and the whole drift from -40 to 125 C must fit inside the fine range below vmid, and at ss they leave 0.3% of frequency. An earlier ss run of the same circuit measured band 5 at 800.2 MHz at 0.8 V and failed the ramp by 0.5 mV (doc/failures/ring-servo-amplifier-headroom.md).
+The ramp holds at ss, but the room does not. vmid sits 0.145 V above the window's bottom end at ss, over which band 7 tunes 4.47% of its frequency, while half the step to band 6 (4.08%), one count (1.56%) and the shift (0.10%) need 5.74%. Bands 4 to 7 are short below vmid in the same way (doc/failures/model-calibration-room-ss.md).
 
 ## Figures with the first-cut values
 
