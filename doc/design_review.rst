@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand arithmetic (R1 to R
 with no simulation (S1 to S4), reviewed after the first loop had landed with block decks at one
 corner each (K1 to K9), and its changes read once more (P1 to P5). The corners stage was
 reviewed with four block runs and hand checks of the model (C1 to C6), and those changes read
-once more (D1 to D4). The table gives each failing
+once more (D1 to D4). The split-tail stage was read again with one power-on deck outside the
+project (E1 to E7, of which E1, E3 and E4 are answered below). The table gives each failing
 case, its severity, the fix that the design carries and the test or run that covers it. Where
 nothing covers a case yet, or the fix falls short, the table says so and the open part is on the
 pending list (signoff/pending). The figures of each row are in the README's results table with
@@ -28,11 +29,13 @@ the run that made them.
        res_high_po of one width, so the loop gain is a ratio of currents and of resistors.
        C1/C2 = 40.
      - The phase_margin row of the model bench, every band at 0.8, 1.0 and 1.2 V at tt, ss and
-       ff, with the pump, filter and oscillator fitted at the corner. It is met at tt and ff
-       and fails at ss (37.8 degrees in band 7 at 1.2 V in the CI run of bf42b29, where the
-       band flattens because the replica servo's amplifier runs out of headroom), so it is
-       pending with three recorded attempts (doc/failures/ring-servo-amplifier-headroom.md). The crossings sweep (make crossings on 6f17c1f, doc/crossings.md) ran the
-       oscillator at four crossings and found it failing at three of them (pending).
+       ff, with the pump, filter and oscillator fitted at the corner. It failed at ss in the CI
+       run of bf42b29 (37.8 degrees in band 7 at 1.2 V, where the replica servo's amplifier ran
+       out of headroom, doc/failures/ring-servo-amplifier-headroom.md). With the wider servo
+       amplifier (C1) it is met at every corner: 62.5, 66.9 and 55.2 degrees at tt, ss and ff
+       in the CI run of ae0da28. The crossings sweep (make crossings on 6f17c1f,
+       doc/crossings.md) ran the oscillator at four crossings and found it failing at three of
+       them (pending), on a ring and bias that have changed since.
    * - R2
      - Linear band steps gave a first step of 1.186 and only 5.5% overlap when Kvco/f was 20%
        low.
@@ -337,3 +340,44 @@ the run that made them.
        holds vctrl through 1 kOhm (doc/failures/jitter-pump-noise-operating-point.md).
      - op_fallbacks_model and op_fallbacks_bias at tt, ss and ff, which count every operating
        point of those decks.
+   * - E1
+     - From power-on, with vctrl on nothing but the pump's preset switch and the filter, vmid
+       stayed near 10 mV, the V-to-I carried no current and vlow sat at vdd at every corner,
+       because vmid's cascode took its gate from vbn and the swing cascode's from vmid. Every
+       deck hid it with guesses on the bias lines or a source on vctrl.
+     - high
+     - vmid is 5/9 of vdd from a res_high_po divider that en switches on, filtered as before,
+       with a second divider at a quarter of the resistance while fast is high. The swing
+       cascode takes its gate from a diode fed by the static mirror, so iref alone biases it.
+       The pump's preset switch went from W = 2 to 32 um, and bias_ref's filtered line is held
+       off through its bypass instead of a device that leaked at 125 C
+       (doc/failures/bias-power-on-start.md, doc/failures/bias-ref-filter-off-leakage.md).
+     - The startup bench at tt, ss and ff (rows startup_settle, fb_first_periods and
+       op_fallbacks_startup, doc/startup.md), from power-on and from vctrl at 0 V with no guess
+       on any bias line: the slowest line, vmid, within 1% in 1.11, 1.44 and 0.82 us in runs of
+       the bench on 557a93d (schematic). At ss devices, 1.71 V and -40 C it takes 2.62 us,
+       which is pending as a crossing (doc/failures/startup-vmid-cold.md).
+   * - E3
+     - vmid rose about 1.2 mV/K while the model calibrated at a fixed 1.0 V, so the temperature
+       ramp could not see a hot calibration with no room above the lock point.
+     - medium
+     - vmid is a resistor ratio of vdd and moves by 1.7, 0.6 and 12.1 mV from -40 to 125 C at
+       tt, ss and ff (bias bench, schematic). It follows vdd at 0.56 V/V, 0.945 V at 1.71 V. The
+       model calibrates as the logic does, at the vmid that its own bench measures at the
+       corner and at both ends of the range, with whole counts over the 64-cycle window, and
+       the shift that fast's fall leaves is measured on transistors (benches/window.sp).
+     - The cal_room row of the model bench and temperature_ramp on the measured vmid
+       (doc/loop_model.md). cal_room fails at ss, -1.27% in a model bench run on 557a93d
+       (schematic and model), because the fine range at ss is about 1.10 over the window
+       (pending, doc/failures/model-calibration-room-ss.md). The ramp held in that run.
+       vmid_temp_range_mv and swing_temp_range_mv are printed by the bias bench. The swing still
+       spans 0.47 to 0.95 V at tt and is open at the hot, low-supply crossing.
+   * - E4
+     - The divider's reset needed a clock edge that en low had stopped, so the counter was not
+       held at 000 and the first fb period after en could miss N.
+     - minor
+     - The counter clock is a NOR of q1 and the inverse of en, so en alone holds it low
+       (doc/failures/divider-reset-stopped-clock.md).
+     - The divider bench at tt, ss and ff (no count error), and the startup bench, whose first
+       fb periods after en were all 16 at tt, ss and ff in runs on 557a93d (row
+       fb_first_periods, schematic).

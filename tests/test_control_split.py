@@ -177,7 +177,7 @@ def test_every_device_of_the_noise_deck_falls_in_one_group():
     ("xringbias.xbypvbsp", "vbs"),
     ("xringbias.xswingcasc", "vlow"),
     ("xringbias.xrvlow4", "vlow"),
-    ("xringbias.xmidpout", "vmid"),
+    ("xringbias.xrmidtop1", "vmid"),
     ("xringbias.xrvmid1", "vmid"),
     ("xbias.xrf1", "reference"),
     ("xcpdiode", "reference"),
