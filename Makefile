@@ -53,7 +53,7 @@ tuning:
 	cp "$$(find build/tuning -name tuning.png | head -n 1)" doc/plots/tuning_tt.png
 
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
-CROSSINGS_BENCHES ?= divider cml2cmos duty_det pfdflag pfdcp vco
+CROSSINGS_BENCHES ?= divider cml2cmos duty_det pfdflag pfdcp startup vco
 CROSSINGS_CORNERS ?= ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 JOBS ?= $(shell nproc)
 crossings:

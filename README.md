@@ -108,6 +108,7 @@ Other targets are `make twinlock` (the two-run lock at tt and its plot), `make t
 | Ring cell and core with replica servo | circuits/ring_cell.sp, circuits/ring_core.sp | vco, phases | doc/ring_oscillator.md |
 | Ring bias (V-to-I, bands, vmid, vlow) | circuits/ring_bias.sp | bias, vco | doc/bias.md |
 | Bias reference with filters | circuits/bias_ref.sp | bias | doc/bias.md |
+| Start from power-on (every bias line, ring and divider) | circuits/bias_ref.sp, circuits/ring_bias.sp, circuits/chargepump.sp | startup | doc/startup.md |
 | PFD | circuits/pfd.sp | pfdcp, pfdflag | |
 | Charge pump | circuits/chargepump.sp | pfdcp, model | |
 | Loop filter | circuits/loopfilter.sp | pfdcp, model | |
@@ -120,7 +121,7 @@ Other targets are `make twinlock` (the two-run lock at tt and its plot), `make t
 
 ## How the decks start
 
-No deck takes an operating point of a free ring, which has no single solution. Every transistor transient starts with `.ic` lines, without `uic`, on its regenerative nodes: the ten ring nodes at one switched state of the running ring, each converter from its first stage to its tap loads at the levels that state gives, and the state of the divider, the PFD, the duty detector and the loop filter (`ketzo/held.py` and each bench's `held_state`). The reference lines that also have a state with no current get `.nodeset` guesses only. Decks of `.op`, `.ac` and `.noise` hold the ring by construction, with its cells biased in one switched state by the deck's own sources. The deck builders refuse a deck that leaves out any of these nodes. Each bench prints op_fallbacks, the operating points that fell back to ngspice's transient one (a project row of at most 0 on every transistor bench), op_stepped and op_stepped_s, the ones that needed gmin or source stepping and their seconds, and ngspice_cpu_s; `.ci/run` prints the sum of the last (`ketzo/cputime.py`).
+No deck takes an operating point of a free ring, which has no single solution. Every transistor transient starts with `.ic` lines, without `uic`, on its regenerative nodes: the ten ring nodes at one switched state of the running ring, each converter from its first stage to its tap loads at the levels that state gives, and the state of the divider, the PFD, the duty detector and the loop filter (`ketzo/held.py` and each bench's `held_state`). The reference lines that also have a state with no current get `.nodeset` guesses only. These guesses only speed the simulator, because the chip has none: the startup bench (doc/startup.md) raises the supply from 0 with en low, then en, fast and lf_preset, with vctrl on nothing but the pump's preset switch and the filter and no guess on any bias line, and times every line to 1% of its final value, then starts the ring, its converters and the divider from rest. Decks of `.op`, `.ac` and `.noise` hold the ring by construction, with its cells biased in one switched state by the deck's own sources. The deck builders refuse a deck that leaves out any of these nodes. Each bench prints op_fallbacks, the operating points that fell back to ngspice's transient one (a project row of at most 0 on every transistor bench), op_stepped and op_stepped_s, the ones that needed gmin or source stepping and their seconds, and ngspice_cpu_s; `.ci/run` prints the sum of the last (`ketzo/cputime.py`).
 
 ## Decks that several benches share
 

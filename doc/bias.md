@@ -221,7 +221,7 @@ From en, every line approaches its final value with one shared time constant, wh
 
 The bias path misses the jitter budget's 3e-8 per rtHz at 1 MHz by about 1.6 times (4.5e-8 to 4.9e-8 over the corners), against 1.5e-7 before the split tail. The V-to-I and its reference diode, the vbn diodes and, below 1 MHz, the vbs filter's own resistor lead. The control path's jitter by source is in doc/jitter.md.
 
-The tuning compresses at the window's ends (tail_window_ratio 1.23 to 1.32), because the V-to-I's 2/gm is a third of Rdeg and its vctrl device nears the edge of saturation at 1.2 V. The oscillator's fine ratio misses the plan's 1.20 at every corner (signoff/pending, fine-ratio).
+The tuning compresses at the window's ends (tail_window_ratio 1.23 to 1.32), because the V-to-I's 2/gm is a third of Rdeg and its vctrl device nears the edge of saturation at 1.2 V. The oscillator's fine ratio misses the plan's 1.20 at every corner (signoff/pending, fine-ratio). Rdeg stays at 1.2 kOhm. At 0.6 kOhm, with the pump at 3/4 to hold the loop gain, the calibration room at ss rose from -1.27% to 0.35%, but the servo pole in band 6 fell from 68.6 to 61.5 MHz and the jitter at ss rose to 12.13 ps, over its 12 ps (model bench, build/wdd/model_ss_2, model on schematic measurements, doc/failures/model-calibration-room-ss.md).
 
 The bias blocks now move the tail current by 6 to 9%/V of their own supply, against 0.8 to 2%/V before the split. This was not traced to a device.
 
