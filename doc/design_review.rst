@@ -33,7 +33,8 @@ the run that made them.
        run of bf42b29 (37.8 degrees in band 7 at 1.2 V, where the replica servo's amplifier ran
        out of headroom, doc/failures/ring-servo-amplifier-headroom.md). With the wider servo
        amplifier (C1) it is met at every corner: 62.5, 66.9 and 55.2 degrees at tt, ss and ff
-       in the CI run of ae0da28. The crossings sweep (make crossings on 6f17c1f,
+       in the CI run of ae0da28, and 61.6, 62.2 and 59.5 degrees in a run of .ci/run on a
+       clean clone of 21d3c2a, on the split tail and the vmid divider. The crossings sweep (make crossings on 6f17c1f,
        doc/crossings.md) ran the oscillator at four crossings and found it failing at three of
        them (pending), on a ring and bias that have changed since.
    * - R2
@@ -354,8 +355,9 @@ the run that made them.
        (doc/failures/bias-power-on-start.md, doc/failures/bias-ref-filter-off-leakage.md).
      - The startup bench at tt, ss and ff (rows startup_settle, fb_first_periods and
        op_fallbacks_startup, doc/startup.md), from power-on and from vctrl at 0 V with no guess
-       on any bias line: the slowest line, vmid, within 1% in 1.11, 1.44 and 0.82 us in runs of
-       the bench on 557a93d (schematic). At ss devices, 1.71 V and -40 C it takes 2.62 us,
+       on any bias line: the slowest line, vmid, within 1% in 1.11, 1.44 and 0.82 us in a run
+       of .ci/run on a clean clone of 21d3c2a (schematic), with the first fb period after en
+       equal to N at every corner. At ss devices, 1.71 V and -40 C it takes 2.62 us,
        which is pending as a crossing (doc/failures/startup-vmid-cold.md).
    * - E3
      - vmid rose about 1.2 mV/K while the model calibrated at a fixed 1.0 V, so the temperature

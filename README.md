@@ -36,57 +36,62 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ae0da28 (`signoff run signoff/ketzo.toml`, 2026-12-24), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's. One ss sample of the phases bench gave no figure in that run, because its search landed at the edge of the 2% band, and its worst figures are over the 15 others; commit 610ae71 makes the search land within 1.5%.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 21d3c2a (`signoff run signoff/ketzo.toml`, 2026-12-24), on the schematic with the estimated wire loads; nothing is extracted yet. Later commits change the benches' first guesses and documents, not the circuits. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 474.2 | 435.6 | 489.1 | vco | schematic |
-| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 987.4 | 856.5 | 1102.3 | vco | schematic |
-| Least band overlap (%) | at least 10 | 40.8 | 31.7 | 47.3 | vco | schematic |
-| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.158 | 1.128 | 1.189 | vco | schematic |
-| Supply gain near 800 MHz (MHz/V) | none of its own | 77.6 | 114.1 | 80.1 | vco | schematic |
-| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 487.2 | 170.2 | -191.9 | vco | schematic |
-| Least servo pole over the bands (MHz) | project: at least 60 | 81.4 | 59.4 | 85.3 | vco | schematic |
-| Tail gate lines settled after en, fast high (us) | project: at most 1 | 0.421 | 0.824 | 0.287 | bias | schematic |
-| Band step settled on vbs and the tail, fast high (ns) | project: at most 160 | 58.3 | 84.8 | 24.1 | bias | schematic |
-| Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 4.68e-08 | 4.50e-08 | 4.86e-08 | bias | schematic |
+| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 471.7 | 456.2 | 454.1 | vco | schematic |
+| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 992.1 | 878.1 | 1080.7 | vco | schematic |
+| Least band overlap (%) | at least 10 | 40.7 | 22.0 | 53.2 | vco | schematic |
+| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.158 | 1.105 | 1.221 | vco | schematic |
+| Supply gain near 800 MHz (MHz/V) | none of its own | -77.2 | 56.5 | -165.9 | vco | schematic |
+| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 964.7 | 323.2 | 382.4 | vco | schematic |
+| Least servo pole over the bands (MHz) | project: at least 60 | 83.7 | 61.2 | 84.8 | vco | schematic |
+| Every bias line within 1% after en, from power-on (us) | project: at most 2 | 1.113 | 1.443 | 0.815 | startup | schematic |
+| First fb period after en, error (ph0 cycles) | project: 0 | 0 | 0 | 0 | startup | schematic |
+| Tail gate lines settled after en, fast high (us) | project: at most 1 | 0.401 | 0.855 | 0.207 | bias | schematic |
+| Band step settled on vbs and the tail, fast high (ns) | project: at most 160 | 58.9 | 85.2 | 24.8 | bias | schematic |
+| vmid range from -40 to 125 C (mV) | plan: about 25 | 1.7 | 0.6 | 12.1 | bias | schematic |
+| Swing reference range from -40 to 125 C (mV) | none of its own | 508.8 | 426.9 | 655.4 | bias | schematic |
+| Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 4.65e-08 | 4.34e-08 | 4.91e-08 | bias | schematic |
 | phase_err wrong, fb 2 ns early to 2 ns late | project: 0 | 0 | 0 | 0 | pfdflag | schematic |
-| Phase margin, least over bands and window ends (deg) | at least 55 | 62.5 | 66.9 | 55.2 | model | model |
-| Temperature ramp holds lock (1 = yes) | project: 1 | 1 | 1 | 1 | model | model |
-| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 11.9 | 9.7 | 13.7 | model | model, estimate |
-| of which the control path (ps) |  | 10.1 | 7.9 | 11.8 | model | model, estimate |
-| of which the ring (ps) |  | 6.1 | 5.2 | 6.7 | model | model, estimate |
-| control path: replica (ps) |  | 7.11 | 4.71 | 8.59 | model | model, estimate |
-| control path: V-to-I and its reference diode (ps) |  | 4.41 | 4.05 | 4.55 | model | model, estimate |
-| control path: servo amplifier and level shifters (ps) |  | 2.81 | 3.51 | 3.54 | model | model, estimate |
-| control path: vbn diodes (ps) |  | 2.80 | 1.68 | 3.46 | model | model, estimate |
-| control path: vbs, static line (ps) |  | 2.74 | 1.90 | 3.11 | model | model, estimate |
-| control path: fine band mirror (ps) |  | 2.15 | 1.52 | 2.36 | model | model, estimate |
-| control path: bias_ref (ps) |  | 1.92 | 1.73 | 2.01 | model | model, estimate |
-| control path: vlow, swing line (ps) |  | 0.28 | 0.27 | 0.36 | model | model, estimate |
-| control path: vmid (ps) |  | 0.45 | 0.40 | 0.48 | model | model, estimate |
+| Phase margin, least over bands and window ends (deg) | at least 55 | 61.6 | 62.2 | 59.5 | model | model |
+| Temperature ramp holds lock (1 = yes) | project: 1 | 0 | 1 | 1 | model | model |
+| Calibration room, least over bands and both temperature ends (%) | project: at least 0 | -0.06 | -1.27 | -0.74 | model | model |
+| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 11.80 | 11.96 | 11.75 | model | model, estimate |
+| of which the control path (ps) |  | 9.97 | 10.06 | 9.90 | model | model, estimate |
+| of which the ring (ps) |  | 6.08 | 6.30 | 6.04 | model | model, estimate |
+| control path: replica (ps) |  | 7.02 | 6.13 | 7.14 | model | model, estimate |
+| control path: V-to-I and its reference diode (ps) |  | 4.35 | 4.27 | 4.21 | model | model, estimate |
+| control path: servo amplifier and level shifters (ps) |  | 2.78 | 4.56 | 3.02 | model | model, estimate |
+| control path: vbn diodes (ps) |  | 2.76 | 2.36 | 2.60 | model | model, estimate |
+| control path: vbs, static line (ps) |  | 2.69 | 2.58 | 2.64 | model | model, estimate |
+| control path: fine band mirror (ps) |  | 2.13 | 2.83 | 1.64 | model | model, estimate |
+| control path: bias_ref (ps) |  | 1.89 | 1.95 | 1.80 | model | model, estimate |
+| control path: vlow, swing line (ps) |  | 0.28 | 0.39 | 0.29 | model | model, estimate |
+| control path: vmid (ps) |  | 0.42 | 0.37 | 0.47 | model | model, estimate |
 | Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -95.8 | -97.0 | -94.7 | model | model, estimate |
-| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 3514.1 | 4842.4 | 3652.1 | model | model |
+| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 3487.3 | 2676.8 | 6554.1 | model | model |
 | Lock held, two-run form at 800 MHz | 1 | 1 | 1 | 1 | loop | schematic and model |
-| Model against transistors, phase step (%) | at most 20 | 3.4 | 7.1 | 2.6 | loop | schematic and model |
-| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.67 | 14.35 | 13.89 | loop | schematic |
-| Static phase error, worst of 8 samples (ps) | at most 100 | 39.0 | 43.3 | 41.7 | pfdcp | schematic |
-| Spacing error, worst of 16 samples (ps) | at most 8 | 58.9 | 69.6 | 48.7 | phases | schematic |
-| Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 8.5 | 9.7 | 7.4 | phases | schematic |
+| Model against transistors, phase step (%) | at most 20 | 4.2 | 8.0 | 3.7 | loop | schematic and model |
+| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.68 | 14.55 | 13.84 | loop | schematic |
+| Static phase error, worst of 8 samples (ps) | at most 100 | 43.6 | 41.2 | 44.0 | pfdcp | schematic |
+| Spacing error, worst of 16 samples (ps) | at most 8 | 40.6 | 54.1 | 30.5 | phases | schematic |
+| Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.6 | 9.0 | 7.0 | phases | schematic |
 
-Each ring tail is now split into a static part on the filtered line vbs and a fine part on vbn, the replica is a full ring cell with the same split tail, and vlow and vmid are filtered too. The jitter estimate fell from 41.7, 32.9 and 49.9 ps (CI run of 6606527) to 11.9, 9.7 and 13.7 ps, and it misses the specification's 12 ps at ff only. The replica's tails are still the largest source of the control path. With a true replica the servo rang near 500 MHz, as it had unseen in the earlier ring, so vpl carries about 1 pF, and the servo pole in band 0 at ss is 59.4 MHz against the project's 60 (doc/failures/ring-servo-ringing.md). The RF-CF ring swings about half of the replica's swing, so the swing reference is 0.68 V at tt, and the smaller ring swing raised the spacing error, which the converters set. `signoff/pending` lists every open row and part with its reason and figure.
+Every bias line now comes up from power-on by a start-up path of its own, and the startup bench shows it with no `.ic` or `.nodeset` on any bias line (doc/startup.md). vmid is a filtered 5/9 divider of vdd, so it holds within 12 mV from -40 to 125 C where it used to move about 0.2 V, and the model calibrates at the vmid that the window deck measures at each end of the range. That made two rows visible that a fixed 1.0 V hid: the calibration room is short at every corner (least at ss, -1.27%), and at tt a loop calibrated at 125 C loses its window when the die cools to -40 C (vctrl reaches 1.264 V), because the ring drifts 6.5% from 27 to -40 C at fixed codes while the fine range spans only 15.8%. The jitter estimate meets the specification's 12 ps at every corner, and the servo pole meets the project's 60 MHz. `signoff/pending` lists every open row and part with its reason and figure, and the recorded attempts behind each.
 
 ![Two-run lock at tt](doc/plots/lock_two_run_tt.png)
 
-The plot above is the two-run lock of the loop bench at tt: the settling run on the fitted oscillator and divider with every other block as transistors, then ten reference cycles on transistors alone with a 0.75 ns step on ref, each with the model's prediction from the run's own state (doc/loop_timing.md). The phase noise below comes from the model bench at tt in the same CI run, an estimate from the ISF and .noise shaped by the fitted loop.
+The plot above is the two-run lock of the loop bench at tt, from the same run: the settling run on the fitted oscillator and divider with every other block as transistors, then ten reference cycles on transistors alone with a 0.75 ns step on ref, each with the model's prediction from the run's own state (doc/loop_timing.md). The phase noise below comes from the model bench at tt in the same run, an estimate from the ISF and .noise shaped by the fitted loop.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The tuning curves come from the vco bench at tt in the same CI run, with two points a band (0.8 and 1.2 V); `make tuning` gives five points a band and was not run for this plot.
+The tuning curves come from the vco bench at tt in the same run, with two points a band (0.8 and 1.2 V); `make tuning` gives five points a band and was not run for this plot.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The CI run of 610ae71, with the phases search mended and the other figures of ae0da28, ended SIGNOFF OPEN for both configurations after 45 minutes 51 seconds with 265.9 minutes of ngspice CPU, every phases sample with a figure (worst spacing 69.6 ps at ss), still just past the 45 minutes CI must keep to. The time of each bench at each corner of the CI run of 41f817c is in doc/run_times.md. The CI run of ae0da28 took 46 minutes on 8 cores with 274.0 minutes of ngspice CPU, past the 45 minutes CI must keep to: the model bench now takes 17 to 21 minutes a corner and the loop bench at ff made a second transistor run after a re-preset (16 minutes). The CI run of 41f817c, on the earlier ring, took 28 minutes and 199.8 minutes of CPU.
+That run took 59 minutes and 394 minutes of ngspice CPU, and the project's CI run of the same commit 77 minutes, past the 45 minutes CI must keep to; nearly every operating point at ss and ff stepped on first guesses that the new bias had outgrown (doc/run_times.md, doc/failures/bias-guess-stepping.md). The CI run of 610ae71, with the phases search mended and the other figures of ae0da28, ended SIGNOFF OPEN for both configurations after 45 minutes 51 seconds with 265.9 minutes of ngspice CPU, every phases sample with a figure (worst spacing 69.6 ps at ss), still just past the 45 minutes CI must keep to. The time of each bench at each corner of the CI run of 41f817c is in doc/run_times.md. The CI run of ae0da28 took 46 minutes on 8 cores with 274.0 minutes of ngspice CPU, past the 45 minutes CI must keep to: the model bench now takes 17 to 21 minutes a corner and the loop bench at ff made a second transistor run after a re-preset (16 minutes). The CI run of 41f817c, on the earlier ring, took 28 minutes and 199.8 minutes of CPU.
 
 ## Getting started
 

@@ -1,5 +1,25 @@
 # Run times
 
+## CI run of 21d3c2a
+
+The project's CI run of 21d3c2a (the vmid divider, the startup bench and the calibration at the measured vmid) failed after 4594 s, 77 minutes, on its spec rows (temperature_ramp at tt, and two pending rows that no longer failed). A run of `.ci/run` on a clean clone of the same commit on this 8-core machine took 3511 s, 59 minutes, with the same verdicts, and its benches printed 394 minutes of ngspice CPU, against 266 in the CI run of 610ae71 below. The table gives each bench's ngspice CPU in minutes from the ngspice_cpu_s lines of that clean-clone run, and the operating points that stepped from its op_stepped lines.
+
+| Bench | tt | ss | ff | Operating points stepped (tt, ss, ff) |
+|---|---|---|---|---|
+| vco | 12.0 | 16.4 | 38.1 | 6, 36, 35 |
+| model | 33.8 | 37.2 | 65.7 | 32, 59, 60 |
+| phases (16 samples a corner) | 16.2 | 27.9 | 56.7 | 2, 32, 29 |
+| pfdcp (8 samples a corner) | 7.8 | 7.3 | 8.3 | 0, 24, 24 |
+| loop | 9.5 | 8.5 | 9.0 | 4, 16, 14 |
+| cml2cmos | 3.7 | 5.4 | 9.0 | 0, 6, 6 |
+| startup | 2.2 | 2.1 | 2.7 | 1, 1, 2 |
+| bias | 1.2 | 1.3 | 1.4 | 16, 16, 16 |
+| pfdflag | 1.2 | 1.2 | 2.0 | 0, 5, 5 |
+| duty_det | 1.1 | 1.1 | 1.3 | 0, 0, 0 |
+| divider | 0.8 | 0.8 | 0.9 | 0, 0, 0 |
+
+The vco, model and phases benches at ss and ff grew most, and nearly every one of their operating points stepped, against 1 or 2 a bench in the run of 0487eea. The guesses of the bias lines were still those of the bias before 5bc2fa9; doc/failures/bias-guess-stepping.md gives the cause and the fix in 90a6e7c, which halved the CPU of 35 of these decks cut to their operating point. Each oscillator deck also spends about 9 s of CPU reading and expanding the netlist before its operating point (ngspice's acct figures on the ff band 4 deck with the benches' .spiceinit), which the runs of one bench repeat.
+
 ## CI run of ae0da28
 
 One run of `.ci/run` on a clean clone of commit ae0da28, the split ring tail and full-scale replica, on the same 8-core machine (2026-12-24, schematic), printed "ngspice CPU of 120 bench runs: 274.0 minutes" and took 45 minutes 58 seconds (`time`), past the 45 minutes CI must keep to. Its verdict was SIGNOFF FAIL for ketzo, because one ss phases sample gave no figure (its search landed at the edge of the 2% band, which 610ae71 mends), and SIGNOFF OPEN for ring_core. The minutes below are read from the modification times of each bench's command files, from the first bench's start.

@@ -58,7 +58,7 @@ Every transient is bounded by `stop after` a count of time points, and the bench
 
 ## Results
 
-The figures below come from one run of the bench at each corner on the schematic with the estimated wire loads (`signoff sim signoff/ketzo.toml startup --corner CORNER -j 1`, and `signoff sim sweeps/crossings.toml startup --corner ss_cold -j 1` for ss devices at 1.71 V and -40 C). Times in microseconds are the larger of the two cases, and every line came from power-on in both cases at every corner (dead_lines 0).
+The figures for tt, ss and ff below come from the startup bench in a run of `.ci/run` on a clean clone of 21d3c2a, which counts two fb periods; the ss_cold column comes from an earlier run of the bench with three periods, `signoff sim sweeps/crossings.toml startup --corner ss_cold -j 1`, for ss devices at 1.71 V and -40 C. Both are on the schematic with the estimated wire loads. Times in microseconds are the larger of the two cases, and every line came from power-on in both cases at every corner (dead_lines 0).
 
 | Figure | tt | ss | ff | ss_cold |
 |---|---|---|---|---|
@@ -68,14 +68,14 @@ The figures below come from one run of the bench at each corner on the schematic
 | vmid_start_us | 1.113 | 1.443 | 0.815 | 2.622 |
 | vpl_start_us | 0.463 | 0.904 | 0.213 | 0.653 |
 | bias_start_us (at most 2) | 1.113 | 1.443 | 0.815 | 2.622 |
-| ring_first_edge_ns | 1002.7 | 1003.2 | 1002.4 | 1001.8 |
+| ring_first_edge_ns | 1003 | 1003 | 1002 | 1001.8 |
 | ring_kick_to_edge_ns | 2.70 | 3.17 | 2.40 | 1.75 |
 | fb_first_edge_ph0 | 5 | 8 | 5 | 4 |
-| fb periods (ph0 cycles) | 16, 16, 16 | 16, 16, 16 | 16, 16, 16 | 16, 16, 16 |
+| fb periods (ph0 cycles) | 16, 16 | 16, 16 | 16, 16 | 16, 16, 16 |
 | fb_period_error_cycles (at most 0) | 0 | 0 | 0 | 0 |
 | ph0_period_ns | 1.394 | 1.544 | 1.302 | 1.736 |
 | ring_steps_per_cycle_min | 31 | 25 | 40 | 16 |
 | op_fallbacks (at most 0) | 0 | 0 | 0 | 0 |
-| ngspice_cpu_s | 117.8 | 109.2 | 214.7 | 138.8 |
+| ngspice_cpu_s | 133.2 | 123.5 | 161.4 | 138.8 (three periods) |
 
-vmid is the slowest line everywhere, and at ss_cold it misses the 2 us of startup_settle (doc/failures/startup-vmid-cold.md). The first fb edge followed the fifth ph0 edge at tt and ff, as doc/divider.md gives for the reset state, but the eighth at ss. There the counter sits released with its clock stopped for the 1 us between en and the kick at 125 C, which is the likely cause, and it was not probed further. The three periods after it were exact at every corner. The ff run took 214.7 s of ngspice CPU, over the 180 s that the bench aims at, almost all of it in the ring deck. Fewer than 50 solver points fell in some ph0 cycles at every corner.
+vmid is the slowest line everywhere, and at ss_cold it misses the 2 us of startup_settle (doc/failures/startup-vmid-cold.md). The first fb edge followed the fifth ph0 edge at tt and ff, as doc/divider.md gives for the reset state, but the eighth at ss. There the counter sits released with its clock stopped for the 1 us between en and the kick at 125 C, which is the likely cause, and it was not probed further. The periods after it were exact at every corner. With three periods the ff run took 214.7 s of ngspice CPU, over the 180 s that the bench aims at, almost all of it in the ring deck; with two it took 161.4 s. Fewer than 50 solver points fell in some ph0 cycles at every corner.
