@@ -369,9 +369,13 @@ the run that made them.
        corner and at both ends of the range, with whole counts over the 64-cycle window, and
        the shift that fast's fall leaves is measured on transistors (benches/window.sp).
      - The cal_room row of the model bench and temperature_ramp on the measured vmid
-       (doc/loop_model.md). cal_room fails at ss, -1.27% in a model bench run on 557a93d
-       (schematic and model), because the fine range at ss is about 1.10 over the window
-       (pending, doc/failures/model-calibration-room-ss.md). The ramp held in that run.
+       (doc/loop_model.md). In a run of .ci/run on a clean clone of 21d3c2a (schematic and
+       model) cal_room fails at every corner, -0.06, -1.27 and -0.74% at tt, ss and ff, least
+       at ss, where the fine range is about 1.10 over the window
+       (pending, doc/failures/model-calibration-room-ss.md). The ramp held at ss and ff and
+       failed at tt: calibrated at 125 C, vctrl reaches 1.264 V at -40 C, because the ring
+       drifts 7.1% at fixed codes over the range, nearly all below 27 C (pending, three
+       attempts in doc/failures/model-temperature-ramp-tt.md).
        vmid_temp_range_mv and swing_temp_range_mv are printed by the bias bench. The swing still
        spans 0.47 to 0.95 V at tt and is open at the hot, low-supply crossing.
    * - E4

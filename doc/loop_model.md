@@ -108,15 +108,16 @@ You give it a table of oscillators by temperature and a table of vmid by tempera
 | worst_case | the case nearest a window edge, with its vmid, band and the voltage reached |
 | cases | each calibration with its vmid, band, vctrl extremes and least phase margin at them |
 
-The figures below come from one model bench run at ss (`signoff sim signoff/ketzo.toml model --corner ss -j 1 --out build/wc/model_ss`, commit 557a93d with vmid a 5/9 divider of vdd), model on schematic measurements. The run took 35 of its decks from the build's deck store, made by an earlier run of the same bench and by the vco bench on the same commit. tt and ff have not been run with the measured vmid yet.
+The figures below come from the model bench in one run of `.ci/run` on a clean clone of 21d3c2a (vmid a 5/9 divider of vdd), model on schematic measurements.
 
-| Figure | ss |
-|---|---|
-| vmid at -40 C and 125 C | 0.9446 V, 0.9453 V |
-| tail shift after fast falls at -40 C and 125 C | -0.102%, -0.004% |
-| calibration room, least | -1.27%, band 7 below vmid at -40 C |
-| room at 125 C, least | -1.25%, band 7 below vmid |
-| temperature ramp | held, vctrl 0.819 to 1.008 V, calibrated at -40 C in band 7 at 1.008 V |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vmid at -40 C and 125 C (V) | 0.9945, 0.9951 | 0.9446, 0.9453 | 1.0440, 1.0449 |
+| tail shift after fast falls at -40 C and 125 C | -0.099%, -0.102% | -0.102%, -0.004% | -0.107%, -0.453% |
+| calibration room, least | -0.06%, band 7 above vmid at 125 C | -1.27%, band 7 below vmid at -40 C | -0.74%, band 7 above vmid at 125 C |
+| temperature ramp | lost: calibrated at 125 C in band 5 at 1.040 V, vctrl reaches 1.264 V | held, vctrl 0.819 to 1.008 V | held, calibrated at -40 C in band 4 at 1.127 V |
+
+At tt the ring drifts -6.50% from 27 to -40 C and +0.69% from 27 to 125 C at fixed codes, more than the fine range carries from a lock point that the band search leaves up to half a step and a count from vmid. doc/failures/model-temperature-ramp-tt.md gives three circuits tried for it.
 
 The ramp holds at ss, but the room does not. vmid sits 0.145 V above the window's bottom end at ss, over which band 7 tunes 4.47% of its frequency, while half the step to band 6 (4.08%), one count (1.56%) and the shift (0.10%) need 5.74%. Bands 4 to 7 are short below vmid in the same way (doc/failures/model-calibration-room-ss.md).
 
