@@ -91,7 +91,7 @@ The tuning curves come from the vco bench at tt in the same run, with two points
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-That run took 59 minutes and 394 minutes of ngspice CPU, and the project's CI run of the same commit 77 minutes, past the 45 minutes CI must keep to; nearly every operating point at ss and ff stepped on first guesses that the new bias had outgrown (doc/run_times.md, doc/failures/bias-guess-stepping.md). The CI run of 610ae71, with the phases search mended and the other figures of ae0da28, ended SIGNOFF OPEN for both configurations after 45 minutes 51 seconds with 265.9 minutes of ngspice CPU, every phases sample with a figure (worst spacing 69.6 ps at ss), still just past the 45 minutes CI must keep to. The time of each bench at each corner of the CI run of 41f817c is in doc/run_times.md. The CI run of ae0da28 took 46 minutes on 8 cores with 274.0 minutes of ngspice CPU, past the 45 minutes CI must keep to: the model bench now takes 17 to 21 minutes a corner and the loop bench at ff made a second transistor run after a re-preset (16 minutes). The CI run of 41f817c, on the earlier ring, took 28 minutes and 199.8 minutes of CPU.
+That run took 59 minutes and 394 minutes of ngspice CPU, and the project's CI run of the same commit 77 minutes, past the 45 minutes CI must keep to; nearly every operating point at ss and ff stepped on first guesses that the new bias had outgrown (doc/run_times.md, doc/failures/bias-guess-stepping.md). With the guesses mended, `.ci/run` on a clean clone of 3a3c548 ended SIGNOFF OPEN for both configurations after 51 minutes with 388.9 minutes of ngspice CPU and the same row values, still past the 45 minutes and the 200 CPU minutes (pending as ci-time). The CI run of 610ae71, with the phases search mended and the other figures of ae0da28, ended SIGNOFF OPEN for both configurations after 45 minutes 51 seconds with 265.9 minutes of ngspice CPU, every phases sample with a figure (worst spacing 69.6 ps at ss), still just past the 45 minutes CI must keep to. The time of each bench at each corner of the CI run of 41f817c is in doc/run_times.md. The CI run of ae0da28 took 46 minutes on 8 cores with 274.0 minutes of ngspice CPU, past the 45 minutes CI must keep to: the model bench now takes 17 to 21 minutes a corner and the loop bench at ff made a second transistor run after a re-preset (16 minutes). The CI run of 41f817c, on the earlier ring, took 28 minutes and 199.8 minutes of CPU.
 
 ## Getting started
 

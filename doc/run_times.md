@@ -1,5 +1,25 @@
 # Run times
 
+## CI run of 3a3c548
+
+A run of `.ci/run` on a clean clone of 3a3c548 (the new bias guesses of 90a6e7c, circuits as 21d3c2a), with an empty HOME on this 8-core machine, ended with exit 0 after 3069 s and printed "CI took 51 minutes" and "ngspice CPU of 123 bench runs: 388.9 minutes". Its verdicts were SIGNOFF OPEN for ketzo and ring_core, and its row values were those of 21d3c2a to the printed digits but for the jitter at ss (11.9607 against 11.9595 ps). The table gives ngspice CPU in minutes and the operating points that stepped, as for 21d3c2a below.
+
+| Bench | tt | ss | ff | Operating points stepped (tt, ss, ff) |
+|---|---|---|---|---|
+| vco | 16.1 | 15.8 | 23.3 | 6, 14, 12 |
+| model | 38.7 | 39.9 | 50.5 | 17, 26, 42 |
+| phases (16 samples a corner) | 21.4 | 25.4 | 44.8 | 3, 4, 20 |
+| pfdcp (8 samples a corner) | 7.9 | 8.4 | 8.8 | 3, 24, 0 |
+| loop | 8.1 | 7.1 | 7.9 | 1, 7, 12 |
+| cml2cmos | 3.1 | 3.4 | 3.5 | 0, 0, 0 |
+| startup | 1.7 | 1.7 | 2.4 | 1, 1, 2 |
+| bias | 1.3 | 1.3 | 1.5 | 16, 16, 16 |
+| pfdflag | 1.1 | 1.2 | 1.4 | 0, 0, 0 |
+| duty_det | 1.0 | 0.9 | 1.0 | 0, 0, 0 |
+| divider | 0.9 | 0.8 | 0.9 | 0, 0, 0 |
+
+The stepped operating points fell from 447 to 229 and the ff benches cost less (vco 38.1 to 23.3 minutes, phases 56.7 to 44.8, model 65.7 to 50.5), yet the total barely moved, because the same decks at tt and ss printed 10 to 30% more CPU: the benches ran up to 16 ngspice processes on the 8 cores, and CPU time per deck rises under that load. CI is still past the 45 minutes it must keep to and far past the 200 minutes of ngspice CPU it aims at, which a 2-core machine would need to finish within its 120 minutes. The model bench's settling run and ISF run (about 17 and 13 minutes of wall time at tt) and the 48 phases samples are the largest items; cutting them, with the deck store removed, is the next work on CI time.
+
 ## CI run of 21d3c2a
 
 The project's CI run of 21d3c2a (the vmid divider, the startup bench and the calibration at the measured vmid) failed after 4594 s, 77 minutes, on its spec rows (temperature_ramp at tt, and two pending rows that no longer failed). A run of `.ci/run` on a clean clone of the same commit on this 8-core machine took 3511 s, 59 minutes, with the same verdicts, and its benches printed 394 minutes of ngspice CPU, against 266 in the CI run of 610ae71 below. The table gives each bench's ngspice CPU in minutes from the ngspice_cpu_s lines of that clean-clone run, and the operating points that stepped from its op_stepped lines.
