@@ -21,4 +21,5 @@ Three circuits were tried, each by the model bench at tt alone (`KETZO_WORKERS=2
 
 No attempt held the ramp: at 0.6 kOhm vctrl still ends 3 mV past the window, because Kvco rose by only 1.32 times for a resistor cut by half, as the pair's 2/gm stays in series with Rdeg, and the drift did not move. None was kept. At tt a lower Rdeg with the pump at full current lowered the jitter estimate (9.85 ps at 0.6 kOhm) by widening the loop, but the same Rdeg took the servo pole at ss to 58.0 MHz against the project's 60 MHz in the vco bench (doc/failures/model-calibration-room-ss.md), and it raised the supply jitter. The circuits are those of 21d3c2a.
 
-What the row needs is a drift at fixed codes of a few per cent from -40 to 125 C, or a fine range near the plan's 1.30 with a path from vctrl to the tails fast enough to hold the servo pole. The drift sits below room temperature, where the reference current and the swing reference fall together (347 uA and 0.41 V at -40 C against 485 uA and 0.66 V at 27 C at tt, bias bench and window deck of the same run) and the ring's frequency falls with them, so the ring's delay does not follow the swing reference alone there.
+What the row needs is a drift at fixed codes of a few per cent from -40 to 125 C, or a fine range near the plan's 1.30 with a path from vctrl to the tails fast enough to hold the servo pole. The drift sits below room temperature. From 27 to -40 C at tt the tail current at vmid falls from 485 to 348 uA (window deck) and the swing reference from 0.66 V (vdd less vlow) to 0.47 V (bias bench), both by about 28%, so their ratio holds, yet the ring's frequency falls 6.5%: below room temperature the ring does not follow that ratio. Its cause was not probed.
+
