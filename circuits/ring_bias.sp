@@ -44,13 +44,14 @@ xrdeg srcctrl srcmid vss sky130_fd_pr__res_high_po w=0.69 l=2.4
 * band mirror
 * At W = 400 the gate load on vtop held the servo pole in band 7 at ss near 55 MHz. At W = 200
 * vtop sits near 0.73 V at tt, so the vctrl device nears the edge of saturation at 1.2 V and the
-* tuning compresses there. The base is 1.225 times the diode. Frequency grows more slowly than
-* the tail current, so band b carries 1.105 to 1.163 times the current of band b - 1, fitted to the
+* tuning compresses there. The base is 1.14 times the diode, lowered from 1.225 when the ring's tails
+* grew by 1.25, so that band 0 at 0.8 V stays near 525 MHz at ff. Frequency grows more slowly than
+* the tail current, so band b carries 1.113 to 1.163 times the current of band b - 1, fitted to the
 * tuning curves of an earlier ring at tt for frequency steps of 1.10. The static mirror below
 * copies every width at half.
 xtopdiode vtop vtop vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
 xtopoff vtop en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbase mirrorout vtop vdd vdd sky130_fd_pr__pfet_01v8 w=245 l=0.5 ad=71.05 as=71.05 pd=490.6 ps=490.6
+xbase mirrorout vtop vdd vdd sky130_fd_pr__pfet_01v8 w=228 l=0.5 ad=66.12 as=66.12 pd=456.6 ps=456.6
 xseg1 seg1 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=25.71 l=0.5 ad=7.456 as=7.456 pd=52 ps=52
 xswitch1 mirrorout therm1b seg1 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=0.15 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xseg2 seg2 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=29.91 l=0.5 ad=8.674 as=8.674 pd=60.4 ps=60.4
@@ -101,7 +102,7 @@ xvbnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xstatsink statdiode iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xstatdiode statdiode statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29.0 as=29.0 pd=200.58 ps=200.58
 xstatoff statdiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstatbase statout statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=122.5 l=0.5 ad=35.53 as=35.53 pd=245.58 ps=245.58
+xstatbase statout statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=114 l=0.5 ad=33.06 as=33.06 pd=228.58 ps=228.58
 xstatseg1 sseg1 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=12.855 l=0.5 ad=3.728 as=3.728 pd=26.29 ps=26.29
 xstatswitch1 statout therm1b sseg1 vdd sky130_fd_pr__pfet_01v8 w=2.15 l=0.15 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
 xstatseg2 sseg2 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=14.955 l=0.5 ad=4.337 as=4.337 pd=30.49 ps=30.49

@@ -10,14 +10,17 @@ xinp outn inp cs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.38 ad=14.5 as=14.5 pd=
 xinn outp inn cs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.38 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * static tail, about 70% of the current
-* 3.5 times the vbs diode pair in ring_bias at the same L. vbs is filtered, so its gate load
-* costs nothing, and 92 um2 keeps this tail's share of the stage delay spread small.
-xtails cs vbs vss vss sky130_fd_pr__nfet_01v8 w=46 l=2 ad=13.34 as=13.34 pd=92.58 ps=92.58
+* 4.36 times the vbs diode pair in ring_bias at the same L. Both tails are 1.25 times their first
+* split sizes, which lifts band 7 at 1.2 V at ss from 878 to about 985 MHz, 20% above 800 MHz for
+* extraction, with the bias lines where they were. vbs is filtered, so its gate load costs
+* nothing, and 115 um2 keeps this tail's share of the stage delay spread small.
+xtails cs vbs vss vss sky130_fd_pr__nfet_01v8 w=57.5 l=2 ad=16.675 as=16.675 pd=115.58 ps=115.58
 
 * fine tail, about 30% of the current
-* 3.2 times a vbn diode at the same L. It carries the tuning, and its small gate keeps the pole
-* of vbn high. L = 1 gives it four times the area of L = 0.5 against flicker.
-xtailf cs vbn vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+* 4 times a vbn diode at the same L, 1.25 times its first size like the static tail. It carries
+* the tuning, and its small gate keeps the pole of vbn high. L = 1 gives it four times the area
+* of L = 0.5 against flicker.
+xtailf cs vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * triode loads
 * 4 um2 each for a load resistance mismatch near 0.35%, and W/L = 100 holds vpl near 0.5 V at tt

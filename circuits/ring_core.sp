@@ -15,8 +15,8 @@ xstage4 o3p o3n o4p o4n vbn vbs vpl vdd vss ring_cell
 * tail follows the ring's static and fine parts. It carries no RF-CF because it only sets the DC level.
 xrepinp repn vdd repcs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.38 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xrepinn repp vlow repcs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.38 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xreptails repcs vbs vss vss sky130_fd_pr__nfet_01v8 w=46 l=2 ad=13.34 as=13.34 pd=92.58 ps=92.58
-xreptailf repcs vbn vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xreptails repcs vbs vss vss sky130_fd_pr__nfet_01v8 w=57.5 l=2 ad=16.675 as=16.675 pd=115.58 ps=115.58
+xreptailf repcs vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xreploadp repp vpl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xreploadn repn vpl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -33,10 +33,12 @@ xshiftlowsink shiftlow vbs vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.914 as
 
 * amplifier bias
 * The amplifier's current is a fixed share of a static tail's, so it follows the band. W = 9.9
-* rather than 6.6 lifts the servo pole in band 0 at ss from 53 to 59 MHz, and more made the servo
-* ring in band 0 at tt. W = 8 on the PMOS diode leaves the NMOS bias device near saturation in
+* rather than 6.6 lifted the servo pole in band 0 at ss from 53 to 59 MHz, and more made the servo
+* ring in band 0 at tt. W = 12.4 keeps that share when the tails grew by 1.25: at 9.9 the servo
+* pole in band 7 at ss fell to 59 MHz, and at 12.4 it is 62 MHz with band 0 at tt ringing no more
+* than before. W = 8 on the PMOS diode leaves the NMOS bias device near saturation in
 * band 7 at ss.
-xampbiasn ampbias vbs vss vss sky130_fd_pr__nfet_01v8 w=9.9 l=2 ad=2.871 as=2.871 pd=20.38 ps=20.38
+xampbiasn ampbias vbs vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=2 ad=3.596 as=3.596 pd=25.38 ps=25.38
 xampbiasp ampbias ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * twice the diode, with 0.45 V across it at ss in band 7 at vctrl = 1.2 V
 xamptail amptail ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
