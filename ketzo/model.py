@@ -59,8 +59,10 @@ class Oscillator:
     """Tuning table of every band, servo lag, supply gain and drift at one corner.
 
     kvdd is in Hz/V. drift maps an end temperature (C) to the relative frequency change at fixed
-    codes from the corner's own temperature, and may be left out. An infinite servo_hz drops the
-    servo pole.
+    codes from the corner's own temperature, and may be left out. A change is one number for every
+    band and point, or a table {band: (change at each vctrl point)} measured in some bands: a band
+    between two measured ones takes the straight line between them, point by point, and a band
+    outside them takes the nearest. An infinite servo_hz drops the servo pole.
     """
     vctrl: tuple
     hertz: dict
@@ -105,8 +107,46 @@ class Oscillator:
         self.kvdd = _number("kvdd", self.kvdd)
         if not isinstance(self.drift, dict):
             raise ModelError("drift is not a table of temperature to relative change")
-        self.drift = {_number("drift temperature", celsius): _number(f"drift at {celsius} C", change, least=-0.5)
+        self.drift = {_number("drift temperature", celsius): self._drift_entry(celsius, change)
                       for celsius, change in self.drift.items()}
+
+    def _drift_entry(self, celsius, change):
+        """One end's change: a number, or {band: three changes} over bands of the table."""
+        if not isinstance(change, dict):
+            return _number(f"drift at {celsius} C", change, least=-0.5)
+        if not change:
+            raise ModelError(f"the drift at {celsius} C has no band")
+        entry = {}
+        for band, values in change.items():
+            if band not in self.hertz:
+                raise ModelError(f"the drift at {celsius} C names band {band!r}, which has no table")
+            entry[band] = _points(f"drift at {celsius} C in band {band}", values)
+            if min(entry[band]) < -0.5:
+                raise ModelError(f"the drift at {celsius} C in band {band} falls below -0.5: {entry[band]}")
+        return dict(sorted(entry.items()))
+
+    def drift_at(self, end, band):
+        """Relative change at each vctrl point of band from the corner's temperature to end."""
+        if end not in self.drift:
+            raise ModelError(f"the oscillator has no drift to {end:g} C")
+        change = self.drift[end]
+        if not isinstance(change, dict):
+            return (change,) * len(self.vctrl)
+        measured = list(change)
+        if band <= measured[0]:
+            return change[measured[0]]
+        if band >= measured[-1]:
+            return change[measured[-1]]
+        upper = next(index for index, key in enumerate(measured) if key >= band)
+        below, above = measured[upper - 1], measured[upper]
+        share = (band - below) / (above - below)
+        return tuple(low + share * (high - low) for low, high in zip(change[below], change[above]))
+
+    def drifted(self, end):
+        """The oscillator at the end temperature end of its drift table (an addition)."""
+        hertz = {band: tuple(f * (1 + c) for f, c in zip(points, self.drift_at(end, band)))
+                 for band, points in self.hertz.items()}
+        return Oscillator(self.vctrl, hertz, self.servo_hz, self.kvdd, dict(self.drift))
 
     def _coefficients(self, band):
         if band not in self.hertz:
@@ -640,9 +680,9 @@ def over_temperature(oscillator, celsius):
     """The oscillator at its own temperature and at each end of its drift table (an addition)."""
     celsius = _number("corner temperature", celsius)
     table = {celsius: oscillator}
-    for end, change in oscillator.drift.items():
+    for end in oscillator.drift:
         if end != celsius:
-            table[end] = oscillator.scaled(1 + change)
+            table[end] = oscillator.drifted(end)
     return table
 
 

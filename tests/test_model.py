@@ -408,6 +408,57 @@ def test_temperature_ramp_interpolates_vmid():
     assert result["cases"][1]["band"] == 2
 
 
+def test_drift_table_by_band_and_point():
+    # Band 0 and band 6 are measured; band 3 lies halfway, and band 7 takes band 6's changes.
+    drift = {-40: {6: (-0.04, -0.02, 0.0), 0: (-0.10, -0.06, -0.02)}}
+    cold = oscillator(600e6, drift=drift, bands=range(8))
+    assert cold.drift_at(-40, 3) == pytest.approx((-0.07, -0.04, -0.01))
+    assert cold.drift_at(-40, 7) == pytest.approx((-0.04, -0.02, 0.0))
+    assert cold.drift_at(-40, 0) == pytest.approx((-0.10, -0.06, -0.02))
+    at = cold.drifted(-40)
+    assert at.hertz[3] == pytest.approx(tuple(f * (1 + c) for f, c in zip(cold.hertz[3], (-0.07, -0.04, -0.01))))
+    # a change that falls with vctrl widens the band's tuning, which one figure could not show
+    assert at.hertz[3][2] / at.hertz[3][0] > cold.hertz[3][2] / cold.hertz[3][0]
+
+
+def test_drift_table_in_either_band_order_and_as_one_number():
+    first = oscillator(600e6, drift={-40: {0: (-0.1, -0.05, 0.0), 7: (0.0, 0.01, 0.02)}}, bands=range(8))
+    second = oscillator(600e6, drift={-40: {7: (0.0, 0.01, 0.02), 0: (-0.1, -0.05, 0.0)}}, bands=range(8))
+    assert first.drift_at(-40, 2) == pytest.approx(second.drift_at(-40, 2))
+    assert first.drift_at(-40, 2)[0] == pytest.approx(-0.1 * 5 / 7)
+    flat = oscillator(600e6, drift={-40: -0.03}, bands=range(8))
+    assert flat.drift_at(-40, 5) == (-0.03, -0.03, -0.03)
+    assert model.over_temperature(flat, 27)[-40].hertz[5] == pytest.approx(tuple(0.97 * f for f in flat.hertz[5]))
+
+
+@pytest.mark.parametrize("drift", [{-40: {3: (-0.1, 0.0)}}, {-40: {9: (0.0, 0.0, 0.0)}}, {-40: {3: ("a", 0, 0)}},
+                                   {-40: {}}, {-40: {3: (-0.6, 0.0, 0.0)}}])
+def test_drift_table_garbled_raises(drift):
+    with pytest.raises(ModelError):
+        oscillator(600e6, drift=drift, bands=range(8))
+
+
+def test_drift_to_an_end_not_measured_raises():
+    with pytest.raises(ModelError):
+        oscillator(600e6, drift={-40: -0.03}, bands=range(8)).drift_at(125, 3)
+
+
+def test_temperature_ramp_held_by_a_drift_that_falls_with_vctrl():
+    # Every band drifts -14, -8 and -2% at 0.8, 1.0 and 1.2 V when cold. Calibrated at 125 C in band 3
+    # (800 MHz at 1.0 V), the cold band runs at 584.8, 736 and 901.6 MHz, whose quadratic is
+    # 736 + 158.4 x + 7.2 x^2 with x = (v - 1) / 0.2, so 800 MHz needs x = 0.39688, v = 1.07938 V.
+    # One figure of -8% at every point needs 1 + (800 / 0.92 - 800) / 600 = 1.11594 V instead.
+    change = {-40: {0: (-0.14, -0.08, -0.02), 7: (-0.14, -0.08, -0.02)}, 125: 0.0}
+    table = model.over_temperature(oscillator(600e6, drift=change, bands=range(8)), 27)
+    result = model.temperature_ramp(table, FLAT_VMID, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12), 16)
+    assert result["held"]
+    assert table[-40.0].hertz[3] == pytest.approx((584.8e6, 736e6, 901.6e6))
+    assert result["vctrl_max"] == pytest.approx(1.07938, abs=1e-4)
+    uniform = model.over_temperature(oscillator(600e6, drift={-40: -0.08, 125: 0.0}, bands=range(8)), 27)
+    assert model.temperature_ramp(uniform, FLAT_VMID, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12),
+                                  16)["vctrl_max"] == pytest.approx(1.11594, abs=1e-4)
+
+
 def test_temperature_ramp_lost():
     table = model.over_temperature(oscillator(600e6, drift={-40: -0.06, 125: 0.05}, bands=range(8)), 27)
     result = model.temperature_ramp(table, FLAT_VMID, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12), 16)

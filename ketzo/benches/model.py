@@ -21,6 +21,8 @@ TARGET_HZ = 800e6
 RATIO = 16
 POINTS = (0.8, 1.0, 1.2)
 BANDS = range(8)
+# the top band, whose drift over temperature is measured at every point beside the lock band's
+DRIFT_TOP = 7
 PERIOD = 1 / model.REFERENCE_HZ
 
 # filter admittance points, Hz
@@ -177,12 +179,33 @@ def filter_values(folder):
     return model.Filter(*lock.filter_values(FILTER_HERTZ, admittance))
 
 
-def supply_and_drift(folder, band, vctrl, vdd, temp):
-    """Supply gain in Hz/V, and the relative change at fixed codes to each end of the temperature range."""
-    _, kvdd, drift = vco.supply_and_drift(
-        lambda label, volts, degrees: oscillator_point(folder, band, vctrl, volts, degrees, label=label), vdd, temp)
-    for end, change in drift.items():
-        print(f"drift: {change * 100:+.2f} % from {temp:g} C to {end:g} C", flush=True)
+def supply_and_drift(folder, band, vctrl, vdd, temp, table):
+    """Supply gain in Hz/V at the lock point, and the drift table at fixed codes.
+
+    The drift maps each end of the temperature range to {band: (relative change at each of POINTS)}
+    in the lock band and DRIFT_TOP, against this bench's own table at the corner's temperature. The
+    tail's fine part is a voltage over Rdeg while its static part follows iref, so the ring drifts
+    several times more at 0.8 V than at 1.2 V, and one figure at the lock point would misplace the
+    window's ends. At -40 C the ring of the low bands at 0.8 V swings less than the full-swing check
+    of vco.check_started (0.37 to 0.44 V in bands 0 to 2 at tt and ss, and in band 4 at ss), so only
+    the lock band and the top band are measured, and the bands below the lock band take its drift.
+    """
+    drift_bands = sorted({band, DRIFT_TOP})
+    ends = [end for end in model.TEMPERATURES if abs(end - temp) > 1]
+    labels = {end: "cold" if end < temp else "hot" for end in ends}
+    runs = [("vddhigh", band, vctrl, round(vdd + vco.SUPPLY_STEP, 4), temp),
+            ("vddlow", band, vctrl, round(vdd - vco.SUPPLY_STEP, 4), temp)]
+    runs += [(labels[end], drift_band, volts, vdd, end) for end in ends for drift_band in drift_bands for volts in POINTS]
+    found = spice.each(lambda run: oscillator_point(folder, run[1], run[2], run[3], run[4], label=run[0]), runs)
+    kvdd = (found[0] - found[1]) / (2 * vco.SUPPLY_STEP)
+    changes = dict(zip(runs[2:], found[2:]))
+    drift = {}
+    for end in ends:
+        drift[end] = {drift_band: tuple(changes[labels[end], drift_band, volts, vdd, end] / table[drift_band][index] - 1
+                                        for index, volts in enumerate(POINTS)) for drift_band in drift_bands}
+        for drift_band, change in drift[end].items():
+            print(f"drift: band {drift_band} from {temp:g} C to {end:g} C: "
+                  + ", ".join(f"{100 * c:+.2f} % at {volts:g} V" for c, volts in zip(change, POINTS)), flush=True)
     return kvdd, drift
 
 
@@ -551,18 +574,21 @@ def main(argv=None):
     if args.loop:
         oscillator = provisional
     else:
-        # Side by side: the supply gain and drift at the lock point, the noise estimate, and the
+        # Side by side: the supply gain at the lock point, the drift table, the noise estimate, and the
         # settling run and first 60 ns transistor run that check the fitted lock point. The loop
         # bench makes the same two runs from the same measurements, and takes them from the deck
         # store (ketzo.shared) when this bench has made them.
         bench = transistor_bench(folder, vdd)
-        tasks = [lambda: supply_and_drift(folder, band, vlock, vdd, temp),
+        tasks = [lambda: supply_and_drift(folder, band, vlock, vdd, temp, table),
                  lambda: jitter_figures(model.Loop(provisional, pump, filt, band, RATIO), vlock, folder),
                  lambda: settling_run(folder, vdd, provisional, band, vlock),
                  lambda: first_edge(bench, bench.start(), band, vlock, vlock, "first_edge_early")]
         (kvdd, drift), noise, settled, early = clock("supply, drift, noise and lock point", spice.each,
                                                      lambda task: task(), tasks, workers=len(tasks))
         oscillator = model.Oscillator(POINTS, table, servo, kvdd, drift)
+        for end in drift:
+            change = oscillator.drifted(end).frequency(band, vlock) / oscillator.frequency(band, vlock) - 1
+            print(f"drift: {change * 100:+.2f} % at the lock point from {temp:g} C to {end:g} C", flush=True)
         figures |= model_figures(oscillator, pump, filt, band, vlock, temp, windows) | noise
         figures["kvdd_mhz_per_v"] = kvdd / 1e6
         _, settling_pct = settling_comparison(model.Loop(oscillator, pump, filt, band, RATIO), settled)

@@ -53,14 +53,14 @@ The currents below are from an operating point of the bias bench's deck at tt, b
 | I0 sinks | 4 x NMOS w = 80 um, l = 2 um on each side | about 188 uA each side |
 | Rdeg | res_high_po w = 0.69 um, l = 2.4 um, about 1.2 kOhm | |
 | Fine mirror diode | PMOS w = 200 um, l = 0.5 um | 182 uA |
-| Fine band mirror | PMOS base w = 245 um and seven segments, l = 0.5 um, one shared PMOS cascode | 270 uA |
+| Fine band mirror | PMOS base w = 245 um (228 um since the tails grew by 1.25) and seven segments, l = 0.5 um, one shared PMOS cascode | 270 uA |
 | vbn diodes | xvbndiode and seven exact copies, NMOS w = 2 um, l = 1 um | 34 uA each |
 | Static sink and mirror diode | NMOS w = 80 um, l = 2 um, PMOS w = 100 um, l = 0.5 um | 49 uA |
 | Static band mirror | half of every fine mirror width, its own cascode | 75 uA |
 | vbs diodes | 2 x NMOS w = 6.6 um, l = 2 um | 37 uA each |
 | Swing | half of iref through about 14.5 kOhm, NMOS sink with cascode, 0.68 V at tt | 47 uA |
 | vmid | 5/9 of vdd across nine res_high_po units (w = 1.41 um, l = 8 um), and a second divider at a quarter of the resistance while fast is high | about 100 uA, and 400 uA more while fast is high |
-| Ring tail | static 46 / 2 on vbs, fine 6.4 / 1 on vbn | 267 and 114 uA |
+| Ring tail | static 46 / 2 on vbs, fine 6.4 / 1 on vbn (57.5 / 2 and 8 / 1 since, doc/failures/ring-range-top-ss.md) | 267 and 114 uA |
 
 The fine tails take 30% of the tail current at vmid, so the V-to-I must swing most of its own I0 for the tuning that the whole tail needs. Rdeg is therefore 1.2 kOhm rather than the first cut's 6.7 kOhm, and the V-to-I pair's 2 / gm is about a third of it, which compresses the tuning at the window's ends. Rdeg keeps the width of the loop filter's R1 (0.69 um). At 1.8 kOhm the fine ratio fell further, and at 1 kOhm the servo pole at ss fell.
 
@@ -68,7 +68,7 @@ The fine mirror is at half its former width. Its diode's gate load on vtop held 
 
 The band mirror feeds eight vbn diodes, of which xvbndiode is sized with the ring and the other seven are exact copies. If you resize xvbndiode, resize every copy and the fine tails with it.
 
-Frequency grows more slowly than the tail current, so the band currents step by 1.105 to 1.163 rather than by 1.10. The segments were fitted to the vco bench's tuning curves at tt for an earlier ring. The steps were not fitted again for the split tail, and the vco bench's overlap row shows what they give.
+Frequency grows more slowly than the tail current, so the band currents step by 1.113 to 1.163 rather than by 1.10. The segments were fitted to the vco bench's tuning curves at tt for an earlier ring. The steps were not fitted again for the split tail, and the vco bench's overlap row shows what they give.
 
 ## vmid and the swing
 

@@ -12,14 +12,14 @@ Phase error is t_fb - t_ref in seconds, positive when fb is late, as `ketzo.meas
 | | hertz | Hz | for each band, the measured frequencies at those three points |
 | | servo_hz | Hz | pole of the frequency response to a small vctrl step, the smallest over the bands |
 | | kvdd | Hz/V | supply gain near 800 MHz |
-| | drift | relative | change of frequency at fixed codes from the corner's temperature to -40 C and to 125 C |
+| | drift | relative | change of frequency at fixed codes from the corner's temperature to -40 C and to 125 C: one number, or a table by band of the change at each of the three points |
 | Pump | up, down | A | UP and DN currents |
 | | reset | s | time for which UP and DN are both on after the later edge of a cycle (0 unless given) |
 | Filter | r1, c1, c2 | Ohm, F | R1 in series with C1, C2 across, at the run's corner |
 | Loop | band, n, fref | | band in use, divide ratio (need not be whole) and reference frequency |
 | State | error, vctrl, vc1, offset | s, V, V | a run's own state at the first compared cycle (see Step response) |
 
-The model bench (ketzo/benches/model.py) fills these at the run's corner. It runs the oscillator deck at each band and table point, fits the servo pole from a vctrl step, reads the pump currents at 1.0 V, fits R1, C1 and C2 to the admittance of the loopfilter cell, and takes kvdd and the drift at the lock point. Beside the supply and drift runs and the jitter estimate it makes the loop bench's settling run, whose errors over cycles 2 to 100 it holds against the model's step response (settle_model_error_pct), and the loop bench's first 60 ns transistor run at the lock voltage, which times the whole transistor loop's ring there (lock_point_offset_ppm, positive when the ring runs fast); the loop bench copies both from the build's deck store (README, Decks that several benches share). Each class checks its input and raises `ModelError` on a value that is missing, not a number, out of range, a band without a table, or a curve that does not rise over the table.
+The model bench (ketzo/benches/model.py) fills these at the run's corner. It runs the oscillator deck at each band and table point, fits the servo pole from a vctrl step, reads the pump currents at 1.0 V, fits R1, C1 and C2 to the admittance of the loopfilter cell, takes kvdd at the lock point, and takes the drift at each table point of the lock band and of band 7 at each end of the range that is not the corner's own. Beside the supply and drift runs and the jitter estimate it makes the loop bench's settling run, whose errors over cycles 2 to 100 it holds against the model's step response (settle_model_error_pct), and the loop bench's first 60 ns transistor run at the lock voltage, which times the whole transistor loop's ring there (lock_point_offset_ppm, positive when the ring runs fast); the loop bench copies both from the build's deck store (README, Decks that several benches share). Each class checks its input and raises `ModelError` on a value that is missing, not a number, out of range, a band without a table, or a curve that does not rise over the table.
 
 Beside the servo, pump and filter runs, the model bench runs benches/window.sp at the corner's temperature and at -40 and 125 C. The deck holds the ring's five cells in one switched state by construction and solves the operating point of bias_ref and ring_bias with fast high, moving vctrl onto vmid in two passes as the preset does. That vmid is the one the band search calibrates at. The deck then lets fast fall at 2 us and runs 400 us more, bounded by `stop after 20000`, and the bench fails unless the run reaches its stop time and the tail current has stopped moving (its mean over the last 20 us within 0.01% of the 20 us before).
 
@@ -82,7 +82,7 @@ After calibration the lock point can lie above or below vmid by half a band step
 | one count | 100 / 64 = 1.5625% |
 | fast-fall shift | the largest relative change of a ring tail's current from just before fast falls to the end of the window deck, over the temperatures run |
 
-The room is taken for every band on both sides of vmid at -40 C and at 125 C, each with the vmid measured there, and the least of them is the cal_room row (`model.cal_room_pct`, at least 0). The side with less tuning, usually the window end nearer vmid, sets it. The tail current stands in for the frequency, which grows more slowly than the tail current, so the shift is an upper bound. Note that vlow moves too when fast falls, which changes the swing and so the frequency, and the figure leaves that out. At 125 C the shift is set mostly by leakage onto bias_ref's filtered gate line (doc/failures/bias-ref-filter-off-leakage.md). The oscillator at each end is the corner's table scaled by the drift, so the tuning in percent at the ends is the corner's own. Only vmid and the shift change with temperature.
+The room is taken for every band on both sides of vmid at -40 C and at 125 C, each with the vmid measured there, and the least of them is the cal_room row (`model.cal_room_pct`, at least 0). The side with less tuning, usually the window end nearer vmid, sets it. The tail current stands in for the frequency, which grows more slowly than the tail current, so the shift is an upper bound. Note that vlow moves too when fast falls, which changes the swing and so the frequency, and the figure leaves that out. At 125 C the shift is set mostly by leakage onto bias_ref's filtered gate line (doc/failures/bias-ref-filter-off-leakage.md). The oscillator at each end is the corner's table with each point moved by the drift measured at that point, so the tuning in percent at the ends is not the corner's own: the ring drifts several times more at 0.8 V than at 1.2 V (doc/failures/model-drift-one-figure.md).
 
 The bench prints each of these:
 
@@ -98,7 +98,7 @@ The bench prints each of these:
 
 `temperature_ramp` calibrates the loop at -40 C and at 125 C in turn, then moves the die to the other end and back. Calibration is `band_search` at the vmid of the start temperature, taken on a straight line between the temperatures at which vmid was measured. Die temperature moves over milliseconds and the loop settles in about half a microsecond, so the loop is taken as quasi-static. At each temperature vctrl sits where the band runs at n fref. Lock is held when that voltage stays inside 0.8 to 1.2 V over the whole ramp.
 
-You give it a table of oscillators by temperature and a table of vmid by temperature. `over_temperature(oscillator, celsius)` makes the first from the corner's oscillator and its drift table, scaling every band by the drift at each end. Between entries each table point follows a straight line in temperature, so a corner at 27 C with both ends slow still sees its fastest point in the middle of the ramp. At ss and ff the corner itself sits at one end of the range, and the table holds the corner and the far end.
+You give it a table of oscillators by temperature and a table of vmid by temperature. `over_temperature(oscillator, celsius)` makes the first from the corner's oscillator and its drift table, moving each point of every band by its drift at each end (`Oscillator.drifted`). The bench measures the drift at the three points of the lock band and of band 7; a band between them takes the straight line between the two, point by point, and a band below the lock band takes the lock band's, because at -40 C the ring of the low bands at 0.8 V swings less than the vco bench's full-swing check. Between entries each table point follows a straight line in temperature, so a corner at 27 C with both ends slow still sees its fastest point in the middle of the ramp. At ss and ff the corner itself sits at one end of the range, and the table holds the corner and the far end.
 
 | Key | Meaning |
 |---|---|

@@ -20,20 +20,20 @@ The replica's inputs sit at vdd and vlow, the state of a switched ring cell, so 
 
 ## Device sizes
 
-The sizes below are the ones to draw. Every replica device is the ring device at the same size, without the RF-CF network, because the replica only sets the DC level. In ring_bias each of the eight vbn diodes (2 / 1) is a fine tail at W / 3.2, and the two vbs diodes (6.6 / 2) together are a static tail at W / 3.5, so the ratios hold over process.
+The sizes below are the ones to draw. Every replica device is the ring device at the same size, without the RF-CF network, because the replica only sets the DC level. In ring_bias each of the eight vbn diodes (2 / 1) is a fine tail at W / 4, and the two vbs diodes (6.6 / 2) together are a static tail at W / 4.36, so the ratios hold over process. Both tails went to 1.25 times their first split sizes so that band 7 at 1.2 V keeps 20% above 800 MHz at ss for extraction (doc/failures/ring-range-top-ss.md).
 
 | Device | W / L (um) | Reason |
 |---|---|---|
 | Input pair (LVT) | 50 / 0.38 | LVT for gain at a small swing. 19 um2 a device (offset near 1.8 mV) is as much gate as the ring's 6 mW carries at 800 MHz. L = 0.38 gives a better fine ratio than L = 0.5 and lies on the drawing grid |
-| Static tail, on vbs | 46 / 2 | vbs is filtered, so the large gate costs nothing, and 92 um2 keeps this tail's share of the stage delay spread small |
-| Fine tail, on vbn | 6.4 / 1 | the small gate keeps the pole of vbn high, and L = 1 gives four times the area of L = 0.5 against flicker |
+| Static tail, on vbs | 57.5 / 2 | 1.25 times the first split size, for the top of the range at ss. vbs is filtered, so the large gate costs nothing, and 115 um2 keeps this tail's share of the stage delay spread small |
+| Fine tail, on vbn | 8 / 1 | 1.25 times the first split size, like the static tail. The small gate keeps the pole of vbn high, and L = 1 gives four times the area of L = 0.5 against flicker |
 | Triode loads (PMOS) | 20 / 0.2 | 4 um2 a device for a load resistance mismatch near 0.35%, and W / L = 100 holds vpl near 0.5 V at tt |
 | RF | 0.35 / 6 (res_high_po) | about 7 kOhm |
 | CF | 6 x 6 (cap_mim_m3_1) | about 80 fF, so the zero sits near 300 MHz |
 | Replica | ring devices at full size | the replica tail's own noise is a ring tail's, and its split tail follows the ring's static and fine parts |
 | Level shifters (NMOS followers) | 12 / 1 | their flicker reaches the swing one for one, and W = 12 lowers their gate voltage so that the sinks keep their headroom at ss |
 | Level-shift sinks (NMOS, on vbs) | 6.6 / 2 | a tenth of a static tail each, on the filtered line to keep their noise off the swing |
-| Amplifier bias (NMOS, on vbs) | 9.9 / 2 | the amplifier's current follows the band. At 6.6 / 2 the servo pole in band 0 at ss was 53 MHz, and wider made the servo ring in band 0 at tt |
+| Amplifier bias (NMOS, on vbs) | 12.4 / 2 | the amplifier's current follows the band. At 6.6 / 2 the servo pole in band 0 at ss was 53 MHz. 12.4 keeps the share of the tail current that 9.9 had before the tails grew by 1.25; at 9.9 the pole in band 7 at ss fell to 59 MHz |
 | Amplifier bias diode (PMOS) | 8 / 0.5 | leaves the NMOS bias device near saturation in band 7 at ss |
 | Amplifier tail (PMOS) | 16 / 0.5 | twice the diode, with 0.45 V across it at ss in band 7 at vctrl = 1.2 V |
 | Amplifier pair (PMOS, in its own well on amptail) | 16 / 0.5 | the own well avoids body effect, and W = 16 lowers the gate drive so that amptail stays high enough for the tail. At L = 1 the servo rang harder |
@@ -86,8 +86,8 @@ The share of each device group comes from steps on one device of stage 2 in a sc
 | Group | Devices | Sigma | Step | Spacing change, rms | Share at 800 MHz |
 |---|---|---|---|---|---|
 | Input pair, LVT 50 / 0.38 | 10 | 1.25 mV | 5 mV | 1.29 ps | 1.02 ps |
-| Static tail, 46 / 2 | 5 | 0.35 mV | 2 mV | 0.29 ps | 0.11 ps |
-| Fine tail, 6.4 / 1 | 5 | 1.42 mV | 10 mV | 0.50 ps | 0.16 ps |
+| Static tail, 46 / 2 (earlier size) | 5 | 0.35 mV | 2 mV | 0.29 ps | 0.11 ps |
+| Fine tail, 6.4 / 1 (earlier size) | 5 | 1.42 mV | 10 mV | 0.50 ps | 0.16 ps |
 | Loads, PMOS 20 / 0.2 | 10 | 2.93 mV | 10 mV | 2.28 ps | 2.10 ps |
 | RF, res_high_po 0.35 / 6 | 10 | 117 Ohm | 500 Ohm | 0.13 ps | 0.10 ps |
 | Converter input devices, 6 / 0.5 | 20 | 2.22 mV | 10 mV | 0.027 ps | 0.027 ps |
