@@ -6,7 +6,7 @@ with no simulation (S1 to S4), reviewed after the first loop had landed with blo
 corner each (K1 to K9), and its changes read once more (P1 to P5). The corners stage was
 reviewed with four block runs and hand checks of the model (C1 to C6), and those changes read
 once more (D1 to D4). The split-tail stage was read again with one power-on deck outside the
-project (E1 to E7, of which E1, E3 and E4 are answered below). The table gives each failing
+project (E1 to E7, of which E1, E3, E4, E5 and E7 are answered below). The table gives each failing
 case, its severity, the fix that the design carries and the test or run that covers it. Where
 nothing covers a case yet, or the fix falls short, the table says so and the open part is on the
 pending list (signoff/pending). The figures of each row are in the README's results table with
@@ -387,3 +387,28 @@ the run that made them.
      - The divider bench at tt, ss and ff (no count error), and the startup bench, whose first
        fb periods after en were all 16 at tt, ss and ff in runs on 557a93d (row
        fb_first_periods, schematic).
+   * - E5
+     - The replica's own devices gave 8.6 ps of the 13.7 ps jitter at ff, because the replica's
+       relative current noise sets the load resistance, and so the frequency, of all five stages.
+     - medium
+     - Pending until the whole specification is built: the replica's devices at larger area for
+       the same current, within the power line, then redrawn by the layout script. The jitter
+       row is met meanwhile (model bench estimates, README results table), and the replica is
+       still its largest control-path source there.
+     - The jitter row by source at every corner; pending as replica-area.
+   * - E7
+     - Band 7 at 1.2 V reached 856.5 MHz at ss on the schematic (878.1 MHz in a run of .ci/run
+       on a clean clone of 21d3c2a), 7 to 10% above 800 MHz against the 20% that the plan keeps
+       for an extracted ring (R8).
+     - high
+     - Both ring tails at 1.25 times their first split sizes, the band mirror's base at 228 um
+       (static copy 114 um) so that band 0 at 0.8 V stays near 525 MHz at ff, and the servo
+       amplifier's bias at 12.4 um so that it keeps its share of the tail current
+       (doc/failures/ring-range-top-ss.md). In the run of .ci/run on a clean clone of e57a8a4
+       band 7 at 1.2 V reaches 984.6 MHz at ss, band 0 at 0.8 V is 525.3 MHz at ff, and the
+       least overlap is 20.2% at ss (vco bench, schematic). The same change moved the lock point
+       at ss into band 5, where a calibration at -40 C keeps band 6, whose bottom at 125 C lies
+       above 800 MHz, so the temperature ramp is lost at ss as well as at tt (pending,
+       doc/failures/model-drift-one-figure.md).
+     - coverage_high and band_overlap on the schematic now, and on the extracted ring in the
+       layout stage.

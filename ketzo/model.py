@@ -682,7 +682,10 @@ def over_temperature(oscillator, celsius):
     table = {celsius: oscillator}
     for end in oscillator.drift:
         if end != celsius:
-            table[end] = oscillator.drifted(end)
+            try:
+                table[end] = oscillator.drifted(end)
+            except ModelError as error:
+                raise ModelError(f"at {end:g} C: {error}") from None
     return table
 
 

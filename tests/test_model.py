@@ -438,6 +438,27 @@ def test_drift_table_garbled_raises(drift):
         oscillator(600e6, drift=drift, bands=range(8))
 
 
+def test_drift_that_folds_a_band_names_its_end():
+    # band 3 at 680, 800 and 920 MHz moves to 816, 840 and 828 MHz at 125 C, which no longer rises
+    drift = {125: {3: (0.20, 0.05, -0.10)}}
+    folded = Oscillator(POINTS, straight(600e6), math.inf, 0.0, drift)
+    with pytest.raises(ModelError, match="at 125 C: band 3"):
+        model.over_temperature(folded, 27)
+
+
+def test_bench_figures_leave_out_the_ramp_when_a_band_folds(capsys):
+    drift = {-40: -0.02, 125: {0: (0.0, 0.0, 0.0), 7: (0.20, 0.05, -0.10)}}
+    folded = oscillator(600e6, drift=drift, bands=range(8))
+    windows = {-40.0: (1.0, -0.001), 27.0: (1.0, -0.001), 125.0: (1.0, -0.001)}
+    figures = bench.model_figures(folded, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12), 3, 1.0, 27.0, windows)
+    assert "temp_ramp_held" not in figures and "cal_room_pct" not in figures
+    assert figures["pm_min_deg"] > 55 and figures["vmid_hot_v"] == 1.0
+    assert "at 125 C: band 6" in capsys.readouterr().out
+    whole = bench.model_figures(oscillator(600e6, drift={-40: -0.02, 125: 0.0}, bands=range(8)), Pump(20e-6, 20e-6),
+                                Filter(17e3, 30e-12, 0.75e-12), 3, 1.0, 27.0, windows)
+    assert whole["temp_ramp_held"] == 1 and "cal_room_pct" in whole
+
+
 def test_drift_to_an_end_not_measured_raises():
     with pytest.raises(ModelError):
         oscillator(600e6, drift={-40: -0.03}, bands=range(8)).drift_at(125, 3)

@@ -442,8 +442,22 @@ def model_figures(oscillator, pump, filt, band, vlock, temp, windows):
     jitter = model.supply_jitter(loop, vlock)
     print(f"model: least margin in band {worst_band} at {worst_vctrl:g} V", flush=True)
 
+    low, high = model.TEMPERATURES
+    figures = {"pm_min_deg": degrees, "dj_pp_ps": jitter * 1e12,
+               "vmid_cold_v": windows[low][0], "vmid_v": windows[temp][0], "vmid_hot_v": windows[high][0],
+               "fast_shift_cold_pct": 100 * windows[low][1], "fast_shift_pct": 100 * windows[temp][1],
+               "fast_shift_hot_pct": 100 * windows[high][1]}
+
+    # A band whose drifted curve no longer rises at an end of the range has no lock point there
+    # that the model can solve, so the ramp and the room give no figure, and their rows say so.
+    try:
+        table = model.over_temperature(oscillator, temp)
+    except model.ModelError as error:
+        print(f"model: no oscillator over the temperature range ({error}), so the temperature ramp "
+              "and the calibration room give no figure at this corner", flush=True)
+        return figures
+
     # calibrate on the measured vmid, with the largest shift
-    table = model.over_temperature(oscillator, temp)
     vmids = {celsius: vmid for celsius, (vmid, _) in windows.items()}
     shift = max((shift for _, shift in windows.values()), key=abs)
     ramp = model.temperature_ramp(table, vmids, pump, filt, RATIO)
@@ -457,13 +471,10 @@ def model_figures(oscillator, pump, filt, band, vlock, temp, windows):
     print(f"model: least calibration room {room['room_pct']:.2f} % in band {room['band']} at {room['celsius']:g} C, "
           f"{room['side']} vmid", flush=True)
 
-    low, high = model.TEMPERATURES
-    return {"pm_min_deg": degrees, "dj_pp_ps": jitter * 1e12, "temp_ramp_held": int(ramp["held"]),
-            "temp_ramp_vctrl_min": ramp["vctrl_min"], "temp_ramp_vctrl_max": ramp["vctrl_max"],
-            "cal_room_pct": room["room_pct"], "cal_room_band": room["band"], "cal_room_temp_c": room["celsius"],
-            "vmid_cold_v": vmids[low], "vmid_v": vmids[temp], "vmid_hot_v": vmids[high],
-            "fast_shift_cold_pct": 100 * windows[low][1], "fast_shift_pct": 100 * windows[temp][1],
-            "fast_shift_hot_pct": 100 * windows[high][1], "fast_shift_used_pct": 100 * abs(shift)}
+    return figures | {"temp_ramp_held": int(ramp["held"]), "temp_ramp_vctrl_min": ramp["vctrl_min"],
+                      "temp_ramp_vctrl_max": ramp["vctrl_max"], "cal_room_pct": room["room_pct"],
+                      "cal_room_band": room["band"], "cal_room_temp_c": room["celsius"],
+                      "fast_shift_used_pct": 100 * abs(shift)}
 
 
 def jitter_figures(loop, vlock, folder):
@@ -587,7 +598,7 @@ def main(argv=None):
                                                      lambda task: task(), tasks, workers=len(tasks))
         oscillator = model.Oscillator(POINTS, table, servo, kvdd, drift)
         for end in drift:
-            change = oscillator.drifted(end).frequency(band, vlock) / oscillator.frequency(band, vlock) - 1
+            change = np.polyval(np.polyfit(POINTS, oscillator.drift_at(end, band), 2), vlock)
             print(f"drift: {change * 100:+.2f} % at the lock point from {temp:g} C to {end:g} C", flush=True)
         figures |= model_figures(oscillator, pump, filt, band, vlock, temp, windows) | noise
         figures["kvdd_mhz_per_v"] = kvdd / 1e6
