@@ -1,5 +1,23 @@
 # Run times
 
+## CI run of e57a8a4, stopped by hand
+
+A run of `.ci/run` on a clean clone of e57a8a4 (the ring with both tails at 1.25 times their first split sizes and the model's drift table), with an empty HOME on this 8-core machine, was stopped by hand after about 50 minutes, because its model bench at ff had crashed: the drifted band 7 at 125 C no longer rose over the window, and the lock point's drift was taken from an Oscillator that refused it. a9cf605 mends that, and its own clean-clone run was still going when this was written. The table gives ngspice CPU in minutes and the operating points that stepped, summed over samples, from the command logs of the stopped run (its model bench at ff stopped early, and the run was stopped before its verdict). The benches' ngspice CPU adds up to 435.1 minutes, more than the 388.9 of 3a3c548: the model bench now runs the drift decks of two bands at three points at each far end of the range (six more decks at tt, two more at ss and ff), and the machine ran a crossings sweep and scratch benches beside the first half of the run.
+
+| Bench | tt | ss | ff | Operating points stepped (tt, ss, ff) |
+|---|---|---|---|---|
+| vco | 16.6 | 16.6 | 24.9 | 1, 14, 5 |
+| model | 48.9 | 47.5 | stopped, no figure | 35, 27, none |
+| phases | 32.1 | 45.9 | 89.3 | 0, 15, 33 |
+| pfdcp | 10.2 | 10.0 | 9.6 | 0, 24, 0 |
+| loop | 8.9 | 7.8 | 26.8 | 2, 6, 8 |
+| cml2cmos | 4.2 | 4.9 | 10.8 | 0, 1, 7 |
+| startup | 1.9 | 1.8 | 2.5 | 1, 1, 2 |
+| bias | 1.3 | 1.3 | 1.5 | 16, 16, 16 |
+| pfdflag | 1.2 | 1.1 | 1.4 | 0, 0, 0 |
+| duty_det | 1.1 | 1.1 | 1.2 | 0, 0, 0 |
+| divider | 0.8 | 0.9 | 1.0 | 0, 0, 0 |
+
 ## CI run of 3a3c548
 
 A run of `.ci/run` on a clean clone of 3a3c548 (the new bias guesses of 90a6e7c, circuits as 21d3c2a), with an empty HOME on this 8-core machine, ended with exit 0 after 3069 s and printed "CI took 51 minutes" and "ngspice CPU of 123 bench runs: 388.9 minutes". Its verdicts were SIGNOFF OPEN for ketzo and ring_core, and its row values were those of 21d3c2a to the printed digits but for the jitter at ss (11.9607 against 11.9595 ps). The table gives ngspice CPU in minutes and the operating points that stepped, as for 21d3c2a below.
