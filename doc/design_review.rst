@@ -406,7 +406,8 @@ the run that made them.
        amplifier's bias at 12.4 um so that it keeps its share of the tail current
        (doc/failures/ring-range-top-ss.md). In the run of .ci/run on a clean clone of e57a8a4
        band 7 at 1.2 V reaches 984.6 MHz at ss, band 0 at 0.8 V is 525.3 MHz at ff, and the
-       least overlap is 20.2% at ss (vco bench, schematic). The same change moved the lock point
+       least overlap is 20.2% at ss (vco bench, schematic). The jitter estimate at ff rose to
+       12.37 ps in the run of a9cf605, past 12 ps (pending). The same change moved the lock point
        at ss into band 5, where a calibration at -40 C keeps band 6, whose bottom at 125 C lies
        above 800 MHz, so the temperature ramp is lost at ss as well as at tt (pending,
        doc/failures/model-drift-one-figure.md).

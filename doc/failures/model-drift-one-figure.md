@@ -38,3 +38,7 @@ The ramp is now lost the other way round. A calibration at -40 C picks the band 
 ## The earlier ring under this model
 
 The model bench at ss with this model on the circuits of 21d3c2a (the ring before its tails grew, in a separate checkout, `KETZO_WORKERS=2 signoff sim signoff/ketzo.toml model --corner ss -j 1`) stopped at its drift deck for band 6 at 0.8 V at -40 C, where the ring swung 0.447 V across the pair, under the full-swing check's 0.45 V, so it gave no row figures. Its other drift decks ran: band 7 moved -12.3, -6.5 and -3.8% at 0.8, 1.0 and 1.2 V from 125 to -40 C, band 6 -7.5 and -4.65% at 1.0 and 1.2 V. Worked by hand from those points and the bench's own table at 125 C, the band search keeps band 7 at either end (at 125 C band 7 counts 66 at vmid against band 6's 61, and at -40 C band 7 counts 61), band 7 still reaches 845 MHz at 1.2 V at -40 C and comes down to 794.7 MHz at 0.8 V at 125 C, so that ring held the ramp at ss under this model too, because 800 MHz sat at the bottom of band 7 at 125 C. The wider tails moved 800 MHz into the middle of band 5 at 125 C, and at -40 C the search then keeps band 6, whose bottom at 125 C (821.9 MHz at 0.8 V) lies above 800 MHz.
+
+## At ff
+
+At ff the model bench (run of .ci/run on a clean clone of a9cf605) measured band 3, the lock band, at +15.16, +6.97 and +0.56% and band 7 at +1.02, -8.55 and -15.87% at 0.8, 1.0 and 1.2 V from -40 to 125 C. Band 7 then runs at 1030.5, 1043.1 and 1040.5 MHz at 125 C, so it no longer rises over the window, and the model cannot solve a lock point in it. In the run of e57a8a4 this stopped the bench. Since a9cf605 the bench prints why, and the temperature ramp and the calibration room give no figure at ff. The same band tunes backwards at the ff_hot_low crossing (doc/crossings.md).
