@@ -375,7 +375,11 @@ the run that made them.
        (pending, doc/failures/model-calibration-room-ss.md). The ramp held at ss and ff and
        failed at tt: calibrated at 125 C, vctrl reaches 1.264 V at -40 C, because the ring
        drifts 7.1% at fixed codes over the range, nearly all below 27 C (pending, three
-       attempts in doc/failures/model-temperature-ramp-tt.md).
+       attempts in doc/failures/model-temperature-ramp-tt.md). Those figures scaled the whole
+       table by one drift figure. With the drift table by band and point and the wider tails
+       (run of .ci/run on a clean clone of a9cf605 for ff, e57a8a4 for tt and ss), cal_room is
+       -2.52 and -1.37% at tt and ss, the ramp is lost at tt and ss, and at ff band 7 no longer
+       rises at 125 C, so neither gives a figure there (doc/failures/model-drift-one-figure.md).
        vmid_temp_range_mv and swing_temp_range_mv are printed by the bias bench. The swing still
        spans 0.47 to 0.95 V at tt and is open at the hot, low-supply crossing.
    * - E4

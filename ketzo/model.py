@@ -132,15 +132,10 @@ class Oscillator:
         change = self.drift[end]
         if not isinstance(change, dict):
             return (change,) * len(self.vctrl)
+        # np.interp holds the nearest measured band's changes outside them
         measured = list(change)
-        if band <= measured[0]:
-            return change[measured[0]]
-        if band >= measured[-1]:
-            return change[measured[-1]]
-        upper = next(index for index, key in enumerate(measured) if key >= band)
-        below, above = measured[upper - 1], measured[upper]
-        share = (band - below) / (above - below)
-        return tuple(low + share * (high - low) for low, high in zip(change[below], change[above]))
+        return tuple(float(np.interp(band, measured, [change[key][index] for key in measured]))
+                     for index in range(len(self.vctrl)))
 
     def drifted(self, end):
         """The oscillator at the end temperature end of its drift table (an addition)."""
@@ -162,12 +157,6 @@ class Oscillator:
         """Tuning gain d frequency / d vctrl in Hz/V."""
         a, b, _ = self._coefficients(band)
         return float(2 * a * vctrl + b)
-
-    def scaled(self, factor):
-        """The same oscillator with every frequency multiplied by factor (an addition)."""
-        factor = _number("frequency factor", factor, positive=True)
-        return Oscillator(self.vctrl, {band: tuple(factor * f for f in points) for band, points in self.hertz.items()},
-                          self.servo_hz, self.kvdd, dict(self.drift))
 
     def solve(self, band, target):
         """Control voltage at which the band runs at target Hz (an addition).
