@@ -98,6 +98,12 @@ xdutyload9 tap9 vdd 0 duty_det_load
 .options klu
 .tran 10p 22n
 
+* bounded by a count of time points, twice the 2200 that a 10 ps step takes to 22 ns, and a thousand more
+.control
+stop after 5400
+run
+.endc
+
 * period over four cycles, well after start-up
 .meas tran first when v(o0p)=v(o0n) rise=1 td=10n
 .meas tran last when v(o0p)=v(o0n) rise=5 td=10n

@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias, held, measure, spice
-from .benches import vco
+from . import bias, held, measure, oscillator, spice
 
 ROOT = spice.ROOT
 
@@ -83,10 +82,10 @@ def divider_reset(vdd, prefix="xdivider.", output="fb"):
 def kicked_ring_start(vdd, band):
     """.ic and .nodeset lines of the kicked ring's start, and the nodes they must hold.
 
-    The start is the oscillator deck's (ketzo.benches.vco.held_state), with the band decoder at
+    The start is the oscillator deck's (ketzo.oscillator.held_state), with the band decoder at
     the band's code.
     """
-    return vco.held_state(vdd, band)
+    return oscillator.held_state(vdd, band)
 
 
 def edges_start(vdd, vctrl):
@@ -123,7 +122,7 @@ def require_sources(deck, nodes, name):
 def isf_deck(settings):
     """The kicked ring's deck, refused unless its start is held."""
     text = _deck("isf.sp", settings)
-    held.require(text, kicked_ring_start(float(settings["vdd"]), vco.band_of(settings))[1], "isf")
+    held.require(text, kicked_ring_start(float(settings["vdd"]), oscillator.band_of(settings))[1], "isf")
     return text
 
 
@@ -423,10 +422,10 @@ def ring_kicks(folder, settings, f0):
     step = period / STEPS_PER_CYCLE
     deck = isf_deck(settings | {
         "kicks": " ".join(points), "wave": wave, "step": f"{step:.4g}", "stop": f"{stop:.6g}",
-        "held": kicked_ring_start(float(settings["vdd"]), vco.band_of(settings))[0]})
+        "held": kicked_ring_start(float(settings["vdd"]), oscillator.band_of(settings))[0]})
     print(f"isf: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC, alternating in sign, over {stop * 1e9:.0f} ns",
           flush=True)
-    spice.run(deck, folder, "isf", minutes=30)
+    spice.run(deck, folder, "isf")
     data = measure.read_wrdata(wave)
     time = data["time"]
 
@@ -480,7 +479,7 @@ def ring_noise(folder, base, phases, cycle):
     deck = _deck("noise_ring.sp", base | {key: f"{cycle[name][0]:.6f}" for key, name in first.items()}
                  | {"analyses": "\n".join(lines)})
     print(f"ring noise at {len(phases)} points of the cycle", flush=True)
-    spice.run(deck, folder, "noise_ring", minutes=20)
+    spice.run(deck, folder, "noise_ring")
     spectra = [read_spectrum(wave) for wave in waves]
     return lambda index, hertz: interpolate(*spectra[index], hertz)
 
@@ -503,7 +502,7 @@ def control_noise(folder, base, vctrl):
                                    "ring": ring_sources(vdd), "guess": reference_guess(vdd),
                                    "summaries": split_runs(tables)})
     print("control path noise", flush=True)
-    spice.run(deck, folder, "noise_bias", minutes=10)
+    spice.run(deck, folder, "noise_bias")
 
     # Split the noise at vpl by source group
     try:
@@ -632,7 +631,7 @@ def pump_noise(folder, base, vctrl):
                                           "filter_wave": waves["filter"],
                                           "guess": reference_guess(float(base["vdd"]), servo=False)})
     print("pump and filter noise", flush=True)
-    spice.run(deck, folder, "noise_pump", minutes=10)
+    spice.run(deck, folder, "noise_pump")
     return {name: read_spectrum(wave) for name, wave in waves.items()}
 
 
@@ -652,7 +651,7 @@ def edge_figures(folder, base, vctrl, f0, fref):
         "ref_high": f"{ref_period / 2 - 100e-12:.6g}", "ref_period": f"{ref_period:.6g}",
         "step": f"{EDGE_STEP:.4g}", "stop": f"{stop:.6g}", "wave": wave})
     print("divider edge and PFD overlap", flush=True)
-    spice.run(deck, folder, "edges", minutes=10)
+    spice.run(deck, folder, "edges")
     data = measure.read_wrdata(wave)
     time = data["time"]
     settle = 2e-9 + ref_period
@@ -692,7 +691,7 @@ def divider_noise(folder, base, slope):
     # Find the switching point with the stage tied from output to input
     analysis = "op\nlet threshold = v(fb)\nprint threshold"
     tie = _deck("noise_divider.sp", base | {"drive": "rtie stagein fb 1", "analysis": analysis})
-    log = spice.run(tie, folder, "divider_threshold", minutes=5)
+    log = spice.run(tie, folder, "divider_threshold")
     threshold = spice.measures(log).get("threshold")
     if threshold is None:
         raise JitterError("the divider stage's switching point was not printed")
@@ -706,7 +705,7 @@ def divider_noise(folder, base, slope):
                 f"wrdata {wave} inoise_spectrum onoise_spectrum")
     deck = _deck("noise_divider.sp", base | {"drive": f"vin stagein 0 dc {threshold:.6f} ac 1",
                                              "analysis": analysis})
-    spice.run(deck, folder, "noise_divider", minutes=5)
+    spice.run(deck, folder, "noise_divider")
     frequency, density = read_spectrum(wave, "onoise_spectrum")
     variance = float(np.trapezoid(density ** 2, frequency))
     return math.sqrt(variance) / abs(slope)

@@ -2,6 +2,7 @@
 
 import contextlib
 import fcntl
+import math
 import os
 import re
 import resource
@@ -11,8 +12,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import shared
-
 ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice runs a bench keeps going side by side, each on one thread
@@ -20,16 +19,26 @@ WORKERS = int(os.environ.get("KETZO_WORKERS", "3"))
 
 # Every ngspice run with the kit's models holds about 1.05 GB, and the kicked-ring deck 1.6 GB. In
 # the CI run of ccf69fa, 25 runs of all the benches together filled the machine's 24 GB and the
-# kernel killed two (doc/failures/ci-memory.md), so the runs of all benches of a checkout share
-# one slot each per 1.5 GB of the machine's memory.
-SLOT_BYTES = 1.5e9
+# kernel killed two (doc/failures/ci-memory.md). The runs of all benches of a checkout share one
+# slot for each core, and no more than one for each largest deck's memory, so that they neither
+# fill the memory, which has no swap, nor crowd the cores.
+SLOT_BYTES = 1.7e9
 SLOT_POLL = 1.0
-SLOT_WAIT_MINUTES = 180
+SLOT_LOOKS = 10800
+
+# A transient is bounded by a count of accepted time points, which a loaded machine does not move,
+# rather than by a deadline. The decks' time points came to 1.00 to 1.05 times stop / largest step
+# (every transient deck of the CI run of a9cf605 that wrote its wave), so twice that, and a
+# thousand more for the breakpoints of a short deck, stops only a run whose step has collapsed.
+POINT_FACTOR = 2
+POINT_SLACK = 1000
 
 # Lines that make a run worthless
 _FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|could not find a valid modelname|"
                     r"too (few|many) parameters", re.I | re.M)
+# ngspice's note that `stop after` ended a transient short of its stop time
+_INTERRUPTED = re.compile(r"simulation interrupted", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -83,11 +92,7 @@ class Tally:
 
     def __init__(self):
         self.lock = threading.Lock()
-        self.fallbacks, self.stepped, self.stepped_seconds, self.shared = 0, 0, 0.0, 0
-
-    def share(self):
-        with self.lock:
-            self.shared += 1
+        self.fallbacks, self.stepped, self.stepped_seconds = 0, 0, 0.0
 
     def add(self, name, fallbacks, stepped, seconds):
         with self.lock:
@@ -103,7 +108,6 @@ class Tally:
         print(f"op_fallbacks = {self.fallbacks}")
         print(f"op_stepped = {self.stepped}")
         print(f"op_stepped_s = {self.stepped_seconds:.1f}")
-        print(f"shared_runs = {self.shared}")
         print(f"ngspice_cpu_s = {children.ru_utime + children.ru_stime:.1f}", flush=True)
 
 
@@ -122,20 +126,29 @@ def memory_bytes(meminfo="/proc/meminfo"):
     return int(match[1]) * 1024
 
 
-def slot_count(memory=None):
-    return max(1, int((memory_bytes() if memory is None else memory) // SLOT_BYTES))
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def slot_count(memory=None, count=None):
+    """One slot for each core (count, or this machine's), and no more than one for each SLOT_BYTES of memory."""
+    memory = memory_bytes() if memory is None else memory
+    return max(1, min(cores() if count is None else count, int(memory // SLOT_BYTES)))
 
 
 @contextlib.contextmanager
-def slot(folder=None, count=None, minutes=SLOT_WAIT_MINUTES):
+def slot(folder=None, count=None, looks=SLOT_LOOKS):
     """Hold one of the checkout's ngspice slots (a file lock under build/slots) while the block runs.
 
-    The kernel frees a lock whose process has ended, so a killed bench leaves no slot taken.
+    The slots are looked over up to looks times, SLOT_POLL seconds apart. The kernel frees a lock
+    whose process has ended, so a killed bench leaves no slot taken.
     """
     folder = Path(folder or os.environ.get("KETZO_SLOTS") or ROOT / "build" / "slots")
     folder.mkdir(parents=True, exist_ok=True)
     count = slot_count() if count is None else count
-    for _ in range(int(minutes * 60 / SLOT_POLL) + 1):
+    for look in range(looks):
+        if look:
+            time.sleep(SLOT_POLL)
         for index in range(count):
             stream = open(folder / f"slot{index}", "a")
             try:
@@ -149,38 +162,94 @@ def slot(folder=None, count=None, minutes=SLOT_WAIT_MINUTES):
                 fcntl.flock(stream, fcntl.LOCK_UN)
                 stream.close()
             return
-        time.sleep(SLOT_POLL)
-    raise SimulationError(f"no ngspice slot of {count} came free in {minutes:g} minutes")
+    raise SimulationError(f"no ngspice slot of {count} came free in {looks} looks")
 
 
-def _ngspice(path, folder, environment, minutes):
-    """Run one deck in a slot, within minutes of the slot's start.
+# Count bounds
 
-    Returns (exit code, output, seconds from start to each stepped operating point's end).
+_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+_TRAN = re.compile(r"^(\s*)\.?tran\s+(.*)$", re.I)
+_RUN = re.compile(r"^(\s*)run\s*$", re.I)
+
+
+def spice_number(text):
+    """A SPICE number with its scale, such as 20p, 1.5meg or 3ns."""
+    match = _NUMBER.match(text.strip())
+    if not match:
+        raise SimulationError(f"{text!r} is not a number")
+    return float(match[1]) * _SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def tran_points(arguments):
+    """The count of accepted time points that bounds one transient, from the fields after tran."""
+    fields = [field for field in arguments.split() if "=" not in field and field.lower() != "uic"]
+    if len(fields) < 2:
+        raise SimulationError(f"a transient with no stop time: tran {arguments}")
+    step, stop = spice_number(fields[0]), spice_number(fields[1])
+    largest = spice_number(fields[3]) if len(fields) > 3 else min(step, stop / 50)
+    if not (step > 0 and stop > 0 and largest > 0):
+        raise SimulationError(f"a transient whose steps are not positive: tran {arguments}")
+    return math.ceil(POINT_FACTOR * stop / largest - 1e-6) + POINT_SLACK
+
+
+def bounded(deck, points=None):
+    """(deck with `stop after N` before each transient command, N), or (deck, None) with no transient.
+
+    N is points, or else the largest tran_points over the deck's transients. A .tran card is bounded
+    before the `run` of the .control block. A deck that sets its own `stop after` is left as it is;
+    a transient that can't be bounded raises.
     """
+    lines = deck.splitlines()
+    cards = [_TRAN.match(line) for line in lines]
+    arguments = [card[2] for card in cards if card]
+    if not arguments:
+        return deck, None
+    if points is None:
+        points = max(tran_points(text) for text in arguments)
+    if not int(points) >= 1:
+        raise SimulationError(f"a count of {points} time points bounds no transient")
+    if re.search(r"^\s*stop\s+after\b", deck, re.I | re.M):
+        return deck, points
+
+    inside, placed, out = False, 0, []
+    for line, card in zip(lines, cards):
+        stripped = line.strip().lower()
+        if stripped.startswith(".control"):
+            inside = True
+        elif stripped.startswith(".endc"):
+            inside = False
+        elif inside and ((card and not stripped.startswith(".")) or _RUN.match(line)):
+            out.append(f"{(card or _RUN.match(line))[1]}stop after {int(points)}")
+            placed += 1
+        out.append(line)
+    if not placed:
+        raise SimulationError("a transient deck with no tran or run command in a .control block can't be "
+                              "bounded by a count of time points")
+    return "\n".join(out) + ("\n" if deck.endswith("\n") else ""), int(points)
+
+
+def _ngspice(path, folder, environment):
+    """Run one deck in a slot: (exit code, CPU seconds, output, seconds from start to each stepped operating point)."""
     with slot():
-        return _ngspice_now(path, folder, environment, time.monotonic() + minutes * 60)
-
-
-def _ngspice_now(path, folder, environment, deadline):
-    began = time.monotonic()
-    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    timer = threading.Timer(max(1.0, deadline - time.monotonic()), process.kill)
-    timer.start()
-    lines, stepped = [], []
-    try:
+        began = time.monotonic()
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        lines, stepped = [], []
         for raw in process.stdout:
             line = raw.decode(errors="replace")
             lines.append(line)
             if _STEPPED.search(line):
                 stepped.append(time.monotonic() - began)
-        process.wait()
-    finally:
-        timer.cancel()
-    if time.monotonic() >= deadline:
-        raise SimulationError(f"{path} had not finished in its time")
-    return process.returncode, "".join(lines), stepped
+        code, cpu = reap(process)
+    return code, cpu, "".join(lines), stepped
+
+
+def reap(process):
+    """(exit code, CPU seconds) of an ngspice process, waited for here so that its own usage is read."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def count_operating_points(name, text, stepped_seconds=()):
@@ -208,91 +277,86 @@ def _prepare(folder):
     return folder, os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
 
 
-def run(deck, folder, name, minutes=30, outputs=None):
+def run(deck, folder, name, points=None):
     """Write deck (a whole ngspice deck, title first) to folder/name.sp, run it, and return the log text.
 
-    With outputs, the names (relative to folder) of the files the deck writes, the run goes through
-    the build's deck store (ketzo.shared): a deck that another bench of the build runs alike is
-    run once, and its log and outputs are copied here.
+    Each transient stops after points accepted time points (see bounded), and a run that meets its
+    count raises, as does one that exits badly or prints an error. The run's CPU time is printed.
     """
     folder, environment = _prepare(folder)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-
-    def simulate():
-        print(f"running {path.name} in {folder}", flush=True)
-        path.write_text(deck)
-        code, text, stepped = _ngspice(path, folder, environment, minutes)
-        log.write_text(text)
-        count_operating_points(name, text, stepped)
-        bad = [line.strip() for line in text.splitlines() if _FATAL.search(line)]
-        if code != 0 or bad:
-            killed = " (killed by a signal, such as the kernel's when memory runs out)" if code < 0 else ""
-            raise SimulationError(f"{path}: exit {code}{killed}; {bad[:3]}; see {log}")
-        return text
-
-    if outputs is None:
-        return simulate()
-    try:
-        # another bench's run of the deck may wait for a slot before its own minutes begin
-        text, how = shared.run(simulate, deck, folder, name, list(outputs), header(), netlist(),
-                               minutes + SLOT_WAIT_MINUTES, ROOT)
-    except shared.StoreError as error:
-        raise SimulationError(str(error)) from None
-    if how != "ran":
-        path.write_text(deck)
-        log.write_text(text)
-        count_operating_points(name, text)
-        TALLY.share()
-        print(f"{name}: {how} the run of the same deck by another bench", flush=True)
-    return text
+    text, points = bounded(deck, points)
+    print(f"running {path.name} in {folder}", flush=True)
+    path.write_text(text)
+    code, cpu, output, stepped = _ngspice(path, folder, environment)
+    log.write_text(output)
+    print(f"deck {name}: ngspice CPU {cpu:.1f} s", flush=True)
+    count_operating_points(name, output, stepped)
+    if _INTERRUPTED.search(output):
+        raise SimulationError(f"{path}: the transient met its count of {points} time points; see {log}")
+    bad = [line.strip() for line in output.splitlines() if _FATAL.search(line)]
+    if code != 0 or bad:
+        killed = " (killed by a signal, such as the kernel's when memory runs out)" if code < 0 else ""
+        raise SimulationError(f"{path}: exit {code}{killed}; {bad[:3]}; see {log}")
+    return output
 
 
-def race(decks, folder, minutes=30):
+def race(decks, folder, points=None):
     """Run (name, deck) pairs side by side and return (name, log) of the first that ends cleanly.
 
-    The others are stopped then. A deck that ends with an error drops out of the race, and the race
-    fails when every deck has dropped out or minutes have passed.
+    The others are stopped then. A deck that ends with an error, or meets its count of time points
+    (see bounded), drops out of the race, and the race fails when every deck has dropped out.
     """
     folder, environment = _prepare(folder)
     lock = threading.Condition()
     processes, results, stopped = {}, {}, []
 
     def one(name, text):
+        try:
+            clean, output = attempt(name, text)
+        except (OSError, SimulationError) as error:
+            print(f"{name}: {error}", flush=True)
+            clean, output = False, ""
+        with lock:
+            results[name] = (clean, output)
+            lock.notify_all()
+
+    def attempt(name, text):
         path = folder / f"{name}.sp"
+        text, count = bounded(text, points)
         path.write_text(text)
         print(f"running {path.name} in {folder}", flush=True)
         with slot():
             with lock:
                 if stopped:
-                    results[name] = (False, "")
-                    lock.notify_all()
-                    return
+                    return False, ""
                 process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
                                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
                 processes[name] = process
-            output = process.communicate()[0].decode(errors="replace")
+            output = process.stdout.read().decode(errors="replace")
+            code, cpu = reap(process)
         (folder / f"{name}.log").write_text(output)
-        clean = process.returncode == 0 and not any(_FATAL.search(line) for line in output.splitlines())
-        with lock:
-            results[name] = (clean, output)
-            lock.notify_all()
+        print(f"deck {name}: ngspice CPU {cpu:.1f} s", flush=True)
+        if _INTERRUPTED.search(output):
+            print(f"{name}: the transient met its count of {count} time points", flush=True)
+            return False, output
+        return code == 0 and not any(_FATAL.search(line) for line in output.splitlines()), output
 
     threads = [threading.Thread(target=one, args=deck, daemon=True) for deck in decks]
     for thread in threads:
         thread.start()
 
-    # wait in steps of a few seconds for a clean end, every deck's end or the time limit
-    winner = None
+    # wait for a clean end or every deck's end
+    def decided():
+        return any(results.get(name, (False,))[0] for name, _ in decks) or len(results) == len(decks)
+
     with lock:
-        for _ in range(int(minutes * 60 / 2) + 1):
-            winner = next((name for name, _ in decks if results.get(name, (False,))[0]), None)
-            if winner or len(results) == len(decks):
-                break
-            lock.wait(2.0)
+        lock.wait_for(decided)
+        winner = next((name for name, _ in decks if results.get(name, (False,))[0]), None)
         stopped.append(True)
         for process in processes.values():
-            if process.poll() is None:
+            if process.returncode is None:
                 process.kill()
     for thread in threads:
         thread.join()

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from ketzo import held, spice
-from ketzo.benches import vco
+from ketzo import oscillator
 
 
 def stage_agrees(state, stage, vdd):
@@ -47,18 +47,18 @@ def test_lines_round_trip():
 
 
 def test_oscillator_deck_holds_its_start(signoff_files):
-    settings = vco.settings_for(signoff_files, "b3", 3, 1.0, 1.8, 27, 5e-9, 20e-12)
-    text = vco.checked_deck(settings, "b3")
+    settings = oscillator.settings_for(signoff_files, "b3", 3, 1.0, 1.8, 27, 5e-9, 20e-12)
+    text = oscillator.checked_deck(settings, "b3")
     assert "uic" not in text.lower()
     assert held.held_nodes(text) >= set(held.ring(1.8))
     assert re.search(r"^\.nodeset .*v\(xbias\.vnb\)", text, re.M)
 
 
 def test_oscillator_deck_without_held_start_fails(signoff_files):
-    settings = vco.settings_for(signoff_files, "b3", 3, 1.0, 1.8, 27, 5e-9, 20e-12)
+    settings = oscillator.settings_for(signoff_files, "b3", 3, 1.0, 1.8, 27, 5e-9, 20e-12)
     settings["held"] = "* nothing held"
     with pytest.raises(spice.SimulationError, match="does not hold"):
-        vco.checked_deck(settings, "b3")
+        oscillator.checked_deck(settings, "b3")
 
 
 def test_missing_node_and_uic_fail():

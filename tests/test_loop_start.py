@@ -131,7 +131,7 @@ def test_last_point_refuses_a_garbled_file(damage):
 
 def divider_bench(monkeypatch, tmp_path, clock, fb=1.79):
     """A bench whose divider-alone run writes a raw file ending with the clock and fb at the given volts."""
-    def run(text, folder, name, minutes, outputs=None):
+    def run(text, folder, name, points=None):
         (folder / "divider_start.raw").write_text(raw_text(NAMES, [[1e-9, clock, fb, 0.4, 0.02, clock]]))
         return ""
 
@@ -162,7 +162,7 @@ def test_divider_state_with_fb_low_fails(monkeypatch, tmp_path):
 def held_bench(monkeypatch, tmp_path, fb=VDD):
     """A bench with a made-up divider state, whose runs keep their decks and fail for want of a log."""
     decks = []
-    monkeypatch.setattr(spice, "run", lambda text, folder, name, minutes, outputs=None: decks.append(text) or "")
+    monkeypatch.setattr(spice, "run", lambda text, folder, name, points=None: decks.append(text) or "")
     bench = loop.Bench(tmp_path, "h.sp", "n.sp", VDD)
     bench.divider = {"xpll.xdiv.x1": 0.0, "xpll.xdiv.ck": VDD, "xpll.xdiv.xj0": VDD, "fb": fb}
     return bench, decks
@@ -237,7 +237,7 @@ def test_a_uic_start_fails(monkeypatch, tmp_path):
 def test_stand_ins_get_only_their_kick(monkeypatch, tmp_path):
     print("behavioural loop without the transistor PFD")
     decks = []
-    monkeypatch.setattr(spice, "run", lambda text, folder, name, minutes, outputs=None: decks.append(text) or "")
+    monkeypatch.setattr(spice, "run", lambda text, folder, name, points=None: decks.append(text) or "")
     bench = loop.StandIns(tmp_path, "h.sp", "n.sp", VDD, {"xpll.xring.x0.state": 0.5}, False)
     with pytest.raises(spice.SimulationError, match="transient iterations"):
         bench.simulate("probe", 3, "0", 1e-9, 0.99, {"xpll.vbn": 0.9, "xpll.xring.x0.state": 0.5})

@@ -316,7 +316,7 @@ def test_mismatch_deck_holds_the_bench_start():
     print("ring_mismatch.sp against the phases deck's held start at 1.71 and 1.89 V")
     from ketzo import held
     from ketzo.benches.phases import held_state, mismatch_held
-    from ketzo.benches.vco import servo_guess
+    from ketzo.oscillator import servo_guess
     deck = (Path(__file__).parent.parent / "benches" / "ring_mismatch.sp").read_text()
     assert mismatch_held() in deck
     for vdd in (1.71, 1.89):

@@ -40,7 +40,7 @@ def test_the_first_to_end_wins_in_either_order(fake_ngspice, order):
     if order:
         decks.reverse()
     began = time.monotonic()
-    name, log = spice.race(decks, fake_ngspice, minutes=1)
+    name, log = spice.race(decks, fake_ngspice)
     assert name == "fast" and "fast done" in log
     assert time.monotonic() - began < 10
 
@@ -48,19 +48,18 @@ def test_the_first_to_end_wins_in_either_order(fake_ngspice, order):
 def test_a_deck_that_fails_drops_out(fake_ngspice):
     print("the faster deck exits with an error")
     name, log = spice.race([("broken", deck(0.1, "broken", fail=True)), ("good", deck(1, "good done"))],
-                           fake_ngspice, minutes=1)
+                           fake_ngspice)
     assert name == "good"
 
 
 def test_the_race_fails_when_every_deck_fails(fake_ngspice):
     print("both decks exit with an error")
     with pytest.raises(spice.SimulationError):
-        spice.race([("one", deck(0.1, "x", fail=True)), ("two", deck(0.2, "y", fail=True))], fake_ngspice, minutes=1)
+        spice.race([("one", deck(0.1, "x", fail=True)), ("two", deck(0.2, "y", fail=True))], fake_ngspice)
 
 
-def test_the_race_fails_at_its_time_limit(fake_ngspice):
-    print("both decks outlast a limit of 3 s")
-    began = time.monotonic()
-    with pytest.raises(spice.SimulationError):
-        spice.race([("one", deck(30, "x")), ("two", deck(30, "y"))], fake_ngspice, minutes=0.05)
-    assert time.monotonic() - began < 15
+def test_a_deck_that_meets_its_count_drops_out(fake_ngspice):
+    print("the faster deck prints ngspice's note of a transient stopped at its count")
+    name, log = spice.race([("short", deck(0.1, "* run simulation interrupted")), ("whole", deck(1, "whole done"))],
+                           fake_ngspice)
+    assert name == "whole" and "whole done" in log

@@ -4,12 +4,12 @@ import re
 
 import pytest
 
-from ketzo import held, spice
-from ketzo.benches import cml2cmos, vco
+from ketzo import held, oscillator, spice
+from ketzo.benches import cml2cmos
 
 
 def test_converter_outputs_follow_the_held_ring():
-    state = vco.converter_outputs(1.89)
+    state = oscillator.converter_outputs(1.89)
     assert len(state) == 20
     phases = held.converters(1.89)
     for k in range(10):
@@ -22,11 +22,11 @@ def test_converter_outputs_follow_the_held_ring():
 
 
 def test_servo_guess_tracks_the_supply():
-    low, high = vco.servo_guess(1.71), vco.servo_guess(1.89)
+    low, high = oscillator.servo_guess(1.71), oscillator.servo_guess(1.89)
     assert high["xring.repn"] == pytest.approx(1.44)
     assert high["xring.amptail"] - low["xring.amptail"] == pytest.approx(0.18)
     assert high["xring.shiftrep"] < high["xring.repn"] < high["xring.repp"]
-    assert vco.servo_guess(1.8, prefix="xpll.")["xpll.xring.ampdiode"] == 0.7
+    assert oscillator.servo_guess(1.8, prefix="xpll.")["xpll.xring.ampdiode"] == 0.7
 
 
 def converter_settings(tmp_path, code=8, vdd=1.8):
@@ -55,13 +55,13 @@ def test_converter_deck_without_held_start_fails(tmp_path):
 
 def test_decoder_state_follows_the_band():
     # band 7 turns every thermometer output low and leaves the NOR stacks floating at vdd
-    seven = vco.decoder_state(1.8, 7)
+    seven = oscillator.decoder_state(1.8, 7)
     assert all(seven[f"xringbias.therm{k}b"] == 0.0 for k in (1, 2, 3, 5, 6, 7))
     assert seven["xringbias.xdecode1.mid2"] == 1.8
     # band 2 passes the low output up through the NOR's on PMOS, a threshold above vss
-    two = vco.decoder_state(1.8, 2)
+    two = oscillator.decoder_state(1.8, 2)
     assert [two[f"xringbias.therm{k}b"] for k in (1, 2, 3, 5, 6, 7)] == [0.0, 0.0, 1.8, 1.8, 1.8, 1.8]
     assert two["xringbias.xdecode2.mid"] == pytest.approx(0.45)
     assert two["xringbias.xdecode3.stack"] == pytest.approx(1.35)
-    assert vco.band_of({"vdd": 1.8, "band0": 0, "band1": 1.8, "band2": 0}) == 2
-    assert vco.band_of({"vdd": 1.8, "band0": 1.8, "band1": 0, "band2": 1.8}) == 5
+    assert oscillator.band_of({"vdd": 1.8, "band0": 0, "band1": 1.8, "band2": 0}) == 2
+    assert oscillator.band_of({"vdd": 1.8, "band0": 1.8, "band1": 0, "band2": 1.8}) == 5

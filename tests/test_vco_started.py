@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ketzo import spice
-from ketzo.benches.vco import SETTLE, SWING, check_started
+from ketzo.oscillator import SETTLE, SWING, check_started
 from ketzo.measure import MeasureError
 
 

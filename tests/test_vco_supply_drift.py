@@ -1,4 +1,4 @@
-"""Supply gain and drift runs of the oscillator bench, shared with the model bench"""
+"""Supply gain and drift runs of the oscillator bench"""
 
 import math
 

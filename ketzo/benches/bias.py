@@ -74,7 +74,7 @@ def deck(name, settings):
 
 def operating_point(folder, name, settings):
     """Values that benches/bias_op.sp prints, each of which must be there."""
-    values = spice.measures(spice.run(deck("bias_op.sp", settings), folder, name, minutes=5))
+    values = spice.measures(spice.run(deck("bias_op.sp", settings), folder, name))
     missing = [key for key in ("tail_current", "vmid_op", "vlow_op") if key not in values]
     if missing:
         raise measure.MeasureError(f"{name} printed no {', '.join(missing)}")
@@ -99,7 +99,7 @@ def noise(folder, vdd, temp):
         if stale.exists():
             stale.unlink()
     settings = common(vdd, temp) | {"spectrum": spectrum, "folder": folder}
-    log = spice.run(deck("bias_noise.sp", settings), folder, "noise", minutes=10)
+    log = spice.run(deck("bias_noise.sp", settings), folder, "noise")
     if "@done" not in log:
         raise spice.SimulationError("the noise deck stopped before its last analysis")
     # Read the printed values from files, because ngspice's warnings on stderr can land inside
@@ -224,7 +224,7 @@ def settling(folder, vdd, temp):
     settings = settle_settings(vdd, temp, wave)
     if wave.exists():
         wave.unlink()
-    log = spice.run(deck("bias_settle.sp", settings), folder, "settle", minutes=15)
+    log = spice.run(deck("bias_settle.sp", settings), folder, "settle")
     if "@done" not in log:
         raise spice.SimulationError("the settling deck stopped before writing its waves")
     data = measure.read_wrdata(wave)

@@ -5,9 +5,9 @@ import string
 
 import numpy as np
 
-from . import command, vco
+from . import command
 from .phases import GAIN, KVCO_PER_F, SEARCH_CYCLES, SETTLE, START, ring_frequency, run_point, search
-from .. import held, measure, phases, spice
+from .. import held, measure, oscillator, phases, spice
 
 CODES = (8, 0, 7, 15)
 
@@ -20,21 +20,21 @@ def code_settings(code, vdd):
 
 def point_settings(code, band, vdd):
     """Code settings with the held start of the band's decoder."""
-    return code_settings(code, vdd) | {"held": vco.held_state(vdd, band)[0]}
+    return code_settings(code, vdd) | {"held": oscillator.held_state(vdd, band)[0]}
 
 
 def checked_deck(settings, name):
     """The converter deck for settings, refused unless its start is held like the oscillator deck's."""
     text = string.Template((spice.ROOT / "benches" / "cml2cmos.sp").read_text()).substitute(settings)
-    held.require(text, vco.held_state(float(settings["vdd"]), vco.band_of(settings))[1], name)
+    held.require(text, oscillator.held_state(float(settings["vdd"]), oscillator.band_of(settings))[1], name)
     return text
 
 
 def check_start(vdd, temp):
     """Raise unless every code's deck holds its start; the runs differ from these only in band and vctrl."""
     for code in CODES:
-        for band in vco.BANDS:
-            settings = {"header": "", "netlist": "", "vdd": vdd, "low": round(vdd - vco.SWING, 4), "temp": temp,
+        for band in oscillator.BANDS:
+            settings = {"header": "", "netlist": "", "vdd": vdd, "low": round(vdd - oscillator.SWING, 4), "temp": temp,
                         "vctrl": "1.0", "wave": "", "stop": "1n", "step": "1p"} | point_settings(code, band, vdd)
             settings |= {f"band{bit}": vdd if band >> bit & 1 else 0 for bit in range(3)}
             checked_deck(settings, f"code{code}")

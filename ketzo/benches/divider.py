@@ -99,7 +99,7 @@ def settings_for(name, ratio, hertz, vdd):
 
 
 def simulate(folder, name, ratio, hertz, vdd):
-    spice.run(checked_deck(settings_for(name, ratio, hertz, vdd), vdd, name), folder, name, minutes=20)
+    spice.run(checked_deck(settings_for(name, ratio, hertz, vdd), vdd, name), folder, name)
     return measure.read_wrdata(folder / f"{name}.data")
 
 

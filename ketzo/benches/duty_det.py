@@ -63,7 +63,7 @@ class Bench:
         self.runs += 1
         settings, side = settings_for(self.vdd, duty)
         name = f"run{self.runs}"
-        log = spice.run(checked_deck(settings, self.vdd, side, name), self.folder, name, minutes=15)
+        log = spice.run(checked_deck(settings, self.vdd, side, name), self.folder, name)
         values = spice.measures(log)
         for key in ("t_rise", "t_fall", "t_next", "decision", "supply"):
             if key not in values:

@@ -31,10 +31,6 @@ FIT_STOP = 45e-9
 FIT_SETTLE = 15e-9
 PRE_STOP = 60e-9
 
-# The stand-ins' operating point can fall back to ngspice's transient one, whose time swings with
-# the solver, so both solvers run side by side there and the first to finish gives it.
-OPERATING_POINT_MINUTES = 20
-
 # nodes that the loop deck drives from sources
 DRIVEN = {"vdd", "vdd_driver", "ref_source", "en", "fast", "lf_preset", "n0", "n1", "n2", "n3", "n4",
           "band0", "band1", "band2", "dtrim0", "dtrim1", "dtrim2", "dtrim3"}
@@ -211,7 +207,7 @@ class Bench:
         raw = self.folder / "divider_start.raw"
         if raw.exists():
             raw.unlink()
-        spice.run(text, self.folder, "divider_start", minutes=5, outputs=[raw.name])
+        spice.run(text, self.folder, "divider_start")
         found = last_point(raw.read_text())
         if found.get("clk", 0.0) < self.vdd / 2:
             raise spice.SimulationError("divider_start: the clock is not high at the end of the run")
@@ -265,7 +261,7 @@ class Bench:
         }
         text = self.checked_deck(settings, forced, name)
         self.runs += 1
-        log = spice.run(text, self.folder, name, minutes=90, outputs=[f"{name}.data"])
+        log = spice.run(text, self.folder, name)
         found = re.findall(r"Transient iterations\s*=\s*(\d+)", log)
         if len(found) != 1:
             raise spice.SimulationError(f"{name}: the log gives no count of transient iterations")
@@ -290,15 +286,18 @@ class StandIns(Bench):
         self.kick, self.real_pfd = kick, real_pfd
 
     def start(self, band=None, vctrl=None):
-        """Every node voltage of the loop deck's operating point with vctrl held, the ring kicked."""
+        """Every node voltage of the loop deck's operating point with vctrl held, the ring kicked.
+
+        The operating point can fall back to ngspice's transient one, whose time swings with the
+        solver, so both solvers run side by side and the first to finish gives it.
+        """
         name = f"op_b{band}_{vctrl:.3f}".replace(".", "p")
         text = deck(self.settings(band, "0", vctrl, fast=True) | {"held": preset_lines(self.kick, {}),
                                                                   "analysis": ".options klu",
                                                                   "output": "op\nprint all"})
         self.runs += 1
         default = "".join(line + "\n" for line in text.splitlines() if not line.strip().lower().startswith(".options klu"))
-        solver, log = spice.race([(f"{name}_klu", text), (f"{name}_default", default)], self.folder,
-                                 minutes=OPERATING_POINT_MINUTES)
+        solver, log = spice.race([(f"{name}_klu", text), (f"{name}_default", default)], self.folder)
         print(f"operating point from {solver}", flush=True)
         nodes = {}
         for line in log.splitlines():

@@ -11,10 +11,10 @@ import time
 
 import numpy as np
 
-from . import command, vco
+from . import command
 from .bias import held_cells
 from .loop import Bench
-from .. import held, lock, measure, model, spice
+from .. import held, lock, measure, model, oscillator, spice
 
 ROOT = spice.ROOT
 TARGET_HZ = 800e6
@@ -113,7 +113,7 @@ def codes(band, vdd):
 
 def oscillator_point(folder, band, vctrl, vdd, temp, label=""):
     name = f"osc{label}_b{band}_{int(round(vctrl * 1000))}mv"
-    hertz, _ = vco.simulate(folder, name, band, vctrl, vdd, temp)
+    hertz, _ = oscillator.simulate(folder, name, band, vctrl, vdd, temp)
     print(f"oscillator: band {band} at {vctrl:g} V{label and ', ' + label}: {hertz / 1e6:.2f} MHz", flush=True)
     return hertz
 
@@ -144,7 +144,7 @@ def lock_band_search(folder, vdd, temp, first=(2, 3, 4)):
 
 
 def servo_pole(folder, band, vctrl, vdd, temp):
-    tau, _, _ = vco.servo(folder, f"servo_b{band}", band, vdd, temp, vctrl, workers=2)
+    tau, _, _ = oscillator.servo(folder, f"servo_b{band}", band, vdd, temp, vctrl, workers=2)
     hertz = 1 / (2 * math.pi * tau)
     print(f"servo: band {band} at {vctrl:g} V, lag {tau * 1e12:.0f} ps, pole {hertz / 1e6:.0f} MHz", flush=True)
     return hertz
@@ -155,7 +155,7 @@ def pump_currents(folder, vdd):
     guess.pop("xring.vpl")
     text = template("pump.sp", {"header": spice.header(), "netlist": spice.netlist(), "vdd": f"{vdd:g}",
                                 "vctrl": f"{model.VMID:g}", "guess": held.lines(".nodeset", guess)})
-    found = spice.measures(spice.run(text, folder, "pump", minutes=10, outputs=[]))
+    found = spice.measures(spice.run(text, folder, "pump"))
     missing = {"up_current", "down_current"} - set(found)
     if missing:
         raise spice.SimulationError(f"pump: the log gives no {', '.join(sorted(missing))}")
@@ -170,7 +170,7 @@ def filter_values(folder):
                   f"let filter_g{index} = real(-i(vdrive))", f"print filter_g{index}",
                   f"let filter_b{index} = imag(-i(vdrive))", f"print filter_b{index}"]
     text = template("filter.sp", {"header": spice.header(), "netlist": spice.netlist(), "sweeps": "\n".join(lines)})
-    found = spice.measures(spice.run(text, folder, "filter", minutes=10, outputs=[]))
+    found = spice.measures(spice.run(text, folder, "filter"))
     admittance = []
     for index in range(len(FILTER_HERTZ)):
         if f"filter_g{index}" not in found or f"filter_b{index}" not in found:
@@ -187,17 +187,17 @@ def supply_and_drift(folder, band, vctrl, vdd, temp, table):
     tail's fine part is a voltage over Rdeg while its static part follows iref, so the ring drifts
     several times more at 0.8 V than at 1.2 V, and one figure at the lock point would misplace the
     window's ends. At -40 C the ring of the low bands at 0.8 V swings less than the full-swing check
-    of vco.check_started (0.37 to 0.44 V in bands 0 to 2 at tt and ss, and in band 4 at ss), so only
+    of oscillator.check_started (0.37 to 0.44 V in bands 0 to 2 at tt and ss, and in band 4 at ss), so only
     the lock band and the top band are measured, and the bands below the lock band take its drift.
     """
     drift_bands = sorted({band, DRIFT_TOP})
     ends = [end for end in model.TEMPERATURES if abs(end - temp) > 1]
     labels = {end: "cold" if end < temp else "hot" for end in ends}
-    runs = [("vddhigh", band, vctrl, round(vdd + vco.SUPPLY_STEP, 4), temp),
-            ("vddlow", band, vctrl, round(vdd - vco.SUPPLY_STEP, 4), temp)]
+    runs = [("vddhigh", band, vctrl, round(vdd + oscillator.SUPPLY_STEP, 4), temp),
+            ("vddlow", band, vctrl, round(vdd - oscillator.SUPPLY_STEP, 4), temp)]
     runs += [(labels[end], drift_band, volts, vdd, end) for end in ends for drift_band in drift_bands for volts in POINTS]
     found = spice.each(lambda run: oscillator_point(folder, run[1], run[2], run[3], run[4], label=run[0]), runs)
-    kvdd = (found[0] - found[1]) / (2 * vco.SUPPLY_STEP)
+    kvdd = (found[0] - found[1]) / (2 * oscillator.SUPPLY_STEP)
     changes = dict(zip(runs[2:], found[2:]))
     drift = {}
     for end in ends:
@@ -223,7 +223,7 @@ def window_centre(folder, band, vdd, celsius):
     held_cells(text, name)
     if wave.exists():
         wave.unlink()
-    log = spice.run(text, folder, name, minutes=20)
+    log = spice.run(text, folder, name)
     if "@done" not in log:
         raise spice.SimulationError(f"{name}: the deck stopped before writing its wave")
 
@@ -322,7 +322,7 @@ def settling_run(folder, vdd, oscillator, band, vstart):
         wave.unlink()
     print(f"settling run: band {band}, C1 and C2 at {vstart:.4f} V, ref {INITIAL_STEP * 1e9:g} ns late, "
           f"{SETTLE_CYCLES} cycles", flush=True)
-    spice.run(template("settle.sp", settings), folder, "settle", minutes=40, outputs=[wave.name])
+    spice.run(template("settle.sp", settings), folder, "settle")
     data = measure.read_wrdata(wave)
     rising, falling, fb = edge_sets(data, vdd)
     errors, counts = lock.cycle_errors(rising, windows_from_start(falling), fb)

@@ -116,7 +116,7 @@ def settings_for(vdd, offsets, capacitors):
 
 def simulate(folder, vdd, offsets):
     settings = settings_for(vdd, offsets, filter_capacitors())
-    spice.run(checked_deck("pfdcp.sp", settings, vdd, "pfdcp"), folder, "pfdcp", minutes=20)
+    spice.run(checked_deck("pfdcp.sp", settings, vdd, "pfdcp"), folder, "pfdcp")
     return {level: measure.read_wrdata(folder / f"pfdcp_{level:g}") for level in LEVELS}
 
 

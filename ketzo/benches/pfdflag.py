@@ -62,7 +62,7 @@ def settings_for(vdd):
 
 def simulate(folder, vdd):
     deck = pfdcp.checked_deck("pfdflag.sp", settings_for(vdd), vdd, "pfdflag")
-    spice.run(deck, folder, "pfdflag", minutes=20)
+    spice.run(deck, folder, "pfdflag")
     return {shift: measure.read_wrdata(folder / f"pfdflag_{shift}") for shift, _ in CASES}
 
 

@@ -4,8 +4,8 @@ import math
 import os
 import string
 
-from . import command, vco
-from .. import held, measure, phases, spice
+from . import command
+from .. import held, measure, oscillator, phases, spice
 
 ROOT = spice.ROOT
 TARGET = 800e6
@@ -34,11 +34,11 @@ GAIN = {"tt": 0.37, "ss": 0.33, "ff": 0.47}
 def held_state(vdd, band):
     """.ic and .nodeset lines of a ring deck's start, and the nodes that must be held.
 
-    The start is the oscillator deck's (ketzo.benches.vco.held_state): the ring at one switched
+    The start is the oscillator deck's (ketzo.oscillator.held_state): the ring at one switched
     state, every converter with its outputs and tap loads at the levels that state gives, the band
     decoder at the band's code, and first guesses on the reference lines and the servo's amplifier.
     """
-    return vco.held_state(vdd, band)
+    return oscillator.held_state(vdd, band)
 
 
 # benches/ring_mismatch.sp ties band0 and band2 high and band1 low
@@ -53,7 +53,7 @@ def mismatch_held():
     low, high = 1.8, 1.9
     blocks = []
     for keyword, state in ((".ic", lambda vdd: held_state(vdd, MISMATCH_BAND)[1]),
-                           (".nodeset", lambda vdd: held.bias_guess(vdd) | vco.servo_guess(vdd))):
+                           (".nodeset", lambda vdd: held.bias_guess(vdd) | oscillator.servo_guess(vdd))):
         first, second = state(low), state(high)
         items = []
         for node, volts in first.items():
@@ -82,7 +82,7 @@ def point_settings(wave, band, vctrl, vdd, temp, cycles=CYCLES):
 def checked_deck(template, settings, name):
     """A ring deck template filled in, refused unless its start is held."""
     text = string.Template((ROOT / "benches" / template).read_text()).substitute(settings)
-    held.require(text, held_state(float(settings["vdd"]), vco.band_of(settings))[1], name)
+    held.require(text, held_state(float(settings["vdd"]), oscillator.band_of(settings))[1], name)
     return text
 
 
@@ -93,7 +93,7 @@ def run_point(template, folder, name, band, vctrl, vdd, temp, extra=None, cycles
     settings.update(extra or {})
     if wave.exists():
         wave.unlink()
-    log = spice.run(checked_deck(template, settings, name), folder, name, minutes=10)
+    log = spice.run(checked_deck(template, settings, name), folder, name)
     return measure.read_wrdata(wave), log
 
 

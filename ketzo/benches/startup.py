@@ -8,7 +8,7 @@ import numpy as np
 
 from . import command, print_figures
 from .. import bias, measure, spice
-from .vco import expected
+from ..oscillator import expected
 
 ROOT = spice.ROOT
 
@@ -226,7 +226,7 @@ def bias_case(folder, case, vdd, temp):
     wave = settings["wave"]
     if wave.exists():
         wave.unlink()
-    log = spice.run(bias_deck(settings, case), folder, case, minutes=10)
+    log = spice.run(bias_deck(settings, case), folder, case)
     if "@done" not in log:
         raise spice.SimulationError(f"{case}: the deck stopped before writing its waves")
     data = measure.read_wrdata(wave)
@@ -284,7 +284,7 @@ def ring(folder, vdd, temp):
     wave = settings["wave"]
     if wave.exists():
         wave.unlink()
-    log = spice.run(ring_deck(settings, "ring"), folder, "ring", minutes=20)
+    log = spice.run(ring_deck(settings, "ring"), folder, "ring")
     if "@done" not in log:
         raise spice.SimulationError("ring: the deck stopped before writing its waves")
     data = measure.read_wrdata(wave)

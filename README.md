@@ -128,11 +128,9 @@ Other targets are `make twinlock` (the two-run lock at tt and its plot), `make t
 
 No deck takes an operating point of a free ring, which has no single solution. Every transistor transient starts with `.ic` lines, without `uic`, on its regenerative nodes: the ten ring nodes at one switched state of the running ring, each converter from its first stage to its tap loads at the levels that state gives, and the state of the divider, the PFD, the duty detector and the loop filter (`ketzo/held.py` and each bench's `held_state`). The reference lines that also have a state with no current get `.nodeset` guesses only. These guesses only speed the simulator, because the chip has none: the startup bench (doc/startup.md) raises the supply from 0 with en low, then en, fast and lf_preset, with vctrl on nothing but the pump's preset switch and the filter and no guess on any bias line, and times every line to 1% of its final value, then starts the ring, its converters and the divider from rest. Decks of `.op`, `.ac` and `.noise` hold the ring by construction, with its cells biased in one switched state by the deck's own sources. The deck builders refuse a deck that leaves out any of these nodes. Each bench prints op_fallbacks, the operating points that fell back to ngspice's transient one (a project row of at most 0 on every transistor bench), op_stepped and op_stepped_s, the ones that needed gmin or source stepping and their seconds, and ngspice_cpu_s; `.ci/run` prints the sum of the last (`ketzo/cputime.py`).
 
-## Decks that several benches share
+## How the runs are bounded
 
-The vco, model and loop benches measure the same oscillator points, servo steps, pump currents and filter at each corner, and the loop bench's settling run and first 60 ns transistor run are made from the same measurements as the model bench's check of its lock point. These decks go through a store under `build/decks` (`ketzo/shared.py`), keyed by what the simulation reads: the deck's text without its own folder and output names, the corner's header, and the text of every subcircuit the deck reaches. The first bench to ask for a deck runs it, a bench that asks meanwhile waits for it, and a bench that asks later copies its log and outputs and prints that it did; a deck that failed fails every bench that asks for it. Each bench prints shared_runs, the decks it took from the store, and its ngspice_cpu_s counts only the runs it made itself, so `.ci/run`'s total counts every deck once. `make signoff` empties the store first, so every deck of a sign-off is run in it.
-
-Every ngspice run with the kit's models holds about 1 GB, so the runs of all benches of a checkout share one slot for each 1.5 GB of the machine's memory (file locks under `build/slots`, `ketzo.spice.slot`); a run waits for a free slot before ngspice starts (doc/failures/ci-memory.md).
+Each bench runs its own decks in its own folder and reads no file that another bench wrote, so a row's figure stands on its bench's own runs, alone or in a sign-off. Every transient stops after a count of accepted time points, twice what its stop time over its largest step gives and a thousand more (`ketzo.spice.bounded`, ngspice's `stop after`), and a run that meets its count fails with that count, the same on an idle machine and a loaded one; signoff's minutes per bench are the outer guard. Every ngspice run with the kit's models holds about 1 GB, and the kicked-ring deck 1.6 GB, so the runs of all benches of a checkout share one slot for each core, and no more than one for each 1.7 GB of the machine's memory (file locks under `build/slots`, `ketzo.spice.slot`; doc/failures/ci-memory.md). Each run prints its own ngspice CPU time (`deck NAME: ngspice CPU S s`), and `python3 -m ketzo.cputime build/signoff --decks` sums them by bench, corner and deck.
 
 ## Layout of the repository
 
