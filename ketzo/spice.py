@@ -193,6 +193,11 @@ def tran_points(arguments):
     return math.ceil(POINT_FACTOR * stop / largest - 1e-6) + POINT_SLACK
 
 
+def own_bound(deck):
+    """Whether the deck sets its own `stop after`, and so stops and resumes its transient itself."""
+    return bool(re.search(r"^\s*stop\s+after\b", deck, re.I | re.M))
+
+
 def bounded(deck, points=None):
     """(deck with `stop after N` before each transient command, N), or (deck, None) with no transient.
 
@@ -209,7 +214,7 @@ def bounded(deck, points=None):
         points = max(tran_points(text) for text in arguments)
     if not int(points) >= 1:
         raise SimulationError(f"a count of {points} time points bounds no transient")
-    if re.search(r"^\s*stop\s+after\b", deck, re.I | re.M):
+    if own_bound(deck):
         return deck, points
 
     inside, placed, out = False, 0, []
@@ -281,7 +286,9 @@ def run(deck, folder, name, points=None):
     """Write deck (a whole ngspice deck, title first) to folder/name.sp, run it, and return the log text.
 
     Each transient stops after points accepted time points (see bounded), and a run that meets its
-    count raises, as does one that exits badly or prints an error. The run's CPU time is printed.
+    count raises, as does one that exits badly or prints an error. A deck that sets its own
+    `stop after` stops and resumes on purpose, so its bench checks the count it reached. The run's
+    CPU time is printed.
     """
     folder, environment = _prepare(folder)
     path = folder / f"{name}.sp"
@@ -293,7 +300,7 @@ def run(deck, folder, name, points=None):
     log.write_text(output)
     print(f"deck {name}: ngspice CPU {cpu:.1f} s", flush=True)
     count_operating_points(name, output, stepped)
-    if _INTERRUPTED.search(output):
+    if _INTERRUPTED.search(output) and not own_bound(deck):
         raise SimulationError(f"{path}: the transient met its count of {points} time points; see {log}")
     bad = [line.strip() for line in output.splitlines() if _FATAL.search(line)]
     if code != 0 or bad:
@@ -338,7 +345,7 @@ def race(decks, folder, points=None):
             code, cpu = reap(process)
         (folder / f"{name}.log").write_text(output)
         print(f"deck {name}: ngspice CPU {cpu:.1f} s", flush=True)
-        if _INTERRUPTED.search(output):
+        if _INTERRUPTED.search(output) and not own_bound(text):
             print(f"{name}: the transient met its count of {count} time points", flush=True)
             return False, output
         return code == 0 and not any(_FATAL.search(line) for line in output.splitlines()), output

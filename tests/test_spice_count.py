@@ -70,3 +70,14 @@ def test_a_deck_given_too_few_points_fails_with_its_count(tmp_path, monkeypatch)
     print("its own bound lets it end")
     spice.run(RC, tmp_path, "whole")
     assert (tmp_path / "rc.txt").is_file()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_deck_with_its_own_bound_stops_and_resumes(tmp_path, monkeypatch):
+    monkeypatch.setenv("KETZO_SLOTS", str(tmp_path / "slots"))
+    print("a deck that stops at 20 ns and resumes prints ngspice's interruption and still runs")
+    own = RC.replace("tran 10p 100n 0 0.1n\n", "stop when time > 20n\ntran 10p 100n 0 0.1n\nresume\n")
+    own = own.replace(".control\n", ".control\nstop after 5000\n")
+    log = spice.run(own, tmp_path, "resumed")
+    assert "interrupted" in log
+    assert (tmp_path / "rc.txt").is_file()
