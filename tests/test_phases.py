@@ -345,3 +345,48 @@ def test_mismatch_held_refuses_a_level_that_scales(monkeypatch):
     monkeypatch.setattr(held, "bias_guess", lambda vdd: {"vmid": vdd / 2})
     with pytest.raises(ValueError, match="vmid"):
         mismatch_held()
+
+
+def test_search_lands_within_a_wider_reach():
+    print("ring at 818 MHz, 2.25% high, with landings of 1.5% and 3%")
+    from ketzo.benches.phases import LANDING, REACH, search
+    calls = []
+    assert search(linear_ring(calls, base=818e6), (3, 1.0), landing=REACH) == (3, 1.0, "try0")
+    assert len(calls) == 1
+    calls = []
+    band, vctrl, name = search(linear_ring(calls, base=818e6), (3, 1.0), landing=LANDING)
+    assert (band, name) == (3, "try1")
+    assert vctrl == pytest.approx(1.0 - 18 / 409, abs=1e-6)
+    calls = []
+    band, vctrl, name = search(linear_ring(calls, base=782e6), (3, 1.0), landing=REACH)
+    assert name == "try0"
+
+
+def test_land_holds_each_try_at_its_own_band(monkeypatch, tmp_path):
+    print("ring at 700 MHz in band 3, settings asked for each band tried")
+    from ketzo.benches import phases as bench
+    asked = []
+    ring = linear_ring([])
+    monkeypatch.setattr(bench, "run_point", lambda template, folder, name, band, vctrl, vdd, temp, extra=None:
+                        ((name, band, vctrl), extra))
+    monkeypatch.setattr(bench, "ring_frequency", lambda data, name: ring(*data))
+    band, vctrl, name = bench.land("cml2cmos.sp", tmp_path, 1.8, 27.0, "nowhere",
+                                   lambda band: asked.append(band) or {"band": band})
+    assert (band, name) == (4, "try1")
+    assert asked == [3, 4]
+
+
+def test_land_raises_its_start_by_an_offset(monkeypatch, tmp_path):
+    print("start at tt raised by 1% of its frequency, ring stuck at 790 MHz")
+    from ketzo.benches import phases as bench
+    tried = []
+    monkeypatch.setattr(bench, "run_point", lambda template, folder, name, band, vctrl, vdd, temp, extra=None:
+                        (tried.append((band, vctrl)), extra))
+    monkeypatch.setattr(bench, "ring_frequency", lambda data, name: 790e6)
+    band, vctrl, name = bench.land("cml2cmos.sp", tmp_path, 1.8, 27.0, "tt", offset=0.01)
+    start_band, start_vctrl = bench.START["tt"]
+    assert name == "try0"
+    assert tried == [(start_band, pytest.approx(start_vctrl + 0.01 / bench.GAIN["tt"], abs=1e-9))]
+    tried.clear()
+    bench.land("cml2cmos.sp", tmp_path, 1.8, 27.0, "tt", offset=-0.01)
+    assert tried[0][1] < start_vctrl

@@ -26,6 +26,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     tool.write_text(FAKE)
     tool.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("KETZO_SLOTS", str(tmp_path / "slots"))
     return tmp_path / "runs"
 
 

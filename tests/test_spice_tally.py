@@ -46,7 +46,8 @@ def test_report_prints_every_figure(tally, capsys):
     assert float(printed["ngspice_cpu_s"]) >= 0
 
 
-def test_run_counts_a_real_deck(tally, tmp_path):
+def test_run_counts_a_real_deck(tally, tmp_path, monkeypatch):
+    monkeypatch.setenv("KETZO_SLOTS", str(tmp_path / "slots"))
     log = spice.run("tally check\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n", tmp_path, "plain")
     assert "v(a) = 1" in log.replace("1.000000e+00", "1")
     assert (tally.fallbacks, tally.stepped) == (0, 0)

@@ -6,10 +6,13 @@ import string
 import numpy as np
 
 from . import command
-from .phases import GAIN, KVCO_PER_F, SEARCH_CYCLES, SETTLE, START, ring_frequency, run_point, search
+from .phases import SETTLE, land, run_point
 from .. import held, measure, oscillator, phases, spice
 
 CODES = (8, 0, 7, 15)
+# Without mismatch the ring ran about 1% below the phases samples' mean at START (791.2, 793.4 and
+# 789.3 MHz at tt, ss and ff), so the mid code starts that much higher.
+NOMINAL_OFFSET = 0.01
 
 
 def code_settings(code, vdd):
@@ -41,13 +44,9 @@ def check_start(vdd, temp):
 
 
 def find_point(vdd, temp, corner, folder):
-    """Band and vctrl within 2% of 800 MHz at the mid code, from short runs."""
-    def run(name, band, vctrl):
-        data, _ = run_point("cml2cmos.sp", folder, name, band, vctrl, vdd, temp,
-                            point_settings(CODES[0], band, vdd), SEARCH_CYCLES)
-        return ring_frequency(data, name)
-
-    return search(run, START.get(corner, (3, 1.0)), GAIN.get(corner, KVCO_PER_F))[:2]
+    """Band, vctrl and the mid code's run that landed within LANDING of 800 MHz."""
+    return land("cml2cmos.sp", folder, vdd, temp, corner, lambda band: point_settings(CODES[0], band, vdd),
+                offset=NOMINAL_OFFSET)
 
 
 def evaluate(wave, log, vdd, code):
@@ -72,13 +71,15 @@ def main():
 
     check_start(vdd, temp)
 
-    # find 800 MHz at the mid code, then step the trim there
-    band, vctrl = find_point(vdd, temp, corner, folder)
-    results = {}
-    for code in CODES:
-        data, log = run_point("cml2cmos.sp", folder, f"code{code}", band, vctrl, vdd, temp,
-                               point_settings(code, band, vdd))
-        results[code] = evaluate(folder / f"code{code}.txt", log, vdd, code)
+    # find 800 MHz with whole runs at the mid code, then run the other codes there side by side
+    band, vctrl, name = find_point(vdd, temp, corner, folder)
+    results = {CODES[0]: evaluate(folder / f"{name}.txt", (folder / f"{name}.log").read_text(), vdd, CODES[0])}
+
+    def run_code(code):
+        _, log = run_point("cml2cmos.sp", folder, f"code{code}", band, vctrl, vdd, temp, point_settings(code, band, vdd))
+        return code, evaluate(folder / f"code{code}.txt", log, vdd, code)
+
+    results |= dict(spice.each(run_code, CODES[1:]))
     for code in sorted(results):
         duties = results[code][0]
         print(f"code {code}: duty {duties.mean():.3f} % (ten outputs {duties.min():.3f} to {duties.max():.3f} %)",

@@ -9,26 +9,29 @@ from .. import held, measure, oscillator, phases, spice
 
 ROOT = spice.ROOT
 TARGET = 800e6
-TOLERANCE = 0.02
-# The search lands inside a narrower band, because the outputs of the run that lands are timed
-# over other edges than the ring, and two ss samples landed at 2.0% on the ring and 2.1% at the outputs.
+# A search lands within LANDING of 800 MHz. The phases bench times its outputs wherever its run lands
+# within REACH, because a sample's spacing error and duty spread move far less than its frequency
+# (doc/converter.md, Timing where the sample lands).
 LANDING = 0.015
+REACH = 0.03
+# the outputs are timed over other edges than the ring, so their frequency gets a little more room
+OUTPUT_MARGIN = 0.005
 WINDOW = (0.8, 1.2)
 BAND_STEP = 1.10
 KVCO_PER_F = 0.5
 SWING = 0.45
-SETTLE = 4e-9
-CYCLES = 8
-SEARCH_CYCLES = 4
-STEP = 10e-12
+SETTLE = 5e-9
+CYCLES = 4
+STEP = 20e-12
 TRIES = 5
 
 # band and vctrl for 800 MHz, and the tuning gain there over frequency
-# From the model bench's lock points and gains on the split-tail ring (signoff run of cfdf200,
-# schematic): band 5 at 1.074 V and 295 MHz/V at tt, band 7 at 0.941 V and 261 MHz/V at ss,
-# band 4 at 1.053 V and 373 MHz/V at ff.
-START = {"tt": (5, 1.074), "ss": (7, 0.941), "ff": (4, 1.053)}
-GAIN = {"tt": 0.37, "ss": 0.33, "ff": 0.47}
+# Fitted to the 133 tries of the 48 phases samples of the CI run of e57a8a4 (schematic), each try
+# divided by its sample's own offset from the corner's mean. Their first runs from here averaged
+# 798.4, 798.2 and 799.5 MHz at tt, ss and ff. ff starts in band 3 because its operating point
+# stepped, for up to 210 s, in 33 of 42 runs in band 4 and in none of 5 in bands 2 and 3.
+START = {"tt": (4, 0.917), "ss": (5, 0.928), "ff": (3, 1.0)}
+GAIN = {"tt": 0.39, "ss": 0.26, "ff": 0.5}
 
 
 def held_state(vdd, band):
@@ -134,8 +137,8 @@ def band_ratio(history, slope_per_f):
     return BAND_STEP
 
 
-def search(run, start, gain=KVCO_PER_F):
-    """Step band and vctrl from start until run(name, band, vctrl) gives a frequency within LANDING.
+def search(run, start, gain=KVCO_PER_F, landing=LANDING):
+    """Step band and vctrl from start until run(name, band, vctrl) gives a frequency within landing.
 
     gain is the tuning gain over frequency (per V) until two runs in one band measure it.
     At most TRIES runs. Returns the band, the control voltage and the name of the run that landed.
@@ -148,7 +151,7 @@ def search(run, start, gain=KVCO_PER_F):
         if not math.isfinite(frequency) or frequency <= 0:
             raise measure.MeasureError(f"{name}: the ring frequency {frequency} is not a positive number")
         print(f"{name}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e6:.1f} MHz", flush=True)
-        if abs(frequency / TARGET - 1) <= LANDING:
+        if abs(frequency / TARGET - 1) <= landing:
             return band, vctrl, name
 
         # use the measured gain once two points of one band are known
@@ -159,22 +162,22 @@ def search(run, start, gain=KVCO_PER_F):
         history.append((band, vctrl, frequency))
         band, vctrl = next_point(band, vctrl, frequency, slope, band_ratio(history, slope / frequency))
         if any(old_band == band and abs(old_vctrl - vctrl) < 1e-4 for old_band, old_vctrl, _ in history):
-            raise measure.MeasureError(f"no band and vctrl within {LANDING:.1%} of 800 MHz")
-    raise measure.MeasureError(f"not within {LANDING:.1%} of 800 MHz after {TRIES} runs")
+            raise measure.MeasureError(f"no band and vctrl within {landing:.1%} of 800 MHz")
+    raise measure.MeasureError(f"not within {landing:.1%} of 800 MHz after {TRIES} runs")
 
 
-def land(template, folder, vdd, temp, corner, extra=None, cycles=CYCLES):
-    """Search from the corner's START with runs cycles long; band, vctrl and the run that landed."""
+def land(template, folder, vdd, temp, corner, extra=None, landing=LANDING, offset=0.0):
+    """Search with whole runs from the corner's START, raised by offset of its frequency.
+
+    extra(band) gives further settings of a run in that band. Returns band, vctrl and the run that landed.
+    """
     def run(name, band, vctrl):
-        data, _ = run_point(template, folder, name, band, vctrl, vdd, temp, extra, cycles)
+        data, _ = run_point(template, folder, name, band, vctrl, vdd, temp, extra(band) if extra else None)
         return ring_frequency(data, name)
 
-    return search(run, START.get(corner, (3, 1.0)), GAIN.get(corner, KVCO_PER_F))
-
-
-def find_point(template, folder, vdd, temp, corner, extra=None):
-    """Band and control voltage within TOLERANCE of the target, from short runs."""
-    return land(template, folder, vdd, temp, corner, extra, SEARCH_CYCLES)[:2]
+    band, vctrl = START.get(corner, (3, 1.0))
+    gain = GAIN.get(corner, KVCO_PER_F)
+    return search(run, (band, vctrl + offset / gain), gain, landing)
 
 
 def main():
@@ -185,12 +188,12 @@ def main():
     print(f"phases bench at corner {corner or '?'}, vdd {vdd} V, {temp} C, seed "
           f"{os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
 
-    # find band and vctrl for 800 MHz, timing the outputs in the run that lands
-    band, vctrl, name = land("phases.sp", folder, vdd, temp, corner)
+    # time the outputs in the first run within REACH of 800 MHz
+    band, vctrl, name = land("phases.sp", folder, vdd, temp, corner, landing=REACH)
     wave = folder / f"{name}.txt"
     time, outputs = phases.read_phases(wave)
     result = phases.figures(time, outputs, phases.ring_phases(measure.read_wrdata(wave)), vdd, SETTLE)
-    if abs(result["frequency_mhz"] * 1e6 / TARGET - 1) > TOLERANCE:
+    if abs(result["frequency_mhz"] * 1e6 / TARGET - 1) > REACH + OUTPUT_MARGIN:
         raise measure.MeasureError(f"{name} ran at {result['frequency_mhz']:.1f} MHz at its outputs")
     print("spacing errors (ps): " + " ".join(f"{value:+.2f}" for value in result["errors_ps"]), flush=True)
     print("duty cycles (%): " + " ".join(f"{value:.2f}" for value in result["duties_pct"]), flush=True)

@@ -29,9 +29,9 @@ The four trim bits steer small currents between the two input-stage outputs. A h
 
 ## Benches
 
-The cml2cmos bench measures the trim behind the ring, because a converter driven by sharp source edges (15 V/ns) turns offset into about seven times less delay than the ring's 2 V/ns does. It runs ring_core with ring_bias, bias_ref, ten converters on their own supply, 30 fF on every phase and divider_load with duty_det_load on every tap. It finds a band and a control voltage within 2% of 800 MHz at the mid code, then runs codes 8, 0, 7 and 15 at that point. It prints the mean duty of the ten outputs at each code, the mean step, the step from code 7 to code 8, the reach each way from the middle of codes 7 and 8, the converter delay and the power of one converter with its loads.
+The cml2cmos bench measures the trim behind the ring, because a converter driven by sharp source edges (15 V/ns) turns offset into about seven times less delay than the ring's 2 V/ns does. It runs ring_core with ring_bias, bias_ref, ten converters on their own supply, 30 fF on every phase and divider_load with duty_det_load on every tap. It runs the mid code (8) from the corner's start point and steps band and control voltage until a run lands within 1.5% of 800 MHz, then runs codes 0, 7 and 15 at that point side by side. It prints the mean duty of the ten outputs at each code, the mean step, the step from code 7 to code 8, the reach each way from the middle of codes 7 and 8, the converter delay and the power of one converter with its loads.
 
-The phases bench (ketzo/benches/phases.py with benches/phases.sp) holds the same circuit at the mid code and finds 800 MHz the same way. The search runs last 4 ns of start-up and four cycles, and there are at most five of them. A timing run of 4 ns and eight cycles follows at the chosen point. It times the rising edges of the ten outputs at vdd / 2 and of the ten differential ring signals at zero. spacing_err_ps is the largest mean of t(k+1) - t(k) - T/10 over the ten adjacent pairs, ph9 to ph0 of the next cycle included, with T the period of ph0 in each cycle. Every edge must sit within T/20 of its slot, so a missing or swapped phase stops the bench. The bench also prints the ring's own spacing error, the duty cycles of the ten outputs and their spread, and the mean and sigma of the ten converter delays from ring crossing to output edge. signoff runs it once for each mismatch sample.
+The phases bench (ketzo/benches/phases.py with benches/phases.sp) holds the same circuit at the mid code. It runs from the corner's start point and times the outputs of the first run that lands within 3% of 800 MHz (see Timing where the sample lands below). Every run of both benches lasts 5 ns of start-up and four cycles with a 20 ps largest step, and there are at most five runs. It times the rising edges of the ten outputs at vdd / 2 and of the ten differential ring signals at zero. spacing_err_ps is the largest mean of t(k+1) - t(k) - T/10 over the ten adjacent pairs, ph9 to ph0 of the next cycle included, with T the period of ph0 in each cycle. Every edge must sit within T/20 of its slot, so a missing or swapped phase stops the bench. The bench also prints the ring's own spacing error, the duty cycles of the ten outputs and their spread, and the mean and sigma of the ten converter delays from ring crossing to output edge. signoff runs it once for each mismatch sample.
 
 Tap 0 carries divider_load and duty_det_load in both benches, like taps 1 to 9. They hold the exact input stages of the divider and the detector, and the whole blocks left the operating point without a solution (doc/failures/phases-operating-point.md).
 
@@ -50,7 +50,7 @@ minutes = 20
 name = "phases"
 command = "python3 -m ketzo.benches.phases"
 cell = ["ring_core", "ring_bias", "bias_ref", "cml2cmos", "divider_load", "duty_det_load"]
-minutes = 10
+minutes = 15
 ```
 
 You run them at one corner with, for example:
@@ -94,6 +94,60 @@ The spacing, from `signoff sim signoff/ketzo.toml phases --corner C --samples N`
 | Frequency of the timing run | 800 MHz within 2% | 785.8 to 808.6 MHz | 807.2 to 807.6 MHz | |
 
 In the 16-sample run at tt a sample took 2 to 5 ngspice runs and 44 to 133 s of ngspice analysis time (93 s on average) on a shared machine, so the 16 samples of the spacing row cost about 25 minutes of one core at each corner. Most of a sample goes to finding 800 MHz, because the kit's mismatch moves the ring's frequency at band 3 and 0.95 V from 646 to 852 MHz between seeds 1 to 4 at tt.
+
+## Timing where the sample lands
+
+Each phases sample starts from one point a corner and times its outputs in the first run whose ring lands within 3% of 800 MHz, with its outputs within 3.5%. A sample that lands outside moves band and control voltage from its own frequency, and its next run is timed once it lands. The cml2cmos bench starts 1% higher in frequency, because without mismatch the ring ran about 1% below the samples' mean at these points, and it still lands within 1.5%.
+
+| Corner | Band | vctrl | Tuning gain over frequency |
+|---|---|---|---|
+| tt | 4 | 0.917 V | 0.39 /V |
+| ss | 5 | 0.928 V | 0.26 /V |
+| ff | 3 | 1.000 V | 0.5 /V |
+
+The points were fitted to the 133 runs of the 48 samples in the CI run of e57a8a4 (schematic), with each run divided by its sample's offset from the corner's mean. At one point the mismatch moves a sample's frequency with a sigma of 1.9% at tt, 1.4% at ss and 2.4% at ff (first runs of the runs below). ff starts in band 3 because in band 4 the operating point needed gmin or source stepping in 33 of 42 runs, for up to 210 s each, and in none of the 24 band 3 runs of the present benches at ff.
+
+The spacing error and the duty spread follow the frequency far less than the period does, because most of the spacing error is converter delay mismatch, which is a time and not a share of the period. The table gives sample 2 at tt in band 4, each run 14 ns long with a 20 ps step (scratch decks from the bench's own deck). Scaled with the period, the spacing error would change by 10% between the two ends, while the measured value changes by 1.9%. Within 3% of 800 MHz the figures therefore move by about 0.6% (spacing) and 1.3% (duty spread), and they are reported as measured.
+
+| vctrl | Frequency | spacing_err_ps | Duty spread | Delay sigma |
+|---|---|---|---|---|
+| 0.8526 V | 765.9 MHz | 25.305 | 6.092 % | 9.960 ps |
+| 0.9742 V | 811.2 MHz | 25.004 | 6.241 % | 9.948 ps |
+| 1.0690 V | 843.0 MHz | 24.830 | 6.352 % | 9.811 ps |
+
+Every run of both benches lasts 5 ns from its held start and four cycles of 800 MHz (10 ns in all), with a 20 ps largest step. The spacing error still grows by about 4% from the fourth cycle to the tenth after the held start (sample 2 at tt), so the window is placed late. The landed 14 ns runs of all 48 samples of e57a8a4, timed again over 5 ns and four cycles, gave spacing errors 0.44, 0.23 and 0.28% lower on average at tt, ss and ff (0.91% at most). Over 3 ns and four cycles they were 0.66, 0.49 and 0.57% lower and the delay sigma up to 2.7% lower. The 20 ps step moved sample 2 at tt by -0.3% against 10 ps. A 25 ps step (50 a cycle) saved 11% of the iterations and moved the figures by a further -0.4 to -0.5%, and it was not taken.
+
+## Run cost
+
+The table compares the command logs of the CI run of e57a8a4 (10 ps step, 14 ns runs, old start points) with `signoff sim signoff/ketzo.toml phases --corner C --samples 16` and `signoff sim signoff/ketzo.toml cml2cmos --corner C` on the present benches (schematic). Both ran on the 8-core machine shared with other runs, and ngspice CPU for one deck rises with the load: the same 10 ns deck of tt sample 2, with 2,137 iterations both times, took 19.9 s of analysis time in one run and 25.0 s in another. The iteration counts do not depend on the load: a landed tt deck took 5,498 iterations before and 2,122 now.
+
+| Bench | Corner | Runs before | CPU before | Runs now | CPU now |
+|---|---|---|---|---|---|
+| phases, 16 samples | tt | 38 | 32.2 min | 19 | 10.0 min |
+| phases, 16 samples | ss | 48 | 45.9 min | 17 | 9.3 min |
+| phases, 16 samples | ff | 47 | 89.3 min | 20 | 9.4 min |
+| cml2cmos | tt | 6 | 4.2 min | 4 | 1.7 min |
+| cml2cmos | ss | 7 | 4.9 min | 4 | 1.8 min |
+| cml2cmos | ff | 7 | 10.8 min | 4 | 1.9 min |
+
+At ff most of the earlier cost was operating points that stepped in band 4 (50 minutes over the 16 samples). The present phases runs stepped 3 operating points at ss and none at tt and ff.
+
+The figures of the two runs, worst of the 16 samples for the phases bench:
+
+| Figure | tt before | tt now | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|---|---|
+| spacing_err_ps | 40.577 | 39.954 | 54.096 | 53.656 | 30.646 | 30.558 |
+| Duty spread | 7.607 % | 7.592 % | 8.965 % | 9.000 % | 7.009 % | 6.976 % |
+| Delay sigma | 14.050 ps | 14.138 ps | 17.579 ps | 17.392 ps | 12.537 ps | 12.349 ps |
+| Mean trim step | 0.9116 % | 0.9064 % | 0.8376 % | 0.8393 % | 1.0206 % | 1.0186 % |
+| Step from code 7 to 8 | 0.8965 % | 0.8910 % | 0.8363 % | 0.8384 % | 0.9893 % | 0.9861 % |
+| Reach down | 6.8017 % | 6.7628 % | 6.2491 % | 6.2618 % | 7.5606 % | 7.5457 % |
+| Reach up | 6.8727 % | 6.8332 % | 6.3149 % | 6.3281 % | 7.7478 % | 7.7339 % |
+| Delay | 629.35 ps | 630.39 ps | 788.92 ps | 788.46 ps | 512.44 ps | 513.25 ps |
+| Power a converter | 490.82 uW | 488.28 uW | 416.00 uW | 416.95 uW | 580.07 uW | 580.50 uW |
+| Frequency of the cml2cmos run | 809.4 MHz | 800.3 MHz | 803.1 MHz | 802.8 MHz | 800.7 MHz | 798.9 MHz |
+
+Sample by sample the spacing error moved by -3.2 to +1.9%, the duty spread by -3.3 to +1.5% and the delay sigma by -1.9 to +1.5%. The largest moves were on small figures (ff sample 9 at 11.4 ps, tt sample 9 at 2.6 %). The duty spread of the cml2cmos run without mismatch rose from 0.014 to 0.016 % to 0.024 to 0.044 %, which is the timing resolution of the 20 ps step and not a converter figure.
 
 ## Simulation cost at ff
 
