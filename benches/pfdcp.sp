@@ -41,7 +41,8 @@ xflagn flag_load phase_err 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 ${held}
 
 * KLU took 10% off the run at tt, with the same figures to nine digits
-.option method=trap klu
+* chgtol is cut from 10 fC to 0.1 fC, so that the step control follows the femtocoulombs of a cycle
+.option method=trap klu chgtol=1e-16
 .save v(ref) v(fb) v(up) v(dn) ${saved}
 
 .control

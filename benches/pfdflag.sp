@@ -40,7 +40,8 @@ xflagn flag_load phase_err 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * held start
 ${held}
 
-.option method=trap
+* KLU took 15% off the run at tt, with the same flags and offsets at the pins
+.option method=trap klu
 .save v(ref) v(fb) v(up) v(dn) v(phase_err)
 
 .control

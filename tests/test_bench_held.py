@@ -143,6 +143,16 @@ def test_bias_settle_deck_steps_the_band(signoff_files):
         assert [after - before for before, after in zip(times[1::2], times[2::2])] == pytest.approx([100e-12] * 5)
 
 
+def test_bias_settle_decks_split_after_fast_falls(signoff_files):
+    print("fast settling deck to just past fast falling at 5 ns, slow deck to the end at 100 ns")
+    fast = bias.deck("bias_settle.sp", bias.settle_settings(VDD, 27, signoff_files / "a.txt", bias.FAST_STOP))
+    slow = bias.deck("bias_settle.sp", bias.settle_settings(VDD, 27, signoff_files / "b.txt", bias.STOP,
+                                                            bias.SLOW_MAX_STEP))
+    assert bias.FAST_FALL + bias.LEVEL_SPAN < bias.FAST_STOP < bias.STOP - bias.FINAL_SPAN
+    assert re.search(r"^tran 1n 6\.2e-06 0 5n$", fast, re.M)
+    assert re.search(r"^tran 1n 0\.0003 0 100n$", slow, re.M)
+
+
 def test_bias_settle_deck_probes_cell_0(signoff_files):
     print("settling deck's tail probe")
     text = bias.deck("bias_settle.sp", bias_settings(signoff_files, "bias_settle.sp"))

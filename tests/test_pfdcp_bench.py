@@ -28,3 +28,19 @@ def test_retries_widen_and_stay_inside_half_a_period():
     assert list(steps) == sorted(steps) and len(set(steps)) == len(steps)
     assert steps[0] == pytest.approx(300e-12)
     assert steps[-1] < pfdcp.PERIOD / 2 - pfdcp.EDGE
+
+
+def test_step_is_fifty_a_cycle_with_a_fine_charge_tolerance():
+    assert pfdcp.PERIOD / pfdcp.STEP == pytest.approx(50)
+    options = [line for line in (pfdcp.ROOT / "benches" / "pfdcp.sp").read_text().splitlines()
+               if line.lower().startswith(".option")]
+    tolerances = [float(field.split("=")[1]) for line in options for field in line.split()
+                  if field.lower().startswith("chgtol=")]
+    assert tolerances and max(tolerances) <= 1e-16
+
+
+def test_count_bound_covers_the_edge_steps():
+    # Five cycles took up to 1245 accepted points at tt, ss and ff, and the default bound is 1460.
+    points = pfdcp.points_for(pfdcp.offsets_for(300e-12))
+    assert points >= 2 * 1245
+    assert pfdcp.points_for(pfdcp.offsets_for(300e-12) + (0.0,)) > points

@@ -99,3 +99,11 @@ def test_case_without_flag_column():
 def test_case_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         pfdflag.case_figures(measure.read_wrdata(tmp_path / "pfdflag_0"), VDD)
+
+
+# step and count bound
+
+def test_step_is_fifty_a_cycle_and_the_bound_covers_the_edges():
+    assert pfdflag.PERIOD / pfdflag.STEP == pytest.approx(50)
+    capped = pfdflag.stop_time() / pfdflag.STEP
+    assert pfdflag.points() > 2 * capped + 2 * pfdflag.CYCLES * 100

@@ -2,6 +2,7 @@
 
 import os
 import string
+from pathlib import Path
 
 from . import command
 from .. import bias, held, measure, spice
@@ -28,6 +29,11 @@ EDGE = 100e-12
 STOP = 300e-6
 # 5 ns steps put the band step times within about 2 ns of those at 1 ns steps.
 MAX_STEP = "5n"
+# The settling after fast falls runs in a deck of its own with 100 ns steps, because 5 ns steps over
+# the whole 300 us took about 60000 points, nearly all of the bench's CPU. The first deck stops soon
+# after fast falls, and the band steps of the second, at its coarse step, give no figure.
+FAST_STOP = 6.2e-6
+SLOW_MAX_STEP = "100n"
 FINAL_SPAN = 5e-6
 # Every line must hold its final value to a tenth of the slow tolerance over that span.
 SETTLED = 0.0001
@@ -200,7 +206,7 @@ def band_wave(bit, vdd):
     return "pwl(" + " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points) + ")"
 
 
-def settle_settings(vdd, temp, wave):
+def settle_settings(vdd, temp, wave, stop=STOP, maxstep=MAX_STEP):
     """Settings of benches/bias_settle.sp, refused unless the band steps end at BAND before fast falls."""
     moments = [moment for moment, _ in BAND_STEPS]
     if not (EN_RISE < moments[0] and moments == sorted(set(moments)) and moments[-1] < FAST_FALL):
@@ -210,41 +216,47 @@ def settle_settings(vdd, temp, wave):
     settings = common(vdd, temp) | {
         "wave": wave, "enrise": f"{EN_RISE:.6g}", "enedge": f"{EN_RISE + EDGE:.6g}",
         "fastfall": f"{FAST_FALL:.6g}", "fastedge": f"{FAST_FALL + EDGE:.6g}",
-        "step": "1n", "stop": f"{STOP:.6g}", "maxstep": MAX_STEP,
+        "step": "1n", "stop": f"{stop:.6g}", "maxstep": maxstep,
     }
     for bit in range(3):
         settings[f"band{bit}"] = band_wave(bit, vdd)
     return settings
 
 
+def settle_run(folder, name, settings):
+    """Traces of the lines and the tail probe from one settling deck."""
+    wave = Path(settings["wave"])
+    if wave.exists():
+        wave.unlink()
+    log = spice.run(deck("bias_settle.sp", settings), folder, name)
+    if "@done" not in log:
+        raise spice.SimulationError(f"the {name} deck stopped before writing its waves")
+    data = measure.read_wrdata(wave)
+    traces = {}
+    for trace, column in [(node, f"v({node})") for node in LINES] + [("tail", "i(vtail)")]:
+        if column not in data:
+            raise measure.MeasureError(f"the {name} deck wrote no {column}")
+        traces[trace] = data[column]
+    return data["time"], traces
+
+
 def settling(folder, vdd, temp):
     """Settling of every line from en with fast high, of vbs, vbn and the probed tail across the band
     steps, and of every line after fast falls."""
-    wave = folder / "settle.txt"
-    settings = settle_settings(vdd, temp, wave)
-    if wave.exists():
-        wave.unlink()
-    log = spice.run(deck("bias_settle.sp", settings), folder, "settle")
-    if "@done" not in log:
-        raise spice.SimulationError("the settling deck stopped before writing its waves")
-    data = measure.read_wrdata(wave)
-    time = data["time"]
-    traces = {}
-    for name, column in [(node, f"v({node})") for node in LINES] + [("tail", "i(vtail)")]:
-        if column not in data:
-            raise measure.MeasureError(f"the settling deck wrote no {column}")
-        traces[name] = data[column]
+    runs = {"settle": settle_settings(vdd, temp, folder / "settle.txt", FAST_STOP, MAX_STEP),
+            "settle_slow": settle_settings(vdd, temp, folder / "settle_slow.txt", STOP, SLOW_MAX_STEP)}
+    (time, traces), (slow_time, slow_traces) = spice.each(lambda name: settle_run(folder, name, runs[name]), runs)
 
     # Time each line from en and from fast falling
-    # The code is back at BAND by the end of the run, so the last span gives the final value of both.
+    # The code is back at BAND by the end of the slow run, so its last span gives the final value of both.
     figures = {}
     for node in LINES:
-        trace = traces[node]
-        final = bias.final_level(time, trace, FINAL_SPAN, SETTLED)
-        figures[f"{node}_settle_fast_us"] = 1e6 * bias.settle_time(time, trace, EN_RISE, final, FAST_TOLERANCE,
-                                                                   stop=BAND_STEPS[0][0])
-        figures[f"{node}_settle_slow_us"] = 1e6 * bias.settle_time(time, trace, FAST_FALL, final, SLOW_TOLERANCE,
-                                                                   stop=time[-1] - FINAL_SPAN)
+        slow = slow_traces[node]
+        final = bias.final_level(slow_time, slow, FINAL_SPAN, SETTLED)
+        figures[f"{node}_settle_fast_us"] = 1e6 * bias.settle_time(time, traces[node], EN_RISE, final,
+                                                                   FAST_TOLERANCE, stop=BAND_STEPS[0][0])
+        figures[f"{node}_settle_slow_us"] = 1e6 * bias.settle_time(slow_time, slow, FAST_FALL, final,
+                                                                   SLOW_TOLERANCE, stop=slow_time[-1] - FINAL_SPAN)
 
     # Time each band step up to the next event
     code = BAND

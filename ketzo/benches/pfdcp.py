@@ -14,12 +14,19 @@ PERIOD = 20e-9
 FIRST_EDGE = 2e-9
 EDGE = 80e-12
 
-# Step far finer than 50 a cycle, because the figure rests on charges under 1 fC.
-# A 20 ps step moved it by up to 7 ps at ff.
-STEP = 10e-12
+# Cap the step at 50 a cycle and let the deck's charge tolerance (chgtol 0.1 fC) set the steps at
+# the edges, because the figure rests on charges under 1 fC. At sample 3 of each corner this gave the
+# figure of a fixed 10 ps step within 1.3 ps, for a fifth of the Newton iterations. At ngspice's
+# default chgtol of 10 fC, a 50 ps cap moved a figure at tt by 19 ps.
+STEP = PERIOD / 50
+
+# Each cycle's edges take up to about 190 steps at that tolerance, so the count bound allows 200 a
+# cycle beside the capped steps, twice over.
+EDGE_POINTS = 200
 
 
-# Settle for three cycles at zero offset, then measure at zero, early and late fb.
+# Settle for three cycles at zero offset, then measure at zero, early and late fb. With two
+# settling cycles the worst sample moved by 4% at tt and 5% at ff.
 # When the charge keeps one sign between the early and late cycles, the zero lies outside them,
 # so the run is repeated with the next, wider offset; the last still failing is an error.
 STEP_OFFSETS = (300e-12, 2e-9, 6e-9)
@@ -103,8 +110,17 @@ def fb_points(vdd, offsets):
     return " ".join(f"{time:.6g} {value:g}" for time, value in points)
 
 
+def stop_for(offsets):
+    return FIRST_EDGE + (len(offsets) - 0.5) * PERIOD
+
+
+def points_for(offsets):
+    """Count of accepted time points that bounds each transient of the deck."""
+    return round(2 * (stop_for(offsets) / STEP + EDGE_POINTS * len(offsets))) + spice.POINT_SLACK
+
+
 def settings_for(vdd, offsets, capacitors):
-    stop = FIRST_EDGE + (len(offsets) - 0.5) * PERIOD
+    stop = stop_for(offsets)
     return {
         "header": spice.header(), "netlist": spice.netlist(), "held": held_state(vdd)[0],
         "first": f"{FIRST_EDGE:.6g}", "edge": f"{EDGE:.6g}", "high": f"{PERIOD / 2 - EDGE:.6g}",
@@ -116,7 +132,7 @@ def settings_for(vdd, offsets, capacitors):
 
 def simulate(folder, vdd, offsets):
     settings = settings_for(vdd, offsets, filter_capacitors())
-    spice.run(checked_deck("pfdcp.sp", settings, vdd, "pfdcp"), folder, "pfdcp")
+    spice.run(checked_deck("pfdcp.sp", settings, vdd, "pfdcp"), folder, "pfdcp", points_for(offsets))
     return {level: measure.read_wrdata(folder / f"pfdcp_{level:g}") for level in LEVELS}
 
 

@@ -11,8 +11,9 @@ ROOT = spice.ROOT
 PERIOD = 20e-9
 FIRST_EDGE = 5e-9
 EDGE = 80e-12
-# A 50 ps ceiling resolves the 100 ps offsets. 20 ps gave the same flags at tt in twice the time.
-STEP = 50e-12
+# Cap the step at 50 a cycle and let ngspice's step control place the edges, because the offsets
+# are far from the 1 ns at which the flag turns.
+STEP = PERIOD / 50
 VSTART = 1.0
 
 
@@ -49,8 +50,17 @@ def flag_samples(time, ref, flag, level, cycles=SAMPLED):
     return np.interp(middles, time, flag) > level
 
 
+def stop_time():
+    return FIRST_EDGE + CYCLES * PERIOD + 4e-9
+
+
+def points():
+    """Count of accepted time points that bounds each transient, with the pfdcp bench's allowance for edges."""
+    return round(2 * (stop_time() / STEP + pfdcp.EDGE_POINTS * (CYCLES + 1))) + spice.POINT_SLACK
+
+
 def settings_for(vdd):
-    stop = FIRST_EDGE + CYCLES * PERIOD + 4e-9
+    stop = stop_time()
     return {
         "header": spice.header(), "netlist": spice.netlist(), "vstart": f"{VSTART:g}",
         "held": pfdcp.held_state(vdd)[0],
@@ -62,7 +72,7 @@ def settings_for(vdd):
 
 def simulate(folder, vdd):
     deck = pfdcp.checked_deck("pfdflag.sp", settings_for(vdd), vdd, "pfdflag")
-    spice.run(deck, folder, "pfdflag")
+    spice.run(deck, folder, "pfdflag", points())
     return {shift: measure.read_wrdata(folder / f"pfdflag_{shift}") for shift, _ in CASES}
 
 
