@@ -8,7 +8,7 @@ vsupply vdd 0 ${vdd}
 vfast fast 0 0
 vzero zero 0 0
 vsixteen n4 0 ${vdd}
-ven en 0 pwl(0 0 2n 0 2.1n ${vdd})
+ven en 0 pwl(0 0 ${en_start} 0 ${en_high} ${vdd})
 xbias en fast iref_ring iref_cp vdd 0 bias_ref
 xringbias vctrl zero zero zero en fast iref_ring vbn vbs vlow vmid vdd 0 ring_bias
 
@@ -32,6 +32,7 @@ ${held}
 .control
 set wr_singlescale
 set wr_vecnames
+save v(fb) v(up) v(dn) v(ref)
 tran ${step} ${stop} 0 ${step}
 wrdata ${wave} v(fb) v(up) v(dn) v(ref)
 .endc

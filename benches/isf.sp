@@ -86,6 +86,7 @@ ${held}
 .control
 set wr_singlescale
 set wr_vecnames
+save v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(vbn) v(vbs) v(xring.vpl)
 tran ${step} ${stop} 0 ${step}
 wrdata ${wave} v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(vbn) v(vbs) v(xring.vpl)
 rusage all

@@ -19,13 +19,16 @@ BAND = (10e3, 25e6)
 REFERENCE_FLOOR_DBC = -140.0
 
 # charge kicks
-KICKS = 30
-KICK_CYCLES = 3
-SETTLE_CYCLES = 1.5
+KICKS = 20
+KICK_CYCLES = 2
+SETTLE_CYCLES = 1.0
+CHECK_CYCLES = 0.75
 DRIFT_ORDER = 7
 START_CYCLES = 10
+LEAD_CYCLES = 2.5
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
+ISF_HARMONICS = 5
 STEPS_PER_CYCLE = 200
 
 # cyclostationary noise
@@ -37,8 +40,8 @@ SPECTRUM = (1e3, 1e10)
 # frequencies of the control path's split by source group, 10 kHz to 25 MHz
 SPLIT_FREQUENCIES = (1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2.5e7)
 
-# divider and PFD transient, at N = 16
-EDGE_STEP = 5e-12
+# divider and PFD transient, at N = 16, with en released at EDGE_START
+EDGE_START = 2e-9
 
 SOURCES = ("ring", "control", "pump", "filter", "reference", "divider")
 
@@ -429,15 +432,17 @@ def ring_kicks(folder, settings, f0):
     data = measure.read_wrdata(wave)
     time = data["time"]
 
-    # Time every stage both ways after start-up
+    # Time every stage both ways from shortly before the first kick
+    # The replica servo rings for about 20 cycles after the held start and moves the period by a
+    # few ps at first. The edges of the first cycles would pull the fit's drift, so they are left out.
     edges = []
     for stage in range(5):
         difference = data[f"v(o{stage}p)"] - data[f"v(o{stage}n)"]
         for rising in (True, False):
             found = measure.edges(time, difference, 0.0, rising=rising)
-            edges.append(found[found > start / 2])
+            edges.append(found[found > start - LEAD_CYCLES * period])
     rising = edges[0]
-    expected = (stop - start / 2) * f0
+    expected = (stop - start) * f0 + LEAD_CYCLES
     if rising.size < 0.8 * expected:
         raise JitterError(f"the ring made {rising.size} cycles in the kicked run, about {expected:.0f} expected")
     measured = float(np.median(np.diff(rising)))
@@ -643,24 +648,31 @@ def edge_figures(folder, base, vctrl, f0, fref):
     wave = folder / "edges.txt"
     if wave.exists():
         wave.unlink()
-    stop = 2e-9 + 3.2 * ref_period
+
+    # Stop after the second reference edge's overlap. The first fb edge after en and the first
+    # overlap gave the same figures as the later ones to 0.01 ps, so none is left out.
+    ref_delay = EDGE_START + ref_period / 2
+    stop = ref_delay + ref_period + 2e-9
     deck = edges_deck(base | {
         "vctrl": f"{vctrl:.6f}", "held": edges_start(vdd, round(vctrl, 6))[0],
+        "en_start": f"{EDGE_START:.6g}", "en_high": f"{EDGE_START + 100e-12:.6g}",
         "clock_edge": f"{clock_period / 10:.4g}", "clock_high": f"{clock_period * 0.4:.4g}",
-        "clock_period": f"{clock_period:.6g}", "ref_delay": f"{2e-9 + ref_period / 2:.6g}",
+        "clock_period": f"{clock_period:.6g}", "ref_delay": f"{ref_delay:.6g}",
         "ref_high": f"{ref_period / 2 - 100e-12:.6g}", "ref_period": f"{ref_period:.6g}",
-        "step": f"{EDGE_STEP:.4g}", "stop": f"{stop:.6g}", "wave": wave})
+        "step": f"{clock_period / STEPS_PER_CYCLE:.4g}", "stop": f"{stop:.6g}", "wave": wave})
     print("divider edge and PFD overlap", flush=True)
     spice.run(deck, folder, "edges")
     data = measure.read_wrdata(wave)
     time = data["time"]
-    settle = 2e-9 + ref_period
+    if time[-1] < 0.999 * stop:
+        raise JitterError(f"the edges transient ends at {time[-1] * 1e9:.2f} ns, short of {stop * 1e9:.2f} ns")
+    settle = EDGE_START
 
     # Measure the fb slope at half supply
     rises = measure.edges(time, data["v(fb)"], vdd / 2)
     rises = rises[rises > settle]
     if rises.size < 2:
-        raise JitterError(f"fb made {rises.size} rising edges after {settle * 1e9:.0f} ns, 2 needed")
+        raise JitterError(f"fb made {rises.size} rising edges after en, 2 needed")
     slopes = []
     for edge in rises:
         window = (time > edge - 30e-12) & (time < edge + 30e-12)
@@ -729,28 +741,32 @@ def estimate(folder, loop, corner, vctrl=None):
           f"Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
     base = _base(vdd, temp, loop.band)
 
-    # Find Γ from the kicked ring
-    edges, rising, kicks, charges, period, phases, cycle = ring_kicks(folder, base | {"vctrl": f"{vctrl:.6f}"}, f0)
-    isf = isf_from_kicks(edges, rising, kicks, charges, period, SETTLE_CYCLES * period)
+    # Run the kicked ring and the other blocks' decks side by side
+    def ring():
+        kicked = ring_kicks(folder, base | {"vctrl": f"{vctrl:.6f}"}, f0)
+        return kicked, ring_noise(folder, base, kicked[5], kicked[6])
+
+    def divider():
+        overlap, slope = edge_figures(folder, base, vctrl, f0, loop.fref)
+        return overlap, slope, divider_noise(folder, base, slope)
+
+    tasks = [ring, lambda: control_noise(folder, base, vctrl), lambda: pump_noise(folder, base, vctrl), divider]
+    (kicked, spectra), (control, shares), pump, (overlap, slope, divider_rms) = spice.each(lambda task: task(), tasks)
+    edges, rising, kicks, charges, period, phases, cycle = kicked
+    print(f"PFD overlap {overlap * 1e12:.0f} ps, fb slope {slope * 1e-9:.2f} V/ns, "
+          f"divider edge noise {divider_rms * 1e15:.1f} fs", flush=True)
+
+    # Find Γ from the kicks
+    isf = isf_from_kicks(edges, rising, kicks, charges, period, SETTLE_CYCLES * period, ISF_HARMONICS)
     f_ring = 1 / period
     print(f"isf: rms {isf['rms']:.4g} rad/C, dc {isf['dc']:.4g} rad/C, "
           f"fit residual {isf['residual'] / isf['rms'] * 100:.1f}% of rms, "
           f"shift of either sign {isf['even_shift'] * 1e12:+.3f} ps a kick", flush=True)
 
-    # Refit with a longer settling time to show how far the kicks had settled
-    longer = KICK_CYCLES - 0.5
-    check = isf_from_kicks(edges, rising, kicks, charges, period, longer * period)
-    print(f"isf: with {longer:g} cycles of settling the rms moves {(check['rms'] / isf['rms'] - 1) * 100:+.1f}% "
+    # Refit with a shorter settling time to show how far the kicks had settled
+    check = isf_from_kicks(edges, rising, kicks, charges, period, CHECK_CYCLES * period, ISF_HARMONICS)
+    print(f"isf: with {CHECK_CYCLES:g} cycles of settling the rms moves {(check['rms'] / isf['rms'] - 1) * 100:+.1f}% "
           f"and the dc {(check['dc'] - isf['dc']) / isf['rms'] * 100:+.1f}% of rms", flush=True)
-
-    # Read every block's noise
-    spectra = ring_noise(folder, base, phases, cycle)
-    control, shares = control_noise(folder, base, vctrl)
-    pump = pump_noise(folder, base, vctrl)
-    overlap, slope = edge_figures(folder, base, vctrl, f0, loop.fref)
-    divider_rms = divider_noise(folder, base, slope)
-    print(f"PFD overlap {overlap * 1e12:.0f} ps, fb slope {slope * 1e-9:.2f} V/ns, "
-          f"divider edge noise {divider_rms * 1e15:.1f} fs", flush=True)
 
     # Build the free-running and input phase spectra
     offsets = np.geomspace(1e3, 1e8, 301)

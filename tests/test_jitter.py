@@ -87,6 +87,21 @@ def test_isf_with_alternating_kicks_and_drift():
     assert abs(wrong["dc"] - 4e12) > 2e12
 
 
+def test_estimate_kick_train_recovers_known_sensitivity():
+    # Keep the kicks off the edges, so that the first edge after each one falls inside the settling
+    kicks = kick_times(jitter.KICKS, spacing=jitter.KICK_CYCLES) + 0.013 * PERIOD
+    charges = jitter.KICK_CHARGE * (-1.0) ** np.arange(jitter.KICKS)
+    cycles = int(5 + jitter.KICKS * jitter.KICK_CYCLES + 3)
+
+    # The shorter check sees the first edge after a kick, so it gets edges that settle at once
+    for settle, error in ((jitter.SETTLE_CYCLES, 2e-12), (jitter.CHECK_CYCLES, 0.0)):
+        edges, _ = edge_train(kicks, sine_isf, cycles=cycles, charges=charges, settle_error=error)
+        isf = jitter.isf_from_kicks(edges, edges[0], kicks, charges, PERIOD, settle * PERIOD, jitter.ISF_HARMONICS)
+        assert isf["rms"] == pytest.approx(math.sqrt(3e13 ** 2 / 2 + 4e12 ** 2), rel=0.01)
+        assert isf["dc"] == pytest.approx(4e12, rel=0.02)
+        assert isf["curve"][90] == pytest.approx(3.4e13, rel=0.01)
+
+
 def test_isf_charge_sets_the_scale():
     kicks = kick_times(30)
     edges, _ = edge_train(kicks, sine_isf)
@@ -324,7 +339,8 @@ def test_kicked_ring_deck_without_held_start_fails(signoff_files):
 def edges_settings(held_lines):
     return base_settings(1.89) | {"held": held_lines, "clock_edge": "1.25e-10", "clock_high": "5e-10",
                                   "clock_period": "1.25e-9", "ref_delay": "1.2e-8", "ref_high": "9.9e-9",
-                                  "ref_period": "2e-8", "step": "5e-12", "stop": "6.6e-8", "wave": "edges.txt"}
+                                  "ref_period": "2e-8", "step": "6.25e-12", "stop": "3.4e-8", "wave": "edges.txt",
+                                  "en_start": "2e-9", "en_high": "2.1e-9"}
 
 
 def test_edges_deck_holds_divider_pfd_and_filter(signoff_files):

@@ -6,13 +6,13 @@ The model bench calls the estimate at each corner and holds the specification's 
 
 ## Ring
 
-The ring runs at the lock point (the loop's band, and vctrl solved from the fitted oscillator for n fref) with its bias, its ten converters and every tap load, as in the oscillator bench. It starts from the oscillator deck's held state: `.ic` (without `uic`) holds the ten ring nodes at one switched state and every converter and tap load at the levels that state gives, and `.nodeset` gives the reference lines a first guess. The deck is refused unless every one of those nodes is held. After ten cycles of start-up, 30 triangular kicks of 2 fC and 10 ps are injected into o0p, one every three cycles, each a thirtieth of a cycle later in phase than the one before. A kick of 2 fC is a few percent of the node's charge swing, so the shift it leaves is linear in the charge. The kicks alternate in sign, so that their shifts do not add up to a ramp that the fit could mistake for a small error in the period. The transient uses 200 steps a cycle.
+The ring runs at the lock point (the loop's band, and vctrl solved from the fitted oscillator for n fref) with its bias, its ten converters and every tap load, as in the oscillator bench. It starts from the oscillator deck's held state: `.ic` (without `uic`) holds the ten ring nodes at one switched state and every converter and tap load at the levels that state gives, and `.nodeset` gives the reference lines a first guess. The deck is refused unless every one of those nodes is held. After ten cycles of start-up, 20 triangular kicks of 2 fC and 10 ps are injected into o0p, one every two cycles, each a twentieth of a cycle later in phase than the one before. A kick of 2 fC is a few percent of the node's charge swing, so the shift it leaves is linear in the charge. The kicks alternate in sign, so that their shifts do not add up to a ramp that the fit could mistake for a small error in the period. The transient uses 200 steps a cycle and saves only the ring nodes and the bias lines, which keeps the run near 1.1 GB instead of 1.7 GB.
 
-The differential zero crossings of all five stages, rising and falling, are fitted together by least squares. Each of the ten edge classes has its own offset, all share one period and a slow drift, and every kick adds a step to the edges after it. The drift is a sum of Legendre polynomials up to the seventh order in time, because the filtered bias lines still move the ring's phase by a few ps over the run. Edges from a twentieth of a cycle before a kick to 1.5 cycles after it are left out, so that only the settled phase shift is kept. The phase of a kick is counted from the last rising crossing of stage 0 before it. The sensitivity per unit charge is then
+The differential zero crossings of all five stages, rising and falling, from 2.5 cycles before the first kick to the end, are fitted together by least squares. Each of the ten edge classes has its own offset, all share one period and a slow drift, and every kick adds a step to the edges after it. The drift is a sum of Legendre polynomials up to the seventh order in time, because the filtered bias lines still move the ring's phase by a few ps over the run. Edges from a twentieth of a cycle before a kick to one cycle after it are left out, so that only the settled phase shift is kept. The phase of a kick is counted from the last rising crossing of stage 0 before it. The sensitivity per unit charge is then
 
 Γ(φ) = -2π f0 Δt / q   (rad/C, positive where positive charge advances the phase)
 
-where Δt is the settled shift of the later edges and f0 the ring's frequency in the run. A Fourier series of up to six harmonics through the 30 points gives Γ on a fine grid with its rms and dc values. A shift that does not follow the sign of the charge is fitted alongside and printed. It stays near zero while the kicks are small enough to be linear. The estimate also prints the fit residual and how far the rms and dc move when the edges are given one more cycle to settle.
+where Δt is the settled shift of the later edges and f0 the ring's frequency in the run. A Fourier series of five harmonics through the 20 points gives Γ on a fine grid with its rms and dc values. A shift that does not follow the sign of the charge is fitted alongside and printed. It stays near zero while the kicks are small enough to be linear. The estimate also prints the fit residual and how far the rms and dc move when the edges are given 0.75 cycles to settle instead of one.
 
 The noise at the node is read at twelve points of one unkicked cycle before the first kick. At each point, stage 0's inputs, stage 1's outputs, vbn and vpl are held by sources at their voltages in the cycle, and .noise (default solver) refers the noise at o0p to a test current into o0p. Stage 1 is present because its RF-CF network hangs on o0p. Stage 0's outputs settle to the operating point of the frozen inputs.
 
@@ -32,7 +32,7 @@ where ck is the k-th Fourier coefficient of Γ(φ) times the noise density at ph
 | Divider | rms output voltage noise of its output stage (divider_inv2, loaded by the PFD) at its switching point, over the fb slope | white time noise at fref, then the reference transfer |
 | Reference | nothing, an assumed floor of -140 dBc/Hz at 50 MHz | the reference transfer, which includes N |
 
-`.noise` ignores `.ic`, so the control-path deck holds the ring by construction. A voltage source on each ring node puts every cell in the switched state of the kicked run, and the ring loads vbn and vpl as it does while running. The replica and its servo amplifier stay free, so their noise reaches vpl. The deck is refused unless a source holds each of the ten nodes. The divider and PFD transient starts with the divider in reset and its floating TSPC outputs at the levels the reset leaves (fb low), the PFD between edges with both edge stages precharged and its flags low, and C1 and C2 at the lock voltage. The overlap of UP and DN and the fb slope come from one transient of the divider at N = 16, the PFD, the pump and the filter, clocked at the lock frequency through 200 Ohm. The control path is read at vpl because the replica servo turns every change of the tail current into a change of vpl. The noise at vpl is divided by the gain from vctrl to vpl below 10 kHz, not by the gain at each offset. That gain falls above a few MHz, but the ring follows vpl directly, so dividing by the falling gain would overstate the noise at high offsets. The estimate refuses a gain that is not flat within 5% below 10 kHz. The same reading at vbn is printed for comparison (control_vbn_dbc_1mhz). The PFD's own device noise is not in the estimate.
+`.noise` ignores `.ic`, so the control-path deck holds the ring by construction. A voltage source on each ring node puts every cell in the switched state of the kicked run, and the ring loads vbn and vpl as it does while running. The replica and its servo amplifier stay free, so their noise reaches vpl. The deck is refused unless a source holds each of the ten nodes. The divider and PFD transient starts with the divider in reset and its floating TSPC outputs at the levels the reset leaves (fb low), the PFD between edges with both edge stages precharged and its flags low, and C1 and C2 at the lock voltage. The overlap of UP and DN and the fb slope come from one transient of the divider at N = 16, the PFD, the pump and the filter, clocked at the lock frequency through 200 Ohm at 200 steps a cycle. en is released at 2 ns and the run stops 2 ns after the second reference edge, so that it holds two fb edges and two overlaps. The first of each gave the same figures as the later ones to 0.01 ps at tt, so none is left out. The control path is read at vpl because the replica servo turns every change of the tail current into a change of vpl. The noise at vpl is divided by the gain from vctrl to vpl below 10 kHz, not by the gain at each offset. That gain falls above a few MHz, but the ring follows vpl directly, so dividing by the falling gain would overstate the noise at high offsets. The estimate refuses a gain that is not flat within 5% below 10 kHz. The same reading at vbn is printed for comparison (control_vbn_dbc_1mhz). The PFD's own device noise is not in the estimate.
 
 The transfers are the model's `error_transfer`, `pump_transfer` and `reference_transfer` at the lock point. Sources are summed in power.
 
@@ -75,6 +75,25 @@ The model bench calls `estimate(folder, loop, corner, vctrl=None)` with a `model
 
 It writes its decks, logs and spectra into the folder, and phase_noise.png with the phase noise of each source against offset. A bench that calls it prints the total as jitter_rms_ps and the split as jitter_ring_ps, jitter_control_ps, jitter_pump_ps, jitter_filter_ps, jitter_reference_ps, jitter_divider_ps and ring_phase_noise_dbc_1mhz, and the control path's groups as jitter_control_GROUP_ps (for example jitter_control_replica_ps).
 
+## Run time
+
+The estimate runs its four independent jobs side by side (`ketzo.spice.each`): the kicked ring followed by the ring's .noise, the control path, the pump and filter, and the divider transient followed by its .noise. The kicked ring takes most of the CPU time. Its ten converters hold about three quarters of the deck's 1,300 transistors, and a ring cycle at 200 steps costs 5 to 7 s of CPU, so the kick train is kept as short as the fit allows (doc/failures/jitter-isf-short-kick-train.md).
+
+The table compares the estimate before and after the shorter kick train and divider transient. Each figure comes from the estimate run alone, on the schematic, with the loop that the model bench fitted in the CI run of e57a8a4 (tt and ss) and a9cf605 (ff), the same corner's models and netlist, and at most two ngspice runs at once. The CPU time is that of every ngspice run of the estimate.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| ngspice CPU (s) | 753 | 391 | 712 | 342 | 731 | 414 |
+| Kicked ring CPU (s) | 632 | 328 | 565 | 293 | 614 | 337 |
+| Divider transient CPU (s) | 111 | 51 | 142 | 44 | 100 | 60 |
+| Γ rms (rad/C) | 4.28e12 | 4.29e12 | 3.27e12 | 3.05e12 | 5.43e12 | 5.45e12 |
+| ISF fit residual (% of rms) | 16.5 | 24.2 | 124.8 | 57.6 | 3.5 | 5.8 |
+| Ring (ps) | 5.680 | 5.669 | 5.744 | 5.185 | 6.235 | 6.288 |
+| Divider (ps) | 0.056 | 0.055 | 0.080 | 0.081 | 0.043 | 0.044 |
+| Total (ps) | 10.870 | 10.865 | 10.366 | 10.067 | 12.370 | 12.396 |
+
+The control path, pump, filter and reference do not depend on the kicks and kept their figures to 0.1%. The divider's term moved by up to 3% because the fb slope is now read at 6.25 ps steps instead of 5 ps (31.96 against 31.12 V/ns at tt). The ring moved by under 1% at tt and ff and by -9.7% at ss, where the kicked ring's phase keeps moving for more than two cycles after each kick (see the limits below), so the ring's figure at ss, before and after, is uncertain by about 10%. The total moved by -2.9% at ss.
+
 ## Results
 
 The figures below come from the model bench in the CI run of ae0da28 (`signoff run signoff/ketzo.toml` on a clean clone, schematic, estimate by the model), on the ring with the split tail and the full-scale replica. The loop shaping is the one the same run fitted.
@@ -94,7 +113,7 @@ The figures below come from the model bench in the CI run of ae0da28 (`signoff r
 | Divider (ps) | 0.05 | 0.08 | 0.04 |
 | Total (ps) | 11.9 | 9.7 | 13.7 |
 
-The total meets the specification's 12 ps at tt and ss and misses it by 1.7 ps at ff. Before the split tail and the full-scale replica it was 41.7, 32.9 and 49.9 ps (CI run of 6606527). The ring meets the plan's -93 dBc/Hz at 1 MHz at every corner. The kicks fit cleanly at tt and ff, but at ss the fit residual is as large as the rms, so the ring's figure at ss is uncertain. The cause was not isolated.
+The total meets the specification's 12 ps at tt and ss and misses it by 1.7 ps at ff. Before the split tail and the full-scale replica it was 41.7, 32.9 and 49.9 ps (CI run of 6606527). The ring meets the plan's -93 dBc/Hz at 1 MHz at every corner. The kicks fit cleanly at tt and ff, but at ss the fit residual is as large as the rms, so the ring's figure at ss is uncertain (see the limits below).
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
@@ -144,3 +163,5 @@ The replica is the largest group at every corner, mostly through its static and 
 - The split by source group takes each group's share of the noise at vpl, so it carries the control path's own limits. Between the 11 offsets of the split the shares are interpolated.
 - The divider term covers its output stage only, and the PFD's device noise is not included.
 - The reference floor is assumed, not measured.
+- At ss (125 C) the phase of the kicked ring keeps moving for more than two cycles after each kick, and the fit residual is as large as half the rms. Refitting the 30-kick record of the CI run of e57a8a4 with 0.75 to 2.5 cycles of settling moved the ring's term from -4% to +18%, so the ring's figure at ss is uncertain by about 10%.
+- The replica servo rings for about 20 cycles after the held start, so the kicks only start after ten cycles and the fit leaves out the edges before 2.5 cycles ahead of the first kick.
