@@ -17,10 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # ngspice runs a bench keeps going side by side, each on one thread
 WORKERS = int(os.environ.get("KETZO_WORKERS", "3"))
 
-# Every ngspice run with the kit's models holds about 1.05 GB, and the kicked-ring deck 1.6 GB. In
-# the CI run of ccf69fa, 25 runs of all the benches together filled the machine's 24 GB and the
-# kernel killed two (doc/failures/ci-memory.md). The runs of all benches of a checkout share one
-# slot for each core, and no more than one for each largest deck's memory, so that they neither
+# Every ngspice run with the kit's models holds about 1.05 GB, and the kicked-ring deck held 1.6 GB
+# until it saved only the vectors it writes (about 1.1 GB since). In the CI run of ccf69fa, 25 runs
+# of all the benches together filled the machine's 24 GB and the kernel killed two
+# (doc/failures/ci-memory.md). The runs of all benches of a checkout share one slot for each core,
+# and no more than one for each 1.7 GB, the largest deck's memory with room, so that they neither
 # fill the memory, which has no swap, nor crowd the cores.
 SLOT_BYTES = 1.7e9
 SLOT_POLL = 1.0
