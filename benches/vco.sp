@@ -81,7 +81,6 @@ ${held}
 .control
 set wr_singlescale
 set wr_vecnames
-tran ${step} ${stop}
-wrdata ${wave} v(ph0) v(o0p) v(o0n)
+${runs}
 .endc
 .end

@@ -271,15 +271,83 @@ def checked_deck(settings, name):
     return text
 
 
+def record(band, vctrl):
+    """Stop time and time step of one frequency run, sized from the low guess."""
+    guess = expected(band, vctrl)
+    return SETTLE + CYCLES / guess, 1 / (50 * 1.3 * guess)
+
+
+def levels(vctrl, start=None, size=0.0):
+    """The control source's PWL values: vctrl, stepped by size at start, or flat where start is None.
+
+    Every run of a deck gets the same count of values, so that a later run can alter the source.
+    A flat run's corner lies far past its stop, where it adds no time point.
+    """
+    start = 1e-3 if start is None else start
+    return (0.0, vctrl, start, vctrl, start + SERVO_EDGE, vctrl + size)
+
+
+def pwl(values):
+    return "pwl(" + " ".join(f"{value:.10g}" for value in values) + ")"
+
+
+def transient(step, stop, wave):
+    return f"tran {step:.4g} {stop:.4g}\nwrdata {wave} v(ph0) v(o0p) v(o0n)"
+
+
 def settings_for(folder, name, band, vctrl, vdd, temp, stop, step):
+    """Settings of a deck with one transient, whose wave goes to folder/name.txt."""
+    wave = folder / f"{name}.txt"
     settings = {
         "header": spice.header(), "netlist": spice.netlist(), "vdd": vdd, "low": round(vdd - SWING, 4),
-        "vctrl": vctrl, "temp": temp, "wave": folder / f"{name}.txt", "stop": f"{stop:.4g}", "step": f"{step:.4g}",
-        "held": held_state(vdd, band)[0],
+        "vctrl": vctrl, "temp": temp, "wave": wave, "stop": f"{stop:.4g}", "step": f"{step:.4g}",
+        "runs": transient(step, stop, wave), "held": held_state(vdd, band)[0],
     }
     for bit in range(3):
         settings[f"band{bit}"] = vdd if band >> bit & 1 else 0
     return settings
+
+
+def sequence(folder, name, band, vdd, temp, runs):
+    """Run several transients of one band in one ngspice process: {label: wave data}.
+
+    runs holds (label, control levels, stop, step), or (label, control levels, stop, step, temperature)
+    for a run at a temperature other than temp. The netlist is read and expanded once, which costs
+    about 10 s of CPU, and every transient starts from its own held operating point, so each run
+    gives what a deck of its own gives.
+    """
+    if not runs:
+        raise spice.SimulationError(f"{name}: no runs")
+    runs = [tuple(run) + (temp,) * (5 - len(run)) for run in runs]
+    waves = {run[0]: folder / f"{name}_{run[0]}.txt" for run in runs}
+    if len(waves) != len(runs):
+        raise spice.SimulationError(f"{name}: two runs share a label")
+    for wave in waves.values():
+        if wave.exists():
+            wave.unlink()
+
+    # the first run's source is the deck's own, the later ones alter it
+    label, values, stop, step, degrees = runs[0]
+    settings = settings_for(folder, name, band, pwl(values), vdd, degrees, stop, step)
+    lines = [transient(step, stop, waves[label])]
+    for label, values, stop, step, later in runs[1:]:
+        lines += ["destroy all", "alter @vcontrol[pwl] = [ " + " ".join(f"{value:.10g}" for value in values) + " ]"]
+        if later != degrees:
+            lines.append(f"option temp={later:g}")
+            degrees = later
+        lines.append(transient(step, stop, waves[label]))
+    settings["runs"] = "\n".join(lines)
+    spice.run(checked_deck(settings, name), folder, name)
+
+    found = {}
+    for label, _, stop, _, _ in runs:
+        data = measure.read_wrdata(waves[label])
+        if data["time"][-1] < float(f"{stop:.4g}") * (1 - 1e-6):
+            raise spice.SimulationError(f"{name}_{label}: the wave ends at {data['time'][-1]:.4g} s, "
+                                        f"short of {stop:.4g} s")
+        check_started(data, f"{name}_{label}")
+        found[label] = data
+    return found
 
 
 def ring_crossings(data):
@@ -305,82 +373,160 @@ def check_started(data, name):
         raise spice.SimulationError(f"{name}: the ring swings {swing:.3g} V after start-up, less than {SWING} V")
 
 
+def frequency_of(data, name, vdd):
+    """(hertz, whether phase 0 followed the ring), or (None, a better guess) for a run too short for CYCLES."""
+    if "v(ph0)" not in data:
+        raise measure.MeasureError(f"{name}: the wave has no v(ph0)")
+    time = data["time"]
+    ring = data["v(o0p)"] - data["v(o0n)"]
+
+    # count edges on phase 0 and on the ring after start-up
+    measured = ring_crossings(data)
+    measured = measured[measured > SETTLE]
+    phase = measure.edges(time, data["v(ph0)"], vdd / 2)
+    phase = phase[phase > SETTLE]
+    if measured.size >= CYCLES - 2:
+        if phase.size >= measured.size - 1:
+            return measure.frequency(time, data["v(ph0)"], vdd / 2, settle=SETTLE), True
+        # The converter can fall behind a ring that runs far above 800 MHz, so the ring itself is timed.
+        print(f"{name}: ph0 made {phase.size} edges against {measured.size} on the ring, "
+              "timed on the ring nodes", flush=True)
+        return measure.frequency(time, ring, 0.0, settle=SETTLE), False
+    if measured.size < 3:
+        raise spice.SimulationError(f"{name}: {measured.size} ring cycles after start-up, {CYCLES - 2} needed")
+    print(f"{name}: {measured.size} cycles measured, running again for {CYCLES}", flush=True)
+    return None, 0.9 * measure.frequency(time, ring, 0.0, settle=SETTLE)
+
+
 def simulate(folder, name, band, vctrl, vdd, temp):
     """Frequency at one band and control voltage, and whether phase 0 followed the ring."""
+    return sweep(folder, name, band, [vctrl], vdd, temp)[0][vctrl]
+
+
+def sweep(folder, name, band, volts, vdd, temp, servo_at=None, step=SERVO_STEP):
+    """Frequencies at each control voltage of one band, and the servo step at servo_at, in one process.
+
+    Returns ({vctrl: (hertz, followed)}, (time constant, old hertz, new hertz) or None). A run too
+    short for its frequency is repeated once on its own, sized from what it saw, and so is a servo
+    record too short for its pole.
+    """
+    single = len(volts) == 1 and servo_at is None
+    labels = {vctrl: None if single else f"{int(round(vctrl * 1000))}mv" for vctrl in volts}
+    runs = [(labels[vctrl], levels(vctrl), *record(band, vctrl)) for vctrl in volts]
+    if servo_at is not None:
+        servo_plan = servo_runs(band, servo_at, step)
+        runs += servo_plan[0]
+
+    # one run alone keeps the deck's own name for its wave
+    if single:
+        (_, values, stop, time_step), = runs
+        found = {None: run_one(folder, name, band, values, stop, time_step, vdd, temp)}
+    else:
+        found = sequence(folder, name, band, vdd, temp, runs)
+
+    frequencies = {}
+    for vctrl in volts:
+        label = name if single else f"{name}_{labels[vctrl]}"
+        hertz, followed = frequency_of(found[labels[vctrl]], label, vdd)
+        if hertz is None:
+            hertz, followed = rerun(folder, name if single else f"{label}_again", band, vctrl, vdd, temp, followed)
+        frequencies[vctrl] = (hertz, followed)
+
+    pole = None
+    if servo_at is not None:
+        try:
+            pole = servo_fit(found["flat"], found["step"], servo_plan[1])
+        except measure.MeasureError as error:
+            if "too soon" not in str(error):
+                raise
+            print(f"{name}: {error}, running the servo step again for {2 * servo_plan[2] * 1e9:.0f} ns", flush=True)
+            pole = servo(folder, f"{name}_servo", band, vdd, temp, servo_at, step, after=2 * servo_plan[2])
+    return frequencies, pole
+
+
+def temperatures(folder, name, band, vctrl, vdd, temps):
+    """Frequency at one band and control voltage at each of temps, in one process: {temperature: hertz}.
+
+    A run too short for its frequency is repeated once in a deck of its own.
+    """
+    runs = [(f"{index}", levels(vctrl), *record(band, vctrl), degrees) for index, degrees in enumerate(temps)]
+    found = sequence(folder, name, band, vdd, temps[0], runs)
+    frequencies = {}
+    for (label, *_, degrees) in runs:
+        hertz, guess = frequency_of(found[label], f"{name}_{label}", vdd)
+        if hertz is None:
+            hertz = rerun(folder, f"{name}_{label}_again", band, vctrl, vdd, degrees, guess)[0]
+        frequencies[degrees] = hertz
+    return frequencies
+
+
+def rerun(folder, name, band, vctrl, vdd, temp, guess):
+    """A run too short for its frequency, repeated in a deck of its own sized from the guess it gave."""
+    data = run_one(folder, name, band, levels(vctrl), SETTLE + CYCLES / guess, 1 / (50 * 1.3 * guess), vdd, temp)
+    hertz, followed = frequency_of(data, name, vdd)
+    if hertz is None:
+        raise spice.SimulationError(f"{name}: too few ring cycles after start-up twice")
+    return hertz, followed
+
+
+def run_one(folder, name, band, values, stop, step, vdd, temp):
+    """One transient in a deck of its own, its wave in folder/name.txt."""
+    settings = settings_for(folder, name, band, pwl(values), vdd, temp, stop, step)
+    wave = settings["wave"]
+    if wave.exists():
+        wave.unlink()
+    spice.run(checked_deck(settings, name), folder, name)
+    data = measure.read_wrdata(wave)
+    if data["time"][-1] < float(f"{stop:.4g}") * (1 - 1e-6):
+        raise spice.SimulationError(f"{name}: the wave ends at {data['time'][-1]:.4g} s, short of {stop:.4g} s")
+    check_started(data, name)
+    return data
+
+
+def servo_runs(band, vctrl, step, after=None):
+    """The servo step's two runs, alike but for the step, with the step's time and the record after it."""
     guess = expected(band, vctrl)
+    start = SETTLE + SERVO_BEFORE / guess
+    after = max(SERVO_AFTER, SERVO_CYCLES / guess) if after is None else after
+    time_step = 1 / (50 * 1.3 * guess)
+    runs = [(label, levels(vctrl, start, size), start + after, time_step)
+            for label, size in (("flat", 0.0), ("step", step))]
+    return runs, start + SERVO_EDGE / 2, after
 
-    # A run that was too short for the frequency is repeated once, sized from what it saw.
-    for attempt in range(2):
-        stop = SETTLE + CYCLES / guess
-        settings = settings_for(folder, name, band, vctrl, vdd, temp, stop, 1 / (50 * 1.3 * guess))
-        wave = settings["wave"]
-        if wave.exists():
-            wave.unlink()
-        spice.run(checked_deck(settings, name), folder, name)
 
-        # count edges on phase 0 and on the ring after start-up
-        data = measure.read_wrdata(wave)
-        time = data["time"]
-        check_started(data, name)
+def servo_fit(flat, stepped, step_time):
+    """(time constant, old hertz, new hertz) from the waves of the servo step's two runs."""
+    def crossings(data):
+        # both crossings of the ring's own stage 0, which the converters only delay
         ring = data["v(o0p)"] - data["v(o0n)"]
-        measured = ring_crossings(data)
-        measured = measured[measured > SETTLE]
-        phase = measure.edges(time, data["v(ph0)"], vdd / 2)
-        phase = phase[phase > SETTLE]
-        if measured.size >= CYCLES - 2:
-            if phase.size >= measured.size - 1:
-                return measure.frequency(time, data["v(ph0)"], vdd / 2, settle=SETTLE), True
-            # The converter can fall behind a ring that runs far above 800 MHz, so the ring itself is timed.
-            print(f"{name}: ph0 made {phase.size} edges against {measured.size} on the ring, "
-                  "timed on the ring nodes", flush=True)
-            return measure.frequency(time, ring, 0.0, settle=SETTLE), False
-        if measured.size < 3:
-            break
-        guess = 0.9 * measure.frequency(time, ring, 0.0, settle=SETTLE)
-        print(f"{name}: {measured.size} cycles measured, running again for {CYCLES}", flush=True)
-    raise spice.SimulationError(f"{name}: {measured.size} ring cycles after start-up, {CYCLES - 2} needed")
+        both = np.sort(np.concatenate([measure.edges(data["time"], ring, 0.0),
+                                       measure.edges(data["time"], ring, 0.0, rising=False)]))
+        return both[both > SETTLE]
+
+    # Half cycles are counted, so the fitted frequencies are halved.
+    tau, old, new = servo_pole(crossings(flat), crossings(stepped), step_time)
+    return tau, old / 2, new / 2
 
 
-def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP, workers=1):
+def servo(folder, name, band, vdd, temp, vctrl=VMID, step=SERVO_STEP, workers=1, after=None):
     """Single-pole fit of the frequency's response to a vctrl step: (time constant, old hertz, new hertz).
 
     A second run with the same source breakpoints and no step takes out the start-up drift. With
-    workers = 2 the two runs go side by side.
+    workers = 2 the two runs go side by side in decks of their own, otherwise one after the other
+    in one deck. A record too short for the pole is run again once, twice as long.
     """
-    guess = expected(band, vctrl)
-    start = SETTLE + SERVO_BEFORE / guess
-    after = max(SERVO_AFTER, SERVO_CYCLES / guess)
-
-    # A slow band gets one more pair of runs with a record long enough for its pole.
-    for attempt in range(2):
-        def crossings_of(run, after=after):
-            label, size = run
-            source = (f"pwl(0 {vctrl:.4f} {start:.5g} {vctrl:.4f} "
-                      f"{start + SERVO_EDGE:.5g} {vctrl + size:.4f})")
-            settings = settings_for(folder, f"{name}_{label}", band, source, vdd, temp, start + after,
-                                    1 / (50 * 1.3 * guess))
-            wave = settings["wave"]
-            if wave.exists():
-                wave.unlink()
-            spice.run(checked_deck(settings, f"{name}_{label}"), folder, f"{name}_{label}")
-
-            # both crossings of the ring's own stage 0, which the converters only delay
-            data = measure.read_wrdata(wave)
-            check_started(data, f"{name}_{label}")
-            ring = data["v(o0p)"] - data["v(o0n)"]
-            both = np.sort(np.concatenate([measure.edges(data["time"], ring, 0.0),
-                                           measure.edges(data["time"], ring, 0.0, rising=False)]))
-            return both[both > SETTLE]
-
-        runs = (("flat", 0.0), ("step", step))
-        crossings = dict(zip([label for label, _ in runs], spice.each(crossings_of, runs, workers=workers)))
-
-        # Half cycles are counted, so the fitted frequencies are halved.
+    tries = 1 if after else 2
+    for attempt in range(tries):
+        runs, step_time, after = servo_runs(band, vctrl, step, after)
+        if workers >= 2:
+            found = dict(zip(("flat", "step"), spice.each(
+                lambda run: run_one(folder, f"{name}_{run[0]}", band, *run[1:], vdd, temp), runs, workers=workers)))
+        else:
+            found = sequence(folder, name, band, vdd, temp, runs)
         try:
-            tau, old, new = servo_pole(crossings["flat"], crossings["step"], start + SERVO_EDGE / 2)
-            return tau, old / 2, new / 2
+            return servo_fit(found["flat"], found["step"], step_time)
         except measure.MeasureError as error:
-            if attempt or "too soon" not in str(error):
+            if attempt + 1 == tries or "too soon" not in str(error):
                 raise
             after *= 2
             print(f"{name}: {error}, running again for {after * 1e9:.0f} ns", flush=True)

@@ -15,27 +15,46 @@ TEMPERATURES = (-40.0, 125.0)
 TARGET = 800e6
 
 
-def supply_and_drift(frequency_at, vdd, temp):
+def supply_and_drift(frequencies_at, vdd, temp):
     """Frequency at vdd and temp, supply gain in Hz/V, and relative change to each far end of TEMPERATURES.
 
-    frequency_at(label, vdd, temp) gives one frequency at fixed codes; the runs go side by side.
+    frequencies_at(label, vdd, temps) gives {temperature: frequency} at fixed codes. The runs at the
+    corner's supply share one call, and the three calls go side by side.
     """
     ends = [end for end in TEMPERATURES if abs(end - temp) > 1]
-    labels = {end: "cold" if end < temp else "hot" for end in ends}
-    runs = [("lock", vdd, temp), ("vddhigh", round(vdd + SUPPLY_STEP, 4), temp),
-            ("vddlow", round(vdd - SUPPLY_STEP, 4), temp)] + [(labels[end], vdd, end) for end in ends]
-    found = dict(zip([label for label, _, _ in runs], spice.each(lambda run: frequency_at(*run), runs)))
-    drift = oscillator.drift({temp: found["lock"]} | {end: found[labels[end]] for end in ends}, temp)
-    return found["lock"], (found["vddhigh"] - found["vddlow"]) / (2 * SUPPLY_STEP), drift
+    calls = [("lock", vdd, [temp] + ends), ("vddhigh", round(vdd + SUPPLY_STEP, 4), [temp]),
+             ("vddlow", round(vdd - SUPPLY_STEP, 4), [temp])]
+    found = dict(zip([label for label, _, _ in calls], spice.each(lambda call: frequencies_at(*call), calls)))
+    for label, _, temps in calls:
+        if sorted(found[label]) != sorted(temps):
+            raise measure.MeasureError(f"the {label} runs gave temperatures {sorted(found[label])}, "
+                                       f"not {sorted(temps)}")
+    drift = oscillator.drift(found["lock"], temp)
+    return found["lock"][temp], (found["vddhigh"][temp] - found["vddlow"][temp]) / (2 * SUPPLY_STEP), drift
 
 
-def servo_run(folder, band, vdd, temp):
-    """Pole of the step response at VMID in MHz, and the frequency of the run without the step."""
-    tau, old, new = oscillator.servo(folder, f"servo_band{band}", band, vdd, temp)
-    pole = 1 / (2 * math.pi * tau) / 1e6
-    print(f"band {band} at {VMID} V: {old / 1e6:.1f} MHz, step to {new / 1e6:.1f} MHz, "
-          f"pole {pole:.1f} MHz", flush=True)
-    return pole, old
+def servo_bands():
+    """Bands that get the servo step: the two end bands, or every band with KETZO_SERVO_BANDS=all.
+
+    The least pole lay in band 7 at tt, ss and ff, with band 0 next to it at ss (vco bench, CI run
+    of a9cf605), and the bands between were 3 to 19% above the least.
+    """
+    choice = os.environ.get("KETZO_SERVO_BANDS", "ends")
+    if choice not in ("ends", "all"):
+        raise spice.SimulationError(f"KETZO_SERVO_BANDS is {choice!r}, not ends or all")
+    return tuple(BANDS) if choice == "all" else (BANDS[0], BANDS[-1])
+
+
+def lock_candidates(low, high, margin=0.025):
+    """The bands whose middle, guessed as the geometric mean of the ends, lies nearest TARGET.
+
+    A band whose guess is within margin (relative) as near as the nearest one's is kept too, because
+    the guess runs about 1% below the middle that a run gives.
+    """
+    guesses = {band: math.sqrt(low[band] * high[band]) for band in BANDS}
+    distance = {band: abs(math.log(guesses[band] / TARGET)) for band in BANDS}
+    nearest = min(distance.values())
+    return [band for band in BANDS if distance[band] <= nearest + margin]
 
 
 def main():
@@ -49,38 +68,50 @@ def main():
     if points < 2:
         raise spice.SimulationError("KETZO_TUNING_POINTS must be 2 or more")
     sweep = [round(WINDOW[0] + (WINDOW[1] - WINDOW[0]) * index / (points - 1), 4) for index in range(points)]
-    # sweep every band at both window ends, and inside the window for a tuning plot
-    grid = [(band, vctrl) for band in BANDS for vctrl in sweep]
+    stepped = servo_bands()
 
-    def point(key):
-        band, vctrl = key
-        hertz, followed = oscillator.simulate(folder, f"band{band}_{int(round(vctrl * 1000))}mv", band, vctrl, vdd, temp)
-        print(f"band {band} at {vctrl} V: {hertz / 1e6:.1f} MHz", flush=True)
-        return hertz, followed
+    # run each band's points and its servo step in one process
+    # The netlist is expanded once a band, and the runs without the step give the middle points.
+    def band_runs(band):
+        found, pole = oscillator.sweep(folder, f"band{band}", band, sweep, vdd, temp,
+                                       servo_at=VMID if band in stepped else None)
+        for vctrl in sweep:
+            print(f"band {band} at {vctrl} V: {found[vctrl][0] / 1e6:.1f} MHz", flush=True)
+        if pole:
+            tau, old, new = pole
+            print(f"band {band} at {VMID} V: {old / 1e6:.1f} MHz, step to {new / 1e6:.1f} MHz, "
+                  f"pole {1 / (2 * math.pi * tau) / 1e6:.1f} MHz", flush=True)
+        return found, pole
 
-    # step vctrl at the middle of the window in every band, beside the sweep
-    # The run without the step gives the band's frequency at the middle.
-    tasks = [lambda band=band: servo_run(folder, band, vdd, temp) for band in BANDS]
-    tasks += [lambda key=key: point(key) for key in grid]
-    results = spice.each(lambda task: task(), tasks)
-    poles = {band: results[band][0] for band in BANDS}
-    middle = {band: results[band][1] for band in BANDS}
-    found = dict(zip(grid, results[len(BANDS):]))
-    table = {key: value[0] for key, value in found.items()}
-    missed = sum(not followed for _, followed in found.values())
+    # start the stepped bands first, since they take three times as long
+    order = list(stepped) + [band for band in BANDS if band not in stepped]
+    results = dict(zip(order, spice.each(band_runs, order)))
+    table = {(band, vctrl): results[band][0][vctrl][0] for band in BANDS for vctrl in sweep}
+    missed = sum(not followed for band in BANDS for _, followed in results[band][0].values())
+    poles = {band: 1 / (2 * math.pi * results[band][1][0]) / 1e6 for band in stepped}
+    middle = {band: results[band][1][1] for band in stepped}
+    middle |= {band: table[band, VMID] for band in BANDS if VMID in sweep}
 
     low = [table[band, WINDOW[0]] for band in BANDS]
     high = [table[band, WINDOW[1]] for band in BANDS]
     figures = measure.band_figures(low, high)
 
+    # middle points of the bands that can hold the lock point
+    wanted = [band for band in lock_candidates(low, high) if band not in middle]
+    found = spice.each(lambda band: oscillator.simulate(folder, f"band{band}_mid", band, VMID, vdd, temp), wanted)
+    for band, (hertz, followed) in zip(wanted, found):
+        print(f"band {band} at {VMID} V: {hertz / 1e6:.1f} MHz", flush=True)
+        middle[band] = hertz
+        missed += not followed
+
     # lock point near 800 MHz
-    curves = {band: (low[band], middle[band], high[band]) for band in BANDS}
+    curves = {band: (low[band], middle[band], high[band]) for band in sorted(middle)}
     band, vctrl = oscillator.lock_point(curves, (WINDOW[0], VMID, WINDOW[1]), TARGET)
     print(f"lock point at band {band}, {vctrl:.4f} V", flush=True)
 
     # the lock point itself, the supply a step either side and the far ends of the temperature range
     locked, kvdd, changes = supply_and_drift(
-        lambda label, volts, degrees: oscillator.simulate(folder, label, band, vctrl, volts, degrees)[0], vdd, temp)
+        lambda label, volts, temps: oscillator.temperatures(folder, label, band, vctrl, volts, temps), vdd, temp)
     kvdd /= 1e6
     fine_down = (low[band] / locked - 1) * 100
     fine_up = (high[band] / locked - 1) * 100
@@ -107,9 +138,11 @@ def main():
     print(f"servo_pole_min_mhz = {min(poles.values()):.1f}")
     for band in BANDS:
         print(f"band{band}_low_mhz = {low[band] / 1e6:.2f}")
-        print(f"band{band}_mid_mhz = {middle[band] / 1e6:.2f}")
+        if band in middle:
+            print(f"band{band}_mid_mhz = {middle[band] / 1e6:.2f}")
         print(f"band{band}_high_mhz = {high[band] / 1e6:.2f}")
-        print(f"band{band}_servo_pole_mhz = {poles[band]:.1f}")
+        if band in poles:
+            print(f"band{band}_servo_pole_mhz = {poles[band]:.1f}")
     return 0
 
 

@@ -50,20 +50,24 @@ signoff sim signoff/ketzo.toml vco --corner tt --out build/dev/NAME -j 1
 
 The bench (ketzo/benches/vco.py with the deck template benches/vco.sp) takes iref from bias_ref, loads the ring with ten cml2cmos converters, 30 fF on each phase and the divider and detector input stages on every tap, and drives vctrl through 10 Ohm. It runs every band at vctrl = 0.8 and 1.2 V and times phase 0 over at least 6 cycles after 3 ns of start-up. When a converter cannot follow the ring, the point is timed on the ring nodes instead and counted in converter_missed_points.
 
-In every band the bench then steps vctrl from 1.0 to 1.02 V and repeats the run with no step, so that the start-up drift of both runs cancels. The difference of their stage 0 crossings grows as (df / f) (t - ts - tau) once the response has settled, and tau is the single-pole time constant of the oscillator's response (ketzo/oscillator.py, servo_pole). The run without the step gives the band's frequency at 1.0 V (band{b}_mid_mhz).
+The runs of one band share one ngspice process, which alters the vctrl source between transients (ketzo/oscillator.py, sequence). Reading and expanding the netlist costs about 10 s of CPU a process, a third of a frequency run, and each transient still solves its own held operating point, so a band's runs give the frequencies of separate decks to the printed digits.
 
-The lock point is the band whose 1.0 V frequency is nearest 800 MHz, with vctrl interpolated to 800 MHz. The supply gain is taken there at vdd +/- 50 mV, and the drift at the same codes at -40 and 125 C. At ss (125 C) and ff (-40 C) only the far end is run.
+In bands 0 and 7 the same process then steps vctrl from 1.0 to 1.02 V and repeats the run with no step, so that the start-up drift of both runs cancels. The difference of their stage 0 crossings grows as (df / f) (t - ts - tau) once the response has settled, and tau is the single-pole time constant of the oscillator's response (ketzo/oscillator.py, servo_pole). The run without the step gives the band's frequency at 1.0 V (band{b}_mid_mhz). Only the end bands are stepped because the CI run of a9cf605, which stepped every band, found the least pole in band 7 at tt, ss and ff, with band 0 about 1% above it at ss and the bands between 3 to 19% above it. Set KETZO_SERVO_BANDS=all to step every band.
+
+The lock point is the band whose 1.0 V frequency is nearest 800 MHz, with vctrl interpolated to 800 MHz. Besides the end bands, 1.0 V is run only in the band whose ends have a geometric mean nearest 800 MHz, and in any other band within 2.5% as near, because that mean runs about 1% below the band's 1.0 V frequency. The supply gain is taken at the lock point at vdd +/- 50 mV, and the drift at the same codes at -40 and 125 C. The lock point and its temperature ends run in one process, with ngspice's temp option set between transients. At ss (125 C) and ff (-40 C) only the far end is run.
+
+On the schematic at tt, with other benches running beside it on the 8-core machine, the bench spent 814 s of ngspice CPU (`signoff sim signoff/ketzo.toml vco --corner tt -j 1 --out build/w_vco/new2_tt` with KETZO_WORKERS=2), against 1464 s for the earlier bench, which ran every point and the servo step of every band in decks of their own (build/w_vco/base_tt), with the same band ends and least pole. A band's process costs 45 to 60 s with two runs and about 150 s with the servo step's two more.
 
 | Figure | Meaning |
 |---|---|
 | fmin_mhz, fmax_mhz, overlap_min_pct, fine_ratio_min | coverage as the architecture defines it |
-| band{b}_low_mhz, band{b}_mid_mhz, band{b}_high_mhz | frequency at 0.8, 1.0 and 1.2 V in band b |
+| band{b}_low_mhz, band{b}_mid_mhz, band{b}_high_mhz | frequency at 0.8, 1.0 and 1.2 V in band b (1.0 V in the bands that ran it) |
 | lock_band, lock_vctrl_v | codes near 800 MHz |
 | fine_down_pct, fine_up_pct | change from the lock point to 0.8 V and to 1.2 V in the lock band |
 | drift_to_cold_pct, drift_to_hot_pct | change at the lock codes from the corner's temperature to -40 C and to 125 C |
 | drift_ppm_per_k | the larger of those changes per kelvin, as a slope |
 | kvdd_mhz_per_v | supply gain at the lock codes |
-| servo_pole_min_mhz, band{b}_servo_pole_mhz | 1 / (2 pi tau), least over the bands and in each band |
+| servo_pole_min_mhz, band{b}_servo_pole_mhz | 1 / (2 pi tau), least over the stepped bands and in each of them |
 
 The stage delay spread is measured on benches/ring_mismatch.sp, which holds the ring with its bias, converters and tap loads at band 5 and vctrl = 1.07 V, where it runs at 800 MHz at tt. It times the ten ring crossings in one window and prints the spacing of each to the next, less a tenth of the period, and their rms scaled to 800 MHz (spacing_rms_800_ps). The bench is not in signoff/ketzo.toml. You run it with mismatch samples from a configuration (CONFIG below) that adds the bench and a row on spacing_rms_800_ps with samples = 16:
 
