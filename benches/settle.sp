@@ -57,6 +57,8 @@ xfbdriver fb_source fb vdd_driver 0 loop_driver
 * breakpoints closer than 0.1 ps are merged.
 .options klu method=trap minbreak=1e-13
 .save v(ref) v(fb) v(vctrl) v(xlf.vc1) v(excess)
+* time steps: a breakpoint every 50 ps around each ref edge, up to 200 ps between
+${grid}
 .tran ${step} ${stop} 0 ${step}
 
 .control

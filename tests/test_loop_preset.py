@@ -105,3 +105,32 @@ def test_band_search_ends_at_the_top_band(monkeypatch):
     band, found, ran = search_with(geometric(300e6), monkeypatch)
     assert band == 7
     assert sorted(ran) == list(range(2, 8))
+
+
+def first_edge_wave(hertz, first_fb, stop=model.FIRST_EDGE_STOP, step=5e-12):
+    """ph0 as in ring_wave, with fb rising once at first_fb."""
+    wave = ring_wave(hertz, stop=stop, step=step)
+    wave["v(fb)"] = np.where(wave["time"] >= first_fb, VDD, 0.0)
+    return wave
+
+
+def test_edge_timing_known_answer():
+    print("ring 338 ppm fast, fb first at 19.42 ns")
+    vctrl, edge, offset = model.edge_timing(first_edge_wave(TARGET * (1 + 338e-6), 19.42e-9), VDD, 0.943, TARGET, "known")
+    assert vctrl == 0.943
+    assert edge == pytest.approx(19.42e-9, abs=5e-12)
+    assert offset * 1e6 == pytest.approx(338, abs=5)
+
+
+def test_edge_timing_needs_an_fb_edge():
+    print("fb that never rises")
+    wave = first_edge_wave(TARGET, 1.0)
+    with pytest.raises(measure.MeasureError, match="fb never rose"):
+        model.edge_timing(wave, VDD, 1.0, TARGET, "no edge")
+
+
+@pytest.mark.parametrize("offset, expected, moved", [(338e-6, 0.0, +6.56e-12), (0.0, 338e-6, -6.56e-12),
+                                                     (-1e-3, -1e-3, 0.0)])
+def test_carried_edge_moves_with_the_ring(offset, expected, moved):
+    print(f"first edge at 19.42 ns with the ring at {offset * 1e6:+.0f} ppm, carried to {expected * 1e6:+.0f} ppm")
+    assert model.carried_edge((0.94, 19.42e-9, offset), expected) - 19.42e-9 == pytest.approx(moved, abs=0.05e-12)

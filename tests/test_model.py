@@ -602,6 +602,83 @@ def test_step_garbled():
         model.step_response(first_cut(), State(0.0, 1.0, 1.0, 0.0), 25e-9, 10)
 
 
+# Band table from a few measured points
+
+def smooth_table(bands=range(8)):
+    """Geometric bands whose log frequency is exactly a sum of the fit's terms."""
+    def hertz(band, volts):
+        x = volts - 1.0
+        return 560e6 * math.exp(band * math.log(1.1) + 0.002 * band ** 2 + (0.7 - 0.02 * band) * x - 0.4 * x * x)
+    return {band: tuple(hertz(band, volts) for volts in POINTS) for band in bands}
+
+
+def run_points(table, band=4, centres=(2, 3, 4)):
+    """The points the model bench runs: the search's centres, then table_points."""
+    keys = [(each, 1.0) for each in centres] + bench.table_points(band, dict.fromkeys(centres))
+    return {key: table[key[0]][POINTS.index(key[1])] for key in keys}
+
+
+def test_band_table_known_answer():
+    print("14 points of a smooth table give the other 10 within 1e-9")
+    table = smooth_table()
+    measured = run_points(table)
+    assert len(measured) == 14
+    fitted, residual = model.band_table(measured, range(8), POINTS)
+    assert residual < 1e-9
+    for band in range(8):
+        assert fitted[band] == pytest.approx(table[band], rel=1e-9)
+
+
+def test_band_table_keeps_measured_points():
+    print("a measured point 0.1 % off the smooth table is kept as measured")
+    table = smooth_table()
+    measured = run_points(table)
+    measured[2, 0.8] *= 1.001
+    fitted, residual = model.band_table(measured, range(8), POINTS)
+    assert fitted[2][0] == measured[2, 0.8]
+    assert 2e-4 < residual < 1e-3
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_band_table_refuses_a_point_off_by_a_factor_of_two(factor):
+    print(f"one point times {factor} leaves the fit far from it")
+    measured = run_points(smooth_table())
+    measured[7, 1.0] *= factor
+    with pytest.raises(ModelError, match="misses a measured point"):
+        model.band_table(measured, range(8), POINTS)
+
+
+def test_table_points_fill_the_wider_gap_in_either_order():
+    print("lock band 4 leaves the gap below wider, lock band 3 the gap above")
+    below = bench.table_points(4, dict.fromkeys((2, 3, 4)))
+    above = bench.table_points(3, dict.fromkeys((2, 3, 4)))
+    assert {band for band, _ in below} == {0, 2, 4, 6, 7}
+    assert {band for band, _ in above} == {0, 3, 5, 6, 7}
+    assert (4, 1.0) not in below and (2, 1.0) not in below and (2, 0.8) in below
+
+
+@pytest.mark.parametrize("damage", ["end band", "negative", "outside", "off grid", "few", "garbled key", "empty"])
+def test_band_table_garbled(damage):
+    print(f"band table with {damage} input must raise")
+    measured = run_points(smooth_table())
+    if damage == "end band":
+        measured.pop((7, 1.2))
+    elif damage == "negative":
+        measured[2, 0.8] = -1.0
+    elif damage == "outside":
+        measured[8, 1.0] = 1e9
+    elif damage == "off grid":
+        measured[3, 0.9] = 700e6
+    elif damage == "few":
+        measured = {key: value for key, value in measured.items() if key[0] in (0, 4, 7)}
+    elif damage == "garbled key":
+        measured["band 3"] = 700e6
+    else:
+        measured = {}
+    with pytest.raises(ModelError):
+        model.band_table(measured, range(8), POINTS)
+
+
 # Held start of the settling run's deck
 
 def settle_deck(text=None):
@@ -609,8 +686,8 @@ def settle_deck(text=None):
     settings = {"header": "h.spice", "netlist": "n.spice", "root": spice.ROOT, "vdd": "1.71", "behavioural": "",
                 "ref_delay": "5.975e-9", "ref_high": "9.95e-9", "ref_period": "2e-8", "f0": "8e8", "f1": "5e8",
                 "f2": "0", "fnom": "8e8", "vmid": "1", "tau": "2e-9", "ratio": 16, "vstart": "0.98",
-                "excess": "-4", "step": "2e-11", "stop": "3.7e-6", "wave": "settle.data",
-                "band0": "0", "band1": "1.71", "band2": "0"}
+                "excess": "-4", "step": "2e-10", "stop": "3.7e-6", "wave": "settle.data",
+                "band0": "0", "band1": "1.71", "band2": "0", "grid": bench.step_grid(6e-9, 3.7e-6)}
     return string.Template(template).substitute(settings)
 
 
@@ -626,3 +703,38 @@ def test_settling_deck_without_the_pfd_fails():
     bare = "\n".join(line for line in template.splitlines() if "xpfd" not in line)
     with pytest.raises(spice.SimulationError, match="does not hold"):
         held.require(settle_deck(bare), jitter.pfd_waiting(1.71), "settle")
+
+
+def grid_corners(text):
+    numbers = [float(word) for word in text.replace("(", " ").replace(")", " ").replace("+", " ").split()[4:-4]]
+    return np.array(numbers[0::2])
+
+
+def test_step_grid_covers_each_ref_edge():
+    print("corners every 50 ps from 1.5 ns before to 1 ns after each ref edge")
+    corners = grid_corners(bench.step_grid(6e-9, 100e-9))
+    first = corners[corners < 20e-9]
+    assert first[0] == pytest.approx(4.5e-9) and first[-1] == pytest.approx(7e-9)
+    assert np.diff(first) == pytest.approx(50e-12)
+    assert corners.size == 5 * 51
+    assert np.all(corners < 100e-9)
+
+
+def test_step_grid_needs_a_ref_edge():
+    with pytest.raises(spice.SimulationError):
+        bench.step_grid(6e-9, -1e-9)
+
+
+@pytest.mark.parametrize("error", [-1.45e-9, 0.95e-9, 2e-9])
+def test_settling_edges_outside_the_grid_fail(error):
+    print(f"an fb edge {error * 1e12:.0f} ps from ref")
+    errors = np.array([-0.975e-9, error, 5e-12])
+    with pytest.raises(measure.MeasureError, match="outside the fine time steps"):
+        bench.inside_grid(errors)
+
+
+def test_settling_edges_inside_the_grid_pass():
+    print("edges from -1.3 ns to +0.8 ns, and a cycle without one")
+    bench.inside_grid(np.array([-1.3e-9, np.nan, 0.8e-9, 5e-12]))
+    with pytest.raises(measure.MeasureError):
+        bench.inside_grid(np.array([np.nan, np.nan]))

@@ -32,8 +32,20 @@ FILTER_HERTZ = (1e3, 300e3, 3e6, 100e6)
 # At ss the slow mode still moved the last 50 of 135 errors by 11 ps, so the run is longer.
 SETTLE_CYCLES = 185
 # A 50 ps ceiling left jumps of a few picoseconds in the settled error, because the fitted
-# divider's edge is no breakpoint. 20 ps keeps the last 50 errors within about 1 ps.
-SETTLE_STEP = 20e-12
+# divider's edge is no breakpoint, and moved its mean by 22 ps, because the PFD's reset overlap
+# sets it. Only the span around each ref edge needs fine steps, so a dummy PWL source puts a
+# breakpoint every 50 ps from 1.5 ns before each ref edge to 1 ns after it, and the step may grow
+# to 200 ps between those spans. At tt the run took 245 s of CPU against 817 s with a 20 ps
+# ceiling everywhere, and the mean of the last 50 errors moved from 4.81 to 10.09 ps
+# (doc/loop_timing.md).
+SETTLE_STEP = 200e-12
+SETTLE_GRID = 50e-12
+SETTLE_BEFORE = 1.5e-9
+SETTLE_AFTER = 1.0e-9
+# every fb edge must lie this far inside its fine span
+SETTLE_INSIDE = 100e-12
+# count bound of the old 20 ps ceiling
+SETTLE_FINEST = 20e-12
 FB_START = 5e-9
 INITIAL_STEP = 1e-9
 
@@ -55,10 +67,11 @@ PREDICTED_LIMIT = OFFSET_LIMIT / 2
 # found +274 ppm, and from 15 ns on at +36 ppm at tt where it found +204 ppm, so both corners spent
 # a second transistor run. From 30 ns on in a 60 ns run, 24 settled cycles are timed.
 RING_SETTLE = 30e-9
-# The first 60 ns run goes beside the settling run, at the model's lock voltage. It stands for the
-# settled C1 and C2 when both lie this close to that voltage: 0.1 mV moves the first fb edge by
-# about 0.5 ps at tt.
-EARLY_TOLERANCE = 1e-4
+# The first 60 ns run goes beside the settling run, at the model's lock voltage, and its timing is
+# carried to presets within this of it. At tt 0.76 mV moved the ring by 324 ppm and its first fb
+# edge by 6 ps, which carried_edge put within 0.3 ps. At ss a preset carried 5.5 mV from it gave
+# -28 ppm and a first error of -2 ps in the transistor run (run grid_loop_ss).
+CARRY_LIMIT = 10e-3
 PRESET_TOLERANCE = 1e-3
 EDGE = 50e-12
 
@@ -118,10 +131,19 @@ def oscillator_point(folder, band, vctrl, vdd, temp, label=""):
     return hertz
 
 
-def oscillator_table(folder, bands, vdd, temp):
-    grid = [(band, volts) for band in bands for volts in POINTS]
-    found = dict(zip(grid, spice.each(lambda key: oscillator_point(folder, *key, vdd, temp), grid)))
-    return {band: tuple(found[band, volts] for volts in POINTS) for band in bands}
+def table_points(band, centres):
+    """Points of the model's band table still to run once the search has found the lock band.
+
+    The end bands and the lock band are run at every point, the band in the middle of the wider
+    gap between them too, and the top band's neighbour at vmid, whose step sets the top band's
+    calibration room. model.band_table fits the rest.
+    """
+    low, high = BANDS[0], BANDS[-1]
+    gaps = ((band - low, (low + band) // 2), (high - band, (band + high + 1) // 2))
+    filler = max(gaps)[1]
+    wanted = [(each, volts) for each in sorted({low, band, filler, high}) for volts in POINTS]
+    wanted.append((high - 1, model.VMID))
+    return [key for key in dict.fromkeys(wanted) if not (key[1] == model.VMID and key[0] in centres)]
 
 
 def lock_band_search(folder, vdd, temp, first=(2, 3, 4)):
@@ -144,7 +166,7 @@ def lock_band_search(folder, vdd, temp, first=(2, 3, 4)):
 
 
 def servo_pole(folder, band, vctrl, vdd, temp):
-    tau, _, _ = oscillator.servo(folder, f"servo_b{band}", band, vdd, temp, vctrl, workers=2)
+    tau, _, _ = oscillator.servo(folder, f"servo_b{band}", band, vdd, temp, vctrl)
     hertz = 1 / (2 * math.pi * tau)
     print(f"servo: band {band} at {vctrl:g} V, lag {tau * 1e12:.0f} ps, pole {hertz / 1e6:.0f} MHz", flush=True)
     return hertz
@@ -179,7 +201,7 @@ def filter_values(folder):
     return model.Filter(*lock.filter_values(FILTER_HERTZ, admittance))
 
 
-def supply_and_drift(folder, band, vctrl, vdd, temp, table):
+def supply_and_drift(folder, band, vctrl, vdd, temp, table, workers=spice.WORKERS):
     """Supply gain in Hz/V at the lock point, and the drift table at fixed codes.
 
     The drift maps each end of the temperature range to {band: (relative change at each of POINTS)}
@@ -196,7 +218,8 @@ def supply_and_drift(folder, band, vctrl, vdd, temp, table):
     runs = [("vddhigh", band, vctrl, round(vdd + oscillator.SUPPLY_STEP, 4), temp),
             ("vddlow", band, vctrl, round(vdd - oscillator.SUPPLY_STEP, 4), temp)]
     runs += [(labels[end], drift_band, volts, vdd, end) for end in ends for drift_band in drift_bands for volts in POINTS]
-    found = spice.each(lambda run: oscillator_point(folder, run[1], run[2], run[3], run[4], label=run[0]), runs)
+    found = spice.each(lambda run: oscillator_point(folder, run[1], run[2], run[3], run[4], label=run[0]), runs,
+                       workers=workers)
     kvdd = (found[0] - found[1]) / (2 * oscillator.SUPPLY_STEP)
     changes = dict(zip(runs[2:], found[2:]))
     drift = {}
@@ -304,6 +327,34 @@ def at_cycles(wave, node, ref_rising, fb_rising, errors):
     return np.interp(times, wave["time"], wave[node])
 
 
+def step_grid(first_ref, stop):
+    """A PWL source whose corners put a breakpoint every SETTLE_GRID around each ref edge up to stop."""
+    corners = []
+    count = round((SETTLE_BEFORE + SETTLE_AFTER) / SETTLE_GRID)
+    for cycle in range(int(stop / PERIOD) + 2):
+        centre = first_ref + cycle * PERIOD
+        corners += [centre - SETTLE_BEFORE + index * SETTLE_GRID for index in range(count + 1)]
+    corners = [when for when in corners if 0 < when < stop]
+    if not corners:
+        raise spice.SimulationError(f"no ref edge before {stop:g} s to put a time-step grid around")
+    pairs = [f"{when:.6g} 0" for when in corners]
+    lines = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "vgrid grid 0 pwl(\n+ " + "\n+ ".join(lines) + " )\nrgrid grid 0 1k"
+
+
+def inside_grid(errors):
+    """Raise unless every fb edge lies SETTLE_INSIDE or more inside the fine span around its ref edge."""
+    errors = np.asarray(errors, dtype=float)
+    found = errors[np.isfinite(errors)]
+    if found.size == 0:
+        raise measure.MeasureError("the settling run has no cycle with one fb edge")
+    low, high = -SETTLE_BEFORE + SETTLE_INSIDE, SETTLE_AFTER - SETTLE_INSIDE
+    outside = found[(found < low) | (found > high)]
+    if outside.size:
+        raise measure.MeasureError(f"the settling run has an fb edge {outside[0] * 1e12:.0f} ps from its ref edge, "
+                                   f"outside the fine time steps from {low * 1e9:g} to {high * 1e9:g} ns")
+
+
 def settling_run(folder, vdd, oscillator, band, vstart):
     f0, f1, f2 = fitted_curve(oscillator, band)
     tau = 1 / (2 * math.pi * oscillator.servo_hz)
@@ -317,15 +368,17 @@ def settling_run(folder, vdd, oscillator, band, vstart):
         "f0": f"{f0:.9g}", "f1": f"{f1:.9g}", "f2": f"{f2:.9g}", "fnom": f"{TARGET_HZ:.9g}", "vmid": f"{model.VMID:g}",
         "tau": f"{tau:.6g}", "ratio": RATIO, "vstart": f"{vstart:.6f}", "excess": f"{-FB_START * TARGET_HZ:.6g}",
         "step": f"{SETTLE_STEP:.6g}", "stop": f"{stop:.6g}", "wave": wave,
+        "grid": step_grid(ref_delay + EDGE / 2, stop),
     } | codes(band, vdd)
     if wave.exists():
         wave.unlink()
     print(f"settling run: band {band}, C1 and C2 at {vstart:.4f} V, ref {INITIAL_STEP * 1e9:g} ns late, "
           f"{SETTLE_CYCLES} cycles", flush=True)
-    spice.run(template("settle.sp", settings), folder, "settle")
+    spice.run(template("settle.sp", settings), folder, "settle", points=int(2 * stop / SETTLE_FINEST) + 1000)
     data = measure.read_wrdata(wave)
     rising, falling, fb = edge_sets(data, vdd)
     errors, counts = lock.cycle_errors(rising, windows_from_start(falling), fb)
+    inside_grid(errors)
     vctrl = at_cycles(data, "v(vctrl)", rising, fb, errors)
     vc1 = at_cycles(data, "v(xlf.vc1)", rising, fb, errors)
     print(f"settling run: {errors.size} cycles, first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps, "
@@ -369,46 +422,64 @@ def first_edge(bench, start, band, vctrl, vc1, name):
     return wave
 
 
-def transistor_run(bench, start, clock, vdd, band, settled, gain, hertz, early=None):
+def edge_timing(wave, vdd, vctrl, hertz, name):
+    """(vctrl, first fb edge, ring offset from hertz) of a first_edge run."""
+    fb = measure.edges(wave["time"], wave["v(fb)"], vdd / 2)
+    if fb.size == 0:
+        raise measure.MeasureError(f"{name}: fb never rose before the reference was started")
+    offset = predicted_offset(wave, vdd, hertz)
+    print(f"{name}: C2 {vctrl:.5f} V, first fb edge at {fb[0] * 1e9:.3f} ns, ring {offset * 1e6:+.0f} ppm "
+          f"from {hertz / 1e6:g} MHz", flush=True)
+    return vctrl, float(fb[0]), offset
+
+
+def carried_edge(timing, expected):
+    """The first fb edge of a run whose ring is off by expected, carried over from a first-edge run's timing.
+
+    From its held start the ring takes the same count of cycles to the first fb edge, so the edge
+    moves with the inverse of the ring's frequency.
+    """
+    _, edge, offset = timing
+    return edge * (1 + offset) / (1 + expected)
+
+
+def transistor_run(bench, start, clock, vdd, band, settled, gain, hertz, early):
     """Ten reference cycles on transistors from the settled C1 and C2, with start as every other node.
 
-    Each attempt first finds the first fb edge and the ring's frequency with first_edge. early is
-    (vctrl, vc1, wave) of a first_edge run made beforehand, which stands in for the first attempt's
-    when C1 and C2 settled within EARLY_TOLERANCE of its preset. Returns the last transistor run,
-    the number of transistor runs, the number of first-edge attempts and whether early stood in.
+    early is (vctrl, vc1, wave) of the first_edge run at the model's lock point, made beside the
+    settling run. Its first fb edge and ring offset are carried to each attempt's preset by the
+    gain (carried_edge), and a new first_edge run is made only for a preset more than CARRY_LIMIT
+    from the last one run. Returns the last transistor run, the number of transistor runs and the
+    number of first-edge runs.
     """
     vctrl, vc1 = settled["final_vctrl"], settled["final_vc1"]
     target = float(np.mean(settled["errors"][-10:]))
+    timing = edge_timing(early[2], vdd, early[0], hertz, "first edge at the lock point")
+    first_edges, measured = 1, None
 
-    attempts, stood_in = [], False
+    attempts = []
     for attempt in range(ATTEMPTS):
-        preset = {"xpll.xlf.vc1": vc1}
+        # Preset C1 and C2 onto 800 MHz from the first-edge run's offset, unless a transistor run
+        # has measured it, which then stands.
+        expected = timing[2] + gain * (vctrl - timing[0]) / hertz
+        if measured is None and abs(expected) > PREDICTED_LIMIT:
+            shift = -expected * hertz / gain
+            vctrl, vc1, expected = vctrl + shift, vc1 + shift, 0.0
 
-        # find the first fb edge and the ring's frequency with vctrl held and ref low
-        if attempt == 0 and early and abs(early[0] - vctrl) <= EARLY_TOLERANCE and abs(early[1] - vc1) <= EARLY_TOLERANCE:
-            vctrl, vc1, wave = early
-            preset, stood_in = {"xpll.xlf.vc1": vc1}, True
-            print(f"first edge {attempt}: the run beside the settling run stands in", flush=True)
-        else:
+        # time the ring again when the preset lies far from the last first-edge run
+        if abs(vctrl - timing[0]) > CARRY_LIMIT:
             wave = clock("first edge", first_edge, bench, start, band, vctrl, vc1, f"first_edge{attempt}")
-        fb = measure.edges(wave["time"], wave["v(fb)"], vdd / 2)
-        if fb.size == 0:
-            raise measure.MeasureError("fb never rose before the reference was started")
-        predicted = predicted_offset(wave, vdd, hertz)
-        print(f"first edge {attempt}: C1 {vc1:.5f} V, C2 {vctrl:.5f} V, first fb edge at {fb[0] * 1e9:.3f} ns, "
-              f"ring {predicted * 1e6:+.0f} ppm from {hertz / 1e6:g} MHz", flush=True)
-        if abs(predicted) > PREDICTED_LIMIT and attempt < ATTEMPTS - 1:
-            shift = -predicted * hertz / gain
-            vctrl += shift
-            vc1 += shift
-            continue
-        first = fb[0] - target - settled["ref_delay"]
-        print(f"transistor run {attempt}: ref edge placed at {first * 1e9:.3f} ns", flush=True)
+            timing = edge_timing(wave, vdd, vctrl, hertz, f"first edge {attempt}")
+            expected = timing[2]
+            first_edges += 1
+        first = carried_edge(timing, expected) - target - settled["ref_delay"]
+        print(f"transistor run {attempt}: C1 {vc1:.5f} V, C2 {vctrl:.5f} V, ring expected {expected * 1e6:+.0f} ppm, "
+              f"ref edge placed at {first * 1e9:.3f} ns", flush=True)
 
-        # ten cycles, the step on the fourth
-        stop = first + RUN_CYCLES * PERIOD + PERIOD / 2 + PERIOD / 4 + REF_STEP
+        # ten cycles, the step on the fourth, ending a quarter period after the last window closes
+        stop = first + (RUN_CYCLES - 1) * PERIOD + PERIOD / 2 + PERIOD / 4 + REF_STEP
         data = clock("transistor run", bench.simulate, f"transistor{attempt}", band, reference_pwl(first, vdd), stop,
-                     vctrl, start | preset)
+                     vctrl, start | {"xpll.xlf.vc1": vc1})
         rising, falling, fb = edge_sets(data, vdd)
         errors, counts = lock.cycle_errors(rising, windows_from_start(falling), fb)
         errors, counts = errors[:RUN_CYCLES], counts[:RUN_CYCLES]
@@ -417,7 +488,7 @@ def transistor_run(bench, start, clock, vdd, band, settled, gain, hertz, early=N
         offset = lock.frequency_offset(errors[:STEP_CYCLE], PERIOD)
         attempts.append({"errors": errors, "counts": counts, "offset": offset, "wave": data, "rising": rising,
                          "fb": fb, "vctrl_preset": vctrl, "vc1_preset": vc1, "iterations": bench.iterations,
-                         "predicted": predicted})
+                         "predicted": expected})
         print(f"transistor run {attempt}: errors {' '.join(f'{e * 1e12:.0f}' for e in errors)} ps, "
               f"offset {offset * 1e6:+.0f} ppm", flush=True)
         if abs(offset) <= OFFSET_LIMIT:
@@ -425,9 +496,8 @@ def transistor_run(bench, start, clock, vdd, band, settled, gain, hertz, early=N
 
         # preset C1 and C2 again from the offset and the gain
         shift = -offset * hertz / gain
-        vctrl += shift
-        vc1 += shift
-    return attempts[-1], len(attempts), attempt + 1, stood_in
+        vctrl, vc1, measured = vctrl + shift, vc1 + shift, offset
+    return attempts[-1], len(attempts), first_edges
 
 
 # Figures
@@ -538,123 +608,142 @@ def plot(path, settled, run, compared, corner):
     print(f"wrote {path}", flush=True)
 
 
+def block_tasks(folder, band, vdd, temp):
+    """The servo, pump and filter runs as tasks for spice.each.
+
+    The servo's two runs go one after the other, so that a pool of workers never runs more decks
+    than it has workers.
+    """
+    return [lambda: servo_pole(folder, band, model.VMID, vdd, temp), lambda: pump_currents(folder, vdd),
+            lambda: filter_values(folder)]
+
+
+def report_blocks(oscillator, band, vlock, pump, filt):
+    if not model.WINDOW[0] <= vlock <= model.WINDOW[1]:
+        raise measure.MeasureError(f"band {band} reaches 800 MHz at {vlock:.3f} V, outside the control window")
+    print(f"oscillator: band {band} runs at 800 MHz at {vlock:.4f} V, gain {oscillator.gain(band, vlock) / 1e6:.0f} MHz/V",
+          flush=True)
+    print(f"pump: UP {pump.up * 1e6:.2f} uA, DN {pump.down * 1e6:.2f} uA at {model.VMID:g} V", flush=True)
+    print(f"filter: R1 {filt.r1 / 1e3:.2f} kOhm, C1 {filt.c1 * 1e12:.2f} pF, C2 {filt.c2 * 1e12:.3f} pF", flush=True)
+
+
+def model_bench(folder, clock, vdd, temp):
+    """Margin, temperature ramp, calibration room, supply jitter and the noise estimate at this corner."""
+    band, centres = clock("oscillator", lock_band_search, folder, vdd, temp)
+
+    # run the rest of the table beside the servo, pump, filter and window decks
+    wanted = table_points(band, centres)
+    temperatures = sorted({temp, *model.TEMPERATURES})
+    tasks = [lambda key=key: oscillator_point(folder, *key, vdd, temp) for key in wanted]
+    tasks += block_tasks(folder, band, vdd, temp)
+    tasks += [lambda celsius=celsius: window_centre(folder, band, vdd, celsius) for celsius in temperatures]
+    results = clock("table, servo, pump, filter and window", spice.each, lambda task: task(), tasks)
+    measured = {(each, model.VMID): hertz for each, hertz in centres.items()} | dict(zip(wanted, results))
+    servo, pump, filt = results[len(wanted):len(wanted) + 3]
+    windows = dict(zip(temperatures, results[len(wanted) + 3:]))
+
+    # fit the bands that were not run at every point
+    table, residual = model.band_table(measured, BANDS, POINTS)
+    print(f"band table: {len(measured)} points run, fit within {residual * 100:.3f} % of each", flush=True)
+    for each in BANDS:
+        print(f"band table: band {each}: " + ", ".join(
+            f"{hertz / 1e6:.2f} MHz{'' if (each, volts) in measured else ' (fit)'} at {volts:g} V"
+            for volts, hertz in zip(POINTS, table[each])), flush=True)
+    provisional = model.Oscillator(POINTS, table, servo, 0.0)
+    vlock = provisional.solve(band, TARGET_HZ)
+    report_blocks(provisional, band, vlock, pump, filt)
+
+    # The supply and drift runs go beside the noise estimate, which runs its decks one at a time.
+    drift_workers = max(1, spice.WORKERS - 1)
+    tasks = [lambda: supply_and_drift(folder, band, vlock, vdd, temp, table, drift_workers),
+             lambda: jitter_figures(model.Loop(provisional, pump, filt, band, RATIO), vlock, folder)]
+    (kvdd, drift), noise = clock("supply, drift and noise", spice.each, lambda task: task(), tasks, workers=2)
+    oscillator = model.Oscillator(POINTS, table, servo, kvdd, drift)
+    for end in drift:
+        change = np.polyval(np.polyfit(POINTS, oscillator.drift_at(end, band), 2), vlock)
+        print(f"drift: {change * 100:+.2f} % at the lock point from {temp:g} C to {end:g} C", flush=True)
+    figures = model_figures(oscillator, pump, filt, band, vlock, temp, windows) | noise
+    figures |= {"kvdd_mhz_per_v": kvdd / 1e6, "band_fit_residual_pct": residual * 100, "table_points_run": len(measured)}
+    return oscillator, pump, filt, band, vlock, figures
+
+
+def loop_bench(folder, clock, vdd, temp, corner):
+    """The two-run lock on its own measurements of the lock band, servo, pump and filter."""
+    band, centres = clock("oscillator", lock_band_search, folder, vdd, temp)
+    others = [volts for volts in POINTS if volts != model.VMID]
+    tasks = [lambda volts=volts: oscillator_point(folder, band, volts, vdd, temp) for volts in others]
+    results = clock("lock band, servo, pump and filter", spice.each, lambda task: task(),
+                    tasks + block_tasks(folder, band, vdd, temp))
+    found = dict(zip(others, results)) | {model.VMID: centres[band]}
+    servo, pump, filt = results[len(others):]
+    oscillator = model.Oscillator(POINTS, {band: tuple(found[volts] for volts in POINTS)}, servo, 0.0)
+    vlock = oscillator.solve(band, TARGET_HZ)
+    report_blocks(oscillator, band, vlock, pump, filt)
+    loop_model = model.Loop(oscillator, pump, filt, band, RATIO)
+
+    # A first 60 ns run from the held start, at the model's lock point, goes beside the settling run.
+    bench = transistor_bench(folder, vdd)
+
+    def early_edge():
+        start = bench.start()
+        return start, first_edge(bench, start, band, vlock, vlock, "first_edge_early")
+
+    settled, (start, early) = clock("settling run and first edge", spice.each, lambda task: task(),
+                                    [lambda: settling_run(folder, vdd, oscillator, band, vlock), early_edge])
+    run, attempts, first_edges = transistor_run(bench, start, clock, vdd, band, settled, oscillator.gain(band, vlock),
+                                                TARGET_HZ, (vlock, vlock, early))
+    held, parts = lock.lock_held((settled["errors"], settled["counts"]), (run["errors"], run["counts"]),
+                                 REF_STEP, STEP_CYCLE)
+    print("lock: " + ", ".join(f"{name} {'yes' if value else 'no'}" for name, value in parts.items()), flush=True)
+    compared = comparisons(loop_model, settled, run)
+    power = lock.mean_power(run["wave"]["time"], run["wave"]["i(vsupply)"], run["rising"][0], run["wave"]["time"][-1], vdd)
+    plot(folder / "lock.png", settled, run, compared, corner)
+    first, final = lock.step_correction(run["errors"], REF_STEP, STEP_CYCLE)
+    figures = {
+        "settle_error_last50_mean_ps": float(np.mean(settled["errors"][-50:])) * 1e12,
+        "settle_error_last50_span_ps": float(np.ptp(settled["errors"][-50:])) * 1e12,
+        "settle_model_error_pct": compared["settling_pct"],
+        "transistor_offset_ppm": run["offset"] * 1e6,
+        "transistor_attempts": attempts,
+        "first_edge_runs": first_edges,
+        "transistor_predicted_ppm": run["predicted"] * 1e6,
+        "transistor_step_seen_ps": first * 1e12,
+        "transistor_step_left_ps": final * 1e12,
+        "transistor_model_error_pct": compared["transistor_pct"],
+        "step_error_pct": max(compared["settling_pct"], compared["transistor_pct"]),
+        "power_mw": power * 1e3,
+        "lock_held": int(held),
+    }
+    return oscillator, pump, filt, band, vlock, figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--loop", action="store_true", help="go on to the two-run lock and the model comparison")
+    parser.add_argument("--loop", action="store_true", help="the two-run lock and the model comparison")
     args = parser.parse_args(argv)
     began = time.monotonic()
     clock = Clock()
     vdd = spice.vdd()
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     corner = spice.corner() or "?"
-    folder = spice.run_folder("loop" if args.loop else "model")
-    print(f"{'loop' if args.loop else 'model'} bench at corner {corner}, vdd {vdd:g} V, {temp:g} C", flush=True)
-
-    # measure the oscillator
+    name = "loop" if args.loop else "model"
+    folder = spice.run_folder(name)
+    print(f"{name} bench at corner {corner}, vdd {vdd:g} V, {temp:g} C", flush=True)
     if args.loop:
-        band, centres = clock("oscillator", lock_band_search, folder, vdd, temp)
-        others = [volts for volts in POINTS if volts != model.VMID]
+        oscillator, pump, filt, band, vlock, figures = loop_bench(folder, clock, vdd, temp, corner)
     else:
-        table = clock("oscillator", oscillator_table, folder, BANDS, vdd, temp)
-        band = min(table, key=lambda key: abs(math.log(table[key][1] / TARGET_HZ)))
-        others = []
-
-    # the servo, the pump and the filter, beside the rest of the band's points and the window decks
-    temperatures = [] if args.loop else sorted({temp, *model.TEMPERATURES})
-    tasks = [lambda volts=volts: oscillator_point(folder, band, volts, vdd, temp) for volts in others]
-    tasks += [lambda: servo_pole(folder, band, model.VMID, vdd, temp), lambda: pump_currents(folder, vdd),
-              lambda: filter_values(folder)]
-    tasks += [lambda celsius=celsius: window_centre(folder, band, vdd, celsius) for celsius in temperatures]
-    label = "servo, pump, filter and window" if temperatures else "servo, pump and filter"
-    results = clock(label, spice.each, lambda task: task(), tasks)
-    points, (servo, pump, filt) = results[:len(others)], results[len(others):len(others) + 3]
-    windows = dict(zip(temperatures, results[len(others) + 3:]))
-    if args.loop:
-        found = dict(zip(others, points))
-        table = {band: tuple(centres[band] if volts == model.VMID else found[volts] for volts in POINTS)}
-    provisional = model.Oscillator(POINTS, table, servo, 0.0)
-    vlock = provisional.solve(band, TARGET_HZ)
-    if not model.WINDOW[0] <= vlock <= model.WINDOW[1]:
-        raise measure.MeasureError(f"band {band} reaches 800 MHz at {vlock:.3f} V, outside the control window")
-    print(f"oscillator: band {band} runs at 800 MHz at {vlock:.4f} V, gain {provisional.gain(band, vlock) / 1e6:.0f} MHz/V",
-          flush=True)
-    print(f"pump: UP {pump.up * 1e6:.2f} uA, DN {pump.down * 1e6:.2f} uA at {model.VMID:g} V", flush=True)
-    print(f"filter: R1 {filt.r1 / 1e3:.2f} kOhm, C1 {filt.c1 * 1e12:.2f} pF, C2 {filt.c2 * 1e12:.3f} pF", flush=True)
-
-    figures = {}
-    if args.loop:
-        oscillator = provisional
-    else:
-        # Side by side: the supply gain at the lock point, the drift table, the noise estimate, and the
-        # settling run and first 60 ns transistor run that check the fitted lock point. The loop
-        # bench makes the same two runs from the same measurements, and takes them from the deck
-        # store (ketzo.shared) when this bench has made them.
-        bench = transistor_bench(folder, vdd)
-        tasks = [lambda: supply_and_drift(folder, band, vlock, vdd, temp, table),
-                 lambda: jitter_figures(model.Loop(provisional, pump, filt, band, RATIO), vlock, folder),
-                 lambda: settling_run(folder, vdd, provisional, band, vlock),
-                 lambda: first_edge(bench, bench.start(), band, vlock, vlock, "first_edge_early")]
-        (kvdd, drift), noise, settled, early = clock("supply, drift, noise and lock point", spice.each,
-                                                     lambda task: task(), tasks, workers=len(tasks))
-        oscillator = model.Oscillator(POINTS, table, servo, kvdd, drift)
-        for end in drift:
-            change = np.polyval(np.polyfit(POINTS, oscillator.drift_at(end, band), 2), vlock)
-            print(f"drift: {change * 100:+.2f} % at the lock point from {temp:g} C to {end:g} C", flush=True)
-        figures |= model_figures(oscillator, pump, filt, band, vlock, temp, windows) | noise
-        figures["kvdd_mhz_per_v"] = kvdd / 1e6
-        _, settling_pct = settling_comparison(model.Loop(oscillator, pump, filt, band, RATIO), settled)
-        figures["settle_model_error_pct"] = settling_pct
-        figures["lock_point_offset_ppm"] = predicted_offset(early, vdd, TARGET_HZ) * 1e6
-    loop_model = model.Loop(oscillator, pump, filt, band, RATIO)
-
-    if args.loop:
-        # A first 60 ns run from the held start, at the model's lock point, goes beside the settling run.
-        bench = transistor_bench(folder, vdd)
-
-        def early_edge():
-            start = bench.start()
-            return start, first_edge(bench, start, band, vlock, vlock, "first_edge_early")
-
-        settled, (start, early) = clock("settling run and first edge", spice.each,
-                                        lambda task: task(), [lambda: settling_run(folder, vdd, oscillator, band, vlock),
-                                                              early_edge])
-        run, attempts, first_edges, stood_in = transistor_run(bench, start, clock, vdd, band, settled,
-                                                    oscillator.gain(band, vlock), TARGET_HZ, (vlock, vlock, early))
-        held, parts = lock.lock_held((settled["errors"], settled["counts"]), (run["errors"], run["counts"]),
-                                     REF_STEP, STEP_CYCLE)
-        print("lock: " + ", ".join(f"{name} {'yes' if value else 'no'}" for name, value in parts.items()), flush=True)
-        compared = comparisons(loop_model, settled, run)
-        first_ref = run["rising"][0]
-        power = lock.mean_power(run["wave"]["time"], run["wave"]["i(vsupply)"], first_ref, run["wave"]["time"][-1], vdd)
-        plot(folder / "lock.png", settled, run, compared, corner)
-        first, final = lock.step_correction(run["errors"], REF_STEP, STEP_CYCLE)
-        figures |= {
-            "settle_error_last50_mean_ps": float(np.mean(settled["errors"][-50:])) * 1e12,
-            "settle_error_last50_span_ps": float(np.ptp(settled["errors"][-50:])) * 1e12,
-            "settle_model_error_pct": compared["settling_pct"],
-            "transistor_offset_ppm": run["offset"] * 1e6,
-            "transistor_attempts": attempts,
-            "first_edge_runs": first_edges,
-            "early_first_edge_used": int(stood_in),
-            "transistor_predicted_ppm": run["predicted"] * 1e6,
-            "transistor_step_seen_ps": first * 1e12,
-            "transistor_step_left_ps": final * 1e12,
-            "transistor_model_error_pct": compared["transistor_pct"],
-            "step_error_pct": max(compared["settling_pct"], compared["transistor_pct"]),
-            "power_mw": power * 1e3,
-            "lock_held": int(held),
-        }
+        oscillator, pump, filt, band, vlock, figures = model_bench(folder, clock, vdd, temp)
 
     # report the fit, the run times and the figures
     parameters = {"band": band, "vlock_v": vlock, "kvco_mhz_per_v": oscillator.gain(band, vlock) / 1e6,
                   "icp_up_ua": pump.up * 1e6, "icp_dn_ua": pump.down * 1e6, "r1_kohm": filt.r1 / 1e3,
-                  "c1_pf": filt.c1 * 1e12, "c2_pf": filt.c2 * 1e12, "servo_mhz": servo / 1e6}
+                  "c1_pf": filt.c1 * 1e12, "c2_pf": filt.c2 * 1e12, "servo_mhz": oscillator.servo_hz / 1e6}
     for label, seconds in clock.spent.items():
         print(f"cpu: {label} {seconds / 60:.2f} min", flush=True)
     print(f"cpu: all ngspice runs {sum(clock.spent.values()) / 60:.2f} min, wall {(time.monotonic() - began) / 60:.2f} min",
           flush=True)
-    for name, value in (parameters | figures).items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for key, value in (parameters | figures).items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0
 
 

@@ -19,9 +19,23 @@ Phase error is t_fb - t_ref in seconds, positive when fb is late, as `ketzo.meas
 | Loop | band, n, fref | | band in use, divide ratio (need not be whole) and reference frequency |
 | State | error, vctrl, vc1, offset | s, V, V | a run's own state at the first compared cycle (see Step response) |
 
-The model bench (ketzo/benches/model.py) fills these at the run's corner. It runs the oscillator deck at each band and table point, fits the servo pole from a vctrl step, reads the pump currents at 1.0 V, fits R1, C1 and C2 to the admittance of the loopfilter cell, takes kvdd at the lock point, and takes the drift at each table point of the lock band and of band 7 at each end of the range that is not the corner's own. Beside the supply and drift runs and the jitter estimate it makes the loop bench's settling run, whose errors over cycles 2 to 100 it holds against the model's step response (settle_model_error_pct), and the loop bench's first 60 ns transistor run at the lock voltage, which times the whole transistor loop's ring there (lock_point_offset_ppm, positive when the ring runs fast); the loop bench copies both from the build's deck store (README, Decks that several benches share). Each class checks its input and raises `ModelError` on a value that is missing, not a number, out of range, a band without a table, or a curve that does not rise over the table.
+The model bench (ketzo/benches/model.py) fills these at the run's corner. It finds the lock band as the loop bench does, runs the oscillator deck at 0.8, 1.0 and 1.2 V in the lowest band, the highest band, the lock band and the band in the middle of the wider gap between them, and at 1.0 V in the bands of the search and in band 6, and fits the rest of the table (see Band table). It fits the servo pole from a vctrl step, reads the pump currents at 1.0 V, fits R1, C1 and C2 to the admittance of the loopfilter cell, takes kvdd at the lock point, and takes the drift at each table point of the lock band and of band 7 at each end of the range that is not the corner's own. The settling run and the transistor runs belong to the loop bench alone (doc/loop_timing.md). Each class checks its input and raises `ModelError` on a value that is missing, not a number, out of range, a band without a table, or a curve that does not rise over the table.
 
 Beside the servo, pump and filter runs, the model bench runs benches/window.sp at the corner's temperature and at -40 and 125 C. The deck holds the ring's five cells in one switched state by construction and solves the operating point of bias_ref and ring_bias with fast high, moving vctrl onto vmid in two passes as the preset does. That vmid is the one the band search calibrates at. The deck then lets fast fall at 2 us and runs 400 us more, bounded by `stop after 20000`, and the bench fails unless the run reaches its stop time and the tail current has stopped moving (its mean over the last 20 us within 0.01% of the 20 us before).
+
+## Band table
+
+Every band scales the same split tail by a step of about 1.10, so the logarithm of the frequency is a smooth function of band and vctrl. `band_table` fits it by least squares with nine terms: a cubic in the band, a slope in vctrl that varies with the band to second order, and a curvature in vctrl that varies with the band to first order. A point that was run keeps its own value, and the fit supplies only the points that were not run. The lowest and highest bands must be run at every point, so that no band is extrapolated, and the fit needs twelve points or more in four bands or more. It raises when it passes further than 0.5% from any point that was run, and the bench prints that largest miss as band_fit_residual_pct.
+
+The model bench run new_model_tt ran 14 points and fitted the other 10 within 0.082% of the same points in the 24-point run base_model_tt of the unchanged bench (both at tt, schematic). At ss the 15 points that the bench now runs were taken from the 24-point table of the model bench run r22_model_ss and fitted in Python, without a new simulation. Every figure that the table feeds moved by less than its tolerance.
+
+| Figure | tt, 24 points run | tt, 14 points run | ss, 24 points | ss, 15 of them fitted |
+|---|---|---|---|---|
+| Largest miss of a fitted point (%) | | 0.082 | | 0.080 |
+| pm_min_deg | 61.2302 | 61.2302 | 61.126 | 61.126 |
+| cal_room_pct | -2.5168 | -2.5164 | -1.373 | -1.368 |
+| temp_ramp_held | 0 | 0 | 0 | 0 |
+| temp_ramp_vctrl_min (V) | 0.6512 | 0.6509 | 0.7261 | 0.7251 |
 
 ## Loop gain
 

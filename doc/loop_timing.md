@@ -6,8 +6,8 @@ Lock on transistors is shown in two runs, because the whole transistor loop take
 
 | Quantity | How it is measured |
 |---|---|
-| Lock band and its tuning curve | The oscillator deck (`ketzo.benches.vco`) at vctrl = 1.0 V in bands 2, 3 and 4 side by side, then one band at a time up or down until 800 MHz is bracketed, then the chosen band at 0.8 and 1.2 V. The model bench measures every band at all three voltages. |
-| Servo lag | The oscillator's response to a 20 mV vctrl step, fitted as one pole by `ketzo.benches.vco.servo`, with the run that has the step and the run without it side by side |
+| Lock band and its tuning curve | The oscillator deck (`ketzo.benches.vco`) at vctrl = 1.0 V in bands 2, 3 and 4 side by side, then one band at a time up or down until 800 MHz is bracketed, then the chosen band at 0.8 and 1.2 V. The model bench runs 14 or 15 of the 24 table points and fits the rest (doc/loop_model.md, Band table). |
+| Servo lag | The oscillator's response to a 20 mV vctrl step, fitted as one pole by `ketzo.oscillator.servo`, the run with the step and the run without it one after the other beside the other block decks |
 | UP and DN currents | benches/pump.sp, the real pump, bias_ref and ring_bias with vctrl held at 1.0 V |
 | R1, C1 and C2 | benches/filter.sp, the admittance of the loopfilter cell at 1 kHz, 300 kHz, 3 MHz and 100 MHz, fitted by `ketzo.lock.filter_values` |
 | Supply gain and drift (model bench only) | The oscillator deck at the lock point with vdd 50 mV high and low, and at each end of -40 to 125 C that differs from the corner's temperature |
@@ -16,13 +16,35 @@ Lock on transistors is shown in two runs, because the whole transistor loop take
 
 benches/settle.sp holds the transistor bias_ref, ring_bias (which loads vctrl and makes vmid), pfd, chargepump and loopfilter. The oscillator and divider are the fitted stand-ins `ring_fitted` and `divider_fitted` in circuits/behavioural. The oscillator integrates the lock band's quadratic through its three measured points, behind a first-order lag at the measured servo pole. The divider's fb edge passes through the same two-inverter driver as the reference.
 
-C1, C2 and the lag start at the fitted lock voltage, fb rises at 5 ns, and ref starts 1 ns late. The run lasts 185 reference cycles with a 20 ps ceiling on the time step. At ss 135 cycles left the slow mode still moving (doc/failures/loop-settle-length.md).
+C1, C2 and the lag start at the fitted lock voltage, fb rises at 5 ns, and ref starts 1 ns late. The run lasts 185 reference cycles. At ss 135 cycles left the slow mode still moving (doc/failures/loop-settle-length.md).
+
+The PFD, the pump and the fitted divider's edge need steps of about 20 ps, but only near each ref edge. A dummy PWL source (vgrid, into 1 kOhm) has a corner, and so a breakpoint, every 50 ps from 1.5 ns before each ref edge to 1 ns after it, and between those spans the step may grow to 200 ps. The bench fails when an fb edge lies within 100 ps of the edge of its span. The run is bounded by the count that a 20 ps ceiling over the whole run would take.
+
+The same deck at tt (the settling run of the model bench run base_model_tt, schematic) was run with these time steps. A uniformly coarser step moved the settled error, which is the pump's UP and DN mismatch times the PFD's reset overlap and so depends on how finely that overlap is integrated. The 50 ps grid around each ref edge moved it by 2 ps and the model's agreement by 0.01 percentage point, at 37% of the CPU, and is the one used. In the bench its span runs from 1.5 ns before to 1 ns after each ref edge, which places the breakpoints differently, and in the loop bench run grid_loop_tt the settled error came out at 10.09 ps (see Run time). A 25 ps grid moved both further, because the step is cut to one backward-Euler step at every breakpoint.
+
+| Time step | Points | ngspice CPU (s) | Last 50 errors, mean and span (ps) | Model against the run (%) |
+|---|---|---|---|---|
+| 20 ps ceiling | 188,477 | 745.9 | 4.81, 0.10 | 3.93 |
+| 35 ps ceiling | 109,407 | 584.4 | 13.34, 0.33 | 3.70 |
+| 50 ps ceiling | 77,924 | 429.2 | 26.75, 0.01 | 6.06 |
+| 100 ps ceiling | 42,599 | 180.5 | 10.66, 7.46 | 7.91 |
+| 100 ps ceiling, trtol 1 | 56,563 | 410.1 | 6.53, 3.70 | 3.85 |
+| 200 ps ceiling, a 3.5 GHz sine on a dummy capacitor within 1.2 ns of each ref edge | 30,476 | 229.7 | 27.65, 7.48 | 10.03 |
+| the same with a 6 GHz sine | 35,734 | 269.7 | 7.31, 7.69 | 8.74 |
+| 200 ps ceiling, a breakpoint every 50 ps within 1.25 ns of each ref edge | 64,891 | 279.4 | 2.80, 0.28 | 3.95 |
+| the same every 25 ps | 105,270 | 426.2 | 8.31, 1.49 | 3.63 |
+
+A shorter run does not hold either. In the same 20 ps run the last 50 errors span 3.97 ps after 135 cycles, 0.45 ps after 150 and 0.10 ps after 185, and at ss 135 cycles left 11 ps.
 
 ## Transistor run
 
-benches/loop.sp holds the whole ketzo_pll with 30 fF on every phase. C1 and C2 start at the settling run's last voltages. Every transient starts from the held state described below. A 60 ns run with ref held low and vctrl held at its preset finds the first fb edge and times the ring on ph0 from 30 ns on, after the held ring's bias lines and servo have settled (doc/failures/loop-first-edge-start-up.md). The first such run is made beside the settling run, with C1 and C2 at the model's lock voltage, and it stands for the settled state when both settled within 0.1 mV of that voltage (0.1 mV moves the first fb edge by about 0.5 ps at tt). Otherwise it is run again at the settled voltages. Until the first fb edge the pump is idle, so holding vctrl does not move that edge. When the ring misses 800 MHz by more than 0.01%, C1 and C2 are moved by the miss over the fitted gain and the 60 ns run is repeated. Otherwise ref is placed so that the first fb edge sits at the settled error (the mean of the settling run's last 10 errors), less the reference driver's delay measured in the settling run, whose ref also clocks the duty detector's comparator as in ketzo_pll, and the transistor run follows.
+benches/loop.sp holds the whole ketzo_pll with 30 fF on every phase. C1 and C2 start at the settling run's last voltages. Every transient starts from the held state described below. A 60 ns run with ref held low and vctrl held at its preset finds the first fb edge and times the ring on ph0 from 30 ns on, after the held ring's bias lines and servo have settled (doc/failures/loop-first-edge-start-up.md). Until the first fb edge the pump is idle, so holding vctrl does not move that edge.
 
-The transistor run lasts 10 reference cycles. Cycles 0 to 2 give the frequency offset of fb. If it is over 0.02%, C1 and C2 are moved by the offset over the fitted gain and both runs are repeated. There are at most three 60 ns runs in all, and the last is always followed by a transistor run. Cycles 3 to 9 see ref 0.75 ns late.
+This run is made once, beside the settling run, with C1 and C2 at the model's lock voltage. Its ring offset and first fb edge are carried to the preset of each transistor run by the fitted gain: the offset moves by the gain times the change of vctrl over 800 MHz, and the first fb edge moves with the inverse of the ring's frequency, because the ring takes the same count of cycles from its held start to that edge (`carried_edge`). When the ring would miss 800 MHz by more than 0.01% at the settled voltages, C1 and C2 are moved by the miss over the fitted gain. The 60 ns run is repeated only for a preset more than 10 mV from the one it was run at. At ss (run grid_loop_ss) the ring ran +1652 ppm fast at the lock voltage, and the preset carried 5.5 mV lower gave -28 ppm in the transistor run. Ref is then placed so that the first fb edge sits at the settled error (the mean of the settling run's last 10 errors), less the reference driver's delay measured in the settling run, whose ref also clocks the duty detector's comparator as in ketzo_pll, and the transistor run follows.
+
+In the loop bench run of r22_loop_tt (schematic) the run at the lock voltage of 0.94328 V found the ring +338 ppm fast with its first fb edge at 19.420 ns, and a second 60 ns run 0.76 mV lower found +14 ppm and 19.426 ns. Carried over, the first gives 0 ppm and 19.4266 ns there, so the second run (1.9 minutes of CPU) is no longer made.
+
+The transistor run lasts 10 reference cycles and stops a quarter period after the falling edge of ref that closes the tenth. Cycles 0 to 2 give the frequency offset of fb. If it is over 0.02%, C1 and C2 are moved by the offset over the fitted gain and the transistor run is repeated, with the measured offset in place of the first-edge run's. There are at most three transistor runs. Cycles 3 to 9 see ref 0.75 ns late.
 
 The ring's frequency in the first-edge run was added because the settling run's fitted oscillator comes from the oscillator deck, whose time steps differ from the loop deck's. In the CI run of 5f5ae03 the first transistor run found fb +501 ppm fast at tt and +655 ppm at ss, and each corner spent a second first-edge run and a second transistor run on it.
 
@@ -52,11 +74,46 @@ The divider-alone run clocks the divider at 800 MHz from state 000 and stops in 
 
 The settled C1 and C2 come from the settling run of the same command, and the held state is the same for every transient of a run.
 
-## Decks shared with the model bench
+## Runs of the loop bench alone
 
-The model bench makes the same block measurements (its oscillator table holds every band's points at 0.8, 1.0 and 1.2 V), and from them the same settling run and the same first 60 ns run at the lock voltage, which check its fit. These decks go through the build's deck store (`ketzo/shared.py`), so the loop bench copies what the model and vco benches have made, and waits for what they are making; it prints each deck it copied and the count as shared_runs. In the run share1loop at tt (doc/failures/ci-time-held-start.md) the loop bench copied every block measurement, the settling run and the first 60 ns run, and made one first-edge run and one transistor run itself.
+The loop bench shares no run with the model bench. It measures the lock band, the servo, the pump and the filter itself, then makes the settling run and the 60 ns run side by side, then the transistor run. The model bench makes neither the settling run nor any transistor run.
 
 ## Run time
+
+The loop bench now makes its own block measurements, settling run and transistor runs, and the model bench makes neither run. Each bench was run alone at tt with `KETZO_WORKERS=3 signoff sim signoff/ketzo.toml BENCH --corner tt -j 1` on the schematic. The loop bench's first run (new_loop_tt) carried the first-edge timing but still had the 20 ps settling run; the second (grid_loop_tt) has the step grid as well. The before column of the loop bench is the run r22_loop_tt of the bench before the deck store was removed, which made its own settling run. ngspice CPU of one deck moves by 10 to 30% with the machine's load, so small differences are not cuts.
+
+| Loop bench at tt | r22_loop_tt | new_loop_tt | grid_loop_tt |
+|---|---|---|---|
+| Oscillator, servo, pump and filter (min) | 2.60 | 3.50 | 4.20 |
+| Settling run (min) | about 10.2 | 13.61 | 4.08 |
+| First 60 ns runs (min) | about 4.5, two runs | 3.38, one run | 3.10, one run |
+| Transistor runs (min) | 6.90, one run | 6.69, one run | 6.59, one run |
+| Whole bench, ngspice CPU (min) | 24.31 | 27.21 | 18.01 |
+| Last 50 settling errors, mean and span (ps) | 4.81, 0.10 | 4.81, 0.10 | 10.09, 0.14 |
+| settle_model_error_pct | 3.94 | 3.94 | 3.44 |
+| transistor_offset_ppm | +32 | +25 | +70 |
+| transistor_model_error_pct, step_error_pct | 4.77 | 5.11 | 4.97 |
+| power_mw | 13.3572 | 13.3572 | 13.3581 |
+| lock_held | 1 | 1 | 1 |
+
+| Model bench at tt | base_model_tt (before) | new_model_tt |
+|---|---|---|
+| Oscillator table (min) | 10.36, 24 points | 7.16, 14 points |
+| Settling run and first 60 ns run (min) | 16.22 | not made |
+| Supply and drift (min) | 9.85 | 9.79 |
+| Servo, pump, filter and window (min) | 1.91 | 1.92 |
+| Whole bench without the jitter estimate's decks (min) | 38.36 | 18.88 |
+| Jitter estimate's decks (min), changed beside this work | 11.96 | 5.34 |
+| pm_min_deg | 61.2302 | 61.2302 |
+| cal_room_pct | -2.5168 | -2.5164 |
+| temp_ramp_held, vctrl_min, vctrl_max (V) | 0, 0.6512, 1.0899 | 0, 0.6509, 1.0899 |
+| kvdd_mhz_per_v, dj_pp_ps | -104.34, 4238.0 | -104.34, 4238.0 |
+
+At ss the loop bench (run grid_loop_ss) took 15.87 minutes of ngspice CPU: 4.99 for the oscillator, servo, pump and filter, 3.41 for the settling run, 1.81 for one 60 ns run and 5.63 for one transistor run. It gave lock_held 1, step_error_pct 8.61, power_mw 14.1645, settled errors of 1.12 ps (mean) and 0.74 ps (span), and settle_model_error_pct 3.73, against 1, 8.6 and 14.16 in README.md.
+
+At ff the model bench (run new_model_ff) ran 15 table points and took 22.63 minutes of ngspice CPU, 16.65 without the jitter estimate's decks, against 74 minutes for the whole bench in the last CI run. Its pm_min_deg (59.0009) and dj_pp_ps (6412.5) are those of README.md, and the temperature ramp and the calibration room still give no figure there, because band 7 no longer rises over the window at 125 C.
+
+The cold drift decks each take about twice the CPU of one at 27 C, because their operating point steps gmin.
 
 In the CI run of 41f817c the loop bench started 18.5 to 19.0 minutes in, copied 12 decks at each corner, made one first-edge run and one transistor run, and took 4.9, 4.2 and 6.2 minutes of wall time and 4.8, 4.1 and 6.1 minutes of ngspice CPU at tt, ss and ff (schematic, doc/run_times.md). In the CI run of 6606527 the loop bench took 24.0, 23.2 and 26.7 minutes of wall time at tt, ss and ff and 27.3, 26.1 and 32.0 minutes of ngspice CPU, with one transistor run at each corner, sharing the machine with the benches that started before it (doc/run_times.md). In the CI run of bf42b29 it took 11.6, 11.3 and 14.1 minutes of wall time. The tables below are older runs, kept for the parts of the bench they time.
 
