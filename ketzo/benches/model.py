@@ -131,6 +131,26 @@ def oscillator_point(folder, band, vctrl, vdd, temp, label=""):
     return hertz
 
 
+def band_points(folder, band, volts, vdd, temp, label=""):
+    """{vctrl: hertz} of one band at each of volts, in one ngspice process when there are several."""
+    volts = list(volts)
+    if len(volts) == 1:
+        return {volts[0]: oscillator_point(folder, band, volts[0], vdd, temp, label)}
+    found, _ = oscillator.sweep(folder, f"osc{label}_b{band}", band, volts, vdd, temp)
+    for vctrl in volts:
+        print(f"oscillator: band {band} at {vctrl:g} V{label and ', ' + label}: {found[vctrl][0] / 1e6:.2f} MHz",
+              flush=True)
+    return {vctrl: found[vctrl][0] for vctrl in volts}
+
+
+def by_band(points):
+    """{band: [vctrl, ...]} of (band, vctrl) points, in their order."""
+    groups = {}
+    for band, vctrl in points:
+        groups.setdefault(band, []).append(vctrl)
+    return groups
+
+
 def table_points(band, centres):
     """Points of the model's band table still to run once the search has found the lock band.
 
@@ -215,16 +235,20 @@ def supply_and_drift(folder, band, vctrl, vdd, temp, table, workers=spice.WORKER
     drift_bands = sorted({band, DRIFT_TOP})
     ends = [end for end in model.TEMPERATURES if abs(end - temp) > 1]
     labels = {end: "cold" if end < temp else "hot" for end in ends}
-    runs = [("vddhigh", band, vctrl, round(vdd + oscillator.SUPPLY_STEP, 4), temp),
-            ("vddlow", band, vctrl, round(vdd - oscillator.SUPPLY_STEP, 4), temp)]
-    runs += [(labels[end], drift_band, volts, vdd, end) for end in ends for drift_band in drift_bands for volts in POINTS]
-    found = spice.each(lambda run: oscillator_point(folder, run[1], run[2], run[3], run[4], label=run[0]), runs,
-                       workers=workers)
+    supply = [("vddhigh", round(vdd + oscillator.SUPPLY_STEP, 4)), ("vddlow", round(vdd - oscillator.SUPPLY_STEP, 4))]
+    tasks = [lambda label=label, volts=volts: oscillator_point(folder, band, vctrl, volts, temp, label=label)
+             for label, volts in supply]
+
+    # each band's points at one end of the range share a process
+    groups = [(end, drift_band) for end in ends for drift_band in drift_bands]
+    tasks += [lambda end=end, drift_band=drift_band: band_points(folder, drift_band, POINTS, vdd, end, labels[end])
+              for end, drift_band in groups]
+    found = spice.each(lambda task: task(), tasks, workers=workers)
     kvdd = (found[0] - found[1]) / (2 * oscillator.SUPPLY_STEP)
-    changes = dict(zip(runs[2:], found[2:]))
+    changes = dict(zip(groups, found[2:]))
     drift = {}
     for end in ends:
-        drift[end] = {drift_band: tuple(changes[labels[end], drift_band, volts, vdd, end] / table[drift_band][index] - 1
+        drift[end] = {drift_band: tuple(changes[end, drift_band][volts] / table[drift_band][index] - 1
                                         for index, volts in enumerate(POINTS)) for drift_band in drift_bands}
         for drift_band, change in drift[end].items():
             print(f"drift: band {drift_band} from {temp:g} C to {end:g} C: "
@@ -632,13 +656,16 @@ def model_bench(folder, clock, vdd, temp):
     band, centres = clock("oscillator", lock_band_search, folder, vdd, temp)
 
     # run the rest of the table beside the servo, pump, filter and window decks
-    wanted = table_points(band, centres)
+    # each band's points share a process
+    wanted = by_band(table_points(band, centres))
     temperatures = sorted({temp, *model.TEMPERATURES})
-    tasks = [lambda key=key: oscillator_point(folder, *key, vdd, temp) for key in wanted]
+    tasks = [lambda each=each, volts=volts: band_points(folder, each, volts, vdd, temp) for each, volts in wanted.items()]
     tasks += block_tasks(folder, band, vdd, temp)
     tasks += [lambda celsius=celsius: window_centre(folder, band, vdd, celsius) for celsius in temperatures]
     results = clock("table, servo, pump, filter and window", spice.each, lambda task: task(), tasks)
-    measured = {(each, model.VMID): hertz for each, hertz in centres.items()} | dict(zip(wanted, results))
+    measured = {(each, model.VMID): hertz for each, hertz in centres.items()}
+    for each, found in zip(wanted, results):
+        measured |= {(each, volts): hertz for volts, hertz in found.items()}
     servo, pump, filt = results[len(wanted):len(wanted) + 3]
     windows = dict(zip(temperatures, results[len(wanted) + 3:]))
 
@@ -671,11 +698,11 @@ def loop_bench(folder, clock, vdd, temp, corner):
     """The two-run lock on its own measurements of the lock band, servo, pump and filter."""
     band, centres = clock("oscillator", lock_band_search, folder, vdd, temp)
     others = [volts for volts in POINTS if volts != model.VMID]
-    tasks = [lambda volts=volts: oscillator_point(folder, band, volts, vdd, temp) for volts in others]
+    tasks = [lambda: band_points(folder, band, others, vdd, temp)]
     results = clock("lock band, servo, pump and filter", spice.each, lambda task: task(),
                     tasks + block_tasks(folder, band, vdd, temp))
-    found = dict(zip(others, results)) | {model.VMID: centres[band]}
-    servo, pump, filt = results[len(others):]
+    found = results[0] | {model.VMID: centres[band]}
+    servo, pump, filt = results[1:]
     oscillator = model.Oscillator(POINTS, {band: tuple(found[volts] for volts in POINTS)}, servo, 0.0)
     vlock = oscillator.solve(band, TARGET_HZ)
     report_blocks(oscillator, band, vlock, pump, filt)
