@@ -308,7 +308,7 @@ the run that made them.
        makes the loop bench's settling run at the start of CI, and all runs share slots by memory
        (doc/failures/ci-time-held-start.md, doc/failures/ci-memory.md): the CI run of 41f817c
        took 28 minutes and 199.8 minutes of ngspice CPU, and that of 0487eea 33 minutes and 237.0,
-       on a machine twice as fast as that of 6606527. tests/test_shared.py and tests/test_spice_slots.py test the store and the slots.
+       on a machine twice as fast as that of 6606527. The store is gone since (E2).
    * - D1
      - With fast already low, band search on a filtered static line reads the wrong counts.
      - high
@@ -397,8 +397,8 @@ the run that made them.
      - medium
      - Pending until the whole specification is built: the replica's devices at larger area for
        the same current, within the power line, then redrawn by the layout script. The jitter
-       row is met meanwhile (model bench estimates, README results table), and the replica is
-       still its largest control-path source there.
+       row is met at tt and ss and misses 12 ps at ff (12.37 ps in the run of .ci/run on a clean
+       clone of a9cf605, model estimate), where the replica is its largest control-path source.
      - The jitter row by source at every corner; pending as replica-area.
    * - E7
      - Band 7 at 1.2 V reached 856.5 MHz at ss on the schematic (878.1 MHz in a run of .ci/run
@@ -417,3 +417,20 @@ the run that made them.
        doc/failures/model-drift-one-figure.md).
      - coverage_high and band_overlap on the schematic now, and on the extracted ring in the
        layout stage.
+   * - E2
+     - Benches shared results through a deck store, so a lone run of the loop bench or a
+       fault's rerun did not show that bench's own work.
+     - high
+     - ketzo/shared.py is gone. Each bench runs its own decks in its own folder, the loop bench
+       measures the points its settling run needs and makes its own first 60 ns transistor run,
+       and the model bench no longer makes the loop bench's runs. Every transient stops at a
+       count of time points rather than a deadline, and every run prints its own CPU time.
+     - CI's wall and CPU time by bench and deck, recorded in doc/run_times.md: 34 minutes and
+       173.0 minutes of ngspice CPU in the run of .ci/run on a clean clone of 0b94841, with
+       coverage, overlap and margin as in the earlier runs and the jitter within 2.9%.
+       tests/test_spice_count.py gives a deck too few time points and sees it fail with its count.
+   * - E6
+     - signoff/ring_core.toml listed ring_core's ports without vbs.
+     - minor
+     - The ports are the subcircuit's, vbs included.
+     - LVS in the ring_core configuration, once the ring is drawn.

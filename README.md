@@ -36,7 +36,7 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e57a8a4 (`signoff run signoff/ketzo.toml`, 2026-12-24), stopped by hand after its model bench at ff had crashed, except the model bench's figures at ff, which come from the run of `.ci/run` on a clean clone of a9cf605 that mends that crash (the two commits share every circuit and bench deck). Both are on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. "no figure" marks a figure that the run did not give, with its reason below. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 0b94841 (`signoff run signoff/ketzo.toml`, 2026-12-25), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. "no figure" marks a figure that the run did not give, with its reason below. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's. Every bench made its own runs; the figures agree with the earlier runs of e57a8a4 and a9cf605 within 0.1% for coverage, overlap and margin and within 2.9% for the jitter (doc/run_times.md).
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -44,9 +44,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit e5
 | Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1124.3 | 984.6 | 1236.7 | vco | schematic |
 | Least band overlap (%) | at least 10 | 39.4 | 20.2 | 52.2 | vco | schematic |
 | Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.152 | 1.099 | 1.212 | vco | schematic |
-| Supply gain near 800 MHz (MHz/V) | none of its own | -103.1 | -3.2 | -158.5 | vco | schematic |
-| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 1159.3 | 459.9 | 367.8 | vco | schematic |
-| Least servo pole over the bands (MHz) | project: at least 60 | 83.6 | 62.2 | 84.7 | vco | schematic |
+| Supply gain near 800 MHz (MHz/V) | none of its own | -103.2 | -1.9 | -158.9 | vco | schematic |
+| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 1156.9 | 452.0 | 365.2 | vco | schematic |
+| Least servo pole, bands 0 and 7 (MHz) | project: at least 60 | 83.7 | 62.2 | 84.7 | vco | schematic |
 | Every bias line within 1% after en, from power-on (us) | project: at most 2 | 1.113 | 1.443 | 0.815 | startup | schematic |
 | First fb period after en, error (ph0 cycles) | project: 0 | 0 | 0 | 0 | startup | schematic |
 | Tail gate lines settled after en, fast high (us) | project: at most 1 | 0.398 | 0.853 | 0.217 | bias | schematic |
@@ -58,9 +58,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit e5
 | Phase margin, least over bands and window ends (deg) | at least 55 | 61.2 | 61.1 | 59.0 | model | model |
 | Temperature ramp holds lock (1 = yes) | project: 1 | 0 | 0 | no figure | model | model |
 | Calibration room, least over bands and both temperature ends (%) | project: at least 0 | -2.52 | -1.37 | no figure | model | model |
-| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 10.87 | 10.37 | 12.37 | model | model, estimate |
+| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 10.86 | 10.07 | 12.40 | model | model, estimate |
 | of which the control path (ps) |  | 9.09 | 8.46 | 10.53 | model | model, estimate |
-| of which the ring (ps) |  | 5.68 | 5.74 | 6.24 | model | model, estimate |
+| of which the ring (ps) |  | 5.67 | 5.19 | 6.29 | model | model, estimate |
 | control path: replica (ps) |  | 6.35 | 5.24 | 7.62 | model | model, estimate |
 | control path: V-to-I and its reference diode (ps) |  | 4.20 | 4.07 | 4.31 | model | model, estimate |
 | control path: servo amplifier and level shifters (ps) |  | 2.44 | 3.49 | 3.11 | model | model, estimate |
@@ -70,28 +70,28 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit e5
 | control path: bias_ref (ps) |  | 1.78 | 1.76 | 1.85 | model | model, estimate |
 | control path: vlow, swing line (ps) |  | 0.23 | 0.28 | 0.30 | model | model, estimate |
 | control path: vmid (ps) |  | 0.42 | 0.37 | 0.47 | model | model, estimate |
-| Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -95.7 | -96.5 | -94.6 | model | model, estimate |
+| Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -95.7 | -97.3 | -94.5 | model | model, estimate |
 | Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 4238.0 | 140.1 | 6412.5 | model | model |
 | Lock held, two-run form at 800 MHz | 1 | 1 | 1 | 1 | loop | schematic and model |
-| Model against transistors, phase step (%) | at most 20 | 4.8 | 8.6 | 3.3 | loop | schematic and model |
+| Model against transistors, phase step (%) | at most 20 | 5.0 | 8.6 | 4.1 | loop | schematic and model |
 | Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.36 | 14.16 | 13.64 | loop | schematic |
-| Static phase error, worst of 8 samples (ps) | at most 100 | 43.6 | 41.2 | 44.0 | pfdcp | schematic |
-| Spacing error, worst of 16 samples (ps) | at most 8 | 40.6 | 54.1 | 30.6 | phases | schematic |
+| Static phase error, worst of 8 samples (ps) | at most 100 | 44.1 | 41.3 | 42.8 | pfdcp | schematic |
+| Spacing error, worst of 16 samples (ps) | at most 8 | 40.0 | 53.7 | 30.6 | phases | schematic |
 | Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.6 | 9.0 | 7.0 | phases | schematic |
 
-Both ring tails are now 1.25 times their first split sizes, so that band 7 at 1.2 V reaches 984.6 MHz at ss, 23% above 800 MHz, the room that the plan keeps for an extracted ring, while band 0 at 0.8 V stays at 525.3 MHz at ff (doc/failures/ring-range-top-ss.md). The same current at 800 MHz now sits in a lower band, and the jitter estimate fell to 10.87 ps at tt and 10.37 ps at ss but rose to 12.37 ps at ff, past the specification's 12 ps (pending, with the replica's own noise as the largest share). The model now builds the oscillator at -40 and 125 C from a drift table measured at each point of the lock band and of band 7, because the ring drifts several times more at 0.8 V than at 1.2 V (doc/failures/model-drift-one-figure.md). On that table the temperature ramp is lost at tt and ss, the calibration room is short, and at ff band 7 no longer rises over the window at 125 C, so the model gives neither figure there; all three stay pending with their figures. Every bias line comes up from power-on by a start-up path of its own (doc/startup.md). The crossings sweep on this ring and bias (doc/crossings.md) finds the swing reference, iref from the constant-gm reference through a resistor, too small at -40 C and too large at 125 C with low passives, and the blocks that stop there are listed in `signoff/pending`, which gives every open row and part with its reason and figure, and the recorded attempts behind each.
+Both ring tails are now 1.25 times their first split sizes, so that band 7 at 1.2 V reaches 984.6 MHz at ss, 23% above 800 MHz, the room that the plan keeps for an extracted ring, while band 0 at 0.8 V stays at 525.3 MHz at ff (doc/failures/ring-range-top-ss.md). The same current at 800 MHz now sits in a lower band, and the jitter estimate is 10.86 ps at tt and 10.07 ps at ss but 12.40 ps at ff, past the specification's 12 ps (pending, with the replica's own noise as the largest share). The model now builds the oscillator at -40 and 125 C from a drift table measured at each point of the lock band and of band 7, because the ring drifts several times more at 0.8 V than at 1.2 V (doc/failures/model-drift-one-figure.md). On that table the temperature ramp is lost at tt and ss, the calibration room is short, and at ff band 7 no longer rises over the window at 125 C, so the model gives neither figure there; all three stay pending with their figures. Every bias line comes up from power-on by a start-up path of its own (doc/startup.md). The crossings sweep on this ring and bias (doc/crossings.md) finds the swing reference, iref from the constant-gm reference through a resistor, too small at -40 C and too large at 125 C with low passives, and the blocks that stop there are listed in `signoff/pending`, which gives every open row and part with its reason and figure, and the recorded attempts behind each.
 
 ![Two-run lock at tt](doc/plots/lock_two_run_tt.png)
 
-The plot above is the two-run lock of the loop bench at tt, from the run of e57a8a4: the settling run on the fitted oscillator and divider with every other block as transistors, then ten reference cycles on transistors alone with a 0.75 ns step on ref, each with the model's prediction from the run's own state (doc/loop_timing.md). The phase noise below comes from the model bench at tt in the run of a9cf605, an estimate from the ISF and .noise shaped by the fitted loop.
+The plot above is the two-run lock of the loop bench at tt, from the run of 0b94841: the settling run on the fitted oscillator and divider with every other block as transistors, then ten reference cycles on transistors alone with a 0.75 ns step on ref, each with the model's prediction from the run's own state (doc/loop_timing.md). The phase noise below comes from the model bench at tt in the same run, an estimate from the ISF and .noise shaped by the fitted loop.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The tuning curves come from the vco bench at tt in the run of a9cf605, with two points a band (0.8 and 1.2 V); `make tuning` gives five points a band and was not run for this plot.
+The tuning curves come from the vco bench at tt in the same run, with two points a band (0.8 and 1.2 V); `make tuning` gives five points a band and was not run for this plot.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The run of e57a8a4 was stopped by hand after about 50 minutes with its benches' ngspice CPU at 435.1 minutes (doc/run_times.md), and the run of a9cf605 was still going when this was written; CI is past the 45 minutes it must keep to and the 200 CPU minutes it aims at (pending as ci-time). Earlier runs and their times are in doc/run_times.md.
+The run of 0b94841 took 34 minutes on 8 cores, with 173.0 minutes of ngspice CPU over its 123 bench runs, within CI's 45 minutes and 200 CPU minutes (doc/run_times.md, with each bench's and deck's share).
 
 ## Getting started
 

@@ -1,5 +1,118 @@
 # Run times
 
+## CI run of 0b94841
+
+A run of `.ci/run` on a clean clone of 0b94841, with an empty HOME on this 8-core machine with 24 GB (2026-12-25, schematic), ended with exit 0 after 34 minutes 44 seconds (`time`), printed "CI took 34 minutes" and "ngspice CPU of 123 bench runs: 173.0 minutes", and gave SIGNOFF OPEN for ketzo and ring_core with every miss on the pending list. It is the first run in which every bench made its own runs: the deck store is gone, the loop bench measures its own lock band, servo, pump and filter and makes its own settling run and first 60 ns run, and the model bench makes neither. Every transient stops at a count of time points, and the runs of the checkout shared 8 slots, one a core. Beside it, one other ngspice run went on at times in its first 14 minutes: the end of a loop bench run at ff, then the test deck below.
+
+The table gives each bench's ngspice CPU in minutes, from the ngspice_cpu_s lines of the bench logs, and the operating points that stepped. The pump fault's reruns (8.2 minutes) are in the total printed by `.ci/run` but not in the table.
+
+| Bench | tt | ss | ff | Operating points stepped (tt, ss, ff) |
+|---|---|---|---|---|
+| vco | 8.8 | 10.9 | 13.2 | 1, 12, 4 |
+| model | 15.4 | 14.8 | 16.1 | 33, 21, 30 |
+| loop | 12.3 | 11.7 | 24.9 | 2, 6, 7 |
+| phases (16 samples a corner) | 5.7 | 5.1 | 5.7 | 0, 3, 0 |
+| pfdcp (8 samples a corner) | 1.7 | 1.7 | 1.8 | 0, 24, 0 |
+| startup | 1.4 | 1.3 | 2.0 | 1, 1, 2 |
+| cml2cmos | 1.1 | 1.1 | 1.1 | 0, 0, 0 |
+| duty_det | 0.9 | 0.9 | 1.0 | 0, 0, 0 |
+| divider | 0.7 | 0.7 | 0.8 | 0, 0, 0 |
+| pfdflag | 0.4 | 0.4 | 0.6 | 0, 5, 0 |
+| bias | 0.2 | 0.2 | 0.3 | 16, 16, 17 |
+
+The loop bench at ff is the largest item: its first 60 ns run and its transistor run took 6.8 and 10.5 minutes, most of it in source stepping of the whole loop's operating point after both gmin steppings had failed. With `.options gminsteps=0`, which goes straight to source stepping, the same first 60 ns deck took 194 s of CPU beside this CI run, against 478 s in a run of the loop bench at ff beside other benches, with the same first fb edge and frequency to every printed digit (one deck, schematic); that option is not in the benches yet.
+
+### CPU by deck
+
+`python3 -m ketzo.cputime build/signoff --decks` on the run's folder, which `.ci/run` prints at its end, gives the CPU of each deck family (its name with every number as #) at each corner, largest first. The pfdcp family holds the fault's reruns as well as the 8 samples.
+
+| Bench | Deck | tt runs | tt CPU (min) | ss runs | ss CPU (min) | ff runs | ff CPU (min) |
+|---|---|---|---|---|---|---|---|
+| vco | band# | 8 | 6.73 | 8 | 8.57 | 8 | 10.83 |
+| loop | transistor# | 1 | 5.01 | 1 | 4.24 | 1 | 10.46 |
+| phases | try# | 19 | 5.67 | 17 | 5.13 | 20 | 5.72 |
+| pfdcp | pfdcp | 19 | 4.32 | 23 | 5.16 | 17 | 3.82 |
+| model | isf | 1 | 3.84 | 1 | 3.01 | 1 | 3.80 |
+| loop | first_edge_early | 1 | 2.20 | 1 | 1.28 | 1 | 6.81 |
+| model | osc_b# | 4 | 2.57 | 4 | 3.13 | 4 | 3.15 |
+| loop | settle | 1 | 2.77 | 1 | 2.60 | 1 | 2.92 |
+| model | osccold_b# | 2 | 3.22 | 2 | 4.07 | 0 | 0.00 |
+| model | osc_b#_#mv | 4 | 1.23 | 5 | 1.83 | 4 | 3.64 |
+| loop | osc_b#_#mv | 3 | 0.86 | 4 | 1.49 | 3 | 2.99 |
+| startup | ring | 1 | 1.27 | 1 | 1.19 | 1 | 1.83 |
+| model | oschot_b# | 2 | 1.97 | 0 | 0.00 | 2 | 1.82 |
+| model | servo_b# | 1 | 0.97 | 1 | 1.38 | 1 | 1.40 |
+| loop | servo_b# | 1 | 0.97 | 1 | 1.43 | 1 | 1.09 |
+| duty_det | run# | 8 | 0.94 | 8 | 0.94 | 8 | 1.01 |
+| vco | lock | 1 | 1.13 | 1 | 1.01 | 1 | 0.74 |
+| cml2cmos | code# | 3 | 0.81 | 3 | 0.80 | 3 | 0.87 |
+| divider | n#_#mhz | 6 | 0.69 | 6 | 0.68 | 6 | 0.79 |
+| model | oscvddlow_b#_#mv | 1 | 0.35 | 1 | 0.43 | 1 | 0.97 |
+| loop | osc_b# | 1 | 0.49 | 1 | 0.60 | 1 | 0.56 |
+| vco | vddlow | 1 | 0.29 | 1 | 0.30 | 1 | 0.92 |
+| model | edges | 1 | 0.53 | 1 | 0.43 | 1 | 0.48 |
+| pfdflag | pfdflag | 1 | 0.37 | 1 | 0.36 | 1 | 0.57 |
+| vco | band#_mid | 1 | 0.30 | 1 | 0.53 | 1 | 0.37 |
+| vco | vddhigh | 1 | 0.30 | 1 | 0.45 | 1 | 0.34 |
+| model | oscvddhigh_b#_#mv | 1 | 0.36 | 1 | 0.30 | 1 | 0.43 |
+| cml2cmos | try# | 1 | 0.25 | 1 | 0.26 | 1 | 0.28 |
+| model | window_m#c | 1 | 0.08 | 1 | 0.07 | 1 | 0.11 |
+| model | window_#c | 2 | 0.14 | 1 | 0.06 | 1 | 0.07 |
+| model | noise_bias | 1 | 0.08 | 1 | 0.02 | 1 | 0.13 |
+| startup | power_on | 1 | 0.06 | 1 | 0.07 | 1 | 0.08 |
+| startup | relock | 1 | 0.07 | 1 | 0.07 | 1 | 0.06 |
+| bias | settle_slow | 1 | 0.06 | 1 | 0.07 | 1 | 0.06 |
+| bias | vctrl_#mv | 4 | 0.04 | 4 | 0.04 | 4 | 0.08 |
+| bias | settle | 1 | 0.04 | 1 | 0.04 | 1 | 0.04 |
+| bias | noise | 1 | 0.02 | 1 | 0.02 | 1 | 0.05 |
+| loop | divider_start | 1 | 0.02 | 1 | 0.02 | 1 | 0.02 |
+| model | pump | 1 | 0.01 | 1 | 0.01 | 1 | 0.04 |
+| loop | pump | 1 | 0.01 | 1 | 0.01 | 1 | 0.03 |
+| bias | supply_low | 1 | 0.01 | 1 | 0.01 | 1 | 0.03 |
+| bias | supply_bias_low | 1 | 0.01 | 1 | 0.01 | 1 | 0.03 |
+| model | noise_pump | 1 | 0.01 | 1 | 0.01 | 1 | 0.03 |
+| bias | temperature_cold | 1 | 0.01 | 1 | 0.01 | 1 | 0.01 |
+| bias | supply_bias_high | 1 | 0.01 | 1 | 0.01 | 1 | 0.01 |
+| model | divider_threshold | 1 | 0.01 | 1 | 0.01 | 1 | 0.01 |
+| bias | supply_high | 1 | 0.01 | 1 | 0.01 | 1 | 0.01 |
+| model | noise_divider | 1 | 0.01 | 1 | 0.01 | 1 | 0.01 |
+| bias | temperature_hot | 1 | 0.01 | 1 | 0.01 | 1 | 0.01 |
+| loop | filter | 1 | 0.00 | 1 | 0.00 | 1 | 0.00 |
+| model | filter | 1 | 0.00 | 1 | 0.00 | 1 | 0.00 |
+| model | noise_ring | 1 | 0.00 | 1 | 0.00 | 1 | 0.00 |
+
+### What each cut saved
+
+Each bench was cut and checked on its own, at one corner at a time, on this machine beside the other benches' work, and the notes named below hold the runs, the figures before and after and what was tried and not kept. The CPU of one deck moved by 10 to 30% with the machine's load in those runs, so the table compares the CI runs.
+
+| Bench | Cut | CPU, CI run of a9cf605 or e57a8a4 (tt, ss, ff) | CPU, this run |
+|---|---|---|---|
+| phases | one run a sample wherever its first run lands within 3% of 800 MHz, shorter runs at 20 ps steps, start points refitted to the earlier runs, ff in band 3 where its operating point does not step (doc/converter.md, Run cost) | 32.1, 45.9, 89.3 | 5.7, 5.1, 5.7 |
+| cml2cmos | the search run is the code 8 run, and the other codes run side by side | 4.2, 4.9, 10.8 | 1.1, 1.1, 1.1 |
+| pfdcp | steps of 50 a cycle with a fine charge tolerance at the edges | 10.2, 10.0, 9.6 | 1.7, 1.7, 1.8 |
+| pfdflag | steps of 50 a cycle and KLU | 1.2, 1.1, 1.4 | 0.4, 0.4, 0.6 |
+| bias | the settling deck split into a fine early part and a coarse late part | 1.3, 1.3, 1.5 | 0.2, 0.2, 0.3 |
+| vco | each band's points and its servo step in one ngspice process, the servo step in bands 0 and 7, where the least pole lay at every corner, and the middle point only in the bands that can hold the lock point (doc/ring_oscillator.md) | 16.7, 17.5, 26.7 | 8.8, 10.9, 13.2 |
+| model | no settling or first 60 ns run, 14 of the 24 table points run and the rest fitted (model.band_table, within 0.05% of each point run), each band's points in one process, and the jitter estimate's shorter kick train and edges deck (doc/loop_model.md, doc/jitter.md) | 56.6, 55.4, 74.0 | 15.4, 14.8, 16.1 |
+| loop | its own block points, a settling run on a breakpoint grid (50 ps steps around each reference edge, 200 ps between) and one first 60 ns run carried to the settled preset (doc/loop_timing.md) | 8.9, 7.8, 26.8, with the store's runs made by other benches | 12.3, 11.7, 24.9 |
+
+### Figures against the earlier runs
+
+Every figure of the README's results table was compared with the one the README gave before, from the runs of e57a8a4 and a9cf605. Coverage (fmin, fmax), overlap, fine ratio, the bias and startup figures, the phase margin, the calibration room and ramp, the supply jitter and the power came out the same to the printed digits. The others moved as follows.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Integrated jitter (ps) | 10.87 to 10.86 | 10.37 to 10.07 (-2.9%) | 12.37 to 12.40 |
+| of which the ring (ps) | 5.68 to 5.67 | 5.74 to 5.19 (-9.6%) | 6.24 to 6.29 |
+| Least servo pole (MHz) | 83.6 to 83.7 | 62.2 | 84.7 |
+| Supply gain near 800 MHz (MHz/V) | -103.1 to -103.2 | -3.2 to -1.9 | -158.5 to -158.9 |
+| Drift at fixed codes (ppm/K) | 1159.3 to 1156.9 | 459.9 to 452.0 | 367.8 to 365.2 |
+| Model against transistors, phase step (%) | 4.8 to 5.0 | 8.6 | 3.3 to 4.1 |
+| Static phase error, worst of 8 samples (ps) | 43.6 to 44.1 | 41.2 to 41.3 | 44.0 to 42.8 |
+| Spacing error, worst of 16 samples (ps) | 40.6 to 40.0 | 54.1 to 53.7 | 30.6 |
+
+The jitter stays within 5% at every corner. The ring's share at ss moved by 9.6% because the kicked ring's phase there keeps moving for more than two cycles after each kick, so its ISF fit is uncertain by about 10% with either kick train (doc/jitter.md). The supply gain at ss is 0.02 to 0.04% of the frequency over 50 mV either side, under what the runs resolve, and the lock point's middle run now comes from a plain frequency run rather than the late window of the servo's flat run. The model's step error at ff moved with the settling run's step grid and the carried first edge, within a percentage point.
+
 ## CI run of e57a8a4, stopped by hand
 
 A run of `.ci/run` on a clean clone of e57a8a4 (the ring with both tails at 1.25 times their first split sizes and the model's drift table), with an empty HOME on this 8-core machine, was stopped by hand after about 50 minutes, because its model bench at ff had crashed: the drifted band 7 at 125 C no longer rose over the window, and the lock point's drift was taken from an Oscillator that refused it. a9cf605 mends that, and its own clean-clone run was still going when this was written. The table gives ngspice CPU in minutes and the operating points that stepped, summed over samples, from the command logs of the stopped run (its model bench at ff stopped early, and the run was stopped before its verdict). The benches' ngspice CPU adds up to 435.1 minutes, more than the 388.9 of 3a3c548: the model bench now runs the drift decks of two bands at three points at each far end of the range (six more decks at tt, two more at ss and ff), and the machine ran a crossings sweep and scratch benches beside the first half of the run.

@@ -23,3 +23,5 @@ This machine (AMD EPYC, 8 cores, 2026-12-23, a later session than the CI run of 
 After the change, `signoff sim signoff/ketzo.toml vco model --corner tt -j 2` (run share1, schematic, empty store) took 7.1 minutes of wall time for both benches side by side. The model bench made 1023 s of ngspice runs and copied 2 (the servo step of band 3), and the vco bench made 479 s and copied 16 (its points at 0.8 and 1.2 V, which the model bench had made). The model bench's figures were those of the CI run of 6606527 to the printed digits: pm_min_deg 67.0, jitter_rms_ps 41.7, dj_pp_ps 2344. Then `signoff sim signoff/ketzo.toml loop --corner tt -j 1` (run share1loop, schematic, on the store that share1 left) copied its oscillator points, servo step, pump, filter, divider start, settling run and first 60 ns run, made one more first-edge run and one transistor run, and took 4.2 minutes of wall time and 4.21 minutes of ngspice CPU, against 24.0 minutes and 27.3 minutes in the CI run of 6606527. It gave lock_held 1, step_error_pct 6.27, power_mw 13.20 and transistor_offset_ppm +65, as in that CI run.
 
 The CI run of 41f817c (`.ci/run` on a clean clone, schematic, with the slots of ci-memory.md) took 28 minutes and 199.8 minutes of ngspice CPU on this machine, green, with the same figures as the CI run of 6606527 (doc/run_times.md). The loop benches started 18.5 to 19.0 minutes in and took 4.2 to 6.2 minutes. On the machine of the CI run of 6606527, which took twice the CPU for the same bench, the same work would take about twice as long, so CI there would again be near or over its 45 minutes. The CI run of 0487eea, the same work, took 33 minutes and 237.0 minutes of CPU on the same machine as 41f817c.
+
+The deck store of the first mend was removed later, because benches must share no results: a figure stands on what its own bench ran, so that a lone run of one bench or a fault's rerun shows that bench's work. Each bench now makes its own runs, and the time is cut by measuring less and by shorter decks (doc/run_times.md).
