@@ -4,6 +4,8 @@
 
 A run of `.ci/run` on a clean clone of 0b94841, with an empty HOME on this 8-core machine with 24 GB (2026-12-25, schematic), ended with exit 0 after 34 minutes 44 seconds (`time`), printed "CI took 34 minutes" and "ngspice CPU of 123 bench runs: 173.0 minutes", and gave SIGNOFF OPEN for ketzo and ring_core with every miss on the pending list. It is the first run in which every bench made its own runs: the deck store is gone, the loop bench measures its own lock band, servo, pump and filter and makes its own settling run and first 60 ns run, and the model bench makes neither. Every transient stops at a count of time points, and the runs of the checkout shared 8 slots, one a core. Beside it, one other ngspice run went on at times in its first 14 minutes: the end of a loop bench run at ff, then the test deck below.
 
+A second run of `.ci/run` on a clean clone of 88143c1, which changes only documents and signoff/pending from 0b94841, ended with exit 0 after 38 minutes 12 seconds with 179.1 minutes of ngspice CPU and every figure the same to the printed digits, with nothing else running on the machine.
+
 The table gives each bench's ngspice CPU in minutes, from the ngspice_cpu_s lines of the bench logs, and the operating points that stepped. The pump fault's reruns (8.2 minutes) are in the total printed by `.ci/run` but not in the table.
 
 | Bench | tt | ss | ff | Operating points stepped (tt, ss, ff) |
