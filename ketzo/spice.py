@@ -235,12 +235,16 @@ def bounded(deck, points=None):
     return "\n".join(out) + ("\n" if deck.endswith("\n") else ""), int(points)
 
 
+def _start(path, folder, environment):
+    return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+
 def _ngspice(path, folder, environment):
     """Run one deck in a slot: (exit code, CPU seconds, output, seconds from start to each stepped operating point)."""
     with slot():
         began = time.monotonic()
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                   stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        process = _start(path, folder, environment)
         lines, stepped = [], []
         for raw in process.stdout:
             line = raw.decode(errors="replace")
@@ -249,6 +253,21 @@ def _ngspice(path, folder, environment):
                 stepped.append(time.monotonic() - began)
         code, cpu = reap(process)
     return code, cpu, "".join(lines), stepped
+
+
+def problem(deck, points, output, code):
+    """Why a run's output can't be used, or None: its count met, its exit code or an error it printed.
+
+    deck is the deck as the bench wrote it, before bounded, because a deck that sets its own
+    `stop after` stops and resumes on purpose and its bench checks the count it reached.
+    """
+    if _INTERRUPTED.search(output) and not own_bound(deck):
+        return f"the transient met its count of {points} time points"
+    bad = [line.strip() for line in output.splitlines() if _FATAL.search(line)]
+    if code != 0 or bad:
+        killed = " (killed by a signal, such as the kernel's when memory runs out)" if code < 0 else ""
+        return f"exit {code}{killed}; {bad[:3]}"
+    return None
 
 
 def reap(process):
@@ -301,12 +320,9 @@ def run(deck, folder, name, points=None):
     log.write_text(output)
     print(f"deck {name}: ngspice CPU {cpu:.1f} s", flush=True)
     count_operating_points(name, output, stepped)
-    if _INTERRUPTED.search(output) and not own_bound(deck):
-        raise SimulationError(f"{path}: the transient met its count of {points} time points; see {log}")
-    bad = [line.strip() for line in output.splitlines() if _FATAL.search(line)]
-    if code != 0 or bad:
-        killed = " (killed by a signal, such as the kernel's when memory runs out)" if code < 0 else ""
-        raise SimulationError(f"{path}: exit {code}{killed}; {bad[:3]}; see {log}")
+    reason = problem(deck, points, output, code)
+    if reason:
+        raise SimulationError(f"{path}: {reason}; see {log}")
     return output
 
 
@@ -330,26 +346,25 @@ def race(decks, folder, points=None):
             results[name] = (clean, output)
             lock.notify_all()
 
-    def attempt(name, text):
+    def attempt(name, deck):
         path = folder / f"{name}.sp"
-        text, count = bounded(text, points)
+        text, count = bounded(deck, points)
         path.write_text(text)
         print(f"running {path.name} in {folder}", flush=True)
         with slot():
             with lock:
                 if stopped:
                     return False, ""
-                process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+                process = _start(path, folder, environment)
                 processes[name] = process
             output = process.stdout.read().decode(errors="replace")
             code, cpu = reap(process)
         (folder / f"{name}.log").write_text(output)
         print(f"deck {name}: ngspice CPU {cpu:.1f} s", flush=True)
-        if _INTERRUPTED.search(output) and not own_bound(text):
-            print(f"{name}: the transient met its count of {count} time points", flush=True)
-            return False, output
-        return code == 0 and not any(_FATAL.search(line) for line in output.splitlines()), output
+        reason = problem(deck, count, output, code)
+        if reason:
+            print(f"{name}: {reason}", flush=True)
+        return reason is None, output
 
     threads = [threading.Thread(target=one, args=deck, daemon=True) for deck in decks]
     for thread in threads:

@@ -64,3 +64,8 @@ def test_a_deck_that_meets_its_count_drops_out(fake_ngspice):
     name, log = spice.race([("short", deck(0.1, "* run simulation interrupted")), ("whole", deck(1, "whole done"))],
                            fake_ngspice)
     assert name == "whole" and "whole done" in log
+    print("the same with a transient, which the race bounds itself with a stop after of its own")
+    short = deck(0.1, "* run simulation interrupted").replace("* ok\n", "* ok\n.control\ntran 1p 1n\n.endc\n")
+    name, log = spice.race([("short", short), ("whole", deck(1, "whole done"))], fake_ngspice)
+    assert name == "whole"
+    assert "stop after" in (fake_ngspice / "short.sp").read_text()
