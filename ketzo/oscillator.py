@@ -271,10 +271,22 @@ def checked_deck(settings, name):
     return text
 
 
-def record(band, vctrl):
-    """Stop time and time step of one frequency run, sized from the low guess."""
-    guess = expected(band, vctrl)
-    return SETTLE + CYCLES / guess, 1 / (50 * 1.3 * guess)
+def time_step(guess):
+    """50 steps a cycle at 1.3 times the guess, since the guess runs low."""
+    return 1 / (50 * 1.3 * guess)
+
+
+def record(band, vctrl, guess=None):
+    """Stop time and time step of one frequency run, sized from guess or else the low guess."""
+    guess = expected(band, vctrl) if guess is None else guess
+    return SETTLE + CYCLES / guess, time_step(guess)
+
+
+def finished(data, stop, name):
+    """Raise unless a wave reaches its stop time, as printed in the deck, and its ring runs."""
+    if data["time"][-1] < float(f"{stop:.4g}") * (1 - 1e-6):
+        raise spice.SimulationError(f"{name}: the wave ends at {data['time'][-1]:.4g} s, short of {stop:.4g} s")
+    check_started(data, name)
 
 
 def levels(vctrl, start=None, size=0.0):
@@ -342,10 +354,7 @@ def sequence(folder, name, band, vdd, temp, runs):
     found = {}
     for label, _, stop, _, _ in runs:
         data = measure.read_wrdata(waves[label])
-        if data["time"][-1] < float(f"{stop:.4g}") * (1 - 1e-6):
-            raise spice.SimulationError(f"{name}_{label}: the wave ends at {data['time'][-1]:.4g} s, "
-                                        f"short of {stop:.4g} s")
-        check_started(data, f"{name}_{label}")
+        finished(data, stop, f"{name}_{label}")
         found[label] = data
     return found
 
@@ -462,7 +471,7 @@ def temperatures(folder, name, band, vctrl, vdd, temps):
 
 def rerun(folder, name, band, vctrl, vdd, temp, guess):
     """A run too short for its frequency, repeated in a deck of its own sized from the guess it gave."""
-    data = run_one(folder, name, band, levels(vctrl), SETTLE + CYCLES / guess, 1 / (50 * 1.3 * guess), vdd, temp)
+    data = run_one(folder, name, band, levels(vctrl), *record(band, vctrl, guess), vdd, temp)
     hertz, followed = frequency_of(data, name, vdd)
     if hertz is None:
         raise spice.SimulationError(f"{name}: too few ring cycles after start-up twice")
@@ -477,9 +486,7 @@ def run_one(folder, name, band, values, stop, step, vdd, temp):
         wave.unlink()
     spice.run(checked_deck(settings, name), folder, name)
     data = measure.read_wrdata(wave)
-    if data["time"][-1] < float(f"{stop:.4g}") * (1 - 1e-6):
-        raise spice.SimulationError(f"{name}: the wave ends at {data['time'][-1]:.4g} s, short of {stop:.4g} s")
-    check_started(data, name)
+    finished(data, stop, name)
     return data
 
 
@@ -488,8 +495,7 @@ def servo_runs(band, vctrl, step, after=None):
     guess = expected(band, vctrl)
     start = SETTLE + SERVO_BEFORE / guess
     after = max(SERVO_AFTER, SERVO_CYCLES / guess) if after is None else after
-    time_step = 1 / (50 * 1.3 * guess)
-    runs = [(label, levels(vctrl, start, size), start + after, time_step)
+    runs = [(label, levels(vctrl, start, size), start + after, time_step(guess))
             for label, size in (("flat", 0.0), ("step", step))]
     return runs, start + SERVO_EDGE / 2, after
 
