@@ -433,4 +433,5 @@ the run that made them.
      - signoff/ring_core.toml listed ring_core's ports without vbs.
      - minor
      - The ports are the subcircuit's, vbs included.
-     - LVS in the ring_core configuration, once the ring is drawn.
+     - LVS in the ring_core configuration, once the ring is drawn; not run yet, since ring_core
+       has no layout.

@@ -100,7 +100,7 @@ Each bench was cut and checked on its own, at one corner at a time, on this mach
 
 ### Figures against the earlier runs
 
-Every figure of the README's results table was compared with the one the README gave before, from the runs of e57a8a4 and a9cf605. Coverage (fmin, fmax), overlap, fine ratio, the bias and startup figures, the phase margin, the calibration room and ramp, the supply jitter and the power came out the same to the printed digits. The others moved as follows.
+Every figure of the README's results table was compared with the one the README gave before, from the runs of e57a8a4 and a9cf605. Coverage (fmin, fmax), overlap, fine ratio, the bias and startup figures, the phase margin, the calibration room and ramp, the supply jitter and the power came out the same to the printed digits. The others moved as follows. The jitter rows are model estimates on schematic measurements, the phase step error compares the schematic with the model, and the rest are schematic figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
