@@ -200,11 +200,14 @@ def phase_margin(loop, vctrl):
     return min(margins)
 
 
-def margin_sweep(oscillator, pump, filter, fref=REFERENCE_HZ):
-    """Least phase margin over every band at the window ends and centre, with n = f / fref."""
+def margin_sweep(oscillator, pump, filter, fref=REFERENCE_HZ, vmid=VMID):
+    """Least phase margin over every band at the window ends and at vmid, with n = f / fref."""
+    vmid = _number("vmid", vmid)
+    if not WINDOW[0] < vmid < WINDOW[1]:
+        raise ModelError(f"vmid {vmid:g} V lies outside the window {WINDOW[0]:g} to {WINDOW[1]:g} V")
     worst = None
     for band in oscillator.hertz:
-        for vctrl in (WINDOW[0], VMID, WINDOW[1]):
+        for vctrl in (WINDOW[0], vmid, WINDOW[1]):
             n = oscillator.frequency(band, vctrl) / fref
             degrees, _ = phase_margin(Loop(oscillator, pump, filter, band, n, fref), vctrl)
             if worst is None or degrees < worst[0]:
@@ -479,20 +482,26 @@ def over_temperature(oscillator, celsius):
 
 # Calibration as the logic does it
 
-def window_count(oscillator, band, vctrl, n, fref=REFERENCE_HZ):
-    """fb edges in the logic's 64-cycle count window with the band held at vctrl."""
+def window_count(oscillator, band, vctrl, n, fref=REFERENCE_HZ, most=False):
+    """fb edges in the logic's 64-cycle count window with the band held at vctrl.
+
+    The window's phase against fb decides whether it holds the whole number of fb periods in it or
+    one edge more. The least count is returned, or with most the largest, which is one more unless
+    the window spans a whole number of fb periods.
+    """
     vctrl, n, fref = _count_inputs(oscillator, vctrl, n, fref)
     cycles = COUNT_CYCLES * oscillator.frequency(band, vctrl) / (n * fref)
-    return math.floor(cycles + 1e-9)
+    return math.ceil(cycles - 1e-9) if most else math.floor(cycles + 1e-9)
 
 
-def band_search(oscillator, vmid, n, fref=REFERENCE_HZ):
+def band_search(oscillator, vmid, n, fref=REFERENCE_HZ, most=False):
     """Band that the logic's search keeps with vctrl preset to vmid, and the counts it took.
 
     A binary search sets each bit of the band index while the count stays at 64 or below. The band
     found and the one above it are then compared, and the one whose count is nearer 64 is kept. A
     tie keeps the lower band. The count is the whole number of fb edges in the window, so the band
-    kept need not be the one whose frequency is nearest n fref.
+    kept need not be the one whose frequency is nearest n fref. most takes every count at its
+    largest (window_count).
     """
     vmid, n, fref = _count_inputs(oscillator, vmid, n, fref)
     bands = sorted(oscillator.hertz)
@@ -500,7 +509,7 @@ def band_search(oscillator, vmid, n, fref=REFERENCE_HZ):
 
     def counted(index):
         if index not in counts:
-            counts[index] = window_count(oscillator, bands[index], vmid, n, fref)
+            counts[index] = window_count(oscillator, bands[index], vmid, n, fref, most)
         return counts[index]
 
     # Search the bits, then compare the neighbour above
@@ -556,43 +565,58 @@ def temperature_ramp(oscillator_by_temperature, vmid_by_temperature, pump, filte
     moves over milliseconds and the loop settles in about half a microsecond, so the loop is
     quasi-static: at each temperature vctrl sits where the band runs at n fref. Each case also gives
     the least phase margin at its two vctrl extremes, where those lie inside the window.
+
+    The logic's window can count one fb edge more than window_count's least, so each end is searched
+    with the least counts and with the largest, and the case nearer a window edge is kept.
     """
     table, vmids = _temperature_tables(oscillator_by_temperature, vmid_by_temperature, "temperature_ramp")
     n, fref = _ramp_inputs(pump, filter, n, fref, steps)
     low, high = TEMPERATURES
 
-    # Calibrate at each end, then ramp across and back
+    # Calibrate at each end with both counts, then ramp across and back
     legs = np.concatenate([np.linspace(0, 1, steps), np.linspace(1, 0, steps)[1:]])
     cases = []
     for start, finish in ((low, high), (high, low)):
         vmid = _vmid_at(vmids, start)
-        band, _ = band_search(_oscillator_at(table, start), vmid, n, fref)
-        path = []
-        for share in legs:
-            oscillator = _oscillator_at(table, start + (finish - start) * share)
-            path.append((oscillator.solve(band, n * fref), oscillator))
-        (smallest, at_smallest), (largest, at_largest) = min(path, key=lambda p: p[0]), max(path, key=lambda p: p[0])
-        margin = min(smallest - WINDOW[0], WINDOW[1] - largest)
-        degrees = None
-        if margin >= 0:
-            degrees = min(phase_margin(Loop(oscillator, pump, filter, band, n, fref), volts)[0]
-                          for volts, oscillator in ((smallest, at_smallest), (largest, at_largest)))
-        cases.append({"calibrated_c": start, "vmid_v": vmid, "band": band, "vctrl_calibrated": path[0][0],
-                      "vctrl_min": smallest, "vctrl_max": largest, "margin_v": margin,
-                      "held": margin >= 0, "pm_min_deg": degrees})
+        searches = {search: band_search(_oscillator_at(table, start), vmid, n, fref, most)[0]
+                    for search, most in (("least count", False), ("least count + 1", True))}
+        ramps = {}
+        for search, band in searches.items():
+            if band not in ramps:
+                ramps[band] = _ramp_case(table, band, start, finish, legs, pump, filter, n, fref)
+        search = min(searches, key=lambda key: ramps[searches[key]]["margin_v"])
+        cases.append({"calibrated_c": start, "vmid_v": vmid, "band": searches[search], "search": search,
+                      "bands": searches} | ramps[searches[search]])
 
     # Name the case nearest a window edge
     worst = min(cases, key=lambda case: case["margin_v"])
     low_side = worst["vctrl_min"] - WINDOW[0] <= WINDOW[1] - worst["vctrl_max"]
     extreme = worst["vctrl_min"] if low_side else worst["vctrl_max"]
-    summary = (f"calibrated at {worst['calibrated_c']:g} C (vmid {worst['vmid_v']:.3f} V) in band {worst['band']} "
-               f"(vctrl {worst['vctrl_calibrated']:.3f} V), vctrl reaches {extreme:.3f} V")
+    counted = "" if len(set(worst["bands"].values())) == 1 else f" on the {worst['search']}"
+    summary = (f"calibrated at {worst['calibrated_c']:g} C (vmid {worst['vmid_v']:.3f} V) in band {worst['band']}"
+               f"{counted} (vctrl {worst['vctrl_calibrated']:.3f} V), vctrl reaches {extreme:.3f} V")
     return {"held": all(case["held"] for case in cases),
             "vctrl_min": min(case["vctrl_min"] for case in cases),
             "vctrl_max": max(case["vctrl_max"] for case in cases),
             "margin_v": worst["margin_v"],
             "worst_case": summary,
             "cases": cases}
+
+
+def _ramp_case(table, band, start, finish, legs, pump, filter, n, fref):
+    """vctrl over one ramp in one band, its extremes and margin, and the least phase margin at them."""
+    path = []
+    for share in legs:
+        oscillator = _oscillator_at(table, start + (finish - start) * share)
+        path.append((oscillator.solve(band, n * fref), oscillator))
+    (smallest, at_smallest), (largest, at_largest) = min(path, key=lambda p: p[0]), max(path, key=lambda p: p[0])
+    margin = min(smallest - WINDOW[0], WINDOW[1] - largest)
+    degrees = None
+    if margin >= 0:
+        degrees = min(phase_margin(Loop(oscillator, pump, filter, band, n, fref), volts)[0]
+                      for volts, oscillator in ((smallest, at_smallest), (largest, at_largest)))
+    return {"vctrl_calibrated": path[0][0], "vctrl_min": smallest, "vctrl_max": largest, "margin_v": margin,
+            "held": margin >= 0, "pm_min_deg": degrees}
 
 
 def _oscillator_at(table, celsius):

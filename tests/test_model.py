@@ -245,6 +245,22 @@ def test_count_is_whole_edges():
     assert model.window_count(at_vmid({4: 799e6}), 4, 1.0, 16) == 63
 
 
+def test_count_can_hold_one_edge_more():
+    # 64.99 edges count 64 or 65 by the window's phase against fb, and exactly 64 edges only 64
+    print("largest counts of 812.4, 800 and 799 MHz")
+    assert model.window_count(at_vmid({4: 812.4e6}), 4, 1.0, 16, most=True) == 65
+    assert model.window_count(at_vmid({4: 800e6}), 4, 1.0, 16, most=True) == 64
+    assert model.window_count(at_vmid({4: 799e6}), 4, 1.0, 16, most=True) == 64
+
+
+def test_search_on_the_largest_counts_keeps_another_band():
+    # Band 3 at 780 MHz counts 62 or 63 and band 4 at 815 MHz 65 or 66, so the least counts keep
+    # band 4 (one from 64 against two) and the largest keep band 3
+    oscillator = at_vmid(spread({3: 780e6, 4: 815e6}))
+    assert model.band_search(oscillator, 1.0, 16) == (4, {2: 58, 3: 62, 4: 65})
+    assert model.band_search(oscillator, 1.0, 16, most=True) == (3, {2: 59, 3: 63, 4: 66})
+
+
 def test_search_keeps_the_nearer_count_not_the_nearer_frequency():
     # Band 3 is 12 MHz below 800 MHz and band 4 12.4 MHz above, but they count 63 and 64
     oscillator = at_vmid(spread({3: 788e6, 4: 812.4e6}))
@@ -326,6 +342,41 @@ def test_room_names_the_band():
     room = model.calibration_room(flat_table(table), {-40: 0.9, 125: 1.08}, 0.002)
     assert room["room_pct"] == pytest.approx(-2.2410, abs=1e-3)
     assert (room["band"], room["celsius"], room["side"]) == (6, -40.0, "below")
+
+
+def sloped(slope):
+    """Eight bands 1.1 apart, each tuning by slope per volt about 1.0 V."""
+    return Oscillator(POINTS, {band: tuple(800e6 * 1.1 ** (band - 3) * (1 + slope * (v - 1.0)) for v in POINTS)
+                               for band in range(8)}, math.inf, 0.0)
+
+
+def least_by_end(room):
+    return {celsius: min((row for row in room["rows"] if row["celsius"] == celsius), key=lambda row: row["room_pct"])
+            for celsius in (-40.0, 125.0)}
+
+
+@pytest.mark.parametrize("table", [{-40.0: sloped(0.75), 125.0: sloped(0.5)}, {125.0: sloped(0.5), -40.0: sloped(0.75)}])
+def test_room_takes_each_ends_own_oscillator(table):
+    # Cold, vmid 0.95 V and 0.75 per V: below vmid 1 - 0.85 / 0.9625 = 11.6883 %, less 4.5455 %,
+    # 1.5625 % and 0.1 % leaves 5.4803 %. Hot, vmid 1.05 V and 0.5 per V: above vmid
+    # 1.1 / 1.025 - 1 = 7.3171 %, less 5 %, 1.5625 % and 0.1 % leaves 0.6546 %.
+    print("0.75 per V at -40 C and 0.5 per V at 125 C, in either order of the table")
+    room = model.calibration_room(table, {-40: 0.95, 125: 1.05}, 0.001)
+    ends = least_by_end(room)
+    assert ends[-40.0]["room_pct"] == pytest.approx(5.4803, abs=1e-3) and ends[-40.0]["side"] == "below"
+    assert ends[125.0]["room_pct"] == pytest.approx(0.6546, abs=1e-3) and ends[125.0]["side"] == "above"
+    assert (room["room_pct"], room["celsius"]) == (pytest.approx(0.6546, abs=1e-3), 125.0)
+
+
+def test_room_with_the_oscillators_swapped():
+    # Cold, 0.5 per V: below 1 - 0.9 / 0.975 = 7.6923 %, so 1.4843 %. Hot, 0.75 per V: above
+    # 1.15 / 1.0375 - 1 = 10.8434 %, so 4.1809 %. The cold end now sets the room.
+    print("0.5 per V at -40 C and 0.75 per V at 125 C")
+    room = model.calibration_room({-40.0: sloped(0.5), 125.0: sloped(0.75)}, {-40: 0.95, 125: 1.05}, 0.001)
+    ends = least_by_end(room)
+    assert ends[-40.0]["room_pct"] == pytest.approx(1.4843, abs=1e-3) and ends[-40.0]["side"] == "below"
+    assert ends[125.0]["room_pct"] == pytest.approx(4.1809, abs=1e-3) and ends[125.0]["side"] == "above"
+    assert (room["room_pct"], room["celsius"]) == (pytest.approx(1.4843, abs=1e-3), -40.0)
 
 
 def test_room_vmid_outside_the_window():
@@ -478,6 +529,44 @@ def test_temperature_ramp_held_by_a_drift_that_falls_with_vctrl():
     uniform = model.over_temperature(oscillator(600e6, drift={-40: -0.08, 125: 0.0}, bands=range(8)), 27)
     assert model.temperature_ramp(uniform, FLAT_VMID, Pump(20e-6, 20e-6), Filter(17e3, 30e-12, 0.75e-12),
                                   16)["vctrl_max"] == pytest.approx(1.11594, abs=1e-4)
+
+
+def counted_ramp(drift, vmid_cold):
+    """At 125 C band 3 at 780 MHz and band 4 at 815 MHz at 1.0 V, 0.75 per V; at -40 C every point moved by drift."""
+    hot = at_vmid(spread({3: 780e6, 4: 815e6}))
+    cold = Oscillator(POINTS, {band: tuple(f * (1 + drift) for f in points) for band, points in hot.hertz.items()},
+                      math.inf, 0.0)
+    return model.temperature_ramp({-40.0: cold, 125.0: hot}, {-40: vmid_cold, 125: 1.0}, Pump(20e-6, 20e-6),
+                                  Filter(17e3, 30e-12, 0.75e-12), 16)
+
+
+def test_temperature_ramp_lost_on_the_largest_counts():
+    # Calibrated at 125 C the least counts keep band 4 and the largest band 3. Cooled by 12%, band 4
+    # needs 1 + (800 / 717.2 - 1) / 0.75 = 1.15393 V and band 3 1 + (800 / 686.4 - 1) / 0.75 =
+    # 1.22067 V. Calibrated at -40 C (vmid 1.05 V) both keep band 4, which holds.
+    print("cold drift -12 %: the largest counts lose the ramp")
+    result = counted_ramp(-0.12, 1.05)
+    cold, hot = result["cases"]
+    print(result["worst_case"])
+    assert hot["bands"] == {"least count": 4, "least count + 1": 3}
+    assert (hot["band"], hot["search"]) == (3, "least count + 1")
+    assert hot["vctrl_max"] == pytest.approx(1.22067, abs=1e-4)
+    assert cold["bands"] == {"least count": 4, "least count + 1": 4} and cold["held"]
+    assert not result["held"]
+    assert "band 3 on the least count + 1" in result["worst_case"]
+
+
+def test_temperature_ramp_lost_on_the_least_counts():
+    # Warmed the other way: at -40 C every point is 16% faster, so band 4 needs
+    # 1 + (800 / 945.4 - 1) / 0.75 = 0.79494 V there and band 3 0.84556 V. The least counts, which
+    # keep band 4, are now the worse. Calibrated at -40 C (vmid 0.85 V) both keep band 3.
+    print("cold drift +16 %: the least counts lose the ramp")
+    result = counted_ramp(0.16, 0.85)
+    cold, hot = result["cases"]
+    assert (hot["band"], hot["search"]) == (4, "least count")
+    assert hot["vctrl_min"] == pytest.approx(0.79494, abs=1e-4)
+    assert cold["band"] == 3 and cold["held"]
+    assert not result["held"]
 
 
 def test_temperature_ramp_lost():

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import command
-from .. import held, measure, spice
+from .. import held, lock, measure, spice
 
 ROOT = spice.ROOT
 TARGET_HZ = 800e6
@@ -19,11 +19,14 @@ REFERENCE_HZ = 50e6
 BAND_STEP = 1.10
 WINDOW = (0.8, 1.2)
 FIT_POINTS = (0.9, 1.1)
-HELD_CYCLES = 50
 
-# Newton iterations the closed run may take. The tt and ss runs took about half a million;
-# a corner that would need more is not run, so that CI keeps to its time.
-ITERATION_BUDGET = 800_000
+# The slow mode's time constant is about 21 reference cycles, so after 110 cycles the last 50
+# errors still spanned 30.5 ps at tt. The settling run's 185 cycles leave them within 0.1 ps.
+CLOSED_CYCLES = 185
+
+# Newton iterations the closed run may take a reference cycle. The tt and ss runs took about
+# 4,500 a cycle, and a corner that would need more than this is not run.
+ITERATIONS_PER_CYCLE = 7_300
 
 # time step: 50 a cycle at 800 MHz
 STEP = 25e-12
@@ -372,7 +375,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", action="store_true", help="run on the stand-ins in circuits/behavioural")
     parser.add_argument("--real", default="", help="with --behavioural: blocks, separated by commas, taken from circuits/ instead")
-    parser.add_argument("--cycles", type=int, default=110, help="reference cycles after the first reference edge")
+    parser.add_argument("--cycles", type=int, default=CLOSED_CYCLES, help="reference cycles after the first reference edge")
     parser.add_argument("--plot", help="write the lock transient to this PNG instead of the run folder")
     args = parser.parse_args(argv)
     started = time.monotonic()
@@ -405,12 +408,15 @@ def main(argv=None):
     print(f"first fb edge at {fb_edges[0] * 1e9:.3f} ns; reference starts at {delay * 1e9:.3f} ns", flush=True)
 
     # skip a closed run that would exceed the iteration budget
+    if args.cycles < lock.HELD_CYCLES:
+        raise measure.MeasureError(f"{args.cycles} reference cycles leave no {lock.HELD_CYCLES} to judge")
     period = 1 / REFERENCE_HZ
     estimate = bench.iterations / PRE_STOP * (delay + args.cycles * period)
+    budget = ITERATIONS_PER_CYCLE * (args.cycles + 1)
     print(f"first-edge run: {bench.iterations} iterations, closed run estimated at {estimate / 1e6:.2f} million", flush=True)
-    if estimate > ITERATION_BUDGET:
+    if estimate > budget:
         raise spice.SimulationError(f"the closed run would take about {estimate / 1e6:.2f} million iterations at this corner, "
-                                    f"over the budget of {ITERATION_BUDGET / 1e6:.2f} million, so it was not run")
+                                    f"over the budget of {budget / 1e6:.2f} million, so it was not run")
 
     # close the loop with the reference 1 ns late
     ref = f"pulse(0 {vdd:g} {delay:.6g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})"
@@ -419,25 +425,22 @@ def main(argv=None):
 
     # judge the last reference cycles
     t = wave["time"]
-    ref_edges = measure.edges(t, wave["v(ref)"], vdd / 2)
-    fb_edges = measure.edges(t, wave["v(fb)"], vdd / 2)
-    errors, counts = measure.phase_errors(ref_edges, fb_edges)
-    locked = measure.lock_held(ref_edges, fb_edges, cycles=HELD_CYCLES)
-    last = errors[-HELD_CYCLES:]
+    errors, counts, rising = closed_errors(t, wave["v(ref)"], wave["v(fb)"], vdd, args.cycles)
+    locked = bool(np.all(counts == 1)) and lock.settled(errors, counts)
+    last = errors[-lock.HELD_CYCLES:]
 
     # power over the held cycles
-    start = ref_edges[-HELD_CYCLES - 1]
-    inside = t >= start
-    current = -np.trapezoid(wave["i(vsupply)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
-    power = current * vdd
+    power = lock.mean_power(t, wave["i(vsupply)"], rising[errors.size - lock.HELD_CYCLES], t[-1], vdd)
 
-    plot(Path(args.plot) if args.plot else bench.folder / "lock.png", ref_edges, errors, t, wave["v(vctrl)"], spice.corner() or "stand-ins")
+    plot(Path(args.plot) if args.plot else bench.folder / "lock.png", rising[:errors.size], errors, t, wave["v(vctrl)"],
+         spice.corner() or "stand-ins")
     print(f"initial_phase_err_ps = {errors[0] * 1e12:.1f}")
     print(f"final_phase_err_ps = {np.nanmean(last) * 1e12:.2f}")
-    print(f"phase_wander_ps = {np.nanmax(np.abs(last - np.nanmean(last))) * 1e12:.2f}")
+    print(f"phase_span_ps = {np.ptp(last) * 1e12:.2f}")
+    print(f"slipped_cycles = {int(np.count_nonzero(counts != 1))}")
     print(f"band = {band}")
     print(f"vctrl_fit_v = {vlock:.4f}")
-    print(f"vctrl_final_v = {np.mean(wave['v(vctrl)'][inside]):.4f}")
+    print(f"vctrl_final_v = {np.mean(wave['v(vctrl)'][t >= rising[errors.size - lock.HELD_CYCLES]]):.4f}")
     print(f"simulations = {bench.runs}")
     print(f"closed_iterations = {bench.iterations}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
@@ -446,14 +449,27 @@ def main(argv=None):
     return 0
 
 
+def closed_errors(time, ref, fb, vdd, cycles):
+    """Phase error and fb count of each reference cycle of the closed run, and the rising edges of ref.
+
+    Cycles run between falling edges of ref, as the logic counts them, from the run's start, where
+    ref is low. The run must give every one of its cycles.
+    """
+    rising = measure.edges(time, ref, vdd / 2)
+    falling = measure.edges(time, ref, vdd / 2, rising=False)
+    errors, counts = lock.cycle_errors(rising, np.concatenate([[0.0], falling]), measure.edges(time, fb, vdd / 2))
+    if errors.size < cycles:
+        raise measure.MeasureError(f"the closed run gave {errors.size} reference cycles of {cycles}")
+    return errors, counts, rising
+
+
 def plot(path, ref_edges, errors, t, vctrl, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    centres = ref_edges[1:1 + errors.size] * 1e6
-    upper.plot(centres, errors * 1e12, ".-", markersize=3)
+    upper.plot(ref_edges * 1e6, errors * 1e12, ".-", markersize=3)
     upper.set_ylabel("phase error (ps)")
     upper.set_title(f"Lock at 800 MHz, {corner}")
     upper.grid(True, alpha=0.3)

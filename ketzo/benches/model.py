@@ -192,16 +192,25 @@ def servo_pole(folder, band, vctrl, vdd, temp):
     return hertz
 
 
-def pump_currents(folder, vdd):
+def pump_currents(folder, vdd, vctrl):
+    """UP and DN currents into vctrl held at vctrl."""
     guess = held.bias_guess(vdd, bias="xrb")
     guess.pop("xring.vpl")
     text = template("pump.sp", {"header": spice.header(), "netlist": spice.netlist(), "vdd": f"{vdd:g}",
-                                "vctrl": f"{model.VMID:g}", "guess": held.lines(".nodeset", guess)})
+                                "vctrl": f"{vctrl:.6g}", "guess": held.lines(".nodeset", guess)})
     found = spice.measures(spice.run(text, folder, "pump"))
     missing = {"up_current", "down_current"} - set(found)
     if missing:
         raise spice.SimulationError(f"pump: the log gives no {', '.join(sorted(missing))}")
+    print(f"pump: UP {found['up_current'] * 1e6:.2f} uA, DN {found['down_current'] * 1e6:.2f} uA at {vctrl:.4f} V",
+          flush=True)
     return model.Pump(found["up_current"], found["down_current"])
+
+
+def centre_and_pump(folder, band, vdd, temp):
+    """The window deck at the corner's temperature, then the pump currents at the vmid it measured."""
+    window = window_centre(folder, band, vdd, temp)
+    return window, pump_currents(folder, vdd, window[0])
 
 
 def filter_values(folder):
@@ -233,6 +242,9 @@ def supply_and_drift(folder, band, vctrl, vdd, temp, table, workers=spice.WORKER
     the lock band and the top band are measured, and the bands below the lock band take its drift.
     """
     drift_bands = sorted({band, DRIFT_TOP})
+    missing = [each for each in drift_bands if each not in table]
+    if missing:
+        raise measure.MeasureError(f"the table at {temp:g} C has no band {missing[0]} to take the drift against")
     ends = [end for end in model.TEMPERATURES if abs(end - temp) > 1]
     labels = {end: "cold" if end < temp else "hot" for end in ends}
     supply = [("vddhigh", round(vdd + oscillator.SUPPLY_STEP, 4)), ("vddlow", round(vdd - oscillator.SUPPLY_STEP, 4))]
@@ -244,16 +256,36 @@ def supply_and_drift(folder, band, vctrl, vdd, temp, table, workers=spice.WORKER
     tasks += [lambda end=end, drift_band=drift_band: band_points(folder, drift_band, POINTS, vdd, end, labels[end])
               for end, drift_band in groups]
     found = spice.each(lambda task: task(), tasks, workers=workers)
-    kvdd = (found[0] - found[1]) / (2 * oscillator.SUPPLY_STEP)
+    high, low = (positive(f"band {band} at {vctrl:.4f} V, {label}", hertz) for (label, _), hertz in zip(supply, found))
+    kvdd = (high - low) / (2 * oscillator.SUPPLY_STEP)
     changes = dict(zip(groups, found[2:]))
     drift = {}
     for end in ends:
-        drift[end] = {drift_band: tuple(changes[end, drift_band][volts] / table[drift_band][index] - 1
-                                        for index, volts in enumerate(POINTS)) for drift_band in drift_bands}
+        drift[end] = {}
+        for drift_band in drift_bands:
+            at_end = changes[end, drift_band]
+            if sorted(at_end) != sorted(POINTS):
+                raise measure.MeasureError(f"the drift runs of band {drift_band} at {end:g} C gave "
+                                           f"{sorted(at_end)} V, not {list(POINTS)} V")
+            drift[end][drift_band] = tuple(
+                positive(f"band {drift_band} at {volts:g} V, {end:g} C", at_end[volts])
+                / positive(f"band {drift_band} at {volts:g} V in the table", table[drift_band][index]) - 1
+                for index, volts in enumerate(POINTS))
         for drift_band, change in drift[end].items():
             print(f"drift: band {drift_band} from {temp:g} C to {end:g} C: "
                   + ", ".join(f"{100 * c:+.2f} % at {volts:g} V" for c, volts in zip(change, POINTS)), flush=True)
     return kvdd, drift
+
+
+def positive(name, hertz):
+    """hertz as a float, or MeasureError unless it is a finite positive number."""
+    try:
+        value = float(hertz)
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"{name}: {hertz!r} is not a frequency") from None
+    if not (math.isfinite(value) and value > 0):
+        raise measure.MeasureError(f"{name}: {value:g} Hz is not a frequency")
+    return value
 
 
 def window_centre(folder, band, vdd, celsius):
@@ -531,10 +563,10 @@ def model_figures(oscillator, pump, filt, band, vlock, temp, windows):
 
     windows maps each temperature of window_centre to its (vmid, shift).
     """
-    degrees, worst_band, worst_vctrl = model.margin_sweep(oscillator, pump, filt)
+    degrees, worst_band, worst_vctrl = model.margin_sweep(oscillator, pump, filt, vmid=windows[temp][0])
     loop = model.Loop(oscillator, pump, filt, band, RATIO)
     jitter = model.supply_jitter(loop, vlock)
-    print(f"model: least margin in band {worst_band} at {worst_vctrl:g} V", flush=True)
+    print(f"model: least margin in band {worst_band} at {worst_vctrl:.4g} V", flush=True)
 
     low, high = model.TEMPERATURES
     figures = {"pm_min_deg": degrees, "dj_pp_ps": jitter * 1e12,
@@ -556,6 +588,10 @@ def model_figures(oscillator, pump, filt, band, vlock, temp, windows):
     shift = max((shift for _, shift in windows.values()), key=abs)
     ramp = model.temperature_ramp(table, vmids, pump, filt, RATIO)
     room = model.calibration_room(table, vmids, shift)
+    for case in ramp["cases"]:
+        searched = ", ".join(f"band {found} on the {search}" for search, found in case["bands"].items())
+        print(f"model: ramp calibrated at {case['calibrated_c']:g} C: {searched}; band {case['band']} "
+              f"needs {case['vctrl_min']:.3f} to {case['vctrl_max']:.3f} V", flush=True)
     print(f"model: ramp {ramp['worst_case']}", flush=True)
     for celsius in model.TEMPERATURES:
         row = min((row for row in room["rows"] if row["celsius"] == celsius), key=lambda row: row["room_pct"])
@@ -638,7 +674,7 @@ def block_tasks(folder, band, vdd, temp):
     The servo's two runs go one after the other, so that a pool of workers never runs more decks
     than it has workers.
     """
-    return [lambda: servo_pole(folder, band, model.VMID, vdd, temp), lambda: pump_currents(folder, vdd),
+    return [lambda: servo_pole(folder, band, model.VMID, vdd, temp), lambda: pump_currents(folder, vdd, model.VMID),
             lambda: filter_values(folder)]
 
 
@@ -647,7 +683,6 @@ def report_blocks(oscillator, band, vlock, pump, filt):
         raise measure.MeasureError(f"band {band} reaches 800 MHz at {vlock:.3f} V, outside the control window")
     print(f"oscillator: band {band} runs at 800 MHz at {vlock:.4f} V, gain {oscillator.gain(band, vlock) / 1e6:.0f} MHz/V",
           flush=True)
-    print(f"pump: UP {pump.up * 1e6:.2f} uA, DN {pump.down * 1e6:.2f} uA at {model.VMID:g} V", flush=True)
     print(f"filter: R1 {filt.r1 / 1e3:.2f} kOhm, C1 {filt.c1 * 1e12:.2f} pF, C2 {filt.c2 * 1e12:.3f} pF", flush=True)
 
 
@@ -655,19 +690,22 @@ def model_bench(folder, clock, vdd, temp):
     """Margin, temperature ramp, calibration room, supply jitter and the noise estimate at this corner."""
     band, centres = clock("oscillator", lock_band_search, folder, vdd, temp)
 
-    # run the rest of the table beside the servo, pump, filter and window decks
+    # run the rest of the table beside the servo, filter and window decks
     # each band's points share a process
     wanted = by_band(table_points(band, centres))
-    temperatures = sorted({temp, *model.TEMPERATURES})
+    ends = [celsius for celsius in model.TEMPERATURES if celsius != temp]
     tasks = [lambda each=each, volts=volts: band_points(folder, each, volts, vdd, temp) for each, volts in wanted.items()]
-    tasks += block_tasks(folder, band, vdd, temp)
-    tasks += [lambda celsius=celsius: window_centre(folder, band, vdd, celsius) for celsius in temperatures]
+    tasks += [lambda: servo_pole(folder, band, model.VMID, vdd, temp), lambda: filter_values(folder)]
+
+    # The pump runs at the vmid of the corner's window deck, so the two share a task.
+    tasks += [lambda: centre_and_pump(folder, band, vdd, temp)]
+    tasks += [lambda celsius=celsius: window_centre(folder, band, vdd, celsius) for celsius in ends]
     results = clock("table, servo, pump, filter and window", spice.each, lambda task: task(), tasks)
     measured = {(each, model.VMID): hertz for each, hertz in centres.items()}
     for each, found in zip(wanted, results):
         measured |= {(each, volts): hertz for volts, hertz in found.items()}
-    servo, pump, filt = results[len(wanted):len(wanted) + 3]
-    windows = dict(zip(temperatures, results[len(wanted) + 3:]))
+    servo, filt, (centre, pump) = results[len(wanted):len(wanted) + 3]
+    windows = {temp: centre} | dict(zip(ends, results[len(wanted) + 3:]))
 
     # fit the bands that were not run at every point
     table, residual = model.band_table(measured, BANDS, POINTS)

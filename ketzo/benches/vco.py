@@ -15,22 +15,65 @@ TEMPERATURES = (-40.0, 125.0)
 TARGET = 800e6
 
 
-def supply_and_drift(frequencies_at, vdd, temp):
-    """Frequency at vdd and temp, supply gain in Hz/V, and relative change to each far end of TEMPERATURES.
+def supply_and_drift(frequencies_at, vdd, temp, window, window_at):
+    """Frequency at vdd and temp, supply gain in Hz/V, and relative changes at fixed codes to each far end.
 
-    frequencies_at(label, vdd, temps) gives {temperature: frequency} at fixed codes. The runs at the
-    corner's supply share one call, and the three calls go side by side.
+    frequencies_at(label, vdd, temps) gives {temperature: frequency} at the lock point. The runs at
+    the corner's supply share one call, and the calls go side by side. window maps each end of the
+    control window to the lock band's frequency there at temp, and window_at(label, temperature)
+    gives {vctrl: frequency} at both ends of the window at one far end of TEMPERATURES.
+
+    Returns the changes as {point: {temperature: fraction}} for the points lock, low and high. A
+    window run that raises leaves its temperature out of low and high, with the reason printed,
+    because those figures have no limit of their own and the vco bench's rows do not stand on them.
     """
     ends = [end for end in TEMPERATURES if abs(end - temp) > 1]
+    window = {volts: positive(f"the window end at {volts:g} V", window.get(volts)) for volts in WINDOW}
     calls = [("lock", vdd, [temp] + ends), ("vddhigh", round(vdd + SUPPLY_STEP, 4), [temp]),
              ("vddlow", round(vdd - SUPPLY_STEP, 4), [temp])]
-    found = dict(zip([label for label, _, _ in calls], spice.each(lambda call: frequencies_at(*call), calls)))
+    tasks = [lambda call=call: frequencies_at(*call) for call in calls]
+    tasks += [lambda end=end: window_or_reason(window_at, end, "cold" if end < temp else "hot") for end in ends]
+    results = spice.each(lambda task: task(), tasks)
+
+    # check the lock point and supply runs
+    found = dict(zip([label for label, _, _ in calls], results))
     for label, _, temps in calls:
         if sorted(found[label]) != sorted(temps):
             raise measure.MeasureError(f"the {label} runs gave temperatures {sorted(found[label])}, "
                                        f"not {sorted(temps)}")
-    drift = oscillator.drift(found["lock"], temp)
-    return found["lock"][temp], (found["vddhigh"][temp] - found["vddlow"][temp]) / (2 * SUPPLY_STEP), drift
+    drift = {"lock": oscillator.drift(found["lock"], temp), "low": {}, "high": {}}
+    kvdd = (found["vddhigh"][temp] - found["vddlow"][temp]) / (2 * SUPPLY_STEP)
+
+    # compare each window end with its frequency at the corner's temperature
+    for end, ends_found in zip(ends, results[len(calls):]):
+        if isinstance(ends_found, str):
+            print(f"drift: no window-end figures to {end:g} C, because {ends_found}", flush=True)
+            continue
+        if sorted(ends_found) != sorted(WINDOW):
+            raise measure.MeasureError(f"the window runs at {end:g} C gave {sorted(ends_found)} V, not {list(WINDOW)} V")
+        for name, volts in zip(("low", "high"), WINDOW):
+            at_end = positive(f"the window end at {volts:g} V, {end:g} C", ends_found[volts])
+            drift[name][end] = at_end / window[volts] - 1
+    return found["lock"][temp], kvdd, drift
+
+
+def window_or_reason(window_at, end, label):
+    """window_at's frequencies at end, or the reason its runs failed as a string."""
+    try:
+        return window_at(f"ends_{label}", end)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        return str(error)
+
+
+def positive(name, hertz):
+    """hertz as a float, or MeasureError unless it is a finite positive number."""
+    try:
+        value = float(hertz)
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"{name}: {hertz!r} is not a frequency") from None
+    if not (math.isfinite(value) and value > 0):
+        raise measure.MeasureError(f"{name}: {value:g} Hz is not a frequency")
+    return value
 
 
 def servo_bands():
@@ -110,8 +153,16 @@ def main():
     print(f"lock point at band {band}, {vctrl:.4f} V", flush=True)
 
     # the lock point itself, the supply a step either side and the far ends of the temperature range
-    locked, kvdd, changes = supply_and_drift(
-        lambda label, volts, temps: oscillator.temperatures(folder, label, band, vctrl, volts, temps), vdd, temp)
+    # The lock band's window ends at the far ends run in processes of their own, so a ring that
+    # fails to start there costs only their figures.
+    def window_at(label, degrees):
+        found, _ = oscillator.sweep(folder, label, band, list(WINDOW), vdd, degrees)
+        return {volts: hertz for volts, (hertz, _) in found.items()}
+
+    locked, kvdd, drifts = supply_and_drift(
+        lambda label, volts, temps: oscillator.temperatures(folder, label, band, vctrl, volts, temps), vdd, temp,
+        {WINDOW[0]: low[band], WINDOW[1]: high[band]}, window_at)
+    changes = drifts["lock"]
     kvdd /= 1e6
     fine_down = (low[band] / locked - 1) * 100
     fine_up = (high[band] / locked - 1) * 100
@@ -129,6 +180,9 @@ def main():
     print(f"drift_ppm_per_k = {drift:.1f}")
     for end, change in changes.items():
         print(f"drift_to_{'cold' if end < temp else 'hot'}_pct = {change * 100:.3f}")
+    for point, by_end in drifts.items():
+        for end, change in by_end.items():
+            print(f"drift_{point}_to_{'cold' if end < temp else 'hot'}_pct = {change * 100:.3f}")
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"fine_down_pct = {fine_down:.2f}")
