@@ -19,7 +19,7 @@ Phase error is t_fb - t_ref in seconds, positive when fb is late, as `ketzo.meas
 | Loop | band, n, fref | | band in use, divide ratio (need not be whole) and reference frequency |
 | State | error, vctrl, vc1, offset | s, V, V | a run's own state at the first compared cycle (see Step response) |
 
-The model bench (ketzo/benches/model.py) fills these at the run's corner. It finds the lock band as the loop bench does, runs the oscillator deck at 0.8, 1.0 and 1.2 V in the lowest band, the highest band, the lock band and the band in the middle of the wider gap between them, and at 1.0 V in the bands of the search and in band 6, and fits the rest of the table (see Band table). It fits the servo pole from a vctrl step, reads the pump currents at 1.0 V, fits R1, C1 and C2 to the admittance of the loopfilter cell, takes kvdd at the lock point, and takes the drift at each table point of the lock band and of band 7 at each end of the range that is not the corner's own. The settling run and the transistor runs belong to the loop bench alone (doc/loop_timing.md). Each class checks its input and raises `ModelError` on a value that is missing, not a number, out of range, a band without a table, or a curve that does not rise over the table.
+The model bench (ketzo/benches/model.py) fills these at the run's corner. It finds the lock band as the loop bench does, runs the oscillator deck at 0.8, 1.0 and 1.2 V in the lowest band, the highest band, the lock band and the band in the middle of the wider gap between them, and at 1.0 V in the bands of the search and in band 6, and fits the rest of the table (see Band table). It fits the servo pole from a vctrl step, reads the pump currents with vctrl held at the vmid that the window deck measures at the corner's temperature, fits R1, C1 and C2 to the admittance of the loopfilter cell, takes kvdd at the lock point, and takes the drift at each table point of the lock band and of band 7 at each end of the range that is not the corner's own. The settling run and the transistor runs belong to the loop bench alone (doc/loop_timing.md). Each class checks its input and raises `ModelError` on a value that is missing, not a number, out of range, a band without a table, or a curve that does not rise over the table.
 
 Beside the servo, pump and filter runs, the model bench runs benches/window.sp at the corner's temperature and at -40 and 125 C. The deck holds the ring's five cells in one switched state by construction and solves the operating point of bias_ref and ring_bias with fast high, moving vctrl onto vmid in two passes as the preset does. That vmid is the one the band search calibrates at. The deck then lets fast fall at 2 us and runs 400 us more, bounded by `stop after 20000`, and the bench fails unless the run reaches its stop time and the tail current has stopped moving (its mean over the last 20 us within 0.01% of the 20 us before).
 
@@ -47,7 +47,7 @@ and the servo pole is P(s) = 1 / (1 + s / (2 pi servo_hz)). The continuous loop 
 
 The pump is taken as one charge Icp e at each reference edge. The kernel Icp Kvco Z(s) P(s) / (s N fref) maps that charge to the fb time error, and its samples at n T (n = 1, 2, ...) give the sampled loop gain L(z) by impulse invariance. The kernel is zero at t = 0, so a charge first shows at the next edge. The model sums the samples in closed form from the partial fractions (the double pole at zero, the filter pole and the servo pole). `open_loop` returns L at z = exp(j 2 pi f / fref), and it equals the alias sum of Lc over every multiple of fref.
 
-`phase_margin` finds every crossing of |L| = 1 below fref / 2 and returns the least margin with its crossover. A loop whose sampled closed loop has a pole outside the unit circle, or whose gain does not fall below 1 before fref / 2, gets 0 degrees. `margin_sweep` runs every band at 0.8, 1.0 and 1.2 V with n equal to that frequency over fref and returns the least margin, its band and its control voltage. This is the phase margin row.
+`phase_margin` finds every crossing of |L| = 1 below fref / 2 and returns the least margin with its crossover. A loop whose sampled closed loop has a pole outside the unit circle, or whose gain does not fall below 1 before fref / 2, gets 0 degrees. `margin_sweep` runs every band at 0.8 V, at vmid and at 1.2 V with n equal to that frequency over fref and returns the least margin, its band and its control voltage. The bench gives it the vmid measured at the corner's temperature, and it raises on a vmid outside the window. This is the phase margin row.
 
 ## Transfers
 
@@ -81,7 +81,7 @@ For small steps the edge-by-edge run agrees with the sampled linear loop to bett
 
 ## Calibration
 
-The logic's band search presets vctrl to vmid and counts fb edges over a 64-cycle reference window in each band it tries. `window_count` gives that count as the whole number of fb periods in 64 reference periods at the band's frequency at vmid, floor(64 f / (N fref)). `band_search` then follows the logic. A binary search sets each bit of the band from the top while the count stays at 64 or below, and the band found is compared with the one above it. The band whose count is nearer 64 is kept, and a tie keeps the lower band. Because the count is a whole number, the band kept can differ from the one whose frequency is nearest N fref. With band 3 at 788 MHz and band 4 at 812.4 MHz, for example, band 3 is nearer 800 MHz in frequency, but the counts are 63 and 64, so band 4 is kept.
+The logic's band search presets vctrl to vmid and counts fb edges over a 64-cycle reference window in each band it tries. `window_count` gives that count as the whole number of fb periods in 64 reference periods at the band's frequency at vmid, floor(64 f / (N fref)). Depending on the window's phase against fb, the logic can count one edge more, so `window_count(..., most=True)` gives that largest count, ceil(64 f / (N fref)). `band_search` then follows the logic. A binary search sets each bit of the band from the top while the count stays at 64 or below, and the band found is compared with the one above it. The band whose count is nearer 64 is kept, and a tie keeps the lower band. Because the count is a whole number, the band kept can differ from the one whose frequency is nearest N fref. With band 3 at 788 MHz and band 4 at 812.4 MHz, for example, band 3 is nearer 800 MHz in frequency, but the counts are 63 and 64, so band 4 is kept. `band_search(..., most=True)` takes every count at its largest, and the two searches can keep different bands. With band 3 at 780 MHz and band 4 at 815 MHz the least counts are 62 and 65, which keep band 4, and the largest are 63 and 66, which keep band 3.
 
 ## Calibration room
 
@@ -110,7 +110,7 @@ The bench prints each of these:
 
 ## Temperature ramp
 
-`temperature_ramp` calibrates the loop at -40 C and at 125 C in turn, then moves the die to the other end and back. Calibration is `band_search` at the vmid of the start temperature, taken on a straight line between the temperatures at which vmid was measured. Die temperature moves over milliseconds and the loop settles in about half a microsecond, so the loop is taken as quasi-static. At each temperature vctrl sits where the band runs at n fref. Lock is held when that voltage stays inside 0.8 to 1.2 V over the whole ramp.
+`temperature_ramp` calibrates the loop at -40 C and at 125 C in turn, then moves the die to the other end and back. Calibration is `band_search` at the vmid of the start temperature, taken on a straight line between the temperatures at which vmid was measured. Each end is searched twice, once on the least counts and once on the largest, and the case whose vctrl comes nearer a window edge is the one judged. Die temperature moves over milliseconds and the loop settles in about half a microsecond, so the loop is taken as quasi-static. At each temperature vctrl sits where the band runs at n fref. Lock is held when that voltage stays inside 0.8 to 1.2 V over the whole ramp.
 
 You give it a table of oscillators by temperature and a table of vmid by temperature. `over_temperature(oscillator, celsius)` makes the first from the corner's oscillator and its drift table, moving each point of every band by its drift at each end (`Oscillator.drifted`). The bench measures the drift at the three points of the lock band and of band 7; a band between them takes the straight line between the two, point by point, and a band below the lock band takes the lock band's, because at -40 C the ring of the low bands at 0.8 V swings less than the vco bench's full-swing check. Between entries each table point follows a straight line in temperature, so a corner at 27 C with both ends slow still sees its fastest point in the middle of the ramp. At ss and ff the corner itself sits at one end of the range, and the table holds the corner and the far end.
 
@@ -119,8 +119,8 @@ You give it a table of oscillators by temperature and a table of vmid by tempera
 | held | true when vctrl stays inside the window in both cases |
 | vctrl_min, vctrl_max | extremes of vctrl over both cases |
 | margin_v | least distance from vctrl to a window edge, negative when outside |
-| worst_case | the case nearest a window edge, with its vmid, band and the voltage reached |
-| cases | each calibration with its vmid, band, vctrl extremes and least phase margin at them |
+| worst_case | the case nearest a window edge, with its vmid, band and the voltage reached, and the search that kept the band where the two differ |
+| cases | each calibration with its vmid, the band of each search (bands), the search judged, its band, vctrl extremes and least phase margin at them |
 
 The figures below come from the model bench in one run of `.ci/run` on a clean clone of 21d3c2a (vmid a 5/9 divider of vdd), model on schematic measurements.
 
@@ -134,6 +134,21 @@ The figures below come from the model bench in one run of `.ci/run` on a clean c
 At tt the ring drifts -6.50% from 27 to -40 C and +0.69% from 27 to 125 C at fixed codes, more than the fine range carries from a lock point that the band search leaves up to half a step and a count from vmid. doc/failures/model-temperature-ramp-tt.md gives three circuits tried for it.
 
 The ramp holds at ss, but the room does not. vmid sits 0.145 V above the window's bottom end at ss, over which band 7 tunes 4.47% of its frequency, while half the step to band 6 (4.08%), one count (1.56%) and the shift (0.10%) need 5.74%. Bands 4 to 7 are short below vmid in the same way (doc/failures/model-calibration-room-ss.md).
+
+A scratch run of the model bench at tt on b0c8d54 (`signoff sim signoff/ketzo.toml model --corner tt`, model on schematic measurements), with both searches, the pump and the margin at the measured vmid, gave these figures.
+
+| Figure | tt |
+|---|---|
+| vmid at -40, 27 and 125 C (V) | 0.9945, 0.9947, 0.9951 |
+| Pump UP and DN at 0.9947 V (uA) | 19.20, 19.69 |
+| pm_min_deg | 61.23 (band 7 at 1.2 V) |
+| Calibrated at -40 C | band 5 on the least counts, band 4 on the largest; band 5 needs 0.651 to 0.929 V |
+| Calibrated at 125 C | band 4 on the least counts, band 3 on the largest; band 3 needs 1.142 to 1.268 V |
+| temp_ramp_held, vctrl_min, vctrl_max (V) | 0, 0.651, 1.268 |
+| cal_room_pct | -2.52 (band 7 above vmid at 125 C) |
+| jitter_rms_ps | 10.86 |
+
+On the least counts alone vctrl reached at most 1.090 V over both cases (run new_model_tt in doc/loop_timing.md). The largest counts add a loss from the hot end, 68 mV past the window, beside the cold end's 149 mV.
 
 ## Figures with the first-cut values
 

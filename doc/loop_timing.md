@@ -8,7 +8,7 @@ Lock on transistors is shown in two runs, because the whole transistor loop take
 |---|---|
 | Lock band and its tuning curve | The oscillator deck (`ketzo.benches.vco`) at vctrl = 1.0 V in bands 2, 3 and 4 side by side, then one band at a time up or down until 800 MHz is bracketed, then the chosen band at 0.8 and 1.2 V. The model bench runs 14 or 15 of the 24 table points and fits the rest (doc/loop_model.md, Band table). |
 | Servo lag | The oscillator's response to a 20 mV vctrl step, fitted as one pole by `ketzo.oscillator.servo`, the run with the step and the run without it one after the other beside the other block decks |
-| UP and DN currents | benches/pump.sp, the real pump, bias_ref and ring_bias with vctrl held at 1.0 V |
+| UP and DN currents | benches/pump.sp, the real pump, bias_ref and ring_bias with vctrl held at 1.0 V. The model bench holds vctrl at the vmid that its window deck measures at the corner's temperature, and runs the pump deck after that window deck. |
 | R1, C1 and C2 | benches/filter.sp, the admittance of the loopfilter cell at 1 kHz, 300 kHz, 3 MHz and 100 MHz, fitted by `ketzo.lock.filter_values` |
 | Supply gain and drift (model bench only) | The oscillator deck at the lock point with vdd 50 mV high and low, and at each end of -40 to 125 C that differs from the corner's temperature |
 
@@ -182,4 +182,8 @@ The model bench (`python3 -m ketzo.benches.model`, through the same wrapper) at 
 
 ## Whole transistor loop
 
-The whole transistor closed loop (`python3 -m ketzo.benches.loop`) stays as a make target and is not a bench of the sign-off configuration. It took 54.5 minutes at tt on the first-cut blocks (`signoff sim signoff/ketzo.toml loop --corner tt`, schematic), 48 minutes of it in the closed run of 110 reference cycles, and it was not run at ff, where its first-edge run cost five times as much as at tt.
+The whole transistor closed loop (`python3 -m ketzo.benches.loop`, run by `make lock` at tt) stays as a make target and is not a bench of the sign-off configuration. It fits the lock band and vctrl on the loop deck itself, finds the first fb edge with ref held low, and closes the loop with ref 1 ns late for 185 reference cycles, as many as the settling run. Its transient is bounded, like every other, by a count of time points (`ketzo.spice.bounded`). The run is not made at a corner whose first-edge run puts the closed run over 7,300 Newton iterations a reference cycle, against about 4,500 at tt and ss.
+
+The closed run is judged as the settling run is (Judgement above). Cycles are counted between falling edges of ref, and lock_held is 1 when every cycle holds exactly one fb edge and the last 50 errors lie within 250 ps and span less than 5 ps. The bench prints the span as phase_span_ps and the cycles without exactly one fb edge as slipped_cycles, and lock.png plots the error of every cycle with vctrl below it.
+
+With 110 cycles, make lock on a clean clone printed lock_held = 0, because the last 50 errors still spanned 30.5 ps (final error 3.3 ps). The slow mode's time constant is about 21 reference cycles, so the span after n cycles falls as exp(-n / 21), and the settling run needed about 150 cycles at tt to come within 5 ps (Settling run). The 185-cycle closed run has not been run yet. Scaled from the closed run of 110 cycles on the first-cut blocks (48 minutes at tt, `signoff sim signoff/ketzo.toml loop --corner tt`, schematic), it would take about 80 minutes, within the 120 minutes that sweeps/closed.toml allows. It was not run at ff, where its first-edge run cost five times as much as at tt.
