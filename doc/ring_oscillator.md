@@ -54,7 +54,7 @@ The runs of one band share one ngspice process, which alters the vctrl source be
 
 In bands 0 and 7 the same process then steps vctrl from 1.0 to 1.02 V and repeats the run with no step, so that the start-up drift of both runs cancels. The difference of their stage 0 crossings grows as (df / f) (t - ts - tau) once the response has settled, and tau is the single-pole time constant of the oscillator's response (ketzo/oscillator.py, servo_pole). The run without the step gives the band's frequency at 1.0 V (band{b}_mid_mhz). Only the end bands are stepped because the CI run of a9cf605, which stepped every band, found the least pole in band 7 at tt, ss and ff, with band 0 about 1% above it at ss and the bands between 3 to 19% above it. Set KETZO_SERVO_BANDS=all to step every band.
 
-The lock point is the band whose 1.0 V frequency is nearest 800 MHz, with vctrl interpolated to 800 MHz. Besides the end bands, 1.0 V is run only in the band whose ends have a geometric mean nearest 800 MHz, and in any other band within 2.5% as near, because that mean runs about 1% below the band's 1.0 V frequency. The supply gain is taken at the lock point at vdd +/- 50 mV, and the drift at the same codes at -40 and 125 C. The lock point and its temperature ends run in one process, with ngspice's temp option set between transients. At ss (125 C) and ff (-40 C) only the far end is run.
+The lock point is the band whose 1.0 V frequency is nearest 800 MHz, with vctrl interpolated to 800 MHz. Besides the end bands, 1.0 V is run only in the band whose ends have a geometric mean nearest 800 MHz, and in any other band within 2.5% as near, because that mean runs about 1% below the band's 1.0 V frequency. The supply gain is taken at the lock point at vdd +/- 50 mV, and the drift at the same codes at -40 and 125 C. The lock point and its temperature ends run in one process, with ngspice's temp option set between transients. At ss (125 C) and ff (-40 C) only the far end is run. The lock band's window ends (0.8 and 1.2 V) are run at each far end as well, in one process for each end, and compared with the same band's ends in the corner's own table. A ring that fails to start at a window end leaves that end's window figures out, with the reason printed, and no row stands on them. In the scratch run at tt on 501ffba (`signoff sim signoff/ketzo.toml vco --corner tt`, schematic) the two processes took 48.0 s and 32.2 s of a whole bench's 462 s of ngspice CPU, and band 4 drifted -10.48 and -4.67% to -40 C and +4.39 and -1.03% to 125 C at 0.8 and 1.2 V, against -7.75 and +1.94% at the lock point (0.9466 V).
 
 On the schematic at tt, with other benches running beside it on the 8-core machine, the bench spent 814 s of ngspice CPU (`signoff sim signoff/ketzo.toml vco --corner tt -j 1 --out build/w_vco/new2_tt` with KETZO_WORKERS=2), against 1464 s for the earlier bench, which ran every point and the servo step of every band in decks of their own (build/w_vco/base_tt), with the same band ends and least pole. A band's process costs 45 to 60 s with two runs and about 150 s with the servo step's two more.
 
@@ -66,6 +66,7 @@ On the schematic at tt, with other benches running beside it on the 8-core machi
 | fine_down_pct, fine_up_pct | change from the lock point to 0.8 V and to 1.2 V in the lock band |
 | drift_to_cold_pct, drift_to_hot_pct | change at the lock codes from the corner's temperature to -40 C and to 125 C |
 | drift_ppm_per_k | the larger of those changes per kelvin, as a slope |
+| drift_{point}_to_{end}_pct | change from the corner's temperature to end (cold or hot) at point: lock (the lock codes), low or high (0.8 or 1.2 V in the lock band) |
 | kvdd_mhz_per_v | supply gain at the lock codes |
 | servo_pole_min_mhz, band{b}_servo_pole_mhz | 1 / (2 pi tau), least over the stepped bands and in each of them |
 
