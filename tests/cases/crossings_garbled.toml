@@ -1,0 +1,4 @@
+[[corner]]
+name = "ss_cold"
+process = ss
+vdd = 1.71
