@@ -210,3 +210,26 @@ def test_a_header_with_a_missing_file_or_odd_passives_fails(kit):
         header_text(kit, {"name": "odd", "process": "ss", "vdd": 1.71, "temp": 125, "res": "max", "cap": "max"})
     with pytest.raises(spice.SimulationError):
         header_text(kit, {"name": "odd", "process": "ss", "temp": 125})
+
+
+# deck
+
+def test_a_band_deck_holds_its_start_and_bounds_a_slow_run_at_the_band_step(signoff_files):
+    header = signoff_files / "header_ss_cold.spice"
+    header.write_text("* ss_cold\n")
+    plan = [("800mv", 0.8, None), ("1200mv", 1.2, 100e6)]
+    print(f"band 7 deck at ss_cold with {plan}")
+    deck, points, records = crossbias.band_deck(signoff_files, "ss_cold_band7", header, 7, 1.71, -40, plan)
+    assert f'.include "{header}"' in deck
+    assert ".temp -40" in deck
+    assert deck.count("wrdata") == 2 and "v(vlow)" in deck
+    assert "alter @vcontrol[pwl] = [ 0 1.2 " in deck
+    assert "vband0 band0 0 1.71" in deck and "vband2 band2 0 1.71" in deck
+    assert ".ic v(o0p)=" in deck
+
+    # the slow run's count follows the band's own step, not its own coarser one
+    slow_stop, slow_step = crossbias.oscillator.record(7, 1.2, 100e6)
+    band_step = crossbias.oscillator.record(7, 1.2)[1]
+    assert records["1200mv"][1] == slow_stop
+    assert points >= 2 * slow_stop / band_step
+    assert points > 2 * 2 * slow_stop / slow_step

@@ -17,8 +17,8 @@ BANDS = (0, 7)
 WINDOW = oscillator.WINDOW
 SETTLE = oscillator.SETTLE
 
-# A stopped ring sits at its balanced point with millivolts across the pair, and the lowest swing
-# of a running ring at the crossings was 0.39 V, so 0.1 V peak to peak tells the two apart.
+# A stopped ring sits at its balanced point with millivolts across the pair, and the least swing
+# of a running ring at the crossings was 0.37 V, so 0.1 V peak to peak tells the two apart.
 LIVE_SWING = 0.1
 LEAST_EDGES = 3
 # A ring far slower than its guess gets one longer run, sized from the edges it made.
@@ -87,10 +87,11 @@ def kit_folder():
 
 
 def ring_point(data, name):
-    """Swing and frequency of one run: {"swing", "vlow", "edges", "hertz"}, hertz None for a ring with no cycle.
+    """Swing, vlow and frequency of one run, as a dict.
 
     The swing is the peak to peak of o0p - o0n over the second half of the record after SETTLE, so
-    that a ring dying out from its held start shows the swing it is left with.
+    that a ring dying out from its held start shows the swing it is left with. hertz is None for a
+    ring with no cycle or with fewer than LEAST_EDGES rising edges, and rough is timed from two.
     """
     missing = [key for key in ("time", "v(o0p)", "v(o0n)", "v(vlow)") if key not in data]
     if missing:
@@ -195,8 +196,8 @@ def transient(step, stop, wave):
     return f"tran {step:.4g} {stop:.4g}\nwrdata {wave} v(o0p) v(o0n) v(vlow)"
 
 
-def run_points(folder, name, header, band, vdd, temp, plan):
-    """Run [(label, vctrl, guess)] of one band in one ngspice process: {label: wave data}.
+def band_deck(folder, name, header, band, vdd, temp, plan):
+    """(deck, count of time points, {label: (wave, stop)}) that runs [(label, vctrl, guess)] of one band.
 
     Each transient is bounded by the count of time points that its stop time would take at the step
     of the band's own guess. A slow ring's longer run is stepped at its own guess, and its fast edges
@@ -208,14 +209,22 @@ def run_points(folder, name, header, band, vdd, temp, plan):
         finest = min(step, oscillator.record(band, vctrl)[1])
         points = max(points, spice.tran_points(f"{finest:.4g} {stop:.4g}"))
         wave = folder / f"{name}_{label}.txt"
-        if wave.exists():
-            wave.unlink()
         records[label] = (wave, stop)
         if index:
-            lines += ["destroy all", f"alter @vcontrol[pwl] = [ {' '.join(f'{value:.10g}' for value in oscillator.levels(vctrl))} ]"]
+            values = " ".join(f"{value:.10g}" for value in oscillator.levels(vctrl))
+            lines += ["destroy all", f"alter @vcontrol[pwl] = [ {values} ]"]
         lines.append(transient(step, stop, wave))
-    deck = oscillator.checked_deck(settings(header, band, oscillator.pwl(oscillator.levels(plan[0][1])), vdd, temp,
-                                            "\n".join(lines)), name)
+    first = oscillator.pwl(oscillator.levels(plan[0][1]))
+    deck = oscillator.checked_deck(settings(header, band, first, vdd, temp, "\n".join(lines)), name)
+    return deck, points, records
+
+
+def run_points(folder, name, header, band, vdd, temp, plan):
+    """Run [(label, vctrl, guess)] of one band in one ngspice process: {label: wave data}."""
+    deck, points, records = band_deck(folder, name, header, band, vdd, temp, plan)
+    for wave, _ in records.values():
+        if wave.exists():
+            wave.unlink()
     spice.run(deck, folder, name, points=points)
 
     found = {}
