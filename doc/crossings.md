@@ -90,9 +90,57 @@ signoff's own table below marks the vco and startup rows "not measured" because 
 | startup | ss_passives_low | every figure | one fb edge, three needed |
 | pfdcp | all four | static_phase_error row | it needs 8 mismatch samples, and the sweep runs without mismatch |
 
+## The crossbias bench in every sign-off
+
+The sweep above is a make target and runs only by hand. The crossbias bench (ketzo/benches/crossbias.py) keeps the oscillator's part of it in every `signoff run`, so that a change to the bias cannot stop the ring at a crossing unseen. It runs the vco bench's oscillator deck (benches/vco.sp: ring_core, ring_bias and bias_ref, with the ten converters, their 30 fF loads and the tap loads) at bands 0 and 7, at vctrl 0.8 and 1.2 V, at tt and at each of the four crossings. Both window ends of a band share one ngspice process, so a run takes ten processes, and a point that runs far slower than its guess is run once more with a longer record.
+
+The bench is a command bench with `no_corners`. A [[corner]] of signoff/ketzo.toml applies to every row of the configuration, the locked rows included, so the crossings added there as corners would run every bench at them. The bench writes its own model header for each of the five corners from the kit's combined library under `$PDK_ROOT`, laid out as signoff's header for a corner is. It reads tt from signoff/ketzo.limits.toml and the crossings from sweeps/crossings.toml, and it takes the circuits from `$SIGNOFF_NETLIST`, so it always simulates the blocks as they are. Its rows carry `corners = ["tt"]` because one run holds all five corners.
+
+To run it alone, use:
+
+    signoff sim signoff/ketzo.toml crossbias --corner tt --out build/crossbias
+
+### What it measures
+
+The swing is the peak-to-peak of o0p - o0n over the second half of the record after the first 3 ns, so it is the ring's own differential swing and not the swing reference. Each crossing point is compared with tt at the same band and vctrl from the same run, because the swing differs between bands (0.57 V in band 0 and 0.78 V in band 7 at 0.8 V at tt) and the tt value moves with every change to the bias. The frequency is timed on the ring's own rising crossings, not on ph0, because a converter may not follow the ring at a crossing. The bench also prints vdd - vlow at each corner and every point's frequency and swing. These figures are not judged.
+
+A point whose swing is under 0.1 V, or which makes fewer than three rising edges after its longer run, makes no cycle. Such a point fails every row it enters: its swing ratio is near zero, it counts as an infinite frequency in band0_low_worst_mhz and as zero in band7_high_worst_mhz, and its band counts as tuning backwards.
+
+| Row | Figure | Limit |
+|---|---|---|
+| crossing_swing_low | swing_least_ratio, least swing over tt's at the same point | at least 0.85 |
+| crossing_swing_high | swing_greatest_ratio, greatest swing over tt's at the same point | at most 1.15 |
+| crossing_coverage_low | band0_low_worst_mhz, band 0 at 0.8 V, greatest over the crossings | at most 600 MHz |
+| crossing_coverage_high | band7_high_worst_mhz, band 7 at 1.2 V, least over the crossings | at least 800 MHz |
+| crossing_backward_bands | backward_bands, bands 0 and 7 whose frequency at 1.2 V is not above that at 0.8 V, or which make no cycle | at most 0 |
+| op_fallbacks_crossbias | op_fallbacks | at most 0 |
+
+### Its figures on the final ring and bias
+
+The figures below come from `signoff sim signoff/ketzo.toml crossbias --corner tt` on commit ff57f1c with `KETZO_WORKERS=2`, on the schematic with the estimated wire loads. The run took 501.7 s of ngspice CPU (13 decks) and about 6 minutes of wall time beside other simulations, and 115.5 s of the CPU went to gmin stepping of the two operating points at ss_cold. Frequencies are in MHz and swings in volts across the pair.
+
+| Corner | vdd - vlow (V) | Band 0 at 0.8 V | Band 0 at 1.2 V | Band 7 at 0.8 V | Band 7 at 1.2 V | Swing, band 0 and band 7 at 0.8 V |
+|---|---|---|---|---|---|---|
+| tt | 0.661 | 537.5 | 653.0 | 976.2 | 1125.1 | 0.572, 0.778 |
+| ss_cold | 0.426 | 430.8 | 562.2 | 802.7 | 969.8 | 0.368, 0.515 |
+| ff_hot_low | 1.170 | 597.5 | 639.3 | 295.5 | 298.0 | 1.211, 3.181 |
+| ss_passives_low | 1.193 | 200.0 | 213.0 | 102.7 | 102.0 | 3.064, 3.317 |
+| ff_passives_high | 0.424 | 370.1 | 510.0 | 744.3 | 947.9 | 0.374, 0.485 |
+
+| Row | Figure | Status |
+|---|---|---|
+| crossing_swing_low | 0.624 (ss_cold, band 0 at 0.8 V) | missed, pending |
+| crossing_swing_high | 5.353 (ss_passives_low, band 0 at 0.8 V) | missed, pending |
+| crossing_coverage_low | 597.49 MHz (ff_hot_low) | met |
+| crossing_coverage_high | 102.05 MHz (ss_passives_low) | missed, pending |
+| crossing_backward_bands | 1 (band 7 at ss_passives_low) | missed, pending |
+| op_fallbacks_crossbias | 0 | met |
+
+Every point made cycles. At ss_passives_low, and in band 7 at ff_hot_low, the ring swings nearly rail to rail (3.1 to 3.3 V across the pair), and band 7 runs at 100 to 300 MHz and barely moves over the window. The cause is the one given under Failures and missed rows, the swing reference following 1 / (mu R). The bench's first scratch run stopped on the count of a slow point's longer run (doc/failures/crossbias-slow-ring-count.md).
+
 ## How this page was made
 
-Everything above this section was written from the logs of the run in build/crossings. The sections below were generated by `make crossings` (ketzo/crossings.py) from build/crossings.log and build/crossings/spec/table.md of the same run, and are reproduced unchanged.
+Everything above this section, apart from the crossbias bench's section, was written from the logs of the run in build/crossings. The sections below were generated by `make crossings` (ketzo/crossings.py) from build/crossings.log and build/crossings/spec/table.md of the same run, and are reproduced unchanged.
 
 ## Rows judged by signoff at these corners
 
