@@ -184,8 +184,8 @@ def backward_bands(bands):
 
 # Runs
 
-def settings(header, band, vctrl, vdd, temp, runs):
-    values = {"header": header, "netlist": spice.netlist(), "vdd": vdd, "temp": temp, "vctrl": vctrl,
+def settings(header, band, source, vdd, temp, runs):
+    values = {"header": header, "netlist": spice.netlist(), "vdd": vdd, "temp": temp, "vctrl": source,
               "runs": runs, "held": oscillator.held_state(vdd, band)[0]}
     for bit in range(3):
         values[f"band{bit}"] = vdd if band >> bit & 1 else 0
