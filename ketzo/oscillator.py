@@ -59,6 +59,63 @@ def drift_per_kelvin(changes, reference):
     return rates[worst]
 
 
+RFCF_CELL = "ring_cell"
+RFCF_DEVICES = ("xrfp", "xcfp", "xrfn", "xcfn")
+
+
+def without_rfcf(text, cell=RFCF_CELL, devices=RFCF_DEVICES):
+    """The netlist text with the RF-CF devices taken out of the ring cell, and nothing else changed.
+
+    Each device must stand exactly once in the cell's subcircuit. A device line may go on in
+    continuation lines (+), which go with it.
+    """
+    if not isinstance(text, str):
+        raise MeasureError("the netlist is not text")
+    lines = text.splitlines(keepends=True)
+
+    # find the cell's subcircuit
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell]
+    if len(starts) != 1:
+        raise MeasureError(f"the netlist holds {len(starts)} subcircuits named {cell}, not one")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if lines[index].lower().lstrip().startswith(".ends")]
+    if not ends:
+        raise MeasureError(f"the subcircuit {cell} has no .ends")
+    end = ends[0]
+
+    # mark each device line with its continuations
+    wanted = {name.lower() for name in devices}
+    found, dropped = {}, set()
+    for index in range(start + 1, end):
+        fields = lines[index].split()
+        if not fields or fields[0].lower() not in wanted:
+            continue
+        name = fields[0].lower()
+        found[name] = found.get(name, 0) + 1
+        dropped.add(index)
+        following = index + 1
+        while following < end and lines[following].lstrip().startswith("+"):
+            dropped.add(following)
+            following += 1
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise MeasureError(f"the subcircuit {cell} has no {', '.join(missing)}")
+    repeated = sorted(name for name, count in found.items() if count > 1)
+    if repeated:
+        raise MeasureError(f"the subcircuit {cell} holds {', '.join(repeated)} more than once")
+    return "".join(line for index, line in enumerate(lines) if index not in dropped)
+
+
+def gain_pct(with_network, without_network):
+    """Frequency gain in percent of a ring with a network over the same ring without it."""
+    faster = _number("frequency with the network", with_network)
+    bare = _number("frequency without the network", without_network)
+    if faster <= 0 or bare <= 0:
+        raise MeasureError("a frequency is not positive")
+    return (faster / bare - 1) * 100
+
+
 def lock_point(curves, volts, target):
     """Band whose middle point lies nearest the target, and the control voltage that reaches it there.
 
@@ -307,11 +364,11 @@ def transient(step, stop, wave):
     return f"tran {step:.4g} {stop:.4g}\nwrdata {wave} v(ph0) v(o0p) v(o0n)"
 
 
-def settings_for(folder, name, band, vctrl, vdd, temp, stop, step):
-    """Settings of a deck with one transient, whose wave goes to folder/name.txt."""
+def settings_for(folder, name, band, vctrl, vdd, temp, stop, step, netlist=None):
+    """Settings of a deck with one transient, whose wave goes to folder/name.txt, on the bench's netlist or another."""
     wave = folder / f"{name}.txt"
     settings = {
-        "header": spice.header(), "netlist": spice.netlist(), "vdd": vdd, "low": round(vdd - SWING, 4),
+        "header": spice.header(), "netlist": netlist or spice.netlist(), "vdd": vdd, "low": round(vdd - SWING, 4),
         "vctrl": vctrl, "temp": temp, "wave": wave, "stop": f"{stop:.4g}", "step": f"{step:.4g}",
         "runs": transient(step, stop, wave), "held": held_state(vdd, band)[0],
     }
@@ -320,7 +377,7 @@ def settings_for(folder, name, band, vctrl, vdd, temp, stop, step):
     return settings
 
 
-def sequence(folder, name, band, vdd, temp, runs):
+def sequence(folder, name, band, vdd, temp, runs, netlist=None):
     """Run several transients of one band in one ngspice process: {label: wave data}.
 
     runs holds (label, control levels, stop, step), or (label, control levels, stop, step, temperature)
@@ -340,7 +397,7 @@ def sequence(folder, name, band, vdd, temp, runs):
 
     # the first run's source is the deck's own, the later ones alter it
     label, values, stop, step, degrees = runs[0]
-    settings = settings_for(folder, name, band, pwl(values), vdd, degrees, stop, step)
+    settings = settings_for(folder, name, band, pwl(values), vdd, degrees, stop, step, netlist)
     lines = [transient(step, stop, waves[label])]
     for label, values, stop, step, later in runs[1:]:
         lines += ["destroy all", "alter @vcontrol[pwl] = [ " + " ".join(f"{value:.10g}" for value in values) + " ]"]
@@ -407,12 +464,12 @@ def frequency_of(data, name, vdd):
     return None, 0.9 * measure.frequency(time, ring, 0.0, settle=SETTLE)
 
 
-def simulate(folder, name, band, vctrl, vdd, temp):
+def simulate(folder, name, band, vctrl, vdd, temp, netlist=None):
     """Frequency at one band and control voltage, and whether phase 0 followed the ring."""
-    return sweep(folder, name, band, [vctrl], vdd, temp)[0][vctrl]
+    return sweep(folder, name, band, [vctrl], vdd, temp, netlist=netlist)[0][vctrl]
 
 
-def sweep(folder, name, band, volts, vdd, temp, servo_at=None, step=SERVO_STEP):
+def sweep(folder, name, band, volts, vdd, temp, servo_at=None, step=SERVO_STEP, netlist=None):
     """Frequencies at each control voltage of one band, and the servo step at servo_at, in one process.
 
     Returns ({vctrl: (hertz, followed)}, (time constant, old hertz, new hertz) or None). A run too
@@ -429,16 +486,17 @@ def sweep(folder, name, band, volts, vdd, temp, servo_at=None, step=SERVO_STEP):
     # one run alone keeps the deck's own name for its wave
     if single:
         (_, values, stop, time_step), = runs
-        found = {None: run_one(folder, name, band, values, stop, time_step, vdd, temp)}
+        found = {None: run_one(folder, name, band, values, stop, time_step, vdd, temp, netlist)}
     else:
-        found = sequence(folder, name, band, vdd, temp, runs)
+        found = sequence(folder, name, band, vdd, temp, runs, netlist)
 
     frequencies = {}
     for vctrl in volts:
         label = name if single else f"{name}_{labels[vctrl]}"
         hertz, followed = frequency_of(found[labels[vctrl]], label, vdd)
         if hertz is None:
-            hertz, followed = rerun(folder, name if single else f"{label}_again", band, vctrl, vdd, temp, followed)
+            hertz, followed = rerun(folder, name if single else f"{label}_again", band, vctrl, vdd, temp, followed,
+                                    netlist)
         frequencies[vctrl] = (hertz, followed)
 
     pole = None
@@ -469,18 +527,18 @@ def temperatures(folder, name, band, vctrl, vdd, temps):
     return frequencies
 
 
-def rerun(folder, name, band, vctrl, vdd, temp, guess):
+def rerun(folder, name, band, vctrl, vdd, temp, guess, netlist=None):
     """A run too short for its frequency, repeated in a deck of its own sized from the guess it gave."""
-    data = run_one(folder, name, band, levels(vctrl), *record(band, vctrl, guess), vdd, temp)
+    data = run_one(folder, name, band, levels(vctrl), *record(band, vctrl, guess), vdd, temp, netlist)
     hertz, followed = frequency_of(data, name, vdd)
     if hertz is None:
         raise spice.SimulationError(f"{name}: too few ring cycles after start-up twice")
     return hertz, followed
 
 
-def run_one(folder, name, band, values, stop, step, vdd, temp):
+def run_one(folder, name, band, values, stop, step, vdd, temp, netlist=None):
     """One transient in a deck of its own, its wave in folder/name.txt."""
-    settings = settings_for(folder, name, band, pwl(values), vdd, temp, stop, step)
+    settings = settings_for(folder, name, band, pwl(values), vdd, temp, stop, step, netlist)
     wave = settings["wave"]
     if wave.exists():
         wave.unlink()

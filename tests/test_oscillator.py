@@ -1,5 +1,7 @@
 """Oscillator measurement tests."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -176,3 +178,76 @@ def test_servo_pole_too_short_on_the_first_fit_says_so():
     stepped = np.concatenate([before, after - 1e-12 * np.arange(1, after.size + 1)])
     with pytest.raises(MeasureError, match="too soon"):
         oscillator.servo_pole(flat, stepped, 10e-9)
+
+
+# without_rfcf
+
+NETLIST = Path(__file__).resolve().parent / "cases" / "ring_cell_netlist.spice"
+
+
+def cell_lines(text, cell):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} "))
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    return lines[start:end + 1]
+
+
+def test_without_rfcf_takes_out_exactly_the_four_devices():
+    text = NETLIST.read_text()
+    bare = oscillator.without_rfcf(text)
+    kept = cell_lines(bare, "ring_cell")
+    assert [line.split()[0] for line in kept[1:-1]] == ["xinp", "xinn", "xtails", "xloadp", "xloadn"]
+    assert len(bare.splitlines()) == len(text.splitlines()) - 5
+    assert not any(line.startswith("+") for line in kept)
+
+
+def test_without_rfcf_leaves_other_cells_alone():
+    text = NETLIST.read_text()
+    assert cell_lines(oscillator.without_rfcf(text), "filter") == cell_lines(text, "filter")
+
+
+def test_without_rfcf_finds_upper_case_names():
+    text = NETLIST.read_text().replace("xrfp inp", "XRFP inp").replace(".subckt ring_cell", ".SUBCKT RING_CELL")
+    assert "fp" not in " ".join(cell_lines(oscillator.without_rfcf(text).lower(), "ring_cell"))
+
+
+@pytest.mark.parametrize("device, line", [("xrfp", "xrfp inp"), ("xcfp", "xcfp fp"), ("xrfn", "xrfn inn"),
+                                          ("xcfn", "xcfn fn")])
+def test_without_rfcf_fails_on_a_missing_device(device, line):
+    text = NETLIST.read_text().replace(line, "xother" + line[4:])
+    with pytest.raises(MeasureError, match=device):
+        oscillator.without_rfcf(text)
+
+
+def test_without_rfcf_fails_on_a_repeated_device():
+    text = NETLIST.read_text().replace("xrfn inn fn", "xrfp inn fn")
+    with pytest.raises(MeasureError):
+        oscillator.without_rfcf(text)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".subckt ring_cell", ".subckt ring_stage"),
+    lambda text: text + "\n.subckt ring_cell a b\n.ends ring_cell\n",
+    lambda text: text.split(".ends ring_cell")[0],
+    lambda text: "",
+    lambda text: None,
+])
+def test_without_rfcf_fails_without_one_whole_cell(change):
+    with pytest.raises(MeasureError):
+        oscillator.without_rfcf(change(NETLIST.read_text()))
+
+
+# gain_pct
+
+def test_gain_of_a_faster_ring():
+    assert oscillator.gain_pct(1000e6, 800e6) == pytest.approx(25.0)
+
+
+def test_gain_of_a_slower_ring_is_negative():
+    assert oscillator.gain_pct(800e6, 1000e6) == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("faster, bare", [(0.0, 800e6), (800e6, -1.0), ("x", 800e6), (800e6, float("nan")), (None, 1.0)])
+def test_gain_rejects_bad_frequencies(faster, bare):
+    with pytest.raises(MeasureError):
+        oscillator.gain_pct(faster, bare)

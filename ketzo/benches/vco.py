@@ -57,6 +57,27 @@ def lock_candidates(low, high, margin=0.025):
     return [band for band in BANDS if distance[band] <= nearest + margin]
 
 
+RFCF_BAND = 4
+
+
+def rfcf_gain(folder, vdd, temp, with_network=None):
+    """Frequency gain in percent of the ring's RF-CF network, band 4 at vmid, against the same ring without it.
+
+    Both rings run at the same codes and vctrl, so at the same tail current. The network-free ring
+    is the bench's own netlist with the four devices taken out of ring_cell. with_network is the
+    frequency of the product's ring there, when the bench has it already.
+    """
+    bare = folder / "cells_without_rfcf.spice"
+    bare.write_text(oscillator.without_rfcf(spice.netlist().read_text()))
+    jobs = [("rfcf_without", bare)] + ([] if with_network else [("rfcf_with", None)])
+    found = dict(zip([label for label, _ in jobs], spice.each(
+        lambda job: oscillator.simulate(folder, job[0], RFCF_BAND, VMID, vdd, temp, netlist=job[1])[0], jobs)))
+    with_network = with_network or found["rfcf_with"]
+    print(f"band {RFCF_BAND} at {VMID} V: {with_network / 1e6:.1f} MHz with RF-CF, "
+          f"{found['rfcf_without'] / 1e6:.1f} MHz without", flush=True)
+    return oscillator.gain_pct(with_network, found["rfcf_without"])
+
+
 def main():
     folder = spice.run_folder("vco")
     vdd = spice.vdd()
@@ -104,6 +125,9 @@ def main():
         middle[band] = hertz
         missed += not followed
 
+    # gain of the RF-CF network at equal tail current
+    gain = rfcf_gain(folder, vdd, temp, middle.get(RFCF_BAND))
+
     # lock point near 800 MHz
     curves = {band: (low[band], middle[band], high[band]) for band in sorted(middle)}
     band, vctrl = oscillator.lock_point(curves, (WINDOW[0], VMID, WINDOW[1]), TARGET)
@@ -136,6 +160,7 @@ def main():
     print(f"fine_ratio_min = {figures['fine_ratio_min']:.4f}")
     print(f"converter_missed_points = {missed}")
     print(f"servo_pole_min_mhz = {min(poles.values()):.1f}")
+    print(f"rfcf_gain_pct = {gain:.2f}")
     for band in BANDS:
         print(f"band{band}_low_mhz = {low[band] / 1e6:.2f}")
         if band in middle:
