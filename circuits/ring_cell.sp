@@ -28,8 +28,10 @@ xloadp outp vpl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.5
 xloadn outn vpl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * RF-CF feed-forward
-* About 7 kOhm and 80 fF put the zero near 300 MHz. The network feeds each input into the output
-* that moves the same way and lifts the frequency at the same tail current.
+* About 6.9 kOhm and 76 fF put the zero near 300 MHz and lift the frequency by only 0.6% at equal
+* tail current. The network speeds the ring only by lowering its swing, so 3.5 kOhm or less with
+* 1 pF takes band 0 at 0.8 V at ff under the bench's 0.45 V start check and costs about 1 ps of
+* jitter at tt (doc/failures/ring-rfcf-swing.md).
 xrfp inp fp vss sky130_fd_pr__res_high_po w=0.35 l=6
 xcfp fp outp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xrfn inn fn vss sky130_fd_pr__res_high_po w=0.35 l=6
