@@ -1,6 +1,6 @@
 # Ring oscillator
 
-The oscillator is a five-stage differential current-mode ring on SKY130 at 1.8 V. Each delay cell carries a series RF-CF network from each input to the output of the same polarity. The network adds a left-half-plane zero and raises the frequency at a given tail current ("A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III).
+The oscillator is a five-stage differential current-mode ring on SKY130 at 1.8 V. Each delay cell carries a series RF-CF network from each input to the output of the same polarity. The network adds a left-half-plane zero, which raises the frequency at a given tail current ("A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III). On this ring it is kept small and gives only 0.6% at tt, because a stronger network lowers the swing below what the ring needs at ff and costs jitter (see RF-CF network below).
 
 Each tail is split in two. The static part, about 70% of the current, sits on vbs, a line that ring_bias filters and sets from the reference current alone. The fine part, about 30%, sits on vbn and carries the tuning (doc/bias.md gives the tail current as a function of band and vctrl). A full-scale replica cell with the same split tail and an amplifier set the gate voltage of the PMOS triode loads (vpl) so that the replica's low level equals vlow. About 1 pF of MIM on vpl is the servo's compensation. The swing is the reference current through a res_high_po resistor, and the tail current comes from the same reference, so the frequency follows 1 / (R C) to first order.
 
@@ -28,8 +28,8 @@ The sizes below are the ones to draw. Every replica device is the ring device at
 | Static tail, on vbs | 57.5 / 2 | 1.25 times the first split size, for the top of the range at ss. vbs is filtered, so the large gate costs nothing, and 115 um2 keeps this tail's share of the stage delay spread small |
 | Fine tail, on vbn | 8 / 1 | 1.25 times the first split size, like the static tail. The small gate keeps the pole of vbn high, and L = 1 gives four times the area of L = 0.5 against flicker |
 | Triode loads (PMOS) | 20 / 0.2 | 4 um2 a device for a load resistance mismatch near 0.35%, and W / L = 100 holds vpl near 0.5 V at tt |
-| RF | 0.35 / 6 (res_high_po) | about 7 kOhm |
-| CF | 6 x 6 (cap_mim_m3_1) | about 80 fF, so the zero sits near 300 MHz |
+| RF | 0.35 / 6 (res_high_po) | 6.9 kOhm. At 3.5 kOhm or less with 1 pF, band 0 at 0.8 V at ff swings under the 0.45 V start check, and the jitter at tt rises by about 1 ps |
+| CF | 6 x 6 (cap_mim_m3_1) | 76 fF, so the zero sits near 300 MHz |
 | Replica | ring devices at full size | the replica tail's own noise is a ring tail's, and its split tail follows the ring's static and fine parts |
 | Level shifters (NMOS followers) | 12 / 1 | their flicker reaches the swing one for one, and W = 12 lowers their gate voltage so that the sinks keep their headroom at ss |
 | Level-shift sinks (NMOS, on vbs) | 6.6 / 2 | a tenth of a static tail each, on the filtered line to keep their noise off the swing |
@@ -39,6 +39,51 @@ The sizes below are the ones to draw. Every replica device is the ring device at
 | Amplifier pair (PMOS, in its own well on amptail) | 16 / 0.5 | the own well avoids body effect, and W = 16 lowers the gate drive so that amptail stays high enough for the tail. At L = 1 the servo rang harder |
 | Amplifier mirror (NMOS) | 8 / 0.5 | pulls vpl below 0.3 V, where band 7 at ss needs it |
 | vpl capacitor | 23 x 23 (cap_mim_m3_1) | about 1 pF makes vpl the servo's dominant pole. With 0.2 or 0.4 pF the servo still rang near 500 MHz in the low bands at tt (doc/failures/ring-servo-ringing.md) |
+
+## RF-CF network
+
+Each ring node is joined through one network to the node before it and through another to the node after it. For the ring's own mode, with 36 degrees from stage to stage, the two act together as one admittance of 2 (1 - cos 36°), about 0.38 times a network's, from the node to ground. Above its zero the network is a resistor of about 2.6 RF across the load, so it raises the frequency by lowering the swing. Below its zero it is a capacitor that slows the ring. A zero near 800 MHz therefore does not help: 1.2 kOhm with 133 fF made band 4 at vmid 11% slower at tt. With CF near 1 pF the ring gets faster, but its swing falls faster than its frequency rises, because it already switches before its nodes settle.
+
+The table gives the gain at equal tail current, band 4 at vmid at tt, and the swing of o0p - o0n at the bench's lowest current. Each row is a scratch run of the oscillator deck (`ketzo.oscillator.simulate`) on the vco bench's netlist of commit 66b1876 with the sizes changed (schematic). The vco bench holds the swing to at least 0.45 V peak to peak after start-up.
+
+| RF | CF | Gain, tt | Swing, band 0 at 0.8 V, tt (V) | Swing, band 0 at 0.8 V, ff (V) |
+|---|---|---|---|---|
+| none | none | | 0.617 | 0.530 |
+| 0.35 / 6, 6.9 kOhm (kept) | 6 x 6, 76 fF | +0.6% | 0.573 | 0.494 |
+| 1.41 / 14, 3.5 kOhm | 22 x 22, 0.98 pF | +2.9% | 0.517 | 0.433 |
+| 1.41 / 8, 2.1 kOhm | 22 x 22, 0.98 pF | +5.2% | 0.473 | 0.392 |
+| 1.41 / 4, 1.2 kOhm | 22 x 22, 0.98 pF | +7.6% | 0.407 | |
+| 1.41 / 3, 0.97 kOhm | 38 x 38, 2.9 pF | +10.9% | 0.352 | |
+| 2.85 / 4, 0.60 kOhm | 38 x 38, 2.9 pF | +17.2% | | |
+
+Every stronger network fails the start check at ff in band 0 at 0.8 V, where the swing reference is smallest. The last one swings only 0.439 V even in band 4 at vmid at tt. The full list of sizes tried is in doc/failures/ring-rfcf-swing.md.
+
+### Phase noise at equal frequency
+
+The paper compares its ring with and without the network at the same frequency (Section IV, -89.75 dBc/Hz with it and -93.59 dBc/Hz without, at 1 MHz from 2.7 GHz). The table below does the same near 800 MHz at tt. Each ring ran in a band that holds 800 MHz near its middle, at the vctrl that a line through two frequency runs gives for 800 MHz. The free-running phase noise is the project's ring estimate (`ketzo.jitter`: ring_kicks, ring_noise, isf_from_kicks and cyclostationary, as in the model bench) from a scratch script on the same netlists, scaled from the kicked run's frequency to 800 MHz (schematic).
+
+| Ring | Band, vctrl | Kicked run (MHz) | Γ rms (rad/C) | ISF fit residual | Ring at 1 MHz (dBc/Hz) |
+|---|---|---|---|---|---|
+| without RF-CF | 4, 0.959 V | 802.4 | 4.04e12 | 32% | -96.3 |
+| 6.9 kOhm, 76 fF (kept) | 4, 0.945 V | 802.1 | 4.28e12 | 22% | -95.8 |
+| 3.5 kOhm, 0.98 pF | 4, 0.895 V | 806.0 | 4.46e12 | 70% | -95.5 |
+| 2.1 kOhm, 0.98 pF | 3, 1.021 V | 804.6 | 4.69e12 | 34% | -94.8 |
+| 1.2 kOhm, 0.98 pF | 3, 0.963 V | 802.7 | 5.55e12 | 43% | -93.2 |
+| 0.97 kOhm, 2.9 pF | 3, 0.869 V | 812.5 | 1.17e13 | 82% | -85.8 |
+
+Like the paper's, the network costs phase noise at equal frequency, since the faster ring reaches 800 MHz at a lower tail current and a smaller swing. The last row's fit residual is 82% of Γ's rms, so its figure is uncertain by several dB.
+
+### Jitter
+
+The model bench at tt was run on commit 66b1876 with the kept size and on copies of it with the two weakest of the stronger sizes (`signoff sim signoff/ketzo.toml model --corner tt -j 1`, KETZO_WORKERS=2, schematic, estimate by the model). The kept size gives the figures of the README to the printed digits. The other two stopped at the start check in band 3 at 0.8 V and -40 C (0.39 and 0.42 V) after the jitter estimate at the lock point had run. The totals of those two are read from the estimate's plot (phase_noise.png), and their control path is the sum in power of the groups it printed. The ring column repeats the equal-frequency estimates above.
+
+| RF-CF | Gain, tt | Ring at 1 MHz (dBc/Hz) | Lock point | Control path (ps) | Jitter estimate (ps) |
+|---|---|---|---|---|---|
+| 6.9 kOhm, 76 fF (kept) | +0.59% | -95.8 | band 4, 0.943 V | 9.09 | 10.86 |
+| 3.5 kOhm, 0.98 pF | +2.9% | -95.5 | band 3, 1.080 V | 10.10 | 11.98 |
+| 2.1 kOhm, 0.98 pF | +5.2% | -94.8 | band 3, 1.019 V | 9.68 | 11.92 |
+
+The gain costs jitter in the ring and in the control path, whose replica and vbn terms grow (replica 6.35, 7.19 and 6.91 ps, vbn 2.69, 3.24 and 3.05 ps in the order of the table) when 800 MHz moves to band 3 at a lower tail current. The network therefore keeps its size, and the rfcf_gain row (at least 15%) stays pending with its figures. A gain of 15% needs about 0.6 kOhm with 3 pF, which takes the swing at band 4 at tt to 0.44 V.
 
 ## Running the bench
 
@@ -54,6 +99,8 @@ The runs of one band share one ngspice process, which alters the vctrl source be
 
 In bands 0 and 7 the same process then steps vctrl from 1.0 to 1.02 V and repeats the run with no step, so that the start-up drift of both runs cancels. The difference of their stage 0 crossings grows as (df / f) (t - ts - tau) once the response has settled, and tau is the single-pole time constant of the oscillator's response (ketzo/oscillator.py, servo_pole). The run without the step gives the band's frequency at 1.0 V (band{b}_mid_mhz). Only the end bands are stepped because the CI run of a9cf605, which stepped every band, found the least pole in band 7 at tt, ss and ff, with band 0 about 1% above it at ss and the bands between 3 to 19% above it. Set KETZO_SERVO_BANDS=all to step every band.
 
+After the middle points, the bench runs band 4 at vmid again on a copy of its own netlist with xrfp, xcfp, xrfn and xcfn taken out of ring_cell (`ketzo.oscillator.without_rfcf`, which fails unless it finds each of the four exactly once in that subcircuit). Both rings then carry the same codes and vctrl, so the same tail current, and the gain of the product's ring over the copy is printed as rfcf_gain_pct. Band 4's own middle point is reused when the bench has run it.
+
 The lock point is the band whose 1.0 V frequency is nearest 800 MHz, with vctrl interpolated to 800 MHz. Besides the end bands, 1.0 V is run only in the band whose ends have a geometric mean nearest 800 MHz, and in any other band within 2.5% as near, because that mean runs about 1% below the band's 1.0 V frequency. The supply gain is taken at the lock point at vdd +/- 50 mV, and the drift at the same codes at -40 and 125 C. The lock point and its temperature ends run in one process, with ngspice's temp option set between transients. At ss (125 C) and ff (-40 C) only the far end is run.
 
 On the schematic at tt, with other benches running beside it on the 8-core machine, the bench spent 814 s of ngspice CPU (`signoff sim signoff/ketzo.toml vco --corner tt -j 1 --out build/w_vco/new2_tt` with KETZO_WORKERS=2), against 1464 s for the earlier bench, which ran every point and the servo step of every band in decks of their own (build/w_vco/base_tt), with the same band ends and least pole. A band's process costs 45 to 60 s with two runs and about 150 s with the servo step's two more.
@@ -68,6 +115,7 @@ On the schematic at tt, with other benches running beside it on the 8-core machi
 | drift_ppm_per_k | the larger of those changes per kelvin, as a slope |
 | kvdd_mhz_per_v | supply gain at the lock codes |
 | servo_pole_min_mhz, band{b}_servo_pole_mhz | 1 / (2 pi tau), least over the stepped bands and in each of them |
+| rfcf_gain_pct | frequency gain of the RF-CF network at equal tail current, band 4 at vmid, against the same ring without it |
 
 The stage delay spread is measured on benches/ring_mismatch.sp, which holds the ring with its bias, converters and tap loads at band 5 and vctrl = 1.07 V, where it runs at 800 MHz at tt. It times the ten ring crossings in one window and prints the spacing of each to the next, less a tenth of the period, and their rms scaled to 800 MHz (spacing_rms_800_ps). The bench is not in signoff/ketzo.toml. You run it with mismatch samples from a configuration (CONFIG below) that adds the bench and a row on spacing_rms_800_ps with samples = 16:
 
@@ -80,6 +128,18 @@ The deck's band sources and its .ic and .nodeset lines belong to one band. If yo
 ## Results
 
 The oscillator bench's figures at tt, ss and ff are in the results table of README.md.
+
+The gain of the RF-CF network comes from the vco bench on commit 66b1876 (`signoff sim signoff/ketzo.toml vco --corner C -j 1` with KETZO_WORKERS=2 at each corner, schematic). The coverage, overlap and servo pole of the same runs equal those in the README to the printed digits, since the ring is unchanged.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band 4 at 1.0 V with RF-CF (MHz) | 819.6 | 748.4 | 861.7 |
+| Band 4 at 1.0 V without RF-CF (MHz) | 814.8 | 740.1 | 862.1 |
+| rfcf_gain_pct (project: at least 15) | 0.59 | 1.12 | -0.05 |
+| fmin_mhz | 537.42 | 515.33 | 525.33 |
+| fmax_mhz | 1124.35 | 984.63 | 1236.73 |
+| overlap_min_pct | 39.44 | 20.20 | 52.24 |
+| servo_pole_min_mhz | 83.7 | 62.2 | 84.7 |
 
 The figures below are from the schematic, on the ring files of commit cfdf200. The stage delay spread is 2.26 ps rms at 800 MHz, the mean of spacing_rms_800_ps over 16 samples at tt in band 5 at vctrl = 1.07 V (`signoff sim CONFIG ring_mismatch --corner tt --samples 16 -j 1`). The per-sample figures ran from 1.50 to 3.11 ps with an rms of 2.32 ps, and the sample periods at the fixed codes from 1217 to 1308 ps. Without mismatch (the same command with a row that has no samples and `--samples 0`) the period is 1249.8 ps and the deck prints 0.38 ps.
 
