@@ -92,7 +92,7 @@ xdutyload9 tap9 vdd 0 duty_det_load
 .ic v(xringbias.xdecode7.mid2)=0 v(xringbias.therm7b)={vdd}
 .nodeset v(xbias.vnb)=0.8 v(xbias.vpb)={vdd-1.25} v(xbias.vpbf)={vdd-1.25} v(xbias.vpc)={vdd-1.45} v(xbias.vnc)=1.05 v(iref_ring)=0.66
 .nodeset v(vbn)=0.95 v(vbs)=0.87 v(vmid)=1 v(vlow)={vdd-0.45} v(xringbias.vtop)=0.8 v(xringbias.vcp)={vdd-1.3}
-.nodeset v(xringbias.swingbias)=0.95 v(xringbias.swingc)=0.25 v(xring.vpl)=0.55 v(xring.repn)={vdd-0.45} v(xring.repp)={vdd} v(xring.repcs)={vdd-0.8}
+.nodeset v(xring.vpl)=0.55 v(xring.repn)={vdd-0.45} v(xring.repp)={vdd} v(xring.repcs)={vdd-0.8}
 .nodeset v(xring.shiftrep)={vdd-1.35} v(xring.shiftlow)={vdd-1.35} v(xring.ampbias)={vdd-1.2} v(xring.amptail)={vdd-0.2} v(xring.ampdiode)=0.7
 
 .options klu

@@ -138,22 +138,25 @@ xbypvbsn vbsd fast vbs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 xbypvbsp vbsd fastb vbs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * swing reference
-* Half of iref through 14.5 kOhm makes 0.68 V at tt, so the swing follows iref x R. The RF-CF ring
-* switches before its nodes settle and swings about half of this, which still drives the converters
-* at ff. The cascode keeps the sink current off vlow and so off vdd.
-xswingsink swingc iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xswingcasc vswing swingbias swingc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* The cascode gate is a long diode fed from the static mirror's diode, so iref alone biases it. On
-* vmid it could not start, because vmid needed vbn, vbn needs vctrl and the preset ties vctrl to
-* vmid. A tenth of the static diode's current, and L = 4 so that the sink keeps 0.17 V or more at
-* ss and -40 C.
-xswingbiassrc swingbias statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xswingbiasdiode swingbias swingbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrswing vdd vswing vss sky130_fd_pr__res_high_po w=0.69 l=29
+* vdd - vswing is 3/8 of vdd, 0.675 V at 1.8 V, from eight equal units, so the swing holds over
+* process, temperature and the resistors' spread and scales with vdd. About 20 uA, and 21 kOhm of
+* source resistance, so vlow still settles within 1 us through the bypass. The switch sits at
+* the bottom so that vlow rises to vdd (no swing) while en is low.
+xrswingtop1 vdd swingt1 vss sky130_fd_pr__res_high_po w=0.69 l=22
+xrswingtop2 swingt1 swingt2 vss sky130_fd_pr__res_high_po w=0.69 l=22
+xrswingtop3 swingt2 vswing vss sky130_fd_pr__res_high_po w=0.69 l=22
+xrswingbot1 vswing swingb1 vss sky130_fd_pr__res_high_po w=0.69 l=22
+xrswingbot2 swingb1 swingb2 vss sky130_fd_pr__res_high_po w=0.69 l=22
+xrswingbot3 swingb2 swingb3 vss sky130_fd_pr__res_high_po w=0.69 l=22
+xrswingbot4 swingb3 swingb4 vss sky130_fd_pr__res_high_po w=0.69 l=22
+xrswingbot5 swingb4 swingon vss sky130_fd_pr__res_high_po w=0.69 l=22
+* about 100 Ohm, a fifth of a percent of the bottom string
+xswingon swingon en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * vlow filter, pole near 13 kHz
-* The swing resistor and its sink reach the frequency one for one through the servo. The capacitor
-* goes to vdd so that vlow still follows vdd. With two of them vlow took 1.16 us to settle at ss.
+* The divider's noise reaches the frequency one for one through the servo. The capacitor goes to
+* vdd so that vdd - vlow, not vlow, holds above the pole, and supply ripple stays off the swing.
+* With two of them vlow took 1.16 us to settle at ss.
 xrvlow1 vswing vlow1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrvlow2 vlow1 vlow2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrvlow3 vlow2 vlow3 vss sky130_fd_pr__res_high_po w=0.35 l=1000

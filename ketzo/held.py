@@ -54,10 +54,10 @@ def bias_guess(vdd, prefix="", reference="xbias", bias="xringbias", core="xring"
     """First guesses for the lines of the references that also have an off state.
 
     bias_ref's core, ring_bias's lines and the replica servo's output each have a second
-    solution with no current, which an operating point from all-zero guesses can find. vbs and
-    the swing cascode's gate line (swingbias, swingc) follow the bias of 5bc2fa9: vbs sits at 0.85
-    to 1.01 V there, and with its older guess of 0.75 V most ss and ff decks needed gmin or
-    source stepping (doc/failures/bias-guess-stepping.md).
+    solution with no current, which an operating point from all-zero guesses can find. vbs
+    follows the bias of 5bc2fa9: it sits at 0.85 to 1.01 V there, and with its older guess of
+    0.75 V most ss and ff decks needed gmin or source stepping
+    (doc/failures/bias-guess-stepping.md).
     """
     return {
         f"{prefix}{reference}.vnb": 0.8, f"{prefix}{reference}.vpb": round(vdd - 1.25, 4),
@@ -66,7 +66,6 @@ def bias_guess(vdd, prefix="", reference="xbias", bias="xringbias", core="xring"
         f"{prefix}iref_ring": 0.66, f"{prefix}vbn": 0.95, f"{prefix}vbs": 0.87, f"{prefix}vmid": 1.0,
         f"{prefix}vlow": round(vdd - SWING, 4),
         f"{prefix}{bias}.vtop": 0.8, f"{prefix}{bias}.vcp": round(vdd - 1.3, 4),
-        f"{prefix}{bias}.swingbias": 0.95, f"{prefix}{bias}.swingc": 0.25,
         f"{prefix}{core}.vpl": 0.55,
     }
 

@@ -175,7 +175,7 @@ def test_every_device_of_the_noise_deck_falls_in_one_group():
     ("xringbias.xstatcasc", "vbs"),
     ("xringbias.xrvbs2", "vbs"),
     ("xringbias.xbypvbsp", "vbs"),
-    ("xringbias.xswingcasc", "vlow"),
+    ("xringbias.xswingon", "vlow"),
     ("xringbias.xrvlow4", "vlow"),
     ("xringbias.xrmidtop1", "vmid"),
     ("xringbias.xrvmid1", "vmid"),
