@@ -104,15 +104,22 @@ xdutyload9 tap9 vdd 0 duty_det_load
 * noise. One charge kick into o0p stands in for that noise.
 ikick 0 o0p pulse(0 ${kick} ${kickat} 10p 10p 40p 1)
 
+* ring start detector, read only by the stop conditions
+* It reads the ring after en and while fb is low, so that the count of fb edges below starts on a
+* rising edge.
+bstarted started 0 v=(time > ${enat} && v(fb) < ${level}) ? abs(v(o0p) - v(o0n)) : 0
+
 .options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
 
-* Run to the kick, then stop on each fb edge until the last one needed. Every stop is bounded by
-* the same count of time points, and a run that meets it ends the loop.
+* Run to the kick, or to a ring that starts on its own before it, then stop on each fb edge until
+* the last one needed. Every stop is bounded by the same count of time points, and a run that meets
+* it ends the loop.
 stop after ${points}
 stop when time > ${kickat}
+stop when v(started) > ${startlevel}
 tran ${step} ${stop} 0 ${maxstep}
 let rises = 0
 while rises < ${fbedges}

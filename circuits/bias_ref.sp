@@ -1,4 +1,4 @@
-* KETZO constant-gm bias reference
+* KETZO bias reference
 
 .subckt bias_ref en fast iref_ring iref_cp vdd vss
 
@@ -7,7 +7,7 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bypass drive, closed while fast is high or en is low
-* With en low the closed bypass carries xoffp's pull-up onto the filtered line. A hold-off device
+* With en low the closed bypass carries xoffs's pull-up onto the filtered line. A hold-off device
 * of its own on vpbf leaked through the 2 MOhm filter at 125 C once the bypass opened, and every
 * output current fell by 2.2% at tt and 7.3% at ff.
 xbypnorpa bypnor fast vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -17,7 +17,7 @@ xbypnornb bypb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xbypinvp byp bypb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbypinvn byp bypb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* beta multiplier, 50 uA a branch
+* constant-gm core, 50 uA a branch
 * The branch current slews the filter capacitor within the settling target while the bypass is closed.
 * diode side W/L 5.75, long for matching and low lambda
 xm1 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=23 l=4 ad=6.67 as=6.67 pd=46.58 ps=46.58
@@ -53,6 +53,8 @@ xoffn vnb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xoffnc vnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up kick
+* The kick also pulls vpsum, which then slews the filter capacitor through the closed bypass
+* from the start rather than after the amplifier has settled.
 * The kick holds on until the core carries most of its current, and two inverters square up
 * the sense node so that it lets go sharply. Do not latch it, because a latched kick kept the
 * operating point of the oscillator deck from converging at ff.
@@ -65,13 +67,60 @@ xstin startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xstkp kick startb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xstkn kick startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstk vpb kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstks vpsum kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstkc vpc kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reference voltage, half of vdd
+* Eight equal units, so the ratio holds over process and temperature, at about 11 uA. Half of vdd
+* leaves the amplifier's NMOS pair and its tail in saturation at ss, 1.71 V and -40 C, where xmaster's
+* gate sits near 0.43 V.
+xrefon reftop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrreftop1 reftop reft1 vss sky130_fd_pr__res_high_po w=0.69 l=40
+xrreftop2 reft1 reft2 vss sky130_fd_pr__res_high_po w=0.69 l=40
+xrreftop3 reft2 reft3 vss sky130_fd_pr__res_high_po w=0.69 l=40
+xrreftop4 reft3 vref vss sky130_fd_pr__res_high_po w=0.69 l=40
+xrrefbot1 vref refb1 vss sky130_fd_pr__res_high_po w=0.69 l=40
+xrrefbot2 refb1 refb2 vss sky130_fd_pr__res_high_po w=0.69 l=40
+xrrefbot3 refb2 refb3 vss sky130_fd_pr__res_high_po w=0.69 l=40
+xrrefbot4 refb3 vss vss sky130_fd_pr__res_high_po w=0.69 l=40
+
+* amplifier forcing vref across rset
+* vrset below vref pulls vg down and turns xmaster further on. The pair is long for a low offset.
+xampinr ampd vrset amps vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xampinv vg vref amps vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xamploadd ampd ampd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamploado vg ampd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 30 uA from the core, so that vg comes down from vdd within 0.2 us of en
+xamptail amps vnb vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=4 ad=4.002 as=4.002 pd=28.18 ps=28.18
+* About 0.8 pF to vdd, the rail that vg references. At a quarter of the area the loop rang at
+* tt and at ss and -40 C, with 50 to 140 mV peak to peak on vrset.
+xcvg vg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xoffg vg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* set current
+* vref over rset, about 45 uA at tt. W/L = 46 like the core's PMOS, so the summing mirror's devices
+* match it.
+xmaster vrset vg vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=2 ad=26.68 as=26.68 pd=184.58 ps=184.58
+xrset vrset vss vss sky130_fd_pr__res_high_po w=1.41 l=85.1
+
+* summing mirror
+* xcopy repeats xmaster's current, and xshare adds a share of the constant-gm current, which rises
+* with temperature where vref / rset falls with it. Their sum is 50 uA at tt, copied 1:1 twice onto
+* vpsum, the one line that every output mirrors.
+xcopy vns vg vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=2 ad=26.68 as=26.68 pd=184.58 ps=184.58
+xshare sharec vpb vdd vdd sky130_fd_pr__pfet_01v8 w=11.6 l=2 ad=3.364 as=3.364 pd=23.78 ps=23.78
+xsharec vns vpc sharec vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.5 ad=3.364 as=3.364 pd=23.78 ps=23.78
+xsumdiode vns vns vss vss sky130_fd_pr__nfet_01v8 w=23 l=4 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xsumsink vpsum vns vss vss sky130_fd_pr__nfet_01v8 w=23 l=4 ad=6.67 as=6.67 pd=46.58 ps=46.58
+xsum vpsum vpsum vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=2 ad=26.68 as=26.68 pd=184.58 ps=184.58
+xoffs vpsum en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffns vns enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output gate filter, pole near 7 kHz
 * 2 MOhm of res_high_po and 12 pF of MIM to vdd, so vdd ripple reaches the output gates and
 * sources alike. A MOS capacitor would be a fifth of the area, but its gate current at 125 C
 * drops millivolts across the resistor, and the output current drifts after fast falls.
-xrf1 vpb rf1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrf1 vpsum rf1 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrf2 rf1 vpbf vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xcf1 vpbf vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xcf2 vpbf vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
@@ -79,10 +128,10 @@ xcf3 vpbf vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xcf4 vpbf vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * filter bypass
-* The gate line sits near 0.6 V, so the NMOS carries the charge. The PMOS takes back part of
+* vpsum sits near 0.6 V, so the NMOS carries the charge. The PMOS takes back part of
 * the NMOS charge injection when fast falls.
-xbypn vpb byp vpbf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbypp vpb bypb vpbf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypn vpsum byp vpbf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypp vpsum bypb vpbf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output mirrors with cascodes
 * iref_ring is 100 uA because its own noise passes unfiltered into the ring's I0
@@ -96,6 +145,8 @@ xocc iref_cp vpc iref_cpc vdd sky130_fd_pr__pfet_01v8 w=36.8 l=0.5 ad=10.67 as=1
 cwring iref_ring vss 10f
 cwcp iref_cp vss 10f
 cwvpb vpb vss 10f
+cwvpsum vpsum vss 10f
+cwvg vg vss 10f
 cwvpbf vpbf vss 10f
 cwvpc vpc vss 10f
 

@@ -212,7 +212,7 @@ xrvmid2 vmid1 vmid2 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrvmid3 vmid2 vmid3 vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrvmid4 vmid3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xbypvmidn vmidraw fast vmid vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbypvmidn vmidraw fast vmid vmidraw sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xbypvmidp vmidraw fastb vmid vmidraw sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * estimated wire loads

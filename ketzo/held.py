@@ -62,7 +62,9 @@ def bias_guess(vdd, prefix="", reference="xbias", bias="xringbias", core="xring"
     return {
         f"{prefix}{reference}.vnb": 0.8, f"{prefix}{reference}.vpb": round(vdd - 1.25, 4),
         f"{prefix}{reference}.vpbf": round(vdd - 1.25, 4), f"{prefix}{reference}.vpc": round(vdd - 1.45, 4),
-        f"{prefix}{reference}.vnc": 1.05,
+        f"{prefix}{reference}.vnc": 1.05, f"{prefix}{reference}.vg": round(vdd - 1.2, 4),
+        f"{prefix}{reference}.vpsum": round(vdd - 1.2, 4), f"{prefix}{reference}.vns": 0.8,
+        f"{prefix}{reference}.vrset": 0.9,
         f"{prefix}iref_ring": 0.66, f"{prefix}vbn": 0.95, f"{prefix}vbs": 0.87, f"{prefix}vmid": 1.0,
         f"{prefix}vlow": round(vdd - SWING, 4),
         f"{prefix}{bias}.vtop": 0.8, f"{prefix}{bias}.vcp": round(vdd - 1.3, 4),

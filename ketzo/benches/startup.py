@@ -47,6 +47,9 @@ HOLD_SWING = 0.45
 # The ring is kicked 1 us after en, when the bias that fast closes should have risen.
 KICK_DELAY = 1e-6
 KICK_CURRENT = 100e-6
+# A ring that starts on its own before the kick shows this much across o0p and o0n, and ends the
+# wait for the kick. At rest the ring sits at its balanced point, where the two are equal.
+STARTED = 0.2
 # The ring run stops at the fb edge that ends the last period. Its stop time, which a ring that
 # never runs reaches, allows 90 periods of a low guess of band 4 after the kick.
 RING_CYCLES = 90
@@ -262,7 +265,8 @@ def ring_settings(vdd, temp, folder):
     stop = kick + RING_LEAD + RING_CYCLES * period
     settings = {"header": spice.header(), "netlist": spice.netlist(), "temp": temp, "wave": folder / "ring.txt",
                 "supply": ramp, "en": rise, "fast": rise, "preset": rise, "high": ramp,
-                "kick": f"{KICK_CURRENT:.6g}", "kickat": f"{kick:.6g}",
+                "kick": f"{KICK_CURRENT:.6g}", "kickat": f"{kick:.6g}", "enat": f"{EN_RISE:.6g}",
+                "startlevel": f"{STARTED:.6g}",
                 "step": f"{period / STEPS_PER_CYCLE:.4g}", "maxstep": "5n", "stop": f"{stop:.6g}",
                 "points": RING_POINTS, "fbedges": PERIODS + 1, "level": f"{vdd / 2:.4g}"}
     codes = {f"band{bit}": BAND >> bit & 1 for bit in range(3)}
