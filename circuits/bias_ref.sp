@@ -90,8 +90,14 @@ xampinr ampd vrset amps vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=1
 xampinv vg vref amps vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xamploadd ampd ampd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xamploado vg ampd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 30 uA from the core, so that vg comes down from vdd within 0.2 us of en
-xamptail amps vnb vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=4 ad=4.002 as=4.002 pd=28.18 ps=28.18
+* amplifier tail, 30 uA at tt
+* The tail takes its bias from a resistor of its own rather than from the core, because with the
+* core's vnb the operating point needed source stepping or the transient fallback at 1.75 and 1.85 V.
+xtailon tailtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrtail tailtop vtail vss sky130_fd_pr__res_high_po w=0.35 l=80
+xtaildiode vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=4 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xtailoff vtail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xamptail amps vtail vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=4 ad=4.002 as=4.002 pd=28.18 ps=28.18
 * About 0.8 pF to vdd, the rail that vg references. At a quarter of the area the loop rang at
 * tt and at ss and -40 C, with 50 to 140 mV peak to peak on vrset.
 xcvg vg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
