@@ -107,15 +107,15 @@ xoffg vg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * vref over rset, about 45 uA at tt. W/L = 46 like the core's PMOS, so the summing mirror's devices
 * match it.
 xmaster vrset vg vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=2 ad=26.68 as=26.68 pd=184.58 ps=184.58
-xrset vrset vss vss sky130_fd_pr__res_high_po w=1.41 l=85.1
+xrset vrset vss vss sky130_fd_pr__res_high_po w=1.41 l=128.3
 
 * summing mirror
 * xcopy repeats xmaster's current, and xshare adds a share of the constant-gm current, which rises
 * with temperature where vref / rset falls with it. Their sum is 50 uA at tt, copied 1:1 twice onto
 * vpsum, the one line that every output mirrors.
 xcopy vns vg vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=2 ad=26.68 as=26.68 pd=184.58 ps=184.58
-xshare sharec vpb vdd vdd sky130_fd_pr__pfet_01v8 w=11.6 l=2 ad=3.364 as=3.364 pd=23.78 ps=23.78
-xsharec vns vpc sharec vdd sky130_fd_pr__pfet_01v8 w=11.6 l=0.5 ad=3.364 as=3.364 pd=23.78 ps=23.78
+xshare sharec vpb vdd vdd sky130_fd_pr__pfet_01v8 w=38.99 l=2 ad=11.31 as=11.31 pd=78.56 ps=78.56
+xsharec vns vpc sharec vdd sky130_fd_pr__pfet_01v8 w=38.99 l=0.5 ad=11.31 as=11.31 pd=78.56 ps=78.56
 xsumdiode vns vns vss vss sky130_fd_pr__nfet_01v8 w=23 l=4 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xsumsink vpsum vns vss vss sky130_fd_pr__nfet_01v8 w=23 l=4 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xsum vpsum vpsum vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=2 ad=26.68 as=26.68 pd=184.58 ps=184.58
