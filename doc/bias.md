@@ -1,10 +1,12 @@
 # Bias reference and ring bias
 
-Two blocks bias the oscillator. bias_ref (circuits/bias_ref.sp) is a constant-gm reference that sources iref_ring into ring_bias and iref_cp into the charge pump. ring_bias (circuits/ring_bias.sp) turns vctrl into the ring's tail current, selects the band and makes vmid and vlow. Each ring tail is split into a static device on vbs and a fine device on vbn, so every tail current is
+Two blocks bias the oscillator. bias_ref (circuits/bias_ref.sp) sources iref_ring into ring_bias and iref_cp into the charge pump. Its current is half of vdd forced across a res_high_po resistor by an amplifier, plus a share from a constant-gm core that cancels the ring's own drift with temperature. ring_bias (circuits/ring_bias.sp) turns vctrl into the ring's tail current, selects the band and makes vmid and vlow. Each ring tail is split into a static device on vbs and a fine device on vbn, so every tail current is
 
 I = M(band) x (Is + If0 + (vctrl - vmid) / Rdeg')
 
-where Is is about 0.7 of the tail current at vmid and comes from iref alone, If0 is the fine part's share at vmid, and Rdeg' is Rdeg seen through the fine mirror's ratio. Only the fine part carries the tuning and only it is on the loop's path. vbs, vlow and vmid are filtered outside the loop, so the reference, the static mirror, the swing resistor and the mid-rail source reach the tails only below a few kHz. The loop gain is still a ratio of the pump current to the V-to-I's I0 and of R1 to Rdeg, which come from one reference and one resistor width.
+where Is is about 0.7 of the tail current at vmid and comes from iref alone, If0 is the fine part's share at vmid, and Rdeg' is Rdeg seen through the fine mirror's ratio. Only the fine part carries the tuning and only it is on the loop's path. vbs, vlow and vmid are filtered outside the loop, so the reference, the static mirror, the swing divider and the mid-rail divider reach the tails only below a few kHz. The loop gain is still a ratio of the pump current to the V-to-I's I0 and of R1 to Rdeg, which come from one mirror line and one resistor width.
+
+The swing (vdd - vlow) is 3/8 of vdd and the reference current is mostly vdd / 2 over a resistor, so the replica sets each ring load to a fixed ratio of res_high_po and the frequency at fixed codes tracks 1 / (R C). Both scale with vdd, so the frequency does not follow the supply to first order.
 
 ## Ports
 
@@ -21,26 +23,38 @@ where Is is about 0.7 of the tail current at vmid and comes from iref alone, If0
 | ring_bias | iref | input | reference current from bias_ref |
 | ring_bias | vbn | output | gate line of the fine tails, which carry the tuning |
 | ring_bias | vbs | output | filtered gate line of the static tails, about 70% of each tail's current |
-| ring_bias | vlow | output | vdd less one swing, for the replica servo |
+| ring_bias | vlow | output | vdd less one swing (3/8 of vdd), for the replica servo |
 | ring_bias | vmid | output | centre of the control window and the pump's preset level, 5/9 of vdd |
 | both | vdd, vss | supply | 1.8 V and ground |
 
 ## bias_ref
 
-The core is a beta multiplier at 50 uA a branch, with a 4:1 NMOS pair over about 2 kOhm of res_high_po. The wide NMOS and the PMOS that feeds the diode-connected NMOS carry cascodes, so the branch current moves by 1.8%/V of supply at tt, 2.5%/V at ss and 1.7%/V at ff (a scratch operating-point deck of bias_ref alone at vdd +/- 50 mV, outside the benches, schematic). A start-up kick pulls the PMOS gate line down after en rises and lets go once the core carries most of its current.
+The reference current is set by xmaster, a PMOS whose amplifier holds its drain (vrset) at vref, half of vdd from eight equal res_high_po units. xmaster therefore carries vref / rset, 58% of the total. A copy of xmaster and a share of the constant-gm core's current are summed in an NMOS diode, mirrored once more onto the PMOS diode xsum, and every output mirrors xsum's gate (vpsum) through the RC filter. The constant-gm core is the former reference, a beta multiplier at 50 uA a branch with a 4:1 NMOS pair over about 2 kOhm of res_high_po, cascoded so that its current moves by about 2%/V of supply. Its current rises with temperature where vref / rset falls slightly, and its share (0.42 of the total at tt, xshare at W = 38.99 um) was sized for the least drift of the ring's frequency at fixed codes (see Drift at fixed codes).
 
-The output mirrors take their gate from the core through an RC filter. A switch across the resistor is closed while fast is high, so the filter does not slow the start-up.
+| Part | Devices | Current at tt |
+|---|---|---|
+| vref divider | 8 x res_high_po, w = 0.69 um, l = 40 um, PMOS switch on en | 12 uA |
+| Amplifier | NMOS pair w = 8 um, l = 2 um, PMOS mirror load w = 4 um, l = 2 um, Miller capacitor of 28 x 28 um of MIM (about 1.6 pF) with 5 kOhm of res_high_po from vg to vrset | 27 uA tail |
+| Amplifier tail bias | res_high_po w = 0.35 um, l = 80 um into an NMOS diode, PMOS switch on en | 12 uA |
+| xmaster and xcopy | PMOS w = 92 um, l = 2 um each | 30 uA each |
+| rset | res_high_po w = 1.41 um, l = 128.3 um, about 31 kOhm | |
+| xshare | PMOS w = 38.99 um, l = 2 um with a cascode, from the core's vpb | 21 uA |
+| Summing mirror | NMOS diode and sink w = 23 um, l = 4 um, PMOS diode xsum w = 92 um, l = 2 um | 51 uA |
+| Outputs | PMOS w = 184 and 36.8 um, l = 2 um, cascodes at l = 0.5 um on the core's vpc | 99 and 20 uA |
+
+Half of vdd keeps the amplifier's NMOS pair and its tail in saturation with xmaster's gate as low as 0.43 V (ss, 1.71 V, -40 C). The amplifier's tail takes its bias from a resistor of its own rather than from the core, because with the core's vnb the loop's operating point needed the transient fallback (doc/failures/bias-reference-amplifier-operating-point.md). The loop's gain is highest at ff and -40 C, and its compensation is sized there. A Miller capacitor across xmaster with a series resistor that cancels its zero gave 78 to 86 degrees of phase margin (unity gain 7 to 18 MHz) at tt, at ss at both temperature ends and at ff and -40 C with high and low passives, in scratch AC runs of bias_ref alone with the loop broken at the amplifier's vrset input. A capacitor from vg to vdd needed about 10 pF for 48 degrees there, and with 0.8 pF the loop oscillated (doc/failures/bias-reference-amplifier-oscillation.md).
+
+The output mirrors take their gate from vpsum through an RC filter. A switch across the resistor is closed while fast is high, so the filter does not slow the start-up.
 
 | Item | Value |
 |---|---|
 | Filter resistor | 2 x res_high_po, w = 0.35 um, l = 1000 um, about 2 MOhm |
 | Filter capacitor | 4 x cap_mim_m3_1, 38 x 38 um, about 12 pF, to vdd |
 | Filter pole | 6.8 kHz at tt, 5.2 kHz at ss, 9.0 kHz at ff (scratch AC analysis of the filter alone, schematic) |
-| Area | about 5,800 um2 of MIM and 700 um2 of resistor body |
+| Area | about 5,800 um2 of MIM and 700 um2 of resistor body, and 800 um2 of MIM for the amplifier |
 | Bypass | NMOS and PMOS, w = 2 um, l = 0.15 um, gates on fast and its inverse |
-| Outputs | PMOS, l = 2 um, each with a cascode biased about 1.4 V below vdd |
 
-The capacitor is tied to vdd so that supply ripple reaches the output gates and sources alike. It is MIM because a MOS gate capacitor draws enough gate current at 125 C to move the filtered line after the bypass opens (doc/failures/bias-filter-leakage.md).
+The capacitor is tied to vdd, the rail that the output gates reference, so that supply ripple reaches the output gates and sources alike. It is MIM because a MOS gate capacitor draws enough gate current at 125 C to move the filtered line after the bypass opens (doc/failures/bias-filter-leakage.md).
 
 ## ring_bias
 
@@ -58,7 +72,7 @@ The currents below are from an operating point of the bias bench's deck at tt, b
 | Static sink and mirror diode | NMOS w = 80 um, l = 2 um, PMOS w = 100 um, l = 0.5 um | 49 uA |
 | Static band mirror | half of every fine mirror width, its own cascode | 75 uA |
 | vbs diodes | 2 x NMOS w = 6.6 um, l = 2 um | 37 uA each |
-| Swing | half of iref through about 14.5 kOhm, NMOS sink with cascode, 0.68 V at tt | 47 uA |
+| Swing | 3/8 of vdd from eight res_high_po units (w = 0.69 um, l = 22 um) and an NMOS switch on en, 0.675 V at tt (it was half of iref through 14.5 kOhm) | about 20 uA |
 | vmid | 5/9 of vdd across nine res_high_po units (w = 1.41 um, l = 8 um), and a second divider at a quarter of the resistance while fast is high | about 100 uA, and 400 uA more while fast is high |
 | Ring tail | static 46 / 2 on vbs, fine 6.4 / 1 on vbn (57.5 / 2 and 8 / 1 since, doc/failures/ring-range-top-ss.md) | 267 and 114 uA |
 
@@ -76,7 +90,51 @@ vmid is 5/9 of vdd, taken from nine equal res_high_po units behind a PMOS switch
 
 While fast is high, a second divider of the same ratio at a quarter of the resistance joins vmidraw, so that vmid holds within 1% while the preset charges the loop filter's 30 pF through R1. Its gates are driven through two extra inverters so that it opens after the vmid bypass when fast falls. vmid then steps by about -3 mV and returns to the divider's value over some 50 us (vmid_settle_slow_us).
 
-The swing reference is half of iref through about 14.5 kOhm, so it follows 1/mobility like the tail current, and the ring's frequency at fixed codes depends on R and C alone. It spans 0.47 to 0.95 V from -40 to 125 C at tt. The swing cascode's gate is a long NMOS diode fed by a tenth of the static mirror diode's current, which iref alone biases.
+The swing reference vswing is 3/8 of vdd below vdd, from eight equal res_high_po units, so the swing holds over process, temperature and the resistors' spread, and moves with vdd alone (0.641 V at 1.71 V, 0.709 V at 1.89 V). Its switch sits at the bottom, so that vlow rises to vdd while en is low. The divider's 21 kOhm of source resistance settles vlow through the bypass within 0.45 us of en at every corner. The swing was half of iref through 14.5 kOhm, which went as 1 / (mu R) and spanned 0.42 to 1.17 V over the crossings, so the ring swung too little to start cold and lost its headroom hot (doc/crossings.md).
+
+## Drift at fixed codes
+
+The ring's frequency at fixed codes was measured in band 4, the band that holds 800 MHz at tt (819.6 MHz at vctrl = 1.0 V on the old bias), at vctrl = 0.8, 1.0 and 1.2 V and at -40, 27 and 125 C. tt is at 1.8 V with typical passives, ss at 1.71 V with high passives and ff at 1.89 V with low passives. The figures are scratch runs of the project's oscillator deck (ketzo/oscillator.py, `temperatures`) on the schematic, outside the benches, with the old bias (bias_ref and ring_bias of 2113b03) and with the bias of this page (commit b00f4a9). Each entry is the frequency at -40 C and at 125 C relative to that at 27 C, in %.
+
+| Process | vctrl (V) | f at 27 C, old (MHz) | Old, -40 C | Old, 125 C | f at 27 C, new (MHz) | New, -40 C | New, 125 C | New, range |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.8 | 746.1 | -10.48 | +4.39 | 752.2 | -2.87 | +0.23 | 3.10 |
+| tt | 1.0 | 819.6 | -6.88 | +1.19 | 825.3 | -0.81 | -1.65 | 1.65 |
+| tt | 1.2 | 881.0 | -4.67 | -1.03 | 886.3 | +0.50 | -2.81 | 3.31 |
+| ss | 0.8 | 669.6 | no figure | +4.32 | 678.7 | -1.98 | -1.10 | 1.98 |
+| ss | 1.0 | 738.7 | -6.11 | +1.32 | 746.6 | +0.11 | -2.80 | 2.91 |
+| ss | 1.2 | 792.9 | -4.51 | -0.36 | 800.3 | +0.88 | -3.73 | 4.61 |
+| ff | 0.8 | 854.2 | -11.00 | +0.64 | 853.1 | -4.62 | +2.41 | 7.03 |
+| ff | 1.0 | 931.4 | -7.48 | -2.88 | 931.7 | -2.31 | +0.32 | 2.63 |
+| ff | 1.2 | 998.4 | -4.86 | -6.34 | 1000.0 | -0.68 | -1.14 | 1.14 |
+
+The range is the spread of the three temperatures over the value at 27 C. On the old bias the ring at ss and 0.8 V swung 0.437 V at -40 C, under the oscillator deck's 0.45 V start check, so that point has no figure.
+
+The constant-gm share was chosen from two earlier runs at tt. With an eighth of the current from the core, the ring ran 3.5 to 5.5% fast at -40 C and 7.2 to 8.6% slow at 125 C, and with 0.3 it ran -0.3 to +2.6% and -2.7 to -5.1%. A share of 0.42, interpolated between them, balances the ends at 0.8 and 1.2 V at tt. The current at tt then rises from 89.5 uA at -40 C to 111.7 uA at 125 C (scratch operating points of bias_ref alone).
+
+The drift still depends on vctrl. The tuning term (vctrl - vmid) / Rdeg' follows res_high_po and the V-to-I pair's gm, not iref, so below vmid the tail current rises faster with temperature than above it. The largest range is 7.0% at ff and 0.8 V. The ends at 0.8 and 1.2 V could only be brought together by a tuning term that follows iref, which was not tried.
+
+## Old and new bias over temperature
+
+The table compares the probed tail current (band 3, vctrl = 1.0 V) and the swing (vdd - vlow) of the old bias (bias_ref and ring_bias of 2113b03) and the new one (b00f4a9). The figures are scratch operating points of the bias bench's operating-point deck (benches/bias_op.sp with five held ring cells), with each corner's process, passives and supply and the temperature changed alone, on the schematic.
+
+| Corner | Temperature (C) | Tail, old (uA) | Tail, new (uA) | Swing, old (V) | Swing, new (V) | vlow, old (V) | vlow, new (V) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | -40 | 330 | 403 | 0.469 | 0.675 | 1.331 | 1.125 |
+| tt, 1.8 V | 27 | 459 | 466 | 0.661 | 0.674 | 1.139 | 1.126 |
+| tt, 1.8 V | 125 | 651 | 549 | 0.978 | 0.674 | 0.822 | 1.126 |
+| ss, 1.71 V | -40 | 282 | 346 | 0.426 | 0.641 | 1.284 | 1.069 |
+| ss, 1.71 V | 27 | 382 | 396 | 0.590 | 0.641 | 1.120 | 1.069 |
+| ss, 1.71 V | 125 | 526 | 459 | 0.853 | 0.641 | 0.857 | 1.069 |
+| ff, 1.89 V | -40 | 412 | 489 | 0.535 | 0.708 | 1.355 | 1.182 |
+| ff, 1.89 V | 27 | 595 | 576 | 0.774 | 0.708 | 1.116 | 1.182 |
+| ff, 1.89 V | 125 | 882 | 697 | 1.190 | 0.708 | 0.700 | 1.182 |
+| ss_cold | -40 | 282 | 346 | 0.426 | 0.641 | 1.284 | 1.069 |
+| ff_hot_low | 125 | 889 | 677 | 1.171 | 0.640 | 0.539 | 1.070 |
+| ss_passives_low | 125 | 950 | 711 | 1.194 | 0.640 | 0.516 | 1.070 |
+| ff_passives_high | -40 | 248 | 340 | 0.424 | 0.708 | 1.466 | 1.182 |
+
+The swing now holds within 5.1% of its tt value at every corner and crossing, and moves with vdd alone, where it spanned 0.42 to 1.19 V. The tail current spans 340 to 711 uA, 0.73 to 1.52 times tt, against 248 to 950 uA.
 
 ## Filters in ring_bias
 
@@ -85,10 +143,10 @@ The static current is half of iref, scaled with the band code by the static mirr
 | Line | Filtered from | Resistor | Capacitor | Pole, as sized in circuits/ring_bias.sp |
 |---|---|---|---|---|
 | vbs | vbsd | 4 x res_high_po, w = 0.35 um, l = 1000 um, about 4 MOhm | the gates of the six static tails and three servo sinks, about 5 pF | near 8 kHz |
-| vlow | vswing | the same | 1 x cap_mim_m3_1, 38 x 38 um, to vdd | near 13 kHz |
+| vlow | vswing, the swing divider | the same | 1 x cap_mim_m3_1, 38 x 38 um, to vdd | near 13 kHz |
 | vmid | vmidraw | the same | 1 x cap_mim_m3_1, 38 x 38 um, to vss, and the V-to-I gate | near 8 kHz |
 
-Every filter has a bypass of an NMOS and a PMOS (w = 4 um, l = 0.15 um, and w = 24 um for vmid, whose PMOS sits in its own well on vmidraw) across its resistor, with gates on fast and its inverse. The vlow capacitor goes to vdd so that vlow still follows vdd. A second MIM on vbs made a band step at ss take 180 ns, and a second one on vlow made vlow take 1.16 us to settle after en at ss, so both were taken out.
+Every filter has a bypass of an NMOS and a PMOS (w = 4 um, l = 0.15 um, and w = 24 um for vmid, whose NMOS and PMOS both have their bodies on vmidraw) across its resistor, with gates on fast and its inverse. The vlow capacitor goes to vdd so that vdd - vlow, not vlow, holds above the pole, because a swing that held vlow still would carry the whole supply ripple into the frequency. A second MIM on vbs made a band step at ss take 180 ns, and a second one on vlow made vlow take 1.16 us to settle after en at ss, so both were taken out.
 
 ## Start-up
 
@@ -96,19 +154,9 @@ You raise en with fast high, wait for the bias, then run the band search and dro
 
 ### Start-up paths
 
-Every line leaves its state with no current by a path of the circuit's own. bias_ref's kick pulls vpb down after en and lets go once the core carries its current, and it had let go at every corner below (kick at 0 V at the end of each deck). iref then feeds the reference diode, the I0 sinks, vcp, the static mirror's diode (and from it vbs and the swing cascode's gate) and the swing sink. vmid comes from the divider as soon as en closes its switch, the preset carries it to vctrl, and the V-to-I then feeds vtop, the band mirror and vbn. The replica servo's vpl follows once vbs and vlow are up, because its amplifier runs from vbs.
+Every line leaves its state with no current by a path of the circuit's own. bias_ref's kick pulls the core's vpb and the summing line vpsum down after en and lets go once the core carries its current. The vref divider, the amplifier's tail resistor and the swing divider start with en and have no state with no current, and the amplifier's loop has a single solution once its tail runs: with xmaster off, vrset sits at 0 V and the amplifier pulls vg down. iref then feeds the reference diode, the I0 sinks, vcp and the static mirror's diode, and from it vbs. vmid comes from the divider as soon as en closes its switch, the preset carries it to vctrl, and the V-to-I then feeds vtop, the band mirror and vbn. The replica servo's vpl follows once vbs and vlow are up, because its amplifier runs from vbs. The startup bench proves every path from power-on (doc/startup.md).
 
-The table below comes from scratch decks of the schematic (`build/wa/startup.py`, not committed) with the top level's instance lines of bias_ref, ring_bias, the charge pump, the loop filter and the ring core at band 3, and no `.ic` or `.nodeset`. The supply rises from 0 in 1 us with en low, en rises at 1.2 us and fast and lf_preset 10 ns later, and vctrl sees only the preset switch and the filter. Each figure is the time from en until the line stays within 1% of its value 5 to 6 us after en. The decks were run before the two inverters that delay the mid-rail boost were added, which move its turn-on by a few ns.
-
-| Line (us after en) | tt | ss | ff | ss devices, 1.71 V, -40 C |
-|---|---|---|---|---|
-| vbn | 1.94 | 2.31 | 1.29 | not within 1% after 6 us |
-| vbs | 0.45 | 0.82 | 0.24 | 0.43 |
-| vlow | 0.64 | 1.11 | 0.32 | 0.52 |
-| vmid | 1.19 | 1.55 | 0.86 | 2.49 |
-| vpl | 1.28 | 1.52 | 0.76 | not within 1% after 6 us |
-
-Every line starts, but vbn misses 2 us at ss and at ss and -40 C. The charge pump's preset switch (w = 2 um) is about 5 kOhm at mid-rail at tt and nearly off at ss and -40 C, so vctrl follows vmid slowly and vbn, which reads vctrl - vmid, with it (doc/failures/bias-power-on-start.md). The same deck with vctrl held at 0 V by DN, en high, then DN released and lf_preset raised, gave at tt vbn 1.93, vbs 0.02, vmid 1.18 and vpl 1.26 us after lf_preset rose.
+The vmid bypass carries the pump's preset current while the preset charges the loop filter. Both of its devices have their bodies on vmidraw, because at ss, 1.71 V and -40 C the NMOS with its body on vss was near its threshold at mid-rail and vmid took 2.62 us to settle (doc/failures/startup-vmid-cold.md). The NMOS needs an isolated p-well when the block is drawn.
 
 ## Running the bench
 

@@ -34,7 +34,7 @@ benches/startup_ring.sp adds the ten converters with dtrim at its middle code (8
 
 The simulated ring is symmetric, so it rests at its balanced point where a chip starts from its own noise. One charge kick of 100 uA for about 50 ps into o0p stands in for that noise. It comes 1 us after en, when the bias that fast speeds up should have risen, so the ring starts from rest on the risen bias. `ring_first_edge_ns` is therefore the kick's delay plus the ring's own start, and `ring_kick_to_edge_ns` is the ring's own start.
 
-The run stops at the fb rising edge that ends the second period, by ngspice's `stop when` conditions in the deck's control block. Its stop time, 90 periods of a low guess of band 4 after the kick, is reached only by a ring or divider that does not run. Edges are counted after en only, because ph0 and fb follow the supply during the ramp. Each fb rising edge is assigned the last ph0 rising edge at or before it, and a period is the difference of those edge numbers. A ring that never runs gets the run's length as its first-edge time and N as its period error. A ring that runs while fb gives fewer than three edges fails the bench.
+The ring can also start on its own before the kick, once the bias has risen, because the simulator's own asymmetry grows on its unstable balanced point. A detector in the deck reads |v(o0p) - v(o0n)| after en while fb is low, and when it passes 0.2 V the run stops waiting for the kick and starts counting fb edges at once, so that it does not carry a running ring to the kick. The run stops at the fb rising edge that ends the second period, by ngspice's `stop when` conditions in the deck's control block. Its stop time, 90 periods of a low guess of band 4 after the kick, is reached only by a ring or divider that does not run. Edges are counted after en only, because ph0 and fb follow the supply during the ramp. Each fb rising edge is assigned the last ph0 rising edge at or before it, and a period is the difference of those edge numbers. A ring that never runs gets the run's length as its first-edge time and N as its period error. A ring that runs while fb gives fewer than three edges fails the bench.
 
 Every transient is bounded by `stop after` a count of time points, and the bench fails with the count if a run ends short of its stop time. ngspice chooses the time step of the ring run by its own error control, because a maximum step of a fiftieth of a period would hold for the whole run, supply ramp included, and cost several times the bench's budget. `ring_steps_per_cycle_min` gives the fewest points the solver took in one ph0 cycle.
 
