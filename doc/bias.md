@@ -94,7 +94,7 @@ The swing reference vswing is 3/8 of vdd below vdd, from eight equal res_high_po
 
 ## Drift at fixed codes
 
-The ring's frequency at fixed codes was measured in band 4, the band that holds 800 MHz at tt (819.6 MHz at vctrl = 1.0 V on the old bias), at vctrl = 0.8, 1.0 and 1.2 V and at -40, 27 and 125 C. tt is at 1.8 V with typical passives, ss at 1.71 V with high passives and ff at 1.89 V with low passives. The figures are scratch runs of the project's oscillator deck (ketzo/oscillator.py, `temperatures`) on the schematic, outside the benches, with the old bias (bias_ref and ring_bias of 2113b03) and with the bias of this page (commit b00f4a9). Each entry is the frequency at -40 C and at 125 C relative to that at 27 C, in %.
+The ring's frequency at fixed codes was measured in band 4, the band that holds 800 MHz at tt (819.6 MHz at vctrl = 1.0 V on the old bias), at vctrl = 0.8, 1.0 and 1.2 V and at -40, 27 and 125 C. tt is at 1.8 V with typical passives, ss at 1.71 V with high passives and ff at 1.89 V with low passives. The figures are scratch runs of the project's oscillator deck (ketzo/oscillator.py, `temperatures`) on the schematic, outside the benches, with the old bias (bias_ref and ring_bias of 2113b03) and with the new bias of commit b00f4a9. The compensation of the reference amplifier changed after that commit and leaves its operating point alone, and the ff points run again on a stable loop gave the same frequencies to 0.01 MHz. Each entry is the frequency at -40 C and at 125 C relative to that at 27 C, in %.
 
 | Process | vctrl (V) | f at 27 C, old (MHz) | Old, -40 C | Old, 125 C | f at 27 C, new (MHz) | New, -40 C | New, 125 C | New, range |
 |---|---|---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ The drift still depends on vctrl. The tuning term (vctrl - vmid) / Rdeg' follows
 
 ## Old and new bias over temperature
 
-The table compares the probed tail current (band 3, vctrl = 1.0 V) and the swing (vdd - vlow) of the old bias (bias_ref and ring_bias of 2113b03) and the new one (b00f4a9). The figures are scratch operating points of the bias bench's operating-point deck (benches/bias_op.sp with five held ring cells), with each corner's process, passives and supply and the temperature changed alone, on the schematic.
+The table compares the probed tail current (band 3, vctrl = 1.0 V) and the swing (vdd - vlow) of the old bias (bias_ref and ring_bias of 2113b03) and the new one (b00f4a9, with the same operating point as a89b854). The figures are scratch operating points of the bias bench's operating-point deck (benches/bias_op.sp with five held ring cells), with each corner's process, passives and supply and the temperature changed alone, on the schematic.
 
 | Corner | Temperature (C) | Tail, old (uA) | Tail, new (uA) | Swing, old (V) | Swing, new (V) | vlow, old (V) | vlow, new (V) |
 |---|---|---|---|---|---|---|---|
@@ -196,49 +196,40 @@ The source groups are rdeg, vtoi (the V-to-I pair, the I0 sinks and the referenc
 
 ## Results
 
-The figures below are from the schematic, one run of the bias bench at each corner in the CI run of ae0da28 (`signoff run signoff/ketzo.toml`), which gave the figures of the signoff run of cfdf200 to their last digit. The bench takes about 55 s of ngspice CPU time a corner, most of it in the 300 us settling transient.
+The figures below come from one run of the bias bench at each corner on the circuits of commit a89b854 (`signoff sim signoff/ketzo.toml bias --corner C`, schematic). The bench took 12 to 21 s of ngspice CPU time a corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| path_noise_rel_100k | 1.87e-7 | 1.56e-7 | 2.16e-7 |
-| path_noise_rel_1m | 4.68e-8 | 4.50e-8 | 4.86e-8 |
-| path_noise_rel_10m | 3.37e-8 | 3.44e-8 | 3.26e-8 |
-| bias_pole_mhz | 193 | 171 | 210 |
-| tail_gain_per_v | 0.622 | 0.513 | 0.726 |
-| tail_window_ratio | 1.278 | 1.234 | 1.318 |
-| bias_supply_pct_per_v | 7.8 | 6.1 | 9.3 |
-| tail_supply_pct_per_v | 11.7 | 10.0 | 13.5 |
-| vmid_v | 1.008 | 1.073 | 0.965 |
-| Swing, vdd - vlow (V) | 0.662 | 0.848 | 0.535 |
-| bias_power_mw | 2.10 | 2.10 | 2.17 |
+| path_noise_rel_100k | 1.61e-7 | 1.42e-7 | 1.79e-7 |
+| path_noise_rel_1m | 4.57e-8 | 4.67e-8 | 4.44e-8 |
+| path_noise_rel_10m | 3.39e-8 | 3.63e-8 | 3.08e-8 |
+| bias_pole_mhz | 199 | 191 | 212 |
+| tail_gain_per_v | 0.629 | 0.569 | 0.671 |
+| tail_window_ratio | 1.285 | 1.248 | 1.318 |
+| bias_supply_pct_per_v | 10.2 | 10.2 | 10.6 |
+| tail_supply_pct_per_v | 14.1 | 14.2 | 14.7 |
+| tail_current_ua | 466 | 459 | 490 |
+| vmid_v | 0.996 | 0.946 | 1.046 |
+| Swing, vdd - vlow (V) | 0.674 | 0.641 | 0.708 |
+| swing_temp_range_mv | 0.19 | 0.16 | 0.39 |
+| vmid_temp_range_mv | 2.7 | 0.6 | 13.0 |
+| bias_power_mw | 2.39 | 2.13 | 2.78 |
+| op_fallbacks | 0 | 0 | 0 |
 
-Noise at 1 MHz by source group, referred to vctrl, at tt (nV/rtHz). The first column is the ring_bias before the split tail (commit 411e907).
+Noise at 1 MHz by source group, referred to vctrl, at tt (nV/rtHz). The first column is the ring_bias before the split tail (commit 411e907), and the second the split tail on the old reference and swing (the CI run of ae0da28).
 
-| Group | Before the split | Now |
-|---|---|---|
-| rdeg | 11 | 6.0 |
-| vtoi | 135 | 51.2 |
-| mirror | 64 | 21.9 |
-| vbn | 168 | 35.0 |
-| vbs | | 28.9 |
-| reference | 49 | 20.6 |
-| vmid | 42 | 3.3 |
-| swing | | 0.3 |
-
-The figures below are from one run of the bias bench at each corner after vmid became a divider (`signoff sim signoff/ketzo.toml bias --corner C -j 1`, schematic). The other figures of the tables above are from the earlier circuit.
-
-| Figure | tt | ss | ff |
+| Group | Before the split | Old reference | Now |
 |---|---|---|---|
-| vmid_cold_v | 0.9958 | 0.9458 | 1.046 |
-| vmid_hot_v | 0.9974 | 0.9452 | 1.058 |
-| vmid_temp_range_mv | 1.7 | 0.6 | 12.1 |
-| swing_cold_v | 0.469 | 0.426 | 0.535 |
-| swing_hot_v | 0.950 | 0.847 | 1.076 |
-| swing_temp_range_mv | 481 | 421 | 542 |
-| path_noise_rel_1m | 4.65e-8 | 4.36e-8 | 4.91e-8 |
-| bias_power_mw | 2.13 | 2.17 | 2.14 |
+| rdeg | 11 | 6.0 | 6.0 |
+| vtoi | 135 | 51.2 | 51.5 |
+| mirror | 64 | 21.9 | 22.5 |
+| vbn | 168 | 35.0 | 36.6 |
+| vbs | | 28.9 | 23.8 |
+| reference | 49 | 20.6 | 20.7 |
+| vmid | 42 | 3.3 | 3.3 |
+| swing | | 0.3 | 0.0014 |
 
-The swing at 125 C is still above the 0.72 to 0.80 V at which the ring loses its headroom at 1.71 V with low passives, so the swing row of the hot, low-supply crossing stays open.
+The tail current now follows vdd by design (bias_supply_pct_per_v near 10%/V), because vref and the swing both scale with vdd and the ring's frequency depends on their ratio. The swing divider's noise is a few hundred times below the old swing resistor and sink.
 
 ## Settling
 
@@ -246,31 +237,35 @@ The figures below come from the same runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vbn_settle_fast_us | 0.41 | 0.61 | 0.29 |
-| vbs_settle_fast_us | 0.42 | 0.82 | 0.21 |
-| vlow_settle_fast_us | 0.67 | 1.11 | 0.41 |
-| vmid_settle_fast_us | 0.55 | 0.93 | 0.31 |
-| bias_settle_fast_us (vbn and vbs) | 0.42 | 0.82 | 0.29 |
-| vbs_settle_slow_us | 0 | 26.3 | 0 |
-| vlow_settle_slow_us | 0 | 94.2 | 0 |
-| vmid_settle_slow_us | 0 | 52.6 | 0 |
-| vbs_step_settle_ns | 58.3 | 84.8 | 24.2 |
-| vbn_step_settle_ns | 30.4 | 37.1 | 11.7 |
-| tail_step_settle_ns | 51.6 | 76.0 | 22.0 |
-| band_step_settle_ns | 58.3 | 84.8 | 24.2 |
-| vlow_step_move_pct | 0.46 | 0.76 | 0.32 |
-| vmid_step_move_pct | 0.51 | 0.42 | 0.49 |
+| vbn_settle_fast_us | 0.40 | 0.53 | 0.32 |
+| vbs_settle_fast_us | 0.44 | 0.57 | 0.35 |
+| vlow_settle_fast_us | 0.34 | 0.44 | 0.26 |
+| vmid_settle_fast_us | 0.30 | 0.36 | 0.24 |
+| bias_settle_fast_us (vbn and vbs, at most 1) | 0.44 | 0.57 | 0.35 |
+| vbs_settle_slow_us | 0 | 0 | 0 |
+| vlow_settle_slow_us | 0 | 0 | 0 |
+| vmid_settle_slow_us | 24.3 | 16.4 | 19.8 |
+| vbs_step_settle_ns | 73.4 | 104.1 | 32.3 |
+| vbn_step_settle_ns | 15.8 | 21.8 | 11.6 |
+| tail_step_settle_ns | 68.0 | 95.6 | 29.3 |
+| band_step_settle_ns (at most 160) | 73.4 | 104.1 | 32.3 |
+| vlow_step_move_pct | 0.64 | 0.80 | 0.53 |
+| vmid_step_move_pct | 0.0004 | 0.0004 | 0.0005 |
 
-Every band step settles within its 160 ns at every corner, and the tail gate lines within 1 us of en. vlow takes 1.11 us at ss to come within 1% of its value after en, which the logic's 2 us start step covers. vlow and vmid stay within 0.8% of their level across all band steps, so they never leave their 1% band.
+Every band step settles within its 160 ns at every corner, and the tail gate lines within 1 us of en. vlow and vmid stay within 0.8% of their level across all band steps, so they never leave their 1% band.
 
-From en, every line approaches its final value with one shared time constant, which is bias_ref's start. With fast high at ss the lines sit a little away from the values that the filters settle to (about 0.4% for vlow on the earlier filter sizes), because steady currents of about 1 nA cross the 4 MOhm resistors once the bypasses open, and after fast falls they move there with time constants of 25 to 45 us. At tt and ff the shift is 0.014% or less.
+When fast falls, the vmid bypass puts its charge on vmid, which steps by about -5 mV at tt and returns to the divider's value with a time constant near 10 us (vmid_settle_slow_us). The step was about -3 mV before the bypass NMOS had its body on vmidraw.
 
 ## Known limits
 
-The bias path misses the jitter budget's 3e-8 per rtHz at 1 MHz by about 1.6 times (4.5e-8 to 4.9e-8 over the corners), against 1.5e-7 before the split tail. The V-to-I and its reference diode, the vbn diodes and, below 1 MHz, the vbs filter's own resistor lead. The control path's jitter by source is in doc/jitter.md.
+The bias path misses the jitter budget's 3e-8 per rtHz at 1 MHz by about 1.5 times (4.4e-8 to 4.7e-8 over the corners), against 1.5e-7 before the split tail. The V-to-I and its reference diode, the vbn diodes and, below 1 MHz, the vbs filter's own resistor lead. The control path's jitter by source is in doc/jitter.md.
 
-The tuning compresses at the window's ends (tail_window_ratio 1.23 to 1.32), because the V-to-I's 2/gm is a third of Rdeg and its vctrl device nears the edge of saturation at 1.2 V. The oscillator's fine ratio misses the plan's 1.20 at every corner (signoff/pending, fine-ratio). Rdeg stays at 1.2 kOhm. At 0.6 kOhm, with the pump at 3/4 to hold the loop gain, the calibration room at ss rose from -1.27% to 0.35%, but the servo pole in band 6 fell from 68.6 to 61.5 MHz and the jitter at ss rose to 12.13 ps, over its 12 ps (model bench, build/wdd/model_ss_2, model on schematic measurements, doc/failures/model-calibration-room-ss.md).
+The tuning compresses at the window's ends (tail_window_ratio 1.25 to 1.32), because the V-to-I's 2/gm is a third of Rdeg and its vctrl device nears the edge of saturation at 1.2 V. The oscillator's fine ratio misses the plan's 1.20 at every corner (signoff/pending, fine-ratio). Rdeg stays at 1.2 kOhm. At 0.6 kOhm, with the pump at 3/4 to hold the loop gain, the calibration room at ss rose from -1.27% to 0.35%, but the servo pole in band 6 fell from 68.6 to 61.5 MHz and the jitter at ss rose to 12.13 ps, over its 12 ps (model bench, build/wdd/model_ss_2, model on schematic measurements, doc/failures/model-calibration-room-ss.md).
 
-The bias blocks now move the tail current by 6 to 9%/V of their own supply, against 0.8 to 2%/V before the split. This was not traced to a device.
+The bias blocks move the tail current by about 10%/V of their own supply, which the swing's own 56%/V (3/8 of vdd over 0.674 V) more than covers in the ring's frequency at fixed codes. The vco bench's supply gain was not run on the new bias.
+
+The drift at fixed codes depends on vctrl (Drift at fixed codes), up to 7.0% from -40 to 125 C at ff and 0.8 V, and the model's temperature_ramp and calibration room were not run again on it. The constant-gm share also widens the current's spread over process, so the tail current at fixed codes spans 0.73 to 1.52 times tt over the corners and crossings, and the band table was not fitted again on it.
+
+At ss and -40 C the startup bench's vpl and vbn settle in 2.19 and 1.96 us, over and near the 2 us of startup_settle, because vctrl charges slowly through the pump's preset switch there (doc/failures/startup-vpl-cold.md).
 
 The bench loads vbs with the five ring cells alone. The ring core also puts its replica's static tail and three servo sinks on vbs, so vbs carries more gate in the oscillator than in the bench, and a band step can settle a little more slowly there.
