@@ -290,6 +290,19 @@ def test_ring_deck_passes_the_refusal_and_sets_the_codes(signoff_files):
     assert "stop after" in text
 
 
+def test_ring_deck_stops_waiting_when_the_ring_starts_on_its_own(signoff_files):
+    print("the ring deck's wait for the kick ends at the ring's own start")
+    settings = startup.ring_settings(VDD, 27, signoff_files)
+    text = startup.ring_deck(settings, "ring")
+    detector = next(line for line in text.splitlines() if line.startswith("bstarted "))
+    assert f"time > {startup.EN_RISE:.6g}" in detector
+    assert f"v(fb) < {VDD / 2:.4g}" in detector
+    assert "abs(v(o0p) - v(o0n))" in detector
+    control = text[text.index(".control"):]
+    kick, started = control.index("stop when time >"), control.index("stop when v(started) > 0.2")
+    assert kick < started < control.index("tran ")
+
+
 def test_deck_with_a_guess_added_is_refused(signoff_files):
     print("a ring deck with a guess on vpl")
     settings = startup.ring_settings(VDD, 27, signoff_files)
