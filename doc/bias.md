@@ -6,7 +6,7 @@ I = M(band) x (Is + If0 + (vctrl - vmid) / Rdeg')
 
 where Is is about 0.7 of the tail current at vmid and comes from iref alone, If0 is the fine part's share at vmid, and Rdeg' is Rdeg seen through the fine mirror's ratio. Only the fine part carries the tuning and only it is on the loop's path. vbs, vlow and vmid are filtered outside the loop, so the reference, the static mirror, the swing divider and the mid-rail divider reach the tails only below a few kHz. The loop gain is still a ratio of the pump current to the V-to-I's I0 and of R1 to Rdeg, which come from one mirror line and one resistor width.
 
-The swing (vdd - vlow) is 3/8 of vdd and the reference current is mostly vdd / 2 over a resistor, so the replica sets each ring load to a fixed ratio of res_high_po and the frequency at fixed codes tracks 1 / (R C). Both scale with vdd, so the frequency does not follow the supply to first order.
+The swing (vdd - vlow) is 3/8 of vdd and the reference current is mostly vdd / 2 over a resistor, so the replica sets each ring load to nearly a fixed ratio of res_high_po and the frequency at fixed codes tracks 1 / (R C). The constant-gm share of the current does not scale with vdd, so the frequency at fixed codes still follows a slow supply change (Known limits).
 
 ## Ports
 
@@ -86,11 +86,11 @@ Frequency grows more slowly than the tail current, so the band currents step by 
 
 ## vmid and the swing
 
-vmid is 5/9 of vdd, taken from nine equal res_high_po units behind a PMOS switch that en closes, and filtered like vbs. It needs neither iref nor vctrl, and it moves by 1.7 mV or less from -40 to 125 C. It follows vdd at 0.56 V/V on purpose. The window's top end is set below vdd, by the pump's UP source and by vtop, one PMOS gate voltage down, which must keep the V-to-I's vctrl device saturated. Its bottom end is set above vss, by the I0 sinks and the DN source. A centre that moves by about half of a vdd change keeps both ends' room, so vmid is 0.946 V at 1.71 V and 1.046 V at 1.89 V. Note that at a fixed vctrl the tail current then moves with vdd (tail_supply_pct_per_v), which the loop takes out in lock, and that vmid's filter keeps ripple above a few kHz off it.
+vmid is 5/9 of vdd, taken from nine equal res_high_po units behind a PMOS switch that en closes, and filtered like vbs. It needs neither iref nor vctrl, and it moves by 2.7 mV at tt and 13 mV at ff from -40 to 125 C. It follows vdd at 0.56 V/V on purpose. The window's top end is set below vdd, by the pump's UP source and by vtop, one PMOS gate voltage down, which must keep the V-to-I's vctrl device saturated. Its bottom end is set above vss, by the I0 sinks and the DN source. A centre that moves by about half of a vdd change keeps both ends' room, so vmid is 0.946 V at 1.71 V and 1.046 V at 1.89 V. Note that at a fixed vctrl the tail current then moves with vdd (tail_supply_pct_per_v), which the loop takes out in lock, and that vmid's filter keeps ripple above a few kHz off it.
 
-While fast is high, a second divider of the same ratio at a quarter of the resistance joins vmidraw, so that vmid holds within 1% while the preset charges the loop filter's 30 pF through R1. Its gates are driven through two extra inverters so that it opens after the vmid bypass when fast falls. vmid then steps by about -3 mV and returns to the divider's value over some 50 us (vmid_settle_slow_us).
+While fast is high, a second divider of the same ratio at a quarter of the resistance joins vmidraw, so that vmid holds within 1% while the preset charges the loop filter's 30 pF through R1. Its gates are driven through two extra inverters so that it opens after the vmid bypass when fast falls. vmid then steps by about -5 mV and returns to the divider's value within 16 to 24 us (vmid_settle_slow_us).
 
-The swing reference vswing is 3/8 of vdd below vdd, from eight equal res_high_po units, so the swing holds over process, temperature and the resistors' spread, and moves with vdd alone (0.641 V at 1.71 V, 0.709 V at 1.89 V). Its switch sits at the bottom, so that vlow rises to vdd while en is low. The divider's 21 kOhm of source resistance settles vlow through the bypass within 0.45 us of en at every corner. The swing was half of iref through 14.5 kOhm, which went as 1 / (mu R) and spanned 0.42 to 1.17 V over the crossings, so the ring swung too little to start cold and lost its headroom hot (doc/crossings.md).
+The swing reference vswing is 3/8 of vdd below vdd, from eight equal res_high_po units, so the swing holds over process, temperature and the resistors' spread, and moves with vdd alone (0.641 V at 1.71 V, 0.708 V at 1.89 V). Its switch sits at the bottom, so that vlow rises to vdd while en is low. The divider's 21 kOhm of source resistance settles vlow through the bypass within 0.45 us of en at every corner. The swing was half of iref through 14.5 kOhm, which went as 1 / (mu R) and spanned 0.42 to 1.17 V over the crossings, so the ring swung too little to start cold and lost its headroom hot (doc/crossings.md).
 
 ## Drift at fixed codes
 
@@ -254,7 +254,7 @@ The figures below come from the same runs.
 
 Every band step settles within its 160 ns at every corner, and the tail gate lines within 1 us of en. vlow and vmid stay within 0.8% of their level across all band steps, so they never leave their 1% band.
 
-When fast falls, the vmid bypass puts its charge on vmid, which steps by about -5 mV at tt and returns to the divider's value with a time constant near 10 us (vmid_settle_slow_us). The step was about -3 mV before the bypass NMOS had its body on vmidraw.
+When fast falls, the vmid bypass puts its charge on vmid, which steps by about -5 mV at tt (see vmid and the swing). The step was about -3 mV before the bypass NMOS had its body on vmidraw.
 
 ## Known limits
 
