@@ -71,7 +71,7 @@ xstks vpsum kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xstkc vpc kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference voltage, half of vdd
-* Eight equal units, so the ratio holds over process and temperature, at about 11 uA. Half of vdd
+* Eight equal units, so the ratio holds over process and temperature, at about 12 uA. Half of vdd
 * leaves the amplifier's NMOS pair and its tail in saturation at ss, 1.71 V and -40 C, where xmaster's
 * gate sits near 0.43 V.
 xrefon reftop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -90,7 +90,7 @@ xampinr ampd vrset amps vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=1
 xampinv vg vref amps vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xamploadd ampd ampd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xamploado vg ampd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* amplifier tail, 30 uA at tt
+* amplifier tail, about 27 uA at tt
 * The tail takes its bias from a resistor of its own rather than from the core, because with the
 * core's vnb the operating point needed source stepping or the transient fallback at 1.75 and 1.85 V.
 xtailon tailtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,16 +106,19 @@ xcmiller vgmiller vrset sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xoffg vg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * set current
-* vref over rset, about 45 uA at tt. W/L = 46 like the core's PMOS, so the summing mirror's devices
+* vref over rset, about 30 uA at tt. W/L = 46 like the core's PMOS, so the summing mirror's devices
 * match it.
 xmaster vrset vg vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=2 ad=26.68 as=26.68 pd=184.58 ps=184.58
+* about 31 kOhm, w = 1.41 for matching
 xrset vrset vss vss sky130_fd_pr__res_high_po w=1.41 l=128.3
 
 * summing mirror
 * xcopy repeats xmaster's current, and xshare adds a share of the constant-gm current, which rises
-* with temperature where vref / rset falls with it. Their sum is 50 uA at tt, copied 1:1 twice onto
-* vpsum, the one line that every output mirrors.
+* with temperature. Their sum is 51 uA at tt, copied 1:1 twice onto vpsum, the one line that every
+* output mirrors.
 xcopy vns vg vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=2 ad=26.68 as=26.68 pd=184.58 ps=184.58
+* 0.42 of the sum at tt, which balances the ring's drift at fixed codes at 0.8 and 1.2 V from -40
+* to 125 C. An eighth left the ring 7 to 9% slow at 125 C.
 xshare sharec vpb vdd vdd sky130_fd_pr__pfet_01v8 w=38.99 l=2 ad=11.31 as=11.31 pd=78.56 ps=78.56
 xsharec vns vpc sharec vdd sky130_fd_pr__pfet_01v8 w=38.99 l=0.5 ad=11.31 as=11.31 pd=78.56 ps=78.56
 xsumdiode vns vns vss vss sky130_fd_pr__nfet_01v8 w=23 l=4 ad=6.67 as=6.67 pd=46.58 ps=46.58
