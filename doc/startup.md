@@ -1,6 +1,6 @@
 # Start-up from power-on
 
-Every bias line of KETZO that has a second solution with no current (bias_ref's core, ring_bias's V-to-I, vmid and the swing line, the replica servo's vpl) must leave that state through a start-up path of its own circuit. The chip has no `.ic` and no `.nodeset`, so the startup bench starts the blocks the way the chip starts them and puts no guess on any bias line. It runs the blocks as they are instanced in circuits/ketzo_pll.sp, with the same port order.
+Every bias line of KETZO that has a second solution with no current (bias_ref's constant-gm core, ring_bias's V-to-I and the lines it feeds, the replica servo's vpl) must leave that state through a start-up path of its own circuit. bias_ref's kick starts the core and pulls the summing line vpsum down with it. The vref divider, the reference amplifier's tail resistor, the swing divider and the vmid divider start with en and have no such state, and the reference amplifier's loop has a single solution once its tail runs. The chip has no `.ic` and no `.nodeset`, so the startup bench starts the blocks the way the chip starts them and puts no guess on any bias line. It runs the blocks as they are instanced in circuits/ketzo_pll.sp, with the same port order.
 
 The bench is a command, `python3 -m ketzo.benches.startup`, which fills in two deck templates and runs them side by side. You run it at one corner with
 
