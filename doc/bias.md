@@ -6,7 +6,7 @@ I = M(band) x (Is + If0 + (vctrl - vmid) / Rdeg')
 
 where Is is about 0.7 of the tail current at vmid and comes from iref alone, If0 is the fine part's share at vmid, and Rdeg' is Rdeg seen through the fine mirror's ratio. Only the fine part carries the tuning and only it is on the loop's path. vbs, vlow and vmid are filtered outside the loop, so the reference, the static mirror, the swing divider and the mid-rail divider reach the tails only below a few kHz. The loop gain is still a ratio of the pump current to the V-to-I's I0 and of R1 to Rdeg, which come from one mirror line and one resistor width.
 
-The swing (vdd - vlow) is 3/8 of vdd and the reference current is mostly vdd / 2 over a resistor, so the replica sets each ring load to nearly a fixed ratio of res_high_po and the frequency at fixed codes tracks 1 / (R C). The constant-gm share of the current does not scale with vdd, so the frequency at fixed codes still follows a slow supply change (Known limits).
+The swing (vdd - vlow) is 3/8 of vdd and the reference current is mostly vdd / 2 over a resistor, so the replica sets each ring load to nearly a fixed ratio of res_high_po and the frequency at fixed codes tracks 1 / (R C). The constant-gm share of the current does not scale with vdd, but the frequency near 800 MHz moves by only +9.3 MHz/V of supply at tt (Known limits).
 
 ## Ports
 
@@ -111,6 +111,8 @@ The ring's frequency at fixed codes was measured in band 4, the band that holds 
 The range is the spread of the three temperatures over the value at 27 C. On the old bias the ring at ss and 0.8 V swung 0.437 V at -40 C, under the oscillator deck's 0.45 V start check, so that point has no figure.
 
 The constant-gm share was chosen from two earlier runs at tt. With an eighth of the current from the core, the ring ran 3.5 to 5.5% fast at -40 C and 7.2 to 8.6% slow at 125 C, and with 0.3 it ran -0.3 to +2.6% and -2.7 to -5.1%. A share of 0.42, interpolated between them, balances the ends at 0.8 and 1.2 V at tt. The current at tt then rises from 89.5 uA at -40 C to 111.7 uA at 125 C (scratch operating points of bias_ref alone).
+
+The vco bench at tt on the circuits of a89b854 (`signoff sim signoff/ketzo.toml vco --corner tt`, schematic) found the lock point in band 4 at 0.931 V and gave a drift at fixed codes of 221 ppm/K there (-1.48% to -40 C and -1.08% to 125 C), against 1156.9 ppm/K on the old bias in the README's run, with every vco row met at tt (fmin 542.2 MHz, fmax 1130.5 MHz, least overlap 38.7%, least servo pole 85.1 MHz).
 
 The drift still depends on vctrl. The tuning term (vctrl - vmid) / Rdeg' follows res_high_po and the V-to-I pair's gm, not iref, so below vmid the tail current rises faster with temperature than above it. The largest range is 7.0% at ff and 0.8 V. The ends at 0.8 and 1.2 V could only be brought together by a tuning term that follows iref, which was not tried.
 
@@ -262,7 +264,7 @@ The bias path misses the jitter budget's 3e-8 per rtHz at 1 MHz by about 1.5 tim
 
 The tuning compresses at the window's ends (tail_window_ratio 1.25 to 1.32), because the V-to-I's 2/gm is a third of Rdeg and its vctrl device nears the edge of saturation at 1.2 V. The oscillator's fine ratio misses the plan's 1.20 at every corner (signoff/pending, fine-ratio). Rdeg stays at 1.2 kOhm. At 0.6 kOhm, with the pump at 3/4 to hold the loop gain, the calibration room at ss rose from -1.27% to 0.35%, but the servo pole in band 6 fell from 68.6 to 61.5 MHz and the jitter at ss rose to 12.13 ps, over its 12 ps (model bench, build/wdd/model_ss_2, model on schematic measurements, doc/failures/model-calibration-room-ss.md).
 
-At a fixed vctrl the tail current moves by 10 to 15%/V of supply, while the swing moves by 56%/V (3/8 of vdd over 0.674 V), because the constant-gm share does not scale with vdd and vmid, which rises with vdd, takes current from the fine part. The ring's frequency at fixed codes should therefore fall as the supply rises slowly. Above the filters' poles both the output gates of bias_ref and vlow follow vdd, so ripple moves neither the current nor the swing. The vco bench's supply gain was not run on the new bias.
+At a fixed vctrl the tail current moves by 10 to 15%/V of supply and the swing by 56%/V (3/8 of vdd over 0.674 V), yet the ring's frequency near 800 MHz moves by only +9.3 MHz/V at tt (kvdd_mhz_per_v of the vco bench, `signoff sim signoff/ketzo.toml vco --corner tt` on the circuits of a89b854, schematic), against -103.2 MHz/V on the old bias. The ring does not settle fully, so its frequency depends on the swing more weakly than 1 / swing. The vco bench was not run at ss and ff.
 
 The drift at fixed codes depends on vctrl (Drift at fixed codes), up to 7.0% from -40 to 125 C at ff and 0.8 V, and the model's temperature_ramp and calibration room were not run again on it. The constant-gm share also widens the current's spread over process, so the tail current at fixed codes spans 0.73 to 1.52 times tt over the corners and crossings, and the band table was not fitted again on it.
 
