@@ -264,7 +264,7 @@ The bias path misses the jitter budget's 3e-8 per rtHz at 1 MHz by about 1.5 tim
 
 The tuning compresses at the window's ends (tail_window_ratio 1.25 to 1.32), because the V-to-I's 2/gm is a third of Rdeg and its vctrl device nears the edge of saturation at 1.2 V. The oscillator's fine ratio misses the plan's 1.20 at every corner (signoff/pending, fine-ratio). Rdeg stays at 1.2 kOhm. At 0.6 kOhm, with the pump at 3/4 to hold the loop gain, the calibration room at ss rose from -1.27% to 0.35%, but the servo pole in band 6 fell from 68.6 to 61.5 MHz and the jitter at ss rose to 12.13 ps, over its 12 ps (model bench, build/wdd/model_ss_2, model on schematic measurements, doc/failures/model-calibration-room-ss.md).
 
-At a fixed vctrl the tail current moves by 10 to 15%/V of supply and the swing by 56%/V (3/8 of vdd over 0.674 V), yet the ring's frequency near 800 MHz moves by only +9.3 MHz/V at tt (kvdd_mhz_per_v of the vco bench, `signoff sim signoff/ketzo.toml vco --corner tt` on the circuits of a89b854, schematic), against -103.2 MHz/V on the old bias. The ring does not settle fully, so its frequency depends on the swing more weakly than 1 / swing. The vco bench was not run at ss and ff.
+At a fixed vctrl the tail current moves by 10 to 15%/V of supply and the swing by 56%/V (3/8 of vdd over 0.674 V), yet the ring's frequency near 800 MHz moves by only +9.3 MHz/V at tt (kvdd_mhz_per_v of the vco bench, `signoff sim signoff/ketzo.toml vco --corner tt` on the circuits of a89b854, schematic), against -103.2 MHz/V on the old bias. Why the two nearly cancel was not traced.
 
 The drift at fixed codes depends on vctrl (Drift at fixed codes), up to 7.0% from -40 to 125 C at ff and 0.8 V, and the model's temperature_ramp and calibration room were not run again on it. The constant-gm share also widens the current's spread over process, so the tail current at fixed codes spans 0.73 to 1.52 times tt over the corners and crossings, and the band table was not fitted again on it.
 
