@@ -136,7 +136,7 @@ The table compares the probed tail current (band 3, vctrl = 1.0 V) and the swing
 | ss_passives_low | 125 | 950 | 711 | 1.194 | 0.640 | 0.516 | 1.070 |
 | ff_passives_high | -40 | 248 | 340 | 0.424 | 0.708 | 1.466 | 1.182 |
 
-The swing now holds within 5.1% of its tt value at every corner and crossing, and moves with vdd alone, where it spanned 0.42 to 1.19 V. The tail current spans 340 to 711 uA, 0.73 to 1.52 times tt, against 248 to 950 uA.
+The swing now holds within 5.1% of its tt value at every corner and crossing and moves with vdd alone. On the old bias it spanned 0.42 to 1.19 V. The tail current spans 340 to 711 uA, 0.73 to 1.52 times tt, against 248 to 950 uA.
 
 ## Filters in ring_bias
 
