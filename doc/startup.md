@@ -1,6 +1,6 @@
 # Start-up from power-on
 
-Every bias line of KETZO that has a second solution with no current (bias_ref's core, ring_bias's V-to-I, vmid and the swing line, the replica servo's vpl) must leave that state through a start-up path of its own circuit. The chip has no `.ic` and no `.nodeset`, so the startup bench starts the blocks the way the chip starts them and puts no guess on any bias line. It runs the blocks as they are instanced in circuits/ketzo_pll.sp, with the same port order.
+Every bias line of KETZO that has a second solution with no current (bias_ref's constant-gm core, ring_bias's V-to-I and the lines it feeds, the replica servo's vpl) must leave that state through a start-up path of its own circuit. bias_ref's kick starts the core and pulls the summing line vpsum down with it. The vref divider, the reference amplifier's tail resistor, the swing divider and the vmid divider start with en and have no such state, and the reference amplifier's loop has a single solution once its tail runs. The chip has no `.ic` and no `.nodeset`, so the startup bench starts the blocks the way the chip starts them and puts no guess on any bias line. It runs the blocks as they are instanced in circuits/ketzo_pll.sp, with the same port order.
 
 The bench is a command, `python3 -m ketzo.benches.startup`, which fills in two deck templates and runs them side by side. You run it at one corner with
 
@@ -34,7 +34,7 @@ benches/startup_ring.sp adds the ten converters with dtrim at its middle code (8
 
 The simulated ring is symmetric, so it rests at its balanced point where a chip starts from its own noise. One charge kick of 100 uA for about 50 ps into o0p stands in for that noise. It comes 1 us after en, when the bias that fast speeds up should have risen, so the ring starts from rest on the risen bias. `ring_first_edge_ns` is therefore the kick's delay plus the ring's own start, and `ring_kick_to_edge_ns` is the ring's own start.
 
-The run stops at the fb rising edge that ends the second period, by ngspice's `stop when` conditions in the deck's control block. Its stop time, 90 periods of a low guess of band 4 after the kick, is reached only by a ring or divider that does not run. Edges are counted after en only, because ph0 and fb follow the supply during the ramp. Each fb rising edge is assigned the last ph0 rising edge at or before it, and a period is the difference of those edge numbers. A ring that never runs gets the run's length as its first-edge time and N as its period error. A ring that runs while fb gives fewer than three edges fails the bench.
+The ring can also start on its own before the kick, once the bias has risen, because the simulator's own asymmetry grows on its unstable balanced point. A detector in the deck reads |v(o0p) - v(o0n)| after en while fb is low, and when it passes 0.2 V the run stops waiting for the kick and starts counting fb edges at once, so that it does not carry a running ring to the kick. The run stops at the fb rising edge that ends the second period, by ngspice's `stop when` conditions in the deck's control block. Its stop time, 90 periods of a low guess of band 4 after the kick, is reached only by a ring or divider that does not run. Edges are counted after en only, because ph0 and fb follow the supply during the ramp. Each fb rising edge is assigned the last ph0 rising edge at or before it, and a period is the difference of those edge numbers. A ring that never runs gets the run's length as its first-edge time and N as its period error. A ring that runs while fb gives fewer than three edges fails the bench.
 
 Every transient is bounded by `stop after` a count of time points, and the bench fails with the count if a run ends short of its stop time. ngspice chooses the time step of the ring run by its own error control, because a maximum step of a fiftieth of a period would hold for the whole run, supply ramp included, and cost several times the bench's budget. `ring_steps_per_cycle_min` gives the fewest points the solver took in one ph0 cycle.
 
@@ -58,24 +58,25 @@ Every transient is bounded by `stop after` a count of time points, and the bench
 
 ## Results
 
-The figures for tt, ss and ff below come from the startup bench in a run of `.ci/run` on a clean clone of 21d3c2a, which counts two fb periods; the ss_cold column comes from an earlier run of the bench with three periods, `signoff sim sweeps/crossings.toml startup --corner ss_cold -j 1`, for ss devices at 1.71 V and -40 C. Both are on the schematic with the estimated wire loads. Times in microseconds are the larger of the two cases, and every line came from power-on in both cases at every corner (dead_lines 0).
+The figures below come from the startup bench on the schematic with the estimated wire loads, on the circuits of commit a89b854: `signoff sim signoff/ketzo.toml startup --corner C` for tt, ss and ff, and `signoff sim sweeps/crossings.toml startup --corner C` for the four crossings of doc/crossings.md. Times in microseconds are the larger of the two cases, and every line came from power-on in both cases at every corner (dead_lines 0).
 
-| Figure | tt | ss | ff | ss_cold |
-|---|---|---|---|---|
-| vbn_start_us | 0.474 | 0.911 | 0.184 | 1.723 |
-| vbs_start_us | 0.398 | 0.857 | 0.209 | 0.443 |
-| vlow_start_us | 0.582 | 1.145 | 0.243 | 0.527 |
-| vmid_start_us | 1.113 | 1.443 | 0.815 | 2.622 |
-| vpl_start_us | 0.463 | 0.904 | 0.213 | 0.653 |
-| bias_start_us (at most 2) | 1.113 | 1.443 | 0.815 | 2.622 |
-| ring_first_edge_ns | 1003 | 1003 | 1002 | 1001.8 |
-| ring_kick_to_edge_ns | 2.70 | 3.17 | 2.40 | 1.75 |
-| fb_first_edge_ph0 | 5 | 8 | 5 | 4 |
-| fb periods (ph0 cycles) | 16, 16 | 16, 16 | 16, 16 | 16, 16, 16 |
-| fb_period_error_cycles (at most 0) | 0 | 0 | 0 | 0 |
-| ph0_period_ns | 1.394 | 1.544 | 1.302 | 1.736 |
-| ring_steps_per_cycle_min | 31 | 25 | 40 | 16 |
-| op_fallbacks (at most 0) | 0 | 0 | 0 | 0 |
-| ngspice_cpu_s | 133.2 | 123.5 | 161.4 | 138.8 (three periods) |
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|
+| vbn_start_us | 0.406 | 0.579 | 0.322 | 1.964 | 0.319 | 0.382 | 0.492 |
+| vbs_start_us | 0.446 | 0.583 | 0.355 | 0.757 | 0.351 | 0.411 | 0.535 |
+| vlow_start_us | 0.290 | 0.383 | 0.215 | 0.439 | 0.230 | 0.232 | 0.357 |
+| vmid_start_us | 1.001 | 1.334 | 0.724 | 1.475 | 0.802 | 0.820 | 1.193 |
+| vpl_start_us | 0.476 | 0.634 | 0.371 | 2.194 | 0.373 | 0.468 | 0.548 |
+| bias_start_us (at most 2) | 1.001 | 1.334 | 0.724 | 2.194 | 0.802 | 0.820 | 1.193 |
+| Swing, vdd - vlow (V) | 0.674 | 0.641 | 0.708 | 0.641 | 0.640 | 0.640 | 0.708 |
+| ring_first_edge_ns | 1002 | 1003 | 1002 | 702.8 | 447.3 | 1002 | 1003 |
+| fb_first_edge_ph0 | 5 | 9 | 5 | 4 | 5 | 11 | 5 |
+| fb_period_error_cycles (at most 0) | 0 | 0 | 0 | 0 | 0 | 11RR | 0 |
+| ph0_period_ns | 1.217 | 1.413 | 1.074 | 1.502 | 1.093 | 1.096 | 1.381 |
+| ring_steps_per_cycle_min | 28 | 23 | 32 | 30 | 24 | 18 | 40 |
+| op_fallbacks (at most 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ngspice_cpu_s | 76.5 | 59.6 | 75.0 | 73.2 | 109.4 | 58.2 | 94.6 |
 
-vmid is the slowest line everywhere, and at ss_cold it misses the 2 us of startup_settle (doc/failures/startup-vmid-cold.md). The first fb edge followed the fifth ph0 edge at tt and ff, as doc/divider.md gives for the reset state, but the eighth at ss. There the counter sits released with its clock stopped for the 1 us between en and the kick at 125 C, which is the likely cause, and it was not probed further. The periods after it were exact at every corner. With three periods the ff run took 214.7 s of ngspice CPU, over the 180 s that the bench aims at, almost all of it in the ring deck; with two it took 161.4 s. Fewer than 50 solver points fell in some ph0 cycles at every corner.
+Every line comes up at every corner and crossing, and the swing stays within 5.1% of its tt value. startup_settle is met at tt, ss and ff and at three crossings. At ss_cold it is missed by vpl (2.194 us), with vbn at 1.964 us, because vctrl charges the loop filter through R1 and the pump's preset switch with a time constant near 1 us there (doc/failures/startup-vpl-cold.md). vmid, which missed it before at 2.62 us, now takes 1.475 us there (doc/failures/startup-vmid-cold.md).
+
+At ss_cold and ff_hot_low the ring started on its own before the kick, and the run then counted the fb edges from its own start. The first fb edge followed the ninth ph0 edge at ss and the eleventh at ss_passives_low, both at 125 C, where the counter sits released with its clock stopped between en and the kick, and it was not probed further. The periods after it were exact at every corner. Fewer than 50 solver points fell in some ph0 cycles at every corner.
