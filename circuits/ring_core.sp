@@ -32,23 +32,23 @@ xshiftrepsink shiftrep vbs vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.914 as
 xshiftlowsink shiftlow vbs vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.914 as=1.914 pd=13.78 ps=13.78
 
 * amplifier bias
-* The amplifier's current is a fixed share of a static tail's, so it follows the band. W = 9.9
-* rather than 6.6 lifted the servo pole in band 0 at ss from 53 to 59 MHz, and more made the servo
-* ring in band 0 at tt. W = 12.4 keeps that share when the tails grew by 1.25: at 9.9 the servo
-* pole in band 7 at ss fell to 59 MHz, and at 12.4 it is 62 MHz with band 0 at tt ringing no more
-* than before. W = 8 on the PMOS diode leaves the NMOS bias device near saturation in
-* band 7 at ss.
+* The amplifier's current is a fixed share of a static tail's, so it follows the band. W = 12.4
+* keeps the share that 9.9 had before the tails grew by 1.25.
 xampbiasn ampbias vbs vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=2 ad=3.596 as=3.596 pd=25.38 ps=25.38
-xampbiasp ampbias ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* twice the diode, with 0.45 V across it at ss in band 7 at vctrl = 1.2 V
-xamptail amptail ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W = 24 lowers the diode's gate drive, so that xampbiasn keeps 0.15 V above its saturation
+* voltage in band 7 at ss, where vbs sits near 1.0 V
+xampbiasp ampbias ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Twice the diode. vlow is now 3/8 of vdd below vdd, so the pair's gates sit higher at ss than on
+* the old swing, and at W = 16 this device had 0.31 V against 0.46 V of saturation voltage there.
+xamptail amptail ampbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * amplifier pair and mirror
-* The pair sits in its own well, tied to amptail, to avoid body effect. W = 16 lowers its gate
-* drive so that amptail stays high enough for the tail source, and W = 8 on the mirror pulls vpl
-* below 0.3 V where band 7 at ss needs it. At L = 1 the servo rang harder.
-xampinrep ampdiode shiftrep amptail amptail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xampinlow vpl shiftlow amptail amptail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The pair sits in its own well, tied to amptail, to avoid body effect. W = 24 lowers its gate
+* drive so that the tail stays saturated at ss, and its gm sets the servo's speed in band 7 at ss.
+* W = 8 on the mirror pulls vpl below 0.3 V where band 7 at ss needs it. At L = 1 on the pair
+* the servo rang harder, and on the mirror its pole cut the phase margin in band 0.
+xampinrep ampdiode shiftrep amptail amptail sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xampinlow vpl shiftlow amptail amptail sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xampmirrora ampdiode ampdiode vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xampmirrorb vpl ampdiode vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -67,7 +67,12 @@ cwvpl vpl vss 10f
 
 * servo compensation
 * About 1 pF makes vpl the servo's dominant pole. With 0.2 or 0.4 pF the servo still rang near
-* 500 MHz in the low bands at tt, and a resistor in series let it ring again.
-xcvpl vpl vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* 500 MHz in the low bands at tt.
+* The loads sit near saturation in band 0, so the replica there has a gain near 20 from vpl and
+* its own pole near 100 MHz, and without a zero the servo rang near 240 MHz. About 0.5 kOhm in
+* series with the capacitor puts a zero near 300 MHz and keeps the gain above it below one. At
+* 5 kOhm with 0.2 pF the servo rang again.
+xampzero vpl vplc vss sky130_fd_pr__res_high_po w=2.85 l=3
+xcvpl vplc vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 .ends ring_core
