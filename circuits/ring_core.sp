@@ -70,8 +70,9 @@ cwvpl vpl vss 10f
 * 500 MHz in the low bands at tt.
 * The loads sit near saturation in band 0, so the replica there has a gain near 20 from vpl and
 * its own pole near 100 MHz, and without a zero the servo rang near 240 MHz. About 0.5 kOhm in
-* series with the capacitor puts a zero near 300 MHz and keeps the gain above it below one. At
-* 5 kOhm with 0.2 pF the servo rang again.
+* series with the capacitor puts a zero near 300 MHz, where the loop gain crosses unity in band 0.
+* At 1 kOhm or more the gain above the zero stays too high, and at 5 kOhm with 0.2 pF the servo
+* rang again.
 xampzero vpl vplc vss sky130_fd_pr__res_high_po w=2.85 l=3
 xcvpl vplc vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
