@@ -16,7 +16,9 @@ The load resistance is the replica's swing over the tail current, so the frequen
 
 The input device whose gate is inp drains into outn, so outp follows inp. Stage k drives stage k+1, and stage 4 is crossed into stage 0. Every ring node carries a 25 fF wire-load estimate, and vpl carries 10 fF of wire besides its MIM capacitor. While fast is high, ring_bias bypasses the filters on vbs, vlow and vmid so that a band step settles within the band search.
 
-The replica's inputs sit at vdd and vlow, the state of a switched ring cell, so its output repn is the ring's low level. Two NMOS followers drop repn and vlow by one gate voltage, so that a PMOS pair can compare them and still pull vpl near vss. A PMOS pair at vlow itself has no headroom at ss.
+The replica's inputs sit at vdd and vlow, the state of a switched ring cell, so its output repn is the ring's low level. Two NMOS followers drop repn and vlow by one gate voltage, so that a PMOS pair can compare them and still pull vpl near vss. A PMOS pair at vlow itself has no headroom at ss. The pair has a mirror load and takes its current from vbs, so the current follows the band. It drives vpl, which carries about 1 pF of MIM through about 0.5 kOhm of res_high_po.
+
+The loads' threshold is near 1 V, so in the low bands, where vpl is highest, they run close to saturation. The replica's gain from vpl to repn is then about 20, with its own pole near 100 MHz, against about 7.6 and 350 MHz in band 7 at ss. The resistor in series with the vpl capacitor places a zero near 300 MHz, where the servo's loop gain crosses unity in band 0. Without it the servo rang near 240 MHz in band 0 at tt and ff (doc/failures/ring-servo-swing-share.md). The zero does not move the servo pole that the bench reads, because that pole is set by the loop's gain at low frequency over the vpl capacitance.
 
 ## Device sizes
 
@@ -34,11 +36,12 @@ The sizes below are the ones to draw. Every replica device is the ring device at
 | Level shifters (NMOS followers) | 12 / 1 | their flicker reaches the swing one for one, and W = 12 lowers their gate voltage so that the sinks keep their headroom at ss |
 | Level-shift sinks (NMOS, on vbs) | 6.6 / 2 | a tenth of a static tail each, on the filtered line to keep their noise off the swing |
 | Amplifier bias (NMOS, on vbs) | 12.4 / 2 | the amplifier's current follows the band. At 6.6 / 2 the servo pole in band 0 at ss was 53 MHz. 12.4 keeps the share of the tail current that 9.9 had before the tails grew by 1.25; at 9.9 the pole in band 7 at ss fell to 59 MHz |
-| Amplifier bias diode (PMOS) | 8 / 0.5 | leaves the NMOS bias device near saturation in band 7 at ss |
-| Amplifier tail (PMOS) | 16 / 0.5 | twice the diode, with 0.45 V across it at ss in band 7 at vctrl = 1.2 V |
-| Amplifier pair (PMOS, in its own well on amptail) | 16 / 0.5 | the own well avoids body effect, and W = 16 lowers the gate drive so that amptail stays high enough for the tail. At L = 1 the servo rang harder |
+| Amplifier bias diode (PMOS) | 24 / 0.5 | a low gate drive, so that the NMOS bias device keeps 0.15 V above its saturation voltage in band 7 at ss |
+| Amplifier tail (PMOS) | 48 / 0.5 | twice the diode. With vlow at 3/8 of vdd below vdd it keeps 0.05 V above its saturation voltage in band 7 at ss, where 16 / 0.5 was 0.15 V short |
+| Amplifier pair (PMOS, in its own well on amptail) | 24 / 0.5 | the own well avoids body effect. W = 24 lowers the gate drive so that the tail stays saturated, and its gm sets the servo pole in band 7 at ss. At W = 32 the phase margin in band 0 fell to 9 degrees at tt, and at L = 1 the servo rang harder |
 | Amplifier mirror (NMOS) | 8 / 0.5 | pulls vpl below 0.3 V, where band 7 at ss needs it |
 | vpl capacitor | 23 x 23 (cap_mim_m3_1) | about 1 pF makes vpl the servo's dominant pole. With 0.2 or 0.4 pF the servo still rang near 500 MHz in the low bands at tt (doc/failures/ring-servo-ringing.md) |
+| vpl zero resistor (xampzero) | 2.85 / 3 (res_high_po) | about 0.5 kOhm in series with the vpl capacitor, for a zero near 300 MHz. 1 kOhm and 0.26 kOhm left less phase margin in band 0 (doc/failures/ring-servo-swing-share.md) |
 
 ## Running the bench
 
