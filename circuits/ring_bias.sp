@@ -24,7 +24,8 @@ xrefoff iref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * V-to-I, vctrl against vmid across rdeg
 * The pair runs near weak inversion (W/L = 600 at 190 uA), so its sources sit 0.13 V or more above
-* vss at vctrl = 0.8 V. Its 2/gm is a third of rdeg, which is why the tuning compresses at the window ends.
+* vss at vctrl = 0.8 V. Its 2/gm is about two thirds of rdeg, which is why the tuning compresses at
+* the window ends.
 xvtoictrl vtop vctrl srcctrl vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 ad=87.0 as=87.0 pd=600.58 ps=600.58
 xvtoimid vdd vmid srcmid vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 ad=87.0 as=87.0 pd=600.58 ps=600.58
 * I0 is twice iref, about 190 uA, from long sinks for low flicker
@@ -36,10 +37,11 @@ xsinkmid1 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 p
 xsinkmid2 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xsinkmid3 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xsinkmid4 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* About 1.2 kOhm, with the same width as the loop filter's R1. The fine tails take about 0.3 of
-* the tail current, so the V-to-I swings most of its I0 for the whole tail's tuning. At 1.8 kOhm
-* the fine ratio fell further, and at 1 kOhm the servo pole at ss fell.
-xrdeg srcctrl srcmid vss sky130_fd_pr__res_high_po w=0.69 l=2.4
+* About 0.6 kOhm, with the same width as the loop filter's R1. The fine tails take about 0.3 of
+* the tail current, so the V-to-I swings most of its I0 for the whole tail's tuning. At 1.2 kOhm
+* band 7 at 125 C lacked the tuning to hold a calibration at tt, ss and ff, and the jitter was
+* higher. The cost is the servo pole at ss, 65 MHz here against 73 MHz at 1.2 kOhm.
+xrdeg srcctrl srcmid vss sky130_fd_pr__res_high_po w=0.69 l=1.2
 
 * band mirror
 * At W = 400 the gate load on vtop held the servo pole in band 7 at ss near 55 MHz. At W = 200
