@@ -39,7 +39,7 @@ xsinkmid3 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 p
 xsinkmid4 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * About 0.6 kOhm, with the same width as the loop filter's R1. The fine tails take about 0.3 of
 * the tail current, so the V-to-I swings most of its I0 for the whole tail's tuning. At 1.2 kOhm
-* band 7 at 125 C lacked the tuning to hold a calibration at tt, ss and ff, and the jitter was
+* band 7 at 125 C lacked the tuning to hold a calibration at tt and ss, and the jitter was
 * higher. The cost is the servo pole at ss, 65 MHz here against 73 MHz at 1.2 kOhm.
 xrdeg srcctrl srcmid vss sky130_fd_pr__res_high_po w=0.69 l=1.2
 
@@ -49,8 +49,9 @@ xrdeg srcctrl srcmid vss sky130_fd_pr__res_high_po w=0.69 l=1.2
 * tuning compresses there. The base is 1.14 times the diode, lowered from 1.225 when the ring's tails
 * grew by 1.25, so that band 0 at 0.8 V stays near 525 MHz at ff. Frequency grows more slowly than
 * the tail current, so band b carries 1.113 to 1.163 times the current of band b - 1, fitted to the
-* tuning curves of an earlier ring at tt for frequency steps of 1.10. The static mirror below
-* copies every width at half.
+* tuning curves of an earlier ring at tt for frequency steps of 1.10. Band 7 carries only 1.131
+* times band 6, because its half step set the calibration room at 125 C at ff, and band 7 at 1.2 V
+* still reaches 971 MHz at ss. The static mirror below copies every width at half.
 xtopdiode vtop vtop vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
 xtopoff vtop en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbase mirrorout vtop vdd vdd sky130_fd_pr__pfet_01v8 w=228 l=0.5 ad=66.12 as=66.12 pd=456.6 ps=456.6
@@ -66,8 +67,8 @@ xseg5 seg5 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=50.75 l=0.5 ad=14.72 as=14.72 
 xswitch5 mirrorout therm5b seg5 vdd sky130_fd_pr__pfet_01v8 w=8.45 l=0.15 ad=2.45 as=2.45 pd=17.48 ps=17.48
 xseg6 seg6 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=62.75 l=0.5 ad=18.2 as=18.2 pd=126.1 ps=126.1
 xswitch6 mirrorout therm6b seg6 vdd sky130_fd_pr__pfet_01v8 w=10.45 l=0.15 ad=3.03 as=3.03 pd=21.48 ps=21.48
-xseg7 seg7 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=79.8 l=0.5 ad=23.14 as=23.14 pd=160.2 ps=160.2
-xswitch7 mirrorout therm7b seg7 vdd sky130_fd_pr__pfet_01v8 w=13.3 l=0.15 ad=3.857 as=3.857 pd=27.18 ps=27.18
+xseg7 seg7 vtop vdd vdd sky130_fd_pr__pfet_01v8 w=62.2 l=0.5 ad=18.04 as=18.04 pd=124.98 ps=124.98
+xswitch7 mirrorout therm7b seg7 vdd sky130_fd_pr__pfet_01v8 w=10.37 l=0.15 ad=3.007 as=3.007 pd=21.32 ps=21.32
 
 * mirror cascode
 * One cascode holds every mirror output about 0.25 V below vdd, so their current does not
@@ -117,8 +118,8 @@ xstatseg5 sseg5 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=25.375 l=0.5 ad=7.35
 xstatswitch5 statout therm5b sseg5 vdd sky130_fd_pr__pfet_01v8 w=4.225 l=0.15 ad=1.225 as=1.225 pd=9.03 ps=9.03
 xstatseg6 sseg6 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=31.375 l=0.5 ad=9.099 as=9.099 pd=63.33 ps=63.33
 xstatswitch6 statout therm6b sseg6 vdd sky130_fd_pr__pfet_01v8 w=5.225 l=0.15 ad=1.515 as=1.515 pd=11.03 ps=11.03
-xstatseg7 sseg7 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=39.9 l=0.5 ad=11.57 as=11.57 pd=80.38 ps=80.38
-xstatswitch7 statout therm7b sseg7 vdd sky130_fd_pr__pfet_01v8 w=6.65 l=0.15 ad=1.929 as=1.929 pd=13.88 ps=13.88
+xstatseg7 sseg7 statdiode vdd vdd sky130_fd_pr__pfet_01v8 w=31.1 l=0.5 ad=9.019 as=9.019 pd=62.78 ps=62.78
+xstatswitch7 statout therm7b sseg7 vdd sky130_fd_pr__pfet_01v8 w=5.18 l=0.15 ad=1.502 as=1.502 pd=10.94 ps=10.94
 xstatcasc vbsd vcp statout vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58.0 as=58.0 pd=400.58 ps=400.58
 
 * static tail reference diodes
