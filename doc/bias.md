@@ -65,7 +65,7 @@ The currents below are from an operating point of the bias bench's deck at tt, b
 | Reference diode | NMOS w = 160 um, l = 2 um | 98 uA |
 | V-to-I pair | NMOS w = 300 um, l = 0.5 um, near weak inversion | 182 and 195 uA |
 | I0 sinks | 4 x NMOS w = 80 um, l = 2 um on each side | about 188 uA each side |
-| Rdeg | res_high_po w = 0.69 um, l = 2.4 um, about 1.2 kOhm | |
+| Rdeg | res_high_po w = 0.69 um, l = 1.2 um, about 0.6 kOhm (2.4 um and 1.2 kOhm when this table was taken) | |
 | Fine mirror diode | PMOS w = 200 um, l = 0.5 um | 182 uA |
 | Fine band mirror | PMOS base w = 245 um (228 um since the tails grew by 1.25) and seven segments, l = 0.5 um, one shared PMOS cascode | 270 uA |
 | vbn diodes | xvbndiode and seven exact copies, NMOS w = 2 um, l = 1 um | 34 uA each |
@@ -76,7 +76,7 @@ The currents below are from an operating point of the bias bench's deck at tt, b
 | vmid | 5/9 of vdd across nine res_high_po units (w = 1.41 um, l = 8 um), and a second divider at a quarter of the resistance while fast is high | about 100 uA, and 400 uA more while fast is high |
 | Ring tail | static 46 / 2 on vbs, fine 6.4 / 1 on vbn (57.5 / 2 and 8 / 1 since, doc/failures/ring-range-top-ss.md) | 267 and 114 uA |
 
-The fine tails take 30% of the tail current at vmid, so the V-to-I must swing most of its own I0 for the tuning that the whole tail needs. Rdeg is therefore 1.2 kOhm rather than the first cut's 6.7 kOhm, and the V-to-I pair's 2 / gm is about a third of it, which compresses the tuning at the window's ends. Rdeg keeps the width of the loop filter's R1 (0.69 um). At 1.8 kOhm the fine ratio fell further, and at 1 kOhm the servo pole at ss fell.
+The fine tails take 30% of the tail current at vmid, so the V-to-I must swing most of its own I0 for the tuning that the whole tail needs. Rdeg is therefore 0.6 kOhm rather than the first cut's 6.7 kOhm, and the V-to-I pair's 2 / gm is about two thirds of it, which compresses the tuning at the window's ends. Rdeg keeps the width of the loop filter's R1 (0.69 um). At 1.8 kOhm the fine ratio fell further. At 1.2 kOhm band 7 lacked the tuning at 125 C for the calibration room at every corner, and halving it, with the pump unchanged, also lowered the jitter estimate at every corner (doc/failures/model-calibration-room-ff.md).
 
 The fine mirror is at half its former width. Its diode's gate load on vtop held the oscillator's servo pole in band 7 at ss near 55 MHz at full width, and at half width it is 79 MHz (scratch servo runs, doc/failures/ring-servo-ringing.md). vtop sits at 0.73 V at tt, so at vctrl = 1.2 V the V-to-I device on the vctrl side runs close to the edge of saturation. The static mirror copies the fine mirror's segment ratios at half their widths, so both parts follow the same M(band).
 
@@ -262,9 +262,9 @@ When fast falls, the vmid bypass puts its charge on vmid, which steps by about -
 
 The bias path misses the jitter budget's 3e-8 per rtHz at 1 MHz by about 1.5 times (4.4e-8 to 4.7e-8 over the corners), against 1.5e-7 before the split tail. The V-to-I and its reference diode, the vbn diodes and, below 1 MHz, the vbs filter's own resistor lead. The control path's jitter by source is in doc/jitter.md.
 
-The tuning compresses at the window's ends (tail_window_ratio 1.25 to 1.32), because the V-to-I's 2/gm is a third of Rdeg and its vctrl device nears the edge of saturation at 1.2 V. The oscillator's fine ratio misses the plan's 1.20 at every corner (signoff/pending, fine-ratio). Rdeg stays at 1.2 kOhm. At 0.6 kOhm, with the pump at 3/4 to hold the loop gain, the calibration room at ss rose from -1.27% to 0.35%, but the servo pole in band 6 fell from 68.6 to 61.5 MHz and the jitter at ss rose to 12.13 ps, over its 12 ps (model bench, build/wdd/model_ss_2, model on schematic measurements, doc/failures/model-calibration-room-ss.md).
+The tuning compresses at the window's ends (tail_window_ratio 1.25 to 1.32 with Rdeg at 1.2 kOhm, bias bench on an earlier commit), because the V-to-I's 2/gm is a large share of Rdeg and its vctrl device nears the edge of saturation at 1.2 V. With Rdeg at 0.6 kOhm the oscillator's least fine ratio is 1.203 at tt, 1.160 at ss and 1.253 at ff, so it misses the plan's 1.20 at ss alone (vco bench on dc82797 at each corner, schematic; signoff/pending, fine-ratio). On the old bias, 0.6 kOhm with the pump at 3/4 had raised the jitter at ss to 12.13 ps and taken the servo pole in band 6 to 61.5 MHz (doc/failures/model-calibration-room-ss.md). On the new bias, with the pump at full current, the jitter estimate is 8.94, 9.54 and 9.08 ps at tt, ss and ff, and the least servo pole at ss is 65.1 MHz (model and vco benches on dc82797).
 
-At a fixed vctrl the tail current moves by 10 to 15%/V of supply and the swing by 56%/V (3/8 of vdd over 0.674 V), yet the ring's frequency near 800 MHz moves by only +9.3 MHz/V at tt (kvdd_mhz_per_v of the vco bench, `signoff sim signoff/ketzo.toml vco --corner tt` on the circuits of a89b854, schematic), against -103.2 MHz/V on the old bias. Why the two nearly cancel was not traced.
+At a fixed vctrl the tail current moves by 10 to 15%/V of supply and the swing by 56%/V (3/8 of vdd over 0.674 V), yet the ring's frequency near 800 MHz moves by only +9.3 MHz/V at tt (kvdd_mhz_per_v of the vco bench, `signoff sim signoff/ketzo.toml vco --corner tt` on the circuits of a89b854, schematic), against -103.2 MHz/V on the old bias. Why the two nearly cancel was not traced. With Rdeg at 0.6 kOhm the V-to-I is twice as steep, so vmid's share of the supply moves the tail more, and the frequency near 800 MHz moves by -61.8 MHz/V at tt, +2.2 at ss and -126.0 at ff (vco bench on dc82797 at each corner, schematic).
 
 The drift at fixed codes depends on vctrl (Drift at fixed codes), up to 7.0% from -40 to 125 C at ff and 0.8 V, and the model's temperature_ramp and calibration room were not run again on it. The constant-gm share also widens the current's spread over process, so the tail current at fixed codes spans 0.73 to 1.52 times tt over the corners and crossings, and the band table was not fitted again on it.
 

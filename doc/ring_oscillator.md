@@ -2,7 +2,7 @@
 
 The oscillator is a five-stage differential current-mode ring on SKY130 at 1.8 V. Each delay cell carries a series RF-CF network from each input to the output of the same polarity. The network adds a left-half-plane zero, which raises the frequency at a given tail current ("A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III). On this ring it is kept small and gives only 0.6% at tt, because a stronger network lowers the swing below what the ring needs at ff and costs jitter (see RF-CF network below).
 
-Each tail is split in two. The static part, about 70% of the current, sits on vbs, a line that ring_bias filters and sets from the reference current alone. The fine part, about 30%, sits on vbn and carries the tuning (doc/bias.md gives the tail current as a function of band and vctrl). A full-scale replica cell with the same split tail and an amplifier set the gate voltage of the PMOS triode loads (vpl) so that the replica's low level equals vlow. About 1 pF of MIM on vpl is the servo's compensation. The swing is the reference current through a res_high_po resistor, and the tail current comes from the same reference, so the frequency follows 1 / (R C) to first order.
+Each tail is split in two. The static part, about 70% of the current, sits on vbs, a line that ring_bias filters and sets from the reference current alone. The fine part, about 30%, sits on vbn and carries the tuning (doc/bias.md gives the tail current as a function of band and vctrl). A full-scale replica cell with the same split tail and an amplifier set the gate voltage of the PMOS triode loads (vpl) so that the replica's low level equals vlow. About 1 pF of MIM on vpl is the servo's compensation. The swing (vdd - vlow) is 3/8 of vdd from a res_high_po divider, and the tail current is mostly vdd / 2 over a res_high_po resistor, with a share from the constant-gm reference that cancels the resistor's drift, so the frequency follows 1 / (R C) to first order and the swing holds at every crossing (doc/bias.md).
 
 The load resistance is the replica's swing over the tail current, so the frequency at fixed codes goes as I / (C x swing). The RF-CF ring switches before its nodes settle, so it swings only about half of the replica's swing (o0p swings 0.35 V against the replica's 0.66 V in band 5 at 800 MHz at tt, see Results).
 
