@@ -85,24 +85,36 @@ xrrefbot3 refb2 refb3 vss sky130_fd_pr__res_high_po w=0.69 l=40
 xrrefbot4 refb3 vss vss sky130_fd_pr__res_high_po w=0.69 l=40
 
 * amplifier forcing vref across rset
-* vrset below vref pulls vg down and turns xmaster further on. The pair is long for a low offset.
-xampinr ampd vrset amps vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xampinv vg vref amps vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xamploadd ampd ampd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xamploado vg ampd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* amplifier tail, about 27 uA at tt
+* vrset below vref pulls vg down and turns xmaster further on.
+* Every device of the amplifier is saturated at tt, ss and ff at -40 and 125 C, with the tail's
+* margin least at ss and -40 C (vds 0.15 V against vdsat 0.08 V). With 4/2 loads and an 8/2 pair,
+* ampd sat near 0.33 V and the tail in triode, and the oscillator decks' operating point at ff
+* needed source stepping (doc/failures/bias-reference-amplifier-headroom.md).
+* pair W/L 16, long for a low offset and wide to run near weak inversion, so amps sits 0.15 to
+* 0.31 V above vss, room for the tail
+xampinr ampd vrset amps vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xampinv vg vref amps vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* loads W/L 8 lift ampd to 0.42 V at ss and -40 C (0.24 V at 4/2), so the pair keeps 0.2 V over its
+* vdsat. L = 1 rather than 16/2 quarters the gate area on ampd, whose mirror pole cost 5 to 7
+* degrees of phase margin.
+xamploadd ampd ampd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xamploado vg ampd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* amplifier tail, about 26 uA at tt
 * The tail takes its bias from a resistor of its own rather than from the core, because with the
 * core's vnb the operating point needed source stepping or the transient fallback at 1.75 and 1.85 V.
 xtailon tailtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrtail tailtop vtail vss sky130_fd_pr__res_high_po w=0.35 l=80
-xtaildiode vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=4 ad=1.334 as=1.334 pd=9.78 ps=9.78
+* W/L 9.2 at about 13 uA keeps the diode near weak inversion, so the tail's vdsat is 0.08 to 0.15 V
+xtaildiode vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=18.4 l=2 ad=5.336 as=5.336 pd=37.38 ps=37.38
 xtailoff vtail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xamptail amps vtail vss vss sky130_fd_pr__nfet_01v8 w=13.8 l=4 ad=4.002 as=4.002 pd=28.18 ps=28.18
-* Miller capacitor across xmaster, about 1.6 pF, with 5 kOhm in series to cancel its zero. The
+* twice the diode, at its current density, so the tail stays saturated at amps of 0.15 V
+xamptail amps vtail vss vss sky130_fd_pr__nfet_01v8 w=36.8 l=2 ad=10.672 as=10.672 pd=74.18 ps=74.18
+* Miller capacitor across xmaster, about 3.3 pF, with 5 kOhm in series to cancel its zero. The
 * loop's gain is highest at ff and -40 C, where 0.8 pF from vg to vdd oscillated and 10 pF gave
-* 48 degrees of phase margin but slowed the start at ss by 0.4 us. This gives 78 degrees or more.
+* 48 degrees of phase margin but slowed the start at ss by 0.4 us. The wider pair raised the unity
+* gain, and 1.6 pF left 55 to 73 degrees, so the capacitor grew to keep 77 degrees or more.
 xrmiller vg vgmiller vss sky130_fd_pr__res_high_po w=0.35 l=5
-xcmiller vgmiller vrset sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcmiller vgmiller vrset sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xoffg vg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * set current

@@ -34,15 +34,15 @@ The reference current is set by xmaster, a PMOS whose amplifier holds its drain 
 | Part | Devices | Current at tt |
 |---|---|---|
 | vref divider | 8 x res_high_po, w = 0.69 um, l = 40 um, PMOS switch on en | 12 uA |
-| Amplifier | NMOS pair w = 8 um, l = 2 um, PMOS mirror load w = 4 um, l = 2 um, Miller capacitor of 28 x 28 um of MIM (about 1.6 pF) with 5 kOhm of res_high_po from vg to vrset | 27 uA tail |
-| Amplifier tail bias | res_high_po w = 0.35 um, l = 80 um into an NMOS diode, PMOS switch on en | 12 uA |
+| Amplifier | NMOS pair w = 32 um, l = 2 um, PMOS mirror load w = 8 um, l = 1 um, tail w = 36.8 um, l = 2 um, Miller capacitor of 40 x 40 um of MIM (about 3.3 pF) with 5 kOhm of res_high_po from vg to vrset | 26 uA tail |
+| Amplifier tail bias | res_high_po w = 0.35 um, l = 80 um into an NMOS diode w = 18.4 um, l = 2 um, PMOS switch on en | 14 uA |
 | xmaster and xcopy | PMOS w = 92 um, l = 2 um each | 30 uA each |
 | rset | res_high_po w = 1.41 um, l = 128.3 um, about 31 kOhm | |
 | xshare | PMOS w = 38.99 um, l = 2 um with a cascode, from the core's vpb | 21 uA |
 | Summing mirror | NMOS diode and sink w = 23 um, l = 4 um, PMOS diode xsum w = 92 um, l = 2 um | 51 uA |
 | Outputs | PMOS w = 184 and 36.8 um, l = 2 um, cascodes at l = 0.5 um on the core's vpc | 99 and 20 uA |
 
-Half of vdd keeps the amplifier's NMOS pair and its tail in saturation with xmaster's gate as low as 0.43 V (ss, 1.71 V, -40 C). The amplifier's tail takes its bias from a resistor of its own rather than from the core, because with the core's vnb the loop's operating point needed the transient fallback (doc/failures/bias-reference-amplifier-operating-point.md). The loop's gain is highest at ff and -40 C, and its compensation is sized there. A Miller capacitor across xmaster with a series resistor that cancels its zero gave 78 to 86 degrees of phase margin (unity gain 7 to 18 MHz) at tt, at ss at both temperature ends and at ff and -40 C with high and low passives, in scratch AC runs of bias_ref alone with the loop broken at the amplifier's vrset input. A capacitor from vg to vdd needed about 10 pF for 48 degrees there, and with 0.8 pF the loop oscillated (doc/failures/bias-reference-amplifier-oscillation.md).
+Half of vdd keeps the amplifier's NMOS pair and its tail in saturation with xmaster's gate as low as 0.46 V (ss, 1.71 V, -40 C). The PMOS loads have |Vth| near 1.13 V at -40 C, so they run at W/L 8 to hold ampd at 0.42 V or more, and the pair at W/L 16 runs near weak inversion so that amps, vref less the pair's Vgs, stays 0.15 V or more above vss, where the tail, at twice its diode's size and current density, keeps 69 mV or more over its vdsat. Every device of the amplifier is saturated at tt, ss and ff at -40 and 125 C, and vrset sits within 0.8 mV of vref. With 4/2 loads and an 8/2 pair, ampd sat near 0.3 V, the tail was in triode, vrset sat 4 to 6.6 mV off vref, and the oscillator decks' operating points at ff needed source stepping (doc/failures/bias-reference-amplifier-headroom.md). The amplifier's tail takes its bias from a resistor of its own rather than from the core, because with the core's vnb the loop's operating point needed the transient fallback (doc/failures/bias-reference-amplifier-operating-point.md). The loop's gain is highest at ff and -40 C, and its compensation is sized there. A Miller capacitor across xmaster with a series resistor that cancels its zero gives 77 to 95 degrees of phase margin (unity gain 6 to 17 MHz) at tt, ss and ff at -40 and 125 C and at ff, 1.89 V and -40 C with high passives, in scratch AC runs of bias_ref alone with the loop broken at the amplifier's vrset input. The capacitor is 3.3 pF since the amplifier was resized for headroom, because the wider pair raised the unity gain and 1.6 pF then left 55 to 73 degrees. A capacitor from vg to vdd needed about 10 pF for 48 degrees there, and with 0.8 pF the loop oscillated (doc/failures/bias-reference-amplifier-oscillation.md).
 
 The output mirrors take their gate from vpsum through an RC filter. A switch across the resistor is closed while fast is high, so the filter does not slow the start-up.
 
@@ -51,7 +51,7 @@ The output mirrors take their gate from vpsum through an RC filter. A switch acr
 | Filter resistor | 2 x res_high_po, w = 0.35 um, l = 1000 um, about 2 MOhm |
 | Filter capacitor | 4 x cap_mim_m3_1, 38 x 38 um, about 12 pF, to vdd |
 | Filter pole | 6.8 kHz at tt, 5.2 kHz at ss, 9.0 kHz at ff (scratch AC analysis of the filter alone, schematic) |
-| Area | about 5,800 um2 of MIM and 700 um2 of resistor body, and 800 um2 of MIM for the amplifier |
+| Area | about 5,800 um2 of MIM and 700 um2 of resistor body, and 1,600 um2 of MIM for the amplifier |
 | Bypass | NMOS and PMOS, w = 2 um, l = 0.15 um, gates on fast and its inverse |
 
 The capacitor is tied to vdd, the rail that the output gates reference, so that supply ripple reaches the output gates and sources alike. It is MIM because a MOS gate capacitor draws enough gate current at 125 C to move the filtered line after the bypass opens (doc/failures/bias-filter-leakage.md).
