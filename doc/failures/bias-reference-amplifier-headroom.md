@@ -42,4 +42,17 @@ Scratch AC runs of bias_ref alone with the loop broken at the amplifier's vrset 
 
 The loop's gain at low frequency is 61 to 65 dB, and the gain margin 14 to 18 dB. A power-on transient of bias_ref alone (vdd ramped in 100 ns, en at 210 ns) brings vg within 1 mV of its final value 0.37 us after en at ss and -40 C with high passives and 0.35 us at ff, -40 C with high passives, against 0.32 and 0.22 us before. vg dips 36 to 48 mV below its final value once while vrset slews the larger capacitor (28 to 45 mV before), then settles without another turn, at those two corners, at ff, -40 C with low passives and at tt.
 
-m.sp-style copies of the vco deck with the new bias_ref, band 3 at vctrl = 0.8, 1.0 and 1.2 V at ff, all converged by dynamic gmin stepping, in 54 to 72 s of ngspice CPU for the whole run (three decks side by side with other runs). The bench figures are in the commit message of this change.
+Copies of the vco deck with the new bias_ref, band 3 at vctrl = 0.8, 1.0 and 1.2 V at ff, all converged by dynamic gmin stepping, in 54 to 72 s of ngspice CPU for the whole run.
+
+The benches at ff and ss (`signoff sim signoff/ketzo.toml BENCH --corner CORNER -j 1`, KETZO_WORKERS=2, schematic) against the same runs of dc82797:
+
+| Bench | Rows, dc82797 | Rows, now | op_stepped | ngspice_cpu_s |
+|---|---|---|---|---|
+| bias, ff | bias_settle 0.3503 us, band_step_settle 32.31 ns, op_fallbacks 0 | 0.3596 us, 32.33 ns, 0 | 18 and 18 | 42.0 and 24.6 |
+| startup, ff | startup_settle 0.7245 us, fb_first_periods 0, op_fallbacks 0 | 0.7244 us, 0, 0 | 1 and 1 | 117.9 and 136.0 |
+| startup, ss | startup_settle 1.334 us, fb_first_periods 0, op_fallbacks 0 | 1.334 us, 0, 0 | 1 and 2 | 86.1 and 82.9 |
+| vco, ff | coverage_low 525.65 MHz, coverage_high 1311.79, overlap 59.59 %, servo_lag 94.9 MHz | 523.33 MHz, 1308.61, 59.74 %, 94.5 MHz | 29 and 29 | 3440.9 and 2177.3 |
+
+The output currents at ff fell by 0.4% (the bias bench's tail current, 482.8 to 480.8 uA), because vrset no longer sits 6.4 mV above vref, and the ring's frequencies at ff follow. rfcf_gain misses (0.41 and 0.40 %) on both.
+
+In the vco bench at ff, band 2, band 3, band 3_mid, band 6, band 7 and lock had needed source stepping on dc82797, and every band and lock deck now converges by dynamic gmin stepping, but the vddlow and vddhigh decks (1.84 and 1.94 V), which converged by gmin stepping on dc82797, now fall to source stepping (268 and 296 s). Copies of those two decks (the ring held as the bench holds it, stopped after 20 time points) converged by dynamic gmin stepping with 16/2 loads and the old pair, tail and capacitor, and with 16/2 loads, a 16/2 pair and the new tail, but failed it at 1.84 V with the 32/2 pair and 16/2 loads and with a 16/2 pair and 8/1 loads. The 1.84 V deck passes or fails on small changes, so the bench's time is not yet back to the 13 minutes it took before this reference, and the band decks' dynamic gmin stepping (107 to 291 s a deck) is most of what remains.
