@@ -91,10 +91,10 @@ xdutyload9 tap9 vdd 0 duty_det_load
 .ic v(xringbias.xdecode5.mid)=0 v(xringbias.xdecode5.stack)=0.45 v(xringbias.therm5b)=0 v(xringbias.xdecode6.mid)={vdd-0.45} v(xringbias.therm6b)={vdd} v(xringbias.xdecode7.mid1)={vdd-0.45}
 .ic v(xringbias.xdecode7.mid2)=0 v(xringbias.therm7b)={vdd}
 .nodeset v(xbias.vnb)=0.8 v(xbias.vpb)={vdd-1.25} v(xbias.vpbf)={vdd-1.25} v(xbias.vpc)={vdd-1.45} v(xbias.vnc)=1.05 v(xbias.vg)={vdd-1.2}
-.nodeset v(xbias.vpsum)={vdd-1.2} v(xbias.vns)=0.8 v(xbias.vrset)=0.9 v(iref_ring)=0.66 v(vbn)=0.95 v(vbs)=0.87
-.nodeset v(vmid)=1 v(vlow)={vdd-0.45} v(xringbias.vtop)=0.8 v(xringbias.vcp)={vdd-1.3} v(xring.vpl)=0.55 v(xring.repn)={vdd-0.45}
-.nodeset v(xring.repp)={vdd} v(xring.repcs)={vdd-0.8} v(xring.shiftrep)={vdd-1.35} v(xring.shiftlow)={vdd-1.35} v(xring.ampbias)={vdd-1.2} v(xring.amptail)={vdd-0.2}
-.nodeset v(xring.ampdiode)=0.7
+.nodeset v(xbias.vpsum)={vdd-1.2} v(xbias.vns)=0.8 v(xbias.vrset)=0.9 v(xbias.amps)=0.23 v(iref_ring)=0.66 v(vbn)=0.95
+.nodeset v(vbs)=0.87 v(vmid)=1 v(vlow)={vdd-0.45} v(xringbias.vtop)=0.8 v(xringbias.vcp)={vdd-1.3} v(xringbias.swingon)=0.0015
+.nodeset v(xring.vpl)=0.55 v(xring.repn)={vdd-0.45} v(xring.repp)={vdd} v(xring.repcs)={vdd-0.8} v(xring.shiftrep)={vdd-1.35} v(xring.shiftlow)={vdd-1.35}
+.nodeset v(xring.ampbias)={vdd-1.2} v(xring.amptail)={vdd-0.2} v(xring.ampdiode)=0.7
 
 .options klu
 .tran 10p 22n

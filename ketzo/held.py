@@ -57,18 +57,21 @@ def bias_guess(vdd, prefix="", reference="xbias", bias="xringbias", core="xring"
     solution with no current, which an operating point from all-zero guesses can find. vbs
     follows the bias of 5bc2fa9: it sits at 0.85 to 1.01 V there, and with its older guess of
     0.75 V most ss and ff decks needed gmin or source stepping
-    (doc/failures/bias-guess-stepping.md).
+    (doc/failures/bias-guess-stepping.md). Two nodes near a rail stalled plain Newton away from
+    room temperature: the reference amplifier's source node (near 0.23 V at every corner) and the
+    swing divider's foot above its en switch (a few millivolts). Without their guesses every
+    oscillator deck at ff and -40 C needed gmin stepping (doc/failures/oscillator-ff-cold-newton.md).
     """
     return {
         f"{prefix}{reference}.vnb": 0.8, f"{prefix}{reference}.vpb": round(vdd - 1.25, 4),
         f"{prefix}{reference}.vpbf": round(vdd - 1.25, 4), f"{prefix}{reference}.vpc": round(vdd - 1.45, 4),
         f"{prefix}{reference}.vnc": 1.05, f"{prefix}{reference}.vg": round(vdd - 1.2, 4),
         f"{prefix}{reference}.vpsum": round(vdd - 1.2, 4), f"{prefix}{reference}.vns": 0.8,
-        f"{prefix}{reference}.vrset": 0.9,
+        f"{prefix}{reference}.vrset": 0.9, f"{prefix}{reference}.amps": 0.23,
         f"{prefix}iref_ring": 0.66, f"{prefix}vbn": 0.95, f"{prefix}vbs": 0.87, f"{prefix}vmid": 1.0,
         f"{prefix}vlow": round(vdd - SWING, 4),
         f"{prefix}{bias}.vtop": 0.8, f"{prefix}{bias}.vcp": round(vdd - 1.3, 4),
-        f"{prefix}{core}.vpl": 0.55,
+        f"{prefix}{bias}.swingon": 0.0015, f"{prefix}{core}.vpl": 0.55,
     }
 
 
