@@ -15,4 +15,4 @@ Both sit close to a rail or a device's edge of conduction at a low current, wher
 
 ## Fix
 
-held.bias_guess gives both nodes a first guess (amps at 0.23 V, swingon at 1.5 mV). The same band 3 deck at ff then converges by plain Newton in 186 iterations and 7.9 s, and the reduced decks at tt, ss and ff in 149 to 194. A guess only speeds the deck: the startup bench still refuses every guess and brings both lines up from power-on.
+held.bias_guess gives both nodes a first guess (amps at 0.23 V, swingon at 1.5 mV). The same band 3 deck at ff then converges by plain Newton in 186 iterations and 7.9 s, and the reduced decks at ss and ff in 194 and 185 (at tt, 149 without the guesses). A guess only speeds the deck: the startup bench still refuses every guess and brings both lines up from power-on.
