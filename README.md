@@ -2,7 +2,7 @@
 
 KETZO is a ten-phase clock PLL for a wide stacked-memory PHY, designed at transistor level on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 12 to 16 and delivers ten CMOS phases, 36 degrees apart, at 600 to 800 MHz, each into 30 fF. The phases place data and strobe edges in the PHY's phase interpolators.
 
-The oscillator is a five-stage differential current-mode ring. Each delay cell carries a series RF-CF network from each input to the output of the same polarity, which adds a left-half-plane zero and raises the oscillation frequency at a given tail current (after "A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III). Each cell's tail is split into a static part on a filtered line and a fine part that carries the tuning, so that the bias path's noise reaches the tails at a third of its amplitude. A full-scale replica servo sets the PMOS triode loads so that the swing holds, and eight geometric bands (1.10 apart) cover the corners. A tri-state PFD and a current-steering charge pump drive a passive second-order filter, and a TSPC divider closes the loop from tap 0. Ten CML-to-CMOS converters make the phases and share one four-bit duty trim, which an RC-average duty detector sets.
+The oscillator is a five-stage differential current-mode ring. Each delay cell carries a series RF-CF network from each input to the output of the same polarity, which adds a left-half-plane zero and raises the oscillation frequency at a given tail current (after "A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III). Each cell's tail is split into a static part on a filtered line and a fine part that carries the tuning, so that the bias path's noise reaches the tails at a third of its amplitude. A full-scale replica servo sets the PMOS triode loads so that the swing, 3/8 of vdd from a resistor divider, holds at every corner and crossing. The tail currents are vdd / 2 over a res_high_po resistor with a share from a constant-gm reference that cancels the resistor's drift, so the frequency at fixed codes follows 1 / (R C), and eight geometric bands cover the corners. A tri-state PFD and a current-steering charge pump drive a passive second-order filter, and a TSPC divider closes the loop from tap 0. Ten CML-to-CMOS converters make the phases and share one four-bit duty trim, which an RC-average duty detector sets.
 
 ```
  ref ─►┌─────┐ up/dn ┌────┐      ┌────┐ vctrl ┌─────────┐ vbn ┌──────────────────────┐ 10 CML ┌──────────┐ ph[9:0]
@@ -13,7 +13,7 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
   └───┤ divider │◄─────┼──────────────────────────┼───────────────────────────────────────────────────┤
       └─────────┘ n[4:0]                          │                  ┌──────────┐                    │
                                                   │        duty_hi ◄─┤ duty_det │◄───────────────────┘
-         bias_ref: one constant-gm reference for the ring's I0 and the pump current, filtered unless fast is high
+         bias_ref: vdd / 2 over res_high_po plus a constant-gm share, for the ring's I0 and the pump current
 ```
 
 ## Signal interface

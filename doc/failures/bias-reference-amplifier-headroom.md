@@ -56,3 +56,5 @@ The benches at ff and ss (`signoff sim signoff/ketzo.toml BENCH --corner CORNER 
 The output currents at ff fell by 0.4% (the bias bench's tail current, 482.8 to 480.8 uA), because vrset no longer sits 6.4 mV above vref, and the ring's frequencies at ff follow. rfcf_gain misses (0.41 and 0.40 %) on both.
 
 In the vco bench at ff, band 2, band 3, band 3_mid, band 6, band 7 and lock had needed source stepping on dc82797, and every band and lock deck now converges by dynamic gmin stepping, but the vddlow and vddhigh decks (1.84 and 1.94 V), which converged by gmin stepping on dc82797, now fall to source stepping (268 and 296 s). Copies of those two decks (the ring held as the bench holds it, stopped after 20 time points) converged by dynamic gmin stepping with 16/2 loads and the old pair, tail and capacitor, and with 16/2 loads, a 16/2 pair and the new tail, but failed it at 1.84 V with the 32/2 pair and 16/2 loads and with a 16/2 pair and 8/1 loads. The 1.84 V deck passes or fails on small changes, so the bench's time is not yet back to the 13 minutes it took before this reference, and the band decks' dynamic gmin stepping (107 to 291 s a deck) is most of what remains.
+
+The remaining stepping came from two nodes with no guess, the amplifier's source node and the swing divider's foot, and guesses on both let the band decks at ff converge by plain Newton (doc/failures/oscillator-ff-cold-newton.md).
