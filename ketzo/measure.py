@@ -39,6 +39,17 @@ def _number(name, value):
     return number
 
 
+def positive_hertz(name, hertz):
+    """hertz as a float, or MeasureError unless it is a finite positive number."""
+    try:
+        value = float(hertz)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: {hertz!r} is not a frequency") from None
+    if not (np.isfinite(value) and value > 0):
+        raise MeasureError(f"{name}: {value:g} Hz is not a frequency")
+    return value
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by vector name."""
     path = Path(path)

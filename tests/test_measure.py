@@ -338,3 +338,12 @@ def test_worst_magnitude(values, worst):
 def test_worst_magnitude_garbled(values):
     with pytest.raises(MeasureError):
         measure.worst_magnitude(values)
+
+
+def test_positive_hertz_takes_a_frequency_and_refuses_the_rest():
+    print("a frequency passes, and a missing, garbled, zero or negative one fails")
+    assert measure.positive_hertz("band 3", "8.001e8") == pytest.approx(800.1e6)
+    assert measure.positive_hertz("band 3", 4e8) == pytest.approx(4e8)
+    for bad in (None, "", "fast", float("nan"), float("inf"), 0.0, -8e8):
+        with pytest.raises(measure.MeasureError):
+            measure.positive_hertz("band 3", bad)

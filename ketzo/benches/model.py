@@ -256,7 +256,7 @@ def supply_and_drift(folder, band, vctrl, vdd, temp, table, workers=spice.WORKER
     tasks += [lambda end=end, drift_band=drift_band: band_points(folder, drift_band, POINTS, vdd, end, labels[end])
               for end, drift_band in groups]
     found = spice.each(lambda task: task(), tasks, workers=workers)
-    high, low = (positive(f"band {band} at {vctrl:.4f} V, {label}", hertz) for (label, _), hertz in zip(supply, found))
+    high, low = (measure.positive_hertz(f"band {band} at {vctrl:.4f} V, {label}", hertz) for (label, _), hertz in zip(supply, found))
     kvdd = (high - low) / (2 * oscillator.SUPPLY_STEP)
     changes = dict(zip(groups, found[2:]))
     drift = {}
@@ -268,24 +268,14 @@ def supply_and_drift(folder, band, vctrl, vdd, temp, table, workers=spice.WORKER
                 raise measure.MeasureError(f"the drift runs of band {drift_band} at {end:g} C gave "
                                            f"{sorted(at_end)} V, not {list(POINTS)} V")
             drift[end][drift_band] = tuple(
-                positive(f"band {drift_band} at {volts:g} V, {end:g} C", at_end[volts])
-                / positive(f"band {drift_band} at {volts:g} V in the table", table[drift_band][index]) - 1
+                measure.positive_hertz(f"band {drift_band} at {volts:g} V, {end:g} C", at_end[volts])
+                / measure.positive_hertz(f"band {drift_band} at {volts:g} V in the table", table[drift_band][index]) - 1
                 for index, volts in enumerate(POINTS))
         for drift_band, change in drift[end].items():
             print(f"drift: band {drift_band} from {temp:g} C to {end:g} C: "
                   + ", ".join(f"{100 * c:+.2f} % at {volts:g} V" for c, volts in zip(change, POINTS)), flush=True)
     return kvdd, drift
 
-
-def positive(name, hertz):
-    """hertz as a float, or MeasureError unless it is a finite positive number."""
-    try:
-        value = float(hertz)
-    except (TypeError, ValueError):
-        raise measure.MeasureError(f"{name}: {hertz!r} is not a frequency") from None
-    if not (math.isfinite(value) and value > 0):
-        raise measure.MeasureError(f"{name}: {value:g} Hz is not a frequency")
-    return value
 
 
 def window_centre(folder, band, vdd, celsius):

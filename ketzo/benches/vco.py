@@ -28,7 +28,7 @@ def supply_and_drift(frequencies_at, vdd, temp, window, window_at):
     because those figures have no limit of their own and the vco bench's rows do not stand on them.
     """
     ends = [end for end in TEMPERATURES if abs(end - temp) > 1]
-    window = {volts: positive(f"the window end at {volts:g} V", window.get(volts)) for volts in WINDOW}
+    window = {volts: measure.positive_hertz(f"the window end at {volts:g} V", window.get(volts)) for volts in WINDOW}
     calls = [("lock", vdd, [temp] + ends), ("vddhigh", round(vdd + SUPPLY_STEP, 4), [temp]),
              ("vddlow", round(vdd - SUPPLY_STEP, 4), [temp])]
     tasks = [lambda call=call: frequencies_at(*call) for call in calls]
@@ -52,7 +52,7 @@ def supply_and_drift(frequencies_at, vdd, temp, window, window_at):
         if sorted(ends_found) != sorted(WINDOW):
             raise measure.MeasureError(f"the window runs at {end:g} C gave {sorted(ends_found)} V, not {list(WINDOW)} V")
         for name, volts in zip(("low", "high"), WINDOW):
-            at_end = positive(f"the window end at {volts:g} V, {end:g} C", ends_found[volts])
+            at_end = measure.positive_hertz(f"the window end at {volts:g} V, {end:g} C", ends_found[volts])
             drift[name][end] = at_end / window[volts] - 1
     return found["lock"][temp], kvdd, drift
 
@@ -64,16 +64,6 @@ def window_or_reason(window_at, end, label):
     except (spice.SimulationError, measure.MeasureError) as error:
         return str(error)
 
-
-def positive(name, hertz):
-    """hertz as a float, or MeasureError unless it is a finite positive number."""
-    try:
-        value = float(hertz)
-    except (TypeError, ValueError):
-        raise measure.MeasureError(f"{name}: {hertz!r} is not a frequency") from None
-    if not (math.isfinite(value) and value > 0):
-        raise measure.MeasureError(f"{name}: {value:g} Hz is not a frequency")
-    return value
 
 
 def servo_bands():
