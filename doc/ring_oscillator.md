@@ -100,7 +100,15 @@ The bench (ketzo/benches/vco.py with the deck template benches/vco.sp) takes ire
 
 The runs of one band share one ngspice process, which alters the vctrl source between transients (ketzo/oscillator.py, sequence). Reading and expanding the netlist costs about 10 s of CPU a process, a third of a frequency run, and each transient still solves its own held operating point, so a band's runs give the frequencies of separate decks to the printed digits.
 
-In bands 0 and 7 the same process then steps vctrl from 1.0 to 1.02 V and repeats the run with no step, so that the start-up drift of both runs cancels. The difference of their stage 0 crossings grows as (df / f) (t - ts - tau) once the response has settled, and tau is the single-pole time constant of the oscillator's response (ketzo/oscillator.py, servo_pole). The run without the step gives the band's frequency at 1.0 V (band{b}_mid_mhz). Only the end bands are stepped because the CI run of a9cf605, which stepped every band, found the least pole in band 7 at tt, ss and ff, with band 0 about 1% above it at ss and the bands between 3 to 19% above it. Set KETZO_SERVO_BANDS=all to step every band.
+In bands 0 and 7 the same process then steps vctrl from 1.0 to 1.02 V and repeats the run with no step, so that the start-up drift of both runs cancels. The difference of their stage 0 crossings grows as (df / f) (t - ts - tau) once the response has settled, and tau is the single-pole time constant of the oscillator's response (ketzo/oscillator.py, servo_pole). The run without the step gives the band's frequency at 1.0 V (band{b}_mid_mhz). Only the end bands are stepped, because a run that steps every band finds the least pole in band 7 at every corner. Set KETZO_SERVO_BANDS=all to step every band. The table comes from `KETZO_SERVO_BANDS=all signoff sim signoff/ketzo.toml vco --corner C -j 1` on 7df7edc at each corner (schematic), in MHz.
+
+| Corner | Band 0 | Band 1 | Band 2 | Band 3 | Band 4 | Band 5 | Band 6 | Band 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 90.7 | 93.4 | 92.6 | 92.4 | 91.8 | 88.1 | 86.3 | 82.8 |
+| ss | 80.3 | 80.4 | 79.1 | 78.3 | 76.4 | 74.7 | 70.8 | 66.4 |
+| ff | 96.4 | 98.5 | 100.6 | 101.1 | 101.0 | 100.6 | 98.7 | 95.9 |
+
+The pole falls toward band 7, where the replica's gain from vpl to repn is lowest (about 7.6 at ss, against about 20 in band 0), and it rises only a few per cent from band 0 to band 1 or 3, so bands 0 and 7 bound the row. On the servo before its resize (the CI run of a9cf605) the fits of bands 3 and 5 read 102 to 142 MHz, well above their neighbours. The bench's pole is the area under the step's lag, and a servo that rings reads a smaller area, so a higher pole. That servo rang near 240 MHz in the low bands (doc/failures/ring-servo-swing-share.md), which is the likely cause; the old circuit was not run again to show it. With 0.5 kOhm in series with the vpl capacitor the fit of every band lies within 7% of its neighbours'.
 
 After the middle points, the bench runs band 4 at vmid again on a copy of its own netlist with xrfp, xcfp, xrfn and xcfn taken out of ring_cell (`ketzo.oscillator.without_rfcf`, which fails unless it finds each of the four exactly once in that subcircuit). Both rings then carry the same codes and vctrl, so the same tail current, and the gain of the product's ring over the copy is printed as rfcf_gain_pct. Band 4's own middle point is reused when the bench has run it.
 
