@@ -23,71 +23,68 @@ Note that `make crossings` writes the whole page again from its generated part a
 
 ## The recorded run
 
-The figures on this page come from one run of `KETZO_WORKERS=3 make crossings JOBS=2` in a checkout of commit 2fd846a, the ring with both tails at 1.25 times their first split sizes, the band mirror's base at 228 um and the servo amplifier's bias at 12.4 um, on the held start, the filtered vbs, vlow and vmid and the 5/9 vmid divider. It ran on 2026-12-24 from 20:38 to 21:16 UTC, 38 minutes of wall time, on an 8-core machine that two model benches were also using. Every figure is from the schematic with the estimated wire loads. Nothing is extracted yet.
+The figures on this page come from one run of `KETZO_WORKERS=3 make crossings JOBS=2` in a checkout of commit 7df7edc: the swing at 3/8 of vdd from a res_high_po divider, the reference current from vdd / 2 forced across a res_high_po resistor with 0.42 of it from the constant-gm core, Rdeg at 0.6 kOhm, band 7's segment at 1.131 times band 6, and the servo amplifier resized for the new swing. It ran on 2026-12-25 from 11:26 to 11:58 UTC, 32 minutes of wall time, on an 8-core machine that two whole-transistor lock runs and three vco benches were also using. Every figure is from the schematic with the estimated wire loads. Nothing is extracted yet.
 
-The sections above "Rows judged by signoff at these corners" were written from the command logs of that run. The earlier run (make crossings on 6f17c1f, before the split tail) is replaced by this one.
+The sections above "How this page was made" were written from the command logs of that run. The earlier run (make crossings on 2fd846a, on the bias whose swing went as 1 / (mu R)) is replaced by this one.
 
 ## Results
 
-The table gives every figure of this run that bears on a row of the specification, a project row or a plan budget. "no figure" marks a bench that failed at that corner. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
+Every bench gave its figures at every crossing. The table gives every figure of this run that bears on a row of the specification, a project row or a plan budget. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's.
 
 | Row | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | Bench |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | no figure | no figure | no figure | no figure | vco |
-| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | no figure (968.5 before it stopped) | no figure | no figure | no figure (947.6 before it stopped) | vco |
-| Least servo pole over the bands (MHz) | project: at least 60 | no figure (59.7 in band 7 before it stopped) | no figure | no figure | no figure (55.0 to 57.5 in bands 4 to 7) | vco |
-| Every bias line within 1% after en, from power-on (us) | project: at most 2 | 2.622 (missed) | 0.966 | no figure | 1.314 | startup |
-| First fb periods after en, error (ph0 cycles) | project: 0 | 0 | 0 | no figure | 0 | startup |
+| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 454.8 | 625.1 (missed) | 645.8 (missed) | 381.2 | vco |
+| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1026.4 | 1219.0 | 1174.2 | 1028.9 | vco |
+| Least band overlap (%) | at least 10 | 63.2 | 45.7 | 46.9 | 66.2 | vco |
+| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.231 | 1.132 (missed) | 1.097 (missed) | 1.299 | vco |
+| Least servo pole, bands 0 and 7 (MHz) | project: at least 60 | 76.2 | 70.7 | 58.0 (missed) | 70.0 | vco |
+| RF-CF gain, band 4 at vmid (%) | project: at least 15 | 1.06 (missed) | 0.17 (missed) | 0.16 (missed) | 1.29 (missed) | vco |
+| Supply gain near 800 MHz (MHz/V) | none of its own | -4.4 | -6.4 | +47.0 | -110.6 | vco |
+| Every bias line within 1% after en, from power-on (us) | project: at most 2 | 2.319 (missed) | 0.802 | 0.820 | 1.193 | startup |
+| First fb periods after en, error (ph0 cycles) | project: 0 | 13 (missed) | 0 | 0 | 0 | startup |
 | phase_err wrong, fb 2 ns early to 2 ns late | project: 0 | 0 | 0 | 0 | 0 | pfdflag |
-| Static phase error, one run without mismatch (ps) | at most 100 over 8 mismatch samples, not judged here | 29.1 | 39.0 | 56.4 | 28.7 | pfdcp |
+| Static phase error, one run without mismatch (ps) | at most 100 over 8 mismatch samples, not judged here | 24.4 | 21.8 | 17.0 | 25.1 | pfdcp |
 | Divider count errors, N = 12, 14 and 16 at 800 and 1600 MHz | none of its own | 0 | 0 | 0 | 0 | divider |
-| Converter mean trim step (%) | plan: at most 0.9 | 0.919 (missed) | no figure | no figure | 1.313 (missed) | cml2cmos |
-| Converter trim step from code 7 to 8 (%) | plan: at most 0.9 | 0.854 | no figure | no figure | 1.281 (missed) | cml2cmos |
-| Trim reach down and up (%) | plan: at least 5 | 6.71, 7.07 | no figure | no figure | 9.72, 9.97 | cml2cmos |
-| Power of one converter with its loads (uW) | plan: 330 | 399.1 (missed) | no figure | no figure | 522.0 (missed) | cml2cmos |
-| Duty spread of the ten outputs at the mid code, no mismatch (%) | plan: 0.5 under mismatch | 0.049 | no figure | no figure | 0.023 | cml2cmos |
+| Converter mean trim step (%) | plan: at most 0.9 | 0.821 | 1.163 (missed) | 0.750 | 1.207 (missed) | cml2cmos |
+| Converter trim step from code 7 to 8 (%) | plan: at most 0.9 | 0.778 | 1.143 (missed) | 0.743 | 1.174 (missed) | cml2cmos |
+| Trim reach down and up (%) | plan: at least 5 | 6.05, 6.26 | 8.65, 8.80 | 5.61, 5.64 | 8.93, 9.17 | cml2cmos |
+| Power of one converter with its loads (uW) | plan: 330 | 397.0 (missed) | 486.2 (missed) | 468.3 (missed) | 525.2 (missed) | cml2cmos |
+| Duty spread of the ten outputs at the mid code, no mismatch (%) | plan: 0.5 under mismatch | 0.068 | 0.010 | 0.008 | 0.031 | cml2cmos |
 | Duty detector offset (%) | plan: at most 0.4 either way | -1.036 (missed) | -0.316 | +0.384 | -0.784 (missed) | duty_det |
 
-The vco runs that stopped printed a frequency for some tuning points first, in the order their decks ended. These are not bench figures and no row is judged on them, but they show where each run went. The values are from each run's command.log, in MHz at vctrl = 0.8, 1.0 and 1.2 V, with the servo pole of the 1.0 V step where it ran.
+The vco bench's tuning curves at each crossing, in MHz at vctrl = 0.8, 1.0 and 1.2 V (1.0 V only in the bands that ran it), with the servo pole of bands 0 and 7:
 
-| Band | ss_cold | ff_hot_low | ff_passives_high |
-|---|---|---|---|
-| 0 | none | 598.4, none, 640.9 | none |
-| 1 | none | 628.0, none, 641.2 | none |
-| 2 | none, none, 651.0 | 614.7, none, 555.0 | none |
-| 3 | none, 639.7, 701.6; pole 72.2 | 457.1, 441.0, 440.8; pole 102.8 | none, none, 658.9 |
-| 4 | none, 694.4, 757.1; pole 69.4 | 385.0, 398.3, 401.8; pole 131.1 | none, 637.1, 718.5; pole 57.5 |
-| 5 | 661.3, 755.7, 818.8; pole 67.0 | 359.1, 370.1, 368.8; pole 116.3 | none, 700.2, 785.1; pole 56.5 |
-| 6 | 726.1, 825.4, 888.5; pole 64.4 | 327.0, 336.4, none; pole 149.5 | 667.5, 772.3, 860.5; pole 56.8 |
-| 7 | 801.7, 906.2, 968.5; pole 59.7 | none, 310.1, none; pole 27.2 | 744.2, 856.3, 947.6; pole 55.0 |
+| Band | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| 0 | 454.8, 546.9, 614.6; pole 94.2 | 625.1, 695.2, 753.5; pole 97.7 | 645.8, 715.1, 770.5; pole 107.2 | 381.2, 472.1, 556.3; pole 70.0 |
+| 1 | 495.5, 660.6 | 674.9, 807.7 | 693.1, 821.3 | 425.9, 608.9 |
+| 2 | 539.8, 710.3 | 728.8, 803.7, 866.0 | 744.3, 817.5, 875.6 | 473.5, 665.4 |
+| 3 | 588.2, 764.1 | 787.5, 929.0 | 799.9, 933.9 | 526.2, 727.0 |
+| 4 | 642.0, 823.0 | 852.0, 997.3 | 861.1, 996.1 | 584.3, 794.3 |
+| 5 | 702.1, 816.2, 888.0 | 923.6, 1071.5 | 928.7, 1061.0 | 649.5, 869.0 |
+| 6 | 770.5, 960.6 | 1004.0, 1151.7 | 1003.9, 1125.7 | 723.6, 848.1, 952.8 |
+| 7 | 833.8, 958.6, 1026.4; pole 76.2 | 1076.7, 1166.4, 1219.0; pole 70.7 | 1070.1, 1146.7, 1174.2; pole 58.0 | 792.1, 923.0, 1028.9; pole 75.1 |
 
-At ss_passives_low the vco bench printed only band 0 at 1.0 V, 210.7 MHz.
+Every band tunes forwards at every crossing. The lock point near 800 MHz is in band 5 at 0.972 V at ss_cold, band 2 at 0.990 and 0.952 V at ff_hot_low and ss_passives_low, and band 6 at 0.923 V at ff_passives_high.
 
 ## Failures and missed rows
 
-All four vco runs stopped, and the cause is one: the swing reference is half of iref through a res_high_po resistor, and iref comes from a constant-gm reference, so iref times R goes as T^1.5 / R. The startup bench of the same run gives vlow at its final value: vdd - vlow is 1.17 V at ff_hot_low, 0.43 V at ss_cold and 0.42 V at ff_passives_high, against 0.68 V at tt. Too much swing leaves the ring cells no headroom, and too little leaves the ring swinging below the vco bench's full-swing check.
+The swing and the currents now hold: no ring stops, and every bench gives its figures at every crossing. What is left is below, each on the pending list.
 
-**vco at ss_cold and ff_passives_high** (build/crossings/spec/vco/ss_cold and ff_passives_high). Both stopped at their first servo deck, band 0 at vctrl = 1.0 V, with the ring swinging 0.397 and 0.394 V peak to peak across the pair after start-up, under the 0.45 V of vco.check_started. The ring runs, but at -40 C its swing reference is 0.42 to 0.43 V. The points that ran before it stopped tune forwards and reach 968.5 and 947.6 MHz in band 7 at 1.2 V. At ff_passives_high the servo poles that ran are 55.0 to 57.5 MHz in bands 4 to 7, against the project's 60 MHz, and at ss_cold 59.7 MHz in band 7.
+**Band 0 too fast with low passives** (vco at ff_hot_low and ss_passives_low). Band 0 at 0.8 V runs at 625.1 and 645.8 MHz, against 600 MHz. The ring's frequency at fixed codes follows 1 / (R C), and with low resistors and capacitors that is about 20% above tt. Lowering the band base by a tenth would bring both under 600 MHz, but it would take band 7 at 1.2 V at ss (970.9 MHz) under the 960 MHz that the plan keeps for the extracted ring. The same two crossings, both at 125 C, give the least fine ratio, 1.132 and 1.097, in their top bands.
 
-**vco at ff_hot_low** (build/crossings/spec/vco/ff_hot_low). The bands tune backwards above band 1: band 2 falls from 614.7 MHz at 0.8 V to 555.0 MHz at 1.2 V, and band 7 runs at 310.1 MHz at 1.0 V. The bench stopped on the servo fit in band 7, whose time constant (21.3 ns) outran its record. With a 1.17 V swing reference at 1.71 V the tails and pairs have no headroom, so more tail current slows the ring.
+**Servo pole at ss_passives_low** (vco). 58.0 MHz in band 7, against the project's 60 MHz, with the swing at its least (0.640 V at 1.71 V) and the tail current at its greatest.
 
-**vco, cml2cmos and startup at ss_passives_low** (build/crossings/spec/*/ss_passives_low). The vco bench found band 0 at 1.0 V at 210.7 MHz and stopped at the next servo pair with 10 ring edges where it needs 12. The cml2cmos bench's first run (band 3 at 1.0 V) made no ring cycle after 4 ns, and the startup bench counted one fb edge where it needs three. The cause is the one at ff_hot_low: low passives raise iref times R.
+**Start-up at ss_cold** (startup). vbn and vpl come within 1% 2.319 and 2.180 us after en, against 2 us. Both read vctrl - vmid, and vctrl charges the loop filter's 30 pF through R1 and the pump's preset switch with a time constant near 1 us there. With Rdeg at 0.6 kOhm the tail moves twice as much for the same vctrl, so the last percent takes longer than the 1.964 us of the earlier startup run on a89b854 (doc/failures/startup-vpl-cold.md). In the same run the first fb period after the ring starts from rest is 3 ph0 cycles where it must be 16, and the second is 16. The cause was not found in this run.
 
-**cml2cmos at ff_hot_low** (build/crossings/spec/cml2cmos/ff_hot_low). Its first run made 2 ring cycles after 4 ns, so it gave no figure, for the same reason.
+**Converter trim step, power, and duty detector offset.** The converter's mean step is 1.163% at ff_hot_low and 1.207% at ff_passives_high against the plan's 0.9%, and one converter with its loads draws 397 to 525 uW against 330 uW. The duty detector's offset is -1.036% at ss_cold and -0.784% at ff_passives_high against 0.4% either way. All three are pending (duty-trim-step, converter-power, duty-det-offset) and belong to the matched converters' work.
 
-**startup at ss_cold** (build/crossings/spec/startup/ss_cold). vmid comes within 1% 2.622 us after en, against the project's 2 us, because the vmid filter's bypass is weak at mid-rail there (doc/failures/startup-vmid-cold.md). The other lines settle by 1.69 us.
-
-**Converter trim step, power, and duty detector offset.** The converter's mean step is 0.919% at ss_cold and 1.313% at ff_passives_high against the plan's 0.9%, and one converter with its loads draws 399.1 and 522.0 uW against 330 uW. The duty detector's offset is -1.036% at ss_cold and -0.784% at ff_passives_high against 0.4% either way. All three are pending (duty-trim-step, converter-power, duty-det-offset) and belong to the matched converters' work.
+**RF-CF gain.** 0.16 to 1.29% against the project's 15%, as at the three corners (pending, rfcf_gain).
 
 ## Results not obtained
 
-signoff's own table below marks the vco and startup rows "not measured" because some of their runs gave no value.
-
 | Bench | Corner | Not obtained | Why |
 |---|---|---|---|
-| vco | all four | every figure | the ring swings under the full-swing check at -40 C, and loses its headroom at ff_hot_low and ss_passives_low |
-| cml2cmos | ff_hot_low, ss_passives_low | every figure | the ring made 2 and 0 cycles in the first run |
-| startup | ss_passives_low | every figure | one fb edge, three needed |
 | pfdcp | all four | static_phase_error row | it needs 8 mismatch samples, and the sweep runs without mismatch |
 
 ## The crossbias bench in every sign-off
@@ -146,19 +143,20 @@ Everything above this section, apart from the crossbias bench's section, was wri
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached, all bands (transistors, oscillator bench) | at most 600 |  | MHz |  |  |  | not measured |
-| Highest frequency reached, all bands (transistors, oscillator bench) | at least 800 |  | MHz |  |  |  | not measured |
-| Least overlap of adjacent bands, share of the smaller span (transistors, oscillator bench) | at least 10 |  | % |  |  |  | not measured |
+| Lowest frequency reached, all bands (transistors, oscillator bench) | at most 600 | 645.83 | MHz | ss_passives_low | 381.16 | 645.83 | missed on the schematic |
+| Highest frequency reached, all bands (transistors, oscillator bench) | at least 800 | 1026.3 | MHz | ss_cold | 1026.3 | 1219 | met on the schematic |
+| Least overlap of adjacent bands, share of the smaller span (transistors, oscillator bench) | at least 10 | 45.72 | % | ff_hot_low | 45.72 | 66.22 | met on the schematic |
 | phase_err wrong in any of fb 2 ns early, 100 ps early, aligned, 100 ps late, 2 ns late (transistors, PFD flag bench) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
-| Pole of the oscillator's response to a 20 mV vctrl step, least over the bands (transistors, oscillator bench) | at least 60 |  | MHz |  |  |  | not measured |
-| Operating points that fell back to the transient one (vco bench) | at most 0 |  |  |  |  |  | not measured |
+| Pole of the oscillator's response to a 20 mV vctrl step, least of bands 0 and 7, where the least over all bands lay at every corner (transistors, oscillator bench) | at least 60 | 58 | MHz | ss_passives_low | 58 | 76.2 | missed on the schematic |
+| Frequency gain of the ring's RF-CF network at equal tail current, band 4 at vmid, against the same ring without it (transistors, oscillator bench) | at least 15 | 0.16 | % | ss_passives_low | 0.16 | 1.29 | missed on the schematic |
+| Operating points that fell back to the transient one (vco bench) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | Operating points that fell back to the transient one (divider bench) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
-| Operating points that fell back to the transient one (cml2cmos bench) | at most 0 |  |  |  |  |  | not measured |
+| Operating points that fell back to the transient one (cml2cmos bench) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | Operating points that fell back to the transient one (duty_det bench) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | Operating points that fell back to the transient one (pfdflag bench) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
-| vbn, vbs, vlow, vmid and vpl within 1% of their final values after en from power-on, and after lf_preset rises with vctrl at 0 V, with no .ic or .nodeset on a bias line; a line that never starts counts as the run's length (transistors, startup bench) | at most 2 |  | us |  |  |  | not measured |
-| Largest \|period - N\| over the first two fb periods after the ring starts from rest on the risen bias, N = 16, in ph0 cycles (transistors, startup bench) | at most 0 |  |  |  |  |  | not measured |
-| Operating points that fell back to the transient one (startup bench) | at most 0 |  |  |  |  |  | not measured |
+| vbn, vbs, vlow, vmid and vpl within 1% of their final values after en from power-on, and after lf_preset rises with vctrl at 0 V, with no .ic or .nodeset on a bias line; a line that never starts counts as the run's length (transistors, startup bench) | at most 2 | 2.319 | us | ss_cold | 0.8024 | 2.319 | missed on the schematic |
+| Largest \|period - N\| over the first two fb periods after the ring starts from rest on the risen bias, N = 16, in ph0 cycles (transistors, startup bench) | at most 0 | 13 |  | ss_cold | 0 | 13 | missed on the schematic |
+| Operating points that fell back to the transient one (startup bench) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 
 ## Figures by bench and corner
 
@@ -174,31 +172,29 @@ Everything above this section, apart from the crossbias bench's section, was wri
 | op_fallbacks | 0 | 0 | 0 | 0 |
 | op_stepped | 0 | 0 | 0 | 0 |
 | op_stepped_s | 0 | 0 | 0 | 0 |
-| shared_runs | 0 | 0 | 0 | 0 |
-| ngspice_cpu_s | 50.9 | 49.7 | 48.4 | 51.9 |
+| ngspice_cpu_s | 52.7 | 51.8 | 46.1 | 53.2 |
 
 ### cml2cmos
 
 | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| duty_pct_code0 | 42.271 |  |  | 40.946 |
-| duty_pct_code7 | 48.556 |  |  | 50.029 |
-| duty_pct_code8 | 49.41 |  |  | 51.31 |
-| duty_pct_code15 | 56.05 |  |  | 60.638 |
-| duty_step_pct | 0.9186 |  |  | 1.3128 |
-| duty_step_7_8_pct | 0.8544 |  |  | 1.2806 |
-| trim_down_pct | 6.7114 |  |  | 9.7232 |
-| trim_up_pct | 7.0673 |  |  | 9.9683 |
-| duty_spread_pct | 0.0486 |  |  | 0.0234 |
-| delay_ps | 798.62 |  |  | 566.93 |
-| power_uw | 399.12 |  |  | 521.99 |
-| band | 5 |  |  | 6 |
-| vctrl_v | 1.1144 |  |  | 1.0702 |
-| op_fallbacks | 0 |  |  | 0 |
-| op_stepped | 7 |  |  | 0 |
-| op_stepped_s | 304.1 |  |  | 0 |
-| shared_runs | 0 |  |  | 0 |
-| ngspice_cpu_s | 478.7 |  |  | 201.3 |
+| duty_pct_code0 | 42.818 | 42.561 | 45.286 | 41.548 |
+| duty_pct_code7 | 48.482 | 50.637 | 50.522 | 49.892 |
+| duty_pct_code8 | 49.26 | 51.78 | 51.266 | 51.066 |
+| duty_pct_code15 | 55.131 | 60.01 | 56.539 | 59.652 |
+| duty_step_pct | 0.8208 | 1.1632 | 0.7502 | 1.2069 |
+| duty_step_7_8_pct | 0.7779 | 1.1432 | 0.7432 | 1.1737 |
+| trim_down_pct | 6.0523 | 8.6472 | 5.6084 | 8.9313 |
+| trim_up_pct | 6.2602 | 8.8011 | 5.6448 | 9.1726 |
+| duty_spread_pct | 0.0678 | 0.0104 | 0.0076 | 0.0311 |
+| delay_ps | 793.56 | 596.24 | 707.48 | 561.61 |
+| power_uw | 397 | 486.18 | 468.26 | 525.19 |
+| band | 4 | 3 | 2 | 5 |
+| vctrl_v | 1.0903 | 0.8523 | 0.9565 | 1.0784 |
+| op_fallbacks | 0 | 0 | 0 | 0 |
+| op_stepped | 0 | 0 | 0 | 4 |
+| op_stepped_s | 0 | 0 | 0 | 216.3 |
+| ngspice_cpu_s | 102.9 | 103.5 | 149.8 | 307.2 |
 
 ### duty_det
 
@@ -213,8 +209,7 @@ Everything above this section, apart from the crossbias bench's section, was wri
 | op_fallbacks | 0 | 0 | 0 | 0 |
 | op_stepped | 0 | 0 | 0 | 0 |
 | op_stepped_s | 0 | 0 | 0 | 0 |
-| shared_runs | 0 | 0 | 0 | 0 |
-| ngspice_cpu_s | 58.6 | 56.8 | 56.3 | 62.6 |
+| ngspice_cpu_s | 69.9 | 61.4 | 69.2 | 72.3 |
 
 ### pfdflag
 
@@ -225,78 +220,105 @@ Everything above this section, apart from the crossbias bench's section, was wri
 | flag_early_high | 1 | 1 | 1 | 1 |
 | flag_zero_high | 0 | 0 | 0 | 0 |
 | op_fallbacks | 0 | 0 | 0 | 0 |
-| op_stepped | 5 | 5 | 0 | 0 |
-| op_stepped_s | 204.9 | 143.2 | 0 | 0 |
-| shared_runs | 0 | 0 | 0 | 0 |
-| ngspice_cpu_s | 86.4 | 68.8 | 66.7 | 76.2 |
+| op_stepped | 0 | 5 | 5 | 0 |
+| op_stepped_s | 0 | 90.4 | 74.2 | 0 |
+| ngspice_cpu_s | 32.5 | 36.3 | 32.5 | 46.6 |
 
 ### pfdcp
 
 | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| icp_up_ua_0p8 | 6.87 | 20.89 | 20.44 | 6.49 |
-| icp_dn_ua_0p8 | 8.887 | 27.64 | 28.5 | 8.462 |
-| static_err_0p8_ps | 11.33 | 19.11 | 18.74 | 15.15 |
-| icp_up_ua_1p0 | 7.545 | 22.18 | 22.39 | 7.394 |
-| icp_dn_ua_1p0 | 9.28 | 28.64 | 29.85 | 9.086 |
-| static_err_1p0_ps | 20.26 | 23.46 | 25.2 | 26.62 |
-| reset_pulse_ps | 259.8 | 203.4 | 273.8 | 160.2 |
-| icp_up_ua_1p2 | 6.501 | 21.39 | 21.18 | 7.522 |
-| icp_dn_ua_1p2 | 8.573 | 28.36 | 29.34 | 9.223 |
-| static_err_1p2_ps | 29.12 | 38.95 | 56.4 | 28.74 |
-| static_phase_err_ps | 29.12 | 38.95 | 56.4 | 28.74 |
+| icp_up_ua_0p8 | 8.33 | 15.71 | 15.59 | 8.623 |
+| icp_dn_ua_0p8 | 10.68 | 20.45 | 20.89 | 11.19 |
+| static_err_0p8_ps | 7.729 | 10.8 | -2.598 | 14.25 |
+| icp_up_ua_1p0 | 9.219 | 16.72 | 17.06 | 9.909 |
+| icp_dn_ua_1p0 | 11.37 | 21.3 | 21.78 | 12.15 |
+| static_err_1p0_ps | 14.66 | 14 | 2.884 | 22.2 |
+| reset_pulse_ps | 259.2 | 201.6 | 273.6 | 159.2 |
+| icp_up_ua_1p2 | 7.664 | 16.58 | 16.89 | 10.11 |
+| icp_dn_ua_1p2 | 10.29 | 21.51 | 21.74 | 12.45 |
+| static_err_1p2_ps | 24.37 | 21.81 | 17.03 | 25.1 |
+| static_phase_err_ps | 24.37 | 21.81 | 17.03 | 25.1 |
 | op_fallbacks | 0 | 0 | 0 | 0 |
 | op_stepped | 0 | 3 | 3 | 0 |
-| op_stepped_s | 0 | 58 | 60.8 | 0 |
-| shared_runs | 0 | 0 | 0 | 0 |
-| ngspice_cpu_s | 47.9 | 54.3 | 57.6 | 64.4 |
+| op_stepped_s | 0 | 22.5 | 31.9 | 0 |
+| ngspice_cpu_s | 17 | 16.4 | 23.9 | 17 |
 
 ### startup
 
 | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| vbn_start_us_power_on | 1.686 | 0.5694 |  | 0.2544 |
-| vbs_start_us_power_on | 0.4596 | 0.5741 |  | 0.3035 |
-| vlow_start_us_power_on | 0.5267 | 0.7875 |  | 0.3019 |
-| vmid_start_us_power_on | 2.622 | 0.8428 |  | 1.314 |
-| vpl_start_us_power_on | 0.8376 | 0.966 |  | 0.3077 |
-| dead_lines_power_on | 0 | 0 |  | 0 |
-| vbn_start_us_relock | 1.682 | 0.0155 |  | 0.03348 |
-| vbs_start_us_relock | 0.03903 | 0.03324 |  | 0.03479 |
-| vlow_start_us_relock | 0 | 0.08711 |  | 0 |
-| vmid_start_us_relock | 2.62 | 0.8417 |  | 1.312 |
-| vpl_start_us_relock | 0.5038 | 0.1824 |  | 0.03968 |
-| dead_lines_relock | 0 | 0 |  | 0 |
-| ring_first_edge_ns | 1002 | 690.7 |  | 1003 |
-| ring_kick_to_edge_ns | 1.802 | -309.3 |  | 2.919 |
-| ring_steps_per_cycle_min | 25 | 40 |  | 44 |
-| ph0_period_ns | 1.513 | 2.515 |  | 1.522 |
-| fb_period1_cycles | 16 | 16 |  | 16 |
-| fb_period2_cycles | 16 | 16 |  | 16 |
-| fb_first_edge_ph0 | 4 | 11 |  | 5 |
-| fb_period_error_cycles | 0 | 0 |  | 0 |
-| vbn_start_us | 1.686 | 0.5694 |  | 0.2544 |
-| vbs_start_us | 0.4596 | 0.5741 |  | 0.3035 |
-| vlow_start_us | 0.5267 | 0.7875 |  | 0.3019 |
-| vmid_start_us | 2.622 | 0.8428 |  | 1.314 |
-| vpl_start_us | 0.8376 | 0.966 |  | 0.3077 |
-| bias_start_us | 2.622 | 0.966 |  | 1.314 |
-| dead_lines | 0 | 0 |  | 0 |
-| op_fallbacks | 0 | 0 |  | 0 |
-| op_stepped | 1 | 0 |  | 1 |
-| op_stepped_s | 1 | 0 |  | 0.9 |
+| vbn_start_us_power_on | 2.319 | 0.3214 | 0.2998 | 0.5106 |
+| vbs_start_us_power_on | 0.7248 | 0.3123 | 0.383 | 0.5521 |
+| vlow_start_us_power_on | 0.4394 | 0.2301 | 0.2317 | 0.3571 |
+| vmid_start_us_power_on | 1.475 | 0.8024 | 0.8204 | 1.193 |
+| vpl_start_us_power_on | 2.18 | 0.3538 | 0.4305 | 0.5572 |
+| dead_lines_power_on | 0 | 0 | 0 | 0 |
+| vbn_start_us_relock | 2.316 | 0.01961 | 0.2696 | 0.02787 |
+| vbs_start_us_relock | 0.02924 | 0.01881 | 0.0196 | 0.02955 |
+| vlow_start_us_relock | 0 | 0 | 0 | 0 |
+| vmid_start_us_relock | 1.473 | 0.8014 | 0.8185 | 1.191 |
+| vpl_start_us_relock | 2.177 | 0.02583 | 0.1783 | 0.03523 |
+| dead_lines_relock | 0 | 0 | 0 | 0 |
+| ring_first_edge_ns | 1001 | 533.1 | 1002 | 1003 |
+| ring_kick_to_edge_ns | 1.459 | -466.9 | 2.385 | 2.551 |
+| ring_steps_per_cycle_min | 30 | 24 | 18 | 40 |
+| ph0_period_ns | 1.43 | 1.096 | 1.098 | 1.387 |
+| fb_period1_cycles | 3 | 16 | 16 | 16 |
+| fb_period2_cycles | 16 | 16 | 16 | 16 |
+| fb_first_edge_ph0 | 1 | 3 | 11 | 5 |
+| fb_period_error_cycles | 13 | 0 | 0 | 0 |
+| vbn_start_us | 2.319 | 0.3214 | 0.2998 | 0.5106 |
+| vbs_start_us | 0.7248 | 0.3123 | 0.383 | 0.5521 |
+| vlow_start_us | 0.4394 | 0.2301 | 0.2317 | 0.3571 |
+| vmid_start_us | 1.475 | 0.8024 | 0.8204 | 1.193 |
+| vpl_start_us | 2.18 | 0.3538 | 0.4305 | 0.5572 |
+| bias_start_us | 2.319 | 0.8024 | 0.8204 | 1.193 |
+| dead_lines | 0 | 0 | 0 | 0 |
+| op_fallbacks | 0 | 0 | 0 | 0 |
+| op_stepped | 1 | 1 | 1 | 2 |
+| op_stepped_s | 1.6 | 1.1 | 1.6 | 12.5 |
 
 ### vco
 
 | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
+| fmin_mhz | 454.83 | 625.1 | 645.83 | 381.16 |
+| fmax_mhz | 1026.3 | 1219 | 1174.2 | 1028.9 |
+| overlap_min_pct | 63.19 | 45.72 | 46.91 | 66.22 |
+| kvdd_mhz_per_v | -4.37 | -6.35 | 47.02 | -110.6 |
+| drift_ppm_per_k | -178.7 | 275.5 | 129.3 | 3.8 |
+| drift_to_hot_pct | -2.949 |  |  | 0.063 |
+| drift_lock_to_hot_pct | -2.949 |  |  | 0.063 |
+| drift_low_to_hot_pct | 1.41 |  |  | 3.357 |
+| drift_high_to_hot_pct | -4.861 |  |  | -4.817 |
+| lock_band | 5 | 2 | 2 | 6 |
+| lock_vctrl_v | 0.9716 | 0.9902 | 0.9523 | 0.9227 |
+| fine_down_pct | -12.45 | -8.92 | -7.12 | -9.47 |
+| fine_up_pct | 10.73 | 8.23 | 9.27 | 19.19 |
+| fine_ratio_min | 1.2309 | 1.1321 | 1.0972 | 1.299 |
+| converter_missed_points | 0 | 0 | 0 | 0 |
+| servo_pole_min_mhz | 76.2 | 70.7 | 58 | 70 |
+| rfcf_gain_pct | 1.06 | 0.17 | 0.16 | 1.29 |
+| band0_low_mhz | 454.83 | 625.1 | 645.83 | 381.16 |
+| band0_mid_mhz | 546.94 | 695.17 | 715.08 | 472.14 |
+| band0_high_mhz | 614.6 | 753.51 | 770.48 | 556.34 |
+| band0_servo_pole_mhz | 94.2 | 97.7 | 107.2 | 70 |
+| band1_low_mhz | 495.47 | 674.85 | 693.14 | 425.86 |
+| band1_high_mhz | 660.64 | 807.74 | 821.26 | 608.86 |
+| band2_low_mhz | 539.77 | 728.78 | 744.27 | 473.5 |
+| band2_high_mhz | 710.29 | 866.02 | 875.61 | 665.42 |
+| band3_low_mhz | 588.18 | 787.48 | 799.94 | 526.16 |
+| band3_high_mhz | 764.09 | 928.97 | 933.9 | 726.95 |
+| band4_low_mhz | 641.97 | 851.97 | 861.13 | 584.29 |
+| band4_high_mhz | 822.99 | 997.26 | 996.14 | 794.28 |
+| band5_low_mhz | 702.05 |  |  | 649.5 |
+| drift_to_cold_pct |  | -4.545 | -2.134 |  |
+| drift_lock_to_cold_pct |  | -4.545 | -2.134 |  |
+| drift_low_to_cold_pct |  | -10.277 | -6.576 |  |
+| drift_high_to_cold_pct |  | -1.368 | 1.492 |  |
+| band2_mid_mhz |  | 803.66 | 817.48 |  |
 
 ## Runs that printed no figures
 
-- cml2cmos at ff_hot_low: failed or did not finish (see build/crossings)
-- cml2cmos at ss_passives_low: failed or did not finish (see build/crossings)
-- startup at ss_passives_low: failed or did not finish (see build/crossings)
-- vco at ss_cold: failed or did not finish (see build/crossings)
-- vco at ff_hot_low: failed or did not finish (see build/crossings)
-- vco at ss_passives_low: failed or did not finish (see build/crossings)
-- vco at ff_passives_high: failed or did not finish (see build/crossings)
+None.
