@@ -102,7 +102,7 @@ Two commands do all the set-up work:
 | Command | What it does |
 |---|---|
 | `make test` | Runs the measurement and model tests, then `signoff run` on every configuration in `signoff/` (ketzo and ring_core), then prints the pending list |
-| `make lock` | Runs the whole-transistor closed loop at tt (about an hour on one core) and writes `doc/plots/lock_tt.png` |
+| `make lock` | Runs the whole-transistor closed loop at tt for 185 reference cycles (about 110 minutes on one core beside other runs) and writes `doc/plots/lock_tt.png` |
 
 Other targets are `make twinlock` (the two-run lock at tt and its plot), `make tuning` (tuning curves at tt with five points a band), `make crossings` (each block's shortest bench at the crossings of the ranges, recorded in `doc/crossings.md`) and `make behavioural` (the loop on the stand-ins in `circuits/behavioural`).
 
