@@ -114,26 +114,26 @@ A point whose swing is under 0.1 V, or which makes fewer than three rising edges
 
 ### Its figures on the final ring and bias
 
-The figures below come from `signoff sim signoff/ketzo.toml crossbias --corner tt` on commit ff57f1c with `KETZO_WORKERS=2`, on the schematic with the estimated wire loads. The run took 501.7 s of ngspice CPU (13 decks) and about 6 minutes of wall time beside other simulations, and 115.5 s of the CPU went to gmin stepping of the two operating points at ss_cold. Frequencies are in MHz and swings in volts across the pair.
+The figures below come from the crossbias bench in the run of `.ci/run` on a clean clone of 3dbf861, on the schematic with the estimated wire loads (the circuits of the crossings sweep above, 7df7edc). Frequencies are in MHz and swings in volts across the pair.
 
 | Corner | vdd - vlow (V) | Band 0 at 0.8 V | Band 0 at 1.2 V | Band 7 at 0.8 V | Band 7 at 1.2 V | Swing, band 0 and band 7 at 0.8 V |
 |---|---|---|---|---|---|---|
-| tt | 0.661 | 537.5 | 653.0 | 976.2 | 1125.1 | 0.572, 0.778 |
-| ss_cold | 0.426 | 430.8 | 562.2 | 802.7 | 969.8 | 0.368, 0.515 |
-| ff_hot_low | 1.170 | 597.5 | 639.3 | 295.5 | 298.0 | 1.211, 3.181 |
-| ss_passives_low | 1.193 | 200.0 | 213.0 | 102.7 | 102.0 | 3.064, 3.317 |
-| ff_passives_high | 0.424 | 370.1 | 510.0 | 744.3 | 947.9 | 0.374, 0.485 |
+| tt | 0.674 | 519.3 | 671.9 | 933.8 | 1126.6 | 0.563, 0.762 |
+| ss_cold | 0.641 | 455.3 | 615.2 | 834.7 | 1027.7 | 0.463, 0.626 |
+| ff_hot_low | 0.641 | 625.2 | 753.9 | 1077.4 | 1219.8 | 0.691, 0.937 |
+| ss_passives_low | 0.640 | 646.2 | 771.1 | 1071.3 | 1175.5 | 0.697, 0.986 |
+| ff_passives_high | 0.708 | 382.5 | 556.6 | 792.3 | 1029.4 | 0.575, 0.672 |
 
 | Row | Figure | Status |
 |---|---|---|
-| crossing_swing_low | 0.624 (ss_cold, band 0 at 0.8 V) | missed, pending |
-| crossing_swing_high | 5.353 (ss_passives_low, band 0 at 0.8 V) | missed, pending |
-| crossing_coverage_low | 597.49 MHz (ff_hot_low) | met |
-| crossing_coverage_high | 102.05 MHz (ss_passives_low) | missed, pending |
-| crossing_backward_bands | 1 (band 7 at ss_passives_low) | missed, pending |
+| crossing_swing_low | 0.822 (ss_cold, band 0 at 0.8 V) | missed, pending |
+| crossing_swing_high | 1.294 (ss_passives_low, band 7 at 0.8 V) | missed, pending |
+| crossing_coverage_low | 646.18 MHz (ss_passives_low) | missed, pending |
+| crossing_coverage_high | 1027.72 MHz (ss_cold) | met |
+| crossing_backward_bands | 0 | met |
 | op_fallbacks_crossbias | 0 | met |
 
-Every point made cycles. At ss_passives_low, and in band 7 at ff_hot_low, the ring swings nearly rail to rail (3.1 to 3.3 V across the pair), and band 7 runs at 100 to 300 MHz and barely moves over the window. The cause is the one given under Failures and missed rows, the swing reference following 1 / (mu R). The bench's first scratch run stopped on the count of a slow point's longer run (doc/failures/crossbias-slow-ring-count.md).
+Every point made cycles and every band tunes forwards. The swing reference holds within 5.1% of tt at every crossing, but the ring does not settle fully within a cycle, so the swing across the pair follows its node time constants: it falls to 0.82 of tt with slow devices and high passives, and rises to 1.29 with low passives. The rows judge the ring's swing, and no change of the ring was made for them. On the earlier bias, whose swing went as 1 / (mu R), the same bench gave 0.624 and 5.35 and band 7 stalled near 100 MHz at ss_passives_low (commit ff57f1c). The bench's first scratch run stopped on the count of a slow point's longer run (doc/failures/crossbias-slow-ring-count.md).
 
 ## How this page was made
 
