@@ -446,17 +446,18 @@ the run that made them.
      - The swing is 3/8 of vdd from eight res_high_po units behind an en switch, filtered with
        its capacitor to vdd. I0, the static current and the pump current come from vdd / 2
        forced across a res_high_po resistor by an amplifier, plus 0.42 of the sum from the
-       constant-gm core, which cancels the resistor's drift (doc/bias.md). Rdeg went to
-       0.6 kOhm and band 7's segment to 1.131 times band 6 for the calibration room
-       (doc/failures/model-calibration-room-ff.md).
-     - The swing reference is 0.640 to 0.708 V at every crossing, within 5.1% of tt (startup
-       and crossbias benches). The crossbias bench in every sign-off runs bands 0 and 7 at the
-       window ends at the four crossings: no band tunes backwards and band 7 at 1.2 V reaches
-       800 MHz at each, but the ring's own swing spans 0.82 to 1.29 of tt and band 0 at 0.8 V
-       reaches 660 MHz with low passives (pending: crossing_swing_low, crossing_swing_high,
-       crossing_coverage_low). make crossings on 7df7edc is recorded in doc/crossings.md. The
-       temperature ramp holds at tt, ss and ff and the calibration room is met at tt and ss
-       (model bench on dc82797); at ff it is -1.17% after three attempts (pending, cal_room).
+       constant-gm core, which cancels the resistor's drift (doc/bias.md). The amplifier was
+       resized so that every device is saturated (doc/failures/bias-reference-amplifier-headroom.md).
+       Rdeg went to 0.6 kOhm and band 7's segment to 1.131 times band 6 for the calibration
+       room (doc/failures/model-calibration-room-ff.md).
+     - make crossings on 7df7edc (doc/crossings.md): every bench gives its figures at every
+       crossing, every band tunes forwards and the swing reference is 0.640 to 0.708 V. Band 0
+       at 0.8 V is 625.1 and 645.8 MHz with low passives, the servo pole 58.0 MHz at
+       ss_passives_low, and the start at ss_cold 2.319 us, all pending. The crossbias bench in
+       the CI run of 3dbf861 gives the ring's own swing at 0.82 to 1.29 of tt (pending:
+       crossing_swing_low, crossing_swing_high, crossing_coverage_low). In the same CI run the
+       temperature ramp holds at tt, ss and ff and the calibration room is +1.23, +1.86 and
+       -1.16% (ff pending after three attempts).
    * - F2
      - On the new swing the servo amplifier's tail and bias device left saturation in band 7
        at ss, and the servo rang near 240 MHz in band 0 at tt and ff.
@@ -464,27 +465,27 @@ the run that made them.
      - Amplifier bias diode 24 / 0.5, tail 48 / 0.5, pair 24 / 0.5, and 0.5 kOhm in series
        with the vpl capacitor for a zero near 300 MHz, where the loop gain crosses unity in
        band 0 (doc/failures/ring-servo-swing-share.md).
-     - servo_lag at tt, ss and ff: 80.6, 66.9 and 94.5 MHz (vco bench on dc82797, 86bf921 and
-       a7b189e's amplifier, schematic). Every band stepped once at each corner with
-       KETZO_SERVO_BANDS=all (doc/ring_oscillator.md).
+     - servo_lag at tt, ss and ff: 82.8, 66.4 and 95.9 MHz in the CI run of 3dbf861. Every band
+       stepped once at each corner with KETZO_SERVO_BANDS=all on 7df7edc: the least pole is in
+       band 7 at every corner (doc/ring_oscillator.md).
    * - F3
      - The band table was fitted on the old currents, so band 0 at 0.8 V could leave 600 MHz
        at ff and band 7 at 1.2 V could fall under 960 MHz at ss.
      - medium
      - The base (228 um) and the segments up to band 6 are kept, band 7's segment is narrower,
        and the wider fine tuning of Rdeg at 0.6 kOhm widens every band.
-     - coverage_low, coverage_high and band_overlap at every corner: band 0 at 0.8 V is
-       523.3 MHz at ff, band 7 at 1.2 V 970.9 MHz at ss, and the least overlap 52.1% at ss
-       (vco bench on a7b189e at ff and 86bf921 at ss, schematic).
+     - coverage_low, coverage_high and band_overlap at every corner in the CI run of 3dbf861:
+       band 0 at 0.8 V is 523.3 MHz at ff, band 7 at 1.2 V 969.8 MHz at ss, and the least
+       overlap 52.2% at ss (vco bench, schematic).
    * - F4
      - A swing filter with its capacitor to vss would hold vlow and put the supply ripple on
        the swing.
      - medium
      - The swing filter's capacitor goes to vdd, so vdd - vlow holds above its pole.
-     - kvdd_mhz_per_v of the vco bench and the supply_jitter stretch row. The supply gain near
-       800 MHz is -61.8, +2.2 and -126.0 MHz/V at tt, ss and ff (vco bench on dc82797), because
-       vmid follows vdd into a V-to-I now twice as steep; the stretch row is met at ss only
-       (pending, supply-gain).
+     - kvdd_mhz_per_v of the vco bench and the supply_jitter stretch row. In the CI run of
+       3dbf861 the supply gain near 800 MHz is -59.2, +3.2 and -121.5 MHz/V at tt, ss and ff,
+       because vmid follows vdd into a V-to-I now twice as steep, and the stretch row is
+       missed at every corner (1960, 49.9 and 3394.8 ps; pending, supply-gain).
    * - F5
      - The RF-CF network did not raise the frequency: RF near 7 kOhm against a load near
        1.2 kOhm.
@@ -493,6 +494,6 @@ the run that made them.
        frequency only by lowering the swing. Every stronger size, from 2.9% of gain at tt up,
        failed the ring's start check at ff on the earlier bias or cost jitter, so the small
        network is kept.
-     - The rfcf_gain row at every corner (0.62, 0.73 and 0.41% on dc82797 against 15%,
-       pending), and the phase noise at 1 MHz with and without the network in
+     - The rfcf_gain row at every corner (0.61, 0.73 and 0.40% in the CI run of 3dbf861,
+       against 15%, pending), and the phase noise at 1 MHz with and without the network in
        doc/ring_oscillator.md.

@@ -36,62 +36,67 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 0b94841 (`signoff run signoff/ketzo.toml`, 2026-12-25), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. "no figure" marks a figure that the run did not give, with its reason below. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's. Every bench made its own runs; the figures agree with the earlier runs of e57a8a4 and a9cf605 within 0.1% for coverage, overlap and margin and within 2.9% for the jitter (doc/run_times.md).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 3dbf861 (`signoff run signoff/ketzo.toml`, 2026-12-25), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's. Every bench made its own runs.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 537.4 | 515.3 | 525.3 | vco | schematic |
-| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1124.3 | 984.6 | 1236.7 | vco | schematic |
-| Least band overlap (%) | at least 10 | 39.4 | 20.2 | 52.2 | vco | schematic |
-| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.152 | 1.099 | 1.212 | vco | schematic |
-| Supply gain near 800 MHz (MHz/V) | none of its own | -103.2 | -1.9 | -158.9 | vco | schematic |
-| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 1156.9 | 452.0 | 365.2 | vco | schematic |
-| Least servo pole, bands 0 and 7 (MHz) | project: at least 60 | 83.7 | 62.2 | 84.7 | vco | schematic |
-| Every bias line within 1% after en, from power-on (us) | project: at most 2 | 1.113 | 1.443 | 0.815 | startup | schematic |
+| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 519.2 | 480.8 | 523.3 | vco | schematic |
+| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1125.7 | 969.8 | 1285.5 | vco | schematic |
+| Least band overlap (%) | at least 10 | 59.3 | 52.2 | 63.6 | vco | schematic |
+| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.206 | 1.163 | 1.257 | vco | schematic |
+| Frequency gain of the RF-CF network, band 4 at vmid (%) | project: at least 15 | 0.61 | 0.73 | 0.40 | vco | schematic |
+| Supply gain near 800 MHz (MHz/V) | none of its own | -59.2 | +3.2 | -121.5 | vco | schematic |
+| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 196.6 | -255.0 | 328.9 | vco | schematic |
+| Least servo pole, bands 0 and 7 (MHz) | project: at least 60 | 82.8 | 66.4 | 95.9 | vco | schematic |
+| Every bias line within 1% after en, from power-on (us) | project: at most 2 | 1.001 | 1.334 | 0.724 | startup | schematic |
 | First fb period after en, error (ph0 cycles) | project: 0 | 0 | 0 | 0 | startup | schematic |
-| Tail gate lines settled after en, fast high (us) | project: at most 1 | 0.398 | 0.853 | 0.217 | bias | schematic |
-| Band step settled on vbs and the tail, fast high (ns) | project: at most 160 | 71.9 | 105.0 | 33.5 | bias | schematic |
-| vmid range from -40 to 125 C (mV) | plan: about 25 | 1.7 | 0.6 | 12.1 | bias | schematic |
-| Swing reference range from -40 to 125 C (mV) | none of its own | 508.8 | 426.9 | 655.4 | bias | schematic |
-| Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 4.61e-08 | 4.31e-08 | 4.83e-08 | bias | schematic |
+| Tail gate lines settled after en, fast high (us) | project: at most 1 | 0.426 | 0.508 | 0.360 | bias | schematic |
+| Band step settled on vbs and the tail, fast high (ns) | project: at most 160 | 70.8 | 104.4 | 32.1 | bias | schematic |
+| vmid range from -40 to 125 C (mV) | plan: about 25 | 2.7 | 0.6 | 13.0 | bias | schematic |
+| Swing reference range from -40 to 125 C (mV) | none of its own | 0.19 | 0.16 | 0.39 | bias | schematic |
+| Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 6.49e-08 | 6.29e-08 | 6.59e-08 | bias | schematic |
 | phase_err wrong, fb 2 ns early to 2 ns late | project: 0 | 0 | 0 | 0 | pfdflag | schematic |
-| Phase margin, least over bands and window ends (deg) | at least 55 | 61.2 | 61.1 | 59.0 | model | model |
-| Temperature ramp holds lock (1 = yes) | project: 1 | 0 | 0 | no figure | model | model |
-| Calibration room, least over bands and both temperature ends (%) | project: at least 0 | -2.52 | -1.37 | no figure | model | model |
-| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 10.86 | 10.07 | 12.40 | model | model, estimate |
-| of which the control path (ps) |  | 9.09 | 8.46 | 10.53 | model | model, estimate |
-| of which the ring (ps) |  | 5.67 | 5.19 | 6.29 | model | model, estimate |
-| control path: replica (ps) |  | 6.35 | 5.24 | 7.62 | model | model, estimate |
-| control path: V-to-I and its reference diode (ps) |  | 4.20 | 4.07 | 4.31 | model | model, estimate |
-| control path: servo amplifier and level shifters (ps) |  | 2.44 | 3.49 | 3.11 | model | model, estimate |
-| control path: vbn diodes (ps) |  | 2.69 | 2.23 | 3.30 | model | model, estimate |
-| control path: vbs, static line (ps) |  | 2.20 | 1.90 | 2.48 | model | model, estimate |
-| control path: fine band mirror (ps) |  | 1.73 | 1.82 | 1.87 | model | model, estimate |
-| control path: bias_ref (ps) |  | 1.78 | 1.76 | 1.85 | model | model, estimate |
-| control path: vlow, swing line (ps) |  | 0.23 | 0.28 | 0.30 | model | model, estimate |
-| control path: vmid (ps) |  | 0.42 | 0.37 | 0.47 | model | model, estimate |
-| Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -95.7 | -97.3 | -94.5 | model | model, estimate |
-| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 4238.0 | 140.1 | 6412.5 | model | model |
+| Phase margin, least over bands and window ends (deg) | at least 55 | 62.9 | 64.0 | 63.0 | model | model |
+| Temperature ramp holds lock (1 = yes) | project: 1 | 1 | 1 | 1 | model | model |
+| Calibration room, least over bands and both temperature ends (%) | project: at least 0 | 1.23 | 1.86 | -1.16 | model | model |
+| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 8.97 | 9.59 | 9.12 | model | model, estimate |
+| of which the control path (ps) |  | 7.21 | 7.85 | 7.30 | model | model, estimate |
+| of which the ring (ps) |  | 4.94 | 5.14 | 5.12 | model | model, estimate |
+| control path: replica (ps) |  | 5.04 | 4.98 | 5.36 | model | model, estimate |
+| control path: V-to-I and its reference diode (ps) |  | 3.48 | 3.95 | 3.23 | model | model, estimate |
+| control path: servo amplifier and level shifters (ps) |  | 1.68 | 2.39 | 1.73 | model | model, estimate |
+| control path: vbn diodes (ps) |  | 2.11 | 2.20 | 2.14 | model | model, estimate |
+| control path: vbs, static line (ps) |  | 1.62 | 1.74 | 1.60 | model | model, estimate |
+| control path: fine band mirror (ps) |  | 1.43 | 2.02 | 1.31 | model | model, estimate |
+| control path: bias_ref (ps) |  | 1.47 | 1.77 | 1.37 | model | model, estimate |
+| control path: vlow, swing line (ps) |  | 0.16 | 0.24 | 0.15 | model | model, estimate |
+| control path: vmid (ps) |  | 0.42 | 0.44 | 0.40 | model | model, estimate |
+| Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -95.7 | -96.9 | -94.4 | model | model, estimate |
+| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 1960.0 | 49.9 | 3394.8 | model | model |
 | Lock held, two-run form at 800 MHz | 1 | 1 | 1 | 1 | loop | schematic and model |
-| Model against transistors, phase step (%) | at most 20 | 5.0 | 8.6 | 4.1 | loop | schematic and model |
-| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.36 | 14.16 | 13.64 | loop | schematic |
-| Static phase error, worst of 8 samples (ps) | at most 100 | 44.1 | 41.3 | 42.8 | pfdcp | schematic |
-| Spacing error, worst of 16 samples (ps) | at most 8 | 40.0 | 53.7 | 30.6 | phases | schematic |
-| Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.6 | 9.0 | 7.0 | phases | schematic |
+| Model against transistors, phase step (%) | at most 20 | 5.5 | 7.9 | 5.0 | loop | schematic and model |
+| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.69 | 13.66 | 14.81 | loop | schematic |
+| Static phase error, worst of 8 samples (ps) | at most 100 | 46.1 | 40.7 | 44.0 | pfdcp | schematic |
+| Spacing error, worst of 16 samples (ps) | at most 8 | 49.0 | 55.7 | 39.3 | phases | schematic |
+| Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.4 | 9.6 | 5.7 | phases | schematic |
 
-Both ring tails are now 1.25 times their first split sizes, so that band 7 at 1.2 V reaches 984.6 MHz at ss, 23% above 800 MHz, the room that the plan keeps for an extracted ring, while band 0 at 0.8 V stays at 525.3 MHz at ff (doc/failures/ring-range-top-ss.md). The same current at 800 MHz now sits in a lower band, and the jitter estimate is 10.86 ps at tt and 10.07 ps at ss but 12.40 ps at ff, past the specification's 12 ps (pending, with the replica's own noise as the largest share). The model now builds the oscillator at -40 and 125 C from a drift table measured at each point of the lock band and of band 7, because the ring drifts several times more at 0.8 V than at 1.2 V (doc/failures/model-drift-one-figure.md). On that table the temperature ramp is lost at tt and ss, the calibration room is short, and at ff band 7 no longer rises over the window at 125 C, so the model gives neither figure there; all three stay pending with their figures. Every bias line comes up from power-on by a start-up path of its own (doc/startup.md). The crossings sweep on this ring and bias (doc/crossings.md) finds the swing reference, iref from the constant-gm reference through a resistor, too small at -40 C and too large at 125 C with low passives, and the blocks that stop there are listed in `signoff/pending`, which gives every open row and part with its reason and figure, and the recorded attempts behind each.
+The swing (vdd - vlow) is now 3/8 of vdd from a res_high_po divider, and the ring's, static and pump currents come from vdd / 2 forced across a res_high_po resistor with 0.42 of the sum from the constant-gm core, so the swing reference holds within 0.4 mV from -40 to 125 C and within 5.1% of tt at every crossing (doc/bias.md). Rdeg is 0.6 kOhm and band 7's mirror segment 1.131 times band 6, so the loop calibrated at either end of -40 to 125 C holds lock across the range at every corner, and the calibration room is met at tt and ss and short by 1.16% at ff, after three recorded attempts (doc/failures/model-calibration-room-ff.md). The wider loop lowered the jitter estimate at every corner. The RF-CF network raises the frequency by under 1% and the stronger sizes tried cost swing and jitter (doc/failures/ring-rfcf-swing.md). `make crossings` on the same circuits (doc/crossings.md) gives every figure at every crossing, with band 0 too fast and one servo pole short where the passives are low, and a slow start at ss and -40 C. Every open row and part is on `signoff/pending` with its reason, its figure and the attempts behind it.
+
+![Whole-transistor lock at tt](doc/plots/lock_tt.png)
+
+The plot above is the whole-transistor closed loop at tt, written by `make lock` in a checkout of dc82797 (the new bias and Rdeg at 0.6 kOhm, before band 7's segment, the reference amplifier's resize and the operating-point guesses of 7df7edc; schematic). Every block runs as transistors for 185 reference cycles from ref 1 ns late: the error settles from -1069.9 ps to -6.05 ps, the last 50 errors span 0.10 ps, no cycle slips, vctrl ends at 0.9457 V in band 4, and the run took 107.3 minutes on one core beside other runs (doc/loop_timing.md).
 
 ![Two-run lock at tt](doc/plots/lock_two_run_tt.png)
 
-The plot above is the two-run lock of the loop bench at tt, from the run of 0b94841: the settling run on the fitted oscillator and divider with every other block as transistors, then ten reference cycles on transistors alone with a 0.75 ns step on ref, each with the model's prediction from the run's own state (doc/loop_timing.md). The phase noise below comes from the model bench at tt in the same run, an estimate from the ISF and .noise shaped by the fitted loop.
+The plot below is the two-run lock of the loop bench at tt, from the CI run of 3dbf861: the settling run on the fitted oscillator and divider with every other block as transistors, then ten reference cycles on transistors alone with a 0.75 ns step on ref, each with the model's prediction from the run's own state (doc/loop_timing.md). The phase noise below comes from the model bench at tt in the same run, an estimate from the ISF and .noise shaped by the fitted loop.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The tuning curves come from the vco bench at tt in the same run, with two points a band (0.8 and 1.2 V); `make tuning` gives five points a band and was not run for this plot.
+The tuning curves come from the vco bench at tt in the same run, with two points a band (0.8 and 1.2 V); `make tuning` gives five points a band and was not run for this plot. The three plots are written by the benches (ketzo/benches/model.py for the loop bench, ketzo/jitter.py and ketzo/benches/vco.py) and copied from the run's folder.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The run of 0b94841 took 34 minutes on 8 cores, with 173.0 minutes of ngspice CPU over its 123 bench runs, within CI's 45 minutes and 200 CPU minutes (doc/run_times.md, with each bench's and deck's share).
+The run of 3dbf861 took 34 minutes on 8 cores, with 208.0 minutes of ngspice CPU over its 124 bench runs: within CI's 45 minutes, and 8 minutes over the 200 CPU minutes that CI aims at (doc/run_times.md, with each bench's and deck's share). One whole-transistor lock run went on beside it.
 
 ## Getting started
 

@@ -1,5 +1,30 @@
 # Run times
 
+## CI run of 3dbf861
+
+A run of `.ci/run` on a clean clone of 3dbf861, with an empty HOME on this 8-core machine with 24 GB (2026-12-25, schematic), ended with exit 0 after 2062 s (34 minutes), printed "CI took 34 minutes" and "ngspice CPU of 124 bench runs: 208.0 minutes", and gave SIGNOFF OPEN for ketzo and ring_core with every miss on the pending list. The CPU is 8 minutes over the 200 minutes that CI aims at, and within its 45 minutes of wall time. One whole-transistor closed loop (make lock in another checkout, one ngspice run) went on beside it for the whole run.
+
+The commit carries the new bias (the swing at 3/8 of vdd, the reference current from vdd / 2 over res_high_po), Rdeg at 0.6 kOhm, band 7's narrower segment, the resized reference amplifier and the first guesses on its source node and on the swing divider's foot. Before those guesses, the vco and model benches at ff took 57 and 63 minutes of CPU in scratch runs, because every operating point at ff and -40 C needed gmin or source stepping (doc/failures/oscillator-ff-cold-newton.md).
+
+The table gives each bench's ngspice CPU in minutes, from the ngspice_cpu_s lines of the bench logs, and the operating points that stepped. The pump fault's reruns (13.0 minutes) are in the total printed by `.ci/run` but not in the table. The crossbias bench runs once, with tt and the four crossings in one run.
+
+| Bench | tt | ss | ff | Operating points stepped (tt, ss, ff) |
+|---|---|---|---|---|
+| model | 17.1 | 14.2 | 17.4 | 18, 10, 35 |
+| loop | 14.4 | 12.3 | 16.4 | 3, 1, 7 |
+| vco | 13.4 | 9.3 | 19.7 | 3, 0, 8 |
+| phases (16 samples a corner) | 6.6 | 13.1 | 8.2 | 0, 0, 0 |
+| crossbias (tt and the four crossings) | 8.2 | | | 3 |
+| pfdcp (8 samples a corner) | 1.9 | 2.0 | 2.2 | 0, 24, 1 |
+| startup | 1.7 | 1.3 | 1.9 | 2, 1, 1 |
+| cml2cmos | 1.2 | 1.8 | 1.9 | 0, 0, 0 |
+| duty_det | 1.1 | 1.2 | 1.3 | 0, 0, 0 |
+| divider | 0.8 | 0.7 | 0.8 | 0, 0, 0 |
+| pfdflag | 0.4 | 0.5 | 0.6 | 0, 5, 0 |
+| bias | 0.3 | 0.3 | 0.6 | 14, 16, 18 |
+
+The vco bench at ff is the largest item, 4.6 minutes of it in its vddlow deck (1.84 V), whose operating point still needs source stepping. The phases bench at ss ran 39 tries for its 16 samples, against 21 and 25 at tt and ff; why ss needed more was not looked into. `python3 -m ketzo.cputime build/signoff --decks`, which `.ci/run` prints at its end, gives each deck family's share.
+
 ## CI run of 0b94841
 
 A run of `.ci/run` on a clean clone of 0b94841, with an empty HOME on this 8-core machine with 24 GB (2026-12-25, schematic), ended with exit 0 after 34 minutes 44 seconds (`time`), printed "CI took 34 minutes" and "ngspice CPU of 123 bench runs: 173.0 minutes", and gave SIGNOFF OPEN for ketzo and ring_core with every miss on the pending list. It is the first run in which every bench made its own runs: the deck store is gone, the loop bench measures its own lock band, servo, pump and filter and makes its own settling run and first 60 ns run, and the model bench makes neither. Every transient stops at a count of time points, and the runs of the checkout shared 8 slots, one a core. Beside it, one other ngspice run went on at times in its first 14 minutes: the end of a loop bench run at ff, then the test deck below.
