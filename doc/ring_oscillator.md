@@ -141,17 +141,17 @@ The deck's band sources and its .ic and .nodeset lines belong to one band. If yo
 
 The oscillator bench's figures at tt, ss and ff are in the results table of README.md.
 
-The gain of the RF-CF network comes from the vco bench on commit 66b1876 (`signoff sim signoff/ketzo.toml vco --corner C -j 1` with KETZO_WORKERS=2 at each corner, schematic). The coverage, overlap and servo pole of the same runs equal those in the README to the printed digits, since the ring is unchanged.
+The gain of the RF-CF network comes from the vco bench in the run of `.ci/run` on a clean clone of 3dbf861 (schematic), on the swing at 3/8 of vdd and Rdeg at 0.6 kOhm. The coverage, overlap and servo pole are those of the README's results table. On the earlier bias (66b1876) the gain was 0.59, 1.12 and -0.05%.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band 4 at 1.0 V with RF-CF (MHz) | 819.6 | 748.4 | 861.7 |
-| Band 4 at 1.0 V without RF-CF (MHz) | 814.8 | 740.1 | 862.1 |
-| rfcf_gain_pct (project: at least 15) | 0.59 | 1.12 | -0.05 |
-| fmin_mhz | 537.42 | 515.33 | 525.33 |
-| fmax_mhz | 1124.35 | 984.63 | 1236.73 |
-| overlap_min_pct | 39.44 | 20.20 | 52.24 |
-| servo_pole_min_mhz | 83.7 | 62.2 | 84.7 |
+| Band 4 at 1.0 V with RF-CF (MHz) | 822.7 | 728.9 | 898.8 |
+| Band 4 at 1.0 V without RF-CF (MHz) | 817.7 | 723.7 | 895.3 |
+| rfcf_gain_pct (project: at least 15) | 0.61 | 0.73 | 0.40 |
+| fmin_mhz | 519.23 | 480.80 | 523.34 |
+| fmax_mhz | 1125.65 | 969.75 | 1285.47 |
+| overlap_min_pct | 59.26 | 52.15 | 63.64 |
+| servo_pole_min_mhz | 82.8 | 66.4 | 95.9 |
 
 The figures below are from the schematic, on the ring files of commit cfdf200. The stage delay spread is 2.26 ps rms at 800 MHz, the mean of spacing_rms_800_ps over 16 samples at tt in band 5 at vctrl = 1.07 V (`signoff sim CONFIG ring_mismatch --corner tt --samples 16 -j 1`). The per-sample figures ran from 1.50 to 3.11 ps with an rms of 2.32 ps, and the sample periods at the fixed codes from 1217 to 1308 ps. Without mismatch (the same command with a row that has no samples and `--samples 0`) the period is 1249.8 ps and the deck prints 0.38 ps.
 

@@ -23,3 +23,7 @@ No attempt held the ramp: at 0.6 kOhm vctrl still ends 3 mV past the window, bec
 
 What the row needs is a drift at fixed codes of a few per cent from -40 to 125 C, or a fine range near the plan's 1.30 with a path from vctrl to the tails fast enough to hold the servo pole. The drift sits below room temperature. From 27 to -40 C at tt the tail current at vmid falls from 485 to 348 uA (window deck) and the swing reference from 0.66 V (vdd less vlow) to 0.47 V (bias bench), both by about 28%, so their ratio holds, yet the ring's frequency falls 6.5%: below room temperature the ring does not follow that ratio. Its cause was not probed.
 
+
+## Fix
+
+The bias now sets the swing as 3/8 of vdd and the tail currents as vdd / 2 over res_high_po, with 0.42 of the current from the constant-gm core to cancel the resistor's drift (doc/bias.md), and Rdeg is 0.6 kOhm. The drift at fixed codes near 800 MHz is 196.6, -255.0 and 328.9 ppm/K at tt, ss and ff, against 1156.9 ppm/K at tt before, and the temperature ramp holds at tt, ss and ff in the run of .ci/run on a clean clone of 3dbf861 (model bench, model on schematic measurements).
