@@ -84,7 +84,7 @@ The swing (vdd - vlow) is now 3/8 of vdd from a res_high_po divider, and the rin
 
 ![Whole-transistor lock at tt](doc/plots/lock_tt.png)
 
-The plot above is the whole-transistor closed loop at tt, written by `make lock` in a checkout of dc82797 (the new bias and Rdeg at 0.6 kOhm, before band 7's segment, the reference amplifier's resize and the operating-point guesses of 7df7edc; schematic). Every block runs as transistors for 185 reference cycles from ref 1 ns late: the error settles from -1069.9 ps to -6.05 ps, the last 50 errors span 0.10 ps, no cycle slips, vctrl ends at 0.9457 V in band 4, and the run took 107.3 minutes on one core beside other runs (doc/loop_timing.md).
+The plot above is the whole-transistor closed loop at tt, written by `make lock` in a clean checkout of 7df7edc, which has the circuits of the CI run (schematic). Every block runs as transistors for 185 reference cycles from ref 1 ns late: the error settles from -1069.9 ps to -5.8 ps, the last 50 errors span 0.12 ps, no cycle slips, vctrl ends at 0.9495 V in band 4 against 0.95 V fitted, and the loop draws 13.74 mW (lock_held = 1). The run took 102.1 minutes and 5905 s of ngspice CPU on one core, beside the CI run and the crossings sweep (doc/loop_timing.md).
 
 ![Two-run lock at tt](doc/plots/lock_two_run_tt.png)
 
@@ -107,7 +107,7 @@ Two commands do all the set-up work:
 | Command | What it does |
 |---|---|
 | `make test` | Runs the measurement and model tests, then `signoff run` on every configuration in `signoff/` (ketzo and ring_core), then prints the pending list |
-| `make lock` | Runs the whole-transistor closed loop at tt for 185 reference cycles (about 110 minutes on one core beside other runs) and writes `doc/plots/lock_tt.png` |
+| `make lock` | Runs the whole-transistor closed loop at tt for 185 reference cycles (about 100 minutes on one core beside other runs) and writes `doc/plots/lock_tt.png` |
 
 Other targets are `make twinlock` (the two-run lock at tt and its plot), `make tuning` (tuning curves at tt with five points a band), `make crossings` (each block's shortest bench at the crossings of the ranges, recorded in `doc/crossings.md`) and `make behavioural` (the loop on the stand-ins in `circuits/behavioural`).
 

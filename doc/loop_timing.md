@@ -186,4 +186,4 @@ The whole transistor closed loop (`python3 -m ketzo.benches.loop`, run by `make 
 
 The closed run is judged as the settling run is (Judgement above). Cycles are counted between falling edges of ref, and lock_held is 1 when every cycle holds exactly one fb edge and the last 50 errors lie within 250 ps and span less than 5 ps. The bench prints the span as phase_span_ps and the cycles without exactly one fb edge as slipped_cycles, and lock.png plots the error of every cycle with vctrl below it.
 
-With 110 cycles, make lock on a clean clone printed lock_held = 0, because the last 50 errors still spanned 30.5 ps (final error 3.3 ps). The slow mode's time constant is about 21 reference cycles, so the span after n cycles falls as exp(-n / 21), and the settling run needed about 150 cycles at tt to come within 5 ps (Settling run). With 185 cycles, make lock in a checkout of dc82797 (the new bias and Rdeg at 0.6 kOhm, before band 7's segment, the reference amplifier's resize and the operating-point guesses of 7df7edc) printed lock_held = 1 at tt: the error went from -1069.9 ps to -6.05 ps, the last 50 errors span 0.10 ps, no cycle slipped, vctrl settled at 0.9457 V in band 4 against 0.9463 V fitted, and the loop drew 13.74 mW (schematic). The run took 107.3 minutes and 6326 s of ngspice CPU on one core, beside the crossings sweep and other benches on the 8-core machine, close to the 120 minutes that sweeps/closed.toml allows. It was not run at ff, where its first-edge run cost five times as much as at tt.
+With 110 cycles, make lock on a clean clone printed lock_held = 0, because the last 50 errors still spanned 30.5 ps (final error 3.3 ps). The slow mode's time constant is about 21 reference cycles, so the span after n cycles falls as exp(-n / 21), and the settling run needed about 150 cycles at tt to come within 5 ps (Settling run). With 185 cycles, make lock in a clean checkout of 7df7edc (the circuits of the CI run of 3dbf861) printed lock_held = 1 at tt: the error went from -1069.9 ps to -5.8 ps, the last 50 errors span 0.12 ps, no cycle slipped, vctrl settled at 0.9495 V in band 4 against 0.95 V fitted, and the loop drew 13.74 mW (schematic). The run took 102.1 minutes and 5905 s of ngspice CPU on one core, beside the CI run and the crossings sweep on the 8-core machine, within the 120 minutes that sweeps/closed.toml allows. An earlier run in a checkout of dc82797, before band 7's segment, the reference amplifier's resize and the operating-point guesses, also held lock (final error -6.05 ps, span 0.10 ps, 107.3 minutes). It was not run at ff, where its first-edge run cost five times as much as at tt.
