@@ -40,7 +40,7 @@ xsinkmid4 srcmid iref vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 p
 * About 0.6 kOhm, with the same width as the loop filter's R1. The fine tails take about 0.3 of
 * the tail current, so the V-to-I swings most of its I0 for the whole tail's tuning. At 1.2 kOhm
 * band 7 at 125 C lacked the tuning to hold a calibration at tt and ss, and the jitter was
-* higher. The cost is the servo pole at ss, 65 MHz here against 73 MHz at 1.2 kOhm.
+* higher. The cost is the servo pole at ss, about 66 MHz here against 73 MHz at 1.2 kOhm.
 xrdeg srcctrl srcmid vss sky130_fd_pr__res_high_po w=0.69 l=1.2
 
 * band mirror
@@ -51,7 +51,7 @@ xrdeg srcctrl srcmid vss sky130_fd_pr__res_high_po w=0.69 l=1.2
 * the tail current, so band b carries 1.113 to 1.163 times the current of band b - 1, fitted to the
 * tuning curves of an earlier ring at tt for frequency steps of 1.10. Band 7 carries only 1.131
 * times band 6, because its half step set the calibration room at 125 C at ff, and band 7 at 1.2 V
-* still reaches 971 MHz at ss. The static mirror below copies every width at half.
+* still reaches about 970 MHz at ss. The static mirror below copies every width at half.
 xtopdiode vtop vtop vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
 xtopoff vtop en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbase mirrorout vtop vdd vdd sky130_fd_pr__pfet_01v8 w=228 l=0.5 ad=66.12 as=66.12 pd=456.6 ps=456.6

@@ -41,11 +41,8 @@ def _number(name, value):
 
 def positive_hertz(name, hertz):
     """hertz as a float, or MeasureError unless it is a finite positive number."""
-    try:
-        value = float(hertz)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name}: {hertz!r} is not a frequency") from None
-    if not (np.isfinite(value) and value > 0):
+    value = _number(f"{name}: {hertz!r} Hz", hertz)
+    if value <= 0:
         raise MeasureError(f"{name}: {value:g} Hz is not a frequency")
     return value
 

@@ -277,7 +277,6 @@ def supply_and_drift(folder, band, vctrl, vdd, temp, table, workers=spice.WORKER
     return kvdd, drift
 
 
-
 def window_centre(folder, band, vdd, celsius):
     """vmid with fast high and vctrl preset onto it, and the relative change of a ring tail's current
     from just before fast falls to the end of the run, at one temperature.

@@ -65,7 +65,6 @@ def window_or_reason(window_at, end, label):
         return str(error)
 
 
-
 def servo_bands():
     """Bands that get the servo step: the two end bands, or every band with KETZO_SERVO_BANDS=all.
 
