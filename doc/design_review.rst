@@ -279,7 +279,9 @@ the run that made them.
        0.8 pF and the swing reference went to 0.68 V at tt (doc/failures/ring-servo-ringing.md).
      - The jitter row, printed by source (replica and servo as groups of their own), at tt, ss
        and ff: 11.9, 9.7 and 13.7 ps in the CI run of ae0da28, the replica 7.1, 4.7 and 8.6 ps
-       of it. ff misses 12 ps (pending).
+       of it. ff missed 12 ps then. In the CI run of 3dbf861 the jitter is 8.97, 9.59 and
+       9.12 ps, the replica 5.04, 4.98 and 5.36 ps of it (model estimate on schematic
+       measurements), after Rdeg went to 0.6 kOhm (F1).
    * - C4
      - The whole tail current passes through vctrl, so every bias device reaches the tails.
      - high
@@ -381,6 +383,9 @@ the run that made them.
        (run of .ci/run on a clean clone of a9cf605 for ff, e57a8a4 for tt and ss), cal_room is
        -2.52 and -1.37% at tt and ss, the ramp is lost at tt and ss, and at ff band 7 no longer
        rises at 125 C, so neither gives a figure there (doc/failures/model-drift-one-figure.md).
+       On the new bias and Rdeg of F1 the ramp holds at tt, ss and ff and cal_room is +1.23,
+       +1.86 and -1.16% in the CI run of 3dbf861 (model on schematic measurements; ff pending,
+       doc/failures/model-calibration-room-ff.md).
        vmid_temp_range_mv and swing_temp_range_mv are printed by the bias bench. The swing still
        spans 0.47 to 0.95 V at tt and is open at the hot, low-supply crossing.
    * - E4
@@ -400,6 +405,8 @@ the run that made them.
        the same current, within the power line, then redrawn by the layout script. The jitter
        row is met at tt and ss and misses 12 ps at ff (12.37 ps in the run of .ci/run on a clean
        clone of a9cf605, model estimate), where the replica is its largest control-path source.
+       With Rdeg at 0.6 kOhm (F1) the row is met at every corner, 9.12 ps at ff in the CI run of
+       3dbf861 (model estimate), and the replica is still the largest control-path source.
      - The jitter row by source at every corner; pending as replica-area.
    * - E7
      - Band 7 at 1.2 V reached 856.5 MHz at ss on the schematic (878.1 MHz in a run of .ci/run
@@ -414,8 +421,10 @@ the run that made them.
        least overlap is 20.2% at ss (vco bench, schematic). The jitter estimate at ff rose to
        12.37 ps in the run of a9cf605, past 12 ps (pending). The same change moved the lock point
        at ss into band 5, where a calibration at -40 C keeps band 6, whose bottom at 125 C lies
-       above 800 MHz, so the temperature ramp is lost at ss as well as at tt (pending,
-       doc/failures/model-drift-one-figure.md).
+       above 800 MHz, so the temperature ramp is lost at ss as well as at tt
+       (doc/failures/model-drift-one-figure.md). On the new bias (F1) the ramp holds at every
+       corner, and band 7 at 1.2 V reaches 969.8 MHz at ss in the CI run of 3dbf861 (vco
+       bench, schematic; model bench, model).
      - coverage_high and band_overlap on the schematic now, and on the extracted ring in the
        layout stage.
    * - E2
@@ -457,7 +466,8 @@ the run that made them.
        the CI run of 3dbf861 gives the ring's own swing at 0.82 to 1.29 of tt (pending:
        crossing_swing_low, crossing_swing_high, crossing_coverage_low). In the same CI run the
        temperature ramp holds at tt, ss and ff and the calibration room is +1.23, +1.86 and
-       -1.16% (ff pending after three attempts).
+       -1.16% (model on schematic measurements; ff pending after three attempts). Every other
+       figure in this row is from the schematic.
    * - F2
      - On the new swing the servo amplifier's tail and bias device left saturation in band 7
        at ss, and the servo rang near 240 MHz in band 0 at tt and ff.
@@ -467,7 +477,7 @@ the run that made them.
        band 0 (doc/failures/ring-servo-swing-share.md).
      - servo_lag at tt, ss and ff: 82.8, 66.4 and 95.9 MHz in the CI run of 3dbf861. Every band
        stepped once at each corner with KETZO_SERVO_BANDS=all on 7df7edc: the least pole is in
-       band 7 at every corner (doc/ring_oscillator.md).
+       band 7 at every corner (vco bench, schematic, doc/ring_oscillator.md).
    * - F3
      - The band table was fitted on the old currents, so band 0 at 0.8 V could leave 600 MHz
        at ff and band 7 at 1.2 V could fall under 960 MHz at ss.
@@ -485,7 +495,8 @@ the run that made them.
      - kvdd_mhz_per_v of the vco bench and the supply_jitter stretch row. In the CI run of
        3dbf861 the supply gain near 800 MHz is -59.2, +3.2 and -121.5 MHz/V at tt, ss and ff,
        because vmid follows vdd into a V-to-I now twice as steep, and the stretch row is
-       missed at every corner (1960, 49.9 and 3394.8 ps; pending, supply-gain).
+       missed at every corner (1960, 49.9 and 3394.8 ps; vco bench on the schematic, supply
+       jitter from the model; pending, supply-gain).
    * - F5
      - The RF-CF network did not raise the frequency: RF near 7 kOhm against a load near
        1.2 kOhm.
@@ -495,5 +506,5 @@ the run that made them.
        failed the ring's start check at ff on the earlier bias or cost jitter, so the small
        network is kept.
      - The rfcf_gain row at every corner (0.61, 0.73 and 0.40% in the CI run of 3dbf861,
-       against 15%, pending), and the phase noise at 1 MHz with and without the network in
+       schematic, against 15%, pending), and the phase noise at 1 MHz with and without the network in
        doc/ring_oscillator.md.

@@ -4,7 +4,7 @@ With the new reference (vdd / 2 forced across rset by an amplifier) and the swin
 
 ## Cause
 
-Scratch copies of the vco bench's band 3 deck at ff (1.0 V), run with the benches' ngspice settings and stopped after 2 ps, isolated the operating point. Plain Newton failed at 100 and at 1000 iterations, and dynamic gmin stepping took about 1000 iterations (46 s, 40 s of it in device loads). ring_bias with an ideal reference current and no ring or converters failed the same way at -40 and -20 C and at tt at -40 C, and converged in about 140 iterations at 27 C. Guesses taken from the converged solution, removed in halves until plain Newton failed again, left two nodes that matter:
+Scratch copies of the vco bench's band 3 deck at ff (1.0 V) on the circuits of a7b189e, run on the schematic with the benches' ngspice settings and stopped after 2 ps, isolated the operating point. Plain Newton failed at 100 and at 1000 iterations, and dynamic gmin stepping took about 1000 iterations (46 s, 40 s of it in device loads). ring_bias with an ideal reference current and no ring or converters failed the same way at -40 and -20 C and at tt at -40 C, and converged in about 140 iterations at 27 C. Guesses taken from the converged solution, removed in halves until plain Newton failed again, left two nodes that matter:
 
 | Node | Value | What it is |
 |---|---|---|
@@ -15,4 +15,4 @@ Both sit close to a rail or a device's edge of conduction at a low current, wher
 
 ## Fix
 
-held.bias_guess gives both nodes a first guess (amps at 0.23 V, swingon at 1.5 mV). The same band 3 deck at ff then converges by plain Newton in 186 iterations and 7.9 s, and the reduced decks at ss and ff in 194 and 185 (at tt, 149 without the guesses). A guess only speeds the deck: the startup bench still refuses every guess and brings both lines up from power-on.
+held.bias_guess gives both nodes a first guess (amps at 0.23 V, swingon at 1.5 mV). The guesses speed the decks and leave the circuit as it is; the vco bench's 1.84 V deck at ff still falls to source stepping in the CI run of 3dbf861 (4.6 minutes of CPU), and the guesses of vlow and repn still assume the old swing of 0.45 V, not 3/8 of vdd. The same band 3 deck at ff then converges by plain Newton in 186 iterations and 7.9 s, and the reduced decks at ss and ff in 194 and 185 (at tt, 149 without the guesses). A guess only speeds the deck: the startup bench still refuses every guess and brings both lines up from power-on.
