@@ -43,6 +43,17 @@ SPLIT_FREQUENCIES = (1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2.5e7)
 # divider and PFD transient, at N = 16, with en released at EDGE_START
 EDGE_START = 2e-9
 
+# a step of vlow at the replica and its level shifter, which moves vpl alone
+# The replica servo rings for about 20 cycles after the held start, so the first window opens at
+# 20 ns. Each later window opens 13 ns after the step's edge, five time constants of a 60 MHz
+# servo pole.
+SWING_STEP = 5e-3
+STEP_START = 20e-9
+STEP_WINDOW = 12e-9
+STEP_SETTLE = 13e-9
+STEP_EDGE = 20e-12
+STEP_STEPS_PER_CYCLE = 50
+
 SOURCES = ("ring", "control", "pump", "filter", "reference", "divider")
 
 
@@ -140,6 +151,38 @@ def noise_bias_deck(settings):
     """The control path's noise deck, refused unless sources hold the ring."""
     text = _deck("noise_bias.sp", settings)
     require_sources(text, held.ring(float(settings["vdd"])), "noise_bias")
+    return text
+
+
+def step_times():
+    """The three windows of a step run (before, during, after) and the times the step rises and falls."""
+    spans, start = [], STEP_START
+    for _ in range(3):
+        spans.append((start, start + STEP_WINDOW))
+        start += STEP_WINDOW + STEP_SETTLE
+    return spans, spans[0][1], spans[1][1]
+
+
+def step_levels(level, size):
+    """PWL points of a line at level, stepped by size from the end of the first window to the end of the second."""
+    _, rise, fall = step_times()
+    return [(0.0, level), (rise, level), (rise + STEP_EDGE, level + size), (fall, level + size),
+            (fall + STEP_EDGE, level)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.8g}" for time, value in points) + ")"
+
+
+def step_start(vdd, band):
+    """.ic and .nodeset lines of a step run's start, and the nodes they must hold (the oscillator deck's)."""
+    return oscillator.held_state(vdd, band)
+
+
+def step_deck(settings):
+    """The ring's deck for steps of vpl, refused unless its start is held."""
+    text = _deck("vpl_step.sp", settings)
+    held.require(text, step_start(float(settings["vdd"]), oscillator.band_of(settings))[1], "vpl_step")
     return text
 
 
@@ -489,13 +532,44 @@ def ring_noise(folder, base, phases, cycle):
     return lambda index, hertz: interpolate(*spectra[index], hertz)
 
 
+def step_run(folder, base, vctrl, f0, name, swing, force=""):
+    """One step run at the lock point: (change of frequency in Hz, change of vpl in V, their ratio)."""
+    vdd = float(base["vdd"])
+    spans, _, _ = step_times()
+    stop = spans[-1][1]
+    wave = folder / f"{name}.txt"
+    if wave.exists():
+        wave.unlink()
+    deck = step_deck(base | {"vctrl": f"{vctrl:.6f}", "swing": swing, "force": force, "wave": wave,
+                             "held": step_start(vdd, oscillator.band_of(base))[0],
+                             "step": f"{1 / (f0 * STEP_STEPS_PER_CYCLE):.4g}", "stop": f"{stop:.6g}"})
+    spice.run(deck, folder, name)
+    data = measure.read_wrdata(wave)
+    if data["time"][-1] < 0.999 * stop:
+        raise JitterError(f"{name}: the wave ends at {data['time'][-1] * 1e9:.2f} ns, short of {stop * 1e9:.2f} ns")
+    try:
+        return measure.step_slope(data["time"], data["v(o0p)"] - data["v(o0n)"], data["v(xring.vpl)"], spans)
+    except (KeyError, measure.MeasureError) as error:
+        raise JitterError(f"{name}: {error}") from None
+
+
+def swing_step(folder, base, vctrl, f0):
+    """The ring's frequency against vpl for a step of vlow at the replica and its level shifter."""
+    print(f"vpl step: {SWING_STEP * 1e3:g} mV on vlow at the replica and its level shifter", flush=True)
+    change, moved, slope = step_run(folder, base, vctrl, f0, "vpl_step", pwl(step_levels(0.0, SWING_STEP)))
+    print(f"vpl step: vpl moved {moved * 1e3:+.3f} mV and the ring {change / 1e6:+.3f} MHz, "
+          f"{slope / 1e9:+.3f} GHz/V", flush=True)
+    return slope
+
+
 def control_noise(folder, base, vctrl):
-    """Control-path noise at vpl and at vbn, and each source group's share of the noise power at vpl.
+    """Control-path noise at vpl and at vbn, each source group's share of the noise power at vpl, and the gains.
 
     The spectra are referred to vctrl by the path's low-frequency gain (V/rtHz). The gain from
     vctrl to vpl falls above a few MHz, but the ring follows vpl itself at once, so the noise at
     vpl is divided by the gain at low frequency rather than by the gain at each frequency. The
-    shares are those of source_shares at SPLIT_FREQUENCIES.
+    shares are those of source_shares at SPLIT_FREQUENCIES, and the gains each line's low-frequency
+    gain from vctrl.
     """
     waves = {"vpl": folder / "noise_vpl.txt", "vbn": folder / "noise_vbn.txt"}
     tables = [folder / f"noise_split_{index}.txt" for index in range(len(SPLIT_FREQUENCIES))]
@@ -523,12 +597,13 @@ def control_noise(folder, base, vctrl):
             print(f"control path at {hertz:.0e} Hz: {split}", flush=True)
 
     # Refer the spectra to vctrl
-    referred = {}
+    referred, gains = {}, {}
     for name, wave in waves.items():
         frequency, inputs = read_spectrum(wave)
         _, outputs = read_spectrum(wave, "onoise_spectrum")
-        referred[name] = (frequency, outputs / low_frequency_gain(frequency, outputs / inputs))
-    return referred, shares
+        gains[name] = low_frequency_gain(frequency, outputs / inputs)
+        referred[name] = (frequency, outputs / gains[name])
+    return referred, shares, gains
 
 
 def split_runs(tables, frequencies=SPLIT_FREQUENCIES):
@@ -750,8 +825,10 @@ def estimate(folder, loop, corner, vctrl=None):
         overlap, slope = edge_figures(folder, base, vctrl, f0, loop.fref)
         return overlap, slope, divider_noise(folder, base, slope)
 
-    tasks = [ring, lambda: control_noise(folder, base, vctrl), lambda: pump_noise(folder, base, vctrl), divider]
-    (kicked, spectra), (control, shares), pump, (overlap, slope, divider_rms) = spice.each(lambda task: task(), tasks)
+    tasks = [ring, lambda: control_noise(folder, base, vctrl), lambda: pump_noise(folder, base, vctrl), divider,
+             lambda: swing_step(folder, base, vctrl, f0)]
+    (kicked, spectra), (control, shares, gains), pump, (overlap, slope, divider_rms), stepped = spice.each(
+        lambda task: task(), tasks)
     edges, rising, kicks, charges, period, phases, cycle = kicked
     print(f"PFD overlap {overlap * 1e12:.0f} ps, fb slope {slope * 1e-9:.2f} V/ns, "
           f"divider edge noise {divider_rms * 1e15:.1f} fs", flush=True)
@@ -767,6 +844,11 @@ def estimate(folder, loop, corner, vctrl=None):
     check = isf_from_kicks(edges, rising, kicks, charges, period, CHECK_CYCLES * period, ISF_HARMONICS)
     print(f"isf: with {CHECK_CYCLES:g} cycles of settling the rms moves {(check['rms'] / isf['rms'] - 1) * 100:+.1f}% "
           f"and the dc {(check['dc'] - isf['dc']) / isf['rms'] * 100:+.1f}% of rms", flush=True)
+
+    # Compare the ring's response to vpl alone with the conversion through vctrl
+    conversion = kvco / gains["vpl"]
+    print(f"vpl step: the estimate converts vpl at {conversion / 1e9:.3f} GHz/V (Kvco over dvpl/dvctrl "
+          f"{gains['vpl']:.4f}), and the step gives {abs(stepped) / conversion:.3f} times that", flush=True)
 
     # Build the free-running and input phase spectra
     offsets = np.geomspace(1e3, 1e8, 301)
@@ -810,6 +892,9 @@ def estimate(folder, loop, corner, vctrl=None):
         "ring_hz": f_ring,
         "pfd_overlap_ps": overlap * 1e12,
         "divider_edge_fs": divider_rms * 1e15,
+        "vpl_step_hz_per_v": stepped,
+        "vpl_conversion_hz_per_v": conversion,
+        "vpl_step_ratio": abs(stepped) / conversion,
     }
 
 

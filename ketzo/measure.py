@@ -225,3 +225,45 @@ def worst_magnitude(values):
     """The value of largest magnitude, sign kept."""
     array = _series("values", values, 1)
     return float(array[np.argmax(np.abs(array))])
+
+
+def step_slope(t, ring, line, spans, least_edges=4):
+    """Change of a ring's frequency over the change of a line's mean, for a step and its return.
+
+    spans holds three (start, stop) windows: before the step, while it holds and after its return.
+    Each window's frequency comes from the rising zero crossings of ring inside it, and the line's
+    mean from the same cycles. The step's change is the middle window less the mean of the outer
+    two, which takes out a drift that is linear in time. Returns (df in Hz, dline, slope in Hz per
+    unit of the line).
+    """
+    t = _increasing("time", _series("time", t, 2))
+    ring = _series("ring", ring, 2)
+    line = _series("line", line, 2)
+    if not t.size == ring.size == line.size:
+        raise MeasureError(f"time has {t.size} samples, the ring {ring.size} and the line {line.size}")
+    try:
+        bounds = np.asarray(spans, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("the spans are not pairs of numbers") from None
+    if bounds.shape != (3, 2) or not np.all(np.isfinite(bounds)):
+        raise MeasureError("three spans of (start, stop) are needed")
+    if np.any(np.diff(bounds.ravel()) <= 0):
+        raise MeasureError("the spans do not follow one another in time")
+
+    crossings = edges(t, ring, 0.0)
+    found = []
+    for start, stop in bounds:
+        inside = crossings[(crossings >= start) & (crossings <= stop)]
+        if inside.size < least_edges:
+            raise MeasureError(f"{inside.size} ring cycles from {start:.4g} to {stop:.4g} s, {least_edges} needed")
+        first, last = inside[0], inside[-1]
+        grid = np.concatenate([[first], t[(t > first) & (t < last)], [last]])
+        values = np.interp(grid, t, line)
+        found.append(((inside.size - 1) / (last - first), np.trapezoid(values, grid) / (last - first)))
+
+    (f0, v0), (f1, v1), (f2, v2) = found
+    change, moved = f1 - (f0 + f2) / 2, v1 - (v0 + v2) / 2
+    # a move within rounding of the line's level is no move
+    if abs(moved) <= 1e-9 * max(abs(v0), abs(v1), abs(v2)):
+        raise MeasureError("the line did not move, so there is no slope")
+    return change, moved, change / moved

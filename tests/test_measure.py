@@ -347,3 +347,65 @@ def test_positive_hertz_takes_a_frequency_and_refuses_the_rest():
     for bad in (None, "", "fast", float("nan"), float("inf"), 0.0, -8e8):
         with pytest.raises(measure.MeasureError):
             measure.positive_hertz("band 3", bad)
+
+
+# Frequency against a stepped line
+
+SPANS = ((20e-9, 32e-9), (45e-9, 57e-9), (70e-9, 82e-9))
+
+
+def stepped_ring(slope, drift=0.0, base=800e6, level=0.6, size=-3e-3, settle=2e-9):
+    """A ring whose frequency follows a line stepped by size from 32 to 57 ns with a first-order settle."""
+    t = np.arange(0, 82e-9, 25e-12)
+    line = level + drift * t
+    for edge, sign in ((32e-9, 1), (57e-9, -1)):
+        after = t > edge
+        line[after] += sign * size * (1 - np.exp(-(t[after] - edge) / settle))
+    hertz = base + slope * (line - level)
+    phase = 2 * np.pi * np.cumsum(hertz) * 25e-12
+    return t, np.sin(phase), line
+
+
+@pytest.mark.parametrize("slope", [-5.8e9, 2.3e9])
+def test_step_slope_gives_known_slope_and_sign(slope):
+    t, ring, line = stepped_ring(slope)
+    change, moved, found = measure.step_slope(t, ring, line, SPANS)
+    assert found == pytest.approx(slope, rel=0.01)
+    assert moved == pytest.approx(-3e-3, rel=0.01)
+    assert np.sign(change) == np.sign(slope * moved)
+
+
+def test_step_slope_takes_out_a_linear_drift():
+    # 10 mV/us of drift in the line moves the ring by 58 kHz from window to window
+    t, ring, line = stepped_ring(-5.8e9, drift=1e4)
+    assert measure.step_slope(t, ring, line, SPANS)[2] == pytest.approx(-5.8e9, rel=0.01)
+
+
+def test_step_slope_line_that_does_not_move():
+    t = np.arange(0, 82e-9, 25e-12)
+    with pytest.raises(MeasureError, match="did not move"):
+        measure.step_slope(t, np.sin(2 * np.pi * 800e6 * t), np.full(t.size, 0.6), SPANS)
+
+
+@pytest.mark.parametrize("spans", [SPANS[:2], ((20e-9, 32e-9), (30e-9, 57e-9), (70e-9, 82e-9)), "spans",
+                                   ((20e-9, 32e-9), (45e-9, float("nan")), (70e-9, 82e-9))])
+def test_step_slope_garbled_spans(spans):
+    t, ring, line = stepped_ring(-5.8e9)
+    with pytest.raises(MeasureError):
+        measure.step_slope(t, ring, line, spans)
+
+
+def test_step_slope_too_few_cycles():
+    t, ring, line = stepped_ring(-5.8e9)
+    with pytest.raises(MeasureError, match="ring cycles"):
+        measure.step_slope(t, ring, line, ((20e-9, 22e-9), (45e-9, 57e-9), (70e-9, 82e-9)))
+
+
+def test_step_slope_garbled_inputs():
+    t, ring, line = stepped_ring(-5.8e9)
+    with pytest.raises(MeasureError):
+        measure.step_slope(t, ring[:-1], line, SPANS)
+    with pytest.raises(MeasureError):
+        measure.step_slope(t, ring, np.where(t > 40e-9, np.nan, line), SPANS)
+    with pytest.raises(MeasureError):
+        measure.step_slope(t[::-1], ring, line, SPANS)
