@@ -56,6 +56,9 @@ STEP_STEPS_PER_CYCLE = 50
 
 SOURCES = ("ring", "control", "pump", "filter", "reference", "divider")
 
+# control-path groups whose noise moves vpl alone and leaves the ring's tails where they are
+VPL_ALONE = ("replica", "servo", "vlow")
+
 
 class JitterError(measure.MeasureError):
     """An input of the estimate is missing, garbled or out of range."""
@@ -174,9 +177,12 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.8g}" for time, value in points) + ")"
 
 
-def step_start(vdd, band):
-    """.ic and .nodeset lines of a step run's start, and the nodes they must hold (the oscillator deck's)."""
-    return oscillator.held_state(vdd, band)
+def step_start(vdd, band, forced=False):
+    """.ic and .nodeset lines of a step run's start, and the nodes they must hold (the oscillator deck's).
+
+    A run whose vpl is forced by a source takes no guess there.
+    """
+    return oscillator.held_state(vdd, band, servo=not forced)
 
 
 def step_deck(settings):
@@ -533,7 +539,7 @@ def ring_noise(folder, base, phases, cycle):
 
 
 def step_run(folder, base, vctrl, f0, name, swing, force=""):
-    """One step run at the lock point: (change of frequency in Hz, change of vpl in V, their ratio)."""
+    """One step run at the lock point: (change of frequency in Hz, change of vpl in V, their ratio, vpl before)."""
     vdd = float(base["vdd"])
     spans, _, _ = step_times()
     stop = spans[-1][1]
@@ -541,7 +547,7 @@ def step_run(folder, base, vctrl, f0, name, swing, force=""):
     if wave.exists():
         wave.unlink()
     deck = step_deck(base | {"vctrl": f"{vctrl:.6f}", "swing": swing, "force": force, "wave": wave,
-                             "held": step_start(vdd, oscillator.band_of(base))[0],
+                             "held": step_start(vdd, oscillator.band_of(base), bool(force))[0],
                              "step": f"{1 / (f0 * STEP_STEPS_PER_CYCLE):.4g}", "stop": f"{stop:.6g}"})
     spice.run(deck, folder, name)
     data = measure.read_wrdata(wave)
@@ -553,23 +559,33 @@ def step_run(folder, base, vctrl, f0, name, swing, force=""):
         raise JitterError(f"{name}: {error}") from None
 
 
-def swing_step(folder, base, vctrl, f0):
-    """The ring's frequency against vpl for a step of vlow at the replica and its level shifter."""
+def vpl_steps(folder, base, vctrl, f0):
+    """The ring's own sensitivity to vpl (Hz/V), and its response to a step that moves vpl alone through the servo.
+
+    The first run steps vlow at the replica and its level shifter, so that the servo moves vpl
+    and nothing else. The second forces the five cells' vpl with a source, from the level the
+    first run found, by the same change. Returns (forced slope, servo slope).
+    """
     print(f"vpl step: {SWING_STEP * 1e3:g} mV on vlow at the replica and its level shifter", flush=True)
-    change, moved, slope = step_run(folder, base, vctrl, f0, "vpl_step", pwl(step_levels(0.0, SWING_STEP)))
-    print(f"vpl step: vpl moved {moved * 1e3:+.3f} mV and the ring {change / 1e6:+.3f} MHz, "
-          f"{slope / 1e9:+.3f} GHz/V", flush=True)
-    return slope
+    change, moved, servo, level = step_run(folder, base, vctrl, f0, "vpl_step", pwl(step_levels(0.0, SWING_STEP)))
+    print(f"vpl step: vpl moved {moved * 1e3:+.3f} mV from {level:.4f} V and the ring {change / 1e6:+.3f} MHz, "
+          f"{servo / 1e9:+.3f} GHz/V", flush=True)
+
+    # Force vpl by the change the servo made
+    force = "vforce xring.vpl 0 " + pwl(step_levels(level, moved))
+    change, moved, forced, _ = step_run(folder, base, vctrl, f0, "vpl_forced", pwl(step_levels(0.0, 0.0)), force)
+    print(f"vpl forced: vpl moved {moved * 1e3:+.3f} mV and the ring {change / 1e6:+.3f} MHz, "
+          f"{forced / 1e9:+.3f} GHz/V", flush=True)
+    return forced, servo
 
 
 def control_noise(folder, base, vctrl):
-    """Control-path noise at vpl and at vbn, each source group's share of the noise power at vpl, and the gains.
+    """Control-path noise at vpl and at vbn (V/rtHz), each source group's share of the noise power at vpl, and the gains.
 
-    The spectra are referred to vctrl by the path's low-frequency gain (V/rtHz). The gain from
-    vctrl to vpl falls above a few MHz, but the ring follows vpl itself at once, so the noise at
-    vpl is divided by the gain at low frequency rather than by the gain at each frequency. The
-    shares are those of source_shares at SPLIT_FREQUENCIES, and the gains each line's low-frequency
-    gain from vctrl.
+    The gains are each line's gain from vctrl at low frequency. The gain from vctrl to vpl falls
+    above a few MHz, but the ring follows vpl itself at once, so the noise at vpl is converted
+    with the gain at low frequency rather than the gain at each frequency. The shares are those of
+    source_shares at SPLIT_FREQUENCIES.
     """
     waves = {"vpl": folder / "noise_vpl.txt", "vbn": folder / "noise_vbn.txt"}
     tables = [folder / f"noise_split_{index}.txt" for index in range(len(SPLIT_FREQUENCIES))]
@@ -596,14 +612,14 @@ def control_noise(folder, base, vctrl):
             split = ", ".join(f"{name} {values[index] * 100:.1f}%" for name, values in shares.items())
             print(f"control path at {hertz:.0e} Hz: {split}", flush=True)
 
-    # Refer the spectra to vctrl
-    referred, gains = {}, {}
+    # Read each line's noise and its gain from vctrl
+    lines, gains = {}, {}
     for name, wave in waves.items():
         frequency, inputs = read_spectrum(wave)
         _, outputs = read_spectrum(wave, "onoise_spectrum")
         gains[name] = low_frequency_gain(frequency, outputs / inputs)
-        referred[name] = (frequency, outputs / gains[name])
-    return referred, shares, gains
+        lines[name] = (frequency, outputs)
+    return lines, shares, gains
 
 
 def split_runs(tables, frequencies=SPLIT_FREQUENCIES):
@@ -658,15 +674,39 @@ def shares_at(shares, hertz, frequencies=SPLIT_FREQUENCIES):
     return {name: np.interp(position, np.log(frequencies), values) for name, values in shares.items()}
 
 
-def split_jitter(offsets, s_phi, shares, f0, frequencies=SPLIT_FREQUENCIES):
-    """Jitter (s) of each group's part of one phase spectrum, which must add up in power to the whole."""
-    parts = {name: integrate_jitter(offsets, s_phi * share, f0)
-             for name, share in shares_at(shares, offsets, frequencies).items()}
-    whole = integrate_jitter(offsets, s_phi, f0)
-    added = total_jitter(parts)
+def control_phase(offsets, density, shares, tail_gain, vpl_gain, alone=VPL_ALONE, frequencies=SPLIT_FREQUENCIES):
+    """Free-running phase noise (rad^2/Hz) of each control-path group, from the noise density at vpl (V/rtHz).
+
+    S_phi,g(f) = G_g^2 share_g(f) v_n(f)^2 / f^2
+
+    A group that moves the tails changes vpl as vctrl does, so G_g is Kvco over the gain from vctrl
+    to vpl (tail_gain). A group in alone moves vpl with the tails unchanged, and the ring follows
+    that at its own sensitivity to vpl (vpl_gain). Both gains are in Hz per V of vpl.
+    """
+    missing = sorted(set(alone) - set(shares))
+    if missing:
+        raise JitterError(f"no source group named {', '.join(missing)}")
+    gains = {"tail_gain": tail_gain, "vpl_gain": vpl_gain}
+    for name, gain in gains.items():
+        if not isinstance(gain, (int, float)) or not math.isfinite(gain) or gain == 0:
+            raise JitterError(f"{name} is not a finite gain: {gain!r}")
+    offsets = np.asarray(offsets, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if density.shape != offsets.shape or np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise JitterError("the noise at vpl differs from the offsets in length, or is negative or not finite")
+    free = density ** 2 / offsets ** 2
+    return {name: (vpl_gain if name in alone else tail_gain) ** 2 * share * free
+            for name, share in shares_at(shares, offsets, frequencies).items()}
+
+
+def split_jitter(offsets, parts, f0):
+    """Jitter (s) of each group's phase spectrum, and of their sum, to which they must add up in power."""
+    jitters = {name: integrate_jitter(offsets, s_phi, f0) for name, s_phi in parts.items()}
+    whole = integrate_jitter(offsets, sum(parts.values()), f0)
+    added = total_jitter(jitters)
     if not abs(added ** 2 - whole ** 2) <= 0.01 * whole ** 2:
         raise JitterError(f"the groups add up to {added * 1e12:.3f} ps, not the path's {whole * 1e12:.3f} ps")
-    return parts
+    return jitters, whole
 
 
 def low_frequency_gain(frequency, gain, below=10e3):
@@ -826,8 +866,8 @@ def estimate(folder, loop, corner, vctrl=None):
         return overlap, slope, divider_noise(folder, base, slope)
 
     tasks = [ring, lambda: control_noise(folder, base, vctrl), lambda: pump_noise(folder, base, vctrl), divider,
-             lambda: swing_step(folder, base, vctrl, f0)]
-    (kicked, spectra), (control, shares, gains), pump, (overlap, slope, divider_rms), stepped = spice.each(
+             lambda: vpl_steps(folder, base, vctrl, f0)]
+    (kicked, spectra), (control, shares, gains), pump, (overlap, slope, divider_rms), (forced, servo) = spice.each(
         lambda task: task(), tasks)
     edges, rising, kicks, charges, period, phases, cycle = kicked
     print(f"PFD overlap {overlap * 1e12:.0f} ps, fb slope {slope * 1e-9:.2f} V/ns, "
@@ -845,15 +885,17 @@ def estimate(folder, loop, corner, vctrl=None):
     print(f"isf: with {CHECK_CYCLES:g} cycles of settling the rms moves {(check['rms'] / isf['rms'] - 1) * 100:+.1f}% "
           f"and the dc {(check['dc'] - isf['dc']) / isf['rms'] * 100:+.1f}% of rms", flush=True)
 
-    # Compare the ring's response to vpl alone with the conversion through vctrl
-    conversion = kvco / gains["vpl"]
-    print(f"vpl step: the estimate converts vpl at {conversion / 1e9:.3f} GHz/V (Kvco over dvpl/dvctrl "
-          f"{gains['vpl']:.4f}), and the step gives {abs(stepped) / conversion:.3f} times that", flush=True)
+    # Convert vpl through the tails, or through the ring's own sensitivity
+    tail_gain = kvco / gains["vpl"]
+    print(f"vpl: the tails' groups convert at {tail_gain / 1e9:.3f} GHz/V (Kvco over dvpl/dvctrl "
+          f"{gains['vpl']:.4f}), {', '.join(VPL_ALONE)} at {abs(forced) / 1e9:.3f} GHz/V, the ring's own; "
+          f"the step through the servo gives {servo / forced:.3f} times the latter", flush=True)
 
     # Build the free-running and input phase spectra
     offsets = np.geomspace(1e3, 1e8, 301)
     ring_free = RING_NODES * cyclostationary(isf["grid"], isf["curve"], phases, spectra, offsets, f_ring)
-    control_free = (kvco * interpolate(*control["vpl"], offsets)) ** 2 / offsets ** 2
+    control_parts = control_phase(offsets, interpolate(*control["vpl"], offsets), shares, tail_gain, forced)
+    control_free = sum(control_parts.values())
     pump_current = overlap * loop.fref * interpolate(*pump["pump"], offsets) ** 2
     filter_current = interpolate(*pump["filter"], offsets) ** 2
     reference_phi = np.full_like(offsets, 2 * 10 ** (REFERENCE_FLOOR_DBC / 10))
@@ -874,7 +916,8 @@ def estimate(folder, loop, corner, vctrl=None):
 
     by_source = {name: integrate_jitter(offsets, spectrum, f0) * 1e12 for name, spectrum in shaped.items()}
     total = total_jitter(by_source)
-    by_control = {name: value * 1e12 for name, value in split_jitter(offsets, shaped["control"], shares, f0).items()}
+    by_control = {name: value * 1e12 for name, value in
+                  split_jitter(offsets, {name: part * error for name, part in control_parts.items()}, f0)[0].items()}
     print("control path by source group: " + ", ".join(f"{name} {value:.2f} ps" for name, value in by_control.items()),
           flush=True)
     ring_1mhz = float(dbc(interpolate(offsets, ring_free, 1e6))[0])
@@ -885,16 +928,17 @@ def estimate(folder, loop, corner, vctrl=None):
         "by_control": by_control,
         "ring_dbc_1mhz": ring_1mhz,
         "control_dbc_1mhz": float(dbc(interpolate(offsets, control_free, 1e6))[0]),
-        "control_vbn_dbc_1mhz": float(dbc((kvco * interpolate(*control["vbn"], 1e6)) ** 2 / 1e12)[0]),
+        "control_vbn_dbc_1mhz": float(dbc((kvco / gains["vbn"] * interpolate(*control["vbn"], 1e6)) ** 2 / 1e12)[0]),
         "isf_rms": isf["rms"],
         "isf_dc": isf["dc"],
         "vctrl": vctrl,
         "ring_hz": f_ring,
         "pfd_overlap_ps": overlap * 1e12,
         "divider_edge_fs": divider_rms * 1e15,
-        "vpl_step_hz_per_v": stepped,
-        "vpl_conversion_hz_per_v": conversion,
-        "vpl_step_ratio": abs(stepped) / conversion,
+        "vpl_step_hz_per_v": servo,
+        "vpl_gain_hz_per_v": forced,
+        "tail_gain_hz_per_v": tail_gain,
+        "vpl_step_ratio": servo / forced,
     }
 
 

@@ -234,7 +234,7 @@ def step_slope(t, ring, line, spans, least_edges=4):
     Each window's frequency comes from the rising zero crossings of ring inside it, and the line's
     mean from the same cycles. The step's change is the middle window less the mean of the outer
     two, which takes out a drift that is linear in time. Returns (df in Hz, dline, slope in Hz per
-    unit of the line).
+    unit of the line, the line's level before and after the step).
     """
     t = _increasing("time", _series("time", t, 2))
     ring = _series("ring", ring, 2)
@@ -266,4 +266,4 @@ def step_slope(t, ring, line, spans, least_edges=4):
     # a move within rounding of the line's level is no move
     if abs(moved) <= 1e-9 * max(abs(v0), abs(v1), abs(v2)):
         raise MeasureError("the line did not move, so there is no slope")
-    return change, moved, change / moved
+    return change, moved, change / moved, (v0 + v2) / 2

@@ -296,17 +296,20 @@ def decoder_state(vdd, band, prefix="", bias="xringbias"):
     return state
 
 
-def held_state(vdd, band):
+def held_state(vdd, band, servo=True):
     """.ic and .nodeset lines of the oscillator deck's start, and the nodes that must be held.
 
     The ring is held at one switched state and every converter, with its tap loads, at the levels
     that state gives, because Newton's method finds no way from all-zero guesses through the ten
-    high-gain converter paths. The reference lines get first guesses only.
+    high-gain converter paths. The reference lines get first guesses only, and vpl none when servo
+    is false (a deck whose source forces it).
     """
     # Hold y, yb and the band decoder and guess the servo's amplifier too. Without them most ff
     # decks needed gmin stepping (doc/failures/oscillator-ff-gmin-stepping.md).
     state = held.ring(vdd) | held.converters(vdd) | converter_outputs(vdd) | decoder_state(vdd, band)
     guesses = held.bias_guess(vdd) | servo_guess(vdd)
+    if not servo:
+        guesses.pop("xring.vpl")
     text = held.lines(".ic", state) + "\n" + held.lines(".nodeset", guesses)
     return text, state
 

@@ -211,37 +211,87 @@ def flat_spectrum(points=2001):
     return offsets, np.full_like(offsets, 1e-12)
 
 
+def band_jitter(power_per_hertz_f2, f0=800e6):
+    """Jitter (s) of a phase spectrum c / f^2 over the band."""
+    low, high = jitter.BAND
+    return math.sqrt(power_per_hertz_f2 * (1 / low - 1 / high)) / (2 * math.pi * f0)
+
+
 def test_constant_shares_scale_the_jitter_by_their_root():
-    print("constant shares of 0.64 and 0.36")
-    offsets, s_phi = flat_spectrum()
+    print("constant shares of 0.64 and 0.36, one gain for both")
+    offsets, _ = flat_spectrum()
     shares = {"replica": np.array([0.64, 0.64]), "vbn": np.array([0.36, 0.36])}
-    parts = jitter.split_jitter(offsets, s_phi, shares, 800e6, (1e4, 2.5e7))
-    whole = jitter.integrate_jitter(offsets, s_phi, 800e6)
-    assert parts["replica"] == pytest.approx(0.8 * whole, rel=1e-6)
-    assert parts["vbn"] == pytest.approx(0.6 * whole, rel=1e-6)
+    parts = jitter.control_phase(offsets, np.full_like(offsets, 1e-9), shares, 3e9, 3e9, alone=("replica",),
+                                 frequencies=(1e4, 2.5e7))
+    found, whole = jitter.split_jitter(offsets, parts, 800e6)
+    assert whole == pytest.approx(band_jitter((3e9 * 1e-9) ** 2), rel=1e-3)
+    assert found["replica"] == pytest.approx(0.8 * whole, rel=1e-6)
+    assert found["vbn"] == pytest.approx(0.6 * whole, rel=1e-6)
 
 
 def test_a_share_that_falls_with_frequency():
-    print("replica share 1 up to 100 kHz, falling in log frequency to 0 at 1 MHz")
+    print("replica share 1 up to 100 kHz, falling in log frequency to 0 at 1 MHz, on a flat phase spectrum")
     offsets, s_phi = flat_spectrum()
     frequencies = (1e4, 1e5, 1e6, 2.5e7)
     shares = {"replica": np.array([1.0, 1.0, 0.0, 0.0]), "vbn": np.array([0.0, 0.0, 1.0, 1.0])}
-    parts = jitter.split_jitter(offsets, s_phi, shares, 800e6, frequencies)
+    # a density that rises as f gives a flat phase spectrum of 1e-12 at unit gain
+    density = 1e-6 * offsets
+    parts = jitter.control_phase(offsets, density, shares, 1.0, 1.0, alone=("replica",), frequencies=frequencies)
+    found, whole = jitter.split_jitter(offsets, parts, 800e6)
 
     # 9e4 Hz at share 1, and 1e5 (10 - 9 / ln 10) Hz of log10 falling from 1 to 0 over the next decade
     replica = 9e4 + 9e5 - 1e5 * (10 - 9 / math.log(10))
     expected = math.sqrt(1e-12 * replica) / (2 * math.pi * 800e6)
-    assert parts["replica"] == pytest.approx(expected, rel=2e-3)
-    whole = jitter.integrate_jitter(offsets, s_phi, 800e6)
-    assert parts["vbn"] ** 2 + parts["replica"] ** 2 == pytest.approx(whole ** 2, rel=1e-3)
+    assert found["replica"] == pytest.approx(expected, rel=2e-3)
+    assert found["vbn"] ** 2 + found["replica"] ** 2 == pytest.approx(whole ** 2, rel=1e-3)
+    assert whole == pytest.approx(jitter.integrate_jitter(offsets, s_phi, 800e6), rel=1e-3)
 
 
-def test_shares_that_do_not_add_up_fail():
-    print("shares adding up to 0.5")
+@pytest.mark.parametrize("tail_gain, vpl_gain", [(3.24e9, -5.8e9), (5.8e9, 3.24e9)])
+def test_groups_that_move_vpl_alone_take_the_rings_own_gain(tail_gain, vpl_gain):
+    print(f"tails at {tail_gain:g} Hz/V, vpl alone at {vpl_gain:g} Hz/V, equal shares")
+    offsets, _ = flat_spectrum()
+    names = ("replica", "servo", "vlow", "vbn", "vtoi")
+    shares = {name: np.full(2, 0.2) for name in names}
+    parts = jitter.control_phase(offsets, np.full_like(offsets, 1e-9), shares, tail_gain, vpl_gain,
+                                 frequencies=(1e4, 2.5e7))
+    found, whole = jitter.split_jitter(offsets, parts, 800e6)
+    for name in names:
+        gain = vpl_gain if name in jitter.VPL_ALONE else tail_gain
+        assert found[name] == pytest.approx(band_jitter(0.2 * (gain * 1e-9) ** 2), rel=1e-3)
+    expected = band_jitter(0.6 * (vpl_gain * 1e-9) ** 2 + 0.4 * (tail_gain * 1e-9) ** 2)
+    assert whole == pytest.approx(expected, rel=1e-3)
+
+
+def test_the_groups_that_move_vpl_alone_are_named_in_the_deck_groups():
+    assert set(jitter.VPL_ALONE) == {"replica", "servo", "vlow"}
+    assert set(jitter.VPL_ALONE) <= set(bias.CONTROL_GROUPS)
+
+
+@pytest.mark.parametrize("tail_gain, vpl_gain, density, message", [
+    (0.0, 5e9, 1e-9, "tail_gain"), (3e9, float("nan"), 1e-9, "vpl_gain"), (3e9, "5e9", 1e-9, "vpl_gain"),
+    (3e9, 5e9, -1e-9, "negative"), (3e9, 5e9, None, "length")])
+def test_garbled_conversion_fails(tail_gain, vpl_gain, density, message):
+    offsets, _ = flat_spectrum()
+    values = np.full(10, 1e-9) if density is None else np.full_like(offsets, density)
+    shares = {"replica": np.array([0.5, 0.5]), "vbn": np.array([0.5, 0.5])}
+    with pytest.raises(JitterError, match=message):
+        jitter.control_phase(offsets, values, shares, tail_gain, vpl_gain, alone=("replica",), frequencies=(1e4, 2.5e7))
+
+
+def test_a_missing_group_fails():
+    offsets, _ = flat_spectrum()
+    with pytest.raises(JitterError, match="servo"):
+        jitter.control_phase(offsets, np.full_like(offsets, 1e-9), {"replica": np.ones(2)}, 3e9, 5e9,
+                             frequencies=(1e4, 2.5e7))
+
+
+def test_a_garbled_part_fails():
     offsets, s_phi = flat_spectrum()
-    shares = {"replica": np.array([0.25, 0.25]), "vbn": np.array([0.25, 0.25])}
-    with pytest.raises(JitterError, match="add up"):
-        jitter.split_jitter(offsets, s_phi, shares, 800e6, (1e4, 2.5e7))
+    with pytest.raises(JitterError):
+        jitter.split_jitter(offsets, {"replica": s_phi, "vbn": -s_phi / 2}, 800e6)
+    with pytest.raises(JitterError):
+        jitter.split_jitter(offsets, {}, 800e6)
 
 
 def test_noise_deck_asks_for_every_split_frequency(signoff_files):

@@ -336,6 +336,40 @@ def test_kicked_ring_deck_without_held_start_fails(signoff_files):
         jitter.isf_deck(settings)
 
 
+def step_settings(forced):
+    levels = jitter.step_levels(0.6, -3e-4 if forced else 0.0)
+    return base_settings() | {"swing": jitter.pwl(jitter.step_levels(0.0, 0.0 if forced else jitter.SWING_STEP)),
+                              "force": "vforce xring.vpl 0 " + jitter.pwl(levels) if forced else "",
+                              "held": jitter.step_start(1.8, 3, forced)[0], "wave": "step.txt",
+                              "step": "2.5e-11", "stop": "8.2e-8"}
+
+
+@pytest.mark.parametrize("forced", [False, True])
+def test_step_deck_holds_its_start_and_guesses_vpl_unless_forced(signoff_files, forced):
+    print(f"vpl step deck, {'vpl forced' if forced else 'vlow stepped'}")
+    text = jitter.step_deck(step_settings(forced))
+    assert held.held_nodes(text) >= set(held.ring(1.8)) | {"xconv7.z1b", "xdivload9.mid"}
+    assert "uic" not in text.lower()
+    assert bool(re.search(r"^\.nodeset .*v\(xring\.vpl\)", text, re.M)) is not forced
+    assert bool(re.search(r"^vforce xring\.vpl 0 pwl\(", text, re.M)) is forced
+    assert re.search(r"^xring (\S+ ){12}vlowrep ", text, re.M)
+
+
+def test_step_deck_without_held_start_fails(signoff_files):
+    settings = step_settings(False) | {"held": "* nothing held"}
+    with pytest.raises(spice.SimulationError, match="does not hold"):
+        jitter.step_deck(settings)
+
+
+def test_step_levels_rise_after_the_first_window_and_fall_after_the_second():
+    spans, rise, fall = jitter.step_times()
+    assert rise == spans[0][1] and fall == spans[1][1]
+    assert spans[1][0] - rise == pytest.approx(jitter.STEP_SETTLE) and spans[2][0] - fall == pytest.approx(jitter.STEP_SETTLE)
+    times, values = zip(*jitter.step_levels(0.6, 0.01))
+    assert np.all(np.diff(times) > 0)
+    assert np.interp([spans[0][1] - 1e-9, spans[1][0], spans[2][0]], times, values) == pytest.approx([0.6, 0.61, 0.6])
+
+
 def edges_settings(held_lines):
     return base_settings(1.89) | {"held": held_lines, "clock_edge": "1.25e-10", "clock_high": "5e-10",
                                   "clock_period": "1.25e-9", "ref_delay": "1.2e-8", "ref_high": "9.9e-9",

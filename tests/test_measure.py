@@ -369,9 +369,10 @@ def stepped_ring(slope, drift=0.0, base=800e6, level=0.6, size=-3e-3, settle=2e-
 @pytest.mark.parametrize("slope", [-5.8e9, 2.3e9])
 def test_step_slope_gives_known_slope_and_sign(slope):
     t, ring, line = stepped_ring(slope)
-    change, moved, found = measure.step_slope(t, ring, line, SPANS)
+    change, moved, found, level = measure.step_slope(t, ring, line, SPANS)
     assert found == pytest.approx(slope, rel=0.01)
     assert moved == pytest.approx(-3e-3, rel=0.01)
+    assert level == pytest.approx(0.6, abs=1e-5)
     assert np.sign(change) == np.sign(slope * moved)
 
 

@@ -603,7 +603,8 @@ def jitter_figures(loop, vlock, folder):
     estimate = noise.estimate(folder / "jitter", loop, spice.corner(), vlock)
     figures = {"jitter_rms_ps": estimate["total_ps"], "ring_phase_noise_dbc_1mhz": estimate["ring_dbc_1mhz"],
                "vpl_step_ghz_per_v": estimate["vpl_step_hz_per_v"] / 1e9,
-               "vpl_conversion_ghz_per_v": estimate["vpl_conversion_hz_per_v"] / 1e9,
+               "vpl_gain_ghz_per_v": estimate["vpl_gain_hz_per_v"] / 1e9,
+               "tail_gain_ghz_per_v": estimate["tail_gain_hz_per_v"] / 1e9,
                "vpl_step_ratio": estimate["vpl_step_ratio"]}
     figures |= {f"jitter_{name}_ps": value for name, value in estimate["by_source"].items()}
     return figures | {f"jitter_control_{name}_ps": value for name, value in estimate["by_control"].items()}
