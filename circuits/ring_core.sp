@@ -9,16 +9,18 @@ xstage2 o1p o1n o2p o2n vbn vbs vpl vdd vss ring_cell
 xstage3 o2p o2n o3p o3n vbn vbs vpl vdd vss ring_cell
 xstage4 o3p o3n o4p o4n vbn vbs vpl vdd vss ring_cell
 
-* full-scale replica
+* replica at twice a ring cell
 * The inputs sit at vdd and vlow, the state of a switched ring cell, so repn is the ring's low level.
-* Every device is a ring device, so the replica tail's own noise is a ring tail's, and its split
-* tail follows the ring's static and fine parts. It carries no RF-CF because it only sets the DC level.
-xrepinp repn vdd repcs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.38 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xrepinn repp vlow repcs vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.38 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xreptails repcs vbs vss vss sky130_fd_pr__nfet_01v8 w=57.5 l=2 ad=16.675 as=16.675 pd=115.58 ps=115.58
-xreptailf repcs vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreploadp repp vpl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xreploadn repn vpl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Every device is a ring device at twice its width and the same length, so the replica carries
+* exactly twice a cell's current at the same levels, and its split tail follows the ring's static
+* and fine parts. Its own noise sets the loads of all five cells at once, and twice the devices
+* halve that noise's relative power. It carries no RF-CF because it only sets the DC level.
+xrepinp repn vdd repcs vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.38 ad=29 as=29 pd=200.58 ps=200.58
+xrepinn repp vlow repcs vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.38 ad=29 as=29 pd=200.58 ps=200.58
+xreptails repcs vbs vss vss sky130_fd_pr__nfet_01v8 w=115 l=2 ad=33.35 as=33.35 pd=230.58 ps=230.58
+xreptailf repcs vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xreploadp repp vpl vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreploadn repn vpl vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * level shifters
 * Both inputs drop one NMOS gate voltage so that a PMOS pair can compare them and still
