@@ -173,8 +173,9 @@ def step_levels(level, size):
             (fall + STEP_EDGE, level)]
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.8g}" for time, value in points) + ")"
+def step_source(level, size):
+    """A PWL source's values for step_levels."""
+    return oscillator.pwl([value for point in step_levels(level, size) for value in point])
 
 
 def step_start(vdd, band, forced=False):
@@ -567,13 +568,13 @@ def vpl_steps(folder, base, vctrl, f0):
     first run found, by the same change. Returns (forced slope, servo slope).
     """
     print(f"vpl step: {SWING_STEP * 1e3:g} mV on vlow at the replica and its level shifter", flush=True)
-    change, moved, servo, level = step_run(folder, base, vctrl, f0, "vpl_step", pwl(step_levels(0.0, SWING_STEP)))
+    change, moved, servo, level = step_run(folder, base, vctrl, f0, "vpl_step", step_source(0.0, SWING_STEP))
     print(f"vpl step: vpl moved {moved * 1e3:+.3f} mV from {level:.4f} V and the ring {change / 1e6:+.3f} MHz, "
           f"{servo / 1e9:+.3f} GHz/V", flush=True)
 
     # Force vpl by the change the servo made
-    force = "vforce xring.vpl 0 " + pwl(step_levels(level, moved))
-    change, moved, forced, _ = step_run(folder, base, vctrl, f0, "vpl_forced", pwl(step_levels(0.0, 0.0)), force)
+    force = "vforce xring.vpl 0 " + step_source(level, moved)
+    change, moved, forced, _ = step_run(folder, base, vctrl, f0, "vpl_forced", "dc 0", force)
     print(f"vpl forced: vpl moved {moved * 1e3:+.3f} mV and the ring {change / 1e6:+.3f} MHz, "
           f"{forced / 1e9:+.3f} GHz/V", flush=True)
     return forced, servo
@@ -686,8 +687,7 @@ def control_phase(offsets, density, shares, tail_gain, vpl_gain, alone=VPL_ALONE
     missing = sorted(set(alone) - set(shares))
     if missing:
         raise JitterError(f"no source group named {', '.join(missing)}")
-    gains = {"tail_gain": tail_gain, "vpl_gain": vpl_gain}
-    for name, gain in gains.items():
+    for name, gain in (("tail_gain", tail_gain), ("vpl_gain", vpl_gain)):
         if not isinstance(gain, (int, float)) or not math.isfinite(gain) or gain == 0:
             raise JitterError(f"{name} is not a finite gain: {gain!r}")
     offsets = np.asarray(offsets, dtype=float)

@@ -337,9 +337,8 @@ def test_kicked_ring_deck_without_held_start_fails(signoff_files):
 
 
 def step_settings(forced):
-    levels = jitter.step_levels(0.6, -3e-4 if forced else 0.0)
-    return base_settings() | {"swing": jitter.pwl(jitter.step_levels(0.0, 0.0 if forced else jitter.SWING_STEP)),
-                              "force": "vforce xring.vpl 0 " + jitter.pwl(levels) if forced else "",
+    return base_settings() | {"swing": "dc 0" if forced else jitter.step_source(0.0, jitter.SWING_STEP),
+                              "force": "vforce xring.vpl 0 " + jitter.step_source(0.6, -3e-4) if forced else "",
                               "held": jitter.step_start(1.8, 3, forced)[0], "wave": "step.txt",
                               "step": "2.5e-11", "stop": "8.2e-8"}
 

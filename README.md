@@ -2,7 +2,7 @@
 
 KETZO is a ten-phase clock PLL for a wide stacked-memory PHY, designed at transistor level on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 12 to 16 and delivers ten CMOS phases, 36 degrees apart, at 600 to 800 MHz, each into 30 fF. The phases place data and strobe edges in the PHY's phase interpolators.
 
-The oscillator is a five-stage differential current-mode ring. Each delay cell carries a series RF-CF network from each input to the output of the same polarity, which adds a left-half-plane zero and raises the oscillation frequency at a given tail current (after "A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III). Each cell's tail is split into a static part on a filtered line and a fine part that carries the tuning, so that the bias path's noise reaches the tails at a third of its amplitude. A full-scale replica servo sets the PMOS triode loads so that the swing, 3/8 of vdd from a resistor divider, holds at every corner and crossing. The tail currents are vdd / 2 over a res_high_po resistor with a share from a constant-gm reference that cancels the resistor's drift, so the frequency at fixed codes follows 1 / (R C), and eight geometric bands cover the corners. A tri-state PFD and a current-steering charge pump drive a passive second-order filter, and a TSPC divider closes the loop from tap 0. Ten CML-to-CMOS converters make the phases and share one four-bit duty trim, which an RC-average duty detector sets.
+The oscillator is a five-stage differential current-mode ring. Each delay cell carries a series RF-CF network from each input to the output of the same polarity, which adds a left-half-plane zero and raises the oscillation frequency at a given tail current (after "A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III). Each cell's tail is split into a static part on a filtered line and a fine part that carries the tuning, so that the bias path's noise reaches the tails at a third of its amplitude. A replica at twice a cell's scale, with a servo, sets the PMOS triode loads so that the swing, 3/8 of vdd from a resistor divider, holds at every corner and crossing. The tail currents are vdd / 2 over a res_high_po resistor with a share from a constant-gm reference that cancels the resistor's drift, so the frequency at fixed codes follows 1 / (R C), and eight geometric bands cover the corners. A tri-state PFD and a current-steering charge pump drive a passive second-order filter, and a TSPC divider closes the loop from tap 0. Ten CML-to-CMOS converters make the phases and share one four-bit duty trim, which an RC-average duty detector sets.
 
 ```
  ref ─►┌─────┐ up/dn ┌────┐      ┌────┐ vctrl ┌─────────┐ vbn ┌──────────────────────┐ 10 CML ┌──────────┐ ph[9:0]
@@ -20,7 +20,7 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 
 | Port | Direction | Domain | Meaning |
 |---|---|---|---|
-| ref | in | 50 MHz | reference clock, 40 to 60% duty |
+| ref | in | 50 MHz | reference clock, 40 to 60% duty, with edges as steep as those of the pfdcp bench's two-inverter driver (NMOS 0.84 / 0.15 um, PMOS 1.68 / 0.15 um); a slower edge adds to the static phase error, and 1 ns edges through 50 Ohm fail its row |
 | en | in | static | enables the bias and the pump; low holds every block off |
 | fast | in | static | high closes the bypasses across the reference filters and the ring bias's vbs, vlow and vmid filters, for a bias that settles within 1 us of en and 8 reference cycles of a band step; held high through band search |
 | lf_preset | in | static | high presets the loop filter to vmid and holds the pump off |
@@ -76,7 +76,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 3d
 | Lock held, two-run form at 800 MHz | 1 | 1 | 1 | 1 | loop | schematic and model |
 | Model against transistors, phase step (%) | at most 20 | 5.5 | 7.9 | 5.0 | loop | schematic and model |
 | Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.69 | 13.66 | 14.81 | loop | schematic |
-| Static phase error, worst of 8 samples (ps) | at most 100 | 46.1 | 40.7 | 44.0 | pfdcp | schematic |
+| Static phase error, worst of 8 samples, ref through the pfdcp bench's two-inverter driver (ps) | at most 100 | 46.1 | 40.7 | 44.0 | pfdcp | schematic |
 | Spacing error, worst of 16 samples (ps) | at most 8 | 49.0 | 55.7 | 39.3 | phases | schematic |
 | Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.4 | 9.6 | 5.7 | phases | schematic |
 

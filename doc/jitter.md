@@ -26,19 +26,29 @@ where ck is the k-th Fourier coefficient of Γ(φ) times the noise density at ph
 
 | Source | What is simulated | How it reaches the output phase |
 |---|---|---|
-| Control path (ring_bias, bias_ref, replica and servo) | .noise at vpl with the ten ring nodes held by sources in one switched state, divided by the low-frequency gain from vctrl to vpl | times Kvco, over f², then the error transfer |
+| Control path (ring_bias, bias_ref, replica and servo) | .noise at vpl with the ten ring nodes held by sources in one switched state, split by source group | each group's share times its gain from vpl to frequency (see below), over f², then the error transfer |
 | Pump with its bias | .noise with UP and DN both on, referred to a test current into vctrl, held by a noiseless resistor | times the share of a reference cycle in which UP and DN overlap, then the pump transfer |
 | Loop filter (R1) | .noise of the loopfilter cell, referred to a test current into vctrl | the pump transfer |
 | Divider | rms output voltage noise of its output stage (divider_inv2, loaded by the PFD) at its switching point, over the fb slope | white time noise at fref, then the reference transfer |
 | Reference | nothing, an assumed floor of -140 dBc/Hz at 50 MHz | the reference transfer, which includes N |
 
-`.noise` ignores `.ic`, so the control-path deck holds the ring by construction. A voltage source on each ring node puts every cell in the switched state of the kicked run, and the ring loads vbn and vpl as it does while running. The replica and its servo amplifier stay free, so their noise reaches vpl. The deck is refused unless a source holds each of the ten nodes. The divider and PFD transient starts with the divider in reset and its floating TSPC outputs at the levels the reset leaves (fb low), the PFD between edges with both edge stages precharged and its flags low, and C1 and C2 at the lock voltage. The overlap of UP and DN and the fb slope come from one transient of the divider at N = 16, the PFD, the pump and the filter, clocked at the lock frequency through 200 Ohm at 200 steps a cycle. en is released at 2 ns and the run stops 2 ns after the second reference edge, so that it holds two fb edges and two overlaps. The first of each gave the same figures as the later ones to 0.01 ps at tt, so none is left out. The control path is read at vpl because the replica servo turns every change of the tail current into a change of vpl. The noise at vpl is divided by the gain from vctrl to vpl below 10 kHz, not by the gain at each offset. That gain falls above a few MHz, but the ring follows vpl directly, so dividing by the falling gain would overstate the noise at high offsets. The estimate refuses a gain that is not flat within 5% below 10 kHz. The same reading at vbn is printed for comparison (control_vbn_dbc_1mhz). The PFD's own device noise is not in the estimate.
+`.noise` ignores `.ic`, so the control-path deck holds the ring by construction. A voltage source on each ring node puts every cell in the switched state of the kicked run, and the ring loads vbn and vpl as it does while running. The replica and its servo amplifier stay free, so their noise reaches vpl. The deck is refused unless a source holds each of the ten nodes. The divider and PFD transient starts with the divider in reset and its floating TSPC outputs at the levels the reset leaves (fb low), the PFD between edges with both edge stages precharged and its flags low, and C1 and C2 at the lock voltage. The overlap of UP and DN and the fb slope come from one transient of the divider at N = 16, the PFD, the pump and the filter, clocked at the lock frequency through 200 Ohm at 200 steps a cycle. en is released at 2 ns and the run stops 2 ns after the second reference edge, so that it holds two fb edges and two overlaps. The first of each gave the same figures as the later ones to 0.01 ps at tt, so none is left out. The control path is read at vpl because the replica servo turns every change of the tail current into a change of vpl. The PFD's own device noise is not in the estimate.
+
+## Control path conversion
+
+Noise at vpl reaches the frequency in two ways. Noise that moves the tail current (the V-to-I, the band mirror, vbn, vbs, vmid and the reference) moves the ring's tails and the replica's alike, so it acts like a change of vctrl, and its gain is Kvco over the gain from vctrl to vpl. That gain is taken below 10 kHz, not at each offset: it falls above a few MHz, but the ring follows vpl directly, so dividing by the falling gain would overstate the noise at high offsets. The estimate refuses a gain that is not flat within 5% below 10 kHz. Noise of the replica's own devices, of the servo amplifier with its level shifters and of the swing line vlow moves vpl with the ring's tails unchanged, and the ring follows such a change of vpl more steeply (1.83 times at ff in the model bench on 0db631e, schematic, doc/failures/jitter-vpl-conversion.md). Those three groups take the ring's own sensitivity to vpl. For each group g with share s_g of the noise power at vpl,
+
+S_φ,g(f) = G_g² s_g(f) v_n(f)² / f²,   G_g = Kvco / (dvpl/dvctrl) or ∂f/∂vpl
+
+where v_n is the noise density at vpl (`ketzo.jitter.control_phase`).
+
+The sensitivity comes from two transients of benches/vpl_step.sp, the oscillator deck at the lock point with a source between ring_bias's vlow and the replica. Each runs 82 ns at 50 steps a cycle and times the ring in three 12 ns windows, before a step, during it and after its return, from 20 ns on, because the servo rings for about 20 cycles after the held start. Each later window opens 13 ns after the step's edge, five time constants of a 60 MHz servo pole. The step's change is the middle window less the mean of the outer two, which takes out a linear drift (`ketzo.measure.step_slope`). The first run steps vlow at the replica and its level shifter by 5 mV, so that the servo moves vpl and nothing else. The second forces the five cells' vpl with a source from the level the first run found, by the same change. The forced run gives ∂f/∂vpl, which the estimate uses, and the project row vpl_conversion holds the servo run's slope within 10% of it. The same reading at vbn, converted through the tails, is printed for comparison (control_vbn_dbc_1mhz).
 
 The transfers are the model's `error_transfer`, `pump_transfer` and `reference_transfer` at the lock point. Sources are summed in power.
 
 ## Control path by source group
 
-The control path's jitter is also split by where its noise comes from. The same deck runs one .noise at vpl at each of 11 offsets from 10 kHz to 25 MHz (1, 2 and 5 a decade, and 25 MHz), and `print all` writes every device's noise at vpl to a table of its own. Each device is put in a source group by its instance name, and a group's share of the noise power at vpl is its devices' power over the total. The shares are interpolated linearly in log offset (held at the end values outside 10 kHz to 25 MHz), multiplied into the control path's shaped phase noise and integrated over the same band as the total. The groups' jitters add up in power to the control path's.
+The control path's jitter is also split by where its noise comes from. The same deck runs one .noise at vpl at each of 11 offsets from 10 kHz to 25 MHz (1, 2 and 5 a decade, and 25 MHz), and `print all` writes every device's noise at vpl to a table of its own. Each device is put in a source group by its instance name, and a group's share of the noise power at vpl is its devices' power over the total. The shares are interpolated linearly in log offset (held at the end values outside 10 kHz to 25 MHz), converted with the group's gain, shaped and integrated over the same band as the total. The control path's phase noise is the sum of the groups', so their jitters add up in power to the control path's.
 
 | Group | Instances |
 |---|---|
@@ -72,12 +82,16 @@ The model bench calls `estimate(folder, loop, corner, vctrl=None)` with a `model
 | isf_rms, isf_dc | rms and dc of Γ, rad/C |
 | vctrl, ring_hz | lock point and the ring's frequency in the kicked run |
 | pfd_overlap_ps, divider_edge_fs | overlap of UP and DN, and the divider's rms edge noise |
+| vpl_gain_hz_per_v | the ring's own sensitivity to vpl, from the forced run, Hz/V |
+| vpl_step_hz_per_v | the ring's frequency over vpl for the step of vlow at the replica, Hz/V |
+| tail_gain_hz_per_v | Kvco over the gain from vctrl to vpl, Hz/V |
+| vpl_step_ratio | vpl_step_hz_per_v over vpl_gain_hz_per_v |
 
-It writes its decks, logs and spectra into the folder, and phase_noise.png with the phase noise of each source against offset. A bench that calls it prints the total as jitter_rms_ps and the split as jitter_ring_ps, jitter_control_ps, jitter_pump_ps, jitter_filter_ps, jitter_reference_ps, jitter_divider_ps and ring_phase_noise_dbc_1mhz, and the control path's groups as jitter_control_GROUP_ps (for example jitter_control_replica_ps).
+It writes its decks, logs and spectra into the folder, and phase_noise.png with the phase noise of each source against offset. A bench that calls it prints the total as jitter_rms_ps and the split as jitter_ring_ps, jitter_control_ps, jitter_pump_ps, jitter_filter_ps, jitter_reference_ps, jitter_divider_ps and ring_phase_noise_dbc_1mhz, and the control path's groups as jitter_control_GROUP_ps (for example jitter_control_replica_ps). The model bench also prints vpl_step_ratio, which the vpl_conversion row holds between 0.9 and 1.1, and the three gains in GHz/V (vpl_gain_ghz_per_v, vpl_step_ghz_per_v, tail_gain_ghz_per_v).
 
 ## Run time
 
-The estimate runs its four independent jobs side by side (`ketzo.spice.each`): the kicked ring followed by the ring's .noise, the control path, the pump and filter, and the divider transient followed by its .noise. The kicked ring takes most of the CPU time. Its ten converters hold about three quarters of the deck's 1,300 transistors, and a ring cycle at 200 steps costs 5 to 7 s of CPU, so the kick train is kept as short as the fit allows (doc/failures/jitter-isf-short-kick-train.md).
+The estimate runs its five independent jobs side by side (`ketzo.spice.each`): the kicked ring followed by the ring's .noise, the control path, the pump and filter, the divider transient followed by its .noise, and the two runs of the vpl step deck. The kicked ring takes most of the CPU time. Its ten converters hold about three quarters of the deck's 1,300 transistors, and a ring cycle at 200 steps costs 5 to 7 s of CPU, so the kick train is kept as short as the fit allows (doc/failures/jitter-isf-short-kick-train.md).
 
 The table compares the estimate before and after the shorter kick train and divider transient. Each figure comes from the estimate run alone, on the schematic, with the loop that the model bench fitted in the CI run of e57a8a4 (tt and ss) and a9cf605 (ff), the same corner's models and netlist, and at most two ngspice runs at once. The CPU time is that of every ngspice run of the estimate.
 
@@ -158,7 +172,8 @@ The replica is the largest group at every corner, mostly through its static and 
 
 - Γ is measured on o0p and taken to hold, shifted in phase, for the other nine nodes. Stage 0 is the stage whose tap drives the divider, but every tap carries the same load.
 - Frozen-input .noise puts stage 0's outputs at their static operating point rather than at their moving values in the cycle.
-- The control path is converted with the small-signal gain from vctrl to vpl and the fitted Kvco. A change of the tail current that the servo does not turn into vpl is not counted.
+- The groups that move the tails are converted with the small-signal gain from vctrl to vpl and the fitted Kvco. A change of the tail current that the servo does not turn into vpl is not counted.
+- The ring's sensitivity to vpl is one slope at the lock point, from a step of a few tenths of a millivolt, and it is taken to hold at every offset.
 - Pump noise is taken as white within each overlap, so its share of a cycle scales its power.
 - The split by source group takes each group's share of the noise at vpl, so it carries the control path's own limits. Between the 11 offsets of the split the shares are interpolated.
 - The divider term covers its output stage only, and the PFD's device noise is not included.

@@ -2,7 +2,7 @@
 
 The oscillator is a five-stage differential current-mode ring on SKY130 at 1.8 V. Each delay cell carries a series RF-CF network from each input to the output of the same polarity. The network adds a left-half-plane zero, which raises the frequency at a given tail current ("A Low-Power Voltage-Controlled Oscillator Using a Bandwidth-Increase Technique", Section III). On this ring it is kept small and gives only 0.6% at tt, because a stronger network lowers the swing below what the ring needs at ff and costs jitter (see RF-CF network below).
 
-Each tail is split in two. The static part, about 70% of the current, sits on vbs, a line that ring_bias filters and sets from the reference current alone. The fine part, about 30%, sits on vbn and carries the tuning (doc/bias.md gives the tail current as a function of band and vctrl). A full-scale replica cell with the same split tail and an amplifier set the gate voltage of the PMOS triode loads (vpl) so that the replica's low level equals vlow. About 1 pF of MIM on vpl is the servo's compensation. The swing (vdd - vlow) is 3/8 of vdd from a res_high_po divider, and the tail current is mostly vdd / 2 over a res_high_po resistor, with a share from the constant-gm reference that cancels the resistor's drift, so the frequency follows 1 / (R C) to first order and the swing holds at every crossing (doc/bias.md).
+Each tail is split in two. The static part, about 70% of the current, sits on vbs, a line that ring_bias filters and sets from the reference current alone. The fine part, about 30%, sits on vbn and carries the tuning (doc/bias.md gives the tail current as a function of band and vctrl). A replica cell at twice a ring cell's width, with the same split tail, and an amplifier set the gate voltage of the PMOS triode loads (vpl) so that the replica's low level equals vlow. About 1 pF of MIM on vpl is the servo's compensation. The swing (vdd - vlow) is 3/8 of vdd from a res_high_po divider, and the tail current is mostly vdd / 2 over a res_high_po resistor, with a share from the constant-gm reference that cancels the resistor's drift, so the frequency follows 1 / (R C) to first order and the swing holds at every crossing (doc/bias.md).
 
 The load resistance is the replica's swing over the tail current, so the frequency at fixed codes goes as I / (C x swing). The RF-CF ring switches before its nodes settle, so it swings only about half of the replica's swing (o0p swings 0.35 V against the replica's 0.66 V in band 5 at 800 MHz at tt, see Results).
 
@@ -22,7 +22,7 @@ The loads' threshold is near 1 V, so in the low bands, where vpl is highest, the
 
 ## Device sizes
 
-The sizes below are the ones to draw. Every replica device is the ring device at the same size, without the RF-CF network, because the replica only sets the DC level. In ring_bias each of the eight vbn diodes (2 / 1) is a fine tail at W / 4, and the two vbs diodes (6.6 / 2) together are a static tail at W / 4.36, so the ratios hold over process. Both tails went to 1.25 times their first split sizes so that band 7 at 1.2 V keeps 20% above 800 MHz at ss for extraction (doc/failures/ring-range-top-ss.md).
+The sizes below are the ones to draw. Every replica device is the ring device at twice its width and the same length, without the RF-CF network, because the replica only sets the DC level. In ring_bias each of the eight vbn diodes (2 / 1) is a fine tail at W / 4, and the two vbs diodes (6.6 / 2) together are a static tail at W / 4.36, so the ratios hold over process. Both tails went to 1.25 times their first split sizes so that band 7 at 1.2 V keeps 20% above 800 MHz at ss for extraction (doc/failures/ring-range-top-ss.md).
 
 | Device | W / L (um) | Reason |
 |---|---|---|
@@ -32,7 +32,7 @@ The sizes below are the ones to draw. Every replica device is the ring device at
 | Triode loads (PMOS) | 20 / 0.2 | 4 um2 a device for a load resistance mismatch near 0.35%, and W / L = 100 holds vpl near 0.5 V at tt |
 | RF | 0.35 / 6 (res_high_po) | 6.9 kOhm. At 3.5 kOhm or less with 1 pF, band 0 at 0.8 V at ff swings under the 0.45 V start check, and the jitter at tt rises by about 1 ps |
 | CF | 6 x 6 (cap_mim_m3_1) | 76 fF, so the zero sits near 300 MHz |
-| Replica | ring devices at full size | the replica tail's own noise is a ring tail's, and its split tail follows the ring's static and fine parts |
+| Replica | ring devices at twice the width, same length | it carries exactly twice a cell's current at the same levels, and its split tail follows the ring's static and fine parts. Its own noise sets the loads of all five cells at once, and twice the devices halve that noise's relative power (doc/failures/jitter-vpl-conversion.md) |
 | Level shifters (NMOS followers) | 12 / 1 | their flicker reaches the swing one for one, and W = 12 lowers their gate voltage so that the sinks keep their headroom at ss |
 | Level-shift sinks (NMOS, on vbs) | 6.6 / 2 | a tenth of a static tail each, on the filtered line to keep their noise off the swing |
 | Amplifier bias (NMOS, on vbs) | 12.4 / 2 | the amplifier's current follows the band. At 6.6 / 2 the servo pole in band 0 at ss was 53 MHz. 12.4 keeps the share of the tail current that 9.9 had before the tails grew by 1.25; at 9.9 the pole in band 7 at ss fell to 59 MHz |
