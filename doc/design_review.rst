@@ -7,7 +7,8 @@ corner each (K1 to K9), and its changes read once more (P1 to P5). The corners s
 reviewed with four block runs and hand checks of the model (C1 to C6), and those changes read
 once more (D1 to D4). The split-tail stage was read again with one power-on deck outside the
 project (E1 to E7, of which E1, E3, E4, E5 and E7 are answered below). The changed bias was read
-once more after the crossings sweep (F1 to F5). The table gives each failing
+once more after the crossings sweep (F1 to F5), and the jitter estimate was compared with a
+transient of the ring (G1). The table gives each failing
 case, its severity, the fix that the design carries and the test or run that covers it. Where
 nothing covers a case yet, or the fix falls short, the table says so and the open part is on the
 pending list (signoff/pending). The figures of each row are in the README's results table with
@@ -279,9 +280,9 @@ the run that made them.
        0.8 pF and the swing reference went to 0.68 V at tt (doc/failures/ring-servo-ringing.md).
      - The jitter row, printed by source (replica and servo as groups of their own), at tt, ss
        and ff: 11.9, 9.7 and 13.7 ps in the CI run of ae0da28, the replica 7.1, 4.7 and 8.6 ps
-       of it. ff missed 12 ps then. In the CI run of 3dbf861 the jitter is 8.97, 9.59 and
-       9.12 ps, the replica 5.04, 4.98 and 5.36 ps of it (model estimate on schematic
-       measurements), after Rdeg went to 0.6 kOhm (F1).
+       of it. ff missed 12 ps then. In the CI run of cce2bb4, with the conversion of G1 and
+       the replica at twice a cell, the jitter is 9.28, 9.74 and 10.29 ps, the replica 5.36,
+       4.92 and 6.78 ps of it (model estimate on schematic measurements).
    * - C4
      - The whole tail current passes through vctrl, so every bias device reaches the tails.
      - high
@@ -383,8 +384,8 @@ the run that made them.
        (run of .ci/run on a clean clone of a9cf605 for ff, e57a8a4 for tt and ss), cal_room is
        -2.52 and -1.37% at tt and ss, the ramp is lost at tt and ss, and at ff band 7 no longer
        rises at 125 C, so neither gives a figure there (doc/failures/model-drift-one-figure.md).
-       On the new bias and Rdeg of F1 the ramp holds at tt, ss and ff and cal_room is +1.23,
-       +1.86 and -1.16% in the CI run of 3dbf861 (model on schematic measurements; ff pending,
+       On the new bias and Rdeg of F1 the ramp holds at tt, ss and ff (N = 16) and cal_room is
+       +1.23, +1.88 and -1.18% in the CI run of cce2bb4 (model on schematic measurements; ff pending,
        doc/failures/model-calibration-room-ff.md).
        vmid_temp_range_mv and swing_temp_range_mv are printed by the bias bench. The swing still
        spans 0.47 to 0.95 V at tt and is open at the hot, low-supply crossing.
@@ -401,12 +402,11 @@ the run that made them.
      - The replica's own devices gave 8.6 ps of the 13.7 ps jitter at ff, because the replica's
        relative current noise sets the load resistance, and so the frequency, of all five stages.
      - medium
-     - Pending until the whole specification is built: the replica's devices at larger area for
-       the same current, within the power line, then redrawn by the layout script. The jitter
-       row is met at tt and ss and misses 12 ps at ff (12.37 ps in the run of .ci/run on a clean
-       clone of a9cf605, model estimate), where the replica is its largest control-path source.
-       With Rdeg at 0.6 kOhm (F1) the row is met at every corner, 9.12 ps at ff in the CI run of
-       3dbf861 (model estimate), and the replica is still the largest control-path source.
+     - The replica is twice a ring cell, every device at twice the width and the same length,
+       which halves the relative power of its noise for about 0.8 mW at tt (G1). A larger area at the
+       same current is pending until the whole specification is built, then redrawn by the
+       layout script. The jitter row is met at every corner, 10.29 ps at ff in the CI run of
+       cce2bb4 (model estimate), and the replica is still the largest control-path source.
      - The jitter row by source at every corner; pending as replica-area.
    * - E7
      - Band 7 at 1.2 V reached 856.5 MHz at ss on the schematic (878.1 MHz in a run of .ci/run
@@ -423,7 +423,7 @@ the run that made them.
        at ss into band 5, where a calibration at -40 C keeps band 6, whose bottom at 125 C lies
        above 800 MHz, so the temperature ramp is lost at ss as well as at tt
        (doc/failures/model-drift-one-figure.md). On the new bias (F1) the ramp holds at every
-       corner, and band 7 at 1.2 V reaches 969.8 MHz at ss in the CI run of 3dbf861 (vco
+       corner, and band 7 at 1.2 V reaches 974.0 MHz at ss in the CI run of cce2bb4 (vco
        bench, schematic; model bench, model).
      - coverage_high and band_overlap on the schematic now, and on the extracted ring in the
        layout stage.
@@ -459,14 +459,15 @@ the run that made them.
        resized so that every device is saturated (doc/failures/bias-reference-amplifier-headroom.md).
        Rdeg went to 0.6 kOhm and band 7's segment to 1.131 times band 6 for the calibration
        room (doc/failures/model-calibration-room-ff.md).
-     - make crossings on 7df7edc (doc/crossings.md): every bench gives its figures at every
+     - make crossings on 5109ccb (doc/crossings.md): every bench gives its figures at every
        crossing, every band tunes forwards and the swing reference is 0.640 to 0.708 V. Band 0
-       at 0.8 V is 625.1 and 645.8 MHz with low passives, the servo pole 58.0 MHz at
-       ss_passives_low, and the start at ss_cold 2.319 us, all pending. The crossbias bench in
-       the CI run of 3dbf861 gives the ring's own swing at 0.82 to 1.29 of tt (pending:
-       crossing_swing_low, crossing_swing_high, crossing_coverage_low). In the same CI run the
-       temperature ramp holds at tt, ss and ff and the calibration room is +1.23, +1.86 and
-       -1.16% (model on schematic measurements; ff pending after three attempts). Every other
+       at 0.8 V is 630.0 and 649.8 MHz at 125 C with fast devices and with low passives, the
+       servo pole 58.6 MHz at ss_passives_low, and the start at ss_cold 2.319 us, all pending.
+       The crossbias bench in the CI run of cce2bb4 gives the ring's own swing at 0.82 to 1.30
+       of tt (pending: crossing_swing_low, crossing_swing_high, crossing_coverage_low). In the
+       same CI run the temperature ramp holds at tt, ss and ff (N = 16) and the calibration room
+       is +1.23, +1.88 and -1.18% (model on schematic measurements; ff pending after three
+       attempts). Every other
        figure in this row is from the schematic.
    * - F2
      - On the new swing the servo amplifier's tail and bias device left saturation in band 7
@@ -475,7 +476,7 @@ the run that made them.
      - Amplifier bias diode 24 / 0.5, tail 48 / 0.5, pair 24 / 0.5, and 0.5 kOhm in series
        with the vpl capacitor for a zero near 300 MHz, where the loop gain crosses unity in
        band 0 (doc/failures/ring-servo-swing-share.md).
-     - servo_lag at tt, ss and ff: 82.8, 66.4 and 95.9 MHz in the CI run of 3dbf861. Every band
+     - servo_lag at tt, ss and ff: 81.5, 65.4 and 94.8 MHz in the CI run of cce2bb4. Every band
        stepped once at each corner with KETZO_SERVO_BANDS=all on 7df7edc: the least pole is in
        band 7 at every corner (vco bench, schematic, doc/ring_oscillator.md).
    * - F3
@@ -484,18 +485,18 @@ the run that made them.
      - medium
      - The base (228 um) and the segments up to band 6 are kept, band 7's segment is narrower,
        and the wider fine tuning of Rdeg at 0.6 kOhm widens every band.
-     - coverage_low, coverage_high and band_overlap at every corner in the CI run of 3dbf861:
-       band 0 at 0.8 V is 523.3 MHz at ff, band 7 at 1.2 V 969.8 MHz at ss, and the least
-       overlap 52.2% at ss (vco bench, schematic).
+     - coverage_low, coverage_high and band_overlap at every corner in the CI run of cce2bb4:
+       band 0 at 0.8 V is 534.7 MHz at ff, band 7 at 1.2 V 974.0 MHz at ss, and the least
+       overlap 52.4% at ss (vco bench, schematic).
    * - F4
      - A swing filter with its capacitor to vss would hold vlow and put the supply ripple on
        the swing.
      - medium
      - The swing filter's capacitor goes to vdd, so vdd - vlow holds above its pole.
      - kvdd_mhz_per_v of the vco bench and the supply_jitter stretch row. In the CI run of
-       3dbf861 the supply gain near 800 MHz is -59.2, +3.2 and -121.5 MHz/V at tt, ss and ff,
+       cce2bb4 the supply gain near 800 MHz is -59.7, -1.3 and -115.8 MHz/V at tt, ss and ff,
        because vmid follows vdd into a V-to-I now twice as steep, and the stretch row is
-       missed at every corner (1960, 49.9 and 3394.8 ps; vco bench on the schematic, supply
+       missed at every corner (1957.2, 101.9 and 3255.0 ps; vco bench on the schematic, supply
        jitter from the model; pending, supply-gain).
    * - F5
      - The RF-CF network did not raise the frequency: RF near 7 kOhm against a load near
@@ -505,6 +506,12 @@ the run that made them.
        frequency only by lowering the swing. Every stronger size, from 2.9% of gain at tt up,
        failed the ring's start check at ff on the earlier bias or cost jitter, so the small
        network is kept.
-     - The rfcf_gain row at every corner (0.61, 0.73 and 0.40% in the CI run of 3dbf861,
+     - The rfcf_gain row at every corner (0.57, 0.69 and 0.37% in the CI run of cce2bb4,
        schematic, against 15%, pending), and the phase noise at 1 MHz with and without the network in
        doc/ring_oscillator.md.
+   * - G1
+     - vpl-alone noise was converted through vctrl; the ring follows it 1.8 times as steeply,
+       12.77 ps at ff (2e264fd).
+     - medium
+     - The ring's own vpl gain; replica at twice a cell.
+     - vpl_conversion and jitter rows (CI of cce2bb4).

@@ -36,18 +36,18 @@ The oscillator is a five-stage differential current-mode ring. Each delay cell c
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 3dbf861 (`signoff run signoff/ketzo.toml`, 2026-12-25), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's. Every bench made its own runs.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit cce2bb4 (`signoff run signoff/ketzo.toml`, 2026-12-25), on the schematic with the estimated wire loads; nothing is extracted yet. "model" marks a figure of the fitted z-domain model, whose parameters the same bench measured on transistors at that corner, and "model, estimate" the jitter estimate from the ring's ISF and .noise, which is not a simulated random jitter. Rows marked "project" or "plan" are the project's own rows or the plan's budgets, not the specification's. Every bench made its own runs.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 519.2 | 480.8 | 523.3 | vco | schematic |
-| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1125.7 | 969.8 | 1285.5 | vco | schematic |
-| Least band overlap (%) | at least 10 | 59.3 | 52.2 | 63.6 | vco | schematic |
-| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.206 | 1.163 | 1.257 | vco | schematic |
-| Frequency gain of the RF-CF network, band 4 at vmid (%) | project: at least 15 | 0.61 | 0.73 | 0.40 | vco | schematic |
-| Supply gain near 800 MHz (MHz/V) | none of its own | -59.2 | +3.2 | -121.5 | vco | schematic |
-| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 196.6 | -255.0 | 328.9 | vco | schematic |
-| Least servo pole, bands 0 and 7 (MHz) | project: at least 60 | 82.8 | 66.4 | 95.9 | vco | schematic |
+| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 525.8 | 484.9 | 534.7 | vco | schematic |
+| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1131.3 | 974.0 | 1293.0 | vco | schematic |
+| Least band overlap (%) | at least 10 | 59.4 | 52.4 | 63.7 | vco | schematic |
+| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.205 | 1.163 | 1.254 | vco | schematic |
+| Frequency gain of the RF-CF network, band 4 at vmid (%) | project: at least 15 | 0.57 | 0.69 | 0.37 | vco | schematic |
+| Supply gain near 800 MHz (MHz/V) | none of its own | -59.7 | -1.3 | -115.8 | vco | schematic |
+| Drift at fixed codes near 800 MHz (ppm/K) | none of its own | 181.3 | -268.6 | 317.9 | vco | schematic |
+| Least servo pole, bands 0 and 7 (MHz) | project: at least 60 | 81.5 | 65.4 | 94.8 | vco | schematic |
 | Every bias line within 1% after en, from power-on (us) | project: at most 2 | 1.001 | 1.334 | 0.724 | startup | schematic |
 | First fb period after en, error (ph0 cycles) | project: 0 | 0 | 0 | 0 | startup | schematic |
 | Tail gate lines settled after en, fast high (us) | project: at most 1 | 0.426 | 0.508 | 0.360 | bias | schematic |
@@ -56,39 +56,40 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 3d
 | Swing reference range from -40 to 125 C (mV) | none of its own | 0.19 | 0.16 | 0.39 | bias | schematic |
 | Relative tail noise from the bias path at 1 MHz (per rtHz) | plan: 3e-8 | 6.49e-08 | 6.29e-08 | 6.59e-08 | bias | schematic |
 | phase_err wrong, fb 2 ns early to 2 ns late | project: 0 | 0 | 0 | 0 | pfdflag | schematic |
-| Phase margin, least over bands and window ends (deg) | at least 55 | 62.9 | 64.0 | 63.0 | model | model |
+| Phase margin, least over bands and window ends (deg) | at least 55 | 62.8 | 63.9 | 62.9 | model | model |
 | Temperature ramp holds lock (1 = yes) | project: 1 | 1 | 1 | 1 | model | model |
-| Calibration room, least over bands and both temperature ends (%) | project: at least 0 | 1.23 | 1.86 | -1.16 | model | model |
-| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 8.97 | 9.59 | 9.12 | model | model, estimate |
-| of which the control path (ps) |  | 7.21 | 7.85 | 7.30 | model | model, estimate |
-| of which the ring (ps) |  | 4.94 | 5.14 | 5.12 | model | model, estimate |
-| control path: replica (ps) |  | 5.04 | 4.98 | 5.36 | model | model, estimate |
-| control path: V-to-I and its reference diode (ps) |  | 3.48 | 3.95 | 3.23 | model | model, estimate |
-| control path: servo amplifier and level shifters (ps) |  | 1.68 | 2.39 | 1.73 | model | model, estimate |
-| control path: vbn diodes (ps) |  | 2.11 | 2.20 | 2.14 | model | model, estimate |
-| control path: vbs, static line (ps) |  | 1.62 | 1.74 | 1.60 | model | model, estimate |
-| control path: fine band mirror (ps) |  | 1.43 | 2.02 | 1.31 | model | model, estimate |
-| control path: bias_ref (ps) |  | 1.47 | 1.77 | 1.37 | model | model, estimate |
-| control path: vlow, swing line (ps) |  | 0.16 | 0.24 | 0.15 | model | model, estimate |
+| Calibration room, least over bands and both temperature ends (%) | project: at least 0 | 1.23 | 1.88 | -1.18 | model | model |
+| Integrated jitter, 10 kHz to 25 MHz (ps rms) | at most 12 (stretch 9) | 9.28 | 9.74 | 10.29 | model | model, estimate |
+| of which the control path (ps) |  | 7.61 | 8.05 | 8.72 | model | model, estimate |
+| of which the ring (ps) |  | 4.92 | 5.10 | 5.10 | model | model, estimate |
+| control path: replica (ps) |  | 5.36 | 4.92 | 6.78 | model | model, estimate |
+| control path: V-to-I and its reference diode (ps) |  | 3.46 | 3.91 | 3.20 | model | model, estimate |
+| control path: servo amplifier and level shifters (ps) |  | 2.52 | 3.33 | 3.11 | model | model, estimate |
+| control path: vbn diodes (ps) |  | 2.07 | 2.16 | 2.08 | model | model, estimate |
+| control path: vbs, static line (ps) |  | 1.40 | 1.48 | 1.39 | model | model, estimate |
+| control path: fine band mirror (ps) |  | 1.41 | 1.94 | 1.27 | model | model, estimate |
+| control path: bias_ref (ps) |  | 1.45 | 1.74 | 1.35 | model | model, estimate |
+| control path: vlow, swing line (ps) |  | 0.23 | 0.32 | 0.27 | model | model, estimate |
 | control path: vmid (ps) |  | 0.42 | 0.44 | 0.40 | model | model, estimate |
-| Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -95.7 | -96.9 | -94.4 | model | model, estimate |
-| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 1960.0 | 49.9 | 3394.8 | model | model |
+| Ring's response to a vlow step at the replica over the estimate's vpl gain | project: 0.9 to 1.1 | 1.013 | 0.995 | 1.011 | model | schematic and model |
+| Free-running ring phase noise at 1 MHz (dBc/Hz) | plan: -93 | -95.7 | -96.8 | -94.4 | model | model, estimate |
+| Supply jitter, 20 mV at 1 MHz (ps pp) | stretch: at most 25 | 1957.2 | 101.9 | 3255.0 | model | model |
 | Lock held, two-run form at 800 MHz | 1 | 1 | 1 | 1 | loop | schematic and model |
-| Model against transistors, phase step (%) | at most 20 | 5.5 | 7.9 | 5.0 | loop | schematic and model |
-| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 13.69 | 13.66 | 14.81 | loop | schematic |
+| Model against transistors, phase step (%) | at most 20 | 5.8 | 7.9 | 5.1 | loop | schematic and model |
+| Power at 800 MHz with 30 fF a phase (mW) | at most 16 at tt | 14.50 | 14.61 | 15.56 | loop | schematic |
 | Static phase error, worst of 8 samples, ref through the pfdcp bench's two-inverter driver (ps) | at most 100 | 46.1 | 40.7 | 44.0 | pfdcp | schematic |
-| Spacing error, worst of 16 samples (ps) | at most 8 | 49.0 | 55.7 | 39.3 | phases | schematic |
+| Spacing error, worst of 16 samples (ps) | at most 8 | 49.2 | 56.0 | 40.2 | phases | schematic |
 | Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.4 | 9.6 | 5.7 | phases | schematic |
 
-The swing (vdd - vlow) is now 3/8 of vdd from a res_high_po divider, and the ring's, static and pump currents come from vdd / 2 forced across a res_high_po resistor with 0.42 of the sum from the constant-gm core, so the swing reference holds within 0.4 mV from -40 to 125 C and within 5.1% of tt at every crossing (doc/bias.md). Rdeg is 0.6 kOhm and band 7's mirror segment 1.131 times band 6, so the loop calibrated at either end of -40 to 125 C holds lock across the range at every corner, and the calibration room is met at tt and ss and short by 1.16% at ff, after three recorded attempts (doc/failures/model-calibration-room-ff.md). The wider loop lowered the jitter estimate at every corner. The RF-CF network raises the frequency by under 1% and the stronger sizes tried cost swing and jitter (doc/failures/ring-rfcf-swing.md). `make crossings` on the same circuits (doc/crossings.md) gives every figure at every crossing, with band 0 too fast and one servo pole short where the passives are low, and a slow start at ss and -40 C. Every open row and part is on `signoff/pending` with its reason, its figure and the attempts behind it.
+The swing (vdd - vlow) is now 3/8 of vdd from a res_high_po divider, and the ring's, static and pump currents come from vdd / 2 forced across a res_high_po resistor with 0.42 of the sum from the constant-gm core, so the swing reference holds within 0.4 mV from -40 to 125 C and within 5.1% of tt at every crossing (doc/bias.md). Rdeg is 0.6 kOhm and band 7's mirror segment 1.131 times band 6, so at 800 MHz (N = 16) the loop calibrated at either end of -40 to 125 C holds lock across the range at every corner, and the calibration room is met at tt and ss and short by 1.18% at ff, after three recorded attempts (doc/failures/model-calibration-room-ff.md). The ramp is run at N = 16 only. At N = 12 a band kept at ff and -40 C cannot hold at 125 C, because no band reaches 600 MHz with fast devices at 125 C. The jitter estimate converts the noise of the replica, its servo and vlow, which moves vpl alone, with the ring's own sensitivity to vpl, and the replica is twice a ring cell, which halves the relative power of its noise. Without it the corrected estimate read 12.77 ps at ff (doc/failures/jitter-vpl-conversion.md). The RF-CF network raises the frequency by under 1% and the stronger sizes tried cost swing and jitter (doc/failures/ring-rfcf-swing.md). `make crossings` on the same circuits (doc/crossings.md) gives every figure at every crossing, with one servo pole short where the passives are low and a slow start at ss and -40 C. Band 0 misses 600 MHz at 125 C with fast devices at either end of the supply range, as well as with slow devices and low passives, so N = 12 cannot lock there. Every open row and part is on `signoff/pending` with its reason, its figure and the attempts behind it.
 
 ![Whole-transistor lock at tt](doc/plots/lock_tt.png)
 
-The plot above is the whole-transistor closed loop at tt, written by `make lock` in a clean checkout of 7df7edc, which has the circuits of the CI run (schematic). Every block runs as transistors for 185 reference cycles from ref 1 ns late: the error settles from -1069.9 ps to -5.8 ps, the last 50 errors span 0.12 ps, no cycle slips, vctrl ends at 0.9495 V in band 4 against 0.95 V fitted, and the loop draws 13.74 mW (lock_held = 1). The run took 102.1 minutes and 5905 s of ngspice CPU on one core, beside the CI run and the crossings sweep (doc/loop_timing.md).
+The plot above is the whole-transistor closed loop at tt, written by `make lock` in a clean checkout of 7df7edc (schematic), whose replica was one ring cell. `make lock` was not run on the replica at twice a cell. Every block runs as transistors for 185 reference cycles from ref 1 ns late: the error settles from -1069.9 ps to -5.8 ps, the last 50 errors span 0.12 ps, no cycle slips, vctrl ends at 0.9495 V in band 4 against 0.95 V fitted, and the loop draws 13.74 mW (lock_held = 1). The run took 102.1 minutes and 5905 s of ngspice CPU on one core, beside the CI run and the crossings sweep (doc/loop_timing.md).
 
 ![Two-run lock at tt](doc/plots/lock_two_run_tt.png)
 
-The plot below is the two-run lock of the loop bench at tt, from the CI run of 3dbf861: the settling run on the fitted oscillator and divider with every other block as transistors, then ten reference cycles on transistors alone with a 0.75 ns step on ref, each with the model's prediction from the run's own state (doc/loop_timing.md). The phase noise below comes from the model bench at tt in the same run, an estimate from the ISF and .noise shaped by the fitted loop.
+The plot below is the two-run lock of the loop bench at tt, from the CI run of cce2bb4: the settling run on the fitted oscillator and divider with every other block as transistors, then ten reference cycles on transistors alone with a 0.75 ns step on ref, each with the model's prediction from the run's own state (doc/loop_timing.md). The phase noise below comes from the model bench at tt in the same run, an estimate from the ISF and .noise shaped by the fitted loop.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -96,7 +97,7 @@ The tuning curves come from the vco bench at tt in the same run, with two points
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The run of 3dbf861 took 34 minutes on 8 cores, with 208.0 minutes of ngspice CPU over its 124 bench runs: within CI's 45 minutes, and 8 minutes over the 200 CPU minutes that CI aims at (doc/run_times.md, with each bench's and deck's share). One whole-transistor lock run went on beside it.
+The run of cce2bb4 took 31 minutes on 8 cores, with 206.0 minutes of ngspice CPU over its 124 bench runs: within CI's 45 minutes, and 6 minutes over the 200 CPU minutes that CI aims at (doc/run_times.md, with each bench's and deck's share). Nothing else ran beside it.
 
 ## Getting started
 

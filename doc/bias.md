@@ -266,7 +266,7 @@ The tuning compresses at the window's ends (tail_window_ratio 1.25 to 1.32 with 
 
 At a fixed vctrl the tail current moves by 10 to 15%/V of supply and the swing by 56%/V (3/8 of vdd over 0.674 V), yet the ring's frequency near 800 MHz moves by only +9.3 MHz/V at tt (kvdd_mhz_per_v of the vco bench, `signoff sim signoff/ketzo.toml vco --corner tt` on the circuits of a89b854, schematic), against -103.2 MHz/V on the old bias. Why the two nearly cancel was not traced. With Rdeg at 0.6 kOhm the V-to-I is twice as steep, so vmid's share of the supply moves the tail more, and the frequency near 800 MHz moves by -61.8 MHz/V at tt, +2.2 at ss and -126.0 at ff (vco bench on dc82797 at each corner, schematic).
 
-The drift at fixed codes depends on vctrl (Drift at fixed codes), up to 7.0% from -40 to 125 C at ff and 0.8 V. On it, with Rdeg at 0.6 kOhm, the temperature ramp holds at tt, ss and ff, and the calibration room is +1.23 and +1.86% at tt and ss and -1.16% at ff (model bench in the run of .ci/run on a clean clone of 3dbf861, doc/failures/model-calibration-room-ff.md). The constant-gm share also widens the current's spread over process, so the tail current at fixed codes spans 0.73 to 1.52 times tt over the corners and crossings. The band table keeps its base and its segments up to band 6, and meets fmin at most 540 MHz at ff (523.3 MHz) and band 7 at 1.2 V at least 960 MHz at ss (969.8 MHz) in the same run; with low passives band 0 at 0.8 V reaches 646 MHz (doc/crossings.md).
+The drift at fixed codes depends on vctrl (Drift at fixed codes), up to 7.0% from -40 to 125 C at ff and 0.8 V. On it, with Rdeg at 0.6 kOhm, the temperature ramp (N = 16) holds at tt, ss and ff, and the calibration room is +1.23 and +1.88% at tt and ss and -1.18% at ff (model bench in the run of .ci/run on a clean clone of cce2bb4, doc/failures/model-calibration-room-ff.md). The constant-gm share also widens the current's spread over process, so the tail current at fixed codes spans 0.73 to 1.52 times tt over the corners and crossings. The band table keeps its base and its segments up to band 6, and meets fmin at most 540 MHz at ff (534.7 MHz) and band 7 at 1.2 V at least 960 MHz at ss (974.0 MHz) in the same run; at 125 C with fast devices or with low passives band 0 at 0.8 V reaches 630 to 650 MHz (doc/crossings.md).
 
 At ss and -40 C the startup bench's vbn and vpl settle in 2.319 and 2.180 us, over the 2 us of startup_settle, because vctrl charges slowly through the pump's preset switch there, and with Rdeg at 0.6 kOhm both lines move twice as much for the same vctrl (make crossings on 7df7edc, doc/failures/startup-vpl-cold.md).
 

@@ -23,9 +23,9 @@ Note that `make crossings` writes the whole page again from its generated part a
 
 ## The recorded run
 
-The figures on this page come from one run of `KETZO_WORKERS=3 make crossings JOBS=2` in a checkout of commit 7df7edc: the swing at 3/8 of vdd from a res_high_po divider, the reference current from vdd / 2 forced across a res_high_po resistor with 0.42 of it from the constant-gm core, Rdeg at 0.6 kOhm, band 7's segment at 1.131 times band 6, and the servo amplifier resized for the new swing. It ran on 2026-12-25 from 11:26 to 11:58 UTC, 32 minutes of wall time, on an 8-core machine that two whole-transistor lock runs and three vco benches were also using. Every figure is from the schematic with the estimated wire loads. Nothing is extracted yet.
+The figures on this page come from one run of `KETZO_WORKERS=3 make crossings JOBS=2` in a checkout of commit 5109ccb: the swing at 3/8 of vdd from a res_high_po divider, the reference current from vdd / 2 forced across a res_high_po resistor with 0.42 of it from the constant-gm core, Rdeg at 0.6 kOhm, band 7's segment at 1.131 times band 6, the servo amplifier resized for the new swing, and the replica at twice a ring cell. It ran on 2026-12-25 from 20:35 to 21:01 UTC, 27 minutes of wall time, with nothing else running on the 8-core machine. Every figure is from the schematic with the estimated wire loads. Nothing is extracted yet.
 
-The sections above "How this page was made" were written from the command logs of that run. The earlier run (make crossings on 2fd846a, on the bias whose swing went as 1 / (mu R)) is replaced by this one.
+The sections above "How this page was made" were written from the command logs of that run. The earlier run (make crossings on 7df7edc, the same circuits with a replica of one ring cell) is replaced by this one.
 
 ## Results
 
@@ -33,53 +33,53 @@ Every bench gave its figures at every crossing. The table gives every figure of 
 
 | Row | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | Bench |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 454.8 | 625.1 (missed) | 645.8 (missed) | 381.2 | vco |
-| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1026.4 | 1219.0 | 1174.2 | 1028.9 | vco |
-| Least band overlap (%) | at least 10 | 63.2 | 45.7 | 46.9 | 66.2 | vco |
-| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.231 | 1.132 (missed) | 1.097 (missed) | 1.299 | vco |
-| Least servo pole, bands 0 and 7 (MHz) | project: at least 60 | 76.2 | 70.7 | 58.0 (missed) | 70.0 | vco |
-| RF-CF gain, band 4 at vmid (%) | project: at least 15 | 1.06 (missed) | 0.17 (missed) | 0.16 (missed) | 1.29 (missed) | vco |
-| Supply gain near 800 MHz (MHz/V) | none of its own | -4.4 | -6.4 | +47.0 | -110.6 | vco |
+| Lowest frequency, band 0 at 0.8 V (MHz) | at most 600 | 462.9 | 630.0 (missed) | 649.8 (missed) | 392.8 | vco |
+| Highest frequency, band 7 at 1.2 V (MHz) | at least 800 | 1034.0 | 1222.8 | 1177.7 | 1037.5 | vco |
+| Least band overlap (%) | at least 10 | 63.5 | 45.7 | 47.3 | 66.2 | vco |
+| Least fine ratio f(1.2 V) / f(0.8 V) | plan: 1.20 | 1.230 | 1.132 (missed) | 1.097 (missed) | 1.294 | vco |
+| Least servo pole, bands 0 and 7 (MHz) | project: at least 60 | 75.1 | 68.8 | 58.6 (missed) | 69.3 | vco |
+| RF-CF gain, band 4 at vmid (%) | project: at least 15 | 0.99 (missed) | 0.16 (missed) | 0.15 (missed) | 1.20 (missed) | vco |
+| Supply gain near 800 MHz (MHz/V) | none of its own | -11.3 | -5.9 | +46.5 | -91.1 | vco |
 | Every bias line within 1% after en, from power-on (us) | project: at most 2 | 2.319 (missed) | 0.802 | 0.820 | 1.193 | startup |
 | First fb periods after en, error (ph0 cycles) | project: 0 | 13 (missed) | 0 | 0 | 0 | startup |
 | phase_err wrong, fb 2 ns early to 2 ns late | project: 0 | 0 | 0 | 0 | 0 | pfdflag |
 | Static phase error, one run without mismatch (ps) | at most 100 over 8 mismatch samples, not judged here | 24.4 | 21.8 | 17.0 | 25.1 | pfdcp |
 | Divider count errors, N = 12, 14 and 16 at 800 and 1600 MHz | none of its own | 0 | 0 | 0 | 0 | divider |
-| Converter mean trim step (%) | plan: at most 0.9 | 0.821 | 1.163 (missed) | 0.750 | 1.207 (missed) | cml2cmos |
-| Converter trim step from code 7 to 8 (%) | plan: at most 0.9 | 0.778 | 1.143 (missed) | 0.743 | 1.174 (missed) | cml2cmos |
-| Trim reach down and up (%) | plan: at least 5 | 6.05, 6.26 | 8.65, 8.80 | 5.61, 5.64 | 8.93, 9.17 | cml2cmos |
-| Power of one converter with its loads (uW) | plan: 330 | 397.0 (missed) | 486.2 (missed) | 468.3 (missed) | 525.2 (missed) | cml2cmos |
-| Duty spread of the ten outputs at the mid code, no mismatch (%) | plan: 0.5 under mismatch | 0.068 | 0.010 | 0.008 | 0.031 | cml2cmos |
+| Converter mean trim step (%) | plan: at most 0.9 | 0.831 | 1.168 (missed) | 0.754 | 1.210 (missed) | cml2cmos |
+| Converter trim step from code 7 to 8 (%) | plan: at most 0.9 | 0.780 | 1.148 (missed) | 0.746 | 1.175 (missed) | cml2cmos |
+| Trim reach down and up (%) | plan: at least 5 | 6.12, 6.34 | 8.68, 8.84 | 5.63, 5.67 | 8.96, 9.20 | cml2cmos |
+| Power of one converter with its loads (uW) | plan: 330 | 396.8 (missed) | 486.4 (missed) | 468.2 (missed) | 522.3 (missed) | cml2cmos |
+| Duty spread of the ten outputs at the mid code, no mismatch (%) | plan: 0.5 under mismatch | 0.031 | 0.008 | 0.008 | 0.032 | cml2cmos |
 | Duty detector offset (%) | plan: at most 0.4 either way | -1.036 (missed) | -0.316 | +0.384 | -0.784 (missed) | duty_det |
 
 The vco bench's tuning curves at each crossing, in MHz at vctrl = 0.8, 1.0 and 1.2 V (1.0 V only in the bands that ran it), with the servo pole of bands 0 and 7:
 
 | Band | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| 0 | 454.8, 546.9, 614.6; pole 94.2 | 625.1, 695.2, 753.5; pole 97.7 | 645.8, 715.1, 770.5; pole 107.2 | 381.2, 472.1, 556.3; pole 70.0 |
-| 1 | 495.5, 660.6 | 674.9, 807.7 | 693.1, 821.3 | 425.9, 608.9 |
-| 2 | 539.8, 710.3 | 728.8, 803.7, 866.0 | 744.3, 817.5, 875.6 | 473.5, 665.4 |
-| 3 | 588.2, 764.1 | 787.5, 929.0 | 799.9, 933.9 | 526.2, 727.0 |
-| 4 | 642.0, 823.0 | 852.0, 997.3 | 861.1, 996.1 | 584.3, 794.3 |
-| 5 | 702.1, 816.2, 888.0 | 923.6, 1071.5 | 928.7, 1061.0 | 649.5, 869.0 |
-| 6 | 770.5, 960.6 | 1004.0, 1151.7 | 1003.9, 1125.7 | 723.6, 848.1, 952.8 |
-| 7 | 833.8, 958.6, 1026.4; pole 76.2 | 1076.7, 1166.4, 1219.0; pole 70.7 | 1070.1, 1146.7, 1174.2; pole 58.0 | 792.1, 923.0, 1028.9; pole 75.1 |
+| 0 | 462.9, 555.4, 623.3; pole 94.2 | 630.0, 699.9, 758.1; pole 95.1 | 649.8, 719.4, 774.9; pole 105.0 | 392.8, 483.6, 567.4; pole 69.3 |
+| 1 | 503.3, 669.2 | 679.7, 812.2 | 697.0, 825.6 | 437.4, 619.5 |
+| 2 | 547.6, 718.6 | 733.3, 808.1, 870.3 | 748.1, 821.6, 880.0 | 484.9, 675.7 |
+| 3 | 595.7, 772.3 | 792.0, 933.2 | 803.7, 938.1 | 537.3, 737.0 |
+| 4 | 649.3, 831.1 | 856.4, 1001.4 | 864.8, 1000.3 | 595.1, 803.9 |
+| 5 | 709.2, 824.1, 895.9 | 927.8, 1075.5 | 932.2, 1065.1 | 660.1, 777.0, 878.3 |
+| 6 | 777.4, 968.4 | 1008.1, 1155.6 | 1007.3, 1129.6 | 733.8, 857.5, 961.7 |
+| 7 | 840.5, 965.9, 1034.0; pole 75.1 | 1080.7, 1170.3, 1222.8; pole 68.8 | 1073.5, 1150.3, 1177.7; pole 58.6 | 801.6, 932.0, 1037.5; pole 74.1 |
 
-Every band tunes forwards at every crossing. The lock point near 800 MHz is in band 5 at 0.972 V at ss_cold, band 2 at 0.990 and 0.952 V at ff_hot_low and ss_passives_low, and band 6 at 0.923 V at ff_passives_high.
+Every band tunes forwards at every crossing. The lock point near 800 MHz is in band 5 at 0.958 V at ss_cold, band 2 at 0.978 and 0.941 V at ff_hot_low and ss_passives_low, and band 5 at 1.045 V at ff_passives_high.
 
 ## Failures and missed rows
 
 The swing and the currents now hold: no ring stops, and every bench gives its figures at every crossing. What is left is below, each on the pending list.
 
-**Band 0 too fast with low passives** (vco at ff_hot_low and ss_passives_low). Band 0 at 0.8 V runs at 625.1 and 645.8 MHz, against 600 MHz. The ring's frequency at fixed codes follows 1 / (R C), and with low resistors and capacitors that is about 20% above tt. Lowering the band base by a tenth would bring both under 600 MHz, but it would take band 7 at 1.2 V at ss (970.9 MHz) under the 960 MHz that the plan keeps for the extracted ring. The same two crossings, both at 125 C, give the least fine ratio, 1.132 and 1.097, in their top bands.
+**Band 0 too fast at 125 C** (vco at ff_hot_low and ss_passives_low). Band 0 at 0.8 V runs at 630.0 and 649.8 MHz, against 600 MHz, so N = 12 cannot lock there. Band 0 misses 600 MHz at 125 C with fast devices at either end of the supply range, as well as with slow devices and low passives: fast devices with their low passives at 1.89 V and 125 C, a crossing that this sweep does not run, also put band 0 at 0.8 V above 600 MHz in a run outside the project, whose figure is not given here. The ring's frequency at fixed codes follows 1 / (R C), and with low resistors and capacitors that is about 20% above tt. Lowering the band base by a tenth would bring both under 600 MHz, but it would take band 7 at 1.2 V at ss (974.0 MHz in the CI run of cce2bb4) under the 960 MHz that the plan keeps for the extracted ring. The same two crossings give the least fine ratio, 1.132 and 1.097, in their top bands.
 
-**Servo pole at ss_passives_low** (vco). 58.0 MHz in band 7, against the project's 60 MHz, with the swing at its least (0.640 V at 1.71 V) and the tail current at its greatest.
+**Servo pole at ss_passives_low** (vco). 58.6 MHz in band 7, against the project's 60 MHz, with the swing at its least (0.640 V at 1.71 V) and the tail current at its greatest.
 
-**Start-up at ss_cold** (startup). vbn and vpl come within 1% 2.319 and 2.180 us after en, against 2 us. Both read vctrl - vmid, and vctrl charges the loop filter's 30 pF through R1 and the pump's preset switch with a time constant near 1 us there. With Rdeg at 0.6 kOhm the tail moves twice as much for the same vctrl, so the last percent takes longer than the 1.964 us of the earlier startup run on a89b854 (doc/failures/startup-vpl-cold.md). In the same run the first fb period after the ring starts from rest is 3 ph0 cycles where it must be 16, and the second is 16. The cause was not found in this run.
+**Start-up at ss_cold** (startup). vbn and vpl come within 1% 2.319 and 2.192 us after en, against 2 us. Both read vctrl - vmid, and vctrl charges the loop filter's 30 pF through R1 and the pump's preset switch with a time constant near 1 us there. With Rdeg at 0.6 kOhm the tail moves twice as much for the same vctrl, so the last percent takes longer than the 1.964 us of the earlier startup run on a89b854 (doc/failures/startup-vpl-cold.md). In the same run the first fb period after the ring starts from rest is 3 ph0 cycles where it must be 16, and the second is 16. The cause was not found in this run.
 
-**Converter trim step, power, and duty detector offset.** The converter's mean step is 1.163% at ff_hot_low and 1.207% at ff_passives_high against the plan's 0.9%, and one converter with its loads draws 397 to 525 uW against 330 uW. The duty detector's offset is -1.036% at ss_cold and -0.784% at ff_passives_high against 0.4% either way. All three are pending (duty-trim-step, converter-power, duty-det-offset) and belong to the matched converters' work.
+**Converter trim step, power, and duty detector offset.** The converter's mean step is 1.168% at ff_hot_low and 1.210% at ff_passives_high against the plan's 0.9%, and one converter with its loads draws 397 to 522 uW against 330 uW. The duty detector's offset is -1.036% at ss_cold and -0.784% at ff_passives_high against 0.4% either way. All three are pending (duty-trim-step, converter-power, duty-det-offset) and belong to the matched converters' work.
 
-**RF-CF gain.** 0.16 to 1.29% against the project's 15%, as at the three corners (pending, rfcf_gain).
+**RF-CF gain.** 0.15 to 1.20% against the project's 15%, as at the three corners (pending, rfcf_gain).
 
 ## Results not obtained
 
@@ -99,7 +99,7 @@ To run it alone, use:
 
 ### What it measures
 
-The swing is the peak-to-peak of o0p - o0n over the second half of the record after the first 3 ns, so it is the ring's own differential swing and not the swing reference. Each crossing point is compared with tt at the same band and vctrl from the same run, because the swing differs between bands (0.57 V in band 0 and 0.78 V in band 7 at 0.8 V at tt) and the tt value moves with every change to the bias. The frequency is timed on the ring's own rising crossings, not on ph0, because a converter may not follow the ring at a crossing. The bench also prints vdd - vlow at each corner and every point's frequency and swing. These figures are not judged.
+The swing is the peak-to-peak of o0p - o0n over the second half of the record after the first 3 ns, so it is the ring's own differential swing and not the swing reference. Each crossing point is compared with tt at the same band and vctrl from the same run, because the swing differs between bands (0.55 V in band 0 and 0.75 V in band 7 at 0.8 V at tt in the CI run of cce2bb4) and the tt value moves with every change to the bias. The frequency is timed on the ring's own rising crossings, not on ph0, because a converter may not follow the ring at a crossing. The bench also prints vdd - vlow at each corner and every point's frequency and swing. These figures are not judged.
 
 A point whose swing is under 0.1 V, or which makes fewer than three rising edges after its longer run, makes no cycle. Such a point fails every row it enters: its swing ratio is near zero, it counts as an infinite frequency in band0_low_worst_mhz and as zero in band7_high_worst_mhz, and its band counts as tuning backwards.
 
@@ -114,26 +114,26 @@ A point whose swing is under 0.1 V, or which makes fewer than three rising edges
 
 ### Its figures on the final ring and bias
 
-The figures below come from the crossbias bench in the run of `.ci/run` on a clean clone of 3dbf861, on the schematic with the estimated wire loads (the circuits of the crossings sweep above, 7df7edc). Frequencies are in MHz and swings in volts across the pair.
+The figures below come from the crossbias bench in the run of `.ci/run` on a clean clone of cce2bb4, on the schematic with the estimated wire loads (the circuits of the crossings sweep above, 5109ccb). Frequencies are in MHz and swings in volts across the pair.
 
 | Corner | vdd - vlow (V) | Band 0 at 0.8 V | Band 0 at 1.2 V | Band 7 at 0.8 V | Band 7 at 1.2 V | Swing, band 0 and band 7 at 0.8 V |
 |---|---|---|---|---|---|---|
-| tt | 0.674 | 519.3 | 671.9 | 933.8 | 1126.6 | 0.563, 0.762 |
-| ss_cold | 0.641 | 455.3 | 615.2 | 834.7 | 1027.7 | 0.463, 0.626 |
-| ff_hot_low | 0.641 | 625.2 | 753.9 | 1077.4 | 1219.8 | 0.691, 0.937 |
-| ss_passives_low | 0.640 | 646.2 | 771.1 | 1071.3 | 1175.5 | 0.697, 0.986 |
-| ff_passives_high | 0.708 | 382.5 | 556.6 | 792.3 | 1029.4 | 0.575, 0.672 |
+| tt | 0.674 | 526.0 | 678.7 | 939.3 | 1132.3 | 0.549, 0.754 |
+| ss_cold | 0.641 | 463.4 | 623.9 | 841.4 | 1035.3 | 0.448, 0.616 |
+| ff_hot_low | 0.640 | 630.1 | 758.5 | 1081.4 | 1223.6 | 0.680, 0.930 |
+| ss_passives_low | 0.640 | 650.2 | 775.6 | 1074.6 | 1179.0 | 0.689, 0.980 |
+| ff_passives_high | 0.708 | 394.1 | 567.5 | 801.9 | 1038.0 | 0.549, 0.657 |
 
 | Row | Figure | Status |
 |---|---|---|
-| crossing_swing_low | 0.822 (ss_cold, band 0 at 0.8 V) | missed, pending |
-| crossing_swing_high | 1.294 (ss_passives_low, band 7 at 0.8 V) | missed, pending |
-| crossing_coverage_low | 646.18 MHz (ss_passives_low) | missed, pending |
-| crossing_coverage_high | 1027.72 MHz (ss_cold) | met |
+| crossing_swing_low | 0.816 (ss_cold, band 0 at 0.8 V) | missed, pending |
+| crossing_swing_high | 1.300 (ss_passives_low, band 7 at 0.8 V) | missed, pending |
+| crossing_coverage_low | 650.18 MHz (ss_passives_low) | missed, pending |
+| crossing_coverage_high | 1035.30 MHz (ss_cold) | met |
 | crossing_backward_bands | 0 | met |
 | op_fallbacks_crossbias | 0 | met |
 
-Every point made cycles and every band tunes forwards. The swing reference holds within 5.1% of tt at every crossing, but the ring does not settle fully within a cycle, so the swing across the pair follows its node time constants: it falls to 0.82 of tt with slow devices and high passives, and rises to 1.29 with low passives. The rows judge the ring's swing, and no change of the ring was made for them. On the earlier bias, whose swing went as 1 / (mu R), the same bench gave 0.624 and 5.35 and band 7 stalled near 100 MHz at ss_passives_low (commit ff57f1c). The bench's first scratch run stopped on the count of a slow point's longer run (doc/failures/crossbias-slow-ring-count.md).
+Every point made cycles and every band tunes forwards. The swing reference holds within 5.1% of tt at every crossing, but the ring does not settle fully within a cycle, so the swing across the pair follows its node time constants: it falls to 0.82 of tt with slow devices and high passives, and rises to 1.30 with low passives. The rows judge the ring's swing, and no change of the ring was made for them. On the earlier bias, whose swing went as 1 / (mu R), the same bench gave 0.624 and 5.35 and band 7 stalled near 100 MHz at ss_passives_low (commit ff57f1c). The bench's first scratch run stopped on the count of a slow point's longer run (doc/failures/crossbias-slow-ring-count.md).
 
 ## How this page was made
 
@@ -143,12 +143,12 @@ Everything above this section, apart from the crossbias bench's section, was wri
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached, all bands (transistors, oscillator bench) | at most 600 | 645.83 | MHz | ss_passives_low | 381.16 | 645.83 | missed on the schematic |
-| Highest frequency reached, all bands (transistors, oscillator bench) | at least 800 | 1026.3 | MHz | ss_cold | 1026.3 | 1219 | met on the schematic |
-| Least overlap of adjacent bands, share of the smaller span (transistors, oscillator bench) | at least 10 | 45.72 | % | ff_hot_low | 45.72 | 66.22 | met on the schematic |
+| Lowest frequency reached, all bands (transistors, oscillator bench) | at most 600 | 649.84 | MHz | ss_passives_low | 392.79 | 649.84 | missed on the schematic |
+| Highest frequency reached, all bands (transistors, oscillator bench) | at least 800 | 1034 | MHz | ss_cold | 1034 | 1222.8 | met on the schematic |
+| Least overlap of adjacent bands, share of the smaller span (transistors, oscillator bench) | at least 10 | 45.71 | % | ff_hot_low | 45.71 | 66.22 | met on the schematic |
 | phase_err wrong in any of fb 2 ns early, 100 ps early, aligned, 100 ps late, 2 ns late (transistors, PFD flag bench) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
-| Pole of the oscillator's response to a 20 mV vctrl step, least of bands 0 and 7, where the least over all bands lay at every corner (transistors, oscillator bench) | at least 60 | 58 | MHz | ss_passives_low | 58 | 76.2 | missed on the schematic |
-| Frequency gain of the ring's RF-CF network at equal tail current, band 4 at vmid, against the same ring without it (transistors, oscillator bench) | at least 15 | 0.16 | % | ss_passives_low | 0.16 | 1.29 | missed on the schematic |
+| Pole of the oscillator's response to a 20 mV vctrl step, least of bands 0 and 7, where the least over all bands lay at every corner (transistors, oscillator bench) | at least 60 | 58.6 | MHz | ss_passives_low | 58.6 | 75.1 | missed on the schematic |
+| Frequency gain of the ring's RF-CF network at equal tail current, band 4 at vmid, against the same ring without it (transistors, oscillator bench) | at least 15 | 0.15 | % | ss_passives_low | 0.15 | 1.2 | missed on the schematic |
 | Operating points that fell back to the transient one (vco bench) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | Operating points that fell back to the transient one (divider bench) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | Operating points that fell back to the transient one (cml2cmos bench) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
@@ -172,29 +172,29 @@ Everything above this section, apart from the crossbias bench's section, was wri
 | op_fallbacks | 0 | 0 | 0 | 0 |
 | op_stepped | 0 | 0 | 0 | 0 |
 | op_stepped_s | 0 | 0 | 0 | 0 |
-| ngspice_cpu_s | 52.7 | 51.8 | 46.1 | 53.2 |
+| ngspice_cpu_s | 52.8 | 59 | 54.9 | 47.6 |
 
 ### cml2cmos
 
 | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| duty_pct_code0 | 42.818 | 42.561 | 45.286 | 41.548 |
-| duty_pct_code7 | 48.482 | 50.637 | 50.522 | 49.892 |
-| duty_pct_code8 | 49.26 | 51.78 | 51.266 | 51.066 |
-| duty_pct_code15 | 55.131 | 60.01 | 56.539 | 59.652 |
-| duty_step_pct | 0.8208 | 1.1632 | 0.7502 | 1.2069 |
-| duty_step_7_8_pct | 0.7779 | 1.1432 | 0.7432 | 1.1737 |
-| trim_down_pct | 6.0523 | 8.6472 | 5.6084 | 8.9313 |
-| trim_up_pct | 6.2602 | 8.8011 | 5.6448 | 9.1726 |
-| duty_spread_pct | 0.0678 | 0.0104 | 0.0076 | 0.0311 |
-| delay_ps | 793.56 | 596.24 | 707.48 | 561.61 |
-| power_uw | 397 | 486.18 | 468.26 | 525.19 |
+| duty_pct_code0 | 42.766 | 42.535 | 45.266 | 41.541 |
+| duty_pct_code7 | 48.497 | 50.64 | 50.526 | 49.909 |
+| duty_pct_code8 | 49.277 | 51.788 | 51.272 | 51.085 |
+| duty_pct_code15 | 55.229 | 60.05 | 56.57 | 59.694 |
+| duty_step_pct | 0.8308 | 1.1676 | 0.7536 | 1.2102 |
+| duty_step_7_8_pct | 0.7803 | 1.1483 | 0.7462 | 1.1754 |
+| trim_down_pct | 6.121 | 8.6787 | 5.6338 | 8.9555 |
+| trim_up_pct | 6.3416 | 8.8359 | 5.6704 | 9.1971 |
+| duty_spread_pct | 0.0314 | 0.0084 | 0.0079 | 0.0318 |
+| delay_ps | 794.46 | 596.39 | 707.74 | 562.6 |
+| power_uw | 396.75 | 486.4 | 468.22 | 522.3 |
 | band | 4 | 3 | 2 | 5 |
-| vctrl_v | 1.0903 | 0.8523 | 0.9565 | 1.0784 |
+| vctrl_v | 1.0667 | 0.8431 | 0.9442 | 1.0452 |
 | op_fallbacks | 0 | 0 | 0 | 0 |
 | op_stepped | 0 | 0 | 0 | 4 |
-| op_stepped_s | 0 | 0 | 0 | 216.3 |
-| ngspice_cpu_s | 102.9 | 103.5 | 149.8 | 307.2 |
+| op_stepped_s | 0 | 0 | 0 | 159.8 |
+| ngspice_cpu_s | 96.3 | 105 | 124.8 | 239.4 |
 
 ### duty_det
 
@@ -209,7 +209,7 @@ Everything above this section, apart from the crossbias bench's section, was wri
 | op_fallbacks | 0 | 0 | 0 | 0 |
 | op_stepped | 0 | 0 | 0 | 0 |
 | op_stepped_s | 0 | 0 | 0 | 0 |
-| ngspice_cpu_s | 69.9 | 61.4 | 69.2 | 72.3 |
+| ngspice_cpu_s | 63.9 | 67.9 | 65.9 | 77.5 |
 
 ### pfdflag
 
@@ -221,8 +221,8 @@ Everything above this section, apart from the crossbias bench's section, was wri
 | flag_zero_high | 0 | 0 | 0 | 0 |
 | op_fallbacks | 0 | 0 | 0 | 0 |
 | op_stepped | 0 | 5 | 5 | 0 |
-| op_stepped_s | 0 | 90.4 | 74.2 | 0 |
-| ngspice_cpu_s | 32.5 | 36.3 | 32.5 | 46.6 |
+| op_stepped_s | 0 | 80 | 93.6 | 0 |
+| ngspice_cpu_s | 27.3 | 31.2 | 37.5 | 37.3 |
 
 ### pfdcp
 
@@ -241,83 +241,83 @@ Everything above this section, apart from the crossbias bench's section, was wri
 | static_phase_err_ps | 24.37 | 21.81 | 17.03 | 25.1 |
 | op_fallbacks | 0 | 0 | 0 | 0 |
 | op_stepped | 0 | 3 | 3 | 0 |
-| op_stepped_s | 0 | 22.5 | 31.9 | 0 |
-| ngspice_cpu_s | 17 | 16.4 | 23.9 | 17 |
+| op_stepped_s | 0 | 21.3 | 21.7 | 0 |
+| ngspice_cpu_s | 18.8 | 14.6 | 14.7 | 21.1 |
 
 ### startup
 
 | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| vbn_start_us_power_on | 2.319 | 0.3214 | 0.2998 | 0.5106 |
-| vbs_start_us_power_on | 0.7248 | 0.3123 | 0.383 | 0.5521 |
-| vlow_start_us_power_on | 0.4394 | 0.2301 | 0.2317 | 0.3571 |
+| vbn_start_us_power_on | 2.319 | 0.3221 | 0.29 | 0.5236 |
+| vbs_start_us_power_on | 0.748 | 0.3201 | 0.3854 | 0.5745 |
+| vlow_start_us_power_on | 0.4433 | 0.2328 | 0.2342 | 0.36 |
 | vmid_start_us_power_on | 1.475 | 0.8024 | 0.8204 | 1.193 |
-| vpl_start_us_power_on | 2.18 | 0.3538 | 0.4305 | 0.5572 |
+| vpl_start_us_power_on | 2.192 | 0.3203 | 0.4343 | 0.5822 |
 | dead_lines_power_on | 0 | 0 | 0 | 0 |
-| vbn_start_us_relock | 2.316 | 0.01961 | 0.2696 | 0.02787 |
-| vbs_start_us_relock | 0.02924 | 0.01881 | 0.0196 | 0.02955 |
+| vbn_start_us_relock | 2.315 | 0.01977 | 0.2696 | 0.02786 |
+| vbs_start_us_relock | 0 | 0.01847 | 0.0189 | 0.03028 |
 | vlow_start_us_relock | 0 | 0 | 0 | 0 |
 | vmid_start_us_relock | 1.473 | 0.8014 | 0.8185 | 1.191 |
-| vpl_start_us_relock | 2.177 | 0.02583 | 0.1783 | 0.03523 |
+| vpl_start_us_relock | 2.189 | 0.02769 | 0.1851 | 0.03687 |
 | dead_lines_relock | 0 | 0 | 0 | 0 |
-| ring_first_edge_ns | 1001 | 533.1 | 1002 | 1003 |
-| ring_kick_to_edge_ns | 1.459 | -466.9 | 2.385 | 2.551 |
-| ring_steps_per_cycle_min | 30 | 24 | 18 | 40 |
-| ph0_period_ns | 1.43 | 1.096 | 1.098 | 1.387 |
+| ring_first_edge_ns | 1001 | 536.1 | 1002 | 1003 |
+| ring_kick_to_edge_ns | 1.466 | -463.9 | 2.427 | 2.537 |
+| ring_steps_per_cycle_min | 30 | 24 | 18 | 39 |
+| ph0_period_ns | 1.416 | 1.091 | 1.094 | 1.368 |
 | fb_period1_cycles | 3 | 16 | 16 | 16 |
 | fb_period2_cycles | 16 | 16 | 16 | 16 |
-| fb_first_edge_ph0 | 1 | 3 | 11 | 5 |
+| fb_first_edge_ph0 | 1 | 5 | 6 | 5 |
 | fb_period_error_cycles | 13 | 0 | 0 | 0 |
-| vbn_start_us | 2.319 | 0.3214 | 0.2998 | 0.5106 |
-| vbs_start_us | 0.7248 | 0.3123 | 0.383 | 0.5521 |
-| vlow_start_us | 0.4394 | 0.2301 | 0.2317 | 0.3571 |
+| vbn_start_us | 2.319 | 0.3221 | 0.29 | 0.5236 |
+| vbs_start_us | 0.748 | 0.3201 | 0.3854 | 0.5745 |
+| vlow_start_us | 0.4433 | 0.2328 | 0.2342 | 0.36 |
 | vmid_start_us | 1.475 | 0.8024 | 0.8204 | 1.193 |
-| vpl_start_us | 2.18 | 0.3538 | 0.4305 | 0.5572 |
+| vpl_start_us | 2.192 | 0.3203 | 0.4343 | 0.5822 |
 | bias_start_us | 2.319 | 0.8024 | 0.8204 | 1.193 |
 | dead_lines | 0 | 0 | 0 | 0 |
 | op_fallbacks | 0 | 0 | 0 | 0 |
-| op_stepped | 1 | 1 | 1 | 2 |
-| op_stepped_s | 1.6 | 1.1 | 1.6 | 12.5 |
+| op_stepped | 1 | 1 | 1 | 1 |
+| op_stepped_s | 2 | 1.1 | 1.3 | 1.6 |
 
 ### vco
 
 | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| fmin_mhz | 454.83 | 625.1 | 645.83 | 381.16 |
-| fmax_mhz | 1026.3 | 1219 | 1174.2 | 1028.9 |
-| overlap_min_pct | 63.19 | 45.72 | 46.91 | 66.22 |
-| kvdd_mhz_per_v | -4.37 | -6.35 | 47.02 | -110.6 |
-| drift_ppm_per_k | -178.7 | 275.5 | 129.3 | 3.8 |
-| drift_to_hot_pct | -2.949 |  |  | 0.063 |
-| drift_lock_to_hot_pct | -2.949 |  |  | 0.063 |
-| drift_low_to_hot_pct | 1.41 |  |  | 3.357 |
-| drift_high_to_hot_pct | -4.861 |  |  | -4.817 |
-| lock_band | 5 | 2 | 2 | 6 |
-| lock_vctrl_v | 0.9716 | 0.9902 | 0.9523 | 0.9227 |
-| fine_down_pct | -12.45 | -8.92 | -7.12 | -9.47 |
-| fine_up_pct | 10.73 | 8.23 | 9.27 | 19.19 |
-| fine_ratio_min | 1.2309 | 1.1321 | 1.0972 | 1.299 |
+| fmin_mhz | 462.9 | 629.95 | 649.84 | 392.79 |
+| fmax_mhz | 1034 | 1222.8 | 1177.7 | 1037.5 |
+| overlap_min_pct | 63.46 | 45.71 | 47.29 | 66.22 |
+| kvdd_mhz_per_v | -11.27 | -5.87 | 46.47 | -91.14 |
+| drift_ppm_per_k | -188.5 | 256 | 118.8 | -145.3 |
+| drift_to_hot_pct | -3.11 |  |  | -2.397 |
+| drift_lock_to_hot_pct | -3.11 |  |  | -2.397 |
+| drift_low_to_hot_pct | 0.928 |  |  | 3.968 |
+| drift_high_to_hot_pct | -5.219 |  |  | -4.598 |
+| lock_band | 5 | 2 | 2 | 5 |
+| lock_vctrl_v | 0.9581 | 0.9784 | 0.9412 | 1.0454 |
+| fine_down_pct | -11.62 | -8.4 | -6.67 | -17.78 |
+| fine_up_pct | 11.65 | 8.72 | 9.78 | 9.41 |
+| fine_ratio_min | 1.2302 | 1.1315 | 1.0971 | 1.2943 |
 | converter_missed_points | 0 | 0 | 0 | 0 |
-| servo_pole_min_mhz | 76.2 | 70.7 | 58 | 70 |
-| rfcf_gain_pct | 1.06 | 0.17 | 0.16 | 1.29 |
-| band0_low_mhz | 454.83 | 625.1 | 645.83 | 381.16 |
-| band0_mid_mhz | 546.94 | 695.17 | 715.08 | 472.14 |
-| band0_high_mhz | 614.6 | 753.51 | 770.48 | 556.34 |
-| band0_servo_pole_mhz | 94.2 | 97.7 | 107.2 | 70 |
-| band1_low_mhz | 495.47 | 674.85 | 693.14 | 425.86 |
-| band1_high_mhz | 660.64 | 807.74 | 821.26 | 608.86 |
-| band2_low_mhz | 539.77 | 728.78 | 744.27 | 473.5 |
-| band2_high_mhz | 710.29 | 866.02 | 875.61 | 665.42 |
-| band3_low_mhz | 588.18 | 787.48 | 799.94 | 526.16 |
-| band3_high_mhz | 764.09 | 928.97 | 933.9 | 726.95 |
-| band4_low_mhz | 641.97 | 851.97 | 861.13 | 584.29 |
-| band4_high_mhz | 822.99 | 997.26 | 996.14 | 794.28 |
-| band5_low_mhz | 702.05 |  |  | 649.5 |
-| drift_to_cold_pct |  | -4.545 | -2.134 |  |
-| drift_lock_to_cold_pct |  | -4.545 | -2.134 |  |
-| drift_low_to_cold_pct |  | -10.277 | -6.576 |  |
-| drift_high_to_cold_pct |  | -1.368 | 1.492 |  |
-| band2_mid_mhz |  | 803.66 | 817.48 |  |
+| servo_pole_min_mhz | 75.1 | 68.8 | 58.6 | 69.3 |
+| rfcf_gain_pct | 0.99 | 0.16 | 0.15 | 1.2 |
+| band0_low_mhz | 462.9 | 629.95 | 649.84 | 392.79 |
+| band0_mid_mhz | 555.45 | 699.91 | 719.38 | 483.56 |
+| band0_high_mhz | 623.27 | 758.13 | 774.88 | 567.41 |
+| band0_servo_pole_mhz | 94.2 | 95.1 | 105 | 69.3 |
+| band1_low_mhz | 503.3 | 679.67 | 697.01 | 437.35 |
+| band1_high_mhz | 669.21 | 812.22 | 825.64 | 619.55 |
+| band2_low_mhz | 547.61 | 733.33 | 748.08 | 484.91 |
+| band2_high_mhz | 718.62 | 870.35 | 879.95 | 675.73 |
+| band3_low_mhz | 595.73 | 791.99 | 803.72 | 537.27 |
+| band3_high_mhz | 772.3 | 933.21 | 938.13 | 736.99 |
+| band4_low_mhz | 649.32 | 856.41 | 864.79 | 595.08 |
+| band4_high_mhz | 831.15 | 1001.4 | 1000.3 | 803.95 |
+| band5_low_mhz | 709.17 |  |  | 660.09 |
+| drift_to_cold_pct |  | -4.223 | -1.959 |  |
+| drift_lock_to_cold_pct |  | -4.223 | -1.959 |  |
+| drift_low_to_cold_pct |  | -9.518 | -6.065 |  |
+| drift_high_to_cold_pct |  | -0.842 | 1.905 |  |
+| band2_mid_mhz |  | 808.09 | 821.62 |  |
 
 ## Runs that printed no figures
 

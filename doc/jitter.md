@@ -91,7 +91,7 @@ It writes its decks, logs and spectra into the folder, and phase_noise.png with 
 
 ## Run time
 
-The estimate runs its five independent jobs side by side (`ketzo.spice.each`): the kicked ring followed by the ring's .noise, the control path, the pump and filter, the divider transient followed by its .noise, and the two runs of the vpl step deck. The kicked ring takes most of the CPU time. Its ten converters hold about three quarters of the deck's 1,300 transistors, and a ring cycle at 200 steps costs 5 to 7 s of CPU, so the kick train is kept as short as the fit allows (doc/failures/jitter-isf-short-kick-train.md).
+The estimate runs its five independent jobs side by side (`ketzo.spice.each`): the kicked ring followed by the ring's .noise, the control path, the pump and filter, the divider transient followed by its .noise, and the two runs of the vpl step deck. The kicked ring takes most of the CPU time. Its ten converters hold about three quarters of the deck's 1,300 transistors, and a ring cycle at 200 steps costs 5 to 7 s of CPU, so the kick train is kept as short as the fit allows (doc/failures/jitter-isf-short-kick-train.md). The two runs of the vpl step deck took 3.0, 2.6 and 3.4 minutes of CPU at tt, ss and ff in the CI run of cce2bb4.
 
 The table compares the estimate before and after the shorter kick train and divider transient. Each figure comes from the estimate run alone, on the schematic, with the loop that the model bench fitted in the CI run of e57a8a4 (tt and ss) and a9cf605 (ff), the same corner's models and netlist, and at most two ngspice runs at once. The CPU time is that of every ngspice run of the estimate.
 
@@ -110,63 +110,66 @@ The control path, pump, filter and reference do not depend on the kicks and kept
 
 ## Results
 
-The figures below come from the model bench in the CI run of ae0da28 (`signoff run signoff/ketzo.toml` on a clean clone, schematic, estimate by the model), on the ring with the split tail and the full-scale replica. The loop shaping is the one the same run fitted.
+The figures below come from the model bench in the CI run of cce2bb4 (`signoff run signoff/ketzo.toml` on a clean clone, schematic, estimate by the model), with the replica at twice a ring cell and the conversion at vpl above. The loop shaping is the one the same run fitted.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock point | band 5, 1.075 V | band 7, 0.946 V | band 4, 1.053 V |
-| Kvco (MHz/V) | 294.0 | 257.1 | 373.0 |
-| Γ rms, dc (rad/C) | 4.32e12, 1.11e12 | 3.20e12, 1.10e12 | 5.48e12, 1.31e12 |
-| ISF fit residual (% of rms) | 14.8 | 99.9 | 3.7 |
-| Free-running ring at 1 MHz (dBc/Hz) | -95.8 | -97.0 | -94.7 |
-| Ring (ps) | 6.13 | 5.25 | 6.72 |
-| Control path (ps) | 10.10 | 7.95 | 11.78 |
-| Pump (ps) | 0.92 | 0.93 | 0.92 |
-| Filter R1 (ps) | 1.25 | 1.32 | 1.25 |
-| Reference, assumed (ps) | 0.64 | 0.65 | 0.68 |
-| Divider (ps) | 0.05 | 0.08 | 0.04 |
-| Total (ps) | 11.9 | 9.7 | 13.7 |
+| Lock point | band 4, 0.937 V | band 5, 1.024 V | band 3, 0.945 V |
+| Kvco (MHz/V) | 471.9 | 321.9 | 583.9 |
+| Γ rms, dc (rad/C) | 4.29e12, 1.09e12 | 3.39e12, 0.71e12 | 5.22e12, 1.63e12 |
+| ISF fit residual (% of rms) | 2.3 | 2.7 | 4.2 |
+| Ring's own gain from vpl, forced (GHz/V) | -3.491 | -2.308 | -5.611 |
+| Ring's gain from vpl, vlow step at the replica (GHz/V) | -3.535 | -2.298 | -5.672 |
+| Kvco over dvpl/dvctrl (GHz/V) | 2.306 | 1.623 | 3.116 |
+| Free-running ring at 1 MHz (dBc/Hz) | -95.7 | -96.8 | -94.4 |
+| Ring (ps) | 4.92 | 5.10 | 5.10 |
+| Control path (ps) | 7.61 | 8.05 | 8.72 |
+| Pump (ps) | 1.00 | 1.04 | 0.92 |
+| Filter R1 (ps) | 1.58 | 1.58 | 1.44 |
+| Reference, assumed (ps) | 0.78 | 0.67 | 0.87 |
+| Divider (ps) | 0.06 | 0.09 | 0.05 |
+| Total (ps) | 9.28 | 9.74 | 10.29 |
 
-The total meets the specification's 12 ps at tt and ss and misses it by 1.7 ps at ff. Before the split tail and the full-scale replica it was 41.7, 32.9 and 49.9 ps (CI run of 6606527). The ring meets the plan's -93 dBc/Hz at 1 MHz at every corner. The kicks fit cleanly at tt and ff, but at ss the fit residual is as large as the rms, so the ring's figure at ss is uncertain (see the limits below).
+The total meets the specification's 12 ps at every corner and misses the 9 ps stretch at every corner. The ring meets the plan's -93 dBc/Hz at 1 MHz at every corner, and the kicks fit within 5% of the rms. The step through the servo agrees with the ring's own gain within 1.3% at every corner, and the ring follows vpl alone 1.42 to 1.80 times as steeply as the tails' conversion would give.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
 ### Control path by source group
 
-The split below comes from the same runs. The groups add up in power to the control path's jitter.
+The split below comes from the same runs. The groups add up in power to the control path's jitter. The replica, servo and vlow groups are converted with the ring's own gain from vpl, the others with Kvco over dvpl/dvctrl.
 
 | Jitter (ps) | tt | ss | ff |
 |---|---|---|---|
-| Control path | 10.10 | 7.95 | 11.78 |
-| rdeg | 0.47 | 0.50 | 0.47 |
-| vtoi | 4.41 | 4.05 | 4.55 |
-| mirror | 2.15 | 1.52 | 2.36 |
-| vbn | 2.80 | 1.68 | 3.46 |
-| vbs | 2.74 | 1.90 | 3.11 |
-| vlow | 0.28 | 0.27 | 0.36 |
-| vmid | 0.45 | 0.40 | 0.48 |
-| reference | 1.92 | 1.73 | 2.01 |
-| replica | 7.11 | 4.71 | 8.59 |
-| servo | 2.81 | 3.51 | 3.54 |
-| ring | 0.02 | 0.01 | 0.02 |
+| Control path | 7.61 | 8.05 | 8.72 |
+| rdeg | 0.48 | 0.48 | 0.44 |
+| vtoi | 3.46 | 3.91 | 3.20 |
+| mirror | 1.41 | 1.94 | 1.27 |
+| vbn | 2.07 | 2.16 | 2.08 |
+| vbs | 1.40 | 1.48 | 1.39 |
+| vlow | 0.23 | 0.32 | 0.27 |
+| vmid | 0.42 | 0.44 | 0.40 |
+| reference | 1.45 | 1.74 | 1.35 |
+| replica | 5.36 | 4.92 | 6.78 |
+| servo | 2.52 | 3.33 | 3.11 |
+| ring | 0.01 | 0.01 | 0.01 |
 | control | 0.00 | 0.00 | 0.00 |
 
-The same runs printed these shares of the noise power at vpl at tt.
+The same runs printed these shares of the noise power at vpl at tt, before each group's conversion.
 
 | Group | 100 kHz | 1 MHz | 10 MHz |
 |---|---|---|---|
-| replica | 40.8% | 51.1% | 40.1% |
-| vbs | 32.4% | 2.9% | 0.2% |
-| vtoi | 7.2% | 21.1% | 33.8% |
-| vbn | 6.6% | 8.0% | 4.4% |
-| servo | 6.5% | 8.0% | 5.1% |
-| reference | 3.6% | 3.5% | 6.3% |
-| mirror | 1.6% | 5.0% | 9.5% |
-| vmid | 0.9% | 0.1% | 0.0% |
+| replica | 28.7% | 35.1% | 25.2% |
+| vbs | 32.2% | 2.8% | 0.2% |
+| vtoi | 11.5% | 31.0% | 45.5% |
+| vbn | 10.7% | 12.5% | 6.4% |
+| servo | 6.7% | 8.0% | 4.5% |
+| reference | 5.4% | 4.9% | 8.2% |
+| mirror | 1.5% | 4.9% | 8.9% |
+| vmid | 2.9% | 0.3% | 0.0% |
 | vlow | 0.4% | 0.0% | 0.0% |
-| rdeg | 0.0% | 0.2% | 0.6% |
+| rdeg | 0.1% | 0.6% | 1.2% |
 
-The replica is the largest group at every corner, mostly through its static and fine tails, and the V-to-I comes next. vbs carries a third of the noise power at vpl at 100 kHz but only 3% at 1 MHz, because its filter takes out the higher offsets. vlow and vmid give under 0.5 ps each at every corner. The ring and control groups carry under 0.001% of the power.
+The replica is still the largest group at every corner, and the V-to-I comes next. vbs carries a third of the noise power at vpl at 100 kHz but only 3% at 1 MHz, because its filter takes out the higher offsets. vlow and vmid give under 0.5 ps each at every corner. The ring and control groups give under 0.02 ps.
 
 ## Limits of the estimate
 
@@ -178,5 +181,5 @@ The replica is the largest group at every corner, mostly through its static and 
 - The split by source group takes each group's share of the noise at vpl, so it carries the control path's own limits. Between the 11 offsets of the split the shares are interpolated.
 - The divider term covers its output stage only, and the PFD's device noise is not included.
 - The reference floor is assumed, not measured.
-- At ss (125 C) the phase of the kicked ring keeps moving for more than two cycles after each kick, and the fit residual is as large as half the rms. Refitting the 30-kick record of the CI run of e57a8a4 with 0.75 to 2.5 cycles of settling moved the ring's term from -4% to +18%, so the ring's figure at ss is uncertain by about 10%.
+- In the CI run of e57a8a4 the phase of the kicked ring at ss (125 C) kept moving for more than two cycles after each kick, and refitting its 30-kick record with 0.75 to 2.5 cycles of settling moved the ring's term from -4% to +18%. In the CI run of cce2bb4 the fit residual at ss is 2.7% of the rms, and a refit with 0.75 cycles of settling moves the rms by under 0.1% and the dc by 0.2% of the rms at every corner.
 - The replica servo rings for about 20 cycles after the held start, so the kicks only start after ten cycles and the fit leaves out the edges before 2.5 cycles ahead of the first kick.

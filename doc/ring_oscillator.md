@@ -141,13 +141,13 @@ The deck's band sources and its .ic and .nodeset lines belong to one band. If yo
 
 The oscillator bench's figures at tt, ss and ff are in the results table of README.md.
 
-The gain of the RF-CF network comes from the vco bench in the run of `.ci/run` on a clean clone of 3dbf861 (schematic), on the swing at 3/8 of vdd and Rdeg at 0.6 kOhm. The coverage, overlap and servo pole are those of the README's results table. On the earlier bias (66b1876) the gain was 0.59, 1.12 and -0.05%.
+The gain of the RF-CF network comes from the vco bench in the run of `.ci/run` on a clean clone of cce2bb4 (schematic), on the swing at 3/8 of vdd, Rdeg at 0.6 kOhm and the replica at twice a cell. The coverage, overlap and servo pole are those of the README's results table. On the earlier bias (66b1876) the gain was 0.59, 1.12 and -0.05%.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band 4 at 1.0 V with RF-CF (MHz) | 822.7 | 728.9 | 898.8 |
-| Band 4 at 1.0 V without RF-CF (MHz) | 817.7 | 723.7 | 895.3 |
-| rfcf_gain_pct (project: at least 15) | 0.61 | 0.73 | 0.40 |
+| Band 4 at 1.0 V with RF-CF (MHz) | 828.9 | 733.1 | 908.1 |
+| Band 4 at 1.0 V without RF-CF (MHz) | 824.2 | 728.1 | 904.8 |
+| rfcf_gain_pct (project: at least 15) | 0.57 | 0.69 | 0.37 |
 | fmin_mhz | 519.23 | 480.80 | 523.34 |
 | fmax_mhz | 1125.65 | 969.75 | 1285.47 |
 | overlap_min_pct | 59.26 | 52.15 | 63.64 |

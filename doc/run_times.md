@@ -1,5 +1,28 @@
 # Run times
 
+## CI run of cce2bb4
+
+A run of `.ci/run` on a clean clone of cce2bb4, with an empty HOME on this 8-core machine with 24 GB (2026-12-25, schematic), with nothing else running, ended after 31 minutes 26 seconds (`time`), printed "CI took 31 minutes" and "ngspice CPU of 124 bench runs: 206.0 minutes", and gave SIGNOFF OPEN for ketzo and ring_core with every miss on the pending list. The CPU is 6 minutes over the 200 minutes that CI aims at, and within its 45 minutes of wall time.
+
+The commit adds the two runs of the vpl step deck to the model bench's jitter estimate (3.0, 2.6 and 3.4 minutes of CPU at tt, ss and ff, 9.0 in all) and puts the replica at twice a ring cell. The benches' other runs came to 183.7 minutes, against 195.0 in the run of 3dbf861 below. Most of the difference is in the phases bench at ss (9.6 against 13.1 minutes) and the vco bench at ff (17.2 against 19.7). Why they took less was not looked into.
+
+The table gives each bench's ngspice CPU in minutes, from the ngspice_cpu_s lines of the bench logs, and the operating points that stepped. The pump fault's reruns (13.3 minutes) are in the total printed by `.ci/run` but not in the table.
+
+| Bench | tt | ss | ff | Operating points stepped (tt, ss, ff) |
+|---|---|---|---|---|
+| model | 18.7 | 15.3 | 20.4 | 16, 10, 35 |
+| loop | 12.6 | 11.7 | 16.2 | 1, 1, 7 |
+| vco | 11.9 | 10.2 | 17.2 | 2, 0, 8 |
+| phases (16 samples a corner) | 6.3 | 9.6 | 9.6 | 0, 0, 0 |
+| crossbias (tt and the four crossings) | 7.6 | | | 2 |
+| pfdcp (8 samples a corner) | 2.0 | 2.5 | 2.0 | 0, 24, 1 |
+| startup | 1.8 | 1.4 | 1.9 | 1, 1, 1 |
+| cml2cmos | 1.3 | 1.9 | 1.9 | 0, 0, 0 |
+| duty_det | 0.9 | 0.9 | 1.1 | 0, 0, 0 |
+| divider | 0.7 | 0.8 | 1.0 | 0, 0, 0 |
+| pfdflag | 0.4 | 0.7 | 1.0 | 0, 5, 0 |
+| bias | 0.3 | 0.3 | 0.6 | 14, 16, 18 |
+
 ## CI run of 3dbf861
 
 A run of `.ci/run` on a clean clone of 3dbf861, with an empty HOME on this 8-core machine with 24 GB (2026-12-25, schematic), ended with exit 0 after 2062 s (34 minutes), printed "CI took 34 minutes" and "ngspice CPU of 124 bench runs: 208.0 minutes", and gave SIGNOFF OPEN for ketzo and ring_core with every miss on the pending list. The CPU is 8 minutes over the 200 minutes that CI aims at, and within its 45 minutes of wall time. One whole-transistor closed loop (make lock in another checkout, one ngspice run) went on beside it for the whole run.

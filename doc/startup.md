@@ -58,24 +58,24 @@ Every transient is bounded by `stop after` a count of time points, and the bench
 
 ## Results
 
-The figures below come from the startup bench on the schematic with the estimated wire loads: at tt, ss and ff from the run of `.ci/run` on a clean clone of 3dbf861, and at the four crossings of doc/crossings.md from make crossings on 7df7edc, which has the same circuits. Times in microseconds are the larger of the two cases, and every line came from power-on in both cases at every corner (dead_lines 0).
+The figures below come from the startup bench on the schematic with the estimated wire loads: at tt, ss and ff from the run of `.ci/run` on a clean clone of cce2bb4, and at the four crossings of doc/crossings.md from make crossings on 5109ccb, which has the same circuits. Times in microseconds are the larger of the two cases, and every line came from power-on in both cases at every corner (dead_lines 0).
 
 | Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
-| vbn_start_us | 0.386 | 0.452 | 0.326 | 2.319 | 0.321 | 0.300 | 0.511 |
-| vbs_start_us | 0.432 | 0.522 | 0.362 | 0.725 | 0.312 | 0.383 | 0.552 |
-| vlow_start_us | 0.290 | 0.383 | 0.215 | 0.439 | 0.230 | 0.232 | 0.357 |
+| vbn_start_us | 0.381 | 0.452 | 0.327 | 2.319 | 0.322 | 0.290 | 0.524 |
+| vbs_start_us | 0.436 | 0.536 | 0.369 | 0.748 | 0.320 | 0.385 | 0.575 |
+| vlow_start_us | 0.292 | 0.387 | 0.217 | 0.443 | 0.233 | 0.234 | 0.360 |
 | vmid_start_us | 1.001 | 1.334 | 0.724 | 1.475 | 0.802 | 0.820 | 1.193 |
-| vpl_start_us | 0.440 | 0.548 | 0.368 | 2.180 | 0.354 | 0.431 | 0.557 |
+| vpl_start_us | 0.446 | 0.566 | 0.377 | 2.192 | 0.320 | 0.434 | 0.582 |
 | bias_start_us (at most 2) | 1.001 | 1.334 | 0.724 | 2.319 | 0.802 | 0.820 | 1.193 |
-| ring_first_edge_ns | 1003 | 1003 | 1002 | 1001 | 533.1 | 1002 | 1003 |
-| fb_first_edge_ph0 | 5 | 9 | 5 | 1 | 3 | 11 | 5 |
+| ring_first_edge_ns | 1003 | 1003 | 1002 | 1001 | 536.1 | 1002 | 1003 |
+| fb_first_edge_ph0 | 5 | 1 | 5 | 1 | 5 | 6 | 5 |
 | fb_period_error_cycles (at most 0) | 0 | 0 | 0 | 13 | 0 | 0 | 0 |
-| ph0_period_ns | 1.221 | 1.417 | 1.079 | 1.430 | 1.096 | 1.098 | 1.387 |
-| ring_steps_per_cycle_min | 29 | 23 | 33 | 30 | 24 | 18 | 40 |
+| ph0_period_ns | 1.213 | 1.408 | 1.069 | 1.416 | 1.091 | 1.094 | 1.368 |
+| ring_steps_per_cycle_min | 28 | 23 | 32 | 30 | 24 | 18 | 39 |
 | op_fallbacks (at most 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| ngspice_cpu_s | 102.5 | 76.8 | 115.9 | 68.4 | 165.6 | 99.5 | 177.5 |
+| ngspice_cpu_s | 110.5 | 85.7 | 116.1 | 64.1 | 135.8 | 82.5 | 119.9 |
 
-Every line comes up at every corner and crossing. startup_settle is met at tt, ss and ff and at three crossings. At ss_cold it is missed by vbn (2.319 us) and vpl (2.180 us), because vctrl charges the loop filter through R1 and the pump's preset switch with a time constant near 1 us there, and with Rdeg at 0.6 kOhm both lines move twice as much for the same vctrl as they did on a89b854, where they took 1.964 and 2.194 us (doc/failures/startup-vpl-cold.md). vmid takes 1.475 us there (doc/failures/startup-vmid-cold.md).
+Every line comes up at every corner and crossing. startup_settle is met at tt, ss and ff and at three crossings. At ss_cold it is missed by vbn (2.319 us) and vpl (2.192 us), because vctrl charges the loop filter through R1 and the pump's preset switch with a time constant near 1 us there, and with Rdeg at 0.6 kOhm both lines move twice as much for the same vctrl as they did on a89b854, where they took 1.964 and 2.194 us (doc/failures/startup-vpl-cold.md). vmid takes 1.475 us there (doc/failures/startup-vmid-cold.md).
 
 At ff_hot_low the ring started on its own before the kick, and the run then counted the fb edges from its own start. The first fb edge followed the ninth ph0 edge at ss and the eleventh at ss_passives_low, both at 125 C, where the counter sits released with its clock stopped between en and the kick, and the periods after it were exact. At ss_cold the first fb edge followed the first ph0 edge and the first period was 3 ph0 cycles, where it must be 16, and the second was 16 (fb_first_periods 13, pending under crossings-startup-ss-cold). On a89b854 the same crossing gave no error. The cause was not probed. Fewer than 50 solver points fell in some ph0 cycles at every corner.
