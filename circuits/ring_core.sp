@@ -12,7 +12,7 @@ xstage4 o3p o3n o4p o4n vbn vbs vpl vdd vss ring_cell
 * replica at twice a ring cell
 * The inputs sit at vdd and vlow, the state of a switched ring cell, so repn is the ring's low level.
 * Every device is a ring device at twice its width and the same length, so the replica carries
-* exactly twice a cell's current at the same levels, and its split tail follows the ring's static
+* twice a cell's current at the same current density, and its split tail follows the ring's static
 * and fine parts. Its own noise sets the loads of all five cells at once, and twice the devices
 * halve that noise's relative power. It carries no RF-CF because it only sets the DC level.
 xrepinp repn vdd repcs vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.38 ad=29 as=29 pd=200.58 ps=200.58

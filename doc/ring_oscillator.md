@@ -32,7 +32,7 @@ The sizes below are the ones to draw. Every replica device is the ring device at
 | Triode loads (PMOS) | 20 / 0.2 | 4 um2 a device for a load resistance mismatch near 0.35%, and W / L = 100 holds vpl near 0.5 V at tt |
 | RF | 0.35 / 6 (res_high_po) | 6.9 kOhm. At 3.5 kOhm or less with 1 pF, band 0 at 0.8 V at ff swings under the 0.45 V start check, and the jitter at tt rises by about 1 ps |
 | CF | 6 x 6 (cap_mim_m3_1) | 76 fF, so the zero sits near 300 MHz |
-| Replica | ring devices at twice the width, same length | it carries exactly twice a cell's current at the same levels, and its split tail follows the ring's static and fine parts. Its own noise sets the loads of all five cells at once, and twice the devices halve that noise's relative power (doc/failures/jitter-vpl-conversion.md) |
+| Replica | ring devices at twice the width, same length | it carries twice a cell's current at the same current density, and its split tail follows the ring's static and fine parts. Its own noise sets the loads of all five cells at once, and twice the devices halve that noise's relative power (doc/failures/jitter-vpl-conversion.md) |
 | Level shifters (NMOS followers) | 12 / 1 | their flicker reaches the swing one for one, and W = 12 lowers their gate voltage so that the sinks keep their headroom at ss |
 | Level-shift sinks (NMOS, on vbs) | 6.6 / 2 | a tenth of a static tail each, on the filtered line to keep their noise off the swing |
 | Amplifier bias (NMOS, on vbs) | 12.4 / 2 | the amplifier's current follows the band. At 6.6 / 2 the servo pole in band 0 at ss was 53 MHz. 12.4 keeps the share of the tail current that 9.9 had before the tails grew by 1.25; at 9.9 the pole in band 7 at ss fell to 59 MHz |
