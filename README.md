@@ -81,7 +81,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit cc
 | Spacing error, worst of 16 samples (ps) | at most 8 | 49.2 | 56.0 | 40.2 | phases | schematic |
 | Duty spread of the ten outputs, worst of 16 samples (%) | plan: 0.5 | 7.4 | 9.6 | 5.7 | phases | schematic |
 
-The swing (vdd - vlow) is now 3/8 of vdd from a res_high_po divider, and the ring's, static and pump currents come from vdd / 2 forced across a res_high_po resistor with 0.42 of the sum from the constant-gm core, so the swing reference holds within 0.4 mV from -40 to 125 C and within 5.1% of tt at every crossing (doc/bias.md). Rdeg is 0.6 kOhm and band 7's mirror segment 1.131 times band 6, so at 800 MHz (N = 16) the loop calibrated at either end of -40 to 125 C holds lock across the range at every corner, and the calibration room is met at tt and ss and short by 1.18% at ff, after three recorded attempts (doc/failures/model-calibration-room-ff.md). The ramp is run at N = 16 only. At N = 12 a band kept at ff and -40 C cannot hold at 125 C, because no band reaches 600 MHz with fast devices at 125 C. The jitter estimate converts the noise of the replica, its servo and vlow, which moves vpl alone, with the ring's own sensitivity to vpl, and the replica is twice a ring cell, which halves the relative power of its noise. Without it the corrected estimate read 12.77 ps at ff (doc/failures/jitter-vpl-conversion.md). The RF-CF network raises the frequency by under 1% and the stronger sizes tried cost swing and jitter (doc/failures/ring-rfcf-swing.md). `make crossings` on the same circuits (doc/crossings.md) gives every figure at every crossing, with one servo pole short where the passives are low and a slow start at ss and -40 C. Band 0 misses 600 MHz at 125 C with fast devices at either end of the supply range, as well as with slow devices and low passives, so N = 12 cannot lock there. Every open row and part is on `signoff/pending` with its reason, its figure and the attempts behind it.
+The swing (vdd - vlow) is now 3/8 of vdd from a res_high_po divider, and the ring's, static and pump currents come from vdd / 2 forced across a res_high_po resistor with 0.42 of the sum from the constant-gm core, so the swing reference holds within 0.4 mV from -40 to 125 C and within 5.1% of tt at every crossing (doc/bias.md). Rdeg is 0.6 kOhm and band 7's mirror segment 1.131 times band 6, so at 800 MHz (N = 16) the loop calibrated at either end of -40 to 125 C holds lock across the range at every corner, and the calibration room is met at tt and ss and short by 1.18% at ff, after three recorded attempts (doc/failures/model-calibration-room-ff.md). The ramp is run at N = 16 only. At N = 12 a band kept at ff and -40 C cannot hold at 125 C, because no band reaches 600 MHz with fast devices at 125 C. The jitter estimate converts the noise of the replica, its servo and vlow, which moves vpl alone, with the ring's own sensitivity to vpl, and the replica is twice a ring cell, which halves the relative power of its noise. Without it the corrected estimate read 12.77 ps at ff (model bench at ff on 2e264fd, model estimate on schematic measurements, doc/failures/jitter-vpl-conversion.md). The RF-CF network raises the frequency by under 1% and the stronger sizes tried cost swing and jitter (doc/failures/ring-rfcf-swing.md). `make crossings` on the same circuits (doc/crossings.md) gives every figure at every crossing, with one servo pole short where the passives are low and a slow start at ss and -40 C. Band 0 misses 600 MHz at 125 C with fast devices at either end of the supply range, as well as with slow devices and low passives, so N = 12 cannot lock there. Every open row and part is on `signoff/pending` with its reason, its figure and the attempts behind it.
 
 ![Whole-transistor lock at tt](doc/plots/lock_tt.png)
 
