@@ -405,8 +405,9 @@ the run that made them.
      - The replica is twice a ring cell, every device at twice the width and the same length,
        which halves the relative power of its noise for about 0.8 mW at tt (loop bench, CI runs
        of 3dbf861 and cce2bb4, schematic; G1). A larger area at the same current is pending
-       until the whole specification is built, then redrawn by the layout script. The jitter row is met at every corner, 10.29 ps at ff in the CI run of
-       cce2bb4 (model estimate), and the replica is still the largest control-path source.
+       until the whole specification is built, then redrawn by the layout script. The jitter
+       row is met at every corner, 10.29 ps at ff in the CI run of cce2bb4 (model estimate),
+       and the replica is still the largest control-path source.
      - The jitter row by source at every corner; pending as replica-area.
    * - E7
      - Band 7 at 1.2 V reached 856.5 MHz at ss on the schematic (878.1 MHz in a run of .ci/run
